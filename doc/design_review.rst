@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases
+through it at the worst corner. A second reading of the plan and the
+specification added cases R2-1 to R2-4. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it. A test marked pending
+is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With R 7.5 kOhm, C1 140 pF, C2 5.5 pF and a 10 MHz regulator the
+       margin is 54 deg at nominal gain and 50 deg at +30 % gain.
+     - blocks phase_margin
+     - C2 about 3 pF, C1 about 250 pF, R about 7 kOhm, regulator
+       bandwidth of 20 MHz or more.
+     - ``regulator`` bench (row regulator_bandwidth); ``model`` bench
+       (pm_deg, bw_mhz at every corner and N) pending.
+   * - 2
+     - A constant-gm pump current makes Icp·R follow absolute
+       temperature, a 1.8:1 spread against a 2.2:1 bandwidth window.
+     - blocks bandwidth
+     - Pump current from a fixed fraction of VDD across a res_high_po
+       resistor, the filter resistor's type.
+     - ``pump`` bench (icp_r_v at each corner); model bandwidth rows and
+       the pump mirror fault pending.
+   * - 3
+     - A standard PMOS ring sits near threshold at mid-window, so its gain
+       is 8 to 17 per volt and bandwidth, margin and jitter fail.
+     - blocks bandwidth, jitter
+     - Low-Vt ring devices.
+     - ``bands`` bench (rows ring_gain_low, ring_gain_high); model rows
+       pending.
+   * - 4
+     - Standard NMOS input pairs in the OTA and the pump's buffer need
+       0.77 to 0.80 V at the cold corners, above the window's bottom.
+     - degrades margin
+     - Low-Vt NMOS input pairs.
+     - ``regulator`` bench tracking error and ``pump`` bench mismatch at
+       0.75 V; crossing runs pending.
+   * - 5
+     - Bands judged at the window's ends let the lock point sit 34 % above
+       mid-window at ss, and extraction narrows the span.
+     - blocks bandwidth
+     - Bands specified at mid-window: some band at 465 MHz or more and
+       some at 427 MHz or less at every corner, span of 2.5 or more with
+       steps of 21 % or less at tt. Out of reach is decided by a failed
+       lock after a second search.
+     - ``bands`` bench (rows band_mid_fast, band_mid_slow, band_mid_span,
+       band_mid_step, band_tuning); unreachable-ratio logic case pending.
+   * - 6
+     - A stopped crystal never reaches HOLD, since the sequencer runs on
+       clk_ref, and the last DN pulse drains vctrl.
+     - blocks loss_of_reference
+     - Monitor on fb_clk that samples a toggle of clk_ref and clears
+       pump_en and resets the PFD directly.
+     - Pending: logic bench missing-crystal case and the
+       loss-of-reference fault.
+   * - 7
+     - A ratio write during SEARCH or CLOSE left the sequencer in CLOSE
+       for good.
+     - blocks logic_bench
+     - Shadow ratio loaded on entry to SEARCH, writes return through
+       bypass, CLOSE times out to one more search and then cal_fail.
+     - Pending: logic bench cases.
+   * - 8
+     - A tenfold step of the crystal amplifier's bias at release collapses
+       the drain and gives clk_ref runts and dropouts.
+     - corrupts logic
+     - Bias steps down gradually. The fabric gate opens 16 cycles after
+       release.
+     - ``xo_start`` bench (rows xo_clk_ref_period, xo_clk_ref_pulse).
+   * - 9
+     - A crystal missing from power-up hangs with the boost on and no
+       status.
+     - degrades margin
+     - Registers on reg_clk, DETUNE timeout sets xo_fail.
+     - Pending: logic bench case with no crystal from reset.
+   * - 10
+     - At 530 MHz AND, OR and buffer cells and the enable flops' delay
+       shorten fabric pulses below 0.80 ns at ss.
+     - blocks bypass_switch
+     - NAND2 and inverter pairs, a 48 to 52 % level shifter, a 30 ps skew
+       budget.
+     - ``mux`` bench at every corner and with mismatch (rows mux_pulse,
+       mux_pulse_mismatch, fabric_skew), ``bands`` duty rows, ``loop``
+       run (row bypass_switch).
+   * - 11
+     - ratio[3:0] could not carry M = 16.
+     - blocks loop_lock
+     - ratio[3:0] carries M - 1.
+     - ``counter`` bench at M = 4, 12, 14 and 16; ``loop`` run at N = 32.
+   * - 12
+     - Benches, mismatch and faults add to about 190 CPU-minutes.
+     - degrades margin
+     - Short benches for faults, mismatch at band edges only, loop bench
+       time measured first.
+     - ``.ci/run`` prints each configuration's wall time.
+   * - R2-1
+     - The comparator toggles on a few millivolts, so the boost can end
+       before the swing is useful and amplified noise can hide a missing
+       crystal.
+     - degrades margin
+     - Comparator threshold between 50 and 100 mV peak to peak.
+     - ``comparator`` bench at every corner and with mismatch (rows
+       comparator_threshold, comparator_threshold_mismatch).
+   * - R2-2
+     - A crystal that stops before lock or in bypass is never flagged, and
+       in CLOSE the pump drains vctrl.
+     - blocks loss_of_reference
+     - Loss detection armed in every state after DETUNE, timed from
+       cnt_clk or reg_clk outside lock.
+     - Pending: logic bench removes the crystal in each state.
+   * - R2-3
+     - Leaving HOLD for SEARCH keeps the fabric on the ring, which then
+       sees trial bands up to 650 MHz.
+     - blocks bypass_switch
+     - On leaving HOLD, wait for good reference cycles, clear sel_pll and
+       see the multiplexer on the crystal before any band change.
+     - Pending: logic bench asserts that order.
+   * - R2-4
+     - Lock lost with the reference present is ignored, and temperature
+       drift can push the control out of its window.
+     - degrades margin
+     - Clear locked after a run of cycles without near, return to bypass
+       and search again. A row that a band chosen at one temperature
+       extreme still reaches its frequency at the other.
+     - Pending: logic bench case and the drift row on the ``bands``
+       bench.
