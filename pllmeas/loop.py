@@ -1,0 +1,90 @@
+"""Figures of the closed-loop run from its waveforms."""
+
+import numpy as np
+
+from pllmeas import edges
+
+SIGNALS = ("clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "clk_fabric", "clk_vco")
+
+
+def _first_rise(t, v, level, name):
+    rises = edges.crossings(t, v, level, "rise", allow_empty=True)
+    if rises.size == 0:
+        raise ValueError(f"{name} never rises")
+    return rises[0]
+
+
+def measure(data, level, voltage, current, window_cycles=16):
+    """Figures of the loop run as a dict (seconds, hertz, watts) with the phase errors.
+
+    data holds "time" and the SIGNALS; voltage and current name the supply
+    pin's voltage and the supply source's current. The lock window is the last
+    window_cycles reference periods of the run, and the loop must have
+    asserted locked and switched the fabric to the PLL before it starts.
+    """
+    missing = [name for name in ("time",) + SIGNALS + (voltage, current) if name not in data]
+    if missing:
+        raise ValueError("missing signals: " + ", ".join(missing))
+    t = data["time"]
+
+    ref = edges.crossings(t, data["clk_ref"], level, "rise")
+    fb = edges.crossings(t, data["fb_clk"], level, "rise")
+    if ref.size < window_cycles + 2:
+        raise ValueError(f"only {ref.size} reference edges")
+    ref_times, errors = edges.paired_phase_errors(ref, fb)
+
+    pump_on = _first_rise(t, data["pump_en"], level, "pump_en")
+    locked = _first_rise(t, data["locked"], level, "locked")
+    switched = _first_rise(t, data["sel_pll"], level, "sel_pll")
+    gate_open = _first_rise(t, data["gate"], level, "gate")
+    if locked < pump_on:
+        raise ValueError("locked rises before pump_en")
+
+    # first comparison after the pump is enabled
+    first = ref[ref > pump_on]
+    if first.size == 0:
+        raise ValueError("no reference edge after pump_en")
+    paired = np.flatnonzero(np.isclose(ref_times, first[0], rtol=0, atol=1e-15))
+    if paired.size == 0:
+        raise ValueError("no feedback edge within half a period of the first comparison")
+    step = errors[paired[0]]
+
+    # lock window
+    window_start, window_end = ref[-window_cycles - 1], ref[-1]
+    if switched > window_start:
+        raise ValueError("sel_pll rises inside the lock window, run too short")
+    if data["sel_pll"][-1] < level or data["locked"][-1] < level:
+        raise ValueError("locked or sel_pll is low at the end of the run")
+    in_window = ref[(ref >= window_start) & (ref <= window_end)]
+    window_errors = errors[(ref_times >= window_start) & (ref_times <= window_end)]
+    if window_errors.size != in_window.size:
+        raise ValueError("a reference edge in the lock window has no feedback edge within half a period")
+
+    high, low = edges.pulses(t, data["clk_fabric"], level, gate_open, t[-1])
+
+    return {
+        "step": abs(step),
+        "step_signed": step,
+        "phase_error": np.max(np.abs(window_errors)),
+        "min_pulse": min(high.min(), low.min()),
+        "power": edges.supply_power(t, data[voltage], data[current], window_start, window_end),
+        "lock_time": locked - pump_on,
+        "f_vco": edges.frequency(t, data["clk_vco"], level, window_start, window_end),
+        "pump_on": pump_on,
+        "locked_at": locked,
+        "switched_at": switched,
+        "ref_times": ref_times,
+        "errors": errors,
+    }
+
+
+def figures(result):
+    """The printed figures, in their units."""
+    return {
+        "step_ns": result["step"] * 1e9,
+        "phase_error_ps": result["phase_error"] * 1e12,
+        "min_pulse_ns": result["min_pulse"] * 1e9,
+        "power_mw": result["power"] * 1e3,
+        "lock_us": result["lock_time"] * 1e6,
+        "f_vco_mhz": result["f_vco"] * 1e-6,
+    }

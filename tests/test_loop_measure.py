@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from pllmeas import loop
+
+VDD = 1.8
+TREF = 62.5e-9
+CYCLES = 40
+EDGE = 40e-12
+
+
+def corners(rises, falls):
+    # breakpoints of a clean 0/VDD wave, 50 % points at the given times
+    times, values = [0.0], [0.0]
+    for when, high in sorted([(r, True) for r in rises] + [(f, False) for f in falls]):
+        times += [when - EDGE / 2, when + EDGE / 2]
+        values += [0.0, VDD] if high else [VDD, 0.0]
+    return np.array(times), np.array(values)
+
+
+def step_wave(at):
+    return corners([at], [])
+
+
+def clock_wave(rises, width):
+    rises = np.asarray(rises)
+    return corners(rises, rises + width)
+
+
+def run(window_errors=None, first_error=3e-9, drop=None):
+    ref = np.arange(1, CYCLES + 1) * TREF
+    errors = np.full(CYCLES, 30e-12)
+    errors[:4] = first_error
+    errors[4:10] = np.linspace(first_error, 0.5e-9, 6)
+    errors[-18] = 0.6e-9
+    if window_errors is not None:
+        errors[-17:] = window_errors
+    fb = ref + errors
+    if drop is not None:
+        fb = np.delete(fb, drop)
+
+    end = (CYCLES + 0.5) * TREF
+    switch = 22.2 * TREF
+    vco = np.arange(0.3e-9, end - 2e-9, 1 / 512e6)
+    fabric_ref = ref[ref < switch - TREF / 2 - 5e-9]
+    fabric_vco = vco[vco > switch + 2e-9]
+    fabric = corners(list(fabric_ref) + [switch] + list(fabric_vco),
+                     list(fabric_ref + TREF / 2) + [switch + 0.85e-9] + list(fabric_vco + 1 / 1024e6))
+
+    waves = {
+        "clk_ref": clock_wave(ref, TREF / 2),
+        "fb_clk": clock_wave(fb, 10e-9),
+        "pump_en": step_wave(3.2 * TREF),
+        "locked": step_wave(20.4 * TREF),
+        "sel_pll": step_wave(switch),
+        "gate": step_wave(0.5 * TREF),
+        "clk_fabric": fabric,
+        "clk_vco": clock_wave(vco, 1 / 1024e6),
+    }
+    grid = np.unique(np.concatenate([w[0] for w in waves.values()] + [[end]]))
+    data = {"time": grid}
+    for name, (times, values) in waves.items():
+        data[name] = np.interp(grid, times, values)
+    data["vdd"] = np.full_like(grid, VDD)
+    data["i(vsupply)"] = np.where(grid < 23.2 * TREF, -20e-3, -10e-3)
+    return data
+
+
+def test_figures_of_a_known_run():
+    result = loop.measure(run(), VDD / 2, "vdd", "i(vsupply)")
+    figures = loop.figures(result)
+    assert figures["step_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert result["step_signed"] > 0
+    assert figures["phase_error_ps"] == pytest.approx(30.0, abs=0.5)
+    assert figures["min_pulse_ns"] == pytest.approx(0.85, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert figures["lock_us"] == pytest.approx(17.2 * TREF * 1e6, rel=1e-6)
+    assert figures["f_vco_mhz"] == pytest.approx(512.0, rel=1e-6)
+
+
+def test_step_sign_when_feedback_early():
+    result = loop.measure(run(first_error=-4e-9), VDD / 2, "vdd", "i(vsupply)")
+    assert result["step"] == pytest.approx(4e-9, abs=1e-12)
+    assert result["step_signed"] < 0
+
+
+@pytest.mark.parametrize("first, last", [(-180e-12, 90e-12), (90e-12, -180e-12)])
+def test_worst_phase_error_first_or_last(first, last):
+    window = np.full(17, 20e-12)
+    window[0], window[-1] = first, last
+    result = loop.measure(run(window), VDD / 2, "vdd", "i(vsupply)")
+    assert result["phase_error"] == pytest.approx(180e-12, abs=1e-15)
+
+
+def test_missing_signal_fails():
+    data = run()
+    del data["locked"]
+    with pytest.raises(ValueError):
+        loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
+
+
+def test_lock_never_asserted_fails():
+    data = run()
+    data["locked"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
+
+
+def test_missing_feedback_edge_in_window_fails():
+    with pytest.raises(ValueError):
+        loop.measure(run(drop=CYCLES - 5), VDD / 2, "vdd", "i(vsupply)")
