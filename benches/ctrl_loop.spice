@@ -2,8 +2,7 @@
 * vhigh is the logic high level (pass the corner's supply)
 * the caller must start por_n low so that the logic's asynchronous reset sees an edge
 * clk_ref and fb_clk must come from circuits (or a sine through a kit buffer), never from a
-* pulse source: with a pulse source on either, ngspice 45 stops with "timestep too small" at a
-* later source breakpoint
+* pulse source, because ngspice 45 then stops with "timestep too small" at a later breakpoint
 
 .subckt ctrl_loop por_n clk_ref near fb_clk band_p0 band_p1 band_p2 ratio_p0 ratio_p1 ratio_p2 ratio_p3
 + boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 sel_pll gate locked vdd vss

@@ -14,7 +14,7 @@ module lock_detect #(
 
     logic [WIDTH-1:0] count;
 
-    // locked holds until pump_en falls or reset; a later missing near sample does not drop it
+    // locked holds until pump_en falls, so a later missing near sample does not drop it
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             count  <= '0;
