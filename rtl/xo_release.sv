@@ -7,7 +7,7 @@ module xo_release (
     output logic       boost
 );
 
-    // 64 << count_sel pulses; one spare bit so 512 fits
+    // 64 << count_sel pulses, ten bits so that 512 fits
     logic [9:0] count;
     logic [9:0] target;
 
