@@ -1,12 +1,17 @@
 * 16 MHz crystal, the bench model of the external part
 
-* motional arm and shunt; steady oscillation at tt (xo_start, schematic) puts
-* about 3.1 V peak across cm, that is between nodes xcr.mb and xb, with the arm
-* current 3.1 mA peak
-.subckt crystal xa xb
+* motional arm xa, ma (rm to lm), mb (lm to cm), xb, and the shunt
+* A node .ic cannot start the arm, because the operating point leaves it at
+* rest (no current in lm, whatever the node voltages). ikick sets the current
+* in lm at t = 0 instead and falls to zero in 1 ns. At tt, boost low, the steady
+* oscillation carries about 0.65 mA peak in lm (about 650 V peak across cm) with
+* about 1.0 V peak to peak on xi and on xo, so ikick=0.65m starts a loop bench
+* at its steady amplitude
+.subckt crystal xa xb ikick=0
 rm xa ma 60
 lm ma mb 9.91m
 cm mb xb 10f
+ikick ma mb pwl(0 {ikick} 1n 0)
 xsh xa xb crystal_shunt
 .ends crystal
 

@@ -1,0 +1,54 @@
+* xo_start: crystal start-up from a supply ramp with the release counter in the loop
+.include benches/crystal.spice
+
+* supply, 1 us ramp through 0.5 ohm
+vsup vsrc 0 pwl(0 0 1u {vdd})
+rsup vsrc vdd 0.5
+
+* blocks
+xbias ixo iota vdd 0 bias
+xiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore xi xo boost ixo vdd 0 xo_core
+* the arm starts from its thermal energy, lm current sqrt(kT/Lm) = 0.65 nA
+xcr xi xo crystal ikick=0.65n
+xcomp xo clk_ref vdd 0 xo_comparator
+cclk clk_ref 0 10f
+
+* release counter: por_n high 4 us after the ramp, count 512; the short pulse
+* at 0.1 us gives the asynchronous reset the falling edge that Icarus needs
+* to leave its unknown start
+vpor por_n 0 pwl(0 0 0.1u 0 0.11u {vdd} 0.2u {vdd} 0.21u 0 5u 0 5.05u {vdd})
+vsel sel 0 {vdd}
+aadc [clk_ref por_n sel sel] [d_clk d_por d_sel1 d_sel0] release_adc
+.model release_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
+arelease [d_clk d_por d_sel1 d_sel0] [d_boost] release_logic
+.model release_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/xo_release.vvp"] delay=5p
+adac [d_boost] [boost_u] release_dac
+.model release_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+xbuf boost_u 0 0 vdd vdd boost sky130_fd_sc_hd__buf_2
+cboost boost 0 10f
+
+* keeping only the written vectors saves about a tenth of the run time
+.save v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* stop at the release, then 100 us later; without a release the run ends at 1 ms
+stop when time > 20u
+tran 1n 1m 0 1.04n
+delete all
+stop when v(boost) < 0.4
+resume
+let now = time[length(time) - 1]
+if now lt 1m
+  let until = now + 100u
+  delete all
+  stop when time > $&until
+  resume
+end
+wrdata xo_start.txt v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
+.endc
+.end

@@ -1,0 +1,108 @@
+"""Start-up figures of the crystal oscillator from the xo_start run."""
+
+import os
+import sys
+
+import numpy as np
+
+from pllmeas import edges
+
+DATA_FILE = "xo_start.txt"
+CYCLE = 1 / 16e6
+
+# fit window of the growth, as fractions of the swing at release; the
+# amplifier is still linear below about a fifth of it
+FIT_LOW = 0.02
+FIT_HIGH = 0.2
+SETTLE = 2e-6
+
+
+def envelope(t, v, cycle=CYCLE, t_from=None, t_to=None):
+    """Peak-to-peak swing of v in whole cycles, as (cycle centres, swings)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start = t[0] if t_from is None else t_from
+    stop = t[-1] if t_to is None else t_to
+    count = int((stop - start) // cycle)
+    if count < 1:
+        raise ValueError("window shorter than one cycle")
+    index = np.floor((t - start) / cycle).astype(int)
+    keep = (index >= 0) & (index < count)
+    index, values = index[keep], v[keep]
+    high = np.full(count, -np.inf)
+    low = np.full(count, np.inf)
+    np.maximum.at(high, index, values)
+    np.minimum.at(low, index, values)
+    filled = np.isfinite(high) & np.isfinite(low)
+    if not np.any(filled):
+        raise ValueError("no samples in the window")
+    centres = start + (np.arange(count) + 0.5) * cycle
+    return centres[filled], (high - low)[filled]
+
+
+def growth_tau(centres, swings, low, high):
+    """Time constant of an exponential growth fitted where low <= swing <= high."""
+    if not 0 < low < high:
+        raise ValueError("fit window must satisfy 0 < low < high")
+    # the last rise from low to high only, so the decay of the supply ramp's
+    # transient and any later collapse stay out of the fit
+    quietest = int(np.argmin(swings))
+    above = np.flatnonzero(swings[quietest:] > high)
+    end = quietest + above[0] if above.size else swings.size
+    below = np.flatnonzero(swings[quietest:end] < low)
+    start = quietest + below[-1] + 1 if below.size else quietest
+    if end - start < 10:
+        raise ValueError(f"only {end - start} cycles in the last rise from {low:g} to {high:g} V of swing")
+    inside = slice(start, end)
+    slope, _ = np.polyfit(centres[inside], np.log(swings[inside]), 1)
+    if slope <= 0:
+        raise ValueError("swing does not grow in the fit window")
+    return 1 / slope
+
+
+def measure(data):
+    for name in ("time", "xo", "clk_ref", "boost", "vdd"):
+        if name not in data:
+            raise ValueError(f"column {name} missing")
+    t = data["time"]
+    half = data["vdd"][-1] / 2
+    if half <= 0:
+        raise ValueError("supply is not up at the end of the run")
+
+    falls = edges.crossings(t, data["boost"], half, "fall", allow_empty=True)
+    falls = falls[falls > SETTLE]
+    if falls.size == 0:
+        raise ValueError("boost never falls: no release in the run")
+    release = falls[0]
+
+    centres, swings = envelope(t, data["xo"], t_from=SETTLE, t_to=release)
+    at_release = swings[-1]
+    tau = growth_tau(centres, swings, FIT_LOW * at_release, FIT_HIGH * at_release)
+
+    periods = edges.periods(t, data["clk_ref"], half, t_from=release)
+    high, low = edges.pulses(t, data["clk_ref"], half, t_from=release)
+    return {
+        "release_us": release * 1e6,
+        "tau_us": tau * 1e6,
+        "clk_ref_period_max_ns": periods.max() * 1e9,
+        "clk_ref_pulse_min_ns": min(high.min(), low.min()) * 1e9,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post_xo_start: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(edges.read_wrdata(os.path.join(folder, DATA_FILE)))
+    except ValueError as error:
+        print(f"post_xo_start: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

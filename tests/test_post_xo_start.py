@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from pllmeas import post_xo_start
+
+PERIOD = 62.5e-9
+RELEASE = 150e-6
+STEP = 0.5e-9
+
+
+def square(t, rises, falls, edge=0.2e-9, high_level=1.8):
+    # piecewise-linear clock through the given 50 % crossing times
+    times, levels = [t[0]], [0.0]
+    for rise, fall in zip(rises, falls):
+        times += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, high_level, high_level, 0.0]
+    times.append(t[-1])
+    levels.append(0.0)
+    return np.interp(t, times, levels)
+
+
+def run(tau=20e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE):
+    t = np.arange(0.0, 200e-6, STEP)
+    # a decaying start-up transient ahead of the growth, as the supply ramp leaves one
+    swing = np.minimum(1e-3 * np.exp(t / tau), 0.6) + 0.03 * np.exp(-t / 3e-6)
+    xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
+    boost = np.where(t < release, 1.8, 0.0)
+
+    # clk_ref from the release on; period 8 is stretched, pulses of 20 and 30 may be cut
+    rises, falls = [], []
+    start = release + 10e-9
+    for count in range(int((t[-1] - start) / PERIOD) - 3):
+        high = PERIOD / 2
+        if count == 20 and short_high is not None:
+            high = short_high
+        rise = start
+        fall = rise + high
+        if count == 30 and short_low is not None:
+            start = fall + short_low
+        elif count == 8:
+            start = rise + long_period
+        else:
+            start = rise + PERIOD
+        rises.append(rise)
+        falls.append(fall)
+    clk_ref = square(t, rises, falls)
+    return {"time": t, "xo": xo, "clk_ref": clk_ref, "boost": boost, "vdd": np.full_like(t, 1.8)}
+
+
+def test_known_run():
+    figures = post_xo_start.measure(run(short_high=12e-9))
+    assert figures["release_us"] == pytest.approx(150.0, abs=0.01)
+    assert figures["tau_us"] == pytest.approx(20.0, rel=0.03)
+    assert figures["clk_ref_period_max_ns"] == pytest.approx(90.0, abs=0.05)
+    assert figures["clk_ref_pulse_min_ns"] == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("tau", [20e-6, 40e-6])
+def test_tau_follows_growth(tau):
+    assert post_xo_start.measure(run(tau=tau))["tau_us"] == pytest.approx(tau * 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("short_high, short_low, expected", [(12e-9, 25e-9, 12.0), (25e-9, 14e-9, 14.0)])
+def test_shortest_pulse_of_either_level(short_high, short_low, expected):
+    figures = post_xo_start.measure(run(short_high=short_high, short_low=short_low))
+    assert figures["clk_ref_pulse_min_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_no_release_fails():
+    data = run()
+    data["boost"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(ValueError):
+        post_xo_start.measure(data)
+
+
+def test_missing_column_fails():
+    data = run()
+    del data["clk_ref"]
+    with pytest.raises(ValueError):
+        post_xo_start.measure(data)
+
+
+def test_missing_file_exits_non_zero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_xo_start.main() != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "xo_start.txt" in captured.err
+
+
+def test_garbled_file_exits_non_zero(tmp_path, monkeypatch, capsys):
+    (tmp_path / "xo_start.txt").write_text("time v(xo)\n0 0.7\n1e-9 abc\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_xo_start.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_file_round_trip(tmp_path, monkeypatch, capsys):
+    data = run(short_high=12e-9)
+    names = ["time", "v(xo)", "v(clk_ref)", "v(boost)", "v(vdd)"]
+    table = np.column_stack([data["time"], data["xo"], data["clk_ref"], data["boost"], data["vdd"]])
+    np.savetxt(tmp_path / "xo_start.txt", table[::2], header=" ".join(names), comments="", fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_xo_start.main() == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(lines) == {"release_us", "tau_us", "clk_ref_period_max_ns", "clk_ref_pulse_min_ns"}
+    assert float(lines["release_us"]) == pytest.approx(150.0, abs=0.01)
