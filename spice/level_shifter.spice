@@ -3,8 +3,8 @@
 * swing switches a vdd-level stage at the tap's mean
 xca tap_a ga sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, far above the gate load
 xcb tap_b gb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, far above the gate load
-xra ga xa vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 110 kohm, 11 ns with the coupling cap
-xrb gb xb vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 110 kohm, 11 ns with the coupling cap
+xra ga xa vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 230 kohm, 23 ns with the coupling cap, well below the slowest band
+xrb gb xb vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 230 kohm, 23 ns with the coupling cap, well below the slowest band
 
 * input inverters
 xmpa xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip near vdd/2
