@@ -44,13 +44,16 @@ def growth_tau(centres, swings, low, high):
     """Time constant of an exponential growth fitted where low <= swing <= high."""
     if not 0 < low < high:
         raise ValueError("fit window must satisfy 0 < low < high")
-    # the last rise from low to high only, so the decay of the supply ramp's
-    # transient and any later collapse stay out of the fit
-    quietest = int(np.argmin(swings))
-    above = np.flatnonzero(swings[quietest:] > high)
-    end = quietest + above[0] if above.size else swings.size
-    below = np.flatnonzero(swings[quietest:end] < low)
-    start = quietest + below[-1] + 1 if below.size else quietest
+    # the last rise from low to high only, found backwards from the end, so the
+    # supply ramp's transient stays out of the fit
+    not_above = np.flatnonzero(swings <= high)
+    if not_above.size == 0:
+        raise ValueError(f"swing never below {high:g} V")
+    end = not_above[-1] + 1
+    below = np.flatnonzero(swings[:end] < low)
+    if below.size == 0:
+        raise ValueError(f"swing never below {low:g} V before the growth")
+    start = below[-1] + 1
     if end - start < 10:
         raise ValueError(f"only {end - start} cycles in the last rise from {low:g} to {high:g} V of swing")
     inside = slice(start, end)

@@ -15,7 +15,7 @@ xrs rs vss vss sky130_fd_pr__res_high_po_0p35 l=7.8
 * start-up
 * st sits high while n1 is low and drives pg into n1; once n1 rises mn3 pulls
 * st down and mn4 is cut off, drawing well under 1 uA
-xmp5 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp5 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn3 st n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4 pg st n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -19,10 +19,12 @@ def square(t, rises, falls, edge=0.2e-9, high_level=1.8):
     return np.interp(t, times, levels)
 
 
-def run(tau=20e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE):
+def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE):
     t = np.arange(0.0, 200e-6, STEP)
-    # a decaying start-up transient ahead of the growth, as the supply ramp leaves one
-    swing = np.minimum(1e-3 * np.exp(t / tau), 0.6) + 0.03 * np.exp(-t / 3e-6)
+    # a start-up transient ahead of the growth that peaks above the fit window,
+    # as the supply ramp leaves one
+    transient = 0.1 * (t / 2e-6) * np.exp(1 - t / 2e-6)
+    swing = np.minimum(0.3 * np.exp((t - release) / tau), 0.6) + transient
     xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
     boost = np.where(t < release, 1.8, 0.0)
 
@@ -50,12 +52,12 @@ def run(tau=20e-6, long_period=90e-9, short_high=None, short_low=None, release=R
 def test_known_run():
     figures = post_xo_start.measure(run(short_high=12e-9))
     assert figures["release_us"] == pytest.approx(150.0, abs=0.01)
-    assert figures["tau_us"] == pytest.approx(20.0, rel=0.03)
+    assert figures["tau_us"] == pytest.approx(15.0, rel=0.03)
     assert figures["clk_ref_period_max_ns"] == pytest.approx(90.0, abs=0.05)
     assert figures["clk_ref_pulse_min_ns"] == pytest.approx(12.0, abs=0.05)
 
 
-@pytest.mark.parametrize("tau", [20e-6, 40e-6])
+@pytest.mark.parametrize("tau", [15e-6, 30e-6])
 def test_tau_follows_growth(tau):
     assert post_xo_start.measure(run(tau=tau))["tau_us"] == pytest.approx(tau * 1e6, rel=0.03)
 
