@@ -5,16 +5,17 @@
 * coupling, bottom plate on xo
 xcc xo x sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* replica sets x at the input stage's own trip point, so the hysteresis stays
-* centred and the duty near 50 %
-xmpr vm vm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnr vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica holds x at the input stage's own trip point, so the hysteresis stays
+* centred and the duty near 50 %; 1 um length on both keeps their trip points
+* within a few millivolts
+xmpr vm vm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr vm vm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm vm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrb x vm vss sky130_fd_pr__res_xhigh_po_0p35 l=34
 
 * input stage; low vt pmos keeps gain at the trip point at 1.71 V
-xmp1 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 y x vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch; keeper length sets the hysteresis
 xmp2 z y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
