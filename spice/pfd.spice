@@ -28,7 +28,7 @@ xd4 d3n vss vss vdd vdd d4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xi4 d4 vss vss vdd vdd d4n sky130_fd_sc_hd__inv_1
 xd5 d4n vss vss vdd vdd d5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xi5 d5 vss vss vdd vdd d5n sky130_fd_sc_hd__inv_1
-xd6 d5n vss vss vdd vdd d6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xd6 d5n vss vss vdd vdd d6 sky130_fd_sc_hd__clkdlybuf4s25_1
 xi6 d6 vss vss vdd vdd busy_d sky130_fd_sc_hd__inv_1
 xfs busy_d idle pump_en vss vss vdd vdd short sky130_fd_sc_hd__dfrtp_1
 
