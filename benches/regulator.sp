@@ -22,12 +22,13 @@ xcload vreg vss sky130_fd_pr__cap_mim_m3_1 w={cside} l={cside}
 .ends ring_load
 
 * closed loop, window bottom, middle and top
+* about 0.5 kohm of source resistance, which adds 3 nv/rthz to the noise figure
 vsrc_a1 vc_a1 0 dc 0.75 ac 1
 vsrc_a2 vc_a2 0 dc 1.05 ac 1
 vsrc_a3 vc_a3 0 dc 1.35 ac 1
-xrc_a1 vc_a1 vctrl_a1 0 sky130_fd_pr__res_high_po_0p35 l=10
-xrc_a2 vc_a2 vctrl_a2 0 sky130_fd_pr__res_high_po_0p35 l=10
-xrc_a3 vc_a3 vctrl_a3 0 sky130_fd_pr__res_high_po_0p35 l=10
+xrc_a1 vc_a1 vctrl_a1 0 sky130_fd_pr__res_high_po_0p35 l=0.5
+xrc_a2 vc_a2 vctrl_a2 0 sky130_fd_pr__res_high_po_0p35 l=0.5
+xrc_a3 vc_a3 vctrl_a3 0 sky130_fd_pr__res_high_po_0p35 l=0.5
 xreg_a1 vctrl_a1 vreg_a1 reg_en iota_a1 vdd 0 regulator
 xreg_a2 vctrl_a2 vreg_a2 reg_en iota_a2 vdd 0 regulator
 xreg_a3 vctrl_a3 vreg_a3 reg_en iota_a3 vdd 0 regulator
@@ -137,6 +138,11 @@ let n_nv = onoise_spectrum * 1e9
 set noise_text = "$&n_nv"
 
 * tracking at both window ends, ring running
+* the loop breaks are shorted first: their huge l and c stall the transient
+foreach k b1 b2 b3
+  alter lbreak_$k = 1e-12
+  alter cinj_$k = 1e-18
+end
 op
 let vsup = v(vdd)
 set supply = "$&vsup"

@@ -4,9 +4,9 @@ xcore vctrl vreg vreg reg_en iota vdd vss regulator_core
 
 * the feedback input is a port of its own so that a testbench can open the loop there
 .subckt regulator_core vctrl vfb vreg reg_en iota vdd vss
-* tail mirror, 10 ua in, 60 ua tail
+* tail mirror, 10 ua in, 100 ua tail
 xmbias iota iota vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for mirror accuracy
-xmtail tail iota ten vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6x the diode
+xmtail tail iota ten vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10x the diode, for noise
 xmten ten reg_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little drop in series with the tail
 
 * input pair, low vt for the window bottom
