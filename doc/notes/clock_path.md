@@ -1,0 +1,66 @@
+# Clock path
+
+The clock path holds three blocks on kit standard cells and own transistors: the feedback counter (prog_counter) after div2, the glitch-free bypass multiplexer (bypass_mux) that picks the crystal or the PLL for the fabric, and the fabric root driver (out_buffer).
+
+| Block | Ports |
+|---|---|
+| prog_counter | cnt_clk ratio0 ratio1 ratio2 ratio3 fb_clk vdd vss |
+| bypass_mux | clk_ref clk_vco sel_pll gate clk_mux vdd vss |
+| out_buffer | clk_mux clk_fabric vdd vss |
+
+## Feedback counter
+
+The counter is a 4-bit synchronous down-counter of kit flip-flops (dfxbp_1, both outputs used) that counts from ratio to 0 and loads ratio again, so it divides cnt_clk by M = ratio + 1 for any M from 4 to 16. The decrement is one XNOR2 and two XOR2 with NOR borrows, and a MUX2 per bit selects the reload. The terminal count is registered one cycle early: a NOR4 detects a count of 1 and a dfxtp_2 holds the zero flag that selects the reload on the next edge. The longest path is q0, NOR3, XOR2, MUX2 into the next state.
+
+fb_clk comes straight from a dfxtp_4 that is set at counts 1 and 0, so it rises on the edge where the count goes from 1 to 0 and stays high for exactly two cnt_clk periods (counts 0 and ratio). The low phase is M - 2 periods. The rising edge is the one the PFD compares; the falling edge lies two cnt_clk periods later, clear of the rising edge for every M.
+
+There is no reset. A count above ratio counts down through 0 and reloads, and a zero flag that disagrees with the count causes at most two extra reloads, so every period after the first fb_clk rising edge is exactly M cnt_clk periods. A two-inverter clock tree (clkinv_2, clkinv_4) loads div2 with one small input and drives the six clock pins.
+
+## Bypass multiplexer
+
+Each clock has two negative-edge synchroniser flops (dfrtn_1) whose last output is that side's enable. The PLL side samples sel_pll AND NOT en_ref and the reference side samples NOT sel_pll AND NOT en_vco (NOR2 gates), so a side starts only after it has seen the other side's enable cleared. Both enables change on their own clock's falling edge, while the clock is low, so no pulse is cut. A NAND2 per side gates its clock with its enable and a third NAND2 merges the two. Each clock edge thus passes one series-n pull-down and one single-p pull-up, and the rise and fall delays nearly cancel. No AND, OR or buffer cell sits in the clock path.
+
+The gating NANDs see each clock through an inverter pair (inv_1, inv_2), one pair later than the flops see it. An enable that settles late in the low phase still arrives before the next rising edge at the NAND.
+
+gate low clears all four flops asynchronously, which holds clk_mux low. Because the clear is asynchronous, the pulse in flight when gate falls can be cut. gate is also the only way out of a power-up state in which a side's clock is not running.
+
+sel_pll must not change again until the switch it started has finished, which takes up to two reference periods plus two PLL periods each way. A change while the other side is still arming lets both enables be high for one reference period (see the failure log below). The controller changes sel_pll once per lock, far slower than this.
+
+## Output buffer
+
+Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. The last stage (p 90 um, n 40 um) gives 10-90 % edges near 100 ps into 0.5 pF at ss.
+
+## Testbenches
+
+The counter testbench (benches/counter.sp) drives cnt_clk from a pulse source through a kit inv_4 at 660 MHz when vdd is above 1.85 V (ff) and 420 MHz otherwise, which is 1.2 times half the ring's highest frequency at the corner (1100 MHz at ff, 700 MHz at tt and ss). Four counters run at ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16). For each, the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods within a quarter period. A missing edge counts as an error. counter_errors is the sum and counter_fmax_ok is 1 when it is 0.
+
+The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
+
+| Figure | Definition |
+|---|---|
+| min_pulse_ns | shortest complete high or low pulse of clk_fabric at vdd/2 over the whole run |
+| edge_ps | largest 10-90 % rise or fall time at clk_fabric |
+| skew_ps | mean rise delay minus mean fall delay, clk_vco to clk_fabric at vdd/2, inner edges of each PLL burst |
+
+The script fails unless it finds one burst of the PLL clock at the fabric root for each rising edge of sel_pll, so a multiplexer that does not switch cannot pass.
+
+## Results
+
+Schematic runs of `signoff sim signoff/pll.toml BENCH --corner C`:
+
+| Bench | Corner | Figures | Note |
+|---|---|---|---|
+| counter | ss | counter_errors = 0, counter_fmax_ok = 1 | 420 MHz, eight periods checked per M |
+| counter | ff | counter_errors = 0, counter_fmax_ok = 1 | 660 MHz, four periods checked per M |
+| mux | tt | min_pulse_ns = 0.898, edge_ps = 134, skew_ps = 13.0 | first out_buffer sizing (p 54 um, n 27 um) |
+| mux | ss | min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 | present out_buffer |
+
+A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
+
+## Failure log
+
+**Switch requested while the other side was arming.** The first multiplexer testbench raised sel_pll 5 ns before a reference falling edge on which en_ref was still being set (mux, tt, schematic). The PLL side saw en_ref low and enabled, then en_ref came high, and both clocks reached the fabric for one reference period (32 bursts of the PLL clock for 16 switches). The cross-coupling only sees the other side's enable, not its first flop. The fix was the documented rule that sel_pll holds until the switch has finished, and a testbench schedule with four reference periods a pair of switches.
+
+**Fabric edges too slow for ss.** The first out_buffer (last stage p 54 um, n 27 um) gave 134 ps edges into 0.5 pF at tt (mux, tt, schematic), which scaled to about 180 ps at ss. The last stage was raised to p 90 um and n 40 um with the earlier stages at a taper of about 3.3, which gave 116 ps (mux, ss, schematic).
+
+**Comparison in the counter deck.** In the ngspice control language `<` redirects input, so a first counter deck printed an empty counter_fmax_ok and its error test could not be trusted (counter, tt, schematic). The deck now compares with `lt` and `gt`.
