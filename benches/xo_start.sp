@@ -28,7 +28,7 @@ adac [d_boost] [boost_u] release_dac
 xbuf boost_u 0 0 vdd vdd boost sky130_fd_sc_hd__buf_2
 cboost boost 0 10f
 
-* keeping only the written vectors saves about a tenth of the run time
+* keep only the vectors written out
 .save v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
 
 .option method=trap

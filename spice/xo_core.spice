@@ -16,9 +16,9 @@ xmp1 xo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=16 ad=2.9 as=2.9 pd=
 
 * the load current follows boost with a time constant of about 10 us, slow
 * against the self-bias loop, so xi tracks the falling current at release
-xrf1 pd pr vss sky130_fd_pr__res_xhigh_po_0p35 l=170
-xrf2 pr pg vss sky130_fd_pr__res_xhigh_po_0p35 l=170
-xcf pg vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xrg1 pd pr vss sky130_fd_pr__res_xhigh_po_0p35 l=170
+xrg2 pr pg vss sky130_fd_pr__res_xhigh_po_0p35 l=170
+xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * amplifier, 0.5 um length for output resistance
 xmna xo xi vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -30,7 +30,7 @@ xrb xi xo vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xc1 xi vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 xc2 xo vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 
-* boost capacitors, 3.5 pF each; 15 ohm switches keep their q above 50
+* boost capacitors, 3.5 pF each; switches of about 15 ohm keep their q above 50
 xc3 xi si sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 xc4 xo so sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 xms1 si boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -33,10 +33,10 @@ Figures are from the schematic. xo_rn and xo_start were run with `--samples 0`, 
 | rn_boost_ohm | 746 | 734 | 677 | 350 (design aim 600 at ss) |
 | growth_ratio | 1.89 | 2.42 | 1.36 | 2, stretch |
 | growth_ratio_gm | 1.43 | 1.19 | 1.69 | |
-| release_us | 306 | 309 | 334 | 1000 |
-| tau_us | 28.9 | 29.5 | 32.2 | |
-| clk_ref_period_max_ns | 62.58 | 62.67 | 62.60 | 70 |
-| clk_ref_pulse_min_ns | 29.1 | 27.8 | 28.4 | 25 |
+| release_us | 306 | 316 | 347 | 1000 |
+| tau_us | 28.9 | 29.5 | 32.1 | |
+| clk_ref_period_max_ns | 62.58 | 62.58 | 62.59 | 70 |
+| clk_ref_pulse_min_ns | 29.1 | 28.1 | 28.3 | 25 |
 | comp_threshold_mv | 70 | 60 | 90 | 50 to 100 |
 | comp_duty_min_pct / max_pct | 50.2 / 52.9 | 48.4 / 48.6 | 51.8 / 57.2 | 40 to 60 |
 
@@ -44,7 +44,7 @@ With 8 mismatch samples at tt the comparator threshold lies between 70 and 90 mV
 
 An operating-point run of xo_core with 10 uA into ixo (scratch deck, schematic) gave 50 uA steady and 630 uA in boost at tt, 52 and 656 uA at ss, and 53 and 653 uA at ff. The steady figure is above the 27 uA of the mirror ratio because the load PMOS sits at a higher drain-source voltage than its diode. The same scratch deck started bias from supply ramps of 10 ns, 1 us and 1 ms at all three corners.
 
-An xo_start run took 5.1 to 7.3 min of CPU at tt (two runs on a shared machine), about 6.5 min at ss and about 7.5 min at ff (1.04 ns maximum step, trap). Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start.
+An xo_start run took 5.1 to 7.3 min of CPU at tt (two runs on a shared machine), 5.2 to 6.5 min at ss and 6.6 min at ff (1.04 ns maximum step, trap). Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start.
 
 The comparator's edge jitter has not been simulated.
 
