@@ -29,9 +29,9 @@ Figures are from the schematic. xo_rn and xo_start were run with `--samples 0`, 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | rn_steady_ohm | 423 | 339 | 513 | 180 (design aim 250 at ss) |
-| rn_gm_only_ohm | 539 | 628 | 425 | |
-| rn_boost_ohm | 746 | 734 | 677 | 350 (design aim 600 at ss) |
-| growth_ratio | 1.89 | 2.42 | 1.36 | 2, stretch |
+| rn_gm_only_ohm | 542 | 628 | 425 | |
+| rn_boost_ohm | 747 | 734 | 677 | 350 (design aim 600 at ss) |
+| growth_ratio | 1.90 | 2.42 | 1.36 | 2, stretch |
 | growth_ratio_gm | 1.43 | 1.19 | 1.69 | |
 | release_us | 306 | 316 | 347 | 1000 |
 | tau_us | 28.9 | 29.5 | 32.1 | |
