@@ -25,24 +25,32 @@ N = 32
 RATIO = 15
 F_TARGET = N * F_REF
 
-# mid-window frequency of each band (code 0 to 7) in MHz and the ring gain at
-# mid-window in natural log of frequency per volt, from the bands bench
-# (schematic) as recorded in doc/notes/ring.md
+# mid-window frequency of each band (code 0 to 7) in MHz, and the ring gain
+# near 512 MHz in natural log of frequency per volt; regulator, ring, level
+# shifter and div2 at vctrl 1.0, 1.05 and 1.1 V (schematic)
 BAND_MID_MHZ = {
-    "tt": [262, 297, 337, 379, 431, 481, 531, 579],
-    "ss": [196, 222, 252, 283, 322, 359, 397, 432],
-    "ff": [327, 371, 421, 473, 538, 601, 663, 723],
+    "tt": [224.9, 248.7, 277.7, 314.2, 360.2, 421.6, 503.2, 604.1],
+    "ss": [179.2, 199.1, 223.7, 254.2, 296.7, 348.2, 417.0, 486.1],
+    "ff": [305.7, 335.8, 372.4, 417.2, 474.3, 546.9, 643.1, 766.0],
 }
-RING_GAIN_PER_V = {"tt": 1.1, "ss": 1.2, "ff": 1.0}
+RING_GAIN_PER_V = {"tt": 1.48, "ss": 1.19, "ff": 1.49}
 WINDOW_MIDDLE = 1.05
+
+# the ring runs 1.7 % slower in the loop than in the bands bench (heavier clk_vco
+# load), and the preset leaves 0.56 of the filter's start offset from its target (7/12 of
+# vdd) when the pump is enabled; both from the loop run at tt (schematic)
+LOOP_SLOWDOWN = 0.983
+PRESET_REMAINS = 0.56
+PRESET_FRACTION = 7 / 12
 
 # crystal arm current at the start, peak; the run starts at the current's peak
 ARM_CURRENT = 0.25e-3
 RM = 60.0
 
-STOP_CYCLES = 160
-STEPS_PER_VCO_CYCLE = 45
+STOP_CYCLES = 72
+STEPS_PER_VCO_CYCLE = 40
 SUPPLY_OHM = 0.1
+PROGRESS_STEP = 0.5e-6
 FABRIC_LOAD = 0.5e-12
 POR_CYCLES = 1.5
 
@@ -66,14 +74,16 @@ def setting(name):
     return value
 
 
-def choose_band(corner):
+def choose_band(corner, vdd):
     if corner not in BAND_MID_MHZ:
         fail(f"no band table for corner {corner}")
     mids = BAND_MID_MHZ[corner]
     band = min(range(len(mids)), key=lambda code: abs(mids[code] * 1e6 - F_TARGET))
     gain = RING_GAIN_PER_V[corner]
-    v_lock = WINDOW_MIDDLE + math.log(F_TARGET / (mids[band] * 1e6)) / gain
-    return band, mids[band], v_lock
+    v_lock = WINDOW_MIDDLE + math.log(F_TARGET / (mids[band] * 1e6 * LOOP_SLOWDOWN)) / gain
+    v_preset = PRESET_FRACTION * vdd
+    v_start = v_preset + (v_lock - v_preset) / PRESET_REMAINS
+    return band, mids[band], v_lock, v_start
 
 
 def ngspice(deck, folder, name):
@@ -81,11 +91,11 @@ def ngspice(deck, folder, name):
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation interrupted|aborted).*$", text)
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|interrupted due to error|aborted).*$", text)
     trouble = [line for line in trouble if "measure" not in line.lower()]
     if done.returncode != 0 or trouble:
         fail(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3]) + f" (see {folder / name}.log)")
@@ -119,7 +129,7 @@ print v(xi) v(xo)
     return found["xi"], found["xo"]
 
 
-def loop_deck(header, netlist, folder, vdd, band, v_lock, v_xi):
+def loop_deck(header, netlist, folder, vdd, band, v_start, v_xi):
     ctrl = (ROOT / "benches" / "ctrl_loop.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "ctrl_loop.spice").write_text(ctrl)
 
@@ -163,14 +173,29 @@ xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ra
 xcrystal xi xo crystal
 cfabric clk_fabric 0 {FABRIC_LOAD}
 
-* start: crystal at its arm current peak, filter at the lock voltage of band {band}
+* start: crystal at its arm current peak, filter above the lock voltage of band {band}
+* by what the preset takes off before the pump is enabled
 .ic v(xi)={v_xi:.6f} v(xcrystal.mb)={v_arm:.6f}
-.ic v(xpll.vctrl)={v_lock:.4f} v(xpll.xloop_filter.zero)={v_lock:.4f}
+.ic v(xpll.vctrl)={v_start:.4f} v(xpll.xloop_filter.zero)={v_start:.4f}
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
+* the bridges and d_cosim would cut trtol to 1 for the whole circuit, which halves the
+* time step with no gain in accuracy at this maximum step
+set xtrtol=7
+stop when time > {PROGRESS_STEP:.3e}
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
+let mark = {PROGRESS_STEP:.3e}
+while mark < {stop - PROGRESS_STEP:.6e}
+  echo progress $&mark
+  let mark = mark + {PROGRESS_STEP:.3e}
+  delete all
+  stop when time > $&mark
+  resume
+end
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {folder}/loop.txt {signals} i(vsupply)
@@ -187,13 +212,14 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    band, f_mid, v_lock = choose_band(corner)
-    log(f"loop: corner {corner}, band {band} ({f_mid} MHz at mid-window), control preset {v_lock:.3f} V")
+    band, f_mid, v_lock, v_start = choose_band(corner, vdd)
+    log(f"loop: corner {corner}, band {band} ({f_mid} MHz at mid-window), lock near {v_lock:.3f} V, "
+        f"filter starts at {v_start:.3f} V")
 
     v_xi, v_xo = crystal_bias(header, netlist, folder)
     log(f"loop: crystal bias xi {v_xi:.3f} V, xo {v_xo:.3f} V")
 
-    deck = loop_deck(header, netlist, folder, vdd, band, v_lock, v_xi)
+    deck = loop_deck(header, netlist, folder, vdd, band, v_start, v_xi)
     _, cpu = ngspice(deck, folder, "loop")
     log(f"loop: ngspice cpu time {cpu:.0f} s")
     (folder / "cpu_seconds.txt").write_text(f"{cpu:.1f}\n")
