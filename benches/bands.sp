@@ -164,6 +164,7 @@ while k < 8
   let hi = freq[k * 5 + 4]
   let mid = freq[k * 5 + 2]
   let gain = ln(freq[k * 5 + 3] / freq[k * 5 + 1]) / 0.1
+  echo "band $&k at mid-window: $&mid mhz, gain $&gain per volt"
   if hi / lo < tune_min
     let tune_min = hi / lo
   end

@@ -1,0 +1,80 @@
+# Ring oscillator and its path
+
+## Lock point at 512 MHz
+
+Figures are from the bands testbench (`signoff sim signoff/pll.toml bands`, schematic). The control voltage for 512 MHz is interpolated between the bench points, and the gain is d(ln f)/d(vctrl) by a ±50 mV step about mid-window.
+
+| corner | band | vctrl for 512 MHz | band's mid-window frequency | ring gain at mid-window, this band | Kvco at 512 MHz |
+|---|---|---|---|---|---|
+| tt | 6 | 1.06 V | 505 MHz | 1.45 | 740 MHz/V |
+| ss | 7 | 1.09 V | 492 MHz | 1.19 (least of the bands) | 610 MHz/V |
+| ff | 5 | 1.01 V | 546 MHz | 1.47 | 755 MHz/V |
+
+The control voltage is interpolated linearly between the bench points, so it is good to about 30 mV. The ss run kept only the summary figures. Band 7 is the only band above 465 MHz there, and its gain is taken as the least over the bands, which band 7 has at tt and ff. Over the bands the mid-window gain runs from 1.23 to 1.77 per volt at tt, 1.19 to 1.88 at ss and 1.19 to 1.68 at ff, above the plan's 0.8 to 1.2, so the loop must be derived from these measured values and not from 17.6 MHz/V.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band_low_mhz | 104 | 89 | 143 |
+| band_high_mhz | 796 | 645 | 1000 |
+| band_overlap_pct | 80.6 | 75.6 | 79.1 |
+| mid_fast_mhz | 603 | 492 | 761 |
+| mid_slow_mhz | 228 | 189 | 308 |
+| mid_span | 2.64 | 2.60 | 2.47 |
+| mid_step_pct | 19.3 | 19.2 | 18.8 |
+| tune_min | 2.52 | 2.35 | 2.46 |
+| gain_mid_min_per_v | 1.23 | 1.19 | 1.19 |
+| gain_mid_max_per_v | 1.77 | 1.88 | 1.68 |
+| duty_min_pct | 42.0 | 33.9 | 46.7 |
+| duty_max_pct | 48.4 | 45.4 | 50.3 |
+| div2_ok | 1 | 1 | 1 |
+
+With mismatch (bands, tt, 8 samples, schematic) the least band overlap is 80.3 % and the least duty cycle 40.8 %. That run had a 100 µm pass device in the regulator, since returned to 60 µm, and the nominal tt figures of the two runs differ by under 0.5 %. The regulator testbench gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reg_bw_mhz | 121 | 69 | 196 |
+| reg_pm_deg | 65.2 | 71.7 | 62.9 |
+| dropout_v | 0.236 | 0.316 | 0.256 |
+| track_err_mv | 9.1 | 15.7 | 7.0 |
+| noise_nv_rthz | 11.0 | 14.7 | 8.7 |
+
+The extracted ring will run at 0.45 to 0.8 of these frequencies. At ss the fastest band then falls below 465 MHz at mid-window, so the ring needs more speed before layout.
+
+## Design
+
+Five inverter stages run on vreg. Each stage is a low-Vt inverter (nfet_01v8_lvt 14/0.15, pfet_01v8_lvt 28/0.35) with a 0.7 kΩ high-resistance poly resistor between each drain and the output. The resistors carry most of the stage's drive, so the current rises nearly linearly with vreg above threshold and the gain stays near 1.2 to 1.8 per volt. Minimum lengths are used because the ring needs all its speed to reach 465 MHz at mid-window at ss, and the band plan leaves no room for twice the minimum length.
+
+Each stage output carries a binary bank of MIM capacitors (27, 54 and 108 fF) switched to ground by standard NMOS devices. Inverters on vdd drive the switch gates, so a low band bit switches its capacitors in. The switches are narrow and 0.25 µm long on purpose. Their resistance makes a capacitor weigh less in the fast bands, whose edges are short against the switch time constant, and this evens the band steps of a binary bank (the largest step at tt is 19 %).
+
+tap_a and tap_b are the outputs of stages 1 and 2. Their phases differ by 216°.
+
+## Bands at tt
+
+| band | 0.75 V | 1.05 V | 1.35 V |
+|---|---|---|---|
+| 0 | 104 | 228 | 344 |
+| 1 | 115 | 252 | 380 |
+| 2 | 129 | 281 | 419 |
+| 3 | 147 | 317 | 470 |
+| 4 | 170 | 368 | 542 |
+| 5 | 196 | 425 | 615 |
+| 6 | 240 | 505 | 706 |
+| 7 | 315 | 603 | 796 |
+
+Frequencies are of clk_vco in MHz (bands, tt, schematic). doc/plots/bands_tt.png shows the same points and is made by `python3 scripts/plot_bands.py <run folder>/bands.csv`.
+
+## Level shifter and divider
+
+The level shifter couples each tap through a 100 fF MIM capacitor into an inverter on vdd that a 230 kΩ poly resistor holds at its own trip point. A cross-coupled inverter pair ties the two paths together, and a second stage and a driver follow. The divider is a true single-phase clock flip-flop whose inverted output is fed back to its data input, followed by an inverter.
+
+## Design failures
+
+- A ring of plain low-Vt inverters (ring alone on an ideal supply, tt, schematic) had a gain of about 1.9 per volt between 1.05 and 1.35 V and about 2.6 per volt below, because the nfet_01v8_lvt at 0.15 µm sits near 0.55 V threshold. Series poly resistors in each stage brought the gain at mid-window down to about 1.25 for the fastest band, at a cost in speed.
+- Band switch drivers on vreg instead of vdd lowered the mid-window gain of the capacitor-loaded bands to 0.6 to 1.0 per volt (ring alone, tt, schematic), but at 0.75 V the switches were nearly off and band 0 ran faster than at 1.05 V. The tuning curve was not monotonic, so the drivers went back to vdd.
+- Binary switch widths at 0.15 µm length gave band steps up to 25 % at tt (ring alone, schematic). Narrow 0.25 µm switches brought the largest step to 20 %.
+- A 2 ns coupling time constant in the level shifter (bands, tt, schematic) read the slow bands at 0.75 V about 2.6 times too fast, because the high-pass filter let the slow tap edges cross the trip point more than once. The time constant is now 23 ns.
+- The clk_vco duty cycle is 42 to 48 % at tt (bands, tt, schematic), below the 48 % limit at every point. The cross-coupled pair is too weak to average the two taps fully. Keepers as strong as the input inverters moved it to 44 to 50 % but stopped the slowest band at 0.75 V, so they were not kept. This is open.
+- Regulator noise read 17.4 nV/√Hz at 1 MHz (regulator, tt, schematic) with a 60 µA tail, 12 nV/√Hz of it from the 9.3 kΩ resistor that fed vctrl in the testbench. The tail is now 100 µA and the testbench feeds the closed-loop regulators through 0.5 kΩ.
+- The divider check first asked for cnt_clk within 0.5 % of half of clk_vco (bands, tt, schematic) and failed, although the divider divided by two everywhere. Over windows of one to three divider periods the ring is still settling, so the check now allows 5 %, far below the third that a wrong ratio would give.
+- At ss the dropout is 0.316 V (regulator, ss, schematic), over the 0.3 V limit. A 100 µm pass device made it 0.343 V, so the limit is the OTA output, which cannot pull the pass gate below the tail node (about vctrl minus 0.45 V). A folded or PMOS-input stage is needed. This is open.
+- The regulator testbench's transient stopped on a too-small time step (regulator, tt, schematic) because the 1 MH and 1 F loop-break elements of the open-loop regulators stayed in the circuit. They are now shorted before the transient.
