@@ -7,20 +7,15 @@ vdd vdd 0 {vdd}
 vres rtop 0 0.28
 xres rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=29
 
-* dc: up held on and dn held on, both outputs on one swept window source
+* dc: up held on, then dn held on, in one pump so that both see the same iref
 vwin vwin 0 1.05
-vmu vwin vcu 0
-vmd vwin vcd 0
-
-xrefu irefu vdd 0 pump_ref
-rupu upu vdd 100
-rdnu dnu 0 100
-xcpu upu dnu irefu vcu vdd 0 charge_pump
-
-xrefd irefd vdd 0 pump_ref
-rupd upd 0 100
-rdnd dnd vdd 100
-xcpd upd dnd irefd vcd vdd 0 charge_pump
+vmc vwin vcc 0
+vup up_src 0 {vdd}
+vdn dn_src 0 0
+xrefc irefc vdd 0 pump_ref
+rupc up_src upc 100
+rdnc dn_src dnc 100
+xcpc upc dnc irefc vcc vdd 0 charge_pump
 
 * pump disabled behind the pfd
 xrefl irefl vdd 0 pump_ref
@@ -68,10 +63,15 @@ ren en_src en 100
 .control
 set num_threads=1
 
-* window sweep
+* window sweeps, up held on and then dn held on
 dc vwin 0.75 1.35 0.3
-let iup = -i(vmu)
-let idn = i(vmd)
+let iupw = -i(vmc)
+let vhigh = v(vdd)[0]
+alter vup dc = 0
+alter vdn dc = $&vhigh
+dc vwin 0.75 1.35 0.3
+let idn = i(vmc)
+let iup = dc1.iupw
 let mmv = 200*abs(iup - idn)/(iup + idn)
 let mm = vecmax(mmv)
 let icp = iup[1]*1e6
