@@ -64,3 +64,5 @@ A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_
 **Fabric edges too slow for ss.** The first out_buffer (last stage p 54 um, n 27 um) gave 134 ps edges into 0.5 pF at tt (mux, tt, schematic), which scaled to about 180 ps at ss. The last stage was raised to p 90 um and n 40 um with the earlier stages at a taper of about 3.3, which gave 116 ps (mux, ss, schematic).
 
 **Comparison in the counter deck.** In the ngspice control language `<` redirects input, so a first counter deck printed an empty counter_fmax_ok and its error test could not be trusted (counter, tt, schematic). The deck now compares with `lt` and `gt`.
+
+**Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. Splitting it into shorter runs, or preset synchroniser states, is still open.
