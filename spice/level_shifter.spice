@@ -1,44 +1,58 @@
 .subckt level_shifter tap_a tap_b clk_vco vdd vss
-* each tap is coupled into an inverter held at its own trip point, so the vreg-level
-* swing switches a vdd-level stage at the tap's mean
-xca tap_a ga sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, far above the gate load
-xcb tap_b gb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, far above the gate load
-xra ga xa vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 230 kohm, 23 ns with the coupling cap, well below the slowest band
-xrb gb xb vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 230 kohm, 23 ns with the coupling cap, well below the slowest band
+* bias
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt keeps the current steady from 1.71 to 1.89 v
+xrb pb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 120 kohm, 10 ua
 
-* input inverters
-xmpa xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip near vdd/2
-xmna xa ga vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip near vdd/2
-xmpb xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip near vdd/2
-xmnb xb gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip near vdd/2
+* the taps are compared with each other, not with a threshold, so each edge falls where a
+* rising tap crosses a falling one and the ring's own rise and fall times drop out.
+* comparator a is high when tap_a is above tap_b, comparator b is its mirror image
+xmta sa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5x bias, slews oa in about 0.1 ns
+xm1a da tap_a sa sa sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt for a 0.37 v tap common mode, small tap load
+xm2a oa tap_b sa sa sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt for a 0.37 v tap common mode, small tap load
+xm3a da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, short for a fast diode node
+xm4a oa da vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror, short for a fast diode node
+xmtb sb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as comparator a
+xm1b db tap_b sb sb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as comparator a
+xm2b ob tap_a sb sb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as comparator a
+xm3b db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as comparator a
+xm4b ob db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as comparator a
+
+* inverters
+xmpxa xa oa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on oa
+xmnxa xa oa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on oa
+xmpxb xb ob vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on ob
+xmnxb xb ob vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on ob
 
 * cross-coupled pair
-* the two paths are forced to switch together, so each clock edge sits midway between a
-* rising edge of one tap and a falling edge of the other and the duty cycle is 50 % whatever
-* the ring's own rise and fall times
-xmkpa xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weaker than the input inverters
-xmkna xb xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weaker than the input inverters
-xmkpb xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weaker than the input inverters
-xmknb xa xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weaker than the input inverters
+* both comparators lag the same way on the same edge, so tying xa and xb together puts
+* each edge midway between a rising edge of one path and a falling edge of the other
+xmkpa xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ near the inverters, averages without holding
+xmkna xb xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ near the inverters, averages without holding
+xmkpb xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ near the inverters, averages without holding
+xmknb xa xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ near the inverters, averages without holding
 
-* second stage, cross-coupled again
-xmp2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout about 3
-xmn2a ya xa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 3
-xmp2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ balances xa and xb
-xmn2b yb xb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balances xa and xb
-xmk2pa yb ya vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weaker than the stage
-xmk2na yb ya vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weaker than the stage
-xmk2pb ya yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weaker than the stage
-xmk2nb ya yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weaker than the stage
+* second stage
+xmp2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout about 2
+xmn2a ya xa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout about 2
+xmp2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout about 2
+xmn2b yb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout about 2
 
 * output driver
-xmpo clk_vco yb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives div2, the multiplexer and 250 um of wire
-xmno clk_vco yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives div2, the multiplexer and 250 um of wire
-* dummy load on ya to match yb
-xmpd vss ya vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the driver's gate load
-xmnd vdd ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the driver's gate load
+xmpo clk_vco yb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives div2, the multiplexer and 250 um of wire
+xmno clk_vco yb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives div2, the multiplexer and 250 um of wire
+
+* gate load on ya to match yb
+* the drains sit on the rails, so the dummy draws no current
+xmpd vdd ya vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the driver
+xmnd vss ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the driver
 
 * wire loads
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_da da vss 1f
+cw_db db vss 1f
+cw_oa oa vss 1f
+cw_ob ob vss 1f
 cw_xa xa vss 1f
 cw_xb xb vss 1f
 cw_ya ya vss 1f
