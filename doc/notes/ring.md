@@ -78,3 +78,30 @@ The level shifter couples each tap through a 100 fF MIM capacitor into an invert
 - The divider check first asked for cnt_clk within 0.5 % of half of clk_vco (bands, tt, schematic) and failed, although the divider divided by two everywhere. Over windows of one to three divider periods the ring is still settling, so the check now allows 5 %, far below the third that a wrong ratio would give.
 - At ss the dropout is 0.316 V (regulator, ss, schematic), over the 0.3 V limit. A 100 µm pass device made it 0.343 V, so the limit is the OTA output, which cannot pull the pass gate below the tail node (about vctrl minus 0.45 V). A folded or PMOS-input stage is needed. This is open.
 - The regulator testbench's transient stopped on a too-small time step (regulator, tt, schematic) because the 1 MH and 1 F loop-break elements of the open-loop regulators stayed in the circuit. They are now shorted before the transient.
+
+## Level shifter with tap comparators
+
+The level shifter now compares tap_a with tap_b instead of holding each tap against a trip point, and it replaces the capacitively coupled design above. Two PMOS comparators run from vdd, each with a low-Vt input pair (pfet_01v8_lvt 1/0.35 µm, chosen because the tap common mode falls to 0.37 V at the bottom of the control window) and an NMOS mirror load. One output is high when tap_a is above tap_b and the other has its inputs swapped. An edge of clk_vco therefore falls where a rising tap crosses a falling one, and the ring's own rise and fall times drop out. Both comparators lag in the same way on the same edge, so their inverted outputs are tied together by a cross-coupled inverter pair, which places each edge between a rising edge of one path and a falling edge of the other. A second stage and the output driver follow. A 10 µA branch (a pfet_01v8_lvt diode and a 120 kΩ poly resistor) biases the two 80 µA tails. No device of the level shifter is held at its trip point, so there is no static crowbar current.
+
+Each tap is loaded by two 1/0.35 µm gates. That costs the ring about 2 % of its frequency, and the fastest band at ss falls from 492 to 479 MHz at mid-window.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| duty_min_pct | 49.5 | 48.8 | 49.9 |
+| duty_max_pct | 50.6 | 50.2 | 51.1 |
+| band_low_mhz | 102 | 86 | 141 |
+| band_high_mhz | 785 | 634 | 989 |
+| band_overlap_pct | 80.3 | 77.2 | 78.9 |
+| mid_fast_mhz | 593 | 479 | 751 |
+| mid_slow_mhz | 223 | 178 | 302 |
+
+Figures are from the bands testbench (schematic). The lock point table above was measured with the earlier level shifter. With mismatch (bands, tt, 8 samples, schematic) the duty cycle runs from 48.8 to 52.4 %. The level shifter draws about 115 µA at 100 MHz, 200 to 206 µA at 494 to 529 MHz and 260 µA at 785 MHz at tt, most of it the two tails and the clk_vco load.
+
+### Design failures of the level shifter
+
+- The first cut's dummy load on ya had its PMOS drain on vss and its NMOS drain on vdd, so one of the two always conducted and the level shifter drew 1.75 mA at every point (a copy of the bands testbench with the level shifter on its own supply, tt, schematic). The dummy is now a pair of gate loads whose drains sit on their own rails.
+- pfet_01v8_lvt has no model below 0.35 µm length, so a 0.15 µm input pair stopped the same copy at the netlist. The input pair is 0.35 µm long.
+- A bias diode of standard pfet_01v8 sat at 1.18 V source-gate voltage and left 23 µA in each tail. The comparator outputs then rose slowly, and the duty cycle reached 52.9 % at 904 MHz (the same copy, ff, band 7 at 1.35 V, schematic). With the bias and tails on pfet_01v8_lvt it was 51.5 %.
+- Minimum-size inverters, cross-coupled pair and mirrors gave 48.2 to 57.3 % with mismatch (bands, tt, 8 samples, schematic) against 50.2 to 51.2 % without. Their threshold mismatch moved the instant at which the cross-coupled pair settled between the two paths. Doubling their length and width, raising the tails to 80 µA and the output change below brought eight samples to 49.3 to 52.5 % (the same copy, tt, bands 0, 4 and 7, schematic). The longer devices delayed the rising edge of clk_vco by about 2 % of the period at the fastest point, which a wider output pull-up (8 µm) and a wider xmn2b (1.5 µm) restore.
+- With mismatch the bands testbench still gives up to 52.4 % (bands, tt, 8 samples, schematic), over the 52 % limit in two samples. This is open. The spread comes from the cross-coupled stage, so a larger stage or a slow duty-correcting loop is the next step.
+- A scratch deck run without the start-up file that signoff gives ngspice (`set ngbehavior=hsa`) drew a much smaller mismatch and read 50.4 % where the bench read 54.7 % (seed 5, tt, band 4 at 1.05 V). Scratch decks must use the same start-up file.
