@@ -103,5 +103,5 @@ Figures are from the bands testbench (schematic). The lock point table above was
 - pfet_01v8_lvt has no model below 0.35 µm length, so a 0.15 µm input pair stopped the same copy at the netlist. The input pair is 0.35 µm long.
 - A bias diode of standard pfet_01v8 sat at 1.18 V source-gate voltage and left 23 µA in each tail. The comparator outputs then rose slowly, and the duty cycle reached 52.9 % at 904 MHz (the same copy, ff, band 7 at 1.35 V, schematic). With the bias and tails on pfet_01v8_lvt it was 51.5 %.
 - Minimum-size inverters, cross-coupled pair and mirrors gave 48.2 to 57.3 % with mismatch (bands, tt, 8 samples, schematic) against 50.2 to 51.2 % without. Their threshold mismatch moved the instant at which the cross-coupled pair settled between the two paths. Doubling their length and width, raising the tails to 80 µA and the output change below brought eight samples to 49.3 to 52.5 % (the same copy, tt, bands 0, 4 and 7, schematic). The longer devices delayed the rising edge of clk_vco by about 2 % of the period at the fastest point, which a wider output pull-up (8 µm) and a wider xmn2b (1.5 µm) restore.
-- With mismatch the bands testbench still gives up to 52.4 % (bands, tt, 8 samples, schematic), over the 52 % limit in two samples. This is open. The spread comes from the cross-coupled stage, so a larger stage or a slow duty-correcting loop is the next step.
+- With mismatch the bands testbench still gives up to 52.4 % (bands, tt, 8 samples, schematic), over the specification's 52 % in two samples. This is open. In sample 5 of the minimum-size version the two comparator outputs had nearly equal duty cycles and the split appeared after the cross-coupled stage, so a larger stage or a slow duty-correcting loop is the next step.
 - A scratch deck run without the start-up file that signoff gives ngspice (`set ngbehavior=hsa`) drew a much smaller mismatch and read 50.4 % where the bench read 54.7 % (seed 5, tt, band 4 at 1.05 V). Scratch decks must use the same start-up file.
