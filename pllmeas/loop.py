@@ -40,14 +40,13 @@ def measure(data, level, voltage, current, window_cycles=16):
     if locked < pump_on:
         raise ValueError("locked rises before pump_en")
 
-    # first comparison after the pump is enabled
-    first = ref[ref > pump_on]
-    if first.size == 0:
-        raise ValueError("no reference edge after pump_en")
-    paired = np.flatnonzero(np.isclose(ref_times, first[0], rtol=0, atol=1e-15))
-    if paired.size == 0:
-        raise ValueError("no feedback edge within half a period of the first comparison")
-    step = errors[paired[0]]
+    # the detector is held reset until pump_en, so its first comparison is
+    # between the first edges of each input after that, however far apart
+    first_ref = ref[ref > pump_on]
+    first_fb = fb[fb > pump_on]
+    if first_ref.size == 0 or first_fb.size == 0:
+        raise ValueError("no reference or feedback edge after pump_en")
+    step = first_fb[0] - first_ref[0]
 
     # lock window
     window_start, window_end = ref[-window_cycles - 1], ref[-1]

@@ -78,6 +78,13 @@ def test_figures_of_a_known_run():
     assert figures["f_vco_mhz"] == pytest.approx(512.0, rel=1e-6)
 
 
+def test_step_is_the_first_pair_after_pump_en():
+    # feedback 40 ns ahead: the detector pairs it with the next reference edge
+    data = run(first_error=-40e-9)
+    result = loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
+    assert result["step_signed"] == pytest.approx(-40e-9, abs=1e-12)
+
+
 def test_step_sign_when_feedback_early():
     result = loop.measure(run(first_error=-4e-9), VDD / 2, "vdd", "i(vsupply)")
     assert result["step"] == pytest.approx(4e-9, abs=1e-12)

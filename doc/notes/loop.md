@@ -1,0 +1,88 @@
+# Closed loop
+
+## Top level
+
+spice/pll_top.spice wires the fourteen leaf blocks by their port lists. It holds no devices other than the wire loads between blocks, at about 1 fF per 10 um of estimated route.
+
+| net | from | to | load |
+|---|---|---|---|
+| ixo | bias | xo_core | 30 fF |
+| iota | bias | regulator | 25 fF |
+| iref | pump_ref | charge_pump | 10 fF |
+| clk_ref | xo_comparator | pfd, bypass_mux, logic | 40 fF |
+| up, dn | pfd | charge_pump | 5 fF each |
+| near | pfd | logic | 10 fF |
+| vctrl | charge_pump, loop_filter | regulator | 20 fF |
+| vreg | regulator | ring | 15 fF |
+| tap_a, tap_b | ring | level_shifter | 5 fF each |
+| clk_vco | level_shifter | div2, bypass_mux | 25 fF |
+| cnt_clk | div2 | prog_counter | 10 fF |
+| fb_clk | prog_counter | pfd, logic | 25 fF |
+| clk_mux | bypass_mux | out_buffer | 5 fF |
+
+The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
+
+## Closed-loop run
+
+benches/loop.py builds one deck per corner from the corner's header, the leaf cells, pll_top, the crystal model and the co-simulated logic (benches/ctrl_loop.spice), and runs it in ngspice. Every block is on transistors. The supply is fed through 0.1 ohm, and por_n, the band and the ratio presets come from sources through 1 kohm. The ratio is 15 (M = 16, N = 32).
+
+The band is the one whose mid-window frequency is nearest 512 MHz at the corner. The table in the script comes from regulator, ring, level shifter and div2 run at vctrl 1.0, 1.05 and 1.1 V (schematic):
+
+| corner | band | mid-window | gain near 512 MHz | lock voltage used |
+|---|---|---|---|---|
+| tt | 6 | 503.2 MHz | 1.48 /V | 1.073 V |
+| ss | 7 | 486.1 MHz | 1.19 /V | 1.108 V |
+| ff | 5 | 546.9 MHz | 1.49 /V | 1.017 V |
+
+The logic asserts preset for two reference cycles, and the loop filter's preset pulls both capacitors towards 7/12 of vdd through about 1 kohm in that time. The filter therefore starts above (or below) the lock voltage by the offset that the preset takes off, so that vctrl is near the lock voltage when pump_en rises. The phase error at the first comparison comes from the counter's start state and the ring's start, and is measured.
+
+The crystal starts at the peak of a 0.25 mA arm current. ngspice holds .ic nodes during the operating point and carries no current through a series L-C arm, so the script first finds the amplifier's bias point (xi) in a short operating-point run, then holds xi and the far end of lm apart by rm times the current. That current is in lm at t = 0 and the oscillation starts at full amplitude (about 0.2 V peak at xi, growing slowly because the steady amplitude is higher).
+
+The run lasts 96 reference cycles (6 us) with trap and a maximum step of 1/40 of the 512 MHz period. The waveforms are written by wrdata into the run folder (loop.txt) and measured by pllmeas.loop:
+
+| figure | definition |
+|---|---|
+| step_ns | magnitude of the first fb_clk rising edge after pump_en minus the first clk_ref rising edge after it (the detector's first comparison, since pump_en low holds it reset) |
+| phase_error_ps | largest magnitude of the phase error over the last 16 reference cycles |
+| min_pulse_ns | shortest high or low pulse of clk_fabric after gate rises |
+| power_mw | average supply power over the last 16 reference cycles |
+| lock_us | pump_en rising to locked rising |
+| f_vco_mhz | clk_vco frequency over the last 16 reference cycles |
+
+The phase error is the nearest rising fb_clk edge minus the rising clk_ref edge (positive when the feedback is late), taken where an fb_clk edge lies within half a reference period. The measurement fails when locked or sel_pll has not risen before the last 16 cycles, or when a reference edge in them has no feedback edge.
+
+scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt into doc/plots/lock_tt.png.
+
+## Results
+
+Both runs below lasted 72 reference cycles (4.5 us, benches/loop.py at commit ee7d907, run by hand with the signoff header of each corner and the leaf cells of the working tree, schematic). The waveforms were measured afterwards with the present pllmeas.loop.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| step_ns | 40.2 (feedback early) | 31.3 (feedback early) | >= 1 |
+| phase_error_ps | 627 | 238 | <= 250 |
+| min_pulse_ns | 0.938 | 0.947 | >= 0.80 |
+| power_mw | 5.26 | 5.09 | <= 35 at tt |
+| lock_us | 3.62 | 2.62 | |
+| f_vco_mhz | 512.2 | 512.0 | |
+| ngspice CPU | 3989 s | 3806 s | |
+
+At tt the loop locked (locked at 4.006 us, sel_pll at 4.069 us) but too late for a lock window of 16 cycles after the switch, so pllmeas.loop refused the run, and the phase error was still 0.60 ns to 0.23 ns in the last 16 cycles. The first comparison was 40 ns apart, the error overshot to +2.5 ns at 1.1 us and then decayed with a time constant of about 1.4 us, which held near low until 2.0 us. The run now lasts 96 cycles, so the lock window falls after the switch and the tail (0.23 ns at 4.44 us) has decayed further. At ss the error stayed within 40 ps from 1.8 us until sel_pll rose at 3.07 us, then moved to -240 ps and was decaying at the end of the run. ff has not been run.
+
+## CPU time
+
+A 0.4 us slice of the whole deck at tt took 304 s of CPU with KLU and trtol 7, and 770 s with the defaults (trtol 1, Sparse 1.3). The 4.5 us runs took 3989 s at tt and 3806 s at ss, about 15 CPU minutes per simulated microsecond, so the 6 us run is expected to take about 90 minutes a corner. Every corner takes more than 30 minutes.
+
+## Development bench
+
+benches/dev/loop_behavioural.sp runs pll_top with behavioural stand-ins of every leaf block (benches/dev/blocks_behavioural.spice) and fixed control ramps in place of the logic. It checks the loop's dynamics, the wiring and the measurement, and is never a sign-off bench. With the ring at 512 MHz mid-window and gain 1.1 /V, a 5.6 ns start error settles below 250 ps within 2.5 us of pump_en, with an overshoot of 0.48 ns that decays with the filter's zero time constant R C1 (1.75 us). A 31 mV start offset of the filter leaves a frequency error whose phase-error tail reaches 9 ns and decays with the same time constant.
+
+## Design failures
+
+Crystal start. Holding both motional nodes with .ic gave no arm current at t = 0 (the current ran from one held node to the other, not through lm), so the crystal started from rest. Holding xi and the far end of lm apart by rm times the current fixed it (scratch run of xo_core, bias, xo_comparator and the crystal at tt).
+
+Time step. The bridges and d_cosim make ngspice reduce trtol to 1 for the whole circuit, which held the step at about 23 ps against a 43 ps maximum and rejected 22 % of the steps. `set xtrtol=7` and KLU cut the CPU time by 2.5 times (0.4 us slices at tt, above).
+
+Start offset. With the filter started at the lock voltage, the preset pulled it 6 mV towards 7/12 of vdd before pump_en. The phase-error tail of such an offset is about (delta omega / omega_c) exp(-t / R C1), 1.3 ns at first and 0.25 ns after 3 us, too close to the 250 ps limit for a run of a few microseconds. The filter now starts beyond the lock voltage by the share the preset removes. The ring also ran 1.7 % slower in the loop than in the band table (500.3 MHz at vctrl about 1.058 V in the 0.4 us slice at tt), which is included in the lock voltage.
+
+Start phase. The ring starts only when reg_en rises, two reference cycles before pump_en, so the feedback phase at the first comparison is set by the counter's start state and was 40 ns (tt) and 31 ns (ss) from the reference edge. The charge that the pull-in leaves on C1 gives an overshoot of about the step times omega_z / omega_c, 2.5 ns at tt, which decays with the zero's time constant. The tt run of 4.5 us ended before the error had fallen below 250 ps. The run was lengthened to 96 cycles. A start state of the counter that puts the first comparison a few nanoseconds apart would shorten the run.
