@@ -12,10 +12,10 @@ xdrv src 0 0 vdd vdd cnt_clk sky130_fd_sc_hd__inv_4
 cw cnt_clk 0 5f
 
 * ratio = M - 1
-xm4 cnt_clk vdd vdd 0 0 fb4 vdd 0 prog_counter
-xm12 cnt_clk vdd vdd 0 vdd fb12 vdd 0 prog_counter
-xm14 cnt_clk vdd 0 vdd vdd fb14 vdd 0 prog_counter
-xm16 cnt_clk vdd vdd vdd vdd fb16 vdd 0 prog_counter
+xm4 cnt_clk vdd vdd 0 0 0 fb4 vdd 0 prog_counter
+xm12 cnt_clk vdd vdd 0 vdd 0 fb12 vdd 0 prog_counter
+xm14 cnt_clk vdd 0 vdd vdd 0 fb14 vdd 0 prog_counter
+xm16 cnt_clk vdd vdd vdd vdd 0 fb16 vdd 0 prog_counter
 cl4 fb4 0 10f
 cl12 fb12 0 10f
 cl14 fb14 0 10f

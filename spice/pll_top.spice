@@ -20,7 +20,7 @@ xlevel_shifter tap_a tap_b clk_vco vdd vss level_shifter
 
 * feedback divider
 xdiv2 clk_vco cnt_clk vdd vss div2
-xcounter cnt_clk ratio0 ratio1 ratio2 ratio3 fb_clk vdd vss prog_counter
+xcounter cnt_clk ratio0 ratio1 ratio2 ratio3 preset fb_clk vdd vss prog_counter
 
 * fabric clock
 xbypass_mux clk_ref clk_vco sel_pll gate clk_mux vdd vss bypass_mux
