@@ -1,11 +1,10 @@
 """Fabric clock figures of the bypass multiplexer run."""
 
-import os
 import sys
 
 import numpy as np
 
-from pllmeas import edges
+from pllmeas import edges, post
 
 DATA_FILE = "mux.txt"
 
@@ -96,18 +95,7 @@ def measure(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_mux: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(edges.read_wrdata(os.path.join(folder, DATA_FILE)))
-    except ValueError as error:
-        print(f"post_mux: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("post_mux", DATA_FILE, measure)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Start-up figures of the crystal oscillator from the xo_start run."""
 
-import os
 import sys
 
 import numpy as np
 
-from pllmeas import edges
+from pllmeas import edges, post
 
 DATA_FILE = "xo_start.txt"
 CYCLE = 1 / 16e6
@@ -93,18 +92,7 @@ def measure(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_xo_start: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(edges.read_wrdata(os.path.join(folder, DATA_FILE)))
-    except ValueError as error:
-        print(f"post_xo_start: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("post_xo_start", DATA_FILE, measure)
 
 
 if __name__ == "__main__":
