@@ -86,3 +86,7 @@ Time step. The bridges and d_cosim make ngspice reduce trtol to 1 for the whole 
 Start offset. With the filter started at the lock voltage, the preset pulled it 6 mV towards 7/12 of vdd before pump_en. The phase-error tail of such an offset is about (delta omega / omega_c) exp(-t / R C1), 1.3 ns at first and 0.25 ns after 3 us, too close to the 250 ps limit for a run of a few microseconds. The filter now starts beyond the lock voltage by the share the preset removes. The ring also ran 1.7 % slower in the loop than in the band table (500.3 MHz at vctrl about 1.058 V in the 0.4 us slice at tt), which is included in the lock voltage.
 
 Start phase. The ring starts only when reg_en rises, two reference cycles before pump_en, so the feedback phase at the first comparison is set by the counter's start state and was 40 ns (tt) and 31 ns (ss) from the reference edge. The charge that the pull-in leaves on C1 gives an overshoot of about the step times omega_z / omega_c, 2.5 ns at tt, which decays with the zero's time constant. The tt run of 4.5 us ended before the error had fallen below 250 ps. The run was lengthened to 96 cycles. A start state of the counter that puts the first comparison a few nanoseconds apart would shorten the run.
+
+Start phase. With the feedback counter free-running from power-up, the first comparison after pump_en was 40 ns apart at tt (the counter's power-up state decides it), the pull-in discharged C1 by 0.2 V, and the recovery of that charge left a tail of 2.5 ns that decayed with about 1.4 us (run above). prog_counter now has a load input, tied to preset in pll_top: while preset is high the count is held at ratio, and two flops on the counter clock release it so that the first fb_clk edge comes exactly M cnt_clk periods after the first counter clock edge that sees preset low. preset falls with pump_en on one reference edge, so the first comparison is a few ns late, within one cnt_clk period (3.9 ns at 512 MHz). A 0.69 us run at tt with this counter (signoff sim of the loop bench with the run cut to 11 cycles, schematic) gave a first comparison of +4.45 ns (feedback late), then 3.58, 2.75 and 2.03 ns on the next three cycles. The run was then shortened to 72 cycles and the maximum step raised to 1/20 of the VCO period, which cut the CPU time to about 10 minutes a simulated microsecond on the loaded machine (404 s for the 0.69 us run).
+
+Ring running before reg_en. In the runs above clk_vco ran at about 158 MHz while reg_en was low. That was the first level shifter oscillating on its own around its self-biased trip points; with the comparator level shifter no clk_vco edge appears before reg_en rises (the 0.69 us run).
