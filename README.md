@@ -28,7 +28,38 @@ N = 2M, and ratio[3:0] carries M − 1.
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 1.8 V, 27 °C) and the two extremes, all from the schematic, from the
+`signoff run signoff/pll.toml` of this revision. No figure comes from the model or an extracted layout yet.
+doc/datasheet.md gives every measured figure, and signoff/pending lists what is not built or not met.
+
+| Row (bench) | tt | ss | ff | Limit | Status |
+|---|---|---|---|---|---|
+| Negative resistance, steady (xo_rn) | 423 Ω | 338 Ω | 513 Ω | ≥ 180 Ω | met |
+| Negative resistance, boosted (xo_rn) | 747 Ω | 735 Ω | 678 Ω | ≥ 350 Ω | met |
+| Growth ratio with detuning (xo_rn) | 1.90 | 2.42 | 1.37 | ≥ 2, stretch | unmet at tt and ff |
+| Release from a 1 µs supply ramp (xo_start) | 306 µs | 316 µs | 347 µs | ≤ 1000 µs | met |
+| Comparator threshold (comparator) | 70 mV | 60 mV | 90 mV | 50 to 100 mV | met |
+| Slowest band at 0.75 V (bands) | 102 MHz | 86 MHz | 141 MHz | ≤ 370 MHz | met |
+| Fastest band at 1.35 V (bands) | 785 MHz | 634 MHz | 989 MHz | ≥ 530 MHz | met |
+| Band overlap (bands) | 80.3 % | 77.2 % | 78.9 % | ≥ 10 % | met |
+| Ring gain at mid-window (bands) | 1.23 to 1.74 /V | 1.20 to 1.79 /V | 1.20 to 1.67 /V | 0.8 to 1.2 /V | unmet |
+| Regulator bandwidth (regulator) | 121 MHz | 69 MHz | 196 MHz | ≥ 20 MHz | met |
+| Regulator dropout (regulator) | 0.236 V | 0.316 V | 0.256 V | ≤ 0.3 V | unmet at ss |
+| Pump current and mismatch (pump) | 40.0 µA, 1.0 % | 32.0 µA, 1.7 % | 50.1 µA, 1.2 % | mismatch ≤ 5 % | met |
+| Icp·R (pump) | 0.278 V | 0.266 V | 0.291 V | ±5 % | met |
+| Counter errors, M = 4 to 16 (counter) | 0 | 0 | 0 | 0 | met |
+| Shortest fabric pulse, 16 phases both ways (mux) | 0.890 ns | 0.898 ns | 0.892 ns | ≥ 0.80 ns | met, 0.869 ns with mismatch |
+| Start phase error (loop) | 4.45 ns | 4.22 ns | no figure | ≥ 1 ns | met at tt and ss |
+| Phase error, last 16 reference cycles (loop) | 303 ps | 1398 ps | no figure | ≤ 250 ps | unmet |
+| Shortest fabric pulse with the switch (loop) | 0.930 ns | 0.941 ns | no figure | ≥ 0.80 ns | met at tt and ss |
+| Power in lock at 512 MHz (loop) | 3.39 mW | | | ≤ 35 mW at tt | met |
+| Lock bandwidth, phase margin, lock time, jitter (model) | | | | | not built |
+
+The loop run takes 72 CPU minutes at tt and 63 at ss for 4.5 µs of simulated time; the ff run
+exceeds its 85-minute limit. Every corner takes more than 30 minutes, so the two-run form of the
+specification (a behavioural settling run and ten reference cycles on transistors) is planned.
+
+doc/plots/lock_tt.png shows the lock transient at tt and doc/plots/bands_tt.png the tuning curves.
 
 ## Use
 
