@@ -90,3 +90,5 @@ Start phase. The ring starts only when reg_en rises, two reference cycles before
 Start phase. With the feedback counter free-running from power-up, the first comparison after pump_en was 40 ns apart at tt (the counter's power-up state decides it), the pull-in discharged C1 by 0.2 V, and the recovery of that charge left a tail of 2.5 ns that decayed with about 1.4 us (run above). prog_counter now has a load input, tied to preset in pll_top: while preset is high the count is held at ratio, and two flops on the counter clock release it so that the first fb_clk edge comes exactly M cnt_clk periods after the first counter clock edge that sees preset low. preset falls with pump_en on one reference edge, so the first comparison is a few ns late, within one cnt_clk period (3.9 ns at 512 MHz). A 0.69 us run at tt with this counter (signoff sim of the loop bench with the run cut to 11 cycles, schematic) gave a first comparison of +4.45 ns (feedback late), then 3.58, 2.75 and 2.03 ns on the next three cycles. The run was then shortened to 72 cycles and the maximum step raised to 1/20 of the VCO period, which cut the CPU time to about 10 minutes a simulated microsecond on the loaded machine (404 s for the 0.69 us run).
 
 Ring running before reg_en. In the runs above clk_vco ran at about 158 MHz while reg_en was low. That was the first level shifter oscillating on its own around its self-biased trip points; with the comparator level shifter no clk_vco edge appears before reg_en rises (the 0.69 us run).
+
+Switch disturbance and slow tail. In the CI corner runs (signoff run, 72 cycles, schematic) the loop locked at tt and ss with the counter load, but missed the 250 ps row: 303 ps at tt and 1398 ps at ss. At tt the error fell from +4.45 ns to about +250 ps by 2.5 us, then moved to -354 ps within 0.4 us of sel_pll rising at 2.76 us, and decayed to -144 ps by 4.44 us. At ss it sat near -600 ps before the switch and reached -1.4 ns after it. Both tails decay with about R C1 (1.75 us). The cause of the step at the switch (the multiplexer and the fabric buffer starting to toggle at 512 MHz) is not isolated yet. The fixes to try are a faster zero (a smaller C1 with the margin re-derived from the measured ring gain), the supply and substrate path of the fabric buffer, and a longer run. The ff run took more than 85 minutes of CPU and did not finish within the bench's limit.
