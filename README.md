@@ -29,7 +29,7 @@ N = 2M, and ratio[3:0] carries M − 1.
 ## Results
 
 Figures at the typical corner (tt, 1.8 V, 27 °C) and the two extremes, all from the schematic, from the
-`signoff run signoff/pll.toml` of this revision. No figure comes from the model or an extracted layout yet.
+`signoff run signoff/pll.toml` of commit 7053ae3 (the blocks and benches have not changed since). No figure comes from the model or an extracted layout yet.
 doc/datasheet.md gives every measured figure, and signoff/pending lists what is not built or not met.
 
 | Row (bench) | tt | ss | ff | Limit | Status |

@@ -58,7 +58,7 @@ The logic that acts in the transistor runs is the release counter, which holds b
 
 ## Performance
 
-All figures are schematic, from `signoff run signoff/pll.toml` (the CI run), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
+All figures are schematic, from `signoff run signoff/pll.toml` at commit 7053ae3 (the CI run), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
 
 ### Crystal oscillator
 
