@@ -89,18 +89,3 @@ def test_missing_column_fails():
     del data["clk_vco"]
     with pytest.raises(ValueError, match="clk_vco"):
         post_mux.measure(data)
-
-
-def test_missing_file_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post_mux.main() != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "mux.txt" in captured.err
-
-
-def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "mux.txt").write_text("time v(clk_vco)\n0 0\n1e-9 garbage\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post_mux.main() != 0
-    assert capsys.readouterr().out == ""

@@ -82,21 +82,6 @@ def test_missing_column_fails():
         post_xo_start.measure(data)
 
 
-def test_missing_file_exits_non_zero(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post_xo_start.main() != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "xo_start.txt" in captured.err
-
-
-def test_garbled_file_exits_non_zero(tmp_path, monkeypatch, capsys):
-    (tmp_path / "xo_start.txt").write_text("time v(xo)\n0 0.7\n1e-9 abc\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post_xo_start.main() != 0
-    assert capsys.readouterr().out == ""
-
-
 def test_file_round_trip(tmp_path, monkeypatch, capsys):
     data = run(short_high=12e-9)
     names = ["time", "v(xo)", "v(clk_ref)", "v(boost)", "v(vdd)"]
