@@ -11,15 +11,17 @@ xid2 dni vss vss vdd vdd dnd sky130_fd_sc_hd__inv_1
 xid3 dnd vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1
 
 * nmos mirror, 10 uA a unit; long for output resistance and match
+* three units steered, so icp*r is 3/13 of vdd/2 (0.21 V at tt)
 xmnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmndn nsink iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmnpb pdiode iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmndn nsink iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xmnpb pdiode iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+* buffer tail twice icp, so the dummy node holds through long pulses
+xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 
-* pmos mirror, 40 uA; wide for 0.3 V headroom at the top of the window
+* pmos mirror, 30 uA; wide for 0.3 V headroom at the top of the window
 * the diode is 2.5 % narrower to offset its higher drain voltage, which leaves up and dn within 2 % at every corner
-xmpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18 m=8
-xmpup psrc pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xmpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=2 ad=2.26 as=2.26 pd=16.18 ps=16.18 m=8 mult=8
+xmpup psrc pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 
 * steering switches, minimum length for low charge
 xmpsw vctrl upb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,9 +4,10 @@
 * filter
 * one unit of the pump reference resistor, so icp*r is a resistor ratio
 xr vctrl zero vss sky130_fd_pr__res_high_po_1p41 l=29
-* 138 x 1.82 pF
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2
+* 60 x 1.82 pF, zero near 210 khz with the 6.95 kohm resistor
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60 mult=60
+* pole near 8 mhz
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2 mult=2
 
 * preset divider to 7/12 of vdd, 0.6 kohm so that c1 settles within 1 us
 * top units are shorter to make up for the head switch
@@ -32,8 +33,8 @@ xmpv vctrl presetb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 p
 xmnz zero preset mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xmpz zero presetb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 
-* wire loads; c1 spans about 400 um
-cw1 zero vss 40f
+* wire loads; c1 spans about 250 um
+cw1 zero vss 25f
 cw2 mid vss 10f
 cw3 vctrl vss 10f
 cw4 dtop vss 3f
