@@ -13,13 +13,13 @@ The pump path turns the phase error at the detector into charge on the loop filt
 
 ## Pump reference
 
-The reference current is half of VDD across thirteen units of the loop filter resistor (res_high_po_1p41, l = 29 um, about 7 kOhm each). A divider of two equal res_xhigh_po resistors makes the half-VDD tap, and a five-transistor amplifier with a low-Vt NMOS pair drives the gate of a PMOS source so that the top of the resistor string follows the tap. A second PMOS with the same gate sources the output out of `iref` into the diode of the charge pump. The result is about 10 uA at tt, and the pump multiplies it by four.
+The reference current is half of VDD across thirteen units of the loop filter resistor (res_high_po_1p41, l = 29 um, about 7 kOhm each). A divider of two equal res_xhigh_po resistors makes the half-VDD tap, and a five-transistor amplifier with a low-Vt NMOS pair drives the gate of a PMOS source so that the top of the resistor string follows the tap. A second PMOS with the same gate sources the output out of `iref` into the diode of the charge pump. The result is about 10 uA at tt, and the pump multiplies it by three.
 
-Because the filter resistor is one unit of the same string, Icp·R is 4 · (VDD/2) / 13 and follows only VDD. Process and temperature move the current (32 uA at ss, 50 uA at ff) but not the product. The amplifier's tail runs from a poly resistor and does not depend on the loop, so the cell has no zero-current state and needs no start-up circuit. A 11 pF MIM capacitor on the PMOS gate sets the dominant pole of the regulation loop well below the pole at the top of the resistor string.
+Because the filter resistor is one unit of the same string, Icp·R is 3 · (VDD/2) / 13 (0.21 V at 1.8 V) and follows only VDD. Process and temperature move the current but not the product. The amplifier's tail runs from a poly resistor and does not depend on the loop, so the cell has no zero-current state and needs no start-up circuit. A 11 pF MIM capacitor on the PMOS gate sets the dominant pole of the regulation loop well below the pole at the top of the resistor string.
 
 ## Charge pump
 
-The pump steers two always-on sources. A PMOS source of 40 uA and an NMOS sink of 40 uA, both mirrored from `iref` with 2 um long devices, are switched either to `vctrl` or to a dummy node. A unity-gain buffer (low-Vt NMOS pair, low-Vt PMOS load, 20 uA tail, 1.8 pF on its output) holds the dummy node at `vctrl`, so a source that is switched over finds its drain at the same voltage and does not kick charge into the filter. The low-Vt pair keeps the buffer working at the window's bottom (0.75 V) at the cold corner, and the low-Vt load keeps the pair saturated at the window's top (1.35 V) at 1.71 V.
+The pump steers two always-on sources. A PMOS source of 30 uA and an NMOS sink of 30 uA, both mirrored from `iref` with 2 um long devices, are switched either to `vctrl` or to a dummy node. A unity-gain buffer (low-Vt NMOS pair, low-Vt PMOS load, 60 uA tail, 1.8 pF on its output) holds the dummy node at `vctrl`, so a source that is switched over finds its drain at the same voltage and does not kick charge into the filter. The low-Vt pair keeps the buffer working at the window's bottom (0.75 V) at the cold corner, and the low-Vt load keeps the pair saturated at the window's top (1.35 V) at 1.71 V.
 
 The switch complements are made inside from `up` and `dn` with kit inverters. On each side the switch to the dummy node moves one gate delay after the switch to `vctrl`, so the `vctrl` switch closes before the dummy switch opens, and a source that floats briefly at turn-off spills into the dummy node rather than into `vctrl`.
 
@@ -30,10 +30,12 @@ The PMOS mirror diode is 2.5 % narrower than the output source. The diode sits a
 | Element | Device | Value at tt |
 |---|---|---|
 | R | res_high_po_1p41, l = 29 um | 6.96 kOhm |
-| C1 | 138 × cap_mim_m3_1, 30 × 30 um | 251 pF |
+| C1 | 60 × cap_mim_m3_1, 30 × 30 um | 109 pF |
 | C2 | 2 × cap_mim_m3_1, 27 × 27 um | 2.9 pF |
 
-With `preset` high, transmission gates connect both `vctrl` and the node between R and C1 to a divider at 7/12 of VDD (1.05 V at 1.8 V), so that C1 is not charged through R. The divider is 0.6 kOhm and settles C1 to within 1.1 % of its final value 1 us after `preset` rises (tt). It draws about 0.7 mA while `preset` is high. A PMOS head switch turns it off when `preset` is low, and the supply current is then 7 nA (tt) to 0.11 uA (ss). The preset level follows VDD: 1.00 V at ss and 1.10 V at ff.
+The zero R·C1 is at 210 kHz (0.76 us) and the pole of R with C2 near 8.1 MHz. The loop is derived from the ring gain that the closed-loop run measures at its own lock point. Evaluated numerically (a hand calculation, not a simulation), the open-loop gain Icp·R·g·f_ref/s·(1 + s·R·C1)/(1 + s·R·Cs) with the half-period sampling delay and without the regulator's pole crosses unity at 0.61, 0.73, 0.80 and 0.93 MHz for a ring gain of 1.12, 1.35, 1.50 and 1.76 per volt, with a phase margin of 60 to 61 degrees (Icp 30.1 uA and R 6.96 kOhm from the pump bench at tt). The first cut's 251 pF left a tail of R·C1 = 1.75 us in the loop run.
+
+With `preset` high, transmission gates connect both `vctrl` and the node between R and C1 to a divider at 7/12 of VDD (1.05 V at 1.8 V), so that C1 is not charged through R. The divider is 0.6 kOhm and settles C1 to within 1.1 % of its final value 1 us after `preset` rises (tt). It draws about 0.7 mA while `preset` is high. With C1 at 109 pF, two reference cycles of `preset` leave 0.36 of the filter's start offset from the preset level (closed-loop run's preset calibration, tt). A PMOS head switch turns it off when `preset` is low, and the supply current is then 7 nA (tt) to 0.11 uA (ss). The preset level follows VDD: 1.00 V at ss and 1.10 V at ff.
 
 ## Phase-frequency detector
 
@@ -49,17 +51,17 @@ Pump bench, schematic. The bench drives the detector from kit buffers and holds 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| icp_ua | 40.0 | 32.0 | 50.1 | |
-| mismatch_pct | 1.01 | 1.75 | 1.19 | at most 5 |
-| icp_r_v | 0.278 | 0.266 | 0.291 | within ±5 % of tt |
+| icp_ua | 30.1 | 24.1 | 37.7 | |
+| mismatch_pct | 1.18 | 1.91 | 1.07 | at most 5 |
+| icp_r_v | 0.209 | 0.200 | 0.219 | within ±5 % of tt |
 | leak_na | 0.0003 | 0.0094 | 0.0002 | |
 | pfd_reset_ps | 422 | 583 | 313 | 300 to 600 |
-| spur_charge_fc | −0.59 | −0.19 | −0.87 | |
-| near_delay_ns | 2.13 | 2.89 | 1.61 | 1.5 to 3 |
+| spur_charge_fc | −0.53 | −0.28 | −0.78 | |
+| near_delay_ns | 2.14 | 2.89 | 1.61 | 1.5 to 3 |
 
-Icp·R moves by −4.4 % at ss and +4.7 % at ff, which is the ±5 % of the supply. The filter resistor measured in the same bench is 6.96 kOhm at tt and 8.32 kOhm at ss.
+The figures come from `signoff sim signoff/pll.toml pump` at each corner with the pump at three units (schematic). Icp·R moves by −4.3 % at ss and +4.7 % at ff, which is the ±5 % of the supply. The filter resistor measured in the same bench is 6.96 kOhm at tt and 8.32 kOhm at ss. The first cut's four units gave 40.0, 32.0 and 50.1 uA and Icp·R of 0.278, 0.266 and 0.291 V.
 
-A DC run of the same window sweep with device mismatch at tt (8 fixed seeds, outside the bench) gave a mismatch of 1.4 % to 4.8 % and Icp·R of 0.270 to 0.297 V. The mismatch stays under 5 % with little margin, and Icp·R spreads beyond ±5 % because the offset of the reference amplifier and the match of the reference string to the separate filter resistor add to the supply's share. The bench has not been run with `--samples`.
+A DC run of the same window sweep with device mismatch at tt (8 fixed seeds, outside the bench, with the first cut's four units and without mult on the mirror devices) gave a mismatch of 1.4 % to 4.8 % and Icp·R of 0.270 to 0.297 V. It has not been repeated with three units. The mismatch stays under 5 % with little margin, and Icp·R spreads beyond ±5 % because the offset of the reference amplifier and the match of the reference string to the separate filter resistor add to the supply's share. The bench has not been run with `--samples`.
 
 ## Design failures
 
