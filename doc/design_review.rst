@@ -135,3 +135,121 @@ is not built yet and stands in ``signoff/pending``.
        extreme still reaches its frequency at the other.
      - Pending: logic bench case and the drift row on the ``bands``
        bench.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed as it landed, from its netlists,
+benches, notes and the waveforms of a whole sign-off run on an otherwise idle
+machine. Findings L1 to L16 follow the same form. A fix marked pending is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The loop run ends on the R·C1 tail of 1.75 us: 303 ps at tt,
+       1398 ps at ss and 235 ps at ff against 250 ps.
+     - blocks loop_lock_typical, loop_lock
+     - C1 of 109 pF puts the zero at 210 kHz (0.76 us). The filter starts
+       at a lock voltage calibrated in the run itself, and the run lasts
+       76 reference cycles.
+     - ``loop`` bench at every corner (rows loop_lock_typical,
+       loop_lock).
+   * - L2
+     - The whole transistor loop took 17, 16 and 24.5 CPU minutes at tt,
+       ss and ff, so the two-run form does not apply.
+     - blocks loop_lock (wrong run form)
+     - The whole transistor run is the sign-off run at every corner.
+     - ``loop`` bench prints cpu_min, its ngspice CPU time.
+   * - L3
+     - With Icp·R of 0.278 V the crossover reaches 1.17 to 1.18 MHz at
+       N = 24.
+     - blocks bandwidth
+     - Icp·R of 0.21 V (three pump units), zero at 210 kHz, C2 pole near
+       8.1 MHz. A hand calculation gives 0.61 to 0.93 MHz with 60 deg
+       over ring gains of 1.12 to 1.76 per volt.
+     - Pending: ``model`` bench bw_mhz and pm_deg at every corner and N.
+   * - L4
+     - Mismatch adds −3 to +7 % to the Icp·R spread of the corners.
+     - degrades margin
+     - Pending: a mismatch row on Icp·R and a narrower ring gain spread.
+     - Pending: ``pump`` bench with 8 samples, ``model`` bench.
+   * - L5
+     - The loop run's start came from tt constants and a stale band table,
+       16 mV off at ss.
+     - blocks loop_lock
+     - The run scans the bands and three control voltages open loop, and
+       the filter's preset pulse, in its own decks at its corner. No
+       figure is typed in.
+     - ``loop`` bench at ss; ``tests/test_calibration.py``.
+   * - L6
+     - Switching the fabric to the PLL moved the ring by 0.39, 0.54 and
+       0.36 % at tt, ss and ff.
+     - blocks loop_lock
+     - Pending: trace the path and fix it at its source.
+     - Pending: a row on the ring's frequency step at the switch.
+   * - L7
+     - A model compared over ten cycles cannot see a wrong zero.
+     - blocks model_agreement
+     - Pending: compare over the whole settling, with a known-answer test
+       that a halved C1 fails.
+     - Pending: ``loop`` bench agree_pct and its tests.
+   * - L8
+     - Kit cells without junction areas understate the PFD's reset pulse
+       (860 ps at ss with the cells' own layout capacitance).
+     - blocks a project row
+     - Pending: kit cells simulated from their layouts' capacitance.
+     - Pending: ``pump`` bench at ss.
+   * - L9
+     - No extraction margin in the ring (479 MHz at mid-window at ss).
+     - blocks band rows once drawn
+     - Pending: wire loads from a floorplan sketch, rows with the
+       extraction ratio.
+     - Pending: ``bands`` bench.
+   * - L10
+     - The preset follows VDD while the band rows use an absolute window.
+     - blocks lock at ss through the search
+     - Pending: preset and window defined alike.
+     - Pending: ``bands`` bench at the preset level, logic bench search.
+   * - L11
+     - A clock that stops after its last edge passes the period
+       measurement.
+     - hides a failure
+     - Pending: count the open interval after the last edge.
+     - Pending: tests of the measurement code.
+   * - L12
+     - The crystal amplifier's load mirror runs 13.4:1 and 8.9:1, not 8:1.
+     - degrades margin
+     - Pending: longer mirror devices or a replica.
+     - Pending: ``xo_rn`` with the amplifier's currents.
+   * - L13
+     - The pump's dummy buffer tail of 20 uA is half of Icp.
+     - degrades margin
+     - Buffer tail of 60 uA, twice the 30 uA pump current.
+     - ``pump`` bench (mismatch row); a long-pulse case is pending.
+   * - L14
+     - Multiplied kit devices without mult draw one unit's mismatch.
+     - mismatch rows read pessimistic
+     - mult with m in charge_pump and loop_filter; the other blocks are
+       pending.
+     - Mismatch rows.
+   * - L15
+     - Benches that do not load a block with its next stage or run the
+       dividers at 1.2 times the corner's top frequency.
+     - degrades margin
+     - Pending.
+     - Pending: those benches.
+   * - L16
+     - Pending rows written for a timed-out ff run fail the sign-off on an
+       idle machine.
+     - breaks CI
+     - Pending rows set from runs that finish, with time limits that hold
+       on an idle machine.
+     - ``.ci/run`` on a clean clone.

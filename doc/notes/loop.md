@@ -26,19 +26,19 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 benches/loop.py builds one deck per corner from the corner's header, the leaf cells, pll_top, the crystal model and the co-simulated logic (benches/ctrl_loop.spice), and runs it in ngspice. Every block is on transistors. The supply is fed through 0.1 ohm, and por_n, the band and the ratio presets come from sources through 1 kohm. The ratio is 15 (M = 16, N = 32).
 
-The band is the one whose mid-window frequency is nearest 512 MHz at the corner. The table in the script comes from regulator, ring, level shifter and div2 run at vctrl 1.0, 1.05 and 1.1 V (schematic):
+The run calibrates its own start at its corner before the closed loop, in three short decks built from the same header and netlist:
 
-| corner | band | mid-window | gain near 512 MHz | lock voltage used |
-|---|---|---|---|---|
-| tt | 6 | 503.2 MHz | 1.48 /V | 1.073 V |
-| ss | 7 | 486.1 MHz | 1.19 /V | 1.108 V |
-| ff | 5 | 546.9 MHz | 1.49 /V | 1.017 V |
+| deck | what it runs | result |
+|---|---|---|
+| bandscan | pll_top open loop with the regulator on and the pump off, vctrl forced to the window's middle (1.05 V) through 10 ohm, the band stepped from 0 to 7 every 60 ns | clk_vco frequency of each band over the last 40 ns of its step, and the band nearest 512 MHz on a log scale |
+| lockscan | the same with that band and vctrl at 0.97, 1.05 and 1.13 V, 80 ns a step | a parabola of ln f against the measured vctrl, the control voltage that gives 512 MHz and the ring gain there |
+| preset | two loop filters started at 0.95 and 1.15 V through one preset pulse of two reference periods from a kit buffer | the linear map from start to settled voltage, and the start that the preset leaves at the lock voltage |
 
-The logic asserts preset for two reference cycles, and the loop filter's preset pulls both capacitors towards 7/12 of vdd through about 1 kohm in that time. The filter therefore starts above (or below) the lock voltage by the offset that the preset takes off, so that vctrl is near the lock voltage when pump_en rises. The phase error at the first comparison comes from the counter's start state and the ring's start, and is measured.
+The band bench's figures are not used, because the ring runs about 3 % slower in pll_top (489 MHz in band 6 at 1.05 V at tt) than in the band testbench (503 MHz). The logic asserts preset for two reference cycles before pump_en, and the preset pulls both capacitors towards 7/12 of vdd, so the filter starts beyond the lock voltage by what that pulse takes off. pllmeas/calibration.py holds the frequency, band, lock-voltage and preset arithmetic, with tests in tests/test_calibration.py.
 
 The crystal starts at the peak of a 0.25 mA arm current. ngspice holds .ic nodes during the operating point and carries no current through a series L-C arm, so the script first finds the amplifier's bias point (xi) in a short operating-point run, then holds xi and the far end of lm apart by rm times the current. That current is in lm at t = 0 and the oscillation starts at full amplitude (about 0.2 V peak at xi, growing slowly because the steady amplitude is higher).
 
-The run lasts 96 reference cycles (6 us) with trap and a maximum step of 1/40 of the 512 MHz period. The waveforms are written by wrdata into the run folder (loop.txt) and measured by pllmeas.loop:
+The run lasts 76 reference cycles (4.75 us) with trap and a maximum step of 1/20 of the 512 MHz period. The waveforms are written by wrdata into the run folder (loop.txt) and measured by pllmeas.loop:
 
 | figure | definition |
 |---|---|
@@ -48,6 +48,8 @@ The run lasts 96 reference cycles (6 us) with trap and a maximum step of 1/40 of
 | power_mw | average supply power over the last 16 reference cycles |
 | lock_us | pump_en rising to locked rising |
 | f_vco_mhz | clk_vco frequency over the last 16 reference cycles |
+| band_code, lock_vctrl_v, ring_gain_per_v | the calibration's band, lock voltage and ring gain d(ln f)/d(vctrl) at the lock voltage |
+| cpu_min | ngspice CPU time of the calibration decks and the closed loop together |
 
 The phase error is the nearest rising fb_clk edge minus the rising clk_ref edge (positive when the feedback is late), taken where an fb_clk edge lies within half a reference period. The measurement fails when locked or sel_pll has not risen before the last 16 cycles, or when a reference edge in them has no feedback edge.
 
