@@ -66,3 +66,26 @@ A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_
 **Comparison in the counter deck.** In the ngspice control language `<` redirects input, so a first counter deck printed an empty counter_fmax_ok and its error test could not be trusted (counter, tt, schematic). The deck now compares with `lt` and `gt`.
 
 **Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. Splitting it into shorter runs, or preset synchroniser states, is still open.
+
+**Ring frequency step at the switch to the PLL.** In the closed loop the control voltage fell by 2.7, 4.9 and 2.3 mV at tt, ss and ff when sel_pll moved the fabric root from clk_ref to clk_vco, a ring step of 0.39, 0.54 and 0.36 % against a target of 0.12 %. An open-loop copy of the loop deck was run to find the path: the leaf blocks wired as in pll_top without the crystal amplifier and comparator, vctrl held at the lock voltage through 100 ohm, clk_ref from a 16 MHz pulse source through a kit buf_2, the controls through kit buf_2 cells, band 6 at tt, 7 at ss and 5 at ff, ratio 15, 0.5 pF on clk_fabric, vdd through 0.1 ohm, trap and a maximum step of 1/20 of the 512 MHz period as in benches/loop.py (schematic). The step is the change of the average clk_vco frequency between a window of about 300 ns before sel_pll rises and one of 250 to 400 ns after the switch has finished. Over 50 ns windows the frequency scatters by about 0.06 %, so a step below 0.03 % is not resolved.
+
+At tt the ring ran 0.25 % faster after the switch, while vreg moved by 0.01 mV, vdd by 0.08 mV and the regulator's internal nodes by less than 0.5 mV. Changing one thing at a time (tt, maximum step 1/20, schematic) gave:
+
+| Variant | Step |
+|---|---|
+| as in the loop | +0.25 % |
+| ideal supply, no 0.1 ohm | +0.20 % |
+| out_buffer on a separate ideal supply | +0.23 % |
+| bypass_mux clocked from an ideal copy of clk_vco | +0.19 % |
+| 1 fF in place of the 0.5 pF fabric load | +0.09 % |
+| out_buffer input held low | -0.19 % |
+
+No circuit path accounts for this. The step stayed with an ideal supply and with the multiplexer unable to load clk_vco, and it changed sign when only the fabric buffer stopped. The time step did change. The fast edges of the fabric root at 512 MHz cut the median step of the whole circuit from 67 ps to 42 ps, and the trapezoidal rule runs an oscillator slow by an amount that grows with the square of the step, so the ring appeared to speed up. With a maximum step of 1/80 of the period (24 ps) the step disappeared:
+
+| Corner | Step at 1/20 | Step at 1/80 | clk_vco before the switch, 1/20 and 1/80 |
+|---|---|---|---|
+| tt | +0.25 % | +0.004 % | 506.4 and 509.6 MHz |
+| ss | +0.50 % | +0.016 % | 503.8 and 509.5 MHz |
+| ff | +0.30 % | 0.000 % | 505.9 and 509.9 MHz |
+
+With the fabric buffer stopped the step at 1/80 was -0.002 % (tt). No block was changed. The loop testbench needs a maximum step near 1/80 of the VCO period, or a step fine enough that the fabric edges no longer set it, before its phase error after the switch can be trusted. In the open-loop deck 1/80 took about 1.8 times the CPU time of 1/20. The closed loop has not been run with a finer step, 1/40 has not been tried, and the isolation variants were run at tt only. The mux and bands testbenches were not re-run, since neither bypass_mux, out_buffer nor level_shifter changed.
