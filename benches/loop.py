@@ -29,9 +29,9 @@ PRESET_CYCLES = 2  # as pll_ctrl_loop holds preset
 # control window, absolute, and the steps of the open-loop calibration
 WINDOW_MIDDLE = 1.05
 CAL_OFFSETS = (-0.08, 0.0, 0.08)
-CAL_SETTLE_BAND = 20e-9
-CAL_SETTLE_VCTRL = 40e-9
-CAL_WINDOW = 40e-9
+CAL_SETTLE_BAND = 15e-9
+CAL_SETTLE_VCTRL = 30e-9
+CAL_WINDOW = 30e-9
 CAL_START = 60e-9
 PRESET_PROBES = (0.95, 1.15)
 
@@ -39,8 +39,11 @@ PRESET_PROBES = (0.95, 1.15)
 ARM_CURRENT = 0.25e-3
 RM = 60.0
 
-STOP_CYCLES = 76
-STEPS_PER_VCO_CYCLE = 20
+STOP_CYCLES = 70
+STEPS_PER_VCO_CYCLE = 30
+# trapezoidal steps make a ring run slow by an amount that grows with the step squared, so the
+# step is held at its maximum rather than cut by the fabric edges once sel_pll rises
+TRUNCATION_TOLERANCE = 50
 SUPPLY_OHM = 0.1
 FORCE_OHM = 10.0
 PROGRESS_STEP = 0.5e-6
@@ -162,7 +165,7 @@ vforce force_source 0 pwl({pwl(vctrl_steps, 1e-9)})
 rforce force_source xpll.vctrl {FORCE_OHM}
 .ic v(xpll.vctrl)={v_first:.4f} v(xpll.xloop_filter.zero)={v_first:.4f}
 
-.option method=trap klu
+.option method=trap klu trtol={TRUNCATION_TOLERANCE}
 .control
 set num_threads=1
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
@@ -303,12 +306,11 @@ cfabric clk_fabric 0 {FABRIC_LOAD}
 .ic v(xi)={v_xi:.6f} v(xcrystal.mb)={v_arm:.6f}
 .ic v(xpll.vctrl)={v_start:.4f} v(xpll.xloop_filter.zero)={v_start:.4f}
 
-.option method=trap klu
+.option method=trap klu trtol={TRUNCATION_TOLERANCE}
 .control
 set num_threads=1
-* the bridges and d_cosim would cut trtol to 1 for the whole circuit, which halves the
-* time step with no gain in accuracy at this maximum step
-set xtrtol=7
+* the bridges and d_cosim would cut trtol to 1 for the whole circuit
+set xtrtol={TRUNCATION_TOLERANCE}
 stop when time > {PROGRESS_STEP:.3e}
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
 let mark = {PROGRESS_STEP:.3e}
