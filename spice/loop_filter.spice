@@ -13,7 +13,7 @@ xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2 mult=2
 * top units are shorter to make up for the head switch
 xinv preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1
 * head switch, the divider draws nothing with preset low
-xmph dtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xmph dtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 xrt1 dtop t1 vss sky130_fd_pr__res_high_po_5p73 l=2.2
 xrt2 t1 t2 vss sky130_fd_pr__res_high_po_5p73 l=2.2
 xrt3 t2 t3 vss sky130_fd_pr__res_high_po_5p73 l=2.2
@@ -30,8 +30,8 @@ xrb7 b6 vss vss sky130_fd_pr__res_high_po_5p73 l=2.4
 * transmission gates to vctrl and to the r-c1 node, so c1 does not charge through r
 xmnv vctrl preset mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpv vctrl presetb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnz zero preset mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xmpz zero presetb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+xmnz zero preset mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xmpz zero presetb mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2
 
 * wire loads; c1 spans about 250 um
 cw1 zero vss 25f

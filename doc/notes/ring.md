@@ -65,7 +65,7 @@ Frequencies are of clk_vco in MHz (bands, tt, schematic). doc/plots/bands_tt.png
 
 ## Level shifter and divider
 
-The level shifter couples each tap through a 100 fF MIM capacitor into an inverter on vdd that a 230 kΩ poly resistor holds at its own trip point. A cross-coupled inverter pair ties the two paths together, and a second stage and a driver follow. The divider is a true single-phase clock flip-flop whose inverted output is fed back to its data input, followed by an inverter.
+The level shifter described here was the first design. It coupled each tap through a 100 fF MIM capacitor into an inverter on vdd that a 230 kΩ poly resistor held at its own trip point, with a cross-coupled inverter pair between the two paths, a second stage and a driver. The tap comparators below replaced it, and the band figures above were measured with the first design. The divider is a true single-phase clock flip-flop whose inverted output is fed back to its data input, followed by an inverter.
 
 ## Design failures
 
