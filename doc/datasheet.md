@@ -42,8 +42,8 @@ Every figure below names its source: schematic (ngspice on the transistor netlis
 | bias | beta multiplier on a res_high_po resistor with start-up, 10 µA to the crystal amplifier and to the regulator |
 | pump_ref | VDD/2 across thirteen units of the loop filter's resistor, so that Icp·R depends only on VDD |
 | pfd | two kit reset flip-flops with a delayed reset (about 0.42 ns at tt) and a near detector of about 2 ns |
-| charge_pump | current-steering pump, 40 µA at tt, unity-gain buffer with a low-Vt input pair on the dummy node |
-| loop_filter | R 6.96 kΩ (res_high_po), C1 251 pF and C2 2.9 pF (MIM), preset to 7/12 of VDD |
+| charge_pump | current-steering pump, 30 µA at tt, unity-gain buffer with a low-Vt input pair and a 60 µA tail on the dummy node |
+| loop_filter | R 6.96 kΩ (res_high_po), C1 109 pF and C2 2.9 pF (MIM), zero at 210 kHz, preset to 7/12 of VDD |
 | regulator | five-transistor OTA with a low-Vt NMOS pair and a 100 µA tail, 60 µm low-Vt PMOS pass device, Miller compensation |
 | ring | five low-Vt inverters with series poly resistors, 27/54/108 fF binary MIM band capacitors on each stage |
 | level_shifter | two PMOS comparators on the taps, cross-coupled inverters, driver to VDD |
@@ -101,11 +101,11 @@ All figures are schematic, from `signoff run signoff/pll.toml` at commit 7053ae3
 | Regulator dropout | 0.236 V | 0.316 V | 0.256 V | ≤ 0.3 V (plan), unmet at ss |
 | Tracking error at the window ends | 9.0 mV | 15.7 mV | 7.1 mV | ≤ 20 mV (plan) |
 | Regulator output noise at 1 MHz | 11.0 nV/√Hz | 14.7 nV/√Hz | 8.7 nV/√Hz | ≤ 15 nV/√Hz (plan) |
-| Pump current | 40.0 µA | 32.0 µA | 50.1 µA | |
-| UP/DN mismatch over the window | 1.0 % | 1.7 % | 1.2 % | ≤ 5 % (plan) |
-| Icp·R | 0.278 V | 0.266 V | 0.291 V | ±5 % of tt (plan) |
+| Pump current | 30.1 µA | 24.1 µA | 37.7 µA | |
+| UP/DN mismatch over the window | 1.2 % | 1.9 % | 1.1 % | ≤ 5 % (plan) |
+| Icp·R | 0.209 V | 0.200 V | 0.219 V | ±5 % of tt (plan) |
 | PFD reset pulse | 422 ps | 583 ps | 313 ps | 300 to 600 ps (plan) |
-| near delay | 2.13 ns | 2.89 ns | 1.61 ns | 1.5 to 3 ns (plan) |
+| near delay | 2.14 ns | 2.89 ns | 1.61 ns | 1.5 to 3 ns (plan) |
 
 ### Clock path
 

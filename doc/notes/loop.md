@@ -94,3 +94,7 @@ Start phase. With the feedback counter free-running from power-up, the first com
 Ring running before reg_en. In the runs above clk_vco ran at about 158 MHz while reg_en was low. That was the first level shifter oscillating on its own around its self-biased trip points; with the comparator level shifter no clk_vco edge appears before reg_en rises (the 0.69 us run).
 
 Switch disturbance and slow tail. In the CI corner runs (signoff run, 72 cycles, schematic) the loop locked at tt and ss with the counter load, but missed the 250 ps row: 303 ps at tt and 1398 ps at ss. At tt the error fell from +4.45 ns to about +250 ps by 2.5 us, then moved to -354 ps within 0.4 us of sel_pll rising at 2.76 us, and decayed to -144 ps by 4.44 us. At ss it sat near -600 ps before the switch and reached -1.4 ns after it. Both tails decay with about R C1 (1.75 us). The cause of the step at the switch (the multiplexer and the fabric buffer starting to toggle at 512 MHz) is not isolated yet. The fixes to try are a faster zero (a smaller C1 with the margin re-derived from the measured ring gain), the supply and substrate path of the fabric buffer, and a longer run. The ff run took more than 85 minutes of CPU and did not finish within the bench's limit.
+
+Faster zero and the switch step. C1 was cut to 109 pF (zero at 210 kHz) and Icp to 30 uA (Icp·R 0.21 V), and the start was calibrated in the run itself. A 76-cycle run at tt with the maximum step at 1/20 of the VCO period and trtol 7 (`signoff sim signoff/pll.toml loop --corner tt` at commit d984577, schematic) started at +1.85 ns, overshot to -0.58 ns at 1.25 us and was back to -70 ps when sel_pll rose at 2.57 us. The switch then moved it to -0.47 ns, and the largest error of the last 16 cycles was 256 ps, at the first of them; the error was -50 to -60 ps over the last eight. The same run at ss gave 1249 ps: the error had settled to -40 ps at 3.1 us, and the switch at 3.13 us drove it to -1.25 ns. The switch step is the time step, not a circuit (clock path notes, failure log): the fabric root's edges at 512 MHz cut the step, and the trapezoidal rule makes a ring run slow by an amount that grows with the step squared. An open-loop copy at tt (scratch, schematic) gave a step of +0.21 % at 1/20 with trtol 7, +0.08 % at 1/40, -0.01 % at 1/20 with trtol 50 and +0.01 % at 1/30 with trtol 50, and the last two took 0.55 and 0.7 of the CPU time of the first. The loop run and its calibration now hold the step at 1/30 of the VCO period with trtol 50, where the ring reads 0.55 % slow at tt in both the calibration and the loop.
+
+CPU time on a loaded machine. The 76-cycle runs above took 75 and 63 minutes of ngspice CPU at tt and ss, with up to seven simulations sharing the eight cores, and an ff run at the same settings had reached 2 us after 40 minutes when it was stopped. The CPU time per simulated microsecond rises with the number of runs at once, because they share the memory bandwidth.
