@@ -159,14 +159,16 @@ built yet and stands in ``signoff/pending``.
      - blocks loop_lock_typical, loop_lock
      - C1 of 109 pF puts the zero at 210 kHz (0.76 us). The filter starts
        at a lock voltage calibrated in the run itself, and the run lasts
-       76 reference cycles.
+       70 reference cycles. 184 ps at tt and 163 ps at ss.
      - ``loop`` bench at every corner (rows loop_lock_typical,
        loop_lock).
    * - L2
      - The whole transistor loop took 17, 16 and 24.5 CPU minutes at tt,
        ss and ff, so the two-run form does not apply.
      - blocks loop_lock (wrong run form)
-     - The whole transistor run is the sign-off run at every corner.
+     - The whole transistor run is the sign-off run. On this machine it
+       takes 42 and 39 CPU minutes at tt and ss and about 100 at ff, over
+       its 85-minute limit, so the two-run form at ff is pending.
      - ``loop`` bench prints cpu_min, its ngspice CPU time.
    * - L3
      - With Icp·R of 0.278 V the crossover reaches 1.17 to 1.18 MHz at
@@ -193,8 +195,13 @@ built yet and stands in ``signoff/pending``.
      - Switching the fabric to the PLL moved the ring by 0.39, 0.54 and
        0.36 % at tt, ss and ff.
      - blocks loop_lock
-     - Pending: trace the path and fix it at its source.
-     - Pending: a row on the ring's frequency step at the switch.
+     - Traced to the loop run's time step, not a circuit path: the fabric
+       edges cut the step, and the trapezoidal rule runs the ring slow by
+       an amount that grows with the step squared. The run holds its step
+       at 1/30 of the VCO period with trtol 50 (0.01 % step open loop at
+       tt).
+     - Open-loop runs in the clock path notes; ``loop`` bench. The project
+       row on the ring's frequency step is pending.
    * - L7
      - A model compared over ten cycles cannot see a wrong zero.
      - blocks model_agreement

@@ -28,8 +28,7 @@ N = 2M, and ratio[3:0] carries M − 1.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C) and the two extremes, all from the schematic, from the
-`signoff run signoff/pll.toml` of commit 7053ae3 (the blocks and benches have not changed since). No figure comes from the model or an extracted layout yet.
+Figures at the typical corner (tt, 1.8 V, 27 °C) and the two extremes, all from the schematic. No figure comes from the model or an extracted layout yet. The crystal, band, regulator, counter and multiplexer figures come from the `signoff run signoff/pll.toml` of commit 7053ae3, and those blocks and benches have not changed since. The pump figures come from `signoff sim signoff/pll.toml pump` and the loop figures from `signoff sim signoff/pll.toml loop` at each corner, with the pump, filter and loop bench of commit d47fe70.
 doc/datasheet.md gives every measured figure, and signoff/pending lists what is not built or not met.
 
 | Row (bench) | tt | ss | ff | Limit | Status |
@@ -45,19 +44,17 @@ doc/datasheet.md gives every measured figure, and signoff/pending lists what is 
 | Ring gain at mid-window (bands) | 1.23 to 1.74 /V | 1.20 to 1.79 /V | 1.20 to 1.67 /V | 0.8 to 1.2 /V | unmet |
 | Regulator bandwidth (regulator) | 121 MHz | 69 MHz | 196 MHz | ≥ 20 MHz | met |
 | Regulator dropout (regulator) | 0.236 V | 0.316 V | 0.256 V | ≤ 0.3 V | unmet at ss |
-| Pump current and mismatch (pump) | 40.0 µA, 1.0 % | 32.0 µA, 1.7 % | 50.1 µA, 1.2 % | mismatch ≤ 5 % | met |
-| Icp·R (pump) | 0.278 V | 0.266 V | 0.291 V | ±5 % | met |
+| Pump current and mismatch (pump) | 30.1 µA, 1.2 % | 24.1 µA, 1.9 % | 37.7 µA, 1.1 % | mismatch ≤ 5 % | met |
+| Icp·R (pump) | 0.209 V | 0.200 V | 0.219 V | ±5 % | met |
 | Counter errors, M = 4 to 16 (counter) | 0 | 0 | 0 | 0 | met |
 | Shortest fabric pulse, 16 phases both ways (mux) | 0.890 ns | 0.898 ns | 0.892 ns | ≥ 0.80 ns | met, 0.869 ns with mismatch |
-| Start phase error (loop) | 4.45 ns | 4.22 ns | no figure | ≥ 1 ns | met at tt and ss |
-| Phase error, last 16 reference cycles (loop) | 303 ps | 1398 ps | no figure | ≤ 250 ps | unmet |
-| Shortest fabric pulse with the switch (loop) | 0.930 ns | 0.941 ns | no figure | ≥ 0.80 ns | met at tt and ss |
-| Power in lock at 512 MHz (loop) | 3.39 mW | | | ≤ 35 mW at tt | met |
+| Start phase error (loop) | 1.91 ns | 5.68 ns | no figure | ≥ 1 ns | met at tt and ss, ff over its time limit |
+| Phase error, last 16 reference cycles (loop) | 184 ps | 163 ps | no figure | ≤ 250 ps | met at tt and ss, ff over its time limit |
+| Shortest fabric pulse with the switch (loop) | 0.942 ns | 0.953 ns | no figure | ≥ 0.80 ns | met at tt and ss, ff over its time limit |
+| Power in lock at 512 MHz (loop) | 3.40 mW | | | ≤ 35 mW at tt | met |
 | Lock bandwidth, phase margin, lock time, jitter (model) | | | | | not built |
 
-The loop run takes 72 CPU minutes at tt and 63 at ss for 4.5 µs of simulated time; the ff run
-exceeds its 85-minute limit. Every corner takes more than 30 minutes, so the two-run form of the
-specification (a behavioural settling run and ten reference cycles on transistors) is planned.
+The loop run calibrates its own start at its corner (the band nearest 512 MHz at mid-window, the control voltage for 512 MHz in it, and the filter's preset pulse), then runs the whole transistor loop with the co-simulated controller for 70 reference cycles (4.375 µs). It took 42 minutes of ngspice CPU at tt and 39 at ss, calibration included, with up to five simulations sharing the machine. At ff the run had reached 2.5 µs of its 4.375 µs after 59 minutes of ngspice CPU, calibration included, and needs about 100 minutes, over the bench's 85-minute limit, so ff gives no loop figure. Every corner takes more than 30 minutes, so the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is allowed, and it is planned for the corner that does not finish.
 
 doc/plots/lock_tt.png shows the lock transient at tt and doc/plots/bands_tt.png the tuning curves.
 

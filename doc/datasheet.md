@@ -58,7 +58,7 @@ The logic that acts in the transistor runs is the release counter, which holds b
 
 ## Performance
 
-All figures are schematic, from `signoff run signoff/pll.toml` at commit 7053ae3 (the CI run), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
+All figures are schematic, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The crystal, band, regulator and clock path figures are from `signoff run signoff/pll.toml` at commit 7053ae3 (the CI run), and those blocks and benches have not changed since. The pump figures are from `signoff sim signoff/pll.toml pump` with the pump of commit b7d7c5a. A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
 
 ### Crystal oscillator
 
@@ -120,19 +120,21 @@ All figures are schematic, from `signoff run signoff/pll.toml` at commit 7053ae3
 
 ### Closed loop on transistors
 
-The loop run (benches/loop.py) co-simulates the controller in Icarus with every block on transistors, at N = 32 from the preset band and control voltage, and runs 72 reference cycles (4.5 µs). The crystal starts at a 0.25 mA arm current. A 0.5 pF load sits on clk_fabric.
+The loop run (benches/loop.py) first calibrates its start at its corner, open loop: it picks the band nearest 512 MHz at mid-window, finds the control voltage for 512 MHz in that band, and takes the filter's start voltage from a run of the preset pulse. It then co-simulates the controller in Icarus with every block on transistors, at N = 32, for 70 reference cycles (4.375 µs). The crystal starts at a 0.25 mA arm current. A 0.5 pF load sits on clk_fabric. The figures are from `signoff sim signoff/pll.toml loop` of commit d47fe70 at each corner (schematic).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 4.45 ns | 4.22 ns | no figure | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 303 ps | 1398 ps | no figure | ≤ 250 ps, unmet |
-| Shortest fabric pulse over the run | 0.930 ns | 0.941 ns | no figure | ≥ 0.80 ns |
-| Supply power in lock, 512 MHz | 3.39 mW | 3.05 mW | no figure | ≤ 35 mW at tt |
-| pump_en to locked | 2.31 µs | 2.25 µs | no figure | |
-| VCO frequency in lock | 511.9 MHz | 511.7 MHz | no figure | 512 MHz |
-| CPU time of the run | 72 min | 63 min | over 85 min | |
+| Phase error at the first comparison | 1.91 ns | 5.68 ns | no figure | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 184 ps | 163 ps | no figure | ≤ 250 ps |
+| Shortest fabric pulse over the run | 0.942 ns | 0.953 ns | no figure | ≥ 0.80 ns |
+| Supply power in lock, 512 MHz | 3.40 mW | 3.09 mW | no figure | ≤ 35 mW at tt |
+| pump_en to locked | 2.12 µs | 2.62 µs | no figure | |
+| Band and control voltage at 512 MHz | 6, 1.080 V | 7, 1.121 V | 5, 1.024 V | |
+| Ring gain at the lock point | 1.37 /V | 0.99 /V | 1.56 /V | |
+| VCO frequency in lock | 512.0 MHz | 512.0 MHz | no figure | 512 MHz |
+| CPU time of the run | 42 min | 39 min | over 85 min | |
 
-The loop locks at both corners that finish. At tt the phase error had settled to about 250 ps when sel_pll moved the fabric to the PLL, and the switch pushed it to -354 ps. It then decayed with the filter's R·C1 time constant and was -144 ps at the end of the run, so the largest error in the last 16 cycles is 303 ps. The ff run does not finish within its time limit.
+The loop locks at tt and ss and meets the 250 ps row there. The switch from bypass to the PLL moves the phase error by less than the 60 to 80 ps that the run resolves. At ss the ring gain at the lock point is 0.99 per volt, which puts the loop's crossover near the 0.5 MHz bandwidth limit. The ff run needs about 100 minutes of CPU on this machine, because ngspice takes about twice the Newton iterations a time point at -40 °C, and it does not finish within its time limit.
 
 ## Open items
 

@@ -57,23 +57,26 @@ scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt 
 
 ## Results
 
-Both runs below lasted 72 reference cycles (4.5 us, benches/loop.py at commit ee7d907, run by hand with the signoff header of each corner and the leaf cells of the working tree, schematic). The waveforms were measured afterwards with the present pllmeas.loop.
+The runs below are `signoff sim signoff/pll.toml loop --corner C` of commit d47fe70 (70 reference cycles, maximum step 1/30 of the VCO period, trtol 50, schematic), with up to five simulations sharing the machine.
 
-| figure | tt | ss | limit |
-|---|---|---|---|
-| step_ns | 40.2 (feedback early) | 31.3 (feedback early) | >= 1 |
-| phase_error_ps | 627 | 238 | <= 250 |
-| min_pulse_ns | 0.938 | 0.947 | >= 0.80 |
-| power_mw | 5.26 | 5.09 | <= 35 at tt |
-| lock_us | 3.62 | 2.62 | |
-| f_vco_mhz | 512.2 | 512.0 | |
-| ngspice CPU | 3989 s | 3806 s | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band_code | 6 | 7 | 5 | |
+| lock_vctrl_v | 1.080 | 1.121 | 1.024 | |
+| ring_gain_per_v | 1.37 | 0.99 | 1.56 | |
+| step_ns | 1.91 | 5.68 | no figure | >= 1 |
+| phase_error_ps | 184 | 163 | no figure | <= 250 |
+| min_pulse_ns | 0.942 | 0.953 | no figure | >= 0.80 |
+| power_mw | 3.40 | 3.09 | no figure | <= 35 at tt |
+| lock_us | 2.12 | 2.62 | no figure | |
+| f_vco_mhz | 512.0 | 512.0 | no figure | |
+| cpu_min | 41.8 | 38.5 | over 85 | |
 
-At tt the loop locked (locked at 4.006 us, sel_pll at 4.069 us) but too late for a lock window of 16 cycles after the switch, so pllmeas.loop refused the run, and the phase error was still 0.60 ns to 0.23 ns in the last 16 cycles. The first comparison was 40 ns apart, the error overshot to +2.5 ns at 1.1 us and then decayed with a time constant of about 1.4 us, which held near low until 2.0 us. The run now lasts 96 cycles, so the lock window falls after the switch and the tail (0.23 ns at 4.44 us) has decayed further. At ss the error stayed within 40 ps from 1.8 us until sel_pll rose at 3.07 us, then moved to -240 ps and was decaying at the end of the run. ff has not been run.
+At tt the error fell from +1.91 ns to -0.25 ns within 0.6 us, held between -0.33 and -0.41 ns until 2.3 us and then rose towards zero. sel_pll rose at 2.57 us without a visible step, and over the last 16 cycles the error lay between +18 and -184 ps, with cycle-to-cycle changes of up to 60 ps. At ss the ring gain at the lock point is 0.99 per volt, which puts the crossover near 0.5 MHz, and the error decayed from +5.7 ns without overshoot to +0.2 ns at 1.8 us. It then moved in steps of 60 to 80 ps and drifted by about -1.5 ps a cycle after the switch at 3.07 us, to -163 ps at the end. The steps of 60 to 80 ps are close to the 65 ps time step, so the phase error is resolved to about that. The ff run calibrated band 5 (532.5 MHz at mid-window) and 1.024 V for 512 MHz, then had reached 2.5 us of its 4.375 us after 59 minutes of CPU, so it cannot finish within the bench's 85-minute limit and gives no figure (CPU time, below).
 
 ## CPU time
 
-A 0.4 us slice of the whole deck at tt took 304 s of CPU with KLU and trtol 7, and 770 s with the defaults (trtol 1, Sparse 1.3). The 4.5 us runs took 3989 s at tt and 3806 s at ss, about 15 CPU minutes per simulated microsecond, so the 6 us run is expected to take about 90 minutes a corner. Every corner takes more than 30 minutes.
+Every corner takes more than 30 minutes of ngspice CPU on this machine (table above), so the specification allows its two-run form in place of the whole transistor run. The whole run stays the sign-off run where it finishes within the bench's limit of 110 minutes. At ff ngspice needs about ten Newton iterations a time point against five at tt and at ff with the temperature set to 27 C (the lockscan deck, 0.24 us, with `rusage all`), and neither abstol, vntol nor reltol changed that count, while Gear integration raised it. The ff run therefore costs about twice the tt run.
 
 ## Development bench
 
