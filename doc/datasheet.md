@@ -134,7 +134,7 @@ The loop run (benches/loop.py) first calibrates its start at its corner, open lo
 | VCO frequency in lock | 512.0 MHz | 512.0 MHz | no figure | 512 MHz |
 | CPU time of the run | 42 min | 39 min | over 85 min | |
 
-The loop locks at tt and ss and meets the 250 ps row there. The switch from bypass to the PLL moves the phase error by less than the 60 to 80 ps that the run resolves. At ss the ring gain at the lock point is 0.99 per volt, which puts the loop's crossover near the 0.5 MHz bandwidth limit. The ff run needs about 100 minutes of CPU on this machine, because ngspice takes about twice the Newton iterations a time point at -40 °C, and it does not finish within its time limit.
+The loop locks at tt and ss and meets the 250 ps row there. No step of the phase error stands out at the switch from bypass to the PLL at tt and ss, and an open-loop copy of the deck at the run's time-step settings moved the ring by 0.01 % at the switch (tt). At ss the ring gain at the lock point is 0.99 per volt, which puts the loop's crossover near the 0.5 MHz bandwidth limit. The ff run needs about 100 minutes of CPU on this machine, because ngspice takes about twice the Newton iterations a time point at -40 °C, and it does not finish within its time limit.
 
 ## Open items
 
