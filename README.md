@@ -54,7 +54,7 @@ doc/datasheet.md gives every measured figure, and signoff/pending lists what is 
 | Power in lock at 512 MHz (loop) | 3.40 mW | | | ≤ 35 mW at tt | met |
 | Lock bandwidth, phase margin, lock time, jitter (model) | | | | | not built |
 
-The loop run calibrates its own start at its corner (the band nearest 512 MHz at mid-window, the control voltage for 512 MHz in it, and the filter's preset pulse), then runs the whole transistor loop with the co-simulated controller for 70 reference cycles (4.375 µs). It took 42 minutes of ngspice CPU at tt and 39 at ss, calibration included, with up to five simulations sharing the machine. At ff the run had reached 2.5 µs of its 4.375 µs after 59 minutes of ngspice CPU, calibration included, and needs about 100 minutes, over the bench's 85-minute limit, so ff gives no loop figure. Every corner takes more than 30 minutes, so the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is allowed, and it is planned for the corner that does not finish.
+The loop run calibrates its own start at its corner (the band nearest 512 MHz at mid-window, the control voltage for 512 MHz in it, and the filter's preset pulse), then runs the whole transistor loop with the co-simulated controller for 70 reference cycles (4.375 µs). It took 42 minutes of ngspice CPU at tt and 39 at ss, calibration included, with up to five simulations sharing the machine. At ff the run had reached 2.5 µs of its 4.375 µs after 59 minutes of ngspice CPU, calibration included, and needs about 100 minutes, over the bench's 85-minute limit, so ff gives no loop figure. `.ci/run` on a clean clone of commit db4d57b (sign-off wall time 5370 s) gave the same tt and ss figures, with 50 and 46 CPU minutes, ended SIGNOFF OPEN, and stopped the ff run at its limit at 3.5 µs. Every corner takes more than 30 minutes, so the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is allowed, and it is planned for the corner that does not finish.
 
 doc/plots/lock_tt.png shows the lock transient at tt and doc/plots/bands_tt.png the tuning curves.
 

@@ -72,7 +72,7 @@ The runs below are `signoff sim signoff/pll.toml loop --corner C` of commit d47f
 | f_vco_mhz | 512.0 | 512.0 | no figure | |
 | cpu_min | 41.8 | 38.5 | over 85 | |
 
-At tt the error fell from +1.91 ns to -0.25 ns within 0.6 us, held between -0.33 and -0.41 ns until 2.3 us and then rose towards zero. sel_pll rose at 2.57 us without a visible step, and over the last 16 cycles the error lay between +18 and -184 ps, with cycle-to-cycle changes of up to 60 ps. At ss the ring gain at the lock point is 0.99 per volt, which puts the crossover near 0.5 MHz, and the error decayed from +5.7 ns without overshoot to +0.2 ns at 1.8 us. It then moved in steps of 60 to 80 ps and drifted by about -1.5 ps a cycle after the switch at 3.07 us, to -163 ps at the end. The steps of 60 to 80 ps are close to the 65 ps time step, so the phase error is resolved to about that. The ff run calibrated band 5 (532.5 MHz at mid-window) and 1.024 V for 512 MHz, then had reached 2.5 us of its 4.375 us after 59 minutes of CPU, so it cannot finish within the bench's 85-minute limit and gives no figure (CPU time, below).
+At tt the error fell from +1.91 ns to -0.25 ns within 0.6 us, held between -0.33 and -0.41 ns until 2.3 us and then rose towards zero. sel_pll rose at 2.57 us without a visible step, and over the last 16 cycles the error lay between +18 and -184 ps, with cycle-to-cycle changes of up to 60 ps. At ss the ring gain at the lock point is 0.99 per volt, which puts the crossover near 0.5 MHz, and the error decayed from +5.7 ns without overshoot to +0.2 ns at 1.8 us. It then moved in steps of 60 to 80 ps and drifted by about -1.5 ps a cycle after the switch at 3.07 us, to -163 ps at the end. The steps of 60 to 80 ps are close to the 65 ps time step, so the phase error is resolved to about that. A whole `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit db4d57b gave the same tt and ss figures (184 and 162.9 ps) with 50 and 46 minutes of CPU, and stopped the ff run at its 85-minute limit at 3.5 us. The ff run calibrated band 5 (532.5 MHz at mid-window) and 1.024 V for 512 MHz, then had reached 2.5 us of its 4.375 us after 59 minutes of CPU, so it cannot finish within the bench's 85-minute limit and gives no figure (CPU time, below).
 
 ## CPU time
 
