@@ -133,3 +133,15 @@ def test_preset_start_of_a_known_filter():
 def test_preset_start_refuses_a_bad_map(starts, ends):
     with pytest.raises(ValueError):
         calibration.preset_start(starts, ends, 1.08)
+
+
+def test_preset_length_matches_the_controller():
+    # the loop run's preset calibration assumes the controller's preset length
+    import re
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    logic = re.search(r"parameter\s+int\s+PRESET_CYCLES\s*=\s*(\d+)", (root / "rtl" / "pll_ctrl_loop.sv").read_text())
+    bench = re.search(r"(?m)^PRESET_CYCLES\s*=\s*(\d+)", (root / "benches" / "loop.py").read_text())
+    assert logic and bench
+    assert int(logic.group(1)) == int(bench.group(1))
