@@ -70,22 +70,27 @@ def lock_voltage(voltages, frequencies, target, reach=0.5):
     return voltage, float(np.polyval(slope, voltage))
 
 
-def preset_start(starts, ends, target):
-    """Start voltage that ends at target, from two runs through the preset.
+def inverse_lock_voltage(voltages, frequencies, target):
+    """Voltage at ln target of the quadratic through (ln f, v) at three points.
 
-    The preset pulls the filter towards a fixed level through a resistance,
-    so the end voltage is a + b * start with 0 < b < 1, taken from the two
-    (start, end) pairs.
+    The loop run computes the same Lagrange form in ngspice's control language
+    while the run is paused, so this is its check.
     """
-    starts = np.asarray(starts, dtype=float)
-    ends = np.asarray(ends, dtype=float)
-    if starts.shape != (2,) or ends.shape != (2,):
-        raise ValueError("need exactly two start and two end voltages")
-    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))):
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = _positive(frequencies, "frequencies")
+    if voltages.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("need exactly three voltages and three frequencies")
+    if not np.all(np.isfinite(voltages)):
         raise ValueError("voltages must be finite")
-    if starts[0] == starts[1]:
-        raise ValueError("the two start voltages are equal")
-    slope = (ends[1] - ends[0]) / (starts[1] - starts[0])
-    if not 0 < slope < 1:
-        raise ValueError(f"the preset maps the filter voltage with slope {slope:.3f}, not between 0 and 1")
-    return starts[0] + (target - ends[0]) / slope
+    logs = np.log(frequencies)
+    if len(set(logs.round(12))) != 3:
+        raise ValueError("two calibration points have the same frequency")
+    if not target > 0:
+        raise ValueError("target frequency must be positive")
+    wanted = np.log(target)
+    total = 0.0
+    for k in range(3):
+        others = [j for j in range(3) if j != k]
+        weight = np.prod([(wanted - logs[j]) / (logs[k] - logs[j]) for j in others])
+        total += voltages[k] * weight
+    return float(total)

@@ -87,3 +87,113 @@ def figures(result):
         "lock_us": result["lock_time"] * 1e6,
         "f_vco_mhz": result["f_vco"] * 1e-6,
     }
+
+
+def switch_step(t, vctrl, clk_vco, level, ref_edges, t_switch, gain, before=8, skip=2, after=8):
+    """Signed change in percent of the ring's frequency at a given control voltage across the switch.
+
+    For each reference cycle the ring's mean frequency and the mean control
+    voltage give r = ln f - gain * v, which the loop's own correction leaves
+    unchanged. The step is the mean r of `after` cycles that start `skip`
+    cycles past t_switch against the mean r of the last `before` cycles that
+    end before it.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if not np.isfinite(gain) or gain <= 0:
+        raise ValueError("ring gain must be positive")
+    starts, ends = ref[:-1], ref[1:]
+    earlier = np.flatnonzero(ends <= t_switch)[-before:]
+    later = np.flatnonzero(starts >= t_switch)[skip:skip + after]
+    if earlier.size < before or later.size < after:
+        raise ValueError("too few reference cycles around the switch")
+
+    def residual(index):
+        frequency = edges.frequency(t, clk_vco, level, starts[index], ends[index])
+        voltage = edges.average(t, vctrl, starts[index], ends[index])
+        return np.log(frequency) - gain * voltage
+
+    shift = np.mean([residual(k) for k in later]) - np.mean([residual(k) for k in earlier])
+    return 100 * (np.exp(shift) - 1)
+
+
+def measure_short(data, level, voltage, current, cycles):
+    """Figures of the ten-cycle run: every reference edge after pump_en, up to cycles of them, is judged."""
+    names = ("time", "clk_ref", "fb_clk", "pump_en", "sel_pll", "gate", "clk_fabric", "clk_vco", voltage, current)
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError("missing signals: " + ", ".join(missing))
+    t = data["time"]
+
+    ref = edges.crossings(t, data["clk_ref"], level, "rise")
+    fb = edges.crossings(t, data["fb_clk"], level, "rise")
+    pump_on = _first_rise(t, data["pump_en"], level, "pump_en")
+    switched = _first_rise(t, data["sel_pll"], level, "sel_pll")
+    gate_open = _first_rise(t, data["gate"], level, "gate")
+    judged = ref[ref > pump_on]
+    if judged.size < cycles:
+        raise ValueError(f"only {judged.size} reference edges after pump_en, {cycles} needed")
+    judged = judged[:cycles]
+    if switched < pump_on or switched > judged[-4]:
+        raise ValueError("sel_pll does not rise between pump_en and the last four judged cycles")
+
+    ref_times, errors = edges.paired_phase_errors(ref, fb)
+    chosen = np.isin(ref_times, judged)
+    if np.count_nonzero(chosen) != judged.size:
+        raise ValueError("a judged reference edge has no feedback edge within half a period")
+
+    high, low = edges.pulses(t, data["clk_fabric"], level, gate_open, t[-1])
+    window_start, window_end = judged[-4], judged[-1]
+    return {
+        "phase_error": np.max(np.abs(errors[chosen])),
+        "first_error": errors[chosen][0],
+        "min_pulse": min(high.min(), low.min()),
+        "power": edges.supply_power(t, data[voltage], data[current], window_start, window_end),
+        "f_vco": edges.frequency(t, data["clk_vco"], level, window_start, window_end),
+        "pump_on": pump_on,
+        "switched_at": switched,
+        "ref_times": ref_times,
+        "errors": errors,
+    }
+
+
+def measure_settling(data, level, window_cycles=16):
+    """Start step, lock time and the largest phase error of the last window_cycles of a settling run."""
+    names = ("time", "clk_ref", "fb_clk", "pump_en", "locked", "sel_pll")
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError("missing signals: " + ", ".join(missing))
+    t = data["time"]
+    ref = edges.crossings(t, data["clk_ref"], level, "rise")
+    fb = edges.crossings(t, data["fb_clk"], level, "rise")
+    if ref.size < window_cycles + 2:
+        raise ValueError(f"only {ref.size} reference edges")
+    pump_on = _first_rise(t, data["pump_en"], level, "pump_en")
+    locked = _first_rise(t, data["locked"], level, "locked")
+    switched = _first_rise(t, data["sel_pll"], level, "sel_pll")
+    if locked < pump_on:
+        raise ValueError("locked rises before pump_en")
+    first_ref, first_fb = ref[ref > pump_on], fb[fb > pump_on]
+    if first_ref.size == 0 or first_fb.size == 0:
+        raise ValueError("no reference or feedback edge after pump_en")
+
+    window_start, window_end = ref[-window_cycles - 1], ref[-1]
+    if switched > window_start:
+        raise ValueError("sel_pll rises inside the lock window, run too short")
+    if data["sel_pll"][-1] < level or data["locked"][-1] < level:
+        raise ValueError("locked or sel_pll is low at the end of the run")
+    ref_times, errors = edges.paired_phase_errors(ref, fb)
+    inside = (ref_times >= window_start) & (ref_times <= window_end)
+    if np.count_nonzero(inside) != np.count_nonzero((ref >= window_start) & (ref <= window_end)):
+        raise ValueError("a reference edge in the lock window has no feedback edge within half a period")
+    step = first_fb[0] - first_ref[0]
+    return {
+        "step": abs(step),
+        "step_signed": step,
+        "phase_error": np.max(np.abs(errors[inside])),
+        "lock_time": locked - pump_on,
+        "pump_on": pump_on,
+        "locked_at": locked,
+        "switched_at": switched,
+        "ref_times": ref_times,
+        "errors": errors,
+    }

@@ -112,36 +112,24 @@ def test_lock_voltage_refuses_garbled_input(voltages, frequencies):
         calibration.lock_voltage(voltages, frequencies, 505e6)
 
 
-def preset(start, level=1.05, remains=0.15):
-    return level + remains * (np.asarray(start) - level)
+def test_inverse_lock_voltage_known_exponential():
+    # ln f linear in v: the quadratic is exact
+    volts = [0.99, 1.05, 1.11]
+    freqs = [480e6 * np.exp(1.4 * (v - 1.05)) for v in volts]
+    v = calibration.inverse_lock_voltage(volts, freqs, 512e6)
+    assert v == pytest.approx(1.05 + np.log(512 / 480) / 1.4, abs=1e-9)
 
 
-def test_preset_start_of_a_known_filter():
-    starts = np.array([0.95, 1.15])
-    assert calibration.preset_start(starts, preset(starts), 1.08) == pytest.approx(1.25, abs=1e-9)
-    assert calibration.preset_start(starts[::-1], preset(starts[::-1]), 1.08) == pytest.approx(1.25, abs=1e-9)
-    assert calibration.preset_start(starts, preset(starts), 1.02) == pytest.approx(0.85, abs=1e-9)
+def test_inverse_lock_voltage_order_free_and_sign():
+    volts = [1.11, 0.99, 1.05]
+    freqs = [480e6 * np.exp(1.4 * (v - 1.05)) for v in volts]
+    assert calibration.inverse_lock_voltage(volts, freqs, 450e6) < 1.05
 
 
-@pytest.mark.parametrize("starts, ends", [
-    ([0.95, 1.15], [0.95, 1.15]),
-    ([0.95, 1.15], [1.15, 0.95]),
-    ([1.0, 1.0], [1.0, 1.0]),
-    ([0.95], [1.0]),
-    ([0.95, float("nan")], [1.0, 1.1]),
-])
-def test_preset_start_refuses_a_bad_map(starts, ends):
+def test_inverse_lock_voltage_rejects_bad_input():
     with pytest.raises(ValueError):
-        calibration.preset_start(starts, ends, 1.08)
-
-
-def test_preset_length_matches_the_controller():
-    # the loop run's preset calibration assumes the controller's preset length
-    import re
-    from pathlib import Path
-
-    root = Path(__file__).resolve().parent.parent
-    logic = re.search(r"parameter\s+int\s+PRESET_CYCLES\s*=\s*(\d+)", (root / "rtl" / "pll_ctrl_loop.sv").read_text())
-    bench = re.search(r"(?m)^PRESET_CYCLES\s*=\s*(\d+)", (root / "benches" / "loop.py").read_text())
-    assert logic and bench
-    assert int(logic.group(1)) == int(bench.group(1))
+        calibration.inverse_lock_voltage([1.0, 1.1], [5e8, 5.2e8], 512e6)
+    with pytest.raises(ValueError):
+        calibration.inverse_lock_voltage([1.0, 1.1, 1.2], [5e8, 5e8, 5.2e8], 512e6)
+    with pytest.raises(ValueError):
+        calibration.inverse_lock_voltage([1.0, 1.1, float("nan")], [5e8, 5.1e8, 5.2e8], 512e6)

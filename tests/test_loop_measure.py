@@ -116,3 +116,115 @@ def test_lock_never_asserted_fails():
 def test_missing_feedback_edge_in_window_fails():
     with pytest.raises(ValueError):
         loop.measure(run(drop=CYCLES - 5), VDD / 2, "vdd", "i(vsupply)")
+
+
+def ring_with_step(step, gain=1.4, t_switch=1.0e-6, stop=2.0e-6):
+    # control voltage drifting down, ring frequency exp(gain*v) times (1 + step) after the switch
+    dt = 0.25e-9
+    t = np.arange(0.0, stop, dt)
+    vctrl = 1.05 - 0.02 * t / stop + 0.002 * np.sin(2 * np.pi * t / TREF)
+    frequency = 500e6 * np.exp(gain * (vctrl - 1.05)) * np.where(t >= t_switch, 1 + step, 1.0)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * dt)))
+    rises = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    clock_t, clock_v = clock_wave(rises, 0.5 / 500e6)
+    ref = np.arange(1, int(stop / TREF)) * TREF
+    return t, vctrl, clock_t, clock_v, ref, t_switch
+
+
+def measured_step(step, gain=1.4):
+    t, vctrl, clock_t, clock_v, ref, t_switch = ring_with_step(step)
+    grid = np.union1d(t, clock_t)
+    return loop.switch_step(grid, np.interp(grid, t, vctrl), np.interp(grid, clock_t, clock_v), VDD / 2,
+                            ref, t_switch, gain)
+
+
+def test_switch_step_known_answer_and_sign():
+    assert measured_step(0.003) == pytest.approx(0.3, abs=0.02)
+    assert measured_step(-0.005) == pytest.approx(-0.5, abs=0.02)
+    assert abs(measured_step(0.0)) < 0.02
+
+
+def test_switch_step_needs_the_right_gain():
+    # with half the gain the control drift shows up as a false step
+    assert abs(measured_step(0.0, gain=0.7)) > 0.05
+
+
+def test_switch_step_rejects_short_runs_and_bad_gain():
+    t, vctrl, clock_t, clock_v, ref, t_switch = ring_with_step(0.001)
+    grid = np.union1d(t, clock_t)
+    v = np.interp(grid, t, vctrl)
+    clock = np.interp(grid, clock_t, clock_v)
+    with pytest.raises(ValueError):
+        loop.switch_step(grid, v, clock, VDD / 2, ref, ref[-3], 1.4)
+    with pytest.raises(ValueError):
+        loop.switch_step(grid, v, clock, VDD / 2, ref, t_switch, -1.0)
+
+
+def short(errors):
+    # ten judged cycles after pump_en at 3.5 cycles, switch at 6.5 cycles
+    data = run()
+    ref = np.arange(1, CYCLES + 1) * TREF
+    fb = ref + 1e-12
+    fb[3:3 + len(errors)] = ref[3:3 + len(errors)] + np.asarray(errors)
+    waves = {"fb_clk": clock_wave(fb, 10e-9), "pump_en": step_wave(3.5 * TREF), "sel_pll": step_wave(6.5 * TREF)}
+    grid = np.unique(np.concatenate([data["time"]] + [times for times, _ in waves.values()]))
+    for name in list(data):
+        if name != "time":
+            data[name] = np.interp(grid, data["time"], data[name])
+    for name, (times, values) in waves.items():
+        data[name] = np.interp(grid, times, values)
+    data["time"] = grid
+    return data
+
+
+@pytest.mark.parametrize("worst", [0, 9])
+def test_short_run_judges_every_cycle_after_pump_en(worst):
+    errors = np.full(10, 15e-12)
+    errors[worst] = -140e-12 if worst == 0 else 120e-12
+    result = loop.measure_short(short(errors), VDD / 2, "vdd", "i(vsupply)", 10)
+    assert result["phase_error"] == pytest.approx(abs(errors[worst]), abs=1e-15)
+    assert result["first_error"] == pytest.approx(errors[0], abs=1e-15)
+
+
+def test_short_run_ignores_cycles_before_pump_en_and_after_the_tenth():
+    errors = np.full(12, 10e-12)
+    errors[10] = 2e-9
+    data = short(errors)
+    result = loop.measure_short(data, VDD / 2, "vdd", "i(vsupply)", 10)
+    assert result["phase_error"] == pytest.approx(10e-12, abs=1e-15)
+    result = loop.measure_short(data, VDD / 2, "vdd", "i(vsupply)", 11)
+    assert result["phase_error"] == pytest.approx(2e-9, abs=1e-15)
+
+
+def test_short_run_fails_without_sel_pll_or_feedback():
+    data = short(np.full(10, 10e-12))
+    del data["sel_pll"]
+    with pytest.raises(ValueError):
+        loop.measure_short(data, VDD / 2, "vdd", "i(vsupply)", 10)
+    data = short(np.full(10, 40e-9))
+    with pytest.raises(ValueError):
+        loop.measure_short(data, VDD / 2, "vdd", "i(vsupply)", 10)
+
+
+def test_settling_figures_match_the_whole_run():
+    data = run()
+    whole = loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
+    settling = loop.measure_settling(data, VDD / 2)
+    for name in ("step", "step_signed", "phase_error", "lock_time"):
+        assert settling[name] == pytest.approx(whole[name], abs=1e-15)
+
+
+@pytest.mark.parametrize("first, last", [(-180e-12, 90e-12), (90e-12, -180e-12)])
+def test_settling_worst_first_or_last(first, last):
+    window = np.full(17, 20e-12)
+    window[0], window[-1] = first, last
+    assert loop.measure_settling(run(window), VDD / 2)["phase_error"] == pytest.approx(180e-12, abs=1e-15)
+
+
+def test_settling_fails_on_missing_edges_or_signals():
+    with pytest.raises(ValueError):
+        loop.measure_settling(run(drop=CYCLES - 5), VDD / 2)
+    data = run()
+    del data["pump_en"]
+    with pytest.raises(ValueError):
+        loop.measure_settling(data, VDD / 2)
