@@ -1,17 +1,30 @@
 `timescale 1ns/1ps
 
-module xo_release (
+module xo_release #(
+    parameter int RELEASE_SCALE = 1
+) (
     input  logic       clk_comp,
     input  logic       por_n,
     input  logic [1:0] count_sel,
     output logic       boost
 );
 
-    // 64 << count_sel pulses, ten bits so that 512 fits
+    // 64 << count_sel pulses, divided by RELEASE_SCALE in a simulation-only build
+    function automatic logic [9:0] pulses(input int base);
+        return (base / RELEASE_SCALE > 0) ? 10'(base / RELEASE_SCALE) : 10'd1;
+    endfunction
+
     logic [9:0] count;
     logic [9:0] target;
 
-    always_comb target = 10'd64 << count_sel;
+    always_comb begin
+        case (count_sel)
+            2'd0:    target = pulses(64);
+            2'd1:    target = pulses(128);
+            2'd2:    target = pulses(256);
+            default: target = pulses(512);
+        endcase
+    end
 
     always_ff @(posedge clk_comp or negedge por_n) begin
         if (!por_n) begin

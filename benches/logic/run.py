@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+
+# case name and whether it runs on the slow plant
+LOGIC_CASES = [
+    ("start_m16", False), ("ratio_m12", False), ("ratio_m14", False),
+    ("write_release", False), ("write_regulator", False), ("write_search", False),
+    ("write_close", False), ("write_pll", False), ("write_hold", False),
+    ("unreachable", True), ("override", False), ("hold_bypass", False), ("relock", False),
+    ("missing_from_reset", False), ("lost_detune", False), ("lost_release", False),
+    ("lost_regulator", False), ("lost_search", False), ("lost_close", False),
+    ("lost_pll", False), ("lost_bypass", False), ("lost_hold", False),
+]
+
+CASE_SECONDS = 900
+COMPILE_SECONDS = 120
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    """Figures printed as 'name = value'; a repeated name or a value that is not a number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        if name == "case":
+            found[name] = value
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {value}") from None
+    return found
+
+
+def parse_case(name, text):
+    """One case's result; its failure count must agree with its FAIL lines."""
+    found = figures(text)
+    for key in ("case", "failures", "fabric_min_pulse_ns", "droop_mv"):
+        if key not in found:
+            raise BenchError(f"{name}: no {key} in the output")
+    if found["case"] != name:
+        raise BenchError(f"{name}: the output is for case {found['case']}")
+    failures = found["failures"]
+    if failures != int(failures) or failures < 0:
+        raise BenchError(f"{name}: failures = {failures}")
+    messages = [line for line in text.splitlines() if line.startswith("FAIL")]
+    if len(messages) != int(failures):
+        raise BenchError(f"{name}: {len(messages)} FAIL lines against failures = {int(failures)}")
+    found["messages"] = messages
+    return found
+
+
+def combine(results):
+    """Sum of failures, worst loss-of-reference delay, worst held-control droop, shortest fabric pulse."""
+    if not results:
+        raise BenchError("no case ran")
+    lor = [r["lor_periods"] for r in results.values() if "lor_periods" in r]
+    if not lor:
+        raise BenchError("no case measured the loss of reference")
+    return {
+        "failures": int(sum(r["failures"] for r in results.values())),
+        "lor_periods": max(lor),
+        "droop_mv": max((r["droop_mv"] for r in results.values()), key=abs),
+        "fabric_min_pulse_ns": min(r["fabric_min_pulse_ns"] for r in results.values()),
+    }
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} not found")
+    return path
+
+
+def compile_image(image, top, sources, defines=()):
+    command = [tool("iverilog"), "-g2012", "-o", str(image), "-s", top]
+    command += [f"-P{top}.{key}={value}" for key, value in defines]
+    command += [str(path) for path in sources]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_SECONDS)
+    if done.returncode != 0:
+        raise BenchError(f"{top} does not compile:\n{done.stderr}")
+
+
+def run_image(image, work, arguments=(), timeout=CASE_SECONDS):
+    try:
+        done = subprocess.run([tool("vvp"), "-n", str(image), *arguments],
+                              capture_output=True, text=True, timeout=timeout, cwd=work)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{image.name} {' '.join(arguments)} timed out after {timeout} s") from None
+    if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
+        raise BenchError(f"{image.name} {' '.join(arguments)} ended abnormally:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    if "error" in done.stderr.lower():
+        raise BenchError(f"{image.name} {' '.join(arguments)} reported an error:\n{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "pll_ctrl.sv" for path in sources):
+        raise BenchError("rtl/pll_ctrl.sv missing")
+    return sources
+
+
+def logic_bench(work, jobs):
+    model = ROOT / "model" / "pll_model.sv"
+    if not model.exists():
+        raise BenchError("model/pll_model.sv missing")
+    sources = rtl_sources() + [model, HERE / "tb_logic.sv"]
+    images = {False: work / "tb_logic.vvp", True: work / "tb_logic_slow.vvp"}
+    compile_image(images[False], "tb_logic", sources)
+    compile_image(images[True], "tb_logic", sources, [("SLOW_RING", 1)])
+
+    def one(entry):
+        name, slow = entry
+        return name, parse_case(name, run_image(images[slow], work, [f"+case={name}"]))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(pool.map(one, LOGIC_CASES))
+
+    for name, result in results.items():
+        state = "passed" if result["failures"] == 0 else f"{int(result['failures'])} failed checks"
+        if "lor_periods" in result:
+            state += f", ref_lost {result['lor_periods']:.2f} periods after the first missing edge"
+        if result["droop_mv"]:
+            state += f", control moved {result['droop_mv']:.1f} mV"
+        print(f"{name}: {state}")
+        for message in result["messages"]:
+            print(f"  {message}")
+    total = combine(results)
+    for key, value in total.items():
+        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def reset_bench(work):
+    sources = rtl_sources() + [HERE / "tb_reset.sv"]
+    image = work / "tb_reset.vvp"
+    compile_image(image, "tb_reset", sources)
+    text = run_image(image, work, timeout=300)
+    found = figures(text)
+    if "unknown_outputs" not in found:
+        raise BenchError("tb_reset printed no unknown_outputs")
+    if "reset_value_errors" not in found:
+        raise BenchError("tb_reset printed no reset_value_errors")
+    for line in text.splitlines():
+        if line.startswith(("unknown bits", "wrong reset values")):
+            print(line)
+    print(f"reset_value_errors = {int(found['reset_value_errors'])}")
+    print(f"unknown_outputs = {int(found['unknown_outputs'])}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["logic", "reset"])
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / args.bench)).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.bench == "logic":
+            logic_bench(work, args.jobs)
+        else:
+            reset_bench(work)
+    except (BenchError, subprocess.SubprocessError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

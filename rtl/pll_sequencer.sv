@@ -1,0 +1,305 @@
+`timescale 1ns/1ps
+
+module pll_sequencer #(
+    parameter int RELEASE_CYCLES      = 16,
+    parameter int REGULATOR_CYCLES    = 16,
+    parameter int SEARCH_COUNT_CYCLES = 8,
+    parameter int LOCK_COUNT          = 32,
+    parameter int CLOSE_TIMEOUT       = 256,
+    parameter int RELOCK_MISSES       = 8,
+    parameter int HOLD_CYCLES         = 16,
+    parameter int BYPASS_CYCLES       = 4
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       near,
+    input  logic       lost,
+    input  logic [3:0] ratio_value,
+    input  logic       ratio_toggle,
+    input  logic       hold_bypass,
+    input  logic       override_en,
+    input  logic [2:0] override_band,
+    input  logic [8:0] count,
+    input  logic       ref_ping,
+    output logic       ref_pong,
+    output logic [3:0] ref_phase,
+    output logic       arm,
+    output logic       window,
+    output logic       count_run,
+    output logic [2:0] state,
+    output logic       reg_en,
+    output logic       gate,
+    output logic       preset,
+    output logic       pump_en,
+    output logic       sel_pll,
+    output logic       locked,
+    output logic       cal_fail,
+    output logic [2:0] band,
+    output logic [3:0] ratio
+);
+
+    typedef enum logic [2:0] {
+        DETUNE    = 3'd0,
+        RELEASE   = 3'd1,
+        REGULATOR = 3'd2,
+        SEARCH    = 3'd3,
+        CLOSE     = 3'd4,
+        PLL       = 3'd5,
+        HOLD      = 3'd6,
+        BYPASS    = 3'd7
+    } state_t;
+
+    // each band trial: settle after the band change, count, let the counter's synchroniser drain
+    localparam int SETTLE_CYCLES = 2;
+    localparam int FLUSH_CYCLES  = 2;
+    localparam int TRIAL_CYCLES  = SETTLE_CYCLES + SEARCH_COUNT_CYCLES + FLUSH_CYCLES;
+
+    localparam int TIMER_WIDTH = $clog2(RELEASE_CYCLES + REGULATOR_CYCLES + TRIAL_CYCLES + CLOSE_TIMEOUT
+                                        + HOLD_CYCLES + BYPASS_CYCLES + 1);
+    localparam int LOCK_WIDTH  = $clog2(LOCK_COUNT + 1);
+    localparam int MISS_WIDTH  = $clog2(RELOCK_MISSES + 1);
+
+    state_t                  current;
+    state_t                  next;
+    logic [TIMER_WIDTH-1:0]  timer;
+    logic [LOCK_WIDTH-1:0]   lock_run;
+    logic [MISS_WIDTH-1:0]   miss_run;
+    logic [1:0]              trial;
+    logic [2:0]              last_band;
+    logic [8:0]              last_count;
+    logic                    overridden;
+    logic                    retry;
+
+    logic                    lost_sync;
+    logic                    toggle_sync;
+    logic                    toggle_seen;
+    logic                    hold_sync;
+    logic                    override_sync;
+    logic [2:0]              override_band_sync;
+    logic [3:0]              ratio_sync;
+    logic                    ping_sync;
+    logic [3:0]              ref_edges;
+
+    logic                    ratio_written;
+    logic                    restart;
+    logic [8:0]              target;
+    logic                    trial_end;
+    logic                    below;
+    logic [2:0]              neighbour;
+    logic                    has_neighbour;
+    logic [9:0]              error_now;
+    logic [9:0]              error_last;
+    logic                    lock_now;
+    logic                    close_expired;
+    logic                    relock_now;
+
+    // synchronisers
+    sync_bit lost_s (.clk(clk_ref), .rst_n(rst_n), .d(lost), .q(lost_sync));
+    sync_bit toggle_s (.clk(clk_ref), .rst_n(rst_n), .d(ratio_toggle), .q(toggle_sync));
+    sync_bit hold_s (.clk(clk_ref), .rst_n(rst_n), .d(hold_bypass), .q(hold_sync));
+    sync_bit override_s (.clk(clk_ref), .rst_n(rst_n), .d(override_en), .q(override_sync));
+    sync_bit ping_s (.clk(clk_ref), .rst_n(rst_n), .d(ref_ping), .q(ping_sync));
+
+    for (genvar i = 0; i < 3; i++) begin : band_bits
+        sync_bit band_s (.clk(clk_ref), .rst_n(rst_n), .d(override_band[i]), .q(override_band_sync[i]));
+    end
+
+    for (genvar i = 0; i < 4; i++) begin : ratio_bits
+        sync_bit #(.RESET(1'b1)) ratio_s (.clk(clk_ref), .rst_n(rst_n), .d(ratio_value[i]), .q(ratio_sync[i]));
+    end
+
+    always_comb begin
+        ratio_written = toggle_sync != toggle_seen;
+        restart       = ratio_written && (current == SEARCH || current == CLOSE || current == PLL || current == BYPASS);
+    end
+
+    // band search arithmetic; 8 reference cycles at N = 2M give 8M counts of cnt_clk
+    always_comb begin
+        target        = {ratio + 5'd1, 3'b000} & 9'h1ff;
+        trial_end     = current == SEARCH && !overridden && timer == TIMER_WIDTH'(TRIAL_CYCLES - 1);
+        below         = count < target;
+        has_neighbour = !(below && band == 3'd7);
+        neighbour     = below ? band + 3'd1 : band - 3'd1;
+        error_now     = below ? 10'(target) - 10'(count) : 10'(count) - 10'(target);
+        error_last    = last_count < target ? 10'(target) - 10'(last_count) : 10'(last_count) - 10'(target);
+    end
+
+    // lock and relock
+    always_comb begin
+        lock_now      = current == CLOSE && near && lock_run == LOCK_WIDTH'(LOCK_COUNT - 1);
+        close_expired = current == CLOSE && timer == TIMER_WIDTH'(CLOSE_TIMEOUT - 1);
+        relock_now    = current == PLL && !near && miss_run == MISS_WIDTH'(RELOCK_MISSES - 1);
+    end
+
+    // next state
+    always_comb begin
+        next = current;
+        case (current)
+            DETUNE:    next = RELEASE;
+            RELEASE:   if (timer == TIMER_WIDTH'(RELEASE_CYCLES - 1)) next = REGULATOR;
+            REGULATOR: if (timer == TIMER_WIDTH'(REGULATOR_CYCLES - 1)) next = SEARCH;
+            SEARCH: begin
+                if (overridden) begin
+                    next = CLOSE;
+                end else if (trial_end && (trial == 2'd3 || (trial == 2'd2 && !has_neighbour))) begin
+                    next = CLOSE;
+                end
+            end
+            CLOSE: begin
+                if (lock_now) begin
+                    next = PLL;
+                end else if (close_expired && retry) begin
+                    next = BYPASS;
+                end else if (close_expired) begin
+                    next = SEARCH;
+                end
+            end
+            PLL:    if (relock_now) next = BYPASS;
+            HOLD:   if (!lost_sync && timer == TIMER_WIDTH'(HOLD_CYCLES - 1)) next = BYPASS;
+            BYPASS: if (!cal_fail && timer >= TIMER_WIDTH'(BYPASS_CYCLES - 1)) next = SEARCH;
+            default: next = DETUNE;
+        endcase
+
+        if (lost_sync && current != DETUNE && current != HOLD) begin
+            next = HOLD;
+        end else if (restart) begin
+            next = BYPASS;
+        end
+    end
+
+    // state, timers and search
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            current     <= DETUNE;
+            timer       <= '0;
+            lock_run    <= '0;
+            miss_run    <= '0;
+            trial       <= '0;
+            last_band   <= '0;
+            last_count  <= '0;
+            overridden  <= 1'b0;
+            retry       <= 1'b0;
+            cal_fail    <= 1'b0;
+            toggle_seen <= 1'b0;
+            band        <= 3'd4;
+            ratio       <= 4'd15;
+        end else begin
+            current     <= next;
+            toggle_seen <= toggle_sync;
+
+            if (next != current || restart) begin
+                timer <= '0;
+            end else if (current == HOLD && lost_sync) begin
+                timer <= '0;
+            end else if (timer != '1) begin
+                timer <= timer + 1'b1;
+            end
+
+            if (ratio_written) begin
+                cal_fail <= 1'b0;
+                retry    <= 1'b0;
+            end
+
+            // search entry loads the shadow ratio
+            if (next == SEARCH && current != SEARCH) begin
+                ratio      <= ratio_sync;
+                overridden <= override_sync;
+                trial      <= '0;
+                band       <= override_sync ? override_band_sync : 3'd4;
+            end
+
+            if (trial_end) begin
+                timer <= '0;
+                if (trial != 2'd3) begin
+                    last_band  <= band;
+                    last_count <= count;
+                end
+                case (trial)
+                    2'd0: band <= below ? 3'd6 : 3'd2;
+                    2'd1: band <= below ? band + 3'd1 : band - 3'd1;
+                    2'd2: if (has_neighbour) band <= neighbour;
+                    default: band <= error_now < error_last ? band : last_band;
+                endcase
+                trial <= trial + 2'd1;
+            end
+
+            if (next == PLL || next == HOLD) begin
+                retry <= 1'b0;
+            end
+
+            if (close_expired && !lock_now && !restart && !lost_sync) begin
+                if (retry) begin
+                    cal_fail <= 1'b1;
+                end
+                retry <= 1'b1;
+            end
+
+            if (current == CLOSE && near) begin
+                lock_run <= lock_run + 1'b1;
+            end else begin
+                lock_run <= '0;
+            end
+
+            if (current == PLL && !near) begin
+                miss_run <= miss_run + 1'b1;
+            end else begin
+                miss_run <= '0;
+            end
+        end
+    end
+
+    // outputs registered from the next state
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_en    <= 1'b0;
+            gate      <= 1'b0;
+            preset    <= 1'b0;
+            pump_en   <= 1'b0;
+            sel_pll   <= 1'b0;
+            locked    <= 1'b0;
+            arm       <= 1'b0;
+            window    <= 1'b0;
+            count_run <= 1'b0;
+        end else begin
+            reg_en  <= next != DETUNE && next != RELEASE;
+            gate    <= next != DETUNE && next != RELEASE;
+            preset  <= next == REGULATOR || next == SEARCH || next == BYPASS;
+            pump_en <= next == CLOSE || next == PLL;
+            locked  <= next == PLL;
+            arm     <= next != DETUNE;
+
+            // the multiplexer stays where it is while the reference is missing
+            if (next == PLL) begin
+                sel_pll <= !hold_sync;
+            end else if (next != HOLD) begin
+                sel_pll <= 1'b0;
+            end
+
+            // both are set one edge ahead, from the timer's next value
+            if (current == SEARCH && next == SEARCH && !trial_end) begin
+                count_run <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                window    <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1)
+                             && timer < TIMER_WIDTH'(SETTLE_CYCLES + SEARCH_COUNT_CYCLES - 1);
+            end else begin
+                count_run <= 1'b0;
+                window    <= 1'b0;
+            end
+        end
+    end
+
+    // reference edge count in Gray code for the monitor, handshake for the register clock
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_edges <= '0;
+            ref_phase <= '0;
+            ref_pong  <= 1'b0;
+        end else begin
+            ref_edges <= ref_edges + 4'd1;
+            ref_phase <= (ref_edges + 4'd1) ^ ((ref_edges + 4'd1) >> 1);
+            ref_pong  <= ping_sync;
+        end
+    end
+
+    assign state = current;
+
+endmodule

@@ -1,126 +1,213 @@
 # Control logic
 
-The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, every register with an asynchronous reset. Four modules exist so far. The release counter runs on the raw comparator output of the crystal oscillator before anything else is alive. The lock detector and the fabric switch run on `clk_ref`. `pll_ctrl_loop` is the top that the transistor loop run co-simulates, and it will be replaced by the full sequencer once band search, loss-of-reference monitor and registers are added.
+The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file, every flip-flop with an asynchronous reset. It starts the crystal oscillator, brings up the regulator, picks the ring's band, closes the loop, switches the fabric to the PLL once locked, and watches the reference afterwards. It runs in four clock domains.
 
-## Modules
-
-### xo_release
-
-`boost` is set by `por_n` and cleared on the rising edge of `clk_comp` that completes the selected count. It then stays low until the next reset, because the counter stops once `boost` has fallen.
-
-| Port | Direction | Meaning |
+| Domain | Clock | Contents |
 |---|---|---|
-| clk_comp | in | raw comparator output |
-| por_n | in | reset, active low |
-| count_sel[1:0] | in | 0, 1, 2, 3 select 64, 128, 256, 512 pulses |
-| boost | out | high from reset until the count completes |
+| release | raw `clk_ref`, reset by `por_n` alone | release counter (`xo_release`) and the synchroniser of its count select |
+| sequencer | `clk_ref` | state machine, band search, lock detector, reference edge count (`pll_sequencer`) |
+| register | `reg_clk` | registers, status, detune timeout, reference watchdog (`ctrl_registers`) |
+| ring | `cnt_clk` | band counter (`band_counter`) and loss-of-reference monitor (`ref_monitor`) |
 
-### lock_detect
+Before release only the release counter runs. The sequencer, the band counter and the monitor are held in reset until the release counter has finished, through a two-stage synchroniser on `clk_ref`. The register block leaves reset two `reg_clk` edges after `por_n` rises. Every signal that crosses a domain passes a two-stage synchroniser (`sync_bit`) or is a quasi-static value read only after it has settled.
 
-`near` is sampled on every rising edge of `clk_ref`. The PFD settles `near` well before the next rising edge, so no synchroniser is placed. `locked` rises on the edge that takes the `LOCK_COUNT`th consecutive high sample (32 by default). A low sample before that restarts the count. Once set, `locked` holds until `pump_en` falls or reset, because dropping lock is left to the loss-of-reference monitor.
+## Ports
 
-| Port | Direction | Meaning |
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| por_n | in | async | power-on reset, active low |
+| reg_clk | in | | always-on register clock of the SoC |
+| reg_write, reg_addr[2:0], reg_wdata[7:0] | in | reg_clk | write strobe, address, data |
+| reg_rdata[7:0] | out | reg_clk | read data, registered one `reg_clk` edge after the address |
+| clk_ref | in | | comparator output of the crystal oscillator |
+| fb_clk | in | | divider output, not used (see the monitor) |
+| cnt_clk | in | | div2 output, half the ring frequency |
+| near | in | clk_ref | PFD phase error small, sampled on the rising edge of `clk_ref` |
+| boost | out | release | crystal detuning, high from reset until release or `xo_fail` |
+| reg_en, preset, pump_en | out | clk_ref | regulator enable, control preset, pump enable |
+| band[2:0], ratio[3:0] | out | clk_ref | ring band, counter ratio M − 1 |
+| sel_pll, gate | out | clk_ref | multiplexer select (1 is the ring), fabric gate (0 holds the fabric low) |
+| locked, ref_lost, cal_fail, xo_fail | out | | status |
+| state[2:0] | out | | sequencer state, shown as HOLD while `ref_lost` is high |
+
+`pump_en` and `locked` are the sequencer's registered outputs gated by the monitor's `lost`, so a lost reference clears them at once and not at the next `clk_ref` edge, which never comes.
+
+## Parameters
+
+| Parameter | Default | Meaning |
 |---|---|---|
-| clk_ref | in | reference clock |
-| rst_n | in | reset, active low |
-| pump_en | in | low holds the detector cleared |
-| near | in | phase error small, from the PFD |
-| locked | out | lock indication |
+| RELEASE_CYCLES | 16 | reference cycles in RELEASE |
+| REGULATOR_CYCLES | 16 | reference cycles in REGULATOR |
+| SEARCH_COUNT_CYCLES | 8 | reference cycles of one band count |
+| LOCK_COUNT | 32 | consecutive `near` samples for lock |
+| CLOSE_TIMEOUT | 256 | reference cycles in CLOSE without lock |
+| LOR_SAMPLES | 2 | unchanged monitor samples that set `ref_lost` |
+| DETUNE_TIMEOUT | 8192 | `reg_clk` cycles of boost before `xo_fail` (2.05 ms at a 4 MHz register clock) |
+| RELOCK_MISSES | 8 | consecutive missing `near` samples in PLL that restart the search |
+| RELEASE_SCALE | 1 | divides the release counts 64, 128, 256 and 512 (simulation builds only) |
+| REF_WATCH | 64 | `reg_clk` cycles without a reference handshake in RELEASE before `xo_fail` |
 
-### fabric_switch
+DETUNE_TIMEOUT and REF_WATCH are counted on `reg_clk` and must be scaled with the SoC's register clock. REF_WATCH must exceed the handshake's round trip of about three `reg_clk` cycles plus three reference cycles.
 
-Both outputs are registered. `gate` follows `open` one edge later, and `sel_pll` is set from `locked` and the registered `gate`, so it can never rise before or with the gate.
+## States
 
-| Port | Direction | Meaning |
-|---|---|---|
-| clk_ref | in | reference clock |
-| rst_n | in | reset, active low |
-| open | in | request to open the fabric gate |
-| locked | in | lock indication |
-| gate | out | 0 holds the fabric clock low |
-| sel_pll | out | 1 selects the ring, 0 the crystal |
+The state changes on the rising edge of `clk_ref`. The outputs are registered from the next state, so they change on the same edge as the state.
 
-### pll_ctrl_loop
+| Code | State | boost | gate, reg_en | preset | pump_en | sel_pll | Leaves when |
+|---|---|---|---|---|---|---|---|
+| 0 | DETUNE | 1 | 0 | 0 | 0 | 0 | release count reached (RELEASE), or the detune timeout sets `xo_fail` and drops `boost` |
+| 1 | RELEASE | 0 | 0 | 0 | 0 | 0 | RELEASE_CYCLES later (REGULATOR) |
+| 2 | REGULATOR | 0 | 1 | 1 | 0 | 0 | REGULATOR_CYCLES later (SEARCH) |
+| 3 | SEARCH | 0 | 1 | 1 | 0 | 0 | four trials (CLOSE), one cycle with the band override (CLOSE) |
+| 4 | CLOSE | 0 | 1 | 0 | 1 | 0 | LOCK_COUNT consecutive `near` (PLL), CLOSE_TIMEOUT (SEARCH once, then BYPASS with `cal_fail`) |
+| 5 | PLL | 0 | 1 | 0 | 1 | 1 | RELOCK_MISSES missing `near` (BYPASS) |
+| 6 | HOLD | 0 | 1 | 0 | 0 | kept | reference good again (BYPASS) |
+| 7 | BYPASS | 0 | 1 | 1 | 0 | 0 | 4 cycles (SEARCH), or never while `cal_fail` is set |
 
-`por_n` is released through a two-stage synchroniser on `clk_ref`. The crystal is already running in the loop run, so `boost` is tied low. `band` and `ratio` are wired straight from the preset inputs, so the ring runs in its preset band from the start of the run and not only after the first reference edges.
+Any state after DETUNE goes to HOLD when the synchronised `ref_lost` is seen. A ratio write in SEARCH, CLOSE, PLL or BYPASS goes to BYPASS and so restarts the search with the fabric on the crystal. A ratio write in an earlier state is picked up on entry to SEARCH, and one in HOLD after it. `sel_pll` is 1 in PLL unless hold-in-bypass is set. It keeps its value in HOLD, so the multiplexer is never switched to a stopped crystal, and falls in BYPASS, which is entered only with the reference running.
 
-| Port | Direction | Meaning |
-|---|---|---|
-| por_n | in | reset, active low |
-| clk_ref | in | reference clock |
-| near | in | from the PFD |
-| fb_clk | in | divider output, not used yet |
-| band_preset[2:0] | in | band code |
-| ratio_preset[3:0] | in | M − 1 |
-| boost | out | tied low |
-| reg_en | out | regulator enable |
-| preset | out | control voltage preset |
-| pump_en | out | charge pump enable |
-| band[2:0] | out | equal to band_preset |
-| ratio[3:0] | out | equal to ratio_preset |
-| sel_pll | out | from fabric_switch |
-| gate | out | from fabric_switch |
-| locked | out | from lock_detect |
+At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release.
 
-Parameters are `PRESET_CYCLES` (2) and `LOCK_COUNT` (32). The sequence counts rising edges of `clk_ref` from the release of `por_n`.
+## Band search
 
-| Edge | Event |
+The shadow ratio is loaded from the ratio register on every entry to SEARCH, and the search starts at band 4. A trial lasts 12 reference cycles. The band is set and the counter cleared for 2 cycles, `cnt_clk` is counted over SEARCH_COUNT_CYCLES (8), and the counter's synchroniser drains for 2 cycles before the count is read. The count is compared with 8M, because 8 reference cycles at N = 2M hold 4N = 8M cycles of `cnt_clk`.
+
+The first three trials are a binary search: a count below 8M moves to the faster half (bands 6 or 2 after band 4, then one band up or down). The third trial leaves the two bands that bracket the target, and the fourth trial measures whichever of the two is not yet measured. The band whose count lies nearer to 8M is kept, the earlier one on a tie. When the third trial is band 7 and still slow, band 7 is kept after three trials. A count is good to one count (4 MHz of `clk_vco`), because both ends of the window pass the same synchroniser.
+
+The counter is cleared asynchronously while the sequencer holds `count_run` low, so a stopped ring reads zero and sends the search to the fastest band, where CLOSE then times out.
+
+With the band override enabled (control bit 1), SEARCH lasts one cycle, takes the override band and goes straight to CLOSE.
+
+## Lock and relock
+
+In CLOSE, `near` is sampled on every rising edge of `clk_ref`. `locked` and `sel_pll` rise on the edge that takes the 32nd consecutive high sample. A low sample restarts the count. CLOSE times out after 256 cycles. The first timeout searches again, and the second sets `cal_fail` and parks the controller in BYPASS with the fabric on the crystal, the control preset and the pump off. Only a ratio write leaves it, and that write also clears `cal_fail`.
+
+In PLL, eight consecutive missing `near` samples clear `locked` and go through BYPASS to a new search. Seven do not.
+
+## Loss of reference
+
+The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and samples it once every M cycles of `cnt_clk`, which is once a reference period in lock. Two samples in a row without a change set `lost`, which appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. Sixteen changed samples in a row clear it. The monitor is armed in every state after DETUNE.
+
+The monitor does not sample on `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
+
+After the last reference edge, `lost` rises on the third sample that can see that edge. Samples come later as the ring runs slower than its target, and in CLOSE and PLL the ring also slows while the PFD holds DN on after the missing edge. In the logic bench `lost` rose 2.1 periods after the first missing edge in PLL and 2.9 periods in REGULATOR, where the ring runs at 0.69 of its target at M = 16. The Gray count is four bits wide, so a sample looks unchanged only if 16 edges passed between two samples. A ring running more than twice as fast as its target would see unchanged samples while the reference runs. The search's first trial is the middle band, within about 1.6 times of any target inside the band plan's span of 2.5 times, and each later trial comes closer.
+
+In RELEASE the ring is off, so no monitor sample is taken. There the register block sends a toggle to the sequencer and waits for its echo. REF_WATCH `reg_clk` cycles without an echo set `xo_fail`. The same flag is set in DETUNE by the detune timeout. `xo_fail` is kept until `por_n`, and a crystal that starts late still releases and runs the sequence.
+
+When the reference returns, the sequencer sees the synchronised `ref_lost` within two edges and enters HOLD. It waits until the monitor has cleared `ref_lost`, counts 16 more reference cycles and goes through BYPASS, with the crystal running, to a new search.
+
+## Registers
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | ratio | read, write | [3:0] M − 1 | 15 (N = 32) |
+| 1 | release count | read, write | [1:0] 0, 1, 2, 3 for 64, 128, 256, 512 pulses | 3 |
+| 2 | control | read, write | [0] hold in bypass, [1] band override enable | 0 |
+| 3 | band override | read, write | [2:0] band | 0 |
+| 4 | status | read | [2:0] state, [3] locked, [4] ref_lost, [5] cal_fail, [6] xo_fail | 0 |
+| 5 | band | read | [2:0] band in use | 4 |
+
+A write to address 0 is signalled to the sequencer by a toggle, so every ratio write counts, also one of the same value. The release count select is synchronised on the raw `clk_ref` and takes effect if written before the count is reached. Status bits pass two-stage synchronisers, so a read can show a state one `reg_clk` cycle old, and the three state bits may disagree for one read while they change.
+
+## Co-simulation wrapper
+
+`benches/ctrl_pll.sv` wraps `pll_ctrl` for the transistor loop run. It has one input vector `pins_in` ({por_n, clk_ref, near, fb_clk, cnt_clk, band_p[2:0]}) and one output vector `pins_out` ({boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, locked, ref_lost}), most significant bit first. `reg_clk` is `clk_ref`, so the deck needs no extra clock. After `por_n` rises, the wrapper writes ratio 15, the band on `band_p` into the band override and the override enable, on the falling edges of `clk_ref` 3, 4 and 5. `benches/ctrl_pll.spice` holds the subcircuit `ctrl_pll` around it, with the same bridges, delays, output buffers and rules as `ctrl_loop` below.
+
+The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 512 releases on the first pulse instead of the 512th (the release count register resets to 512 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 8 instead of 16, which leaves the run's calibration half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
+
+| Rising edge of clk_ref after por_n | Event |
 |---|---|
-| 1, 2 | synchroniser releases the internal reset |
-| 3 | `reg_en`, `gate` and `preset` rise |
-| 3 + PRESET_CYCLES | `preset` falls and `pump_en` rises on the same edge |
-| 3 + PRESET_CYCLES + LOCK_COUNT | `locked` rises, with `near` high at every sample since `pump_en` rose |
-| 4 + PRESET_CYCLES + LOCK_COUNT | `sel_pll` rises |
+| 1 | `boost` falls |
+| 2, 3 | reset synchroniser, then one edge of DETUNE |
+| 4 + RELEASE_CYCLES (5) | `gate`, `reg_en` and `preset` rise, band from the pins |
+| 5 + RELEASE_CYCLES + REGULATOR_CYCLES (14) | `preset` falls and `pump_en` rises |
+| 14 + 32 (46) | `locked` and `sel_pll` rise, with `near` high at every sample since edge 14 |
 
-## Co-simulation
+The table is the result of `tests/rtl/tb_ctrl_pll.sv`. A scratch deck with the tt models, the kit's standard-cell netlist, `ctrl_pll` built as above with band pins 6, `por_n` released at 305 ns, `near` high from 1010 ns and 16, 16 and 256 MHz sines through kit buffers on `clk_ref`, `fb_clk` and `cnt_clk` was run once with `ngspice -b` at 1.8 V. It gave `boost` falling at 312 ns, `reg_en` at 562 ns, `pump_en` with `preset` falling at 1125 ns, `locked` and `sel_pll` at 3125 ns, band 110 at the outputs and `ref_lost` low throughout, which are edges 1, 5, 14 and 46 of the table. The run took 63 s of CPU on a shared machine.
 
-`benches/ctrl_loop.spice` holds the subcircuit `ctrl_loop`, which wraps `build/rtl/pll_ctrl_loop.vvp` in a `d_cosim` instance (`simulation="ivlng"`). Its pins are
+## Older modules
 
-`por_n clk_ref near fb_clk band_p0 band_p1 band_p2 ratio_p0 ratio_p1 ratio_p2 ratio_p3 boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 sel_pll gate locked vdd vss`
+`rtl/pll_ctrl_loop.sv` with `lock_detect` and `fabric_switch` is the controller of the earlier loop run (`benches/ctrl_loop.spice`), kept while a bench still uses it. It holds no sequencer: `por_n` is released through a two-stage synchroniser, `reg_en`, `gate` and `preset` rise on edge 3, `preset` falls and `pump_en` rises on edge 3 + PRESET_CYCLES (2), `locked` rises after 32 consecutive `near` samples, and `sel_pll` one edge later. Band and ratio pass straight from its preset pins. `ctrl_loop` wraps `build/rtl/pll_ctrl_loop.vvp` with input bridges at half of `vhigh` and 2 ps delays, a 5 ps `d_cosim` delay, output bridges with 50 ps edges and a kit `buf_2` on every output except `locked`. Two rules hold for every deck that uses `ctrl_loop` or `ctrl_pll`. `por_n` must start low, because the asynchronous reset needs a falling edge. `clk_ref`, `fb_clk` and `cnt_clk` must come from circuits or from a sine through a kit buffer, never from a PULSE source.
 
-and its one parameter is `vhigh` (1.8 by default), which should be set to the corner's supply. The `d_cosim` input list follows the module's inputs in declaration order and the output list its outputs. A vector is listed most significant bit first (`band_p2 band_p1 band_p0`), which was confirmed by a run with the asymmetric codes band 6 and ratio 3.
-
-| Stage | Setting |
-|---|---|
-| adc_bridge | threshold vhigh/2 for both levels, 2 ps delays |
-| d_cosim | 5 ps output delay |
-| dac_bridge | 0 to vhigh, 50 ps edges |
-| output buffers | `sky130_fd_sc_hd__buf_2` on every output except `locked`, supplied from vdd and vss |
-
-The kit's standard-cell netlist is not included by the subcircuit. The deck that instantiates `ctrl_loop` must provide `sky130_fd_sc_hd__buf_2`.
-
-Two rules apply to the deck that uses it. `por_n` must start low and rise later, because the logic's reset is asynchronous and needs a falling edge. A deck with `por_n` high from time 0 left the registers unknown (see the failure notes). `clk_ref` and `fb_clk` must be driven by circuits or by a sine through a kit buffer, not by a PULSE source (see the failure notes). In `pll_top` both are outputs of transistor blocks.
+`rtl/xo_release.sv` is the release counter inside `pll_ctrl`. It is also co-simulated alone by the crystal start-up bench (`build/rtl/xo_release.vvp`), with the ports `clk_comp`, `por_n`, `count_sel[1:0]` and `boost`.
 
 ## Verification
 
-`tests/test_rtl.py` compiles every testbench in `tests/rtl/` with `iverilog -g2012` together with all of `rtl/*.sv` and runs it with `vvp`. A testbench passes only if it prints `PASS` and no line starting with `FAIL`. The same file checks that the runner rejects a testbench that reports a failure, one that prints nothing and one that does not compile, and it runs `scripts/synth_check.ys`. That script synthesises each of the four modules as its own top and fails on any latch or any flip-flop without a reset.
+The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_logic.sv`, which closes the loops of `pll_ctrl` around the plant model `model/pll_model.sv` at its design values in Icarus. The register clock runs at 4.1 MHz. The crystal starts from 10 mV rather than its thermal 1 µV, to keep the restarts after a removed crystal short, so start-up times from this bench say nothing about the crystal. One case is one `vvp` run. Every case carries the same assertions, sampled every 5 ns and on every edge:
+
+- the state steps only along the table above, `boost` only in DETUNE, and nothing but `boost` before REGULATOR
+- `preset` and `pump_en` are never high together, `pump_en` only in CLOSE and PLL, `locked` only in PLL, `sel_pll` only in PLL and HOLD, and `ref_lost` only with the pump off, lock low and HOLD shown
+- the fabric clock is low while the gate is low, `sel_pll` rises only with lock and falls only within a reference period of a `clk_ref` edge
+- no fabric pulse is shorter than 0.8 ns or 0.8 of the ring's half period, and in steady bypass none shorter than 0.4 of a reference period
+- every search step goes the right way for the ring frequency that the bench measures in the trial, and the band kept is within two counts (8 MHz) of the nearest band tried
+
+| Case | What is checked |
+|---|---|
+| start_m16 | release on pulse 512, RELEASE and REGULATOR of 16 cycles, SEARCH of 48, lock at M = 16, status register in PLL |
+| ratio_m12, ratio_m14 | release on pulse 128 and 256, ratio written in DETUNE, lock at M = 12 and 14 without a restart |
+| write_release, write_regulator | ratio written in RELEASE and REGULATOR, used at SEARCH without a restart |
+| write_search, write_close, write_pll | ratio written in SEARCH, CLOSE and PLL, back to BYPASS with the fabric on the crystal, lock at the new ratio |
+| write_hold | ratio written with the crystal missing, lock at the new ratio after it returns |
+| unreachable | bands of 80 to 211 MHz at mid-window, M = 16: two CLOSE timeouts of 256 cycles, `cal_fail`, parked in BYPASS with 16 fabric edges in 16 reference periods, then a ratio write in BYPASS (M = 6) clears `cal_fail` and locks |
+| override | SEARCH of one cycle, lock in override band 5 |
+| hold_bypass | locked with the fabric on the crystal, switched to the ring when the bit is cleared |
+| relock | seven missing `near` samples keep lock, eight go through BYPASS to a new search and relock |
+| missing_from_reset | no crystal: `xo_fail` at about 2 ms, `boost` dropped, gate low, status shows it |
+| lost_detune, lost_release | crystal removed in DETUNE and RELEASE: `xo_fail`, then in RELEASE a restored crystal locks |
+| lost_regulator, lost_search, lost_close, lost_pll, lost_bypass, lost_hold | crystal removed in that state: `ref_lost` on the third monitor sample, pump off, lock low, control held (under 1 mV from 0.3 to 2.3 µs after the flag), multiplexer not moved, then the crystal restored and a relock through HOLD and BYPASS |
+
+The bench prints `failures` (the sum over the cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over the cases that set `ref_lost`), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure. Through `signoff sim`, with two cases at a time, it took 4.2 to 4.6 minutes of wall time and 7.6 to 8.3 minutes of CPU in three runs on a machine shared with other runs, where CPU times read up to three times high.
+
+The figures below come from `signoff sim` of the logic bench at tt (model, design values), with the present `rtl/`.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| lor_periods | 2.91 |
+| droop_mv | −57.2 |
+| fabric_min_pulse_ns | 0.977 |
+
+| Case | ref_lost after the first missing edge | Control change to 2 µs after the flag |
+|---|---|---|
+| lost_regulator | 2.91 periods | +5.8 mV (preset on) |
+| lost_search | 2.79 periods | 0.0 mV (preset on) |
+| lost_close | 2.19 periods | −57.2 mV |
+| lost_pll | 2.08 periods | −38.5 mV |
+| lost_bypass | 1.47 periods | −24.3 mV (preset on) |
+| lost_hold, second loss | 2.14 periods | pump already off |
+
+The control change in CLOSE and PLL is the charge of the DN pulses that the PFD leaves on between the first missing edge and the flag. After the flag the control stays within 1 mV, which every lost case checks. Single `vvp` runs of three cases (model, crystal from 10 mV) gave `xo_fail` 15.9 µs after the crystal stopped in RELEASE, `xo_fail` 2.00 ms after reset with no crystal, and lock 8.06 µs after release at M = 16.
+
+The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_reset.sv` on `pll_ctrl` alone. It checks every output bit for x or z every 3.7 ns with `por_n` low and the clocks stopped, with the clocks running in reset, for 60 µs of free-running clocks after reset, with the clocks stopped, and again through a second reset. It also checks the reset values. It printed `unknown_outputs = 0` and `reset_value_errors = 0` (`signoff sim` of the reset bench).
+
+`tests/test_rtl.py` compiles each testbench in `tests/rtl/` with all of `rtl/*.sv` and `benches/ctrl_pll.sv` and passes it only if it prints `PASS` and no `FAIL` line. It also tests the benches' parsing and runs `scripts/synth_check.ys`, which synthesises every module as its own top and fails on a latch or on a flip-flop without a reset.
 
 | Testbench | Cases |
 |---|---|
+| tb_pll_ctrl | reset values, register read-back, ratio output unchanged before SEARCH, detune timeout with no crystal, status and band reads, a late crystal released on pulse 128 |
+| tb_ref_monitor | no loss while disarmed, `lost` on exactly the third sample at M = 16 and 12, held while the reference is missing, cleared by 16 changed samples, no false loss with the ring at 0.55 and 1.9 times its target |
+| tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, saturation at 511, clear with the clock stopped |
+| tb_ctrl_pll | the edge table of the wrapper above |
 | tb_xo_release | release on exactly pulse 64, 128, 256 and 512, none after, restart after a reset mid-count |
-| tb_lock_detect | lock on exactly the 32nd consecutive sample, restart on one missing sample at 31, held clear by `pump_en`, held after lock, `LOCK_COUNT` of 5 |
-| tb_fabric_switch | no `sel_pll` without lock and an open gate at the edge before, gate one edge after the request, return to the crystal when lock falls |
-| tb_pll_ctrl_loop | edge numbers of the sequence table, lock after a missing sample at the 20th, no unknown output at any edge, `preset` and `pump_en` never together, presets passed through |
+| tb_lock_detect, tb_fabric_switch, tb_pll_ctrl_loop | the older modules |
 
-A scratch deck with the tt models, the kit's standard-cell netlist, `ctrl_loop` with 20 fF loads, `por_n` released at 100 ns, `near` high from 400 ns with one low cycle over 1000 to 1040 ns, and `clk_ref` and `fb_clk` from 16 MHz sines through kit buffers was run with `ngspice -b` at 1.8 V and 1.71 V (tt models in both).
+The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. The logic bench on a patched copy gave `failures = 8`, one for each loss after REGULATOR (`ref_lost` after 4 samples instead of 3), and `lor_periods = 4.357` (lost_regulator), over the limit of 4.
 
-| Figure | 1.8 V | 1.71 V | Expected edge |
-|---|---|---|---|
-| reg_en, gate, preset rise | 265.4 ns | 265.2 ns | 3 (265.6 ns) |
-| preset falls, pump_en rises | 390.4 ns | 390.2 ns | 5 (390.6 ns) |
-| locked rises | 3015.3 ns | 3015.0 ns | 32 samples after the missing one (3015.6 ns) |
-| sel_pll rises | 3077.9 ns | 3077.7 ns | one edge later (3078.1 ns) |
-| sel_pll 10 to 90 % | 167 ps | | |
-
-`boost` and `sel_pll` stayed below 5 nV before their expected times, and `band` and `ratio` settled at 110 and 0011 as set.
+The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The band counter and the monitor run on `cnt_clk`, up to about 300 MHz at the fast corner's fastest band, which that flow must time.
 
 ## Failure notes
 
 | Run | Failure | Cause | Fix |
 |---|---|---|---|
-| tb_xo_release, first run | `boost` unknown after reset | `por_n` was declared with an initial value of 0, so the asynchronous reset never saw an edge | the testbench drives `por_n` from unknown to 0 at time 0, as at power-up; the co-simulation deck must also start `por_n` low |
-| tb_lock_detect, first run | no lock after 32 samples | the testbench cleared `near` before each next edge, so the samples were not consecutive | testbench holds `near` high through the 32 samples |
-| tb_fabric_switch, first run | every edge reported an unknown output | Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits | testbenches test for unknowns with a reduction XOR compared by `===` against `1'bx` |
-| scripts/synth_check.ys, first run | `lock_detect` not found | `read_slang` elaborates only uninstantiated modules as tops | each top is read with `read_slang --top` after `design -reset` |
-| ctrl_loop scratch deck without transistors, `por_n` high from time 0 | `reg_en` rose on the first `clk_ref` edge | no falling edge on `por_n`, so the registers were never reset and ran from unknown states | every deck that instantiates `ctrl_loop` starts `por_n` low |
-| ctrl_loop scratch deck, PULSE sources | "timestep too small" at 135 ns (a later PULSE breakpoint), also with a kit buffer after the source, gear, KLU, 1 ps steps, other `d_cosim` delays and `irreversible=0` | seen only with transistor loads, clocked logic in the `d_cosim` model and a PULSE source on `clk_ref` or even on the unused `fb_clk`; a combinational test model and the same deck with XSPICE buffers in place of `d_cosim` both ran, so the fault lies in the `d_cosim` and breakpoint handling of ngspice 45 | clock inputs from circuits or sines through kit buffers; PWL sources on `por_n` and `near` ran without fault |
+| tb_xo_release, first run | `boost` unknown after reset | `por_n` started at 0, so the asynchronous reset saw no edge | testbenches drive `por_n` from unknown to 0; decks start `por_n` low |
+| tb_lock_detect, first run | no lock after 32 samples | the testbench cleared `near` between samples | `near` held through the samples |
+| tb_fabric_switch, first run | every edge reported unknown | Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits | unknowns tested bit by bit with `===` |
+| scripts/synth_check.ys, first run | `lock_detect` not found | `read_slang` elaborates only uninstantiated modules as tops | each top read with `read_slang --top` after `design -reset` |
+| ctrl_loop deck, `por_n` high from time 0 | `reg_en` on the first edge | registers never reset | `por_n` starts low |
+| ctrl_loop deck, PULSE sources | "timestep too small" at a later PULSE breakpoint | `d_cosim` and breakpoint handling of ngspice 45 with clocked logic and transistor loads | clocks from circuits or sines through kit buffers |
+| logic bench, first run | lost_regulator, lost_search and lost_bypass never set `ref_lost` | the monitor sampled on `fb_clk`, which the counter holds while `preset` is high | the monitor divides `cnt_clk` by M itself |
+| logic bench, unreachable on the slow plant | false `ref_lost` and a loop through HOLD | with the ring at a quarter of its target a 2-bit Gray count advanced by 4 between samples and looked unchanged | 4-bit Gray count |
+| logic bench, unreachable | the ratio written after `cal_fail` never left BYPASS | the BYPASS timer had saturated past its exit compare | the timer restarts on a ratio write and the exit compares greater or equal |
+| logic bench, ratio cases | release after 512 pulses with 128 written | the testbench wrote before the register block had left reset | the testbench waits three `reg_clk` edges after `por_n` |
+| logic bench, write_hold | band 5 kept at M = 12 where the design values put band 4 nearer | the model's fitted ring runs band 4 at 354.7 MHz and band 5 at 414.6 MHz, 29 and 31 MHz from 384 MHz, within one count | the bench judges the search on the frequencies it measures in each trial |
+| tb_logic, first run | every case ran the first case's steps | Icarus 13 mis-compiles `case` on a string | an `if` chain |
