@@ -1,0 +1,130 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+noise = load("benches/noise.py", "noise_budget")
+plot = load("scripts/plot_phase_noise.py", "plot_phase_noise")
+
+
+def test_offsets_span_the_jitter_band():
+    f = noise.offsets()
+    assert f[0] == pytest.approx(1e4)
+    assert f[-1] == pytest.approx(8e6)
+    assert np.all(np.diff(f) > 0)
+
+
+def test_printed_figure():
+    assert noise.printed("lag_probe = 1.5e-02\n", "lag_probe", "deck") == pytest.approx(0.015)
+    for text in ("", "lag_probe = nan\n", "lag_probe = abc\n", "lag_probe_other = 1\n"):
+        with pytest.raises(RuntimeError):
+            noise.printed(text, "lag_probe", "deck")
+
+
+def test_corner_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp -40\n.param vdd=1.71\n")
+    assert noise.corner_temperature(header) == -40
+    header.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(RuntimeError):
+        noise.corner_temperature(header)
+    with pytest.raises(RuntimeError):
+        noise.corner_temperature(tmp_path / "absent.spice")
+
+
+def test_noise_runs_read_the_spectrum_plot_of_each_run():
+    lines = noise.noise_runs([["alter a"], ["alter b"]], "dec 10 1e4 1e6", "v(x)", "vin", "s").splitlines()
+    assert lines.index("setplot noise1") < lines.index("alter b") < lines.index("setplot noise3")
+    assert "wrdata s_1.txt onoise_spectrum" in lines
+
+
+def test_missing_or_garbled_outputs_raise(tmp_path):
+    with pytest.raises(RuntimeError):
+        noise.wrdata(tmp_path, "absent")
+    with pytest.raises(RuntimeError):
+        noise.spectrum(tmp_path, "absent")
+    (tmp_path / "cut.txt").write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5\n")
+    with pytest.raises(RuntimeError):
+        noise.spectrum(tmp_path, "cut")
+
+
+def test_short_spectrum_raises():
+    f = np.geomspace(1e4, 1e6, 21)
+    with pytest.raises(RuntimeError):
+        noise.resample(f, np.ones(f.size))
+    f = np.geomspace(1e4, 1.04e7, 31)
+    assert noise.resample(f, np.full(f.size, 4.0)) == pytest.approx(np.full(noise.offsets().size, 4.0))
+
+
+@pytest.mark.parametrize("line", ["r1 a", "x1 a b nocell"])
+def test_failed_simulation_raises(tmp_path, line):
+    with pytest.raises(RuntimeError):
+        noise.ngspice(f"broken deck\n{line}\n.control\nrun\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_budget_without_a_corner_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no corner\n")
+    loop = dict(noise.SCRIPT_LOOP, icp_a=None, r_ohm=None, c1_f=None, c2_f=None, kvco_hz_per_v=None,
+                reg_pole_hz=None, f_vco_hz=512e6)
+    with pytest.raises(RuntimeError):
+        noise.budget(header, tmp_path / "cells.spice", tmp_path / "run", 1.8, loop)
+
+
+def result_file(tmp_path, **changes):
+    f = noise.offsets()
+    result = {
+        "jitter_ps": 3.0,
+        "by_source": {name: 1.0 for name in plot.SOURCES},
+        "offsets_hz": f.tolist(),
+        "psd_dbc_hz": {name: (-100 - 10 * np.log10(f / 1e4)).tolist() for name in plot.SOURCES},
+        "loop": {"icp_a": 30e-6, "r_ohm": 6.95e3, "c1_f": 109e-12, "c2_f": 1.46e-12, "kvco_hz_per_v": 7e8,
+                 "reg_pole_hz": 1.2e8, "n": 32},
+    }
+    result.update(changes)
+    path = tmp_path / "noise.json"
+    path.write_text(json.dumps(result))
+    return path
+
+
+def test_plot_reads_a_result(tmp_path):
+    result, offsets, curves = plot.read_result(result_file(tmp_path))
+    assert offsets[0] == pytest.approx(1e4)
+    assert curves["ring"][0] == pytest.approx(-100)
+    assert "700 MHz/V" in plot.title(result)
+
+
+def test_plot_rejects_a_garbled_result(tmp_path):
+    with pytest.raises(ValueError):
+        plot.read_result(result_file(tmp_path, psd_dbc_hz={"ring": [0.0]}))
+    with pytest.raises(ValueError):
+        plot.read_result(result_file(tmp_path, by_source={}))
+    path = tmp_path / "noise.json"
+    path.write_text("{\"jitter_ps\": ")
+    with pytest.raises(ValueError):
+        plot.read_result(path)
+    with pytest.raises(ValueError):
+        plot.read_result(tmp_path / "absent.json")
+
+
+def test_noise_config_takes_the_loop_bench_cells():
+    text = ('include = "signoff/pll.limits.toml"\n[library]\ncells = ["ring"]\n'
+            '[[bench]]\nname = "loop"\ncommand = "x"\ncell = ["ring", "sky130_fd_sc_hd__inv_1"]\n'
+            '[[bench]]\nname = "bands"\ndeck = "b.sp"\n')
+    config = plot.noise_config(text)
+    assert 'name = "loop"' not in config and 'name = "bands"' not in config
+    assert 'cell = ["ring", "sky130_fd_sc_hd__inv_1"]' in config
+    with pytest.raises(ValueError):
+        plot.noise_config(text.replace('name = "loop"', 'name = "other"'))

@@ -1,0 +1,88 @@
+# Noise budget
+
+The PLL's random jitter is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so no simulation of the running loop can show it. benches/noise.py measures how sensitive the ring is to injected charge, takes every source's noise density from `.noise` at its own bias point, and combines them with the loop's transfer functions in pllmeas/phase_noise.py. The jitter is the phase spectrum integrated from 10 kHz to 8 MHz at 512 MHz (N = 32), by source and in total, summed in power. Every run logs that its figure is an estimate and how it was made.
+
+The model bench calls `budget(header, netlist, folder, vdd, loop)` with its fitted loop. Run alone under signoff (a command bench with `python3 benches/noise.py`), the script measures every loop value at its corner and prints `jitter_ps`, one `jitter_SOURCE_ps` for each source, `comparator_jitter_ps`, `gamma_rms` and `gamma_dc`.
+
+## Lock point
+
+All runs share the bands bench's oscillator path: bias, regulator, ring, level shifter and div2 as load, with the control voltage fed through 10 kOhm of poly. One transient steps the band through its eight codes at the preset level (7/12 of VDD) and picks the band nearest 512 MHz. A second steps the control voltage of that band over the window in steps of VDD/24. A parabola of ln f through the three levels nearest 512 MHz gives the control voltage for 512 MHz and the ring gain there, and Kvco is 512 MHz times that gain.
+
+## Loop values
+
+Every loop value that the caller passes is used as given. Run alone, the script measures the rest at its corner and lock point. Icp is the mean of the UP and DN currents of the pump with its output held at the lock point. With 1 A of AC current into the filter (preset low), the admittance at 10 Hz gives C1 + C2, and at 100 MHz its real part gives 1/R and its imaginary part 2π·f·C2. The regulator's pole is 10 MHz over the tangent of the phase lag of vreg/vctrl at 10 MHz with the ring as load, because its response dips and peaks above 100 MHz and has no single -3 dB point.
+
+## Impulse sensitivity of the ring
+
+One transient at the lock point (250 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms.
+
+The kicks are small enough to be linear. Halving them to 1.5 fC at tt (the kick run alone, on the tt run's header and netlist, schematic) moved Γ rms from 0.766 to 0.760 and Γ dc from 0.122 to 0.129.
+
+A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's charge is Γ(φ)/q_max. The phase φ of a kick is counted from the last rising crossing of n5 before it. Only the ratio Γ/q_max enters the phase noise. For the printed Γ, q_max is taken as the charge that one stage draws from vreg in a cycle (the ring's supply current over five times the frequency).
+
+## Noise sources
+
+| Source | Run | Taken as |
+|---|---|---|
+| Ring devices | `ring_stage` with its input, output and vreg held at 12 points of the cycle (from the kick run), band switches as in the lock band; short-circuit noise current at the output, 10 kHz to 512 MHz | white level at 512 MHz, flicker as the excess over the sweep's lowest level |
+| Regulator | regulator and bias, vctrl held, vreg loaded by a noiseless resistor with the ring's mean current and a capacitor with the charge that the ring moves a cycle | output noise voltage at vreg |
+| Pump | pump reference and charge pump, UP and DN both on, output held at the lock point | output noise current, on for the reset pulse of the detector in lock each reference period |
+| Detector reset pulse | detector driving the pump, both clocks in phase through kit buffers, three reference periods | mean width of UP and DN |
+| Filter resistor | loop filter, preset low, vctrl held by a noiseless 1 GOhm | open-circuit noise voltage at vctrl |
+| Reference | crystal, crystal amplifier (boost low) and comparator, 1.5 us from an arm current of 0.65 mA peak, for the slope of xo at the comparator's crossings; then the crystal amplifier with the crystal's shunt capacitance and the comparator at their operating point | edge jitter of clk_ref: noise at the comparator's first stage output (net y, 10 kHz to 10 GHz) over that stage's gain from xo at 16 MHz and the slope of xo. The comparator alone, with xo driven by an ideal source, is run the same way for its own figure. |
+
+All `.noise` runs use the default sparse solver, since KLU breaks `.noise`.
+
+## Combination
+
+The open loop is G(s) = (Icp/2π)·Z(s)·(2π·Kvco/s)·P(s)·e^(−s·Tref/2)/N, with Kvco in Hz per volt, Z the series R and C1 in parallel with C2, and P the regulator's pole. The output phase follows the reference with N·G/(1 + G) and the oscillator with 1/(1 + G).
+
+The ring's open-loop phase noise has Hajimiri's form for every stage, L(f) = [Γ_rms,eff²·i_w² + Γ_dc,eff²·i_f²(f)]/(8π²·q_max²·f²), after "A General Theory of Phase Noise in Electrical Oscillators". The noise is cyclostationary, so Γ is weighted point by point by the noise at that phase of the cycle: the white part with the rms of Γ·i_w(φ), and the flicker part with the mean of Γ·i_f(φ), because a slow source stays the same over a whole cycle. The five stages add in power. The result is shaped by |1/(1 + G)|².
+
+The regulator's noise at vreg moves the frequency by Kvco per volt, so its phase spectrum is (Kvco·v_n/f)² shaped by |1/(1 + G)|². The filter's noise at vctrl passes the regulator's pole first. The pump's noise current is scaled by its duty in lock (reset pulse times f_ref), referred to the detector's input by 2π/Icp, and shaped by |N·G/(1 + G)|². The reference's edge jitter σ is white phase at the reference, 2·(2π·f_ref·σ)²/f_ref over 0 to f_ref/2, shaped the same way.
+
+## Results
+
+Schematic, estimate. Each corner is one `signoff sim build/noise/plot.toml noise --corner CORNER`, the configuration that scripts/plot_phase_noise.py writes: signoff/pll.toml up to its benches, with one command bench `python3 benches/noise.py` on the loop bench's cells (kit cells from their own layouts' capacitance). The tt run is the one behind doc/plots/phase_noise_tt.png. Every loop value is the run's own measurement at its corner, not the model bench's fit.
+
+| Jitter, 10 kHz to 8 MHz (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| ring | 2.71 | 3.49 | 2.00 |
+| regulator | 4.79 | 6.22 | 3.45 |
+| pump | 2.35 | 2.95 | 1.85 |
+| filter resistor | 5.17 | 6.50 | 3.81 |
+| reference (crystal amplifier and comparator) | 3.49 | 7.35 | 2.37 |
+| total | 8.64 | 12.48 | 6.28 |
+
+| Measured in the same runs | tt | ss | ff |
+|---|---|---|---|
+| band, control voltage for 512 MHz | 4, 1.085 V | 6, 0.994 V | 2, 1.098 V |
+| ring gain, Kvco | 2.33 /V, 1191 MHz/V | 2.25 /V, 1153 MHz/V | 2.07 /V, 1061 MHz/V |
+| Icp, R | 30.0 uA, 6.96 kOhm | 23.9 uA, 8.32 kOhm | 37.7 uA, 5.82 kOhm |
+| C1, C2 | 100 pF, 1.50 pF | 112 pF, 1.68 pF | 88.5 pF, 1.33 pF |
+| regulator pole | 120 MHz | 94 MHz | 155 MHz |
+| crossover, phase margin (from these values) | 1.24 MHz, 60.5 deg | 1.13 MHz, 62.4 deg | 1.18 MHz, 58.4 deg |
+| Γ rms, Γ dc | 0.77, 0.12 | 0.64, 0.18 | 0.69, 0.10 |
+| detector reset pulse (pump on-time) | 407 ps | 578 ps | 291 ps |
+| clk_ref edge jitter | 5.73 ps | 12.85 ps | 3.91 ps |
+| of it, comparator alone | 5.62 ps | 12.79 ps | 3.79 ps |
+
+The specification's limit is 20 ps rms. The block budgets add to 6.5 ps (regulator 5, ring 3, filter resistor 2, comparator 2, pump 1).
+
+The ring's open-loop phase noise at 1 MHz is -106.7 dBc/Hz at tt, where the ring draws 0.54 mA from vreg. By the estimate the comparator meets its block budget of 5 ps edge jitter only at ff. The crossover with these values is above the specification's 1.1 MHz at every corner, because the ring's gain at its lock point (2.1 to 2.3 per volt) is about twice the 0.8 to 1.2 per volt that the loop was designed for. The model bench judges bandwidth and margin with its fitted loop, and it calls this budget with that loop, so its jitter figure can differ from the table.
+
+One corner takes 2.6 to 2.7 minutes of CPU for the whole budget with signoff's own set-up, measured with several other simulations sharing the machine, which reads up to three times high. The kick run takes about half of it.
+
+## Limits of the estimate
+
+- The reference figure is likely pessimistic. The first stage's noise is referred to xo by the stage's gain at its operating point, where the latch holds the stage's output low (0.26 V at tt). There its gain at 16 MHz is 5.7 at tt, 3.3 at ss and 8.0 at ff, and its band is wider than at the crossing, where the output slews 14 to 19 times faster than xo. The noise is integrated over that whole band.
+- The crystal's motional arm is left out of the noise run, since it matters only within a few kHz of 16 MHz, below the 10 kHz start of the jitter band. The crystal's arm starts at 0.65 mA peak, near the level that it settles to at tt, and the swing is read from the run's own cycles after 0.5 us, so at ss and ff it is not the steady swing of that corner.
+- The level shifter, div2, the counter, the multiplexer and the buffer are not included.
+- The ring's noise is found on one stage with its neighbours' voltages held, and the white level is the stage's output noise at 512 MHz. Noise that the band switches couple through the band capacitors is seen there only at its value at 512 MHz.
+- Supply and substrate noise are not included.
+
+## Failure notes
+
+- First kick fit, Γ_dc of −2.3: the fit started 1 ns into the run, while the ring's period was still rising from 1.89 to 1.95 ns, and a single period T cannot follow that. The fit now starts at 30 ns, the first kick comes at 50 ns, and a quadratic drift term takes up the rest. The residual is now 0.01 to 0.06 ps rms against steps of 2.5 to 4.5 ps rms, and Γ_dc is 0.10 to 0.18.
+- Regulator pole at 722 MHz: the -3 dB point of vreg/vctrl was searched, but the response dips to -2.9 dB near 160 MHz and peaks again near 600 MHz. The pole is now taken from the phase lag at 10 MHz, about a decade above the loop's crossover.
+- ss had no lock point: a fit over ±40 mV about the preset level could not reach 512 MHz, because the band nearest 512 MHz ran at 446 MHz at the preset level at ss. The control voltage is now stepped over the whole window.
