@@ -4,12 +4,12 @@ IVERILOG ?= iverilog
 CORNER ?= tt
 
 RTL := $(wildcard rtl/*.sv)
-COSIM_TOPS := xo_release pll_ctrl_loop
-VVP := $(COSIM_TOPS:%=build/rtl/%.vvp)
+COSIM_TOPS := xo_release
+VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
 BENCHES := xo_rn xo_start comparator bands regulator pump counter mux loop
 
-.PHONY: all rtl test signoff tt plots clean
+.PHONY: all rtl test signoff tt plots clean loop-long
 
 all: rtl
 
@@ -18,6 +18,13 @@ rtl: $(VVP)
 build/rtl/%.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s $* $(RTL)
+
+# the loop run's build: its crystal starts at full swing, so the release comes after one pulse and
+# one cycle, and the regulator state lasts long enough for the run's open-loop calibration
+build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=8 \
+	    -o $@ -s ctrl_pll benches/ctrl_pll.sv $(RTL)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +40,13 @@ tt: rtl
 	@for bench in $(BENCHES); do \
 	  tail -n +3 build/signoff/pll.sim.$$bench/spec/table.md; \
 	done | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+
+# the whole transistor loop for 10 us at any corner, outside the sign-off (about an hour of cpu)
+loop-long: rtl
+	@mkdir -p build/loop-long
+	sed -e 's#benches/loop.py"#benches/loop.py --long"#' \
+	    -e '/name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/pll.toml > build/loop-long/pll.toml
+	$(SIGNOFF) sim build/loop-long/pll.toml loop --corner $(CORNER) --out build/signoff/loop-long-$(CORNER)
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 * the caller must start por_n low so that the logic's asynchronous reset sees an edge
 * clk_ref, fb_clk and cnt_clk must come from circuits (or a sine through a kit buffer), never from
 * a pulse source, because ngspice 45 then stops with "timestep too small" at a later breakpoint
-* the build is build/rtl/ctrl_pll.vvp, with the shortened start-up of the loop run
+* the build is build/loop/ctrl_pll.vvp, with the shortened start-up of the loop run
 
 .subckt ctrl_pll por_n clk_ref near fb_clk cnt_clk band_p0 band_p1 band_p2
 + boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 sel_pll gate locked ref_lost vdd vss
@@ -20,7 +20,7 @@ adut [d_por_n d_clk_ref d_near d_fb_clk d_cnt_clk d_band_p2 d_band_p1 d_band_p0]
 + [d_boost d_reg_en d_preset d_pump_en d_band2 d_band1 d_band0 d_ratio3 d_ratio2 d_ratio1 d_ratio0
 + d_sel_pll d_gate d_locked d_ref_lost]
 + ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_pll.vvp"] delay=5p
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/loop/ctrl_pll.vvp"] delay=5p
 
 * outputs
 aout [d_boost d_reg_en d_preset d_pump_en d_band2 d_band1 d_band0 d_ratio3 d_ratio2 d_ratio1 d_ratio0

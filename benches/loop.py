@@ -6,6 +6,7 @@ SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Figures go to stdout as
 `name = number`; everything else goes to stderr or into SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import resource
@@ -13,45 +14,64 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pllmeas import calibration, edges, loop  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+from pllmeas import agreement, calibration, edges, loop  # noqa: E402
 
 F_REF = 16e6
 T_REF = 1 / F_REF
 N = 32
 RATIO = 15
 F_TARGET = N * F_REF
-BANDS = 8
-PRESET_CYCLES = 2  # as pll_ctrl_loop holds preset
 
-# control window, absolute, and the steps of the open-loop calibration
-WINDOW_MIDDLE = 1.05
-CAL_OFFSETS = (-0.08, 0.0, 0.08)
-CAL_SETTLE_BAND = 15e-9
-CAL_SETTLE_VCTRL = 30e-9
-CAL_WINDOW = 30e-9
-CAL_START = 60e-9
-PRESET_PROBES = (0.95, 1.15)
+# open-loop calibration inside the run, while the logic holds the pump off
+CAL_FIRST_SETTLE = 40e-9
+CAL_SETTLE = 20e-9
+CAL_WINDOW = 25e-9
+CAL_PERIODS = 8
+CAL_OFFSETS = (-0.04, 0.0, 0.04)
+FORCE_OHM = 10.0
 
-# crystal arm current at the start, peak; the run starts at the current's peak
-ARM_CURRENT = 0.25e-3
-RM = 60.0
+# after the switch to the PLL: at least 1.5 us and 16 reference cycles, and one cycle of margin
+AFTER_SWITCH = max(1.5e-6, 16 * T_REF) + T_REF
+LONGEST_RUN = 10.5e-6
+# the make target loop-long runs the whole transistor deck to this time at any corner
+LONG_RUN = 10e-6
 
-STOP_CYCLES = 70
+# the whole run on transistors is the sign-off run where it takes 30 cpu minutes or less on an idle
+# machine; the corners that take longer use the two-run form (doc/notes/loop.md gives the times)
+WHOLE_RUN_CORNERS = ("tt", "ss")
+# largest step of the model's ring phase integral in the comparison
+MODEL_STEP = 0.5e-9
+
 STEPS_PER_VCO_CYCLE = 30
 # trapezoidal steps make a ring run slow by an amount that grows with the step squared, so the
 # step is held at its maximum rather than cut by the fabric edges once sel_pll rises
 TRUNCATION_TOLERANCE = 50
 SUPPLY_OHM = 0.1
-FORCE_OHM = 10.0
-PROGRESS_STEP = 0.5e-6
 FABRIC_LOAD = 0.5e-12
 POR_CYCLES = 1.5
+CRYSTAL_KICK = 0.65e-3
 
-SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "clk_fabric", "xpll.clk_vco",
-           "xpll.vctrl", "xpll.up", "xpll.dn", "near", "preset", "reg_en", "vdd"]
+# the ten-cycle run of the two-run form
+SHORT_CYCLES = 10
+SHORT_SWITCH_CYCLES = 3
+# (offset held, cycles before the phase is read) of each pass that pulls the feedback phase onto the reference
+ALIGNMENT = ((2, 1.5), (1, 1.0), (1, 1.0))
+SETTLING_STEP = 0.2e-9
+SETTLING_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "preset", "vctrl", "lag", "up", "dn", "near",
+                    "x", "y"]
+SHORT_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "sel_pll", "gate", "clk_fabric", "xpll.clk_vco", "xpll.vctrl",
+                 "near", "vdd"]
+
+SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "reg_en", "preset", "clk_fabric",
+           "xpll.clk_vco", "xpll.vctrl", "xpll.up", "xpll.dn", "near", "vdd"]
 
 
 def log(message):
@@ -75,254 +95,134 @@ def ngspice(deck, folder, name):
     path.write_text(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|interrupted due to error|aborted).*$", text)
-    trouble = [line for line in trouble if "measure" not in line.lower()]
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|interrupted due to error|aborted|failed!).*$", text)
     if done.returncode != 0 or trouble:
         fail(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3]) + f" (see {folder / name}.log)")
     return text, cpu
-
-
-def crystal_bias(header, netlist, folder):
-    """Operating point of xi and xo with the crystal in place, boost off."""
-    deck = f"""crystal amplifier operating point
-.include {header}
-.include {netlist}
-.include {ROOT}/benches/crystal.spice
-vsupply vdd 0 {{vdd}}
-vboost boost 0 0
-xxo_core xi xo boost ixo vdd 0 xo_core
-xbias ixo iota vdd 0 bias
-xcomparator xo clk_ref vdd 0 xo_comparator
-xcrystal xi xo crystal
-riota iota 0 50k
-.control
-set num_threads=1
-op
-print v(xi) v(xo)
-.endc
-.end
-"""
-    text, _ = ngspice(deck, folder, "crystal_bias")
-    found = {name: float(value) for name, value in re.findall(r"(?m)^v\((xi|xo)\)\s*=\s*(\S+)", text)}
-    if set(found) != {"xi", "xo"}:
-        fail("crystal operating point not found in crystal_bias.log")
-    return found["xi"], found["xo"]
-
-
-def pwl(steps, edge=50e-12):
-    """PWL points that hold each (time, value) step from its time on."""
-    points = [(0.0, steps[0][1])]
-    for when, value in steps[1:]:
-        points += [(when, points[-1][1]), (when + edge, value)]
-    return " ".join(f"{when:.6e} {value:.6g}" for when, value in points)
 
 
 def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def ring_deck(header, netlist, folder, vdd, name, title, band_steps, vctrl_steps, stop):
-    """pll_top open loop: regulator on, pump off, band and vctrl stepped from the bench."""
-    t_vco = 1 / F_TARGET
-    max_step = t_vco / STEPS_PER_VCO_CYCLE
-    lines = []
-    for bit in range(3):
-        steps = [(when, vdd * bits(code, 3)[bit]) for when, code in band_steps]
-        lines.append(f"vband{bit} band_source{bit} 0 pwl({pwl(steps)})")
-        lines.append(f"xbuf_band{bit} band_source{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
-    for bit, level in enumerate(bits(RATIO, 4)):
-        lines.append(f"vratio{bit} ratio_source{bit} 0 {vdd * level}")
-        lines.append(f"xbuf_ratio{bit} ratio_source{bit} 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__buf_2")
-    for control in ("boost", "preset", "pump_en", "sel_pll"):
-        lines.append(f"v{control} {control}_source 0 0")
-        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
-    for control in ("reg_en", "gate"):
-        lines.append(f"v{control} {control}_source 0 pwl(0 0 2e-9 0 2.05e-9 {vdd})")
-        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
-    controls = "\n".join(lines)
-    v_first = vctrl_steps[0][1]
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/pll_top.spice
-
-* supply
-vsupply vdd_source 0 {{vdd}}
-rsupply vdd_source vdd {SUPPLY_OHM}
-
-* controls through kit buffers, the crystal left out
-{controls}
-xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
-+ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
-cfabric clk_fabric 0 {FABRIC_LOAD}
-
-* control voltage forced onto the filter node, pump off
-vforce force_source 0 pwl({pwl(vctrl_steps, 1e-9)})
-rforce force_source xpll.vctrl {FORCE_OHM}
-.ic v(xpll.vctrl)={v_first:.4f} v(xpll.xloop_filter.zero)={v_first:.4f}
-
-.option method=trap klu trtol={TRUNCATION_TOLERANCE}
-.control
-set num_threads=1
-tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata {folder}/{name}.txt v(xpll.clk_vco) v(xpll.vctrl)
-.endc
-.end
-"""
+def resume():
+    """A resume that runs only while the analysis is paused short of its end."""
+    return (f"let tnow = time[length(time)-1]\nif tnow < {LONGEST_RUN * 0.9999:.6e}\n  resume\nelse\n"
+            "  echo analysis ended before its stop condition\nend\nlet tnow = time[length(time)-1]")
 
 
-def step_windows(count, settle):
-    """(step times, measurement windows, stop time) of count calibration steps."""
-    length = settle + CAL_WINDOW
-    times = [CAL_START + k * length for k in range(count)]
-    windows = [(when + settle, when + length) for when in times]
-    return times, windows, times[-1] + length + 2e-9
+def calibration_control(vdd, voltages):
+    """Control lines that step the forced vctrl, measure the ring and leave the force at the lock voltage."""
+    half = vdd / 2
+    lines = [f"let t_b = time[length(time)-1] + {CAL_FIRST_SETTLE - CAL_SETTLE:.4e}"]
+    for k, voltage in enumerate(voltages, start=1):
+        lines += [
+            f"alter vforce dc = {voltage:.5f}",
+            "delete all",
+            f"let t_a = t_b + {CAL_SETTLE:.4e}",
+            f"let t_b = t_a + {CAL_WINDOW:.4e}",
+            "stop when time > $&t_b",
+            resume(),
+            f"meas tran span{k} trig v(xpll.clk_vco) val={half:.4f} td=$&t_a rise=1"
+            f" targ v(xpll.clk_vco) val={half:.4f} td=$&t_a rise={CAL_PERIODS + 1}",
+            f"meas tran vc{k} avg v(xpll.vctrl) from=$&t_a to=$&t_b",
+            f"let f{k} = {CAL_PERIODS} / span{k}",
+            f"let y{k} = ln(f{k})",
+            f"echo calibration point $&vc{k} $&f{k}",
+        ]
+    # inverse quadratic through the three points, the same arithmetic as calibration.inverse_lock_voltage
+    lines += [
+        f"let ys = ln({F_TARGET:.6e})",
+        "let vlock = vc1*(ys-y2)*(ys-y3)/((y1-y2)*(y1-y3)) + vc2*(ys-y1)*(ys-y3)/((y2-y1)*(y2-y3))"
+        " + vc3*(ys-y1)*(ys-y2)/((y3-y1)*(y3-y2))",
+        "echo calibration lock $&vlock",
+        "alter vforce dc = vlock",
+        "delete all",
+        f"let t_a = t_b + {CAL_SETTLE:.4e}",
+        f"let t_b = t_a + {CAL_WINDOW:.4e}",
+        "stop when time > $&t_b",
+        resume(),
+        # the preset divider pulls against the force, so correct the force once by what it left
+        "meas tran vheld avg v(xpll.vctrl) from=$&t_a to=$&t_b",
+        "let vforced = vlock + vlock - vheld",
+        "alter vforce dc = vforced",
+        "echo calibration held $&vheld forced $&vforced done $&t_b",
+    ]
+    return "\n".join(lines)
 
 
-def scan_bands(header, netlist, folder, vdd):
-    """Mid-window frequency of every band, and the band nearest 512 MHz."""
-    times, windows, stop = step_windows(BANDS, CAL_SETTLE_BAND)
-    band_steps = [(0.0, 0)] + [(when, code) for code, when in enumerate(times)][1:]
-    deck = ring_deck(header, netlist, folder, vdd, "bandscan", "open loop, every band at mid-window",
-                     band_steps, [(0.0, WINDOW_MIDDLE)], stop)
-    _, cpu = ngspice(deck, folder, "bandscan")
-    data = edges.read_wrdata(folder / "bandscan.txt")
-    mids = calibration.window_frequencies(data["time"], data["xpll.clk_vco"], vdd / 2, windows)
-    band = calibration.nearest_band(mids, F_TARGET)
-    log("loop: mid-window frequencies " + " ".join(f"{f * 1e-6:.1f}" for f in mids) + f" MHz, band {band}")
-    return band, mids[band], cpu
-
-
-def scan_lock(header, netlist, folder, vdd, band):
-    """Control voltage that gives 512 MHz in the band, and the ring gain there."""
-    voltages = [WINDOW_MIDDLE + offset for offset in CAL_OFFSETS]
-    times, windows, stop = step_windows(len(voltages), CAL_SETTLE_VCTRL)
-    vctrl_steps = [(0.0, voltages[0])] + list(zip(times[1:], voltages[1:]))
-    deck = ring_deck(header, netlist, folder, vdd, "lockscan", f"open loop, band {band} at {len(voltages)} control voltages",
-                     [(0.0, band)], vctrl_steps, stop)
-    _, cpu = ngspice(deck, folder, "lockscan")
-    data = edges.read_wrdata(folder / "lockscan.txt")
-    frequencies = calibration.window_frequencies(data["time"], data["xpll.clk_vco"], vdd / 2, windows)
-    measured = calibration.window_averages(data["time"], data["xpll.vctrl"], windows)
-    v_lock, gain = calibration.lock_voltage(measured, frequencies, F_TARGET)
-    log(f"loop: band {band} at " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in zip(measured, frequencies))
-        + f"; 512 MHz at {v_lock:.4f} V, gain {gain:.3f} /V")
-    return v_lock, gain, cpu
-
-
-def calibrate_preset(header, netlist, folder, vdd, v_lock):
-    """Filter start voltage that the preset pulse of the logic leaves at v_lock."""
-    rise = 10e-9
-    fall = rise + PRESET_CYCLES * T_REF
-    probe = fall + 200e-9
-    filters = "\n".join(f"xfilter{k} vctrl{k} preset vdd 0 loop_filter" for k in range(len(PRESET_PROBES)))
-    starts = " ".join(f"v(vctrl{k})={v:.4f} v(xfilter{k}.zero)={v:.4f}" for k, v in enumerate(PRESET_PROBES))
-    measures = "\n".join(f"meas tran end{k} find v(vctrl{k}) at={probe:.6e}\necho vctrl{k} = $&end{k}"
-                         for k in range(len(PRESET_PROBES)))
-    deck = f"""preset filter from two start voltages through one preset pulse
-.include {header}
-.include {netlist}
-vsupply vdd 0 {{vdd}}
-vpreset preset_source 0 pwl(0 0 {rise:.6e} 0 {rise + 50e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 50e-12:.6e} 0)
-xbuf_preset preset_source 0 0 vdd vdd preset sky130_fd_sc_hd__buf_2
-{filters}
-.ic {starts}
-.option method=trap
-.control
-set num_threads=1
-tran 0.1n {probe:.6e} 0 0.5n
-{measures}
-.endc
-.end
-"""
-    text, cpu = ngspice(deck, folder, "preset")
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(vctrl\d) = (\S+)$", text)}
-    if len(found) != len(PRESET_PROBES):
-        fail("preset run: end voltages not found in preset.log")
-    ends = [found[f"vctrl{k}"] for k in range(len(PRESET_PROBES))]
-    try:
-        v_start = calibration.preset_start(PRESET_PROBES, ends, v_lock)
-    except ValueError as error:
-        fail(f"preset run: {error}")
-    if not 0 < v_start < vdd:
-        fail(f"preset run: the filter would have to start at {v_start:.3f} V to reach {v_lock:.3f} V")
-    log("loop: preset takes " + ", ".join(f"{a:.3f} V to {b:.4f} V" for a, b in zip(PRESET_PROBES, ends))
-        + f"; filter starts at {v_start:.4f} V")
-    return v_start, cpu
-
-
-def loop_deck(header, netlist, folder, vdd, band, v_start, v_xi):
-    ctrl = (ROOT / "benches" / "ctrl_loop.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "ctrl_loop.spice").write_text(ctrl)
-
-    t_vco = 1 / F_TARGET
-    max_step = t_vco / STEPS_PER_VCO_CYCLE
-    stop = STOP_CYCLES * T_REF
+def controller(folder, vdd, band):
+    """pll_ctrl co-simulated with its band override set to band (no search), as deck lines."""
+    ctrl = (ROOT / "benches" / "ctrl_pll.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "ctrl_pll.spice").write_text(ctrl)
     t_por = POR_CYCLES * T_REF
-    bands = bits(band, 3)
-    ratios = bits(RATIO, 4)
-    presets = "\n".join(
-        [f"vband_p{bit} band_source{bit} 0 {vdd * level}\nrband_p{bit} band_source{bit} band_p{bit} 1k"
-         for bit, level in enumerate(bands)]
-        + [f"vratio_p{bit} ratio_source{bit} 0 {vdd * level}\nrratio_p{bit} ratio_source{bit} ratio_p{bit} 1k"
-           for bit, level in enumerate(ratios)])
+    presets = "\n".join(f"vband_p{bit} band_source{bit} 0 {vdd * level}\nrband_p{bit} band_source{bit} band_p{bit} 1k"
+                        for bit, level in enumerate(bits(band, 3)))
+    return f"""* co-simulated logic, band override written after reset
+.include {folder}/ctrl_pll.spice
+vpor por_source 0 pwl(0 0 {t_por:.6e} 0 {t_por + 100e-12:.6e} {{vdd}})
+rpor por_source por_n 1k
+{presets}
+xctrl por_n clk_ref near fb_clk cnt_clk band_p0 band_p1 band_p2
++ boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 sel_pll gate locked ref_lost vdd 0
++ ctrl_pll vhigh={{vdd}}"""
 
-    # the arm current is set through the operating point: holding xi and the far
-    # end of lm apart by rm times the current makes it flow through lm at t = 0
-    v_arm = v_xi - RM * ARM_CURRENT
+
+def whole_deck(header, netlist, folder, vdd, band, voltages, stop=None):
+    max_step = 1 / F_TARGET / STEPS_PER_VCO_CYCLE
+    half = vdd / 2
     signals = " ".join(f"v({name})" for name in SIGNALS)
-    return f"""closed loop at N = 32, every block on transistors
+    return f"""closed loop at N = 32, every block on transistors, calibrated in the same run
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/pll_top.spice
 .include {ROOT}/benches/crystal.spice
-.include {folder}/ctrl_loop.spice
 
 * supply
 vsupply vdd_source 0 {{vdd}}
 rsupply vdd_source vdd {SUPPLY_OHM}
 
-* power-on reset and presets through source resistance
-vpor por_source 0 pwl(0 0 {t_por:.6e} 0 {t_por + 100e-12:.6e} {{vdd}})
-rpor por_source por_n 1k
-{presets}
-
-xctrl por_n clk_ref near fb_clk band_p0 band_p1 band_p2 ratio_p0 ratio_p1 ratio_p2 ratio_p3
-+ boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3 sel_pll gate locked vdd 0
-+ ctrl_loop vhigh={{vdd}}
+{controller(folder, vdd, band)}
 xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
 + sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
-xcrystal xi xo crystal
+xcrystal xi xo crystal ikick={CRYSTAL_KICK}
 cfabric clk_fabric 0 {FABRIC_LOAD}
 
-* start: crystal at its arm current peak, filter beyond the calibrated lock voltage of
-* band {band} by what the preset pulse takes off before the pump is enabled
-.ic v(xi)={v_xi:.6f} v(xcrystal.mb)={v_arm:.6f}
-.ic v(xpll.vctrl)={v_start:.4f} v(xpll.xloop_filter.zero)={v_start:.4f}
+* calibration force on both filter nodes, released when the logic enables the pump
+vforce force 0 dc {voltages[0]:.5f}
+sforce force xpll.vctrl vdd pump_en force_switch
+sforce_zero force xpll.xloop_filter.zero vdd pump_en force_switch
+.model force_switch sw vt={half:.4f} vh=0.1 ron={FORCE_OHM} roff=1e12
+.ic v(xpll.vctrl)={voltages[0]:.4f} v(xpll.xloop_filter.zero)={voltages[0]:.4f}
 
 .option method=trap klu trtol={TRUNCATION_TOLERANCE}
 .control
 set num_threads=1
 * the bridges and d_cosim would cut trtol to 1 for the whole circuit
 set xtrtol={TRUNCATION_TOLERANCE}
-stop when time > {PROGRESS_STEP:.3e}
-tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
-let mark = {PROGRESS_STEP:.3e}
-while mark < {stop - PROGRESS_STEP:.6e}
-  echo progress $&mark
-  let mark = mark + {PROGRESS_STEP:.3e}
-  delete all
-  stop when time > $&mark
-  resume
-end
+
+* calibration while the regulator runs and the pump is held off
+stop when v(reg_en) > {half:.4f}
+tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
+let tnow = time[length(time)-1]
+echo calibration start $&tnow
+{calibration_control(vdd, voltages)}
+
+* closed loop until the switch to the pll, then the lock window
 delete all
-resume
+stop when v(sel_pll) > {half:.4f}
+{resume()}
+let tnow = time[length(time)-1]
+let t_end = {f"{stop:.4e}" if stop else f"tnow + {AFTER_SWITCH:.4e}"}
+echo switch at $&tnow
+delete all
+stop when time > $&t_end
+{resume()}
 set wr_singlescale
 set wr_vecnames
 wrdata {folder}/loop.txt {signals} i(vsupply)
@@ -331,7 +231,379 @@ wrdata {folder}/loop.txt {signals} i(vsupply)
 """
 
 
+def parse_calibration(text):
+    points = [(float(v), float(f)) for v, f in re.findall(r"(?m)^calibration point (\S+) (\S+)$", text)]
+    lock = re.findall(r"(?m)^calibration lock (\S+)$", text)
+    held = re.findall(r"(?m)^calibration held (\S+) forced (\S+) done (\S+)$", text)
+    if len(points) != len(CAL_OFFSETS) or len(lock) != 1 or len(held) != 1:
+        raise ValueError("calibration lines missing from the run's log")
+    return points, float(lock[0]), [float(x) for x in held[0]]
+
+
+def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=False):
+
+    deck = whole_deck(header, netlist, folder, vdd, band, voltages, LONG_RUN if long_run else None)
+    text, cpu = ngspice(deck, folder, "loop")
+    if "analysis ended before its stop condition" in text:
+        fail(f"the run reached {LONGEST_RUN * 1e6:.1f} us before the switch to the pll and its lock window")
+    log(f"loop: ngspice cpu time of the whole run {cpu:.0f} s")
+
+    try:
+        points, v_lock, (v_held, v_forced, t_done) = parse_calibration(text)
+        voltages, frequencies = zip(*points)
+        check, gain = calibration.lock_voltage(voltages, frequencies, F_TARGET)
+        inverse = calibration.inverse_lock_voltage(voltages, frequencies, F_TARGET)
+        if abs(inverse - v_lock) > 1e-4:
+            raise ValueError(f"run's lock voltage {v_lock:.4f} V differs from {inverse:.4f} V")
+        log("loop: calibration " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in points)
+            + f"; 512 MHz at {v_lock:.4f} V (parabola {check:.4f} V), gain {gain:.3f} /V;"
+            f" held {v_held:.4f} V, forced {v_forced:.4f} V, done {t_done * 1e9:.1f} ns")
+
+        data = edges.read_wrdata(folder / "loop.txt")
+        data["clk_vco"] = data["xpll.clk_vco"]
+        result = loop.measure(data, vdd / 2, "vdd", "i(vsupply)")
+        if result["pump_on"] < t_done:
+            raise ValueError(f"pump enabled at {result['pump_on'] * 1e9:.1f} ns, before the calibration ended")
+        after = data["time"][-1] - result["switched_at"]
+        if after < AFTER_SWITCH - T_REF:
+            raise ValueError(f"run ends {after * 1e6:.3f} us after the switch")
+        step = loop.switch_step(data["time"], data["xpll.vctrl"], data["clk_vco"], vdd / 2,
+                                edges.crossings(data["time"], data["clk_ref"], vdd / 2, "rise"),
+                                result["switched_at"], gain)
+    except (ValueError, KeyError) as error:
+        fail(f"measurement: {error}")
+
+    log(f"loop: corner {corner}, band {band}; first comparison "
+        f"{result['step_signed'] * 1e9:+.3f} ns (positive: feedback late), pump_en {result['pump_on'] * 1e6:.3f} us, "
+        f"locked {result['locked_at'] * 1e6:.3f} us, sel_pll {result['switched_at'] * 1e6:.3f} us")
+    figures = loop.figures(result)
+    figures["switch_step_pct"] = step
+    figures["band_code"] = band
+    figures["lock_vctrl_v"] = v_lock
+    figures["ring_gain_per_v"] = gain
+    figures["cpu_min"] = cpu / 60
+    return figures, result
+
+
+def short_deck(header, netlist, folder, vdd, band, voltages):
+    """Ten reference cycles on transistors alone, started in lock by the calibration in the same deck."""
+    max_step = 1 / F_TARGET / STEPS_PER_VCO_CYCLE
+    half = vdd / 2
+    lines = []
+    for bit, level in enumerate(bits(band, 3)):
+        lines.append(f"vband{bit} band_source{bit} 0 {vdd * level}")
+        lines.append(f"xbuf_band{bit} band_source{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
+    for bit, level in enumerate(bits(RATIO, 4)):
+        lines.append(f"vratio{bit} ratio_source{bit} 0 {vdd * level}")
+        lines.append(f"xbuf_ratio{bit} ratio_source{bit} 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__buf_2")
+    for control, level in (("boost", 0), ("preset", vdd), ("pump_en", 0), ("sel_pll", 0)):
+        lines.append(f"v{control} {control}_source 0 dc {level}")
+        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
+    for control in ("reg_en", "gate"):
+        lines.append(f"v{control} {control}_source 0 pwl(0 0 2e-9 0 2.05e-9 {vdd})")
+        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
+    controls = "\n".join(lines)
+
+    align = []
+    for number, (hold, pause) in enumerate(ALIGNMENT, start=1):
+        align += [
+            "delete all",
+            f"let t_m = tnow + {pause * T_REF:.6e}",
+            "stop when time > $&t_m",
+            resume(),
+            "meas tran tf when v(fb_clk)=" + f"{half:.4f}" + " rise=last",
+            "meas tran tr when v(clk_ref)=" + f"{half:.4f}" + " rise=last",
+            "let phi = tf - tr",
+            f"let dv = ln(1 + phi / {hold * T_REF:.6e}) / gain",
+            f"echo alignment {number} $&phi $&dv",
+            "alter vforce dc = vforced + dv",
+            "delete all",
+            f"let t_m = tnow + {hold * T_REF:.6e}",
+            "stop when time > $&t_m",
+            resume(),
+            "alter vforce dc = vforced",
+        ]
+    align = "\n".join(align)
+    signals = " ".join(f"v({name})" for name in SHORT_SIGNALS)
+    return f"""ten reference cycles at N = 32 on transistors, started in lock by a calibration in the same run
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+.include {ROOT}/benches/crystal.spice
+
+* supply
+vsupply vdd_source 0 {{vdd}}
+rsupply vdd_source vdd {SUPPLY_OHM}
+
+* controls through kit buffers, stepped by the control script
+{controls}
+xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
++ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
+xcrystal xi xo crystal ikick={CRYSTAL_KICK}
+cfabric clk_fabric 0 {FABRIC_LOAD}
+
+* calibration force on both filter nodes, released with the pump enable
+vforce force 0 dc {voltages[0]:.5f}
+sforce force xpll.vctrl vdd pump_en force_switch
+sforce_zero force xpll.xloop_filter.zero vdd pump_en force_switch
+.model force_switch sw vt={half:.4f} vh=0.1 ron={FORCE_OHM} roff=1e12
+.ic v(xpll.vctrl)={voltages[0]:.4f} v(xpll.xloop_filter.zero)={voltages[0]:.4f}
+
+.option method=trap klu trtol={TRUNCATION_TOLERANCE}
+.control
+set num_threads=1
+
+* calibration with the counter held by preset
+stop when time > 2e-9
+tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
+let tnow = time[length(time)-1]
+echo calibration start $&tnow
+{calibration_control(vdd, voltages)}
+let dvdy = vc1*((ys-y2)+(ys-y3))/((y1-y2)*(y1-y3)) + vc2*((ys-y1)+(ys-y3))/((y2-y1)*(y2-y3)) + vc3*((ys-y1)+(ys-y2))/((y3-y1)*(y3-y2))
+let gain = 1 / dvdy
+
+* counter released on a reference edge
+delete all
+stop when v(clk_ref) < {half:.4f}
+{resume()}
+delete all
+stop when v(clk_ref) > {half:.4f}
+{resume()}
+alter vpreset dc = 0
+let tnow = time[length(time)-1]
+echo release $&tnow
+
+* feedback phase pulled onto the reference by two short frequency offsets
+{align}
+
+* pump on half a cycle after a reference edge, fabric to the pll three cycles later
+delete all
+let t_m = tnow + {T_REF:.6e}
+stop when time > $&t_m
+{resume()}
+meas tran tf when v(fb_clk)={half:.4f} rise=last
+meas tran tr when v(clk_ref)={half:.4f} rise=last
+let phi = tf - tr
+alter vpump_en dc = {vdd}
+echo pump on $&tnow phase $&phi
+delete all
+let t_m = tnow + {SHORT_SWITCH_CYCLES * T_REF:.6e}
+stop when time > $&t_m
+{resume()}
+alter vsel_pll dc = {vdd}
+echo switch at $&tnow
+delete all
+let t_m = tnow + {(SHORT_CYCLES - SHORT_SWITCH_CYCLES + 0.1) * T_REF:.6e}
+stop when time > $&t_m
+{resume()}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/short.txt {signals} i(vsupply)
+.endc
+.end
+"""
+
+
+def short_run(header, netlist, folder, vdd, corner, band, voltages):
+    deck = short_deck(header, netlist, folder, vdd, band, voltages)
+    text, cpu = ngspice(deck, folder, "short")
+    if "analysis ended before its stop condition" in text:
+        fail(f"the ten-cycle run reached {LONGEST_RUN * 1e6:.1f} us before its end")
+    try:
+        points, v_lock, (v_held, v_forced, t_done) = parse_calibration(text)
+        voltages, frequencies = zip(*points)
+        _, gain = calibration.lock_voltage(voltages, frequencies, F_TARGET)
+        aligned = re.findall(r"(?m)^alignment (\d) (\S+) (\S+)$", text)
+        pump = re.findall(r"(?m)^pump on (\S+) phase (\S+)$", text)
+        switch = re.findall(r"(?m)^switch at (\S+)$", text)
+        if len(aligned) != len(ALIGNMENT) or len(pump) != 1 or len(switch) != 1:
+            raise ValueError("alignment, pump or switch lines missing from the run's log")
+        log("loop: ten-cycle run, calibration " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in points)
+            + f"; 512 MHz at {v_lock:.4f} V, gain {gain:.3f} /V; alignment "
+            + ", ".join(f"{float(phi) * 1e9:+.3f} ns ({float(dv) * 1e3:+.2f} mV)" for _, phi, dv in aligned)
+            + f", left {float(pump[0][1]) * 1e12:+.0f} ps when the pump starts")
+        data = edges.read_wrdata(folder / "short.txt")
+        data["clk_vco"] = data["xpll.clk_vco"]
+        result = loop.measure_short(data, vdd / 2, "vdd", "i(vsupply)", SHORT_CYCLES)
+        step = loop.switch_step(data["time"], data["xpll.vctrl"], data["clk_vco"], vdd / 2,
+                                edges.crossings(data["time"], data["clk_ref"], vdd / 2, "rise"),
+                                result["switched_at"], gain, before=3, skip=1, after=5)
+    except (ValueError, KeyError) as error:
+        fail(f"ten-cycle run: {error}")
+    return result, step, gain, v_lock, points, cpu
+
+
+def settling_deck(header, netlist, folder, vdd, band, log_fit, reg_pole_hz, v_lock):
+    """Settling run: crystal, detector, pump, filter and logic on transistors, the regulated ring and the
+    dividers behavioural, with ln f a quadratic in the control voltage fitted at this corner."""
+    half = vdd / 2
+    a, b, c = log_fit
+    omega = f"2*pi*exp({a:.8e}*v(lag)*v(lag) + {b:.8e}*v(lag) + {c:.8e})/{N}"
+    lag_r, lag_c = 1e3, 1 / (2 * math.pi * 1e3 * reg_pole_hz)
+    # the first feedback edge comes one reference period and two counter clocks after the load
+    latency = 4 / F_TARGET
+    theta = -2 * math.pi * latency / T_REF
+    gate_at = 0.75 * T_REF * 1e6
+    signals = " ".join(f"v({name})" for name in SETTLING_SIGNALS)
+    return f"""settling at N = 32 with the oscillator and dividers behavioural
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+.include {ROOT}/benches/crystal.spice
+
+* supply
+vsupply vdd_source 0 {{vdd}}
+rsupply vdd_source vdd {SUPPLY_OHM}
+
+{controller(folder, vdd, band)}
+
+* reference, detector, pump and filter on transistors, wired as in pll_top
+xxo_core xi xo boost ixo vdd 0 xo_core
+xcomparator xo clk_ref vdd 0 xo_comparator
+xbias ixo iota vdd 0 bias
+xmiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpump_ref iref vdd 0 pump_ref
+xpfd clk_ref fb_clk pump_en up dn near vdd 0 pfd
+xcharge_pump up dn iref vctrl vdd 0 charge_pump
+xloop_filter vctrl preset vdd 0 loop_filter
+xcrystal xi xo crystal ikick={CRYSTAL_KICK}
+* no counter clock: the band override leaves the search out
+vcnt_clk cnt_clk 0 0
+cw_ixo ixo 0 30f
+cw_clk_ref clk_ref 0 40f
+cw_up up 0 5f
+cw_dn dn 0 5f
+cw_near near 0 10f
+cw_vctrl vctrl 0 20f
+cw_fb_clk fb_clk 0 25f
+
+* regulator as its pole, the ring at its fitted frequency, and the divide by N as a quadrature pair
+* at f/N, held at its load phase while preset is high
+bbuffer buffered 0 v=v(vctrl)
+rlag buffered lag {lag_r:.4g}
+clag lag 0 {lag_c:.6e}
+cx x 0 1n
+cy y 0 1n
+* the amplitude term holds the pair on the unit circle and leaves its phase alone
+bx 0 x i=1n*({omega}*(-v(y)) + {omega}*0.1*v(x)*(1-v(x)*v(x)-v(y)*v(y)))
+by 0 y i=1n*({omega}*v(x) + {omega}*0.1*v(y)*(1-v(x)*v(x)-v(y)*v(y)))
+vx_load x_load 0 {math.cos(theta):.9f}
+vy_load y_load 0 {math.sin(theta):.9f}
+sx_load x x_load preset 0 load_switch
+sy_load y y_load preset 0 load_switch
+.model load_switch sw vt={half:.4f} vh=0.1 ron=1 roff=1e12
+* time since the load in microseconds masks the first half period
+cage age 0 1p
+bage 0 age i=1p*1e6
+sage age 0 preset 0 load_switch
+bfb fb_clk 0 v={vdd}*0.25*(1+tanh(v(y)/0.02))*(1+tanh((v(age)-{gate_at:.6f})/0.002))
+.ic v(x)={math.cos(theta):.9f} v(y)={math.sin(theta):.9f} v(lag)={v_lock:.5f} v(age)=0
+
+* start force on both filter nodes, released when the logic enables the pump
+vforce force 0 dc {v_lock:.5f}
+sforce force vctrl vdd pump_en force_switch
+sforce_zero force xloop_filter.zero vdd pump_en force_switch
+.model force_switch sw vt={half:.4f} vh=0.1 ron={FORCE_OHM} roff=1e12
+.ic v(vctrl)={v_lock:.5f} v(xloop_filter.zero)={v_lock:.5f}
+
+* no ring on transistors here; the detector's reset pulse needs a tight truncation tolerance, because
+* with the default one its flops resolve the pulse in two or three steps and can set again after it
+.option method=trap klu trtol=1
+.control
+set num_threads=1
+set xtrtol=1
+
+* the preset divider pulls against the force, so correct the force once by what it left
+stop when v(preset) > {half:.4f}
+tran {SETTLING_STEP:.4e} {LONGEST_RUN:.4e} 0 {SETTLING_STEP:.4e}
+let t_a = time[length(time)-1] + {CAL_SETTLE:.4e}
+let t_b = t_a + {CAL_WINDOW:.4e}
+delete all
+stop when time > $&t_b
+{resume()}
+meas tran vheld avg v(vctrl) from=$&t_a to=$&t_b
+let vforced = {v_lock:.6f} + {v_lock:.6f} - vheld
+alter vforce dc = vforced
+echo settling held $&vheld forced $&vforced
+
+* closed loop until the switch to the pll, then the lock window
+delete all
+stop when v(sel_pll) > {half:.4f}
+{resume()}
+let t_end = tnow + {AFTER_SWITCH:.4e}
+echo switch at $&tnow
+delete all
+stop when time > $&t_end
+{resume()}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/settling.txt {signals}
+.endc
+.end
+"""
+
+
+def settling_run(header, netlist, folder, vdd, band, points, reg_pole_hz, v_lock):
+    voltages, frequencies = zip(*points)
+    log_fit = np.polyfit(voltages, np.log(frequencies), 2)
+    deck = settling_deck(header, netlist, folder, vdd, band, log_fit, reg_pole_hz, v_lock)
+    text, cpu = ngspice(deck, folder, "settling")
+    if "analysis ended before its stop condition" in text:
+        fail(f"the settling run reached {LONGEST_RUN * 1e6:.1f} us before the switch to the pll and its lock window")
+    try:
+        data = edges.read_wrdata(folder / "settling.txt")
+        result = loop.measure_settling(data, vdd / 2)
+        after = data["time"][-1] - result["switched_at"]
+        if after < AFTER_SWITCH - T_REF:
+            raise ValueError(f"settling run ends {after * 1e6:.3f} us after the switch")
+    except (ValueError, KeyError) as error:
+        fail(f"settling run: {error}")
+    return result, cpu
+
+
+def two_run(header, netlist, folder, vdd, corner, band, voltages, reg_pole_hz):
+    short, step, gain, v_lock, points, cpu_short = short_run(header, netlist, folder, vdd, corner, band, voltages)
+    settling, cpu_settling = settling_run(header, netlist, folder, vdd, band, points, reg_pole_hz, v_lock)
+    log(f"loop: corner {corner}, two-run form; settling run (behavioural ring and dividers): first comparison "
+        f"{settling['step_signed'] * 1e9:+.3f} ns, locked {settling['locked_at'] * 1e6:.3f} us, "
+        f"sel_pll {settling['switched_at'] * 1e6:.3f} us, {cpu_settling / 60:.1f} cpu minutes; ten-cycle run "
+        f"(transistors): {short['phase_error'] * 1e12:.0f} ps, {cpu_short / 60:.1f} cpu minutes")
+    # the settling run judges the lock window; the ten cycles on transistors judge the phase error too
+    return {
+        "step_ns": settling["step"] * 1e9,
+        "phase_error_ps": [settling["phase_error"] * 1e12, short["phase_error"] * 1e12],
+        "min_pulse_ns": short["min_pulse"] * 1e9,
+        "power_mw": short["power"] * 1e3,
+        "lock_us": settling["lock_time"] * 1e6,
+        "f_vco_mhz": short["f_vco"] * 1e-6,
+        "switch_step_pct": abs(step),
+        "band_code": band,
+        "lock_vctrl_v": v_lock,
+        "ring_gain_per_v": gain,
+        "cpu_min": (cpu_short + cpu_settling) / 60,
+    }, settling
+
+
+def model_agreement(fit, folder, band, result):
+    """Model against the run over the whole settling: (agree_pct, window in seconds)."""
+    times, errors = result["ref_times"], result["errors"]
+    after = times > result["pump_on"]
+    times, errors = times[after] - times[after][0], errors[after]
+    if abs(errors[0] - result["step_signed"]) > 1e-12:
+        raise ValueError("the first comparison after pump_en is not paired within half a period")
+    settle = 3 * fit.r_ohm * fit.c1_f
+    v_start = fit.lock_voltage(band, F_TARGET)
+    model_times, model_errors = model.step_response(fit, folder / "agreement", band, N, v_start, errors[0],
+                                                    times[-1] + T_REF, MODEL_STEP)
+    pct = agreement.agree_pct(times, errors, model_times, model_errors, errors[0], 0.0, times[-1],
+                              min_window_s=settle)
+    return pct, times[-1]
+
+
 def main():
+    long_run = sys.argv[1:] == ["--long"]
+    if sys.argv[1:] and not long_run:
+        fail("usage: loop.py [--long]")
     header = setting("HEADER")
     netlist = setting("NETLIST")
     folder = Path(setting("DIR")).resolve()
@@ -339,42 +611,31 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
+    # the model bench's fit at this corner chooses the band and centres the calibration
     try:
-        band, f_mid, cpu_bands = scan_bands(header, netlist, folder, vdd)
-        v_lock, gain, cpu_lock = scan_lock(header, netlist, folder, vdd, band)
-    except (ValueError, KeyError) as error:
-        fail(f"ring calibration: {error}")
-    v_start, cpu_preset = calibrate_preset(header, netlist, folder, vdd, v_lock)
-    log(f"loop: corner {corner}, band {band} ({f_mid * 1e-6:.1f} MHz at mid-window), lock at {v_lock:.4f} V, "
-        f"filter starts at {v_start:.4f} V")
+        fit = model.fit(header, netlist, folder / "fit", vdd)
+        band = fit.nearest_band(F_TARGET)
+        v_guess = fit.lock_voltage(band, F_TARGET)
+    except (model.BenchError, ValueError, RuntimeError) as error:
+        fail(f"model fit: {error}")
+    voltages = [v_guess + offset for offset in CAL_OFFSETS]
+    log(f"loop: model fit puts 512 MHz in band {band} at {v_guess:.4f} V")
 
-    v_xi, v_xo = crystal_bias(header, netlist, folder)
-    log(f"loop: crystal bias xi {v_xi:.3f} V, xo {v_xo:.3f} V")
-
-    deck = loop_deck(header, netlist, folder, vdd, band, v_start, v_xi)
-    _, cpu_loop = ngspice(deck, folder, "loop")
-    cpu = cpu_bands + cpu_lock + cpu_preset + cpu_loop
-    log(f"loop: ngspice cpu time {cpu_loop:.0f} s closed loop, {cpu:.0f} s with the calibration")
-
+    if long_run or corner in WHOLE_RUN_CORNERS:
+        figures, result = whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run)
+        compared = "the whole run"
+    else:
+        figures, result = two_run(header, netlist, folder, vdd, corner, band, voltages, fit.reg_pole_hz)
+        compared = "the settling run"
     try:
-        data = edges.read_wrdata(folder / "loop.txt")
-        if data["time"][-1] < STOP_CYCLES * T_REF * 0.999:
-            raise ValueError(f"run stops at {data['time'][-1]:.4e} s")
-        data["clk_vco"] = data["xpll.clk_vco"]
-        result = loop.measure(data, vdd / 2, "vdd", "i(vsupply)")
-    except (ValueError, KeyError) as error:
-        fail(f"measurement: {error}")
-
-    log(f"loop: first comparison {result['step_signed'] * 1e9:+.3f} ns (positive: feedback late), "
-        f"pump_en {result['pump_on'] * 1e6:.3f} us, locked {result['locked_at'] * 1e6:.3f} us, "
-        f"sel_pll {result['switched_at'] * 1e6:.3f} us")
-    figures = loop.figures(result)
-    figures["band_code"] = band
-    figures["lock_vctrl_v"] = v_lock
-    figures["ring_gain_per_v"] = gain
-    figures["cpu_min"] = cpu / 60
+        pct, window = model_agreement(fit, folder, band, result)
+    except (model.BenchError, ValueError, RuntimeError) as error:
+        fail(f"agreement: {error}")
+    log(f"loop: model against {compared}: {pct:.1f} % of the step over {window * 1e6:.2f} us")
+    figures["agree_pct"] = pct
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        for one in value if isinstance(value, list) else [value]:
+            print(f"{name} = {one:.4g}")
 
 
 if __name__ == "__main__":

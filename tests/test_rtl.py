@@ -41,8 +41,7 @@ def run_testbench(testbench, sources, work):
 
 def test_sources_present():
     names = {path.stem for path in RTL}
-    tested = {"xo_release", "lock_detect", "fabric_switch", "pll_ctrl_loop",
-              "ref_monitor", "band_counter", "pll_ctrl", "ctrl_pll"}
+    tested = {"xo_release", "ref_monitor", "band_counter", "pll_ctrl", "ctrl_pll"}
     assert tested | {"sync_bit", "ctrl_registers", "pll_sequencer"} <= names
     assert {f"tb_{name}" for name in tested} <= {path.stem for path in TESTBENCHES}
 

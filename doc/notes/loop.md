@@ -24,59 +24,47 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 ## Closed-loop run
 
-benches/loop.py builds one deck per corner from the corner's header, the leaf cells, pll_top, the crystal model and the co-simulated logic (benches/ctrl_loop.spice), and runs it in ngspice. Every block is on transistors. The supply is fed through 0.1 ohm, and por_n, the band and the ratio presets come from sources through 1 kohm. The ratio is 15 (M = 16, N = 32).
+benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, which chooses the band nearest 512 MHz at mid-window and a first guess of the lock voltage. No figure is taken from another bench or another run.
 
-The run calibrates its own start at its corner before the closed loop, in three short decks built from the same header and netlist:
+The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts eight cycles, long enough for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT stays 32.
 
-| deck | what it runs | result |
+### Whole run
+
+One ngspice deck holds the calibration and the closed loop. The control script pauses the transient and steps the run between them:
+
+| step | what happens |
+|---|---|
+| calibration | From reg_en, a force of 10 ohm holds both filter nodes (vctrl and the R-C1 node). It steps to the fitted lock voltage and 40 mV either side, 20 ns to settle and 25 ns to measure each. The script measures eight ring periods and the mean vctrl at each step and solves the quadratic of vctrl against ln f for 512 MHz. |
+| hold | The force goes to that voltage. The preset divider pulls against it, so the script measures what is held and corrects the force once by the difference. |
+| close | The force opens when pump_en rises (a switch on pump_en), together with the end of preset. The counter's load puts the first comparison a few nanoseconds apart. |
+| lock window | The run stops 1.5 us plus one reference cycle after sel_pll rises. |
+
+pllmeas/calibration.py repeats the calibration arithmetic on the printed points and the bench fails if the two answers differ by more than 0.1 mV. The supply is fed through 0.1 ohm and the crystal starts with 0.65 mA in its arm. The maximum step is 1/30 of the 512 MHz period with trtol 50 (design failures, below).
+
+### Two-run form
+
+At a corner where the whole run takes more than 30 minutes of CPU on an idle machine (ff, CPU time below), the bench runs two decks instead:
+
+| run | what it runs | judged |
 |---|---|---|
-| bandscan | pll_top open loop with the regulator on and the pump off, vctrl forced to the window's middle (1.05 V) through 10 ohm, the band stepped from 0 to 7 every 60 ns | clk_vco frequency of each band over the last 40 ns of its step, and the band nearest 512 MHz on a log scale |
-| lockscan | the same with that band and vctrl at 0.97, 1.05 and 1.13 V, 80 ns a step | a parabola of ln f against the measured vctrl, the control voltage that gives 512 MHz and the ring gain there |
-| preset | two loop filters started at 0.95 and 1.15 V through one preset pulse of two reference periods from a kit buffer | the linear map from start to settled voltage, and the start that the preset leaves at the lock voltage |
+| ten-cycle run | pll_top on transistors with its controls stepped by the script. The same calibration, then the counter is released on a reference edge, and three short offsets of the forced voltage pull the feedback phase onto the reference. The pump starts half a cycle later with the remaining error of a few picoseconds, and sel_pll rises three cycles after it. | phase_error_ps over all ten cycles after pump_en, min_pulse_ns, power_mw, switch_step_pct |
+| settling run | The crystal, comparator, bias, pump reference, PFD, pump, filter and the co-simulated pll_ctrl on transistors. The regulator is its fitted pole, and the ring with div2 and the counter is a quadrature pair at f/N, with ln f the quadratic through the ten-cycle run's three calibration points. The pair is held at its load phase while preset is high, so the first feedback edge comes one period and two counter clocks after the load, as in prog_counter. | step_ns, phase_error_ps over the last 16 cycles, lock_us |
 
-The band bench's figures are not used, because the ring runs about 3 % slower in pll_top (489 MHz in band 6 at 1.05 V at tt) than in the band testbench (503 MHz). The logic asserts preset for two reference cycles before pump_en, and the preset pulls both capacitors towards 7/12 of vdd, so the filter starts beyond the lock voltage by what that pulse takes off. pllmeas/calibration.py holds the frequency, band, lock-voltage and preset arithmetic, with tests in tests/test_calibration.py.
-
-The crystal starts at the peak of a 0.25 mA arm current. ngspice holds .ic nodes during the operating point and carries no current through a series L-C arm, so the script first finds the amplifier's bias point (xi) in a short operating-point run, then holds xi and the far end of lm apart by rm times the current. That current is in lm at t = 0 and the oscillation starts at full amplitude (about 0.2 V peak at xi, growing slowly because the steady amplitude is higher).
-
-The run lasts 76 reference cycles (4.75 us) with trap and a maximum step of 1/20 of the 512 MHz period. The waveforms are written by wrdata into the run folder (loop.txt) and measured by pllmeas.loop:
+### Figures
 
 | figure | definition |
 |---|---|
-| step_ns | magnitude of the first fb_clk rising edge after pump_en minus the first clk_ref rising edge after it (the detector's first comparison, since pump_en low holds it reset) |
-| phase_error_ps | largest magnitude of the phase error over the last 16 reference cycles |
-| min_pulse_ns | shortest high or low pulse of clk_fabric after gate rises |
-| power_mw | average supply power over the last 16 reference cycles |
-| lock_us | pump_en rising to locked rising |
-| f_vco_mhz | clk_vco frequency over the last 16 reference cycles |
-| band_code, lock_vctrl_v, ring_gain_per_v | the calibration's band, lock voltage and ring gain d(ln f)/d(vctrl) at the lock voltage |
-| cpu_min | ngspice CPU time of the calibration decks and the closed loop together |
+| step_ns | the detector's first comparison after pump_en (feedback rising edge minus reference rising edge) |
+| phase_error_ps | largest phase error over the last 16 reference cycles (whole and settling runs) or over the ten cycles (ten-cycle run) |
+| min_pulse_ns | shortest high or low pulse of clk_fabric after gate rises, the switch included |
+| power_mw | average supply power over the last 16 cycles (four in the ten-cycle run) |
+| switch_step_pct | change of the ring's frequency at a given control voltage across the switch to the PLL: for each reference cycle r = ln f − g·v from the ring's mean frequency and the mean vctrl, with g the calibration's gain, and the mean r of eight cycles after the switch (two skipped) against the eight before |
+| agree_pct | largest difference of the model's and the run's phase error over the whole settling, at least 3·R·C1, in percent of the step |
+| lock_us, f_vco_mhz, band_code, lock_vctrl_v, ring_gain_per_v, cpu_min | pump_en to locked, the ring over the lock window, the calibration's band, voltage and gain, and the run's ngspice CPU time |
 
-The phase error is the nearest rising fb_clk edge minus the rising clk_ref edge (positive when the feedback is late), taken where an fb_clk edge lies within half a reference period. The measurement fails when locked or sel_pll has not risen before the last 16 cycles, or when a reference edge in them has no feedback edge.
+The model run for agree_pct (model.step_response) starts at the fit's own lock voltage with the run's first comparison as its phase step, so both start in frequency lock with the same phase error. The comparison covers every reference edge from the first comparison to the end of the run (the settling run in the two-run form). pllmeas/agreement.py holds the comparison, with a known-answer test in which a model with C1 halved or Icp·R raised by 25 % exceeds 20 %.
 
-scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt into doc/plots/lock_tt.png.
-
-## Results
-
-The runs below are `signoff sim signoff/pll.toml loop --corner C` of commit d47fe70 (70 reference cycles, maximum step 1/30 of the VCO period, trtol 50, schematic), with up to five simulations sharing the machine.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| band_code | 6 | 7 | 5 | |
-| lock_vctrl_v | 1.080 | 1.121 | 1.024 | |
-| ring_gain_per_v | 1.37 | 0.99 | 1.56 | |
-| step_ns | 1.91 | 5.68 | no figure | >= 1 |
-| phase_error_ps | 184 | 163 | no figure | <= 250 |
-| min_pulse_ns | 0.942 | 0.953 | no figure | >= 0.80 |
-| power_mw | 3.40 | 3.09 | no figure | <= 35 at tt |
-| lock_us | 2.12 | 2.62 | no figure | |
-| f_vco_mhz | 512.0 | 512.0 | no figure | |
-| cpu_min | 41.8 | 38.5 | over 85 | |
-
-At tt the error fell from +1.91 ns to -0.25 ns within 0.6 us, held between -0.33 and -0.41 ns until 2.3 us and then rose towards zero. sel_pll rose at 2.57 us without a visible step, and over the last 16 cycles the error lay between +18 and -184 ps, with cycle-to-cycle changes of up to 60 ps. At ss the ring gain at the lock point is 0.99 per volt, which puts the crossover near 0.5 MHz, and the error decayed from +5.7 ns without overshoot to +0.2 ns at 1.8 us. It then moved in steps of 60 to 80 ps and drifted by about -1.5 ps a cycle after the switch at 3.07 us, to -163 ps at the end. The steps of 60 to 80 ps are close to the 65 ps time step, so the phase error is resolved to about that. A whole `signoff run signoff/pll.toml` in `.ci/run` on a clean clone of commit db4d57b gave the same tt and ss figures (184 and 162.9 ps) with 50 and 46 minutes of CPU, and stopped the ff run at its 85-minute limit at 3.5 us. The ff run calibrated band 5 (532.5 MHz at mid-window) and 1.024 V for 512 MHz, then had reached 2.5 us of its 4.375 us after 59 minutes of CPU, so it cannot finish within the bench's 85-minute limit and gives no figure (CPU time, below).
-
-## CPU time
-
-Every corner takes more than 30 minutes of ngspice CPU on this machine (table above), so the specification allows its two-run form in place of the whole transistor run. The whole run stays the sign-off run where it finishes within the bench's limit of 110 minutes. At ff ngspice needs about ten Newton iterations a time point against five at tt and at ff with the temperature set to 27 C (the lockscan deck, 0.24 us, with `rusage all`), and neither abstol, vntol nor reltol changed that count, while Gear integration raised it. The ff run therefore costs about twice the tt run.
+scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt into doc/plots/lock_tt.png. `make loop-long CORNER=ff` runs the whole deck to 10 us at any corner, outside the sign-off.
 
 ## Development bench
 
