@@ -20,10 +20,11 @@ build/rtl/%.vvp: $(RTL)
 	$(IVERILOG) -g2012 -o $@ -s $* $(RTL)
 
 # the loop run's build: its crystal starts at full swing, so the release comes after one pulse and
-# one cycle, and the regulator state lasts long enough for the run's open-loop calibration
+# one cycle, and the regulator state lasts long enough for the band override to settle and for
+# the run's open-loop calibration
 build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=8 \
+	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=12 \
 	    -o $@ -s ctrl_pll benches/ctrl_pll.sv $(RTL)
 
 test: rtl

@@ -32,6 +32,8 @@ F_TARGET = N * F_REF
 
 # open-loop calibration inside the run, while the logic holds the pump off
 CAL_FIRST_SETTLE = 40e-9
+# the band override reaches the ring through the register synchronisers a few cycles after reg_en
+BAND_WAIT = 4 * T_REF
 CAL_SETTLE = 20e-9
 CAL_WINDOW = 25e-9
 CAL_PERIODS = 8
@@ -70,7 +72,8 @@ SETTLING_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "preset
 SHORT_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "sel_pll", "gate", "clk_fabric", "xpll.clk_vco", "xpll.vctrl",
                  "near", "vdd"]
 
-SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "reg_en", "preset", "clk_fabric",
+SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "reg_en", "preset", "clk_fabric", "band0",
+           "band1", "band2",
            "xpll.clk_vco", "xpll.vctrl", "xpll.up", "xpll.dn", "near", "vdd"]
 
 
@@ -116,10 +119,10 @@ def resume():
             "  echo analysis ended before its stop condition\nend\nlet tnow = time[length(time)-1]")
 
 
-def calibration_control(vdd, voltages):
+def calibration_control(vdd, voltages, delay=0.0):
     """Control lines that step the forced vctrl, measure the ring and leave the force at the lock voltage."""
     half = vdd / 2
-    lines = [f"let t_b = time[length(time)-1] + {CAL_FIRST_SETTLE - CAL_SETTLE:.4e}"]
+    lines = [f"let t_b = time[length(time)-1] + {delay + CAL_FIRST_SETTLE - CAL_SETTLE:.4e}"]
     for k, voltage in enumerate(voltages, start=1):
         lines += [
             f"alter vforce dc = {voltage:.5f}",
@@ -211,7 +214,7 @@ stop when v(reg_en) > {half:.4f}
 tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
 let tnow = time[length(time)-1]
 echo calibration start $&tnow
-{calibration_control(vdd, voltages)}
+{calibration_control(vdd, voltages, BAND_WAIT)}
 
 * closed loop until the switch to the pll, then the lock window
 delete all
@@ -261,6 +264,9 @@ def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=Fal
 
         data = edges.read_wrdata(folder / "loop.txt")
         data["clk_vco"] = data["xpll.clk_vco"]
+        calibrated = loop.band_code(data, vdd / 2, t_done - CAL_WINDOW)
+        if calibrated != band:
+            raise ValueError(f"the ring ran in band {calibrated}, not {band}, during the calibration")
         result = loop.measure(data, vdd / 2, "vdd", "i(vsupply)")
         if result["pump_on"] < t_done:
             raise ValueError(f"pump enabled at {result['pump_on'] * 1e9:.1f} ns, before the calibration ended")

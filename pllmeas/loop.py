@@ -197,3 +197,16 @@ def measure_settling(data, level, window_cycles=16):
         "ref_times": ref_times,
         "errors": errors,
     }
+
+
+def band_code(data, level, when):
+    """Band code on band2..band0 at a time."""
+    code = 0
+    for bit in range(3):
+        name = f"band{bit}"
+        if name not in data:
+            raise ValueError(f"missing signal {name}")
+        if not data["time"][0] <= when <= data["time"][-1]:
+            raise ValueError("time outside the data")
+        code |= int(np.interp(when, data["time"], data[name]) > level) << bit
+    return code

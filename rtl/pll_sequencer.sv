@@ -200,6 +200,11 @@ module pll_sequencer #(
                 retry    <= 1'b0;
             end
 
+            // with the band override set, the ring runs in its band while the regulator starts
+            if (current == REGULATOR && override_sync) begin
+                band <= override_band_sync;
+            end
+
             // search entry loads the shadow ratio
             if (next == SEARCH && current != SEARCH) begin
                 ratio      <= ratio_sync;

@@ -228,3 +228,15 @@ def test_settling_fails_on_missing_edges_or_signals():
     del data["pump_en"]
     with pytest.raises(ValueError):
         loop.measure_settling(data, VDD / 2)
+
+
+def test_band_code_reads_each_bit_in_place():
+    data = {"time": np.array([0.0, 1.0, 2.0]), "band0": np.array([0.0, 0.0, 1.8]),
+            "band1": np.array([1.8, 1.8, 0.0]), "band2": np.array([0.0, 1.8, 1.8])}
+    assert loop.band_code(data, 0.9, 0.0) == 2
+    assert loop.band_code(data, 0.9, 2.0) == 5
+    with pytest.raises(ValueError):
+        loop.band_code(data, 0.9, 3.0)
+    del data["band2"]
+    with pytest.raises(ValueError):
+        loop.band_code(data, 0.9, 1.0)
