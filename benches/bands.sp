@@ -1,4 +1,4 @@
-bands: ring frequency of every band at the control window's ends and middle
+bands: ring frequency of every band across the control window, temperature drift and level shifter duty
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -6,8 +6,11 @@ xbias ixo iota vdd 0 bias
 * stands in for the crystal amplifier's diode
 xmixo ixo ixo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* run temperature, read back by the control block
+btemp temp_now 0 v=temper
+
 * control voltage through about 10 kohm of poly
-vctrl vsrc 0 1.05
+vctrl vsrc 0 {7 * vdd / 12}
 xrctrl vsrc vctrl 0 sky130_fd_pr__res_high_po_0p35 l=10
 cw_vctrl vctrl 0 20f
 
@@ -34,6 +37,20 @@ cw_tap_b tap_b 0 5f
 cw_clk_vco clk_vco 0 30f
 cw_cnt_clk cnt_clk 0 15f
 
+* second level shifter and divider for the duty check above the ring's range
+* the taps come from trapezoids through 1 kohm of poly, about a ring stage's output
+* resistance, and stay at 0 v until the last run of the deck
+vfast_a fast_a_src 0 0
+vfast_b fast_b_src 0 0
+xrfast_a fast_a_src fast_tap_a 0 sky130_fd_pr__res_high_po_0p35 l=1
+xrfast_b fast_b_src fast_tap_b 0 sky130_fd_pr__res_high_po_0p35 l=1
+xfast_shifter fast_tap_a fast_tap_b fast_vco vdd 0 level_shifter
+xfast_div2 fast_vco fast_cnt vdd 0 div2
+cw_fast_tap_a fast_tap_a 0 5f
+cw_fast_tap_b fast_tap_b 0 5f
+cw_fast_vco fast_vco 0 30f
+cw_fast_cnt fast_cnt 0 15f
+
 * kick the ring off its balance point
 .ic v(xring.n3)=0
 
@@ -42,111 +59,233 @@ cw_cnt_clk cnt_clk 0 15f
 set num_threads=1
 op
 let vsup = v(vdd)
+let tnow = v(temp_now)
 set supply = "$&vsup"
+set run_temp = "$&tnow"
 destroy all
 let vsup = $supply
+let run_temp = $run_temp
 let vh = 0.5 * vsup
 let nfail = 0
 echo "band,vctrl_v,freq_mhz" > bands.csv
 
-* 8 bands by 5 control voltages; 1.0 and 1.1 v give the gain only
+* control window as fractions of vdd, the preset level in the middle
+* the two points 50 mv either side of the middle give the gain only
+let volts = vector(5)
+let volts[0] = 5 * vsup / 12
+let volts[1] = 7 * vsup / 12 - 0.05
+let volts[2] = 7 * vsup / 12
+let volts[3] = 7 * vsup / 12 + 0.05
+let volts[4] = 9 * vsup / 12
+
+* the search runs at the run's temperature, the chosen band must still cover
+* its target at the opposite end of the range
+let other_temp = 125
+if run_temp > 42.5
+  let other_temp = -40
+end
+let targets = vector(3)
+let targets[0] = 384
+let targets[1] = 448
+let targets[2] = 512
+let chosen = vector(3)
+
+* jobs: 8 bands by 5 control voltages at the run's temperature, then the chosen
+* band of each target at the window's ends at the other temperature
+let njobs = 46
 let freq = vector(40)
+let drift = vector(6)
 let duty_lo = 100
 let duty_hi = 0
 let div_ok = 1
-let volts = vector(5)
-let volts[0] = 0.75
-let volts[1] = 1.0
-let volts[2] = 1.05
-let volts[3] = 1.1
-let volts[4] = 1.35
 let tsettle = 6e-9
 
-let code = 0
-while code < 8
+let job = 0
+while job < njobs
+  if job < 40
+    let code = floor(job / 5)
+    let iv = job % 5
+  else
+    if job = 40
+      * nearest mid-window frequency, as the search's last step picks
+      let kt = 0
+      while kt < 3
+        let best = 0
+        let k = 0
+        while k < 8
+          if abs(freq[k * 5 + 2] - targets[kt]) < abs(freq[best * 5 + 2] - targets[kt])
+            let best = k
+          end
+          let k = k + 1
+        end
+        let chosen[kt] = best
+        let kt = kt + 1
+      end
+      option temp = $&other_temp
+    end
+    let code = chosen[floor((job - 40) / 2)]
+    let iv = 4 * ((job - 40) % 2)
+  end
   let bit0 = code % 2
   let bit1 = floor(code / 2) % 2
   let bit2 = floor(code / 4)
   alter vband0 dc = bit0 * vsup
   alter vband1 dc = bit1 * vsup
   alter vband2 dc = bit2 * vsup
-  let iv = 0
-  while iv < 5
-    let vc = volts[iv]
-    alter vctrl dc = vc
-    * the slow bands and the window bottom get longer runs
-    let tstop = 26e-9
-    if code < 4
-      let tstop = 36e-9
+  let vc = volts[iv]
+  alter vctrl dc = vc
+
+  * the slow bands and the window bottom get longer runs
+  let tstop = 26e-9
+  if code < 4
+    let tstop = 36e-9
+  end
+  if iv = 0
+    let tstop = 2.5 * tstop
+  end
+  tran 15p $&tstop
+
+  * a first period sets how many whole periods fit in the window
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(clk_vco)=$&vh rise=1 td=$&tsettle > /dev/null
+  meas tran t2 when v(clk_vco)=$&vh rise=2 td=$&tsettle > /dev/null
+  let f = 0
+  if t1 > 0 and t2 > t1
+    let nper = floor((tstop - 0.5e-9 - t1) / (t2 - t1)) - 1
+    let nrise = nper + 1
+    let tn = -1
+    let tfa = -1
+    let tf = -1
+    meas tran tn when v(clk_vco)=$&vh rise=$&nrise td=$&tsettle > /dev/null
+    meas tran tfa when v(clk_vco)=$&vh fall=1 td=$&tsettle > /dev/null
+    let nfall = nper
+    if tfa < t1
+      let nfall = nper + 1
     end
-    if iv = 0
-      let tstop = 1.6 * tstop
+    meas tran tf when v(clk_vco)=$&vh fall=$&nfall td=$&tsettle > /dev/null
+
+    if nper > 0 and tn > t1 and tf > t1
+      let period = (tn - t1) / nper
+      let f = 1e-6 / period
+      let duty = 100 * (tf - t1 - (nper - 1) * period) / period
     end
-    tran 15p $&tstop
-    * a first period sets how many whole periods fit in the window
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(clk_vco)=$&vh rise=1 td=$&tsettle > /dev/null
-    meas tran t2 when v(clk_vco)=$&vh rise=2 td=$&tsettle > /dev/null
-    if t1 > 0 and t2 > t1
-      let nper = floor((tstop - 0.5e-9 - t1) / (t2 - t1)) - 1
-      let nrise = nper + 1
-      let tn = -1
-      let tfa = -1
-      let tf = -1
-      meas tran tn when v(clk_vco)=$&vh rise=$&nrise td=$&tsettle > /dev/null
-      meas tran tfa when v(clk_vco)=$&vh fall=1 td=$&tsettle > /dev/null
-      let nfall = nper
-      if tfa < t1
-        let nfall = nper + 1
+    * duty and divider are judged at the run's own temperature only
+    if f > 0 and job < 40
+      echo "band $&code at $&vc v: duty $&duty percent"
+      if duty < duty_lo
+        let duty_lo = duty
       end
-      meas tran tf when v(clk_vco)=$&vh fall=$&nfall td=$&tsettle > /dev/null
-      * divider: its rising edges over the same window
-      let ncnt = floor((nper - 1) / 2)
-      let ncrise = ncnt + 1
+      if duty > duty_hi
+        let duty_hi = duty
+      end
+
+      * divider: whole cnt_clk periods between its first rising edge and the last clk_vco edge,
+      * counted with the mean period because the first one is short while the ring settles
       let tc1 = -1
       let tc2 = -1
       meas tran tc1 when v(cnt_clk)=$&vh rise=1 td=$&t1 > /dev/null
-      meas tran tc2 when v(cnt_clk)=$&vh rise=$&ncrise td=$&t1 > /dev/null
-      if tn > t1 and tf > t1
-        let period = (tn - t1) / nper
-        let f = 1e-6 / period
-        let duty = 100 * (tf - t1 - (nper - 1) * period) / period
-        let freq[code * 5 + iv] = f
-        if duty < duty_lo
-          let duty_lo = duty
-        end
-        if duty > duty_hi
-          let duty_hi = duty
-        end
-        * a wrong ratio is off by a third or more; the margin covers settling over short windows
-        if ncnt > 0 and tc1 > 0 and tc2 > tc1
-          let fcnt = 1e-6 * ncnt / (tc2 - tc1)
-          if abs(fcnt / f - 0.5) > 0.025
-            let div_ok = 0
-          end
-        else
+      let ncnt = 0
+      if tc1 > 0
+        let ncnt = floor((tn - tc1) / (2 * period))
+      end
+      let ncrise = ncnt + 1
+      if ncnt > 0
+        meas tran tc2 when v(cnt_clk)=$&vh rise=$&ncrise td=$&t1 > /dev/null
+      end
+
+      * a wrong ratio is off by a third or more; the margin covers settling over short windows
+      if ncnt > 0 and tc1 > 0 and tc2 > tc1
+        let fcnt = 1e-6 * ncnt / (tc2 - tc1)
+        if abs(fcnt / f - 0.5) > 0.025
           let div_ok = 0
-        end
-        if iv = 0 or iv = 2 or iv = 4
-          echo "$&code,$&vc,$&f" >> bands.csv
+          echo "divider off its ratio: band $&code at $&vc v, $&fcnt mhz against $&f mhz"
         end
       else
-        let nfail = nfail + 1
+        let div_ok = 0
+        echo "divider gave under one period: band $&code at $&vc v"
+      end
+    end
+  end
+
+  * a ring too slow for two periods at the window bottom is given three periods in the run,
+  * more than it has, which can only raise band_low and lower the overlap, tuning and drift room
+  if f = 0 and iv = 0
+    let f = 1e-6 * 3 / (tstop - tsettle)
+    echo "band $&code at $&vc v gave under two periods, taken as $&f mhz"
+  end
+  if f > 0
+    if job < 40
+      let freq[job] = f
+      echo "band $&code at $&vc v: $&f mhz"
+      if iv = 0 or iv = 2 or iv = 4
+        echo "$&code,$&vc,$&f" >> bands.csv
       end
     else
-      let nfail = nfail + 1
+      let drift[job - 40] = f
     end
-    destroy all
-    let iv = iv + 1
+  else
+    let nfail = nfail + 1
+    echo "band $&code at $&vc v gave no clock"
   end
-  let code = code + 1
+  destroy all
+  let job = job + 1
 end
+option temp = $&run_temp
 
 if nfail > 0
   echo "bands: $&nfail points gave no clock, no figures"
   quit 1
 end
+
+* level shifter and divider at 1.2 times the fastest point, from taps as wide as the window top
+* tap_b is tap_a inverted and one stage later, 216 degrees behind
+let fast_period = 1e-6 / (1.2 * freq[39])
+let fast_edge = 0.3 * fast_period
+let fast_width = 0.5 * fast_period - fast_edge
+let fast_delay = 0.6 * fast_period
+let fast_top = volts[4]
+alter @vfast_a[pulse] = [ 0 $&fast_top 0 $&fast_edge $&fast_edge $&fast_width $&fast_period ]
+alter @vfast_b[pulse] = [ 0 $&fast_top $&fast_delay $&fast_edge $&fast_edge $&fast_width $&fast_period ]
+alter vctrl dc = 0
+let fast_stop = 6e-9 + 24 * fast_period
+tran 10p $&fast_stop
+let ta = -1
+let tb = -1
+let tfall = -1
+let tc1 = -1
+let tc2 = -1
+meas tran ta when v(fast_vco)=$&vh rise=1 td=6n > /dev/null
+meas tran tb when v(fast_vco)=$&vh rise=21 td=6n > /dev/null
+meas tran tfall when v(fast_vco)=$&vh fall=1 td=$&ta > /dev/null
+meas tran tc1 when v(fast_cnt)=$&vh rise=1 td=$&ta > /dev/null
+meas tran tc2 when v(fast_cnt)=$&vh rise=9 td=$&ta > /dev/null
+if ta > 0 and tb > ta and tfall > ta
+  let period = (tb - ta) / 20
+  let fast_freq = 1e-6 / period
+  let fast_duty = 100 * (tfall - ta) / period
+  echo "level shifter at $&fast_freq mhz from trapezoid taps: duty $&fast_duty percent"
+  if fast_duty < duty_lo
+    let duty_lo = fast_duty
+  end
+  if fast_duty > duty_hi
+    let duty_hi = fast_duty
+  end
+  if tc1 > 0 and tc2 > tc1
+    let fcnt = 1e-6 * 8 / (tc2 - tc1)
+    if abs(fcnt / fast_freq - 0.5) > 0.025
+      let div_ok = 0
+      echo "divider off its ratio at $&fast_freq mhz: $&fcnt mhz"
+    end
+  else
+    let div_ok = 0
+    echo "divider gave no edges at $&fast_freq mhz"
+  end
+else
+  echo "bands: the level shifter gave no clock at 1.2 times the fastest point"
+  quit 1
+end
+destroy all
 
 * figures
 let band_low = freq[0]
@@ -164,7 +303,7 @@ while k < 8
   let hi = freq[k * 5 + 4]
   let mid = freq[k * 5 + 2]
   let gain = ln(freq[k * 5 + 3] / freq[k * 5 + 1]) / 0.1
-  echo "band $&k at mid-window: $&mid mhz, gain $&gain per volt"
+  echo "band $&k: $&lo, $&mid, $&hi mhz at the window's bottom, middle and top, gain $&gain per volt"
   if hi / lo < tune_min
     let tune_min = hi / lo
   end
@@ -202,6 +341,26 @@ while k < 8
 end
 let mid_span = mid_fast / mid_slow
 
+* drift: the least room, in percent of the target, between the target and the nearer
+* window end of its band at the other temperature
+let drift_min = 1e9
+let kt = 0
+while kt < 3
+  let target = targets[kt]
+  let band = chosen[kt]
+  let lo = drift[2 * kt]
+  let hi = drift[2 * kt + 1]
+  let room = 100 * (hi / target - 1)
+  if 100 * (1 - lo / target) < room
+    let room = 100 * (1 - lo / target)
+  end
+  echo "$&target mhz: band $&band chosen at $&run_temp c spans $&lo to $&hi mhz at $&other_temp c, room $&room percent"
+  if room < drift_min
+    let drift_min = room
+  end
+  let kt = kt + 1
+end
+
 echo "band_low_mhz = $&band_low"
 echo "band_high_mhz = $&band_high"
 echo "band_overlap_pct = $&overlap_min"
@@ -215,5 +374,6 @@ echo "gain_mid_max_per_v = $&gain_max"
 echo "duty_min_pct = $&duty_lo"
 echo "duty_max_pct = $&duty_hi"
 echo "div2_ok = $&div_ok"
+echo "drift_room_pct = $&drift_min"
 .endc
 .end

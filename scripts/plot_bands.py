@@ -33,6 +33,15 @@ def read_bands(path):
     return {band: sorted(points) for band, points in curves.items()}
 
 
+def window(curves):
+    """Control window as the bench swept it, the same three voltages for every band."""
+    voltages = {tuple(v for v, _ in points) for points in curves.values()}
+    if len(voltages) != 1:
+        raise ValueError("bands were swept at different control voltages")
+    swept = voltages.pop()
+    return swept[0], swept[-1]
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
@@ -40,8 +49,10 @@ def main(argv):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
     for band, points in sorted(curves.items()):
         axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=f"band {band}")
-    axes.axvspan(0.75, 1.35, color="0.93", zorder=0)
-    axes.axhline(512, color="0.5", linestyle="--", linewidth=0.8)
+    low, high = window(curves)
+    axes.axvspan(low, high, color="0.93", zorder=0)
+    for target in (384, 448, 512):
+        axes.axhline(target, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk_vco (MHz)")
     axes.set_title("Ring bands, tt, schematic")

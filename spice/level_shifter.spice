@@ -1,7 +1,7 @@
 .subckt level_shifter tap_a tap_b clk_vco vdd vss
 * bias
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low vt keeps the current steady from 1.71 to 1.89 v
-xrb pb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 120 kohm, 10 ua
+xrb pb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10.5 $ about 60 kohm, 20 ua, for 1.8 ghz at ff
 
 * the taps are compared with each other, not with a threshold, so each edge falls where a
 * rising tap crosses a falling one and the ring's own rise and fall times drop out.
@@ -35,7 +35,7 @@ xmknb xa xb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.
 xmp2a ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout about 2
 xmn2a ya xa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout about 2
 xmp2b yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout about 2
-xmn2b yb xb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider than xmn2a, centres the duty cycle
+xmn2b yb xb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2.6x xmn2a, centres the duty cycle at the stronger tails
 
 * output driver
 * the pull-up is wider than the usual ratio, with xmn2b, to cancel the later rising edge that

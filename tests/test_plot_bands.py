@@ -71,3 +71,21 @@ def test_missing_file_raises(tmp_path):
     module = load_script()
     with pytest.raises(FileNotFoundError):
         module.read_bands(tmp_path / "absent.csv")
+
+
+def test_window_is_the_swept_range(tmp_path):
+    module = load_script()
+    path = tmp_path / "bands.csv"
+    rows = [(band, vctrl, 100 * (band + 1) * vctrl) for band in range(8) for vctrl in (1.2825, 0.7125, 0.9975)]
+    write_points(path, rows)
+    assert module.window(module.read_bands(path)) == (0.7125, 1.2825)
+
+
+def test_window_differs_between_bands_raises(tmp_path):
+    module = load_script()
+    path = tmp_path / "bands.csv"
+    rows = full_rows()
+    rows[0] = (rows[0][0], 1.30, rows[0][2])
+    write_points(path, rows)
+    with pytest.raises(ValueError):
+        module.window(module.read_bands(path))
