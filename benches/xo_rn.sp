@@ -11,7 +11,9 @@ vixo ixo_b ixo 0
 iextra vdd ixo 0
 xiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdut xi xo boost ixo vdd 0 xo_core
+* own supply, so the amplifier's current can be read
+vamp vdd vdd_xo 0
+xdut xi xo boost ixo vdd_xo 0 xo_core
 xcomp xo clk_ref vdd 0 xo_comparator
 xsh xi xo crystal_shunt
 
@@ -25,6 +27,8 @@ set num_threads=1
 op
 let ibias = i(vixo)
 set ibias = $&ibias
+let i_steady = i(vamp) * 1e6
+set i_steady = $&i_steady
 ac lin 1 16meg 16meg
 let rn_steady = -real(v(xi) - v(xo))
 set rn_steady = $&rn_steady
@@ -41,6 +45,8 @@ alterparam boosted=1
 reset
 alter iextra dc = 0
 op
+let i_boost = i(vamp) * 1e6
+set i_boost = $&i_boost
 ac lin 1 16meg 16meg
 let rn_boost = -real(v(xi) - v(xo))
 
@@ -51,5 +57,7 @@ echo "rn_gm_only_ohm = $rn_gm"
 echo "rn_boost_ohm = $&rn_boost"
 echo "growth_ratio = $&growth"
 echo "growth_ratio_gm = $&growth_gm"
+echo "i_steady_ua = $i_steady"
+echo "i_boost_ua = $i_boost"
 .endc
 .end

@@ -1,5 +1,6 @@
 * xo_start: crystal start-up from a supply ramp with the release counter in the loop
 .include benches/crystal.spice
+.include benches/clk_ref_load.spice
 
 * supply, 1 us ramp through 0.5 ohm
 vsup vsrc 0 pwl(0 0 1u {vdd})
@@ -12,7 +13,7 @@ xcore xi xo boost ixo vdd 0 xo_core
 * the arm starts from its thermal energy, lm current sqrt(kT/Lm) = 0.65 nA
 xcr xi xo crystal ikick=0.65n
 xcomp xo clk_ref vdd 0 xo_comparator
-cclk clk_ref 0 10f
+xload clk_ref vdd 0 clk_ref_load
 
 * release counter: por_n high 4 us after the ramp, count 512; the short pulse
 * at 0.1 us gives the asynchronous reset the falling edge that Icarus needs

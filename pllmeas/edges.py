@@ -110,6 +110,20 @@ def periods(t, v, level, t_from=None, t_to=None):
     return np.diff(rises)
 
 
+def longest_period(t, v, level, t_from=None, t_to=None):
+    """Longest time between rising edges in the window, open intervals included.
+
+    The time from the window's start to the first rising edge and from the
+    last one to the window's end count as periods, so a clock that stops, or
+    never starts, reads as long as it stays still.
+    """
+    t, v = _trace(t, v)
+    start, stop = _window(t, t_from, t_to)
+    rises = _edges_in(t, v, level, "rise", start, stop)
+    bounds = np.concatenate(([start], rises, [stop]))
+    return float(np.diff(bounds).max())
+
+
 def pulses(t, v, level, t_from=None, t_to=None):
     """(high_widths, low_widths) of the pulses whose both edges lie in the window."""
     t_arr, v_arr = _trace(t, v)

@@ -81,12 +81,12 @@ def measure(data):
     at_release = swings[-1]
     tau = growth_tau(centres, swings, FIT_LOW * at_release, FIT_HIGH * at_release)
 
-    periods = edges.periods(t, data["clk_ref"], half, t_from=release)
+    longest = edges.longest_period(t, data["clk_ref"], half, t_from=release)
     high, low = edges.pulses(t, data["clk_ref"], half, t_from=release)
     return {
         "release_us": release * 1e6,
         "tau_us": tau * 1e6,
-        "clk_ref_period_max_ns": periods.max() * 1e9,
+        "clk_ref_period_max_ns": longest * 1e9,
         "clk_ref_pulse_min_ns": min(high.min(), low.min()) * 1e9,
     }
 

@@ -14,8 +14,8 @@ xmin1 mir vfb tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xmin2 gate vctrl tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ large for gm and flicker
 
 * mirror load, low vt for headroom at the window top
-xmld1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for flicker
-xmld2 gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for flicker
+xmld1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for flicker; wide so mir sits near the pass gate and above the tail at 1.6 v
+xmld2 gate mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long for flicker; matches xmld1
 
 * pass device
 xmpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ ring current at 0.3 v headroom, ss

@@ -61,6 +61,71 @@ def test_frequency_window_limits_edges():
         edges.periods(t, v, 0.9, -1e-9, 10e-9)
 
 
+def test_longest_period_of_running_clock():
+    t, v = clock(8e-9, 2e-9, 1e-9, 6)
+    assert edges.longest_period(t, v, 0.9) == pytest.approx(8e-9, abs=1e-13)
+    assert edges.longest_period(t, v, 0.9, 0.0, 20e-9) == pytest.approx(8e-9, abs=1e-13)
+
+
+def test_longest_period_counts_open_ends():
+    t, v = clock(8e-9, 2e-9, 1e-9, 6)
+    # rises at 1.05 + 8k ns: the lead-in is longest in the first window, the tail in the second
+    assert edges.longest_period(t, v, 0.9, 5.0e-9, 12.0e-9) == pytest.approx(4.05e-9, abs=1e-13)
+    assert edges.longest_period(t, v, 0.9, 15.0e-9, 24.0e-9) == pytest.approx(6.95e-9, abs=1e-13)
+    assert edges.longest_period(t, np.zeros_like(t), 0.9, 10e-9, 30e-9) == pytest.approx(20e-9)
+
+
+@pytest.mark.parametrize("stretched", [1, 4])
+def test_longest_period_finds_stretch_in_either_place(stretched):
+    t = np.arange(0.0, 80e-9, 10e-12)
+    rises = [5e-9, 15e-9, 25e-9, 35e-9, 45e-9, 55e-9]
+    rises = [rise + (3e-9 if number >= stretched else 0.0) for number, rise in enumerate(rises)]
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + 4e-9)] = 1.8
+    assert edges.longest_period(t, v, 0.9, 2e-9, 62e-9) == pytest.approx(13e-9, abs=2e-11)
+
+
+def test_clock_that_stops_reads_long():
+    t, v = clock(62.5e-9, 31.25e-9, 10e-9, 40)
+    running = edges.longest_period(t, v, 0.9, 100e-9, t[-1])
+    v[t > 1.2e-6] = 0.0
+    stopped = edges.longest_period(t, v, 0.9, 100e-9, t[-1])
+    assert running == pytest.approx(62.5e-9, abs=1e-12)
+    assert stopped == pytest.approx(t[-1] - 1.19755e-6, abs=1e-11)
+    assert stopped > 10 * running
+    assert edges.periods(t, v, 0.9, 100e-9, t[-1]).max() == pytest.approx(62.5e-9, abs=1e-12)
+
+
+def fabric(switch, stop, end, step=5e-12):
+    # 16 MHz bypass clock, 512 MHz after the switch, held low from stop on
+    t = np.arange(0.0, end, step)
+    bypass = np.mod(t, 62.5e-9) < 31.25e-9
+    pll = np.mod(t - switch, 1.953125e-9) < 0.9765625e-9
+    high = np.where(t < switch, bypass & (t < switch - 31.25e-9), pll)
+    high &= t < stop
+    return t, np.where(high, 1.8, 0.0)
+
+
+def test_fabric_clock_that_stops_after_switch_reads_long():
+    t, v = fabric(switch=250e-9, stop=1e-6, end=1.5e-6)
+    assert edges.longest_period(t, v, 0.9, 300e-9, t[-1]) == pytest.approx(500e-9, abs=2e-9)
+    t, v = fabric(switch=250e-9, stop=2e-6, end=1.5e-6)
+    assert edges.longest_period(t, v, 0.9, 300e-9, t[-1]) == pytest.approx(1.953125e-9, abs=2e-11)
+
+
+def test_longest_period_rejects_bad_window():
+    t, v = clock(8e-9, 2e-9, 1e-9, 6)
+    with pytest.raises(ValueError):
+        edges.longest_period(t, v, 0.9, 20e-9, 10e-9)
+    with pytest.raises(ValueError):
+        edges.longest_period(t, v, 0.9, -1e-9, 10e-9)
+    with pytest.raises(ValueError):
+        edges.longest_period(t[:1], v[:1], 0.9)
+    with pytest.raises(ValueError):
+        edges.longest_period(t, np.full_like(t, np.nan), 0.9)
+
+
 def test_pulses_high_and_low_not_swapped():
     t, v = clock(10e-9, 3e-9, 2e-9, 4)
     high, low = edges.pulses(t, v, 0.9)

@@ -19,7 +19,7 @@ def square(t, rises, falls, edge=0.2e-9, high_level=1.8):
     return np.interp(t, times, levels)
 
 
-def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE):
+def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE, stop=None):
     t = np.arange(0.0, 200e-6, STEP)
     # a start-up transient ahead of the growth that peaks above the fit window,
     # as the supply ramp leaves one
@@ -28,10 +28,14 @@ def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=R
     xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
     boost = np.where(t < release, 1.8, 0.0)
 
-    # clk_ref from the release on; period 8 is stretched, pulses of 20 and 30 may be cut
+    # clk_ref from the release to the end of the data, or until stop; period 8
+    # is stretched, pulses of 20 and 30 may be cut
     rises, falls = [], []
     start = release + 10e-9
-    for count in range(int((t[-1] - start) / PERIOD) - 3):
+    end = t[-1] - PERIOD / 2 if stop is None else stop
+    count = -1
+    while start < end:
+        count += 1
         high = PERIOD / 2
         if count == 20 and short_high is not None:
             high = short_high
@@ -66,6 +70,23 @@ def test_tau_follows_growth(tau):
 def test_shortest_pulse_of_either_level(short_high, short_low, expected):
     figures = post_xo_start.measure(run(short_high=short_high, short_low=short_low))
     assert figures["clk_ref_pulse_min_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_open_interval_after_release_counts():
+    # the first rise comes 10 ns after the release, and in a second run 70 ns
+    assert post_xo_start.measure(run(long_period=PERIOD))["clk_ref_period_max_ns"] == pytest.approx(62.5, abs=0.05)
+    data = run(long_period=PERIOD)
+    late = run(long_period=PERIOD, release=RELEASE - 60e-9)
+    data["boost"] = late["boost"]
+    assert post_xo_start.measure(data)["clk_ref_period_max_ns"] == pytest.approx(70.0, abs=0.3)
+
+
+@pytest.mark.parametrize("stop", [RELEASE + 5e-6, 199.5e-6])
+def test_clock_that_stops_after_release_fails_the_row(stop):
+    # the row holds the longest period to 70 ns
+    longest = post_xo_start.measure(run(long_period=PERIOD, stop=stop))["clk_ref_period_max_ns"]
+    assert longest == pytest.approx((200e-6 - STEP - stop) * 1e9, abs=70.0)
+    assert longest > 70.0
 
 
 def test_no_release_fails():

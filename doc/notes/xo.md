@@ -2,7 +2,9 @@
 
 ## Design
 
-The reference is a Pierce oscillator. xo_core holds an NMOS amplifier (nfet_01v8, 8 x 6/0.5 um) with a mirrored low-Vt PMOS load, a 1 MOhm res_xhigh_po self-bias resistor from xo to xi, 5 pF MIM loads on xi and xo, and a 3.5 pF MIM addition on each side that an NMOS switch connects while boost is high. The bias (10 uA into ixo) is divided into 1.67 uA units. Two units feed the PMOS diode in steady operation and 36 more join in boost, and the PMOS mirror multiplies by 8. The mirror ratios set 27 uA steady and 507 uA in boost, a ratio of 19.
+The reference is a Pierce oscillator. xo_core holds an NMOS amplifier (nfet_01v8, 8 x 6/0.5 um) with a mirrored low-Vt PMOS load, a 1 MOhm res_xhigh_po self-bias resistor from xo to xi, 5 pF MIM loads on xi and xo, and a 3.5 pF MIM addition on each side that an NMOS switch connects while boost is high. The bias (10 uA into ixo) is divided into 1.25 uA units. Three units feed the PMOS diode in steady operation and 48 more join in boost, and the PMOS mirror multiplies by 8. The mirror ratios set 30 uA steady and 510 uA in boost, a ratio of 17.
+
+The PMOS mirror's diode runs at about 0.6 V source-drain and the load at about 1.3 V, because xo sits one NMOS gate-source voltage above ground. Both mirror devices are 2 um long (fingers of 4/2 um, two in the diode and sixteen in the load), which holds the ratio within a few percent at those voltages. A scratch sweep of the pfet_01v8_lvt showed 1.7 to 2.0 times the diode's current density in the load at 0.5 um and 1.03 to 1.05 times at 2 um, over tt, ss and ff.
 
 Raising the bias and both load capacitors together (momentary detuning, after "A 0.4 V 4.8 uW 16 MHz CMOS crystal oscillator achieving 74-fold startup-time reduction using momentary detuning", section II-B) gives more negative resistance than raising the bias alone, because the larger loads move the peak of Rn(gm) to a higher gm.
 
@@ -10,7 +12,7 @@ At release the PMOS load gate is driven through 2.5 MOhm (res_xhigh_po) with 4 p
 
 xo_comparator couples xo through 0.45 pF into an inverter (low-Vt PMOS) whose input is held by 250 kOhm at the trip point of a replica inverter. A weak latch on the inverter's output (keeper devices of 6 um length, the PMOS 1.6 um wide against 0.42 um for the NMOS) sets a hysteresis that is centred on the trip point, so the comparator stays still below about 50 mV peak to peak and the duty stays near 50 %. Two inverters buffer the latch to clk_ref.
 
-bias is a beta multiplier (k = 4, 2 um nfet_01v8, 1 um pfet_01v8) on a 7.8 um res_high_po_0p35 resistor. A start-up branch drives the PMOS gate into the NMOS diode while that diode is off and is cut off once it conducts. It sources 10 uA out of ixo and out of iota.
+bias is a beta multiplier (k = 4, 2 um nfet_01v8, 1 um pfet_01v8_lvt) on an 8.8 um res_high_po_0p35 resistor. A start-up branch drives the PMOS gate into the NMOS diode while that diode is off and is cut off once it conducts. It sources 10 uA out of ixo and out of iota at tt. An operating-point scratch run with NMOS diodes as loads gave 9.8 uA at tt, 10.2 uA at ss, 10.1 uA at ff, 6.5 uA at ss with -40 C and 15.0 uA at ff with 1.71 V and 125 C, and a transient scratch run started it from supply ramps of 10 ns, 1 us and 100 us at tt and at both of those crossings (schematic).
 
 | block | ports |
 |---|---|
@@ -22,31 +24,49 @@ bias is a beta multiplier (k = 4, 2 um nfet_01v8, 1 um pfet_01v8) on a 7.8 um re
 
 benches/crystal.spice holds the bench model of the external part: Rm 60 Ohm, Lm 9.91 mH, Cm 10 fF, C0 3 pF, plus 1.2 pF of pad, ESD and bond and 0.8 pF of package on each pin, and 0.2 pF pin to pin. The motional nodes are ma (between rm and lm) and mb (between lm and cm). A node .ic cannot start the motional arm, because the operating point leaves the inductor without current whatever the node voltages. The parameter ikick therefore sets the inductor current at t = 0. xo_start uses the thermal level, sqrt(kT/Lm) = 0.65 nA. In a scratch run at tt with boost low (schematic), the arm settled near 0.65 mA peak with about 1.0 V peak to peak on xi and xo and 0.48 V of DC on xo, so ikick=0.65m starts a loop run at its steady amplitude.
 
+## Testbenches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| xo_rn | AC impedance at 16 MHz between xi and xo with the pad and package shunt, steady, gm-only and boosted; the amplifier has its own supply source | rn_steady_ohm, rn_gm_only_ohm, rn_boost_ohm, growth_ratio, growth_ratio_gm, i_steady_ua, i_boost_ua |
+| xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 100 us after release | release_us, tau_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
+| comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, 20 to 200 mV peak to peak at xo in 10 mV steps | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
+
+i_steady_ua and i_boost_ua are the whole supply current of xo_core, diode branch included, at its operating point. The architecture's budget is 100 uA steady and 1 mA in boost.
+
+In xo_start and the comparator bench clk_ref drives benches/clk_ref_load.spice, its fan-out in the IP: the PFD's two flops, the multiplexer's two synchroniser flops and inverter, a kit clock buffer standing for the logic's clock root with 100 fF behind it, and the 40 fF of wire that pll_top gives clk_ref. The comparator bench raises its source by 1.119 to make up for the divider of 1 kOhm and 5 pF at 16 MHz, and the swing it reports is the one measured at xo.
+
+clk_ref_period_max_ns counts the time from the release to the first clk_ref edge and from the last edge to the end of the run as periods, so a reference that stops after release reads as long as it stays still.
+
 ## Results
 
-Figures are from the schematic. xo_rn and xo_start were run with `--samples 0`, the comparator also with `--samples 8` at tt.
+Figures are from the schematic, from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff --samples 0` with the blocks as they stand (xo_core with the 2 um load mirror, bias with the low-Vt mirror). The xo_start figures at ss and ff and the comparator figures come from runs made before the bias change, with the same xo_core and the earlier bias (7.8 um resistor, standard PMOS mirror), whose current at those corners differed by 3 to 5 % from the present one. The xo_start run at tt was repeated with the present bias and moved the release from 271.5 to 272.3 us.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| rn_steady_ohm | 423 | 339 | 513 | 180 (design aim 250 at ss) |
-| rn_gm_only_ohm | 542 | 628 | 425 | |
-| rn_boost_ohm | 747 | 734 | 677 | 350 (design aim 600 at ss) |
-| growth_ratio | 1.90 | 2.42 | 1.36 | 2, stretch |
-| growth_ratio_gm | 1.43 | 1.19 | 1.69 | |
-| release_us | 306 | 316 | 347 | 1000 |
-| tau_us | 28.9 | 29.5 | 32.1 | |
-| clk_ref_period_max_ns | 62.58 | 62.58 | 62.59 | 70 |
-| clk_ref_pulse_min_ns | 29.1 | 28.1 | 28.3 | 25 |
-| comp_threshold_mv | 70 | 60 | 90 | 50 to 100 |
-| comp_duty_min_pct / max_pct | 50.2 / 52.9 | 48.4 / 48.6 | 51.8 / 57.2 | 40 to 60 |
+| rn_steady_ohm | 332 | 260 | 417 | 180 (design aim 250 at ss) |
+| rn_gm_only_ohm | 647 | 712 | 515 | |
+| rn_boost_ohm | 869 | 794 | 829 | 350 (design aim 600 at ss) |
+| growth_ratio | 2.97 | 3.67 | 2.15 | 2, stretch |
+| growth_ratio_gm | 1.38 | 1.13 | 1.69 | |
+| i_steady_ua | 36.0 | 37.4 | 37.5 | 100 (architecture) |
+| i_boost_ua | 555 | 567 | 579 | 1000 (architecture) |
+| release_us | 272 | 308 | 295 | 1000 |
+| tau_us | 24.6 | 27.1 | 25.6 | |
+| clk_ref_period_max_ns | 62.58 | 62.57 | 62.60 | 70 |
+| clk_ref_pulse_min_ns | 29.3 | 28.1 | 28.6 | 25 |
+| comp_threshold_mv | 70.0 | 58.7 | 81.8 | 50 to 100 |
+| comp_duty_min_pct / max_pct | 50.2 / 52.8 | 48.4 / 48.5 | 51.8 / 56.8 | 40 to 60 |
 
-With 8 mismatch samples at tt the comparator threshold lies between 70 and 90 mV.
+The comparator has not been run with mismatch since its bench gained the 5 pF load and the clk_ref fan-out. With the earlier bench (no xo load, 20 fF on clk_ref), 8 mismatch samples at tt put the threshold between 70 and 90 mV.
 
-An operating-point run of xo_core with 10 uA into ixo (scratch deck, schematic) gave 50 uA steady and 630 uA in boost at tt, 52 and 656 uA at ss, and 53 and 653 uA at ff. The steady figure is above the 27 uA of the mirror ratio because the load PMOS sits at a higher drain-source voltage than its diode. The same scratch deck started bias from supply ramps of 10 ns, 1 us and 1 ms at all three corners.
+An operating-point run of the first cut of xo_core (0.5 um mirror) with 10 uA into ixo (scratch deck, schematic) gave 50 uA steady and 630 uA in boost at tt, against 27 and 507 uA by the mirror ratios.
 
-An xo_start run took 5.1 to 7.3 min of CPU at tt (two runs on a shared machine), 5.2 to 6.5 min at ss and 6.6 min at ff (1.04 ns maximum step, trap). Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start.
+The xo_start runs took 11 to 13.5, 13.5 and 17 min of CPU at tt, ss and ff with other simulations sharing the machine, so they can read up to three times high; the first cut took 5 to 7 min at each corner on a lighter load. Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start. The comparator bench took 5 min of CPU at tt under the same load.
 
 The comparator's edge jitter has not been simulated.
+
+At ss with -40 °C and 1.71 V the comparator needs 117 mV peak to peak at xo, over the 100 mV of its row, and the steady growth ratio falls to 1.86 at ff with 125 °C and 1.71 V (crossing runs, doc/notes/crossings.md). Neither is mended yet.
 
 ## Design failures
 
@@ -59,3 +79,7 @@ The comparator's edge jitter has not been simulated.
 - xo_rn, gm-only case past the peak of Rn(gm): at ff the gm-only figure (425 Ohm) is below the steady one (513 Ohm), because with 5 pF loads Rn falls beyond about 3 mS. This is the behaviour that the detuning avoids, and it is why growth_ratio is low at ff.
 - Bias, start-up pull-up of 0.42/20 um: at ss, ngspice stopped on the kit's parameter check for that PMOS bin (negative pclm) in a scratch run with a second bias instance, schematic. The pull-up is now 0.42/8 um, which still draws well under 1 uA.
 - Comparator, 0.5 um input stage and replica: with 8 mismatch samples at tt the threshold spread from 60 to 100 mV and the duty at 100 mV reached 66 % (comparator bench, schematic), because the trip points of the replica and the input stage differed. Both now use four times the gate area at the same W/L, which gave 70 to 90 mV and at most 61 %.
+- xo_core, 0.5 um load mirror: the mirror ran 13.4:1 steady and 8.9:1 in boost instead of 8:1, because the diode's source-drain voltage was about 0.4 V and the load's about 1.3 V (design review of the first loop, L12). xo_rn read 50 uA steady and 630 uA in boost at tt for that cut (schematic). The boost ratio was 12 instead of 19, and growth_ratio was 1.90 at tt and 1.37 at ff. The mirror devices are now 2 um long, which gave 2.99 at tt and 2.26 at ff, and one more steady unit keeps rn_steady_ohm above 250 Ohm at ss.
+- xo_core, 2 um mirror with two steady units of 1.67 uA: rn_steady_ohm fell to 240 Ohm at ss, under the 250 Ohm design aim (xo_rn at ss, schematic). The units are now 1.25 uA, three steady and 48 more in boost.
+- Comparator bench, no load at xo: the 5 pF load capacitor that xo carries in the IP was missing, so the bench drove the comparator from 1 kOhm alone. It now has the MIM capacitor and reads the swing at xo.
+- Bias, standard PMOS mirror: at ss and -40 C with 1.71 V the PMOS diode (about 1.1 V) and the NMOS diode did not fit in the supply, and the cell settled at 0.44 uA with its start-up branch still on. xo_rn read 20 Ohm steady and 177 Ohm boosted there (crossing check run, schematic). The mirror is now pfet_01v8_lvt, and the resistor is 8.8 um instead of 7.8 um to keep 10 uA at tt.
