@@ -40,6 +40,10 @@ CAL_PERIODS = 8
 CAL_OFFSETS = (-0.04, 0.0, 0.04)
 FORCE_OHM = 10.0
 
+# the filter starts this far above the lock voltage, a frequency step besides the counter's phase step,
+# so that the comparison with the model sees the integral path (a pure phase step hides a wrong C1)
+START_OFFSET = 0.010
+
 # after the switch to the PLL: at least 1.5 us and 16 reference cycles, and one cycle of margin
 AFTER_SWITCH = max(1.5e-6, 16 * T_REF) + T_REF
 LONGEST_RUN = 10.5e-6
@@ -50,7 +54,7 @@ LONG_RUN = 10e-6
 # machine; the corners that take longer use the two-run form (doc/notes/loop.md gives the times)
 WHOLE_RUN_CORNERS = ("tt", "ss")
 # largest step of the model's ring phase integral in the comparison
-MODEL_STEP = 0.5e-9
+MODEL_STEP = 100e-12
 
 STEPS_PER_VCO_CYCLE = 30
 # trapezoidal steps make a ring run slow by an amount that grows with the step squared, so the
@@ -215,6 +219,7 @@ tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
 let tnow = time[length(time)-1]
 echo calibration start $&tnow
 {calibration_control(vdd, voltages, BAND_WAIT)}
+alter vforce dc = vforced + {START_OFFSET:.4f}
 
 * closed loop until the switch to the pll, then the lock window
 delete all
@@ -529,7 +534,7 @@ stop when time > $&t_b
 {resume()}
 meas tran vheld avg v(vctrl) from=$&t_a to=$&t_b
 let vforced = {v_lock:.6f} + {v_lock:.6f} - vheld
-alter vforce dc = vforced
+alter vforce dc = vforced + {START_OFFSET:.4f}
 echo settling held $&vheld forced $&vforced
 
 * closed loop until the switch to the pll, then the lock window
@@ -579,6 +584,7 @@ def two_run(header, netlist, folder, vdd, corner, band, voltages, reg_pole_hz):
         "step_ns": settling["step"] * 1e9,
         "phase_error_ps": [settling["phase_error"] * 1e12, short["phase_error"] * 1e12],
         "min_pulse_ns": short["min_pulse"] * 1e9,
+        "fabric_period_max_ns": short["fabric_period"] * 1e9,
         "power_mw": short["power"] * 1e3,
         "lock_us": settling["lock_time"] * 1e6,
         "f_vco_mhz": short["f_vco"] * 1e-6,
@@ -598,7 +604,7 @@ def model_agreement(fit, folder, band, result):
     if abs(errors[0] - result["step_signed"]) > 1e-12:
         raise ValueError("the first comparison after pump_en is not paired within half a period")
     settle = 3 * fit.r_ohm * fit.c1_f
-    v_start = fit.lock_voltage(band, F_TARGET)
+    v_start = fit.lock_voltage(band, F_TARGET) + START_OFFSET
     model_times, model_errors = model.step_response(fit, folder / "agreement", band, N, v_start, errors[0],
                                                     times[-1] + T_REF, MODEL_STEP)
     pct = agreement.agree_pct(times, errors, model_times, model_errors, errors[0], 0.0, times[-1],

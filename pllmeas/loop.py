@@ -60,9 +60,12 @@ def measure(data, level, voltage, current, window_cycles=16):
         raise ValueError("a reference edge in the lock window has no feedback edge within half a period")
 
     high, low = edges.pulses(t, data["clk_fabric"], level, gate_open, t[-1])
+    # the multiplexer has finished switching well within 200 ns of sel_pll
+    fabric_period = edges.longest_period(t, data["clk_fabric"], level, switched + 200e-9, t[-1])
 
     return {
         "step": abs(step),
+        "fabric_period": fabric_period,
         "step_signed": step,
         "phase_error": np.max(np.abs(window_errors)),
         "min_pulse": min(high.min(), low.min()),
@@ -83,6 +86,7 @@ def figures(result):
         "step_ns": result["step"] * 1e9,
         "phase_error_ps": result["phase_error"] * 1e12,
         "min_pulse_ns": result["min_pulse"] * 1e9,
+        "fabric_period_max_ns": result["fabric_period"] * 1e9,
         "power_mw": result["power"] * 1e3,
         "lock_us": result["lock_time"] * 1e6,
         "f_vco_mhz": result["f_vco"] * 1e-6,
@@ -144,6 +148,7 @@ def measure_short(data, level, voltage, current, cycles):
     high, low = edges.pulses(t, data["clk_fabric"], level, gate_open, t[-1])
     window_start, window_end = judged[-4], judged[-1]
     return {
+        "fabric_period": edges.longest_period(t, data["clk_fabric"], level, switched + 200e-9, t[-1]),
         "phase_error": np.max(np.abs(errors[chosen])),
         "first_error": errors[chosen][0],
         "min_pulse": min(high.min(), low.min()),

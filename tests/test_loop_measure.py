@@ -240,3 +240,14 @@ def test_band_code_reads_each_bit_in_place():
     del data["band2"]
     with pytest.raises(ValueError):
         loop.band_code(data, 0.9, 1.0)
+
+
+def test_fabric_that_stops_after_the_switch_reads_long():
+    data = run()
+    # running: the longest gap is the tail after the last edge, which the test waves leave at 3.6 ns
+    running = loop.figures(loop.measure(data, VDD / 2, "vdd", "i(vsupply)"))["fabric_period_max_ns"]
+    assert 1e3 / 512 < running < 4
+    stopped = data["time"] > 30 * TREF
+    data["clk_fabric"] = np.where(stopped, 0.0, data["clk_fabric"])
+    result = loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
+    assert result["fabric_period"] > 10 * TREF
