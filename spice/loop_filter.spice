@@ -4,10 +4,10 @@
 * filter
 * one unit of the pump reference resistor, so icp*r is a resistor ratio
 xr vctrl zero vss sky130_fd_pr__res_high_po_1p41 l=29
-* 60 x 1.82 pF, zero near 210 khz with the 6.95 kohm resistor
+* 60 x 1.82 pF, zero near 210 khz with the 6.95 kohm resistor; at ff it rises to 310 khz
 xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=60 mult=60
-* pole near 8 mhz
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2 mult=2
+* 1.46 pF, pole near 16 mhz, worth 2 deg of margin at the lowest crossover
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * preset divider to 7/12 of vdd, 0.6 kohm so that c1 settles within 1 us
 * top units are shorter to make up for the head switch

@@ -1,0 +1,789 @@
+#!/usr/bin/env python3
+"""Loop model fitted from short block runs at one corner, and the controller run around it.
+
+Run by signoff from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Figures go to stdout as
+`name = number`; everything else goes to stderr or into SIGNOFF_DIR.
+"""
+
+import dataclasses
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pllmeas import edges, fit as fitting, loopgain  # noqa: E402
+
+F_REF = 16e6
+T_REF = 1 / F_REF
+BANDS = 8
+RATIOS = (24, 28, 32)
+WINDOW = (5 / 12, 7 / 12, 9 / 12)
+
+# ring scan: every band at three control voltages about mid-window
+RING_OFFSETS = (-0.08, 0.0, 0.08)
+RING_START = 30e-9
+RING_BAND_SETTLE = 25e-9
+RING_STEP_SETTLE = 10e-9
+RING_WINDOW = 15e-9
+FORCE_OHM = 10.0
+SUPPLY_OHM = 0.1
+FABRIC_LOAD = 0.5e-12
+# the loop bench's time-step settings, so that the fit sees the ring as the loop run does
+STEPS_PER_VCO_CYCLE = 30
+TRUNCATION_TOLERANCE = 50
+
+# pump and detector
+SWEEP_STEP = 0.025
+LOCKED_STOP = 135e-9
+LOCKED_FROM = 67.5e-9
+NEAR_LAGS = np.arange(0.5e-9, 4.01e-9, 0.25e-9)
+NEAR_LEAD_CYCLES = 2
+FILTER_POINTS = (1e3, 1.3e6, 2e8)
+
+# regulator: the ring's mean current and charge a cycle, then its phase lag near the loop's crossover
+RING_LOAD_SETTLE = 30e-9
+RING_LOAD_WINDOW = 30e-9
+POLE_PROBE = 10e6
+
+# controller runs
+LOCK_LIMIT = 100e-6
+AFTER_LOCK = 2e-6
+RUN_LIMIT = 3e-3
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(deck, folder, name):
+    """Run one deck in batch mode; return its log text."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    with open(folder / f"{name}.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|interrupted due to error|aborted|failed!).*$", text)
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3])
+                         + f" (see {folder / name}.log)")
+    return text
+
+
+def read_table(path):
+    """Columns of a wrdata file (singlescale, with names) as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows")
+    header = lines[0]
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise BenchError(f"{path}: non-numeric rows") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: garbled table")
+    return {name: table[:, k] for k, name in enumerate(header)}
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def pwl(points):
+    return " ".join(f"{when:.6e} {value:.6g}" for when, value in points)
+
+
+def steps_pwl(steps, edge=50e-12):
+    """PWL points that hold each (time, value) from its time on."""
+    points = [(0.0, steps[0][1])]
+    for when, value in steps[1:]:
+        points += [(when, points[-1][1]), (when + edge, value)]
+    return pwl(points)
+
+
+@dataclasses.dataclass
+class Fit:
+    """Every quantity of the loop model fitted at one corner (SI units)."""
+
+    corner: str
+    vdd: float
+    v_mid: float
+    f_mid_hz: list          # clk_vco at mid-window, band 0 to 7
+    gain_per_v: list        # d(ln f)/dv at mid-window
+    curvature_per_v2: list  # d2(ln f)/dv2
+    ring_points: dict       # band: [(vctrl, f)]
+    sweep_v: list           # pump sweep voltages
+    up_a: list              # UP current into vctrl at each sweep voltage
+    dn_a: list              # DN current out of vctrl
+    leak_a: list            # disabled pump's current into vctrl
+    locked_v: list          # control voltages of the locked-case runs
+    locked_charge_c: list   # net charge into vctrl a cycle at zero phase error
+    pfd_reset_s: float
+    near_delay_s: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    reg_pole_hz: float
+
+    def curve(self, band):
+        return self.f_mid_hz[band], self.gain_per_v[band], self.curvature_per_v2[band]
+
+    def nearest_band(self, frequency):
+        return int(np.argmin(np.abs(np.log(np.asarray(self.f_mid_hz) / frequency))))
+
+    def lock_voltage(self, band, frequency):
+        return fitting.curve_voltage(self.curve(band), frequency, self.v_mid)
+
+    def ring_gain(self, band, v):
+        return float(fitting.curve_gain(self.curve(band), v, self.v_mid))
+
+    def pump(self, v):
+        """(UP, DN, leakage, static charge a cycle) at control voltage v, interpolated."""
+        up = float(np.interp(v, self.sweep_v, self.up_a))
+        dn = float(np.interp(v, self.sweep_v, self.dn_a))
+        leak = float(np.interp(v, self.sweep_v, self.leak_a))
+        charge = float(np.interp(v, self.locked_v, self.locked_charge_c))
+        return up, dn, leak, charge
+
+    def parameters(self, v_lock):
+        """pll_model parameters for a run that locks near v_lock."""
+        up, dn, leak, charge = self.pump(v_lock)
+        icp = 0.5 * (up + dn)
+        mismatch = (up - dn) / icp
+        # the locked-case charge holds the reset pulse's mismatch share, a cycle's leakage and the switches' own
+        kick = charge - mismatch * icp * self.pfd_reset_s - leak * T_REF
+        values = {
+            "VDD_V": self.vdd,
+            "PFD_RESET_S": self.pfd_reset_s,
+            "NEAR_DELAY_S": self.near_delay_s,
+            "ICP_A": icp,
+            "PUMP_MISMATCH": mismatch,
+            "PUMP_KICK_C": kick,
+            "PUMP_LEAK_A": leak,
+            "R_OHM": self.r_ohm,
+            "C1_F": self.c1_f,
+            "C2_F": self.c2_f,
+            "REG_POLE_HZ": self.reg_pole_hz,
+        }
+        for band in range(BANDS):
+            values[f"F_MID_{band}"] = self.f_mid_hz[band]
+            values[f"GAIN_{band}"] = self.gain_per_v[band]
+            values[f"CURV_{band}"] = self.curvature_per_v2[band]
+        return values
+
+
+# ring, open loop inside pll_top
+
+def ring_schedule(v_mid, plan):
+    """(band steps, vctrl steps, measurement windows as (band, start, end), stop) for [(band, offsets)]."""
+    band_steps, vctrl_steps, windows = [], [], []
+    t = 0.0
+    for number, (band, offsets) in enumerate(plan):
+        band_steps.append((t, band))
+        settle = RING_START + RING_BAND_SETTLE if number == 0 else RING_BAND_SETTLE
+        for k, offset in enumerate(offsets):
+            vctrl_steps.append((t, v_mid + offset))
+            start = t + (settle if k == 0 else RING_STEP_SETTLE)
+            windows.append((band, start, start + RING_WINDOW))
+            t = start + RING_WINDOW
+    return band_steps, vctrl_steps, windows, t
+
+
+def ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop, name):
+    max_step = 1 / (32 * F_REF) / STEPS_PER_VCO_CYCLE
+    lines = []
+    for bit in range(3):
+        steps = [(when, vdd * bits(code, 3)[bit]) for when, code in band_steps]
+        lines.append(f"vband{bit} band_source{bit} 0 pwl({steps_pwl(steps)})")
+        lines.append(f"xbuf_band{bit} band_source{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
+    for bit, level in enumerate(bits(15, 4)):
+        lines.append(f"vratio{bit} ratio_source{bit} 0 {vdd * level}")
+        lines.append(f"xbuf_ratio{bit} ratio_source{bit} 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__buf_2")
+    for control in ("boost", "preset", "pump_en", "sel_pll"):
+        lines.append(f"v{control} {control}_source 0 0")
+        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
+    for control in ("reg_en", "gate"):
+        lines.append(f"v{control} {control}_source 0 pwl(0 0 2e-9 0 2.05e-9 {vdd})")
+        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
+    controls = "\n".join(lines)
+    first = vctrl_steps[0][1]
+    return f"""model fit: pll_top open loop, every band about mid-window
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd {SUPPLY_OHM}
+
+{controls}
+xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
++ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
+cfabric clk_fabric 0 {FABRIC_LOAD}
+
+* control voltage forced onto both filter nodes, pump off
+vforce force 0 pwl({steps_pwl(vctrl_steps)})
+rforce force xpll.vctrl {FORCE_OHM}
+rforce_zero force xpll.xloop_filter.zero {FORCE_OHM}
+.ic v(xpll.vctrl)={first:.4f} v(xpll.xloop_filter.zero)={first:.4f}
+
+.option method=trap klu trtol={TRUNCATION_TOLERANCE}
+.control
+set num_threads=1
+tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/{name}.txt v(xpll.clk_vco) v(xpll.vctrl)
+.endc
+.end
+"""
+
+
+def ring_points(header, netlist, folder, vdd, plan, name):
+    """{band: [(vctrl, f)]} from one open-loop run of pll_top through the plan."""
+    v_mid = WINDOW[1] * vdd
+    band_steps, vctrl_steps, windows, stop = ring_schedule(v_mid, plan)
+    ngspice(ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop + 2e-9, name), folder, name)
+    data = edges.read_wrdata(folder / f"{name}.txt")
+    points = {}
+    for band, start, end in windows:
+        f = edges.frequency(data["time"], data["xpll.clk_vco"], vdd / 2, start, end)
+        v = edges.average(data["time"], data["xpll.vctrl"], start, end)
+        points.setdefault(band, []).append((v, f))
+    return points
+
+
+def fit_ring(header, netlist, folder, vdd):
+    """Every band at mid-window, then the two bands nearest each N at 80 mV either side."""
+    v_mid = WINDOW[1] * vdd
+    points = ring_points(header, netlist, folder, vdd, [(band, (0.0,)) for band in range(BANDS)], "ring_mid")
+    mids = np.array([points[band][0][1] for band in range(BANDS)])
+    candidates = sorted({int(band) for n in RATIOS for band in np.argsort(np.abs(np.log(mids / (n * F_REF))))[:2]})
+    sides = tuple(offset for offset in RING_OFFSETS if offset != 0.0)
+    for band, found in ring_points(header, netlist, folder, vdd, [(band, sides) for band in candidates],
+                                   "ring_lock").items():
+        points[band] += found
+
+    curves = {}
+    for band in candidates:
+        voltages, frequencies = zip(*points[band])
+        curves[band] = fitting.ring_curve(voltages, frequencies, v_mid)
+        log(f"model: band {band}: " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in sorted(points[band]))
+            + f"; {curves[band][0] * 1e-6:.2f} MHz at mid-window, gain {curves[band][1]:.3f} /V,"
+            f" curvature {curves[band][2]:.2f} /V2")
+
+    # a band that no N can lock in keeps its own mid-window frequency and the shape of the nearest fitted band
+    for band in range(BANDS):
+        if band not in curves:
+            nearest = min(candidates, key=lambda other: abs(other - band))
+            _, gain, curvature = curves[nearest]
+            curves[band] = (float(mids[band]), gain, curvature)
+            log(f"model: band {band}: {mids[band] * 1e-6:.2f} MHz at mid-window, shape of band {nearest}")
+    return v_mid, [curves[band] for band in range(BANDS)], points
+
+
+# pump, detector and filter
+
+def pump_dc_deck(header, netlist, folder, vdd):
+    low, high = WINDOW[0] * vdd - 0.05, WINDOW[2] * vdd + 0.05
+    v_mid = WINDOW[1] * vdd
+    filter_lines = "\n".join(
+        f"meas ac zre{k} find zre at={f:g}\nmeas ac zim{k} find zim at={f:g}\n"
+        f"echo \"filter_{k} {f:g} $&zre{k} $&zim{k}\"" for k, f in enumerate(FILTER_POINTS))
+    return f"""model fit: pump currents over the window and the filter's impedance
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vdd vdd 0 {vdd}
+
+* one pump with up held, one with dn held, one with both off
+vwin vwin 0 {v_mid:.5f}
+vup_on up_on 0 {vdd}
+vup_off up_off 0 0
+xref_u iref_u vdd 0 pump_ref
+xcp_u up_on up_off iref_u out_u vdd 0 charge_pump
+vmu vwin out_u 0
+xref_d iref_d vdd 0 pump_ref
+xcp_d up_off up_on iref_d out_d vdd 0 charge_pump
+vmd vwin out_d 0
+xref_l iref_l vdd 0 pump_ref
+xcp_l up_off up_off iref_l out_l vdd 0 charge_pump
+vml vwin out_l 0
+
+* filter, preset low, 1 A of ac current into vctrl
+vpreset preset 0 0
+xloop_filter fnode preset vdd 0 loop_filter
+vlevel level 0 {v_mid:.5f}
+rlevel level fnode 1e9
+iac 0 fnode dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vwin {low:.4f} {high:.4f} {SWEEP_STEP}
+let up_a = -i(vmu)
+let dn_a = i(vmd)
+let leak_a = -i(vml)
+wrdata {folder}/pump_dc.txt up_a dn_a leak_a
+ac dec 40 500 1e9
+let zre = real(v(fnode))
+let zim = imag(v(fnode))
+{filter_lines}
+.endc
+.end
+"""
+
+
+def pump_tran_deck(header, netlist, folder, vdd, locked_voltages, near):
+    locked = []
+    for k, v in enumerate(locked_voltages):
+        locked.append(f"""xref_z{k} iref_z{k} vdd 0 pump_ref
+xpfd_z{k} clk_ref fb_zero en up_z{k} dn_z{k} near_z{k} vdd 0 pfd
+xcp_z{k} up_z{k} dn_z{k} iref_z{k} vc_z{k} vdd 0 charge_pump
+vc_z{k} vc_z{k} 0 {v:.5f}""")
+    locked_lines = "\n".join(locked)
+    probes = " ".join(f"v(up_z{k}) v(dn_z{k}) i(vc_z{k})" for k in range(len(locked_voltages)))
+
+    edges_fb = []
+    for k, lag in enumerate([0.0] * NEAR_LEAD_CYCLES + list(NEAR_LAGS)):
+        rise = 10e-9 + k * T_REF + lag
+        edges_fb += [(rise, 0.0), (rise + 50e-12, vdd), (rise + 0.5 * T_REF - 0.1e-9, vdd),
+                     (rise + 0.5 * T_REF - 0.05e-9, 0.0)]
+    near_stop = 10e-9 + (NEAR_LEAD_CYCLES + len(NEAR_LAGS)) * T_REF
+    fb_pwl = pwl([(0.0, 0.0)] + edges_fb)
+
+    if near:
+        cases = f"""* near case, the feedback lagging by more each cycle
+vfbn fbn_src 0 pwl({fb_pwl})
+rfbn fbn_src fbn_in 50
+xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
+xpfd_n clk_ref fb_near en up_n dn_n near_n vdd 0 pfd
+xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
+xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
+        analysis = (f"tran 0.1n {near_stop:.4e}\n"
+                    f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
+    else:
+        cases = f"* locked case at each lock voltage\n{locked_lines}"
+        analysis = f"tran 10p {LOCKED_STOP:.4e}\nwrdata {folder}/pump_locked.txt {probes}"
+
+    return f"""model fit: locked-case charge and detector delays
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vdd vdd 0 {vdd}
+
+* reference and feedback through kit buffers
+vref ref_src 0 pulse(0 {vdd} 10n 50p 50p 31.2n 62.5n)
+rref ref_src ref_in 50
+xbref ref_in 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
+vfbz fbz_src 0 pulse(0 {vdd} 10n 50p 50p 31.2n 62.5n)
+rfbz fbz_src fbz_in 50
+xbfbz fbz_in 0 0 vdd vdd fb_zero sky130_fd_sc_hd__buf_2
+ven en_src 0 {vdd}
+ren en_src en 100
+
+{cases}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+
+def near_threshold(t, clk_ref, up, dn, near, level):
+    """Pulse width at which near falls: between the last short pulse that left it high and the first that did not."""
+    ref = edges.crossings(t, clk_ref, level, "rise")
+    falls = edges.crossings(t, clk_ref, level, "fall")
+    pulse = np.maximum(up, dn)
+    rises = edges.crossings(t, pulse, level, "rise")
+    ends = edges.crossings(t, pulse, level, "fall")
+    widths, states = [], []
+    for k in range(NEAR_LEAD_CYCLES, len(ref)):
+        start = rises[(rises >= ref[k] - 1e-12) & (rises < ref[k] + 0.5 * T_REF)]
+        if start.size == 0:
+            continue
+        stop = ends[ends > start[0]]
+        after = falls[falls > ref[k]]
+        if stop.size == 0 or after.size == 0:
+            continue
+        sample = np.interp(after[0] + 2e-9, t, near)
+        widths.append(stop[0] - start[0])
+        states.append(sample > level)
+    if len(widths) < 3:
+        raise BenchError("near case: too few cycles measured")
+    widths = np.array(widths)
+    states = np.array(states)
+    if not states[0] or states[-1]:
+        raise BenchError("near case: near is not high for the shortest pulse and low for the longest")
+    first_low = int(np.argmin(states))
+    if np.any(states[first_low:]):
+        raise BenchError("near case: near comes back for a longer pulse")
+    return 0.5 * (widths[first_low - 1] + widths[first_low])
+
+
+def fit_pump(header, netlist, folder, vdd, locked_voltages):
+    text = ngspice(pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc")
+    ngspice(pump_tran_deck(header, netlist, folder, vdd, locked_voltages, False), folder, "pump_locked")
+    ngspice(pump_tran_deck(header, netlist, folder, vdd, locked_voltages, True), folder, "pump_near")
+    dc = read_table(folder / "pump_dc.txt")
+    sweep = next(iter(dc.values()))
+    up, dn, leak = dc["up_a"], dc["dn_a"], dc["leak_a"]
+    if not (np.all(up > 0) and np.all(dn > 0)):
+        raise BenchError("pump: UP or DN current has the wrong sign")
+
+    locked = edges.read_wrdata(folder / "pump_locked.txt")
+    t = locked["time"]
+    charges, widths = [], []
+    for k in range(len(locked_voltages)):
+        current = locked[f"i(vc_z{k})"]
+        inside = (t >= LOCKED_FROM) & (t <= LOCKED_FROM + T_REF)
+        charges.append(float(np.sum(np.diff(t[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1]))))
+        for name in (f"up_z{k}", f"dn_z{k}"):
+            rises = edges.crossings(t, locked[name], vdd / 2, "rise")
+            falls = edges.crossings(t, locked[name], vdd / 2, "fall")
+            rises = rises[rises > LOCKED_FROM]
+            if rises.size == 0 or not np.any(falls > rises[0]):
+                raise BenchError(f"pump: no {name} pulse in the locked case")
+            widths.append(float(falls[falls > rises[0]][0] - rises[0]))
+    reset = float(np.mean(widths))
+
+    near = edges.read_wrdata(folder / "pump_near.txt")
+    near_delay = near_threshold(near["time"], near["clk_ref"], near["up_n"], near["dn_n"], near["near_n"], vdd / 2)
+
+    frequencies, impedances = [], []
+    for k in range(len(FILTER_POINTS)):
+        found = re.findall(rf"(?m)^filter_{k} (\S+) (\S+) (\S+)$", text)
+        if len(found) != 1:
+            raise BenchError(f"filter point {k} missing from the log")
+        f, re_z, im_z = (float(x) for x in found[0])
+        frequencies.append(f)
+        impedances.append(complex(re_z, im_z))
+    r, c1, c2 = fitting.loop_filter(frequencies, impedances)
+
+    log(f"model: pump at {', '.join(f'{v:.3f}' for v in locked_voltages)} V: locked-case charge "
+        + ", ".join(f"{q * 1e15:.3f}" for q in charges) + f" fC; reset pulse {reset * 1e12:.0f} ps;"
+        f" near delay {near_delay * 1e9:.2f} ns; filter R {r:.4g} ohm, C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF")
+    return {"sweep_v": sweep.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(), "leak_a": leak.tolist(),
+            "locked_charge_c": charges, "pfd_reset_s": reset, "near_delay_s": near_delay,
+            "r_ohm": r, "c1_f": c1, "c2_f": c2}
+
+
+def fit_regulator(header, netlist, folder, vdd, band, v):
+    """Equivalent pole of the regulator loaded by the running ring in band at control voltage v."""
+    max_step = 1 / (32 * F_REF) / STEPS_PER_VCO_CYCLE
+    codes = "\n".join(f"vband{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(bits(band, 3)))
+    stop = RING_LOAD_SETTLE + RING_LOAD_WINDOW
+    deck = f"""model fit: ring current on the regulator
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vsupply vdd 0 {vdd}
+xbias ixo iota vdd 0 bias
+xmixo ixo ixo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vctrl vctrl 0 {v:.5f}
+ven reg_en 0 {vdd}
+{codes}
+xregulator vctrl vreg reg_en iota vdd 0 regulator
+vprobe vreg ring_supply 0
+xring ring_supply band0 band1 band2 tap_a tap_b vdd 0 ring
+xlevel_shifter tap_a tap_b clk_vco vdd 0 level_shifter
+xdiv2 clk_vco cnt_clk vdd 0 div2
+cw_vreg vreg 0 15f
+cw_clk_vco clk_vco 0 25f
+
+.option method=trap klu trtol={TRUNCATION_TOLERANCE}
+.control
+set num_threads=1
+tran {max_step:.4e} {stop:.4e} 0 {max_step:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/ring_load.txt v(vreg) i(vprobe) v(clk_vco)
+.endc
+.end
+"""
+    ngspice(deck, folder, "ring_load")
+    data = edges.read_wrdata(folder / "ring_load.txt")
+    start, end = RING_LOAD_SETTLE, stop
+    current = edges.average(data["time"], data["i(vprobe)"], start, end)
+    level = edges.average(data["time"], data["vreg"], start, end)
+    f_vco = edges.frequency(data["time"], data["clk_vco"], vdd / 2, start, end)
+    if not (current > 0 and level > 0):
+        raise BenchError(f"ring load: {current:g} A at {level:g} V")
+
+    # the running ring as its mean current and the charge it moves a cycle
+    deck = f"""model fit: regulator with the ring's load
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vsupply vdd 0 {vdd}
+xbias ixo iota vdd 0 bias
+xmixo ixo ixo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vctrl vctrl 0 dc {v:.5f} ac 1
+ven reg_en 0 {vdd}
+xregulator vctrl vreg reg_en iota vdd 0 regulator
+rload vreg 0 {level / current:.6g}
+cload vreg 0 {current / (level * f_vco):.6g}
+cw_vreg vreg 0 15f
+
+.control
+set num_threads=1
+ac dec 20 1e5 1e9
+let gre = real(v(vreg) / v(vctrl))
+let gim = imag(v(vreg) / v(vctrl))
+meas ac pole_re find gre at={POLE_PROBE:g}
+meas ac pole_im find gim at={POLE_PROBE:g}
+echo "regulator_probe $&pole_re $&pole_im"
+.endc
+.end
+"""
+    text = ngspice(deck, folder, "regulator")
+    found = re.findall(r"(?m)^regulator_probe (\S+) (\S+)$", text)
+    if len(found) != 1:
+        raise BenchError("regulator response missing from the log")
+    response = complex(float(found[0][0]), float(found[0][1]))
+    pole = fitting.equivalent_pole(POLE_PROBE, response)
+    log(f"model: ring in band {band} at {v:.4f} V draws {current * 1e3:.3f} mA at {level:.4f} V,"
+        f" {f_vco * 1e-6:.1f} MHz; regulator pole {pole * 1e-6:.1f} MHz (phase lag at {POLE_PROBE * 1e-6:g} MHz)")
+    return pole
+
+
+def fit(header, netlist, folder, vdd):
+    """Fit every quantity of the loop model at the corner of header; block runs go into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    v_mid, curves, points = fit_ring(header, netlist, folder, vdd)
+    f_mid = [c[0] for c in curves]
+
+    # locked-case runs at the lock voltage of the band nearest each ratio
+    locked_voltages = []
+    for n in RATIOS:
+        band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (n * F_REF)))))
+        locked_voltages.append(fitting.curve_voltage(curves[band], n * F_REF, v_mid))
+    locked_voltages = sorted(locked_voltages)
+    pump = fit_pump(header, netlist, folder, vdd, locked_voltages)
+
+    band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (max(RATIOS) * F_REF)))))
+    pole = fit_regulator(header, netlist, folder, vdd, band,
+                         fitting.curve_voltage(curves[band], max(RATIOS) * F_REF, v_mid))
+
+    return Fit(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, v_mid=v_mid, f_mid_hz=f_mid,
+               gain_per_v=[c[1] for c in curves], curvature_per_v2=[c[2] for c in curves],
+               ring_points=points, locked_v=locked_voltages, reg_pole_hz=pole, **pump)
+
+
+# pll_model in icarus
+
+def parameter_module(name, top, instance, values):
+    lines = [f"module {name};"]
+    lines += [f"    defparam {top}.{instance}.{key} = {value:.12e};" for key, value in values.items()]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def icarus(folder, name, top, sources, parameters, overrides):
+    """Compile and run one testbench; return its output lines."""
+    (folder / f"{name}_values.sv").write_text(parameter_module(f"{name}_values", top, "plant", parameters))
+    image = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, "-s", f"{name}_values"]
+    command += [f"-P{top}.{key}={value}" for key, value in overrides.items()]
+    command += [str(path) for path in sources] + [str(folder / f"{name}_values.sv")]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.out").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"{name}: vvp exit {ran.returncode}")
+    return ran.stdout.splitlines()
+
+
+def step_response(fit, folder, band, n, v_start, step_s, t_stop, dt):
+    """(times, phase errors) of pll_model after a phase step, at each reference edge.
+
+    The filter and regulator start at v_start with the ring in band, ratio n, and the
+    pump is enabled just before the first comparison, whose error is step_s (positive:
+    feedback late). dt is the model's largest step of the ring's phase integral. Times
+    count from the reference edge of the first comparison.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if n % 2 or not 8 <= n <= 32:
+        raise ValueError(f"ratio {n} is not an even number from 8 to 32")
+    if not abs(step_s) < 0.5 * T_REF - 5e-9:
+        raise ValueError(f"step {step_s:g} s leaves no room to enable the pump")
+    sources = [ROOT / "model" / "step_tb.sv", ROOT / "model" / "pll_model.sv"]
+    values = fit.parameters(v_start)
+    values.update({"INIT_VCTRL_V": v_start, "XO_START_V": 0.6, "XO_FULL_V": 0.6, "PHASE_STEP_S": dt})
+    base = {"BAND": band, "RATIO_M1": n // 2 - 1}
+
+    # free run first: the ring and counter do not depend on the crystal while the pump is off
+    free = icarus(folder, "step_free", "step_tb", sources, values, {**base, "T_STOP_S": 1e-6})
+    ref = np.array([float(line.split()[1]) for line in free if line.startswith("ref ")])
+    fb = np.array([float(line.split()[1]) for line in free if line.startswith("fb ")])
+    chosen = fb[fb > 0.3e-6]
+    if chosen.size == 0 or ref.size < 2:
+        raise ValueError("free run gave no feedback or reference edges")
+    t_fb = chosen[0]
+
+    # the first pulse moves the ring before the later edge of the pair, so correct the crystal's delay
+    # until the first comparison itself equals the step
+    wanted = step_s
+    for _ in range(4):
+        target = t_fb - wanted
+        delay = (target - ref[0]) % T_REF
+        t_ref = ref[0] + delay + T_REF * np.floor((target - ref[0] - delay) / T_REF + 0.5)
+        t_on = min(t_ref, t_fb) - 2e-9
+        values["XO_DELAY_S"] = delay
+        lines = icarus(folder, "step", "step_tb", sources, values,
+                       {**base, "PUMP_ON_S": t_on, "T_STOP_S": t_on + t_stop})
+        ref_step = np.array([float(line.split()[1]) for line in lines if line.startswith("ref ")])
+        fb_step = np.array([float(line.split()[1]) for line in lines if line.startswith("fb ")])
+        times, errors = edges.paired_phase_errors(ref_step[ref_step > t_on], fb_step[fb_step > t_on - 0.5 * T_REF])
+        if abs(times[0] - t_ref) > 5e-12:
+            raise ValueError(f"first comparison at {times[0]:g} s, wanted at {t_ref:g} s")
+        if abs(errors[0] - step_s) <= 1e-3 * abs(step_s) + 0.2e-12:
+            break
+        wanted += step_s - errors[0]
+    else:
+        raise ValueError(f"first comparison {errors[0]:g} s, wanted {step_s:g} s")
+    return times - times[0], errors
+
+
+def controller_run(fit, folder, n):
+    """pll_ctrl around pll_model from power-up at ratio n: (lock time from release, band, lock vctrl)."""
+    sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "pll_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    band = fit.nearest_band(n * F_REF)
+    values = fit.parameters(fit.lock_voltage(band, n * F_REF))
+    lines = icarus(folder, f"ctrl_n{n}", "model_tb", sources, values,
+                   {"RATIO_M1": n // 2 - 1, "T_STOP_S": RUN_LIMIT, "LOCK_LIMIT_S": LOCK_LIMIT,
+                    "AFTER_LOCK_S": AFTER_LOCK})
+    release = [float(line.split()[1]) for line in lines if line.startswith("release ")]
+    locked = [line.split() for line in lines if line.startswith("locked ")]
+    held = [line.split() for line in lines if line.startswith("held ")]
+    states = " ".join(line.split()[1] for line in lines if line.startswith("state "))
+    log(f"model: N = {n}: states {states}")
+    if not release:
+        failures = [line for line in lines if line.startswith(("xo_fail", "cal_fail", "timeout"))]
+        log(f"model: N = {n}: no detune release ({'; '.join(failures) or 'run ended'})")
+        return {"lock_s": None, "band": None, "vctrl": None, "locked": False}
+    if not locked or not held:
+        timeout = [line for line in lines if line.startswith("timeout ")]
+        log(f"model: N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us of release ({'; '.join(timeout)})")
+        return {"lock_s": LOCK_LIMIT, "band": None, "vctrl": None, "locked": False}
+    t_locked, band, vctrl = float(locked[0][1]), int(locked[0][3]), float(locked[0][5])
+    held_band, held_vctrl = int(held[0][2]), float(held[0][4])
+    log(f"model: N = {n}: release {release[0] * 1e6:.2f} us, locked {t_locked * 1e6:.2f} us in band {band}"
+        f" at {vctrl:.4f} V; {AFTER_LOCK * 1e6:.1f} us later band {held_band}, {held_vctrl:.4f} V, {held[0][5:]}")
+    return {"lock_s": t_locked - release[0], "band": held_band, "vctrl": held_vctrl, "locked": True}
+
+
+def loop_figures(fit, n, band, v_lock):
+    """(bandwidth, phase margin, spur, gain) at the lock point with the fitted values."""
+    up, dn, leak, charge = fit.pump(v_lock)
+    icp = 0.5 * (up + dn)
+    gain = fit.ring_gain(band, v_lock)
+    f_unity, margin = loopgain.crossover(icp, fit.r_ohm, fit.c1_f, fit.c2_f, gain, F_REF, fit.reg_pole_hz)
+    spur = loopgain.reference_spur_dbc(charge, fit.r_ohm, fit.c1_f, fit.c2_f, gain, n * F_REF, F_REF,
+                                       fit.reg_pole_hz)
+    return f_unity, margin, spur, gain, icp
+
+
+def noise_budget(header, netlist, folder, vdd, fit, n, v_lock, band):
+    """The noise part's budget at one lock point, or None when it is not there."""
+    script = ROOT / "benches" / "noise.py"
+    if not script.is_file():
+        return None
+    sys.path.insert(0, str(ROOT / "benches"))
+    import noise  # noqa: E402
+
+    up, dn, _, _ = fit.pump(v_lock)
+    loop = {"icp_a": 0.5 * (up + dn), "r_ohm": fit.r_ohm, "c1_f": fit.c1_f, "c2_f": fit.c2_f,
+            "kvco_hz_per_v": fit.ring_gain(band, v_lock) * n * F_REF, "n": n, "f_ref_hz": F_REF,
+            "reg_pole_hz": None, "f_vco_hz": n * F_REF}
+    return noise.budget(header, netlist, Path(folder) / "noise", vdd, loop)
+
+
+def main():
+    header = setting("HEADER")
+    netlist = setting("NETLIST")
+    folder = Path(setting("DIR")).resolve()
+    vdd = float(setting("VDD"))
+    folder.mkdir(parents=True, exist_ok=True)
+    start = child_cpu()
+
+    result = fit(header, netlist, folder, vdd)
+    spice_cpu = child_cpu() - start
+    log(f"model: fit runs took {spice_cpu:.0f} s of ngspice cpu")
+
+    runs = {n: controller_run(result, folder, n) for n in RATIOS}
+
+    figures = []
+    if any(run["lock_s"] is None for run in runs.values()):
+        log("model: no lock_us, since the controller never released the crystal at some N")
+    else:
+        figures.append(("lock_us", max(run["lock_s"] for run in runs.values()) * 1e6))
+    for n in RATIOS:
+        run = runs[n]
+        band = run["band"] if run["locked"] else result.nearest_band(n * F_REF)
+        v_lock = run["vctrl"] if run["locked"] else result.lock_voltage(band, n * F_REF)
+        f_unity, margin, spur, gain, icp = loop_figures(result, n, band, v_lock)
+        log(f"model: N = {n}: band {band}, {v_lock:.4f} V, gain {gain:.3f} /V, Icp {icp * 1e6:.2f} uA,"
+            f" Icp*R {icp * result.r_ohm:.4f} V: crossover {f_unity * 1e-6:.3f} MHz, margin {margin:.1f} deg,"
+            f" spur {spur:.1f} dBc")
+        figures += [("bw_mhz", f_unity * 1e-6), ("pm_deg", margin), ("spur_dbc", spur)]
+
+    # jitter at N = 32, the lock point of the transistor loop
+    n_top = max(RATIOS)
+    top = runs[n_top]
+    top_band = top["band"] if top["locked"] else result.nearest_band(n_top * F_REF)
+    top_v = top["vctrl"] if top["locked"] else result.lock_voltage(top_band, n_top * F_REF)
+    budget = noise_budget(header, netlist, folder, vdd, result, n_top, top_v, top_band)
+    if budget is None:
+        log("model: benches/noise.py is missing, so no jitter figure is printed")
+    else:
+        figures.append(("jitter_ps", float(budget["jitter_ps"])))
+    log(f"model: ngspice cpu {(child_cpu() - start):.0f} s in all")
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, RuntimeError) as error:
+        log(f"model: {error}")
+        sys.exit(1)

@@ -1,0 +1,171 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllmeas import fit, loopgain
+
+V_MID = 1.05
+
+
+def test_ring_curve_recovers_a_parabola_in_either_order():
+    voltages = np.array([0.97, 1.05, 1.13, 1.20])
+    frequencies = 500e6 * np.exp(1.5 * (voltages - V_MID) - 0.5 * 4.0 * (voltages - V_MID) ** 2)
+    for order in (slice(None), slice(None, None, -1)):
+        f_mid, gain, curvature = fit.ring_curve(voltages[order], frequencies[order], V_MID)
+        assert f_mid == pytest.approx(500e6, rel=1e-9)
+        assert gain == pytest.approx(1.5, rel=1e-9)
+        assert curvature == pytest.approx(-4.0, rel=1e-9)
+
+
+def test_ring_curve_two_points_is_a_line():
+    f_mid, gain, curvature = fit.ring_curve([1.0, 1.1], [400e6, 400e6 * math.exp(0.2)], V_MID)
+    assert gain == pytest.approx(2.0)
+    assert curvature == 0.0
+    assert f_mid == pytest.approx(400e6 * math.exp(0.1))
+
+
+@pytest.mark.parametrize("voltages, frequencies", [
+    ([1.0, 1.1, 1.2], [500e6, 450e6, 400e6]),
+    ([1.0], [500e6]),
+    ([1.0, 1.0, 1.1], [400e6, 410e6, 420e6]),
+    ([1.0, 1.1], [400e6]),
+    ([1.0, float("nan")], [400e6, 420e6]),
+    ([1.0, 1.1], [-1.0, 420e6]),
+    ([], []),
+])
+def test_ring_curve_rejects_bad_points(voltages, frequencies):
+    with pytest.raises(ValueError):
+        fit.ring_curve(voltages, frequencies, V_MID)
+
+
+def test_curve_voltage_and_gain_invert_the_curve():
+    curve = (494e6, 1.48, -4.45)
+    v = fit.curve_voltage(curve, 512e6, V_MID)
+    assert fit.curve_frequency(curve, v, V_MID) == pytest.approx(512e6, rel=1e-12)
+    assert v > V_MID
+    assert fit.curve_gain(curve, v, V_MID) == pytest.approx(1.48 - 4.45 * (v - V_MID))
+    below = fit.curve_voltage(curve, 450e6, V_MID)
+    assert below < V_MID
+    with pytest.raises(ValueError):
+        fit.curve_voltage(curve, 5e9, V_MID)
+    with pytest.raises(ValueError):
+        fit.curve_voltage((494e6, -1.0, 0.0), 512e6, V_MID)
+
+
+def test_loop_filter_recovers_its_elements():
+    r, c1, c2 = 6.96e3, 109e-12, 2.92e-12
+    frequencies = np.array([1e3, 1.3e6, 2e8])
+    impedances = fit.filter_impedance(frequencies, r, c1, c2)
+    found = fit.loop_filter(frequencies, impedances)
+    assert found[0] == pytest.approx(r, rel=2e-3)
+    assert found[1] == pytest.approx(c1, rel=2e-3)
+    assert found[2] == pytest.approx(c2, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["inductive", "lengths", "order", "nan", "short"])
+def test_loop_filter_rejects_garbled_impedance(case):
+    frequencies = np.array([1e3, 1.3e6, 2e8])
+    impedances = fit.filter_impedance(frequencies, 6.96e3, 109e-12, 2.92e-12)
+    if case == "inductive":
+        impedances = np.conj(impedances)
+    elif case == "lengths":
+        impedances = impedances[:2]
+    elif case == "order":
+        frequencies = frequencies[::-1]
+    elif case == "nan":
+        impedances[1] = np.nan
+    elif case == "short":
+        frequencies, impedances = frequencies[:2], impedances[:2]
+    with pytest.raises(ValueError):
+        fit.loop_filter(frequencies, impedances)
+
+
+def test_equivalent_pole_of_a_single_pole():
+    pole = 121e6
+    response = 1 / (1 + 1j * 10e6 / pole)
+    assert fit.equivalent_pole(10e6, response) == pytest.approx(pole)
+    with pytest.raises(ValueError):
+        fit.equivalent_pole(10e6, np.conj(response))
+    with pytest.raises(ValueError):
+        fit.equivalent_pole(10e6, 0)
+    with pytest.raises(ValueError):
+        fit.equivalent_pole(-1.0, response)
+
+
+def test_crossover_of_a_plain_loop():
+    # with C2 tiny, no delay worth speaking of and a far regulator pole, |L| = 1 solves by hand
+    icp, r, c1, gain, f_ref = 30e-6, 7e3, 100e-12, 1.5e-3, 16e9
+    f_unity, margin = loopgain.crossover(icp, r, c1, 1e-18, gain, f_ref, 1e15)
+    omega = 2 * math.pi * f_unity
+    magnitude = icp * gain * f_ref / omega * math.hypot(r, 1 / (omega * c1))
+    assert magnitude == pytest.approx(1, rel=1e-6)
+    assert margin == pytest.approx(math.degrees(math.atan(omega * r * c1)), abs=0.05)
+
+
+def test_crossover_follows_gain_and_margin_takes_every_lag():
+    base = dict(icp=30.1e-6, r=6.96e3, c1=109e-12, c2=2.92e-12, f_ref=16e6, reg_pole_hz=121e6)
+    low = loopgain.crossover(gain_per_v=1.0, **base)
+    high = loopgain.crossover(gain_per_v=2.0, **base)
+    assert 1.7 < high[0] / low[0] < 2.2
+    f_unity, margin = loopgain.crossover(gain_per_v=1.48, **base)
+    omega = 2 * math.pi * f_unity
+    c_series = 109e-12 * 2.92e-12 / (109e-12 + 2.92e-12)
+    lags = math.degrees(math.atan(omega * 6.96e3 * 109e-12) - math.atan(omega * 6.96e3 * c_series)
+                        - omega * 0.5 / 16e6 - math.atan(f_unity / 121e6))
+    assert margin == pytest.approx(lags, abs=1e-6)
+    with pytest.raises(ValueError):
+        loopgain.crossover(gain_per_v=-1.0, **base)
+
+
+def test_spur_from_a_known_charge():
+    r, c1, c2, gain, f_vco, f_ref, pole = 6.96e3, 109e-12, 2.92e-12, 1.5, 512e6, 16e6, 121e6
+    charge = 1e-15
+    ripple = 2 * charge * f_ref * abs(fit.filter_impedance(f_ref, r, c1, c2)) / math.hypot(1, f_ref / pole)
+    expected = 20 * math.log10(gain * f_vco * ripple / f_ref / 2)
+    assert loopgain.reference_spur_dbc(charge, r, c1, c2, gain, f_vco, f_ref, pole) == pytest.approx(expected)
+    assert loopgain.reference_spur_dbc(-charge, r, c1, c2, gain, f_vco, f_ref, pole) == pytest.approx(expected)
+    doubled = loopgain.reference_spur_dbc(2 * charge, r, c1, c2, gain, f_vco, f_ref, pole)
+    assert doubled - expected == pytest.approx(20 * math.log10(2))
+    with pytest.raises(ValueError):
+        loopgain.reference_spur_dbc(0.0, r, c1, c2, gain, f_vco, f_ref, pole)
+    with pytest.raises(ValueError):
+        loopgain.reference_spur_dbc(float("nan"), r, c1, c2, gain, f_vco, f_ref, pole)
+
+
+def near_case(threshold, comeback=False):
+    """Reference clock, an UP pulse a cycle growing 0.25 ns each cycle, and near as the detector would set it."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model
+
+    period = 62.5e-9
+    t = np.arange(0, 20 * period, 10e-12)
+    phase = np.mod(t - 10e-9, period)
+    clk_ref = np.where((t >= 10e-9) & (phase < period / 2), 1.8, 0.0)
+    cycle = np.floor((t - 10e-9) / period).astype(int)
+    lags = np.concatenate([[0.4e-9] * model.NEAR_LEAD_CYCLES, model.NEAR_LAGS, [4.5e-9] * 20])
+    width = lags[np.clip(cycle, 0, None)]
+    up = np.where((t >= 10e-9) & (phase < width), 1.8, 0.0)
+    short = width < threshold
+    if comeback:
+        short = short | (cycle == 14)
+    # near follows the last pulse from the falling reference edge of its cycle
+    near = np.where((t >= 10e-9) & (phase >= period / 2) & short, 1.8, 0.0)
+    near = np.where((t >= 10e-9) & (phase < period / 2) & np.roll(short, int(period / 2 / 10e-12)), 1.8, near)
+    return model, t, clk_ref, up, np.zeros_like(t), near
+
+
+def test_near_threshold_between_the_bracketing_pulses():
+    model, t, clk_ref, up, dn, near = near_case(2.1e-9)
+    assert model.near_threshold(t, clk_ref, up, dn, near, 0.9) == pytest.approx(2.125e-9, abs=20e-12)
+    # the same with the pulse on dn
+    assert model.near_threshold(t, clk_ref, dn, up, near, 0.9) == pytest.approx(2.125e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("threshold, comeback", [(0.1e-9, False), (10e-9, False), (2.1e-9, True)])
+def test_near_threshold_rejects_a_wrong_near(threshold, comeback):
+    model, t, clk_ref, up, dn, near = near_case(threshold, comeback)
+    with pytest.raises(model.BenchError):
+        model.near_threshold(t, clk_ref, up, dn, near, 0.9)

@@ -1,0 +1,151 @@
+# Loop model
+
+`model/pll_model.sv` is a real-number SystemVerilog model of every analog block of the IP. It runs in Icarus with `timescale 1s/1fs`, so every parameter is in SI units (seconds, hertz, volts, amperes, ohms, farads). The defaults are design values at tt, so a testbench can instantiate it with no parameters. The model bench (`benches/model.py`) replaces them with values fitted at its own corner.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate | in | controls from pll_ctrl |
+| crystal_on | in | testbench control, the crystal is present |
+| clk_ref | out | comparator output |
+| fb_clk | out | ÷M counter output |
+| cnt_clk | out | div2 output |
+| near | out | the last UP or DN pulse was shorter than the near delay, retimed on the falling edge of clk_ref |
+| clk_fabric | out | bypass multiplexer output |
+| vctrl | out, real | control voltage on C2 |
+| phase_error_s | out, real | last fb_clk rising edge minus its clk_ref rising edge, positive when the feedback is late |
+
+## Blocks
+
+Crystal and comparator. The crystal's swing grows as A(t) = A0·exp(t/τ), with τ = 2Lm/(Rn − Rm) for the boosted and the steady amplifier, and is limited at XO_FULL_V. Boost also pulls the frequency by XO_DETUNE_PPM, the difference of Cm/(2(C0 + CL)) between the boosted and the steady load. The comparator toggles clk_ref at each half period once the peak-to-peak swing reaches COMP_THRESHOLD_V. crystal_on low drops the swing to zero, so clk_ref stops at its last level.
+
+Detector and pump. A rising clk_ref sets UP and a rising fb_clk sets DN while pump_en is high. Both are cleared PFD_RESET_S after both are set, and pump_en low clears them at once. The pump's current into vctrl is ICP_A·(1 + PUMP_MISMATCH/2) with UP, −ICP_A·(1 − PUMP_MISMATCH/2) with DN, and PUMP_LEAK_A always. Each reset adds PUMP_KICK_C, the part of the locked-case charge that neither the mismatch nor the leakage explains. near samples, NEAR_DELAY_S after the rising edge of (UP or DN), whether the pulse has ended.
+
+Filter. Between events the pump current I is constant, so the filter is integrated exactly. The total charge rises linearly and the voltage across R decays towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2):
+
+    vctrl(t) = v̄(0) + I·t/(C1 + C2) + C1/(C1 + C2)·d(t)
+    d(t) = I·R·C1/(C1 + C2) + (d(0) − I·R·C1/(C1 + C2))·exp(−t/τ)
+
+With preset high both nodes decay towards 7/12 of VDD with PRESET_TAU_S, and the pump is ignored. The controller never enables both.
+
+Regulator and ring. vreg follows vctrl through one pole at REG_POLE_HZ, solved exactly for the waveform above, and falls with the same time constant when reg_en is low. The ring's clk_vco frequency in band b is
+
+    ln f = ln F_MID_b + GAIN_b·x + CURV_b·x²/2,  x = vreg − 7/12·VDD
+
+inside the control window, continued as a straight line in ln f outside it so that a strong curvature cannot fold the curve back. vreg is limited at VDD − REG_DROPOUT_V, and the ring stops below RING_MIN_V. The phase is the integral of f, taken by Simpson's rule on the exact vreg with steps of at most PHASE_STEP_S, and each clk_vco edge is placed by Newton's method on that integral. Every change of the pump, preset, reg_en or band ends the ring's wait, so an edge is never placed with a stale frequency.
+
+Dividers and multiplexer. div2 toggles cnt_clk on each rising clk_vco edge. The counter is the flop-level copy of spice/prog_counter.spice: it counts down from ratio to zero, fb_clk is high for the counts 0 and ratio, and the load input (preset) holds the count at ratio through two flops, so the first fb_clk edge comes exactly M cnt_clk periods after the first counter clock edge that sees preset low. The multiplexer has two falling-edge synchronisers a side with cross-coupled enables, cleared by gate, as in spice/bypass_mux.spice.
+
+## Parameters
+
+| Parameter | Default | Fitted by the model bench from |
+|---|---|---|
+| VDD_V | 1.8 | the corner |
+| F_MID_b, GAIN_b, CURV_b | model bench at tt, pll_top ring of this tree | pll_top open loop at 7/12·VDD, and ±80 mV for the bands that some N can lock in (the others take the shape of the nearest fitted band) |
+| ICP_A, PUMP_MISMATCH, PUMP_LEAK_A | 30.1 µA, 0, 0 | DC sweep of the pump over the window, at the lock voltage |
+| PUMP_KICK_C | 0 | locked-case charge a cycle at the lock voltage |
+| PFD_RESET_S, NEAR_DELAY_S | 303 ps, 1.63 ns | locked case and near case of the detector |
+| R_OHM, C1_F, C2_F | 6.96 kΩ, 109 pF, 1.46 pF | AC impedance of loop_filter at 1 kHz, 1.3 MHz and 200 MHz |
+| REG_POLE_HZ | 120 MHz | phase lag at 10 MHz of the regulator loaded by the running ring's mean current and charge a cycle |
+| XO_*, COMP_* | crystal model and comparator at tt | not fitted |
+| PRESET_TAU_S | 122 ns | not fitted |
+| DIV2_DELAY_S, COUNTER_DELAY_S, MUX_DELAY_S | 150, 350, 400 ps | not fitted, since the loop removes a fixed delay |
+
+The crystal's start-up does not enter lock_us, which counts from detune release. The crystal and comparator parameters are therefore left at their design values, and the crystal's own bench (xo_start) judges the release.
+
+## Model bench
+
+`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it.
+
+| Deck | What it runs | Fitted |
+|---|---|---|
+| ring_mid | pll_top open loop, regulator on, pump off, both filter nodes forced through 10 Ω, every band at 7/12·VDD (15 ns windows after 25 ns for a band change, the loop bench's time step) | F_MID of every band |
+| ring_lock | the same for the two bands nearest each N at 7/12·VDD ± 80 mV (10 ns after each voltage step) | GAIN and CURV of those bands, from a parabola in ln f through the three points |
+| pump_dc | one pump with UP held, one with DN held and one with both off, swept over the window, and the loop filter's impedance with 1 A of AC current | UP and DN currents, leakage, R, C1 and C2 |
+| pump_locked | detector and pump with the clocks in phase, at the lock voltage of the band nearest each N | reset pulse width, net charge a cycle |
+| pump_near | detector with the feedback lagging by 0.5 to 4 ns in 0.25 ns steps | UP pulse width at which near falls |
+| ring_load, regulator | regulator, ring, level shifter and div2 at the N = 32 lock point, then the regulator alone loaded by the ring's mean current and its charge a cycle | equivalent pole from the phase lag at 10 MHz |
+
+The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µs, writes the ratio register on a 1 MHz reg_clk, and lets the crystal start from 1 µV. It reports detune release (the fall of boost), lock and the band and control voltage 2 µs after lock. The model's pump parameters are taken at the lock voltage of the band nearest N.
+
+| Figure | Definition |
+|---|---|
+| lock_us | worst of N = 24, 28 and 32, detune release to the rise of locked |
+| bw_mhz, pm_deg | unity-gain frequency and phase margin of Icp·Z(s)·g·f_ref/s with the half-period sampling delay and the regulator's pole, at the band and control voltage held 2 µs after lock, one each for N = 24, 28 and 32 |
+| spur_dbc | reference spur of the locked-case charge at the lock voltage taken as one impulse a cycle, one for each N |
+| jitter_ps | the noise budget of `benches/noise.py` at the N = 32 lock point |
+
+The spur estimate counts the whole static charge as an impulse, which overstates the spur of a mismatch whose charge is cancelled within the same reset pulse.
+
+## Step response and agreement
+
+`step_response(fit, folder, band, n, v_start, step_s, t_stop, dt)` runs pll_model alone (model/step_tb.sv) with the filter and regulator at v_start. A first run without the pump gives the feedback edges, and the crystal's start is then delayed so that the first comparison after pump_en is step_s. The first UP or DN pulse moves the ring before the later edge of the pair, so the delay is corrected until the measured first comparison equals step_s to 0.1 %. It returns the phase error at each reference edge, with times counted from the first comparison.
+
+`pllmeas.agreement.agree_pct` is the largest difference of two such responses over their common reference edges in a window, in percent of the step. Edges are common when they lie within a tenth of the edge spacing, and a missing edge, an uncovered window or a window shorter than `min_window_s` raises ValueError.
+
+A model with C1 halved, and one with Icp·R raised by 25 %, differ from the design after a pure phase step of 2 ns by only 13.5 % and 10.8 % of the step over 3·R·C1 (step_response with the design values at tt: 30.1 µA, 6.96 kΩ, 109 pF, 1.46 pF, band 6 of a bands bench run at tt). The averaged continuous loop gives 12.1 % and 9.3 %. The 20 % agreement row therefore cannot tell such a model from the right one after a phase step alone, and those two tests stay as known misses (strict xfail in tests/test_model.py and tests/test_agreement.py). With the filter started 10 mV above the lock voltage as well, so that the step holds a frequency step too, the same models differ by 50 % and 26 % of a 2 ns phase step. A transistor comparison that starts off the lock voltage separates them.
+
+## Loop design
+
+The open loop is L(s) = Icp·Z(s)·g·f_ref/s·exp(−s·T_ref/2)/(1 + s/ω_reg), where g = d(ln f)/d(vctrl) of the ring at its lock point, so Kvco/N = g·f_ref for every N. It crosses unity near Icp·R·g·f_ref/2π. The phase margin is the zero's lead less the C2 pole, the half-period sampling delay (11° at 1 MHz) and the regulator's pole.
+
+The ring gains at the lock points, fitted by the model bench in the band nearest each N (schematic):
+
+| Corner | N = 24 | N = 28 | N = 32 | Icp·R | R, C1, C2 | Regulator pole |
+|---|---|---|---|---|---|---|
+| tt | band 3, 2.66 /V | band 4, 2.51 /V | band 4, 2.28 /V | 0.209 V | 6.96 kΩ, 100 pF, 1.51 pF | 120 MHz |
+| ss | band 4, 3.01 /V | band 5, 2.67 /V | band 6, 2.20 /V | 0.199 V | 8.32 kΩ, 112 pF, 1.69 pF | 94 MHz |
+| ff | band 0, 2.09 /V | band 1, 2.06 /V | band 2, 2.05 /V | 0.220 V | 5.82 kΩ, 88.5 pF, 1.34 pF | 155 MHz |
+
+These runs had C1 at 55 units (100 pF at tt) and C2 at one unit. The ring gains and pump figures do not depend on the filter, and the table below scales C1 and C2 from them.
+
+Over the corners and N the product Icp·R·g spans 0.438 to 0.599 V/V, a ratio of 1.37. With the pump's mismatch spread of −3 to +7 % on top of the corners, the budget is −7 to +12 %, so the product spans 0.407 to 0.671 V/V, a ratio of 1.65 against the 2.2 of the bandwidth window. Icp·R is set so that this span sits in the middle of the window on a log scale. With the present 30 µA the crossover runs from 1.10 to 1.50 MHz, over the limit at every corner. Scaling the pump to 0.6 of its present current (18 µA at tt, Icp·R 0.125 V) puts the nominal crossover at 0.67 to 0.91 MHz and the budgeted spread at 0.63 to 1.02 MHz.
+
+The zero is then set by the lowest crossover at ff, where R and C1 are both low and R·C1 is 0.52 µs (zero near 310 kHz). C1 of 109 pF keeps 57.6° there at −7 %, and C2 of one 1.46 pF unit puts its pole near 16 MHz, where it costs 2° at the lowest crossover. These are evaluations of the formula above with the fitted values, not simulations:
+
+| Icp at tt | C1 | C2 | Nominal crossover | Spread −7 to +12 % | Least phase margin | 3·R·C1 at tt |
+|---|---|---|---|---|---|---|
+| 30 µA | 109 pF | 2.92 pF | 1.08 to 1.45 MHz | 1.01 to 1.61 MHz | 49.9° | 2.28 µs |
+| 30 µA | 100 pF | 1.46 pF | 1.11 to 1.50 MHz | 1.03 to 1.67 MHz | 56.1° | 2.09 µs |
+| 17 µA | 100 pF | 1.46 pF | 0.64 to 0.86 MHz | 0.60 to 0.96 MHz | 55.2° | 2.09 µs |
+| 18 µA | 100 pF | 1.46 pF | 0.68 to 0.91 MHz | 0.63 to 1.02 MHz | 55.9° | 2.09 µs |
+| 18 µA | 109 pF | 1.46 pF | 0.68 to 0.91 MHz | 0.63 to 1.02 MHz | 57.6° | 2.28 µs |
+| 18 µA | 120 pF | 1.46 pF | 0.67 to 0.91 MHz | 0.63 to 1.02 MHz | 59.4° | 2.51 µs |
+
+The filter is 109 pF and 1.46 pF (spice/loop_filter.spice), and the pump needs 18 µA at tt. 3·R·C1 is 2.28 µs at tt and 2.8 µs at ss, a little over the 2 µs aimed at, because a faster zero costs margin at ff. The ring's gain is the larger lever: at the 1.2 to 1.8 per volt of the earlier ring the present 30 µA was right.
+
+## Results
+
+Runs are `signoff sim` of a copy of signoff/pll.toml with the `model` bench added, schematic, with the ring of this tree as it stood in each run.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| bw_mhz, N = 24, 28, 32 | 1.400, 1.332, 1.200 | 1.499, 1.338, 1.105 | 1.183, 1.166, 1.161 | 0.5 to 1.1 |
+| pm_deg, N = 24, 28, 32 | 59.9, 60.5, 61.6 | 58.3, 60.2, 62.6 | 59.5, 59.6, 59.6 | ≥ 55 |
+| spur_dbc, N = 24, 28, 32 | −52.0, −51.2, −52.1 | −51.2, −50.7, −51.1 | −52.6, −51.8, −50.8 | ≤ −35, stretch |
+| jitter_ps | 8.30 | 12.2 | 6.02 | ≤ 20 |
+| lock_us | 8.81 | none | 8.56 | ≤ 30 |
+| band at N = 24, 28, 32 | 3, 4, 4 | 4, 5, 6 | 0, 1, 2 | |
+
+The tt and ff columns are `signoff sim` model --corner tt and ff with the final filter (C1 60 units, C2 one unit) and the shortened ring decks. They took 317 and 520 s of ngspice CPU in the fit decks and 466 and 672 s in all, with four to five other simulations sharing the machine, which reads up to three times high. The bench has not been timed on an idle machine, so whether it keeps to 6 CPU minutes a corner there is not known, and ff is the corner most likely to exceed it. The controller released the crystal 333 µs after power-up and locked 8.63, 8.50 and 8.82 µs later at N = 24, 28 and 32 at tt (8.57, 8.19 and 7.32 µs at ff), in the bands nearest each N.
+
+The ss column is from a run with C1 at 55 units, before the testbench's reset was mended (Design failures), so it has no lock_us, and its bw_mhz and pm_deg are taken in the band nearest each N at its fitted lock voltage (604 s of ngspice CPU in all). An earlier ff run with the longer ring decks reached the bench's 20-minute limit inside the noise budget. A second ss run with the final filter and testbench (build/signoff/model-model-ss2) stopped in its ring_lock deck: the operating point printed "Error: 7.77041e+182, 2 out of range for ^" in the body resistor of pump_ref's divider (res_xhigh_po, the pump_ref of the tree at 18:05 UTC), and the bench fails on any ngspice error even though the transient then ran to its end. The ss column therefore stays from the earlier run.
+
+## Design failures
+
+Controller does not start. model/model_tb.sv first declared por_n with a low initial value, so the asynchronous resets never saw a falling edge. The release counter's boost stayed unknown, the state went X near 30 µs and the reference watchdog set xo_fail at 69.5 µs. por_n now starts unknown and falls at 1 ns, and the controller then releases, searches and locks (N = 32 and 24 in 8.7 and 8.6 µs from release with the tt fit).
+
+Bandwidth over the limit. The ring of this tree has a gain of 2.05 to 3.01 per volt at its lock points, against 1.2 to 1.8 when the pump was set to 30 µA. Recorded attempts on the bandwidth row:
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | none: Icp 30 µA, C1 109 pF, C2 2.92 pF | 1.19 MHz at N = 32 and 1.38 MHz at N = 24, tt (57.5° and 55.3°) | loop figures evaluated on the fit of `signoff sim` model --corner tt, schematic |
+| 2 | C1 100 pF, C2 1.46 pF | 1.105 to 1.499 MHz at ss, 1.164 to 1.186 MHz at ff | `signoff sim` model --corner ss and ff, schematic |
+| 3 | C1 109 pF, C2 1.46 pF | 1.200 to 1.400 MHz at tt, 1.161 to 1.183 MHz at ff | `signoff sim` model --corner tt and ff, schematic |
+
+None of these moves Icp·R, which sets the crossover. The fix is the pump at 18 µA (Loop design), which belongs to the pump's own netlist, and the row is not out of reach.
+
+ngspice steps. The first near-case deck held the time step at 20 ps and stopped with "timestep too small" on the feedback source at 229 ns (tt). With the default step control and a 0.1 ns print step, as in the pump bench, it runs through.
+
+DC sweep. The first pump deck held every detector of the transient cases during the DC sweep, and each of its 80 points needed gmin stepping (2 minutes at tt). The sweep now runs on the pumps alone in steps of 25 mV.
