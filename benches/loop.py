@@ -284,11 +284,12 @@ def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=Fal
     except (ValueError, KeyError) as error:
         fail(f"measurement: {error}")
 
+    log(f"loop: switch step {step:+.4f} % (positive: the ring runs faster after the switch)")
     log(f"loop: corner {corner}, band {band}; first comparison "
         f"{result['step_signed'] * 1e9:+.3f} ns (positive: feedback late), pump_en {result['pump_on'] * 1e6:.3f} us, "
         f"locked {result['locked_at'] * 1e6:.3f} us, sel_pll {result['switched_at'] * 1e6:.3f} us")
     figures = loop.figures(result)
-    figures["switch_step_pct"] = step
+    figures["switch_step_pct"] = abs(step)
     figures["band_code"] = band
     figures["lock_vctrl_v"] = v_lock
     figures["ring_gain_per_v"] = gain

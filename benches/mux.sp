@@ -1,5 +1,7 @@
 * bypass_mux and out_buffer, 16 switches each way at 16 phases of clk_vco
 
+.include spice/bypass_mux.spice
+
 .param fvco = 530.25e6
 .option method=trap
 

@@ -1,14 +1,23 @@
 * pump: charge pump, pump reference and pfd across the control window
+.include spice/pfd.spice
+.include spice/charge_pump.spice
 .option method=trap
+
+* control window as fractions of vdd, for the dc sweeps
+.csparam vhigh = {vdd}
+.csparam wlow = {vdd*5/12}
+.csparam whigh = {vdd*9/12 + vdd*1e-4}
+.csparam wstep = {vdd*2/12}
 
 vdd vdd 0 {vdd}
 
-* filter resistor alone, as sized in loop_filter
-vres rtop 0 0.28
-xres rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=29
+* filter resistor alone, as sized in loop_filter, at mid-window with the design icp*r across it
+vrmid rbot 0 {vdd*7/12}
+vres rtop rbot {vdd*3/26}
+xres rtop rbot 0 sky130_fd_pr__res_high_po_1p41 l=29
 
 * dc: up held on, then dn held on, in one pump so that both see the same iref
-vwin vwin 0 1.05
+vwin vwin 0 {vdd*7/12}
 vmc vwin vcc 0
 vup up_src 0 {vdd}
 vdn dn_src 0 0
@@ -21,7 +30,26 @@ xcpc upc dnc irefc vcc vdd 0 charge_pump
 xrefl irefl vdd 0 pump_ref
 xpfdl 0 0 0 upl dnl nearl vdd 0 pfd
 xcpl upl dnl irefl vcl vdd 0 charge_pump
-vcl vcl 0 1.05
+vcl vcl 0 {vdd*7/12}
+
+* long pulses: up held for 450 ns, then dn, at the bottom, middle and top of the window
+vupl upl_src 0 pwl(0 0 100n 0 100.05n {vdd} 550n {vdd} 550.05n 0)
+vdnl dnl_src 0 pwl(0 0 750n 0 750.05n {vdd} 1200n {vdd} 1200.05n 0)
+rupb upl_src upb 100
+rdnb dnl_src dnb 100
+xrefb irefb vdd 0 pump_ref
+xcpb upb dnb irefb vcb vdd 0 charge_pump
+vcb vcb 0 {vdd*5/12}
+rupm upl_src upm 100
+rdnm dnl_src dnm 100
+xrefm irefm vdd 0 pump_ref
+xcpm upm dnm irefm vcm vdd 0 charge_pump
+vcm vcm 0 {vdd*7/12}
+rupt upl_src upt 100
+rdnt dnl_src dnt 100
+xreft ireft vdd 0 pump_ref
+xcpt upt dnt ireft vct vdd 0 charge_pump
+vct vct 0 {vdd*9/12}
 
 * reference clock through a kit buffer
 vref ref_src 0 pulse(0 {vdd} 10n 50p 50p 31.2n 62.5n)
@@ -35,22 +63,11 @@ xbfbz fbz_in 0 0 vdd vdd fbz sky130_fd_sc_hd__buf_2
 xrefz irefz vdd 0 pump_ref
 xpfdz clk_ref fbz en upz dnz nearz vdd 0 pfd
 xcpz upz dnz irefz vcz vdd 0 charge_pump
-vcz vcz 0 1.05
+vcz vcz 0 {vdd*7/12}
 
-* near case: feedback clock lags by 0, 0, then 0.8 to 3.6 ns in 0.2 ns steps
-vfbn fbn_src 0 pwl(
-+ 0 0 10.000n 0 10.050n {vdd} 41.250n {vdd} 41.300n 0 72.500n 0
-+ 72.550n {vdd} 103.750n {vdd} 103.800n 0 135.800n 0 135.850n {vdd} 167.050n {vdd}
-+ 167.100n 0 198.500n 0 198.550n {vdd} 229.750n {vdd} 229.800n 0 261.200n 0
-+ 261.250n {vdd} 292.450n {vdd} 292.500n 0 323.900n 0 323.950n {vdd} 355.150n {vdd}
-+ 355.200n 0 386.600n 0 386.650n {vdd} 417.850n {vdd} 417.900n 0 449.300n 0
-+ 449.350n {vdd} 480.550n {vdd} 480.600n 0 512.000n 0 512.050n {vdd} 543.250n {vdd}
-+ 543.300n 0 574.700n 0 574.750n {vdd} 605.950n {vdd} 606.000n 0 637.400n 0
-+ 637.450n {vdd} 668.650n {vdd} 668.700n 0 700.100n 0 700.150n {vdd} 731.350n {vdd}
-+ 731.400n 0 762.800n 0 762.850n {vdd} 794.050n {vdd} 794.100n 0 825.500n 0
-+ 825.550n {vdd} 856.750n {vdd} 856.800n 0 888.200n 0 888.250n {vdd} 919.450n {vdd}
-+ 919.500n 0 950.900n 0 950.950n {vdd} 982.150n {vdd} 982.200n 0 1013.600n 0
-+ 1013.650n {vdd} 1044.850n {vdd} 1044.900n 0 )
+* near case: the feedback period is 0.1 ns longer than the reference's, so the lag grows
+* from 0.6 ns in the first cycle to 2.9 ns in the 24th
+vfbn fbn_src 0 pulse(0 {vdd} 10.6n 50p 50p 31.2n 62.6n)
 rfbn fbn_src fbn_in 50
 xbfbn fbn_in 0 0 vdd vdd fbn sky130_fd_sc_hd__buf_2
 xpfdn clk_ref fbn en upn dnn nearn vdd 0 pfd
@@ -64,26 +81,27 @@ ren en_src en 100
 set num_threads=1
 
 * window sweeps, up held on and then dn held on
-dc vwin 0.75 1.35 0.3
+dc vwin $&wlow $&whigh $&wstep
 let iupw = -i(vmc)
-let vhigh = v(vdd)[0]
 alter vup dc = 0
 alter vdn dc = $&vhigh
-dc vwin 0.75 1.35 0.3
+dc vwin $&wlow $&whigh $&wstep
 let idn = i(vmc)
 let iup = dc1.iupw
 let mmv = 200*abs(iup - idn)/(iup + idn)
 let mm = vecmax(mmv)
-let icp = iup[1]*1e6
-let rfilt = 0.28/abs(i(vres)[1])
+let icp = (iup[1] + idn[1])/2*1e6
+let rfilt = vhigh/14/abs(i(vres)[1])
 let icpr = icp*1e-6*rfilt
+let icpr_err = 100*(icpr/(vhigh/14) - 1)
 let leak = abs(i(vcl)[1])*1e9
 let vmid = v(vwin)[1]
 echo "window $&v(vwin) V: up $&iup A, dn $&idn A"
 echo "filter resistor $&rfilt ohm at $&vmid V"
 echo "icp_ua = $&icp"
 echo "mismatch_pct = $&mm"
-echo "icp_r_v = $&icpr"
+echo "icpr_v = $&icpr"
+echo "icpr_error_pct = $&icpr_err"
 echo "leak_na = $&leak"
 
 * locked case, second cycle; fine steps for the pulse width and the charge
@@ -106,15 +124,15 @@ else
   echo "locked case not measured"
 end
 
-* near case, one reference cycle a phase step
-tran 0.1n 1.08u
+* near case, one reference cycle a phase step, and the long pulses
+tran 0.1n 1.52u
 let h = v(vdd)[0]/2
 let tref = 62.5e-9
 let wnear = -1
 let wfar = -1
 let bad = 0
 let k = 3
-while k <= 17
+while k <= 24
   let trise = (k - 1)*tref + 10e-9
   let tend = trise + tref - 0.2e-9
   let wk = -1
@@ -146,5 +164,27 @@ if bad = 0 and wnear > 0 and wfar > wnear
 else
   echo "near threshold not found: last near pulse $&wnear ns, first far pulse $&wfar ns"
 end
+
+* dummy node against vctrl over the last 350 ns of each long pulse
+let doff = 0
+foreach side b m t
+  let offset = v(xcp{$side}.dummy) - v(vc{$side})
+  let upmax = 1
+  let upmin = -1
+  let dnmax = 1
+  let dnmin = -1
+  meas tran upmax max offset from=200n to=550n > /dev/null
+  meas tran upmin min offset from=200n to=550n > /dev/null
+  meas tran dnmax max offset from=850n to=1200n > /dev/null
+  meas tran dnmin min offset from=850n to=1200n > /dev/null
+  echo "window $side: dummy - vctrl $&upmin to $&upmax V with up held, $&dnmin to $&dnmax V with dn held"
+  foreach figure upmax upmin dnmax dnmin
+    if abs($figure) > doff
+      let doff = abs($figure)
+    end
+  end
+end
+let doff_mv = doff*1e3
+echo "dummy_offset_mv = $&doff_mv"
 .endc
 .end

@@ -1,4 +1,12 @@
 * pll_top: crystal reference, ring pll and fabric clock path, leaf blocks wired together
+
+* blocks built on kit cells, which are leaves of their own
+.include pfd.spice
+.include charge_pump.spice
+.include loop_filter.spice
+.include prog_counter.spice
+.include bypass_mux.spice
+
 .subckt pll_top xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
 + sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd vss
 

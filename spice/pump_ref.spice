@@ -1,4 +1,4 @@
-* pump reference: iref = (vdd/2) / (13 filter resistor units), so icp*r tracks vdd only
+* pump reference: iref = (vdd/2) / (14 filter resistor units), so icp*r tracks vdd only
 .subckt pump_ref iref vdd vss
 
 * half-vdd tap
@@ -21,13 +21,13 @@ xmpd dpos dpos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xmpo gate dpos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dominant pole at the gate; the sense node pole sits near 15 mhz
-xcc vdd gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xcc vdd gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mult=6
 
 * current source and output copy, long for matching at unequal drains
-xmps sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xmpout iref gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xmps sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+xmpout iref gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 
-* 13 units of the loop filter resistor
+* 14 units of the loop filter resistor
 xr1 sense s1 vss sky130_fd_pr__res_high_po_1p41 l=29
 xr2 s1 s2 vss sky130_fd_pr__res_high_po_1p41 l=29
 xr3 s2 s3 vss sky130_fd_pr__res_high_po_1p41 l=29
@@ -40,7 +40,8 @@ xr9 s8 s9 vss sky130_fd_pr__res_high_po_1p41 l=29
 xr10 s9 s10 vss sky130_fd_pr__res_high_po_1p41 l=29
 xr11 s10 s11 vss sky130_fd_pr__res_high_po_1p41 l=29
 xr12 s11 s12 vss sky130_fd_pr__res_high_po_1p41 l=29
-xr13 s12 vss vss sky130_fd_pr__res_high_po_1p41 l=29
+xr13 s12 s13 vss sky130_fd_pr__res_high_po_1p41 l=29
+xr14 s13 vss vss sky130_fd_pr__res_high_po_1p41 l=29
 
 * wire loads
 cw1 half vss 5f

@@ -32,7 +32,7 @@ Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. T
 
 ## Testbenches
 
-The counter testbench (benches/counter.sp) drives cnt_clk from a pulse source through a kit inv_4 at 660 MHz when vdd is above 1.85 V (ff) and 420 MHz otherwise, which is 1.2 times half the ring's highest frequency at the corner (1100 MHz at ff, 700 MHz at tt and ss). Four counters run at ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16). For each, the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods within a quarter period. A missing edge counts as an error. counter_errors is the sum and counter_fmax_ok is 1 when it is 0.
+The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 40 cycles after 100 ns. The second run stops the ring (reg_en low) and drives four div2 and prog_counter pairs from a pulse source at 1.2 times that frequency, through kit inv_1 and inv_4 cells. Each div2 feeds one counter, at ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16), with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk. For each counter the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
 
 The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
 
@@ -46,18 +46,21 @@ The script fails unless it finds one burst of the PLL clock at the fabric root f
 
 ## Results
 
-Schematic runs of `signoff sim signoff/pll.toml BENCH --corner C`:
+The kit cells of prog_counter and bypass_mux are simulated from their own layouts' capacitance (signoff/pll.toml lists each as a leaf with its layout, parasitics = "c"), and both blocks are included by the decks and by pll_top.
 
-| Bench | Corner | Figures | Note |
+| Bench | Corner | Figures | Run |
 |---|---|---|---|
-| counter | ss | counter_errors = 0, counter_fmax_ok = 1 | 420 MHz, eight periods checked per M |
-| counter | ff | counter_errors = 0, counter_fmax_ok = 1 | 660 MHz, four periods checked per M |
-| mux | tt | min_pulse_ns = 0.898, edge_ps = 134, skew_ps = 13.0 | first out_buffer sizing (p 54 um, n 27 um) |
-| mux | ss | min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 | present out_buffer |
+| counter | ss | top_ring_mhz = 836.1, div2_test_mhz = 1003.3, no counter figure (time step, see failure log) | `signoff sim signoff/pll.toml counter --corner ss --samples 0`, schematic |
+| counter | ff | top_ring_mhz = 1467.9, div2_test_mhz = 1761.5, counter_errors = 0, counter_fmax_ok = 1 (11.7 minutes of CPU on the shared machine) | `signoff sim signoff/pll.toml counter --corner ff --samples 0`, schematic |
+| mux | ss | min_pulse_ns = 0.888, edge_ps = 116.6, skew_ps = 10.1 (3.4 minutes of CPU on the shared machine) | `signoff sim signoff/pll.toml mux --corner ss --samples 0`, schematic |
+
+Earlier runs with the kit's bare cell netlists (before this change): counter_errors = 0 at ss (420 MHz) and ff (660 MHz), and mux min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 at ss. The counter bench at tt and ss with the present deck, the mux bench at tt and ff, and the mismatch samples of the mux rows have not been run with the extracted kit cells.
 
 A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
 
 ## Failure log
+
+**Counter testbench stalled.** The first version of the new counter testbench drove the test clock from a pulse source whose amplitude was zero during the ring measurement. ngspice stopped that run at 154.5 ns with "timestep too small" on the source's branch (counter, ss, schematic), after the ring frequency had been measured but before the dividers ran. The test clock is now a sine through the two kit inverters, which has no breakpoints.
 
 **Switch requested while the other side was arming.** The first multiplexer testbench raised sel_pll 5 ns before a reference falling edge on which en_ref was still being set (mux, tt, schematic). The PLL side saw en_ref low and enabled, then en_ref came high, and both clocks reached the fabric for one reference period (32 bursts of the PLL clock for 16 switches). The cross-coupling only sees the other side's enable, not its first flop. The fix was the documented rule that sel_pll holds until the switch has finished, and a testbench schedule with four reference periods a pair of switches.
 
@@ -88,4 +91,4 @@ No circuit path accounts for this. The step stayed with an ideal supply and with
 | ss | +0.50 % | +0.016 % | 503.8 and 509.5 MHz |
 | ff | +0.30 % | 0.000 % | 505.9 and 509.9 MHz |
 
-With the fabric buffer stopped the step at 1/80 was -0.002 % (tt). No block was changed. The loop testbench needs a maximum step near 1/80 of the VCO period, or a step fine enough that the fabric edges no longer set it, before its phase error after the switch can be trusted. In the open-loop deck 1/80 took about 1.8 times the CPU time of 1/20. The closed loop has not been run with a finer step, 1/40 has not been tried, and the isolation variants were run at tt only. The mux and bands testbenches were not re-run, since neither bypass_mux, out_buffer nor level_shifter changed.
+With the fabric buffer stopped the step at 1/80 was -0.002 % (tt). No block was changed. The loop testbench needs a maximum step near 1/80 of the VCO period, or a step fine enough that the fabric edges no longer set it, before its phase error after the switch can be trusted. In the open-loop deck 1/80 took about 1.8 times the CPU time of 1/20. The closed loop has not been run with a finer step, 1/40 has not been tried, and the isolation variants were run at tt only. The mux and bands testbenches were not re-run, since neither bypass_mux, out_buffer nor level_shifter changed. An open-loop deck for the same check at a maximum step of 1/50 of the VCO period, with the kit cells from their layouts, was written outside the project but has not been run, so the step with the extracted multiplexer cells is not measured.

@@ -13,13 +13,15 @@ The pump path turns the phase error at the detector into charge on the loop filt
 
 ## Pump reference
 
-The reference current is half of VDD across thirteen units of the loop filter resistor (res_high_po_1p41, l = 29 um, about 7 kOhm each). A divider of two equal res_xhigh_po resistors makes the half-VDD tap, and a five-transistor amplifier with a low-Vt NMOS pair drives the gate of a PMOS source so that the top of the resistor string follows the tap. A second PMOS with the same gate sources the output out of `iref` into the diode of the charge pump. The result is about 10 uA at tt, and the pump multiplies it by three.
+The reference current is half of VDD across thirteen units of the loop filter resistor (res_high_po_1p41, l = 29 um, about 7 kOhm each). A divider of two equal res_xhigh_po resistors makes the half-VDD tap, and a five-transistor amplifier with a low-Vt NMOS pair drives the gate of a PMOS source so that the top of the resistor string follows the tap. A second PMOS with the same gate sources the output out of `iref` into the diode of the charge pump. Both PMOS devices are four 8 × 4 um units, for a match of Icp·R within ±5 % under mismatch. The result is about 10 uA at tt, and the pump multiplies it by three.
 
 Because the filter resistor is one unit of the same string, Icp·R is 3 · (VDD/2) / 13 (0.21 V at 1.8 V) and follows only VDD. Process and temperature move the current but not the product. The amplifier's tail runs from a poly resistor and does not depend on the loop, so the cell has no zero-current state and needs no start-up circuit. A 11 pF MIM capacitor on the PMOS gate sets the dominant pole of the regulation loop well below the pole at the top of the resistor string.
 
 ## Charge pump
 
-The pump steers two always-on sources. A PMOS source of 30 uA and an NMOS sink of 30 uA, both mirrored from `iref` with 2 um long devices, are switched either to `vctrl` or to a dummy node. A unity-gain buffer (low-Vt NMOS pair, low-Vt PMOS load, 60 uA tail, 1.8 pF on its output) holds the dummy node at `vctrl`, so a source that is switched over finds its drain at the same voltage and does not kick charge into the filter. The low-Vt pair keeps the buffer working at the window's bottom (0.75 V) at the cold corner, and the low-Vt load keeps the pair saturated at the window's top (1.35 V) at 1.71 V.
+The pump steers two always-on sources. A PMOS source of 30 uA and an NMOS sink of 30 uA, mirrored from `iref` with 2 um long PMOS devices and 8 × 4 um NMOS units, are switched either to `vctrl` or to a dummy node. A buffer holds the dummy node at `vctrl`, so a source that is switched over finds its drain at the same voltage and does not kick charge into the filter.
+
+The buffer has two stages. The first is a low-Vt NMOS pair with a low-Vt PMOS mirror load and a 60 uA tail (twice Icp). The second is a low-Vt PMOS common-source device that drives the dummy node against an NMOS sink of 60 uA. Its density equals the first stage's diode, so its gate rests at the diode voltage and the buffer has no built-in offset. Because the output stage inverts, the dummy node drives the diode side of the pair and `vctrl` the output side. A 1 pF Miller capacitor with a 1 kOhm nulling resistor compensates the loop, and the dummy node carries only a 0.2 pF capacitor, because a larger load pulls the output pole under the crossover. With UP or DN held on, the output stage sources or sinks the whole Icp while its gate moves by a few tens of mV, and the dummy node stays within 4 mV of `vctrl`. The low-Vt pair keeps the buffer working at the window's bottom at the cold corner, and the low-Vt load keeps the pair saturated at the window's top at 1.71 V.
 
 The switch complements are made inside from `up` and `dn` with kit inverters. On each side the switch to the dummy node moves one gate delay after the switch to `vctrl`, so the `vctrl` switch closes before the dummy switch opens, and a source that floats briefly at turn-off spills into the dummy node rather than into `vctrl`.
 
@@ -39,29 +41,47 @@ With `preset` high, transmission gates connect both `vctrl` and the node between
 
 ## Phase-frequency detector
 
-Two kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1, D tied high) are clocked by `clk_ref` and `fb_clk`. A NAND of their outputs, one kit buffer and an AND with `pump_en` drive both resets. The delay in this path keeps both outputs on for about 0.42 ns at zero phase error (tt), long enough for the pump to switch fully, so the detector has no dead zone. `pump_en` low holds both flops and the `near` logic in reset.
+Two kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1, D tied high) are clocked by `clk_ref` and `fb_clk`. One a21boi_2 gate makes the reset, rstb = NOT(qup AND qdn) AND pump_en, so `pump_en` low holds both flops and the `near` logic in reset. Most of the reset pulse is the flops' own reset-to-Q delay. An NMOS gate capacitor (1 × 0.8 um) on rstb centres the pulse between the limits, since the pulse at ss is 1.9 times the pulse at ff and the limits allow only a factor of 2. Both outputs stay on for about 0.4 ns at zero phase error (tt), long enough for the pump to switch fully, so the detector has no dead zone.
 
-`near` is high when the last UP or DN pulse was shorter than about 2.1 ns (tt). A copy of (UP or DN) goes through a chain of six kit delay buffers (five clkdlybuf4s50_1 and one clkdlybuf4s25_1), with an inverter after each so that rising and falling delays alternate and a 0.4 ns pulse is not swallowed. The rising edge of the delayed copy clocks a flop that samples whether the pulse is still on. A second flop, clocked on the falling edge of `clk_ref`, retimes the result, so `near` never changes close to the rising edge of `clk_ref`, where the logic samples it.
+`near` is high when the last UP or DN pulse was shorter than about 2.2 ns (tt). The NOR of the two flop outputs goes through a chain of five kit delay buffers (three clkdlybuf4s50_1 and two clkdlybuf4s25_1), with an inverter after each so that rising and falling delays alternate and a 0.4 ns pulse is not swallowed. An NMOS gate capacitor (2 × 1 um) after the second inverter trims the chain. The rising edge of the delayed copy clocks a flop that samples whether the pulse is still on. A second flop, clocked on the falling edge of `clk_ref`, retimes the result, so `near` never changes close to the rising edge of `clk_ref`, where the logic samples it.
+
+The detector's kit cells are simulated from their own layouts' extracted capacitance (signoff/pll.toml lists each kit cell as a leaf with its layout). The kit's netlists carry no junction areas, and without the layout capacitance the reset pulse and the near delay read 26 to 32 % short (pump bench at tt, old detector).
 
 The kit's dlygate4sd cells were not used. Their high-Vt PMOS fails the model's parameter check at 125 °C in the ss corner, which aborts the run.
 
 ## Results
 
-Pump bench, schematic. The bench drives the detector from kit buffers and holds `vctrl` with a source. It measures the DC currents of one pump with UP and then DN held on at 0.75, 1.05 and 1.35 V, the leakage with `pump_en` low, the pulse width and net charge per cycle at zero phase error, and the UP pulse width at which `near` falls, from phase steps of 0.2 ns (so `near_delay_ns` is known to about 0.1 ns).
+Pump bench, schematic, with the kit cells from their layouts' capacitance. The bench drives the detector from kit buffers and holds `vctrl` with a source. Every window voltage is a fraction of the corner's vdd: 5/12, 7/12 and 9/12 (0.75, 1.05 and 1.35 V at 1.8 V). The bench measures:
+
+| Figure | Definition |
+|---|---|
+| icp_ua | mean of the UP and DN currents at mid-window, one pump with UP and then DN held on |
+| mismatch_pct | largest UP/DN difference over their mean at the three window voltages |
+| icpr_v | icp_ua times the filter resistor (one res_high_po_1p41 unit, l = 29 um, with 3/26 of vdd across it at mid-window) |
+| icpr_error_pct | icpr_v against its design value of 3/26 of vdd |
+| leak_na | current into `vctrl` with `pump_en` low |
+| pfd_reset_ps | mean of the UP and DN pulse widths at zero phase error, 10 ps steps |
+| spur_charge_fc | net charge into `vctrl` over one reference period in lock |
+| near_delay_ns | the UP pulse width at which `near` falls, from a feedback clock whose lag grows by 0.1 ns a cycle from 0.8 to 2.9 ns |
+| dummy_offset_mv | largest difference of the dummy node and `vctrl` over the last 350 ns of a 450 ns UP pulse and a 450 ns DN pulse, at the three window voltages |
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| icp_ua | 30.1 | 24.1 | 37.7 | |
-| mismatch_pct | 1.18 | 1.91 | 1.07 | at most 5 |
-| icp_r_v | 0.209 | 0.200 | 0.219 | within ±5 % of tt |
-| leak_na | 0.0003 | 0.0094 | 0.0002 | |
-| pfd_reset_ps | 422 | 583 | 313 | 300 to 600 |
-| spur_charge_fc | −0.53 | −0.28 | −0.78 | |
-| near_delay_ns | 2.14 | 2.89 | 1.61 | 1.5 to 3 |
+| icp_ua | 30.05 | 23.93 | 37.74 | |
+| mismatch_pct | 1.18 | 2.08 | 1.29 | at most 5 |
+| icpr_v | 30.05R | 0.1992 | 0.2195 | |
+| icpr_error_pct | +0.65 | +0.96 | +0.66 | ±5 |
+| leak_na | 0.0003 | 0.0095 | 0.0003 | |
+| pfd_reset_ps | 417.4 | 589.4 | 302.5 | 300 to 600 |
+| spur_charge_fc | −1.00 | −0.83 | −1.11 | |
+| near_delay_ns | 2.14 | 2.86 | 1.62 | 1.5 to 3 |
+| dummy_offset_mv | 3.17 | 3.75 | 2.94 | at most 5 |
 
-The figures come from `signoff sim signoff/pll.toml pump` at each corner with the pump at three units (schematic). Icp·R moves by −4.3 % at ss and +4.7 % at ff, which is the ±5 % of the supply. The filter resistor measured in the same bench is 6.96 kOhm at tt and 8.32 kOhm at ss. The first cut's four units gave 40.0, 32.0 and 50.1 uA and Icp·R of 0.278, 0.266 and 0.291 V.
+The figures come from `signoff sim signoff/pll.toml pump --corner C --samples 0` (schematic). The run took 8.3, 9.5 and 9.9 minutes of CPU at tt, ss and ff with up to seven simulations sharing the machine, which reads up to three times high. The same tt run of the bench before this change took 3.2 minutes with the kit's bare cell netlists and 4.3 minutes with the cells' layout capacitance, so the extracted cells cost about a third more; the rest of the rise comes from the longer near case and the three long-pulse pumps. Icp·R follows 3/26 of vdd within 1 %, so it moves by −4.3 % at ss and +4.7 % at ff with the supply alone. The reset pulse sits 1.8 % under its upper limit at ss and 0.8 % over its lower limit at ff. The limits allow a factor of 2.0 between the corners and the kit cells give 1.95, so no trim leaves more margin at both ends.
 
-A DC run of the same window sweep with device mismatch at tt (8 fixed seeds, outside the bench, with the first cut's four units and without mult on the mirror devices) gave a mismatch of 1.4 % to 4.8 % and Icp·R of 0.270 to 0.297 V. It has not been repeated with three units. The mismatch stays under 5 % with little margin, and Icp·R spreads beyond ±5 % because the offset of the reference amplifier and the match of the reference string to the separate filter resistor add to the supply's share. The bench has not been run with `--samples`.
+With UP held on for 450 ns the dummy node sits 2 to 3.5 mV under `vctrl`, and with DN held 2.5 to 3.8 mV over it, at every corner. The step at the start of a held pulse is not in the figure: at the start of a DN pulse the dummy node swings by up to ±0.16 V at ss and ±0.27 V at ff and settles within 40 ns (trial runs of the pump alone with the same buffer, schematic).
+
+Mismatch of Icp·R was checked with the DC part of the bench alone (the window sweeps and the filter resistor, a copy outside the project) at tt with 8 fixed-seed samples, `signoff sim ... --samples 8 -j 1`. With 8 × 2 um PMOS devices (m = 2) in the reference's output copy and 4 × 2 um NMOS mirror units in the pump it gave icpr_error_pct of −2.2 % to +5.4 % (sigma 2.6 %), one sample over the ±5 % row. With the same W/L on four times the area (8 × 4 um PMOS with m = 4, 8 × 4 um NMOS units) it gave −1.4 % to +2.8 % (sigma 1.7 %) and a UP/DN mismatch of 0.7 % to 2.8 %. The pump bench itself has not been run with samples, so the row pump_icpr_mismatch stands on that copy until the sign-off runs it. The nominal DC figures with the larger devices are 30.06, 23.92 and 37.76 uA, mismatch 1.38, 2.05 and 1.02 %, and icpr_error_pct +0.70, +0.92 and +0.69 % at tt, ss and ff (the same copy), and the held-pulse dummy offset stays at 3.1, 3.9 and 2.9 mV (trial run of the pump alone). The table above predates the larger devices.
 
 ## Design failures
 
@@ -76,3 +96,11 @@ A DC run of the same window sweep with device mismatch at tt (8 fixed seeds, out
 **Preset level and settling.** A first divider of 1 kOhm with a narrow head switch gave 1.00 V instead of 1.05 V at tt and reached only 0.95 V 1 us after `preset` rose (transient of loop_filter alone, tt, schematic). The divider units were shortened to 0.6 kOhm, the top units made slightly shorter than the bottom units to make up for the head switch, and the switches widened.
 
 **near delay close to its upper limit at ss.** With six clkdlybuf4s50_1 cells in the chain, `near` changed at a pulse width of 2.97 ns at ss, 2.28 ns at tt and 1.66 ns at ff (pump bench, schematic), which left no margin under 3 ns at ss. The last cell was changed to a clkdlybuf4s25_1, which gave 2.13 ns at tt.
+
+**Detector delays with the kit cells' layout capacitance.** With each kit cell simulated from its own layout (capacitance only), the detector of the first cut (NAND2, buf_1 and AND2 in the reset path, six delay cells in the near chain) gave a reset pulse of 616 ps at tt and a near delay of 2.88 ns at tt and 3.75 ns at ss, against 422 ps and 2.14 ns from the kit's bare netlists (pump bench and a detector-only copy of it, schematic). The reset path was shortened in three steps, each run at ss on the detector-only copy: without the buf_1, 733 ps; one a21boi_1 in place of the NAND2 and AND2, 620 ps; an a21boi_2, 544 ps but 280 ps at ff. The ss-to-ff ratio of 1.95 left a window of a few percent, and an NMOS gate capacitor on rstb (1 × 0.8 um) put the pulse at 589 ps at ss and 302 ps at ff. The near chain lost one clkdlybuf4s50_1 and two inverters, a second delay cell became a clkdlybuf4s25_1, and a 2 × 1 um gate capacitor trims the rest.
+
+**Dummy node 90 to 107 mV off with a held pulse.** The single-stage buffer with a 60 uA tail (twice Icp) kept the dummy node away from the rails, but a held UP or DN left it 76 to 90 mV under or 75 to 107 mV over `vctrl` at ss (pump bench, schematic), because the pair must unbalance by half its tail to source or sink Icp. A second stage (low-Vt PMOS common source against a 60 uA sink) with a Miller capacitor brought the held offset under 4 mV. With a 5 pF Miller capacitor and the old 1.8 pF on the dummy node, the buffer rang for 100 ns after each change of load (trial run of the pump alone, ss, schematic). A 1 pF Miller capacitor, a 1 kOhm nulling resistor and 0.2 pF on the dummy node settle it within 40 ns.
+
+**Near delay resolved to 0.2 ns.** The first near case stepped the feedback lag by 0.2 ns, which put the printed threshold up to 0.1 ns from the real one, too coarse for a delay that sits within 10 % of both limits. The bench now uses a feedback period 0.1 ns longer than the reference's.
+
+**Icp·R over ±5 % under mismatch.** With 8 × 2 um PMOS devices in the reference's output copy and 4 × 2 um NMOS mirror units, one of 8 mismatch samples at tt gave +5.4 % (DC copy of the pump bench, schematic). The current mirrors set the spread, not the resistors: Icp varied by 2.4 % (sigma) and Icp·R by 2.6 %. The mirror devices were given four times the area at the same W/L, which gave −1.4 % to +2.8 %.
