@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 
 * filter resistor alone, as sized in loop_filter, at mid-window with the design icp*r across it
 vrmid rbot 0 {vdd*7/12}
-vres rtop rbot {vdd*3/26}
+vres rtop rbot {vdd/14}
 xres rtop rbot 0 sky130_fd_pr__res_high_po_1p41 l=29
 
 * dc: up held on, then dn held on, in one pump so that both see the same iref

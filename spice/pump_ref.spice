@@ -1,9 +1,10 @@
 * pump reference: iref = (vdd/2) / (14 filter resistor units), so icp*r tracks vdd only
 .subckt pump_ref iref vdd vss
 
-* half-vdd tap
-xdiv1 vdd half vss sky130_fd_pr__res_xhigh_po_0p35 l=50
-xdiv2 half vss vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+* half-vdd tap, about 10 ua
+* high_po, because the voltage terms of the xhigh_po model overflow in the whole loop's operating point at ss
+xdiv1 vdd half vss sky130_fd_pr__res_high_po_0p35 l=100
+xdiv2 half vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * tap filter, keeps divider noise out of the pump current
 xchalf half vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
