@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 COSIM_TOPS := xo_release
 VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
-BENCHES := xo_rn xo_start comparator bands regulator pump counter mux loop
+BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset loop
 
 .PHONY: all rtl test signoff tt plots clean loop-long
 

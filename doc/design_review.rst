@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner. A second reading of the plan and the
 specification added cases R2-1 to R2-4. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. A test marked pending
-is not built yet and stands in ``signoff/pending``.
+is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
+12 and R2-1 to R2-4 are covered by the benches named below; 5 awaits the
+drawn ring for its extracted half.
 
 .. list-table::
    :header-rows: 1
@@ -23,29 +25,29 @@ is not built yet and stands in ``signoff/pending``.
      - C2 about 3 pF, C1 about 250 pF, R about 7 kOhm, regulator
        bandwidth of 20 MHz or more.
      - ``regulator`` bench (row regulator_bandwidth); ``model`` bench
-       (pm_deg, bw_mhz at every corner and N) pending.
+       (pm_deg, bw_mhz at every corner and N).
    * - 2
      - A constant-gm pump current makes Icp·R follow absolute
        temperature, a 1.8:1 spread against a 2.2:1 bandwidth window.
      - blocks bandwidth
      - Pump current from a fixed fraction of VDD across a res_high_po
        resistor, the filter resistor's type.
-     - ``pump`` bench (icp_r_v at each corner); model bandwidth rows and
-       the pump mirror fault pending.
+     - ``pump`` bench (rows pump_icpr, pump_icpr_mismatch); ``model``
+       bandwidth rows; the pump mirror fault (tests/faults/pump_up_mirror.patch).
    * - 3
      - A standard PMOS ring sits near threshold at mid-window, so its gain
        is 8 to 17 per volt and bandwidth, margin and jitter fail.
      - blocks bandwidth, jitter
      - Low-Vt ring devices.
-     - ``bands`` bench (rows ring_gain_low, ring_gain_high); model rows
-       pending.
+     - ``bands`` bench (rows ring_gain_low, ring_gain_high, the high one
+       unmet); ``model`` bench rows.
    * - 4
      - Standard NMOS input pairs in the OTA and the pump's buffer need
        0.77 to 0.80 V at the cold corners, above the window's bottom.
      - degrades margin
      - Low-Vt NMOS input pairs.
      - ``regulator`` bench tracking error and ``pump`` bench mismatch at
-       0.75 V; crossing runs pending.
+       the window bottom; crossing runs partly done (doc/notes/crossings.md).
    * - 5
      - Bands judged at the window's ends let the lock point sit 34 % above
        mid-window at ss, and extraction narrows the span.
@@ -55,22 +57,23 @@ is not built yet and stands in ``signoff/pending``.
        steps of 21 % or less at tt. Out of reach is decided by a failed
        lock after a second search.
      - ``bands`` bench (rows band_mid_fast, band_mid_slow, band_mid_span,
-       band_mid_step, band_tuning); unreachable-ratio logic case pending.
+       band_mid_step, band_tuning); ``logic`` bench unreachable-ratio case.
    * - 6
      - A stopped crystal never reaches HOLD, since the sequencer runs on
        clk_ref, and the last DN pulse drains vctrl.
      - blocks loss_of_reference
      - Monitor on fb_clk that samples a toggle of clk_ref and clears
        pump_en and resets the PFD directly.
-     - Pending: logic bench missing-crystal case and the
-       loss-of-reference fault.
+     - ``logic`` bench missing-crystal cases (row loss_of_reference) and
+       the loss-of-reference fault (tests/faults/lor_sample_count.patch).
    * - 7
      - A ratio write during SEARCH or CLOSE left the sequencer in CLOSE
        for good.
      - blocks logic_bench
      - Shadow ratio loaded on entry to SEARCH, writes return through
        bypass, CLOSE times out to one more search and then cal_fail.
-     - Pending: logic bench cases.
+     - ``logic`` bench: a ratio write in every state and the unreachable
+       ratio.
    * - 8
      - A tenfold step of the crystal amplifier's bias at release collapses
        the drain and gives clk_ref runts and dropouts.
@@ -83,7 +86,7 @@ is not built yet and stands in ``signoff/pending``.
        status.
      - degrades margin
      - Registers on reg_clk, DETUNE timeout sets xo_fail.
-     - Pending: logic bench case with no crystal from reset.
+     - ``logic`` bench case with no crystal from reset (xo_fail).
    * - 10
      - At 530 MHz AND, OR and buffer cells and the enable flops' delay
        shorten fabric pulses below 0.80 ns at ss.
@@ -118,14 +121,14 @@ is not built yet and stands in ``signoff/pending``.
      - blocks loss_of_reference
      - Loss detection armed in every state after DETUNE, timed from
        cnt_clk or reg_clk outside lock.
-     - Pending: logic bench removes the crystal in each state.
+     - ``logic`` bench removes the crystal in each state.
    * - R2-3
      - Leaving HOLD for SEARCH keeps the fabric on the ring, which then
        sees trial bands up to 650 MHz.
      - blocks bypass_switch
      - On leaving HOLD, wait for good reference cycles, clear sel_pll and
        see the multiplexer on the crystal before any band change.
-     - Pending: logic bench asserts that order.
+     - ``logic`` bench asserts that order.
    * - R2-4
      - Lock lost with the reference present is ignored, and temperature
        drift can push the control out of its window.
@@ -133,8 +136,7 @@ is not built yet and stands in ``signoff/pending``.
      - Clear locked after a run of cycles without near, return to bypass
        and search again. A row that a band chosen at one temperature
        extreme still reaches its frequency at the other.
-     - Pending: logic bench case and the drift row on the ``bands``
-       bench.
+     - ``logic`` bench relock case and the ``bands`` row band_drift.
 
 Review of the first loop
 ------------------------
@@ -157,102 +159,109 @@ built yet and stands in ``signoff/pending``.
      - The loop run ends on the R·C1 tail of 1.75 us: 303 ps at tt,
        1398 ps at ss and 235 ps at ff against 250 ps.
      - blocks loop_lock_typical, loop_lock
-     - C1 of 109 pF puts the zero at 210 kHz (0.76 us). The filter starts
-       at a lock voltage calibrated in the run itself, and the run lasts
-       70 reference cycles. 184 ps at tt and 163 ps at ss.
-     - ``loop`` bench at every corner (rows loop_lock_typical,
-       loop_lock).
+     - Zero at 210 kHz (C1 109 pF), a start calibrated in the run's own
+       deck, and a run that lasts 1.5 us and 16 reference cycles past the
+       switch to the PLL.
+     - ``loop`` bench at tt, ss and ff (rows loop_lock_typical, loop_lock).
    * - L2
      - The whole transistor loop took 17, 16 and 24.5 CPU minutes at tt,
        ss and ff, so the two-run form does not apply.
      - blocks loop_lock (wrong run form)
-     - The whole transistor run is the sign-off run. On this machine it
-       takes 42 and 39 CPU minutes at tt and ss and about 100 at ff, over
-       its 85-minute limit, so the two-run form at ff is pending.
+     - The whole transistor run is the sign-off run at tt and ss. At ff it
+       took over 30 CPU minutes (doc/notes/loop.md), so ff uses the two-run
+       form. ``make loop-long`` runs the whole deck for 10 us at any corner.
      - ``loop`` bench prints cpu_min, its ngspice CPU time.
    * - L3
      - With Icp·R of 0.278 V the crossover reaches 1.17 to 1.18 MHz at
        N = 24.
      - blocks bandwidth
-     - Icp·R of 0.21 V (three pump units), zero at 210 kHz, C2 pole near
-       8.1 MHz. A hand calculation gives 0.61 to 0.93 MHz with 60 deg
-       over ring gains of 1.12 to 1.76 per volt.
-     - Pending: ``model`` bench bw_mhz and pm_deg at every corner and N.
+     - The ring of the band plan has a gain of 2.0 to 3.1 per volt at its
+       lock points, so Icp·R is vdd/14 (0.129 V at tt), with the zero at
+       210 kHz and C2 of 1.46 pF.
+     - ``model`` bench bw_mhz and pm_deg at every corner and N.
    * - L4
      - Mismatch adds −3 to +7 % to the Icp·R spread of the corners.
      - degrades margin
-     - Pending: a mismatch row on Icp·R and a narrower ring gain spread.
-     - Pending: ``pump`` bench with 8 samples, ``model`` bench.
+     - Larger pump mirrors (−1.4 to +2.75 % in a DC copy of the pump
+       bench); the budget in doc/notes/model.md.
+     - ``pump`` bench rows pump_icpr and pump_icpr_mismatch (8 samples);
+       ``model`` bench.
    * - L5
      - The loop run's start came from tt constants and a stale band table,
        16 mV off at ss.
      - blocks loop_lock
-     - The run scans the bands and three control voltages open loop, and
-       the filter's preset pulse, in its own decks at its corner. No
-       figure is typed in.
+     - The model fit at the corner chooses the band, and the run itself
+       steps the ring through three control voltages with the pump held
+       off and solves for 512 MHz. No figure is typed in.
      - ``loop`` bench at ss; ``tests/test_calibration.py``.
    * - L6
      - Switching the fabric to the PLL moved the ring by 0.39, 0.54 and
        0.36 % at tt, ss and ff.
      - blocks loop_lock
-     - Traced to the loop run's time step, not a circuit path: the fabric
-       edges cut the step, and the trapezoidal rule runs the ring slow by
-       an amount that grows with the step squared. The run holds its step
-       at 1/30 of the VCO period with trtol 50 (0.01 % step open loop at
-       tt).
-     - Open-loop runs in the clock path notes; ``loop`` bench. The project
-       row on the ring's frequency step is pending.
+     - The loop run holds its step at 1/30 of the VCO period with trtol
+       50. The run measures the ring's frequency at a given control
+       voltage across the switch.
+     - ``loop`` bench row switch_step (0.12 % at most) at every corner.
    * - L7
      - A model compared over ten cycles cannot see a wrong zero.
      - blocks model_agreement
-     - Pending: compare over the whole settling, with a known-answer test
-       that a halved C1 fails.
-     - Pending: ``loop`` bench agree_pct and its tests.
+     - The comparison covers the whole settling (3·R·C1 or more). A pure
+       phase step still hides a wrong C1 (13.5 %), so the run starts 10 mV
+       above its lock voltage as well.
+     - ``loop`` bench agree_pct; ``tests/test_agreement.py`` (C1 halved and
+       Icp·R raised by a quarter exceed 20 % after the frequency step; the
+       pure phase step cases stay as known misses).
    * - L8
      - Kit cells without junction areas understate the PFD's reset pulse
        (860 ps at ss with the cells' own layout capacitance).
      - blocks a project row
-     - Pending: kit cells simulated from their layouts' capacitance.
-     - Pending: ``pump`` bench at ss.
+     - Every kit cell inside a block is a leaf simulated from its layout's
+       capacitance, and the PFD reset is one a21boi gate with a trim.
+     - ``pump`` bench rows pfd_reset and pfd_near_delay at every corner.
    * - L9
      - No extraction margin in the ring (479 MHz at mid-window at ss).
      - blocks band rows once drawn
-     - Pending: wire loads from a floorplan sketch, rows with the
-       extraction ratio.
-     - Pending: ``bands`` bench.
+     - Wire loads from a floorplan sketch (doc/notes/ring.md), an expected
+       extracted-to-schematic ratio of 0.93 and rows at ss with that ratio
+       plus 10 %.
+     - ``bands`` bench rows band_high_margin and band_mid_fast_margin.
    * - L10
      - The preset follows VDD while the band rows use an absolute window.
      - blocks lock at ss through the search
-     - Pending: preset and window defined alike.
-     - Pending: ``bands`` bench at the preset level, logic bench search.
+     - The window is 5/12 to 9/12 of VDD and the preset 7/12, in every
+       bench and the model.
+     - ``bands`` bench at every corner; ``logic`` bench search.
    * - L11
      - A clock that stops after its last edge passes the period
        measurement.
      - hides a failure
-     - Pending: count the open interval after the last edge.
-     - Pending: tests of the measurement code.
+     - The longest period counts the open interval to the end of the data.
+     - ``tests/test_edges.py``, ``tests/test_post_xo_start.py``; ``loop``
+       row fabric_period. The mux bench's measurement is pending.
    * - L12
      - The crystal amplifier's load mirror runs 13.4:1 and 8.9:1, not 8:1.
      - degrades margin
-     - Pending: longer mirror devices or a replica.
-     - Pending: ``xo_rn`` with the amplifier's currents.
+     - Mirror devices 2 um long; xo_rn prints the amplifier's currents.
+     - ``xo_rn`` rows xo_current_steady and xo_current_boost.
    * - L13
      - The pump's dummy buffer tail of 20 uA is half of Icp.
      - degrades margin
-     - Buffer tail of 60 uA, twice the 30 uA pump current.
-     - ``pump`` bench (mismatch row); a long-pulse case is pending.
+     - Two-stage dummy buffer with a tail of three times Icp.
+     - ``pump`` bench row pump_dummy (long UP and DN pulses).
    * - L14
      - Multiplied kit devices without mult draw one unit's mismatch.
      - mismatch rows read pessimistic
-     - mult with m in charge_pump and loop_filter; the other blocks are
-       pending.
+     - mult with every m on kit devices in every block.
      - Mismatch rows.
    * - L15
      - Benches that do not load a block with its next stage or run the
        dividers at 1.2 times the corner's top frequency.
      - degrades margin
-     - Pending.
-     - Pending: those benches.
+     - The comparator and xo_start benches drive clk_ref's fan-out, the
+       regulator's load follows the corner, and the counter and div2 run
+       at 1.2 times the corner's top band.
+     - ``comparator``, ``xo_start``, ``regulator``, ``counter`` and
+       ``bands`` benches.
    * - L16
      - Pending rows written for a timed-out ff run fail the sign-off on an
        idle machine.

@@ -76,7 +76,7 @@ The first three trials are a binary search: a count below 8M moves to the faster
 
 The counter is cleared asynchronously while the sequencer holds `count_run` low, so a stopped ring reads zero and sends the search to the fastest band, where CLOSE then times out.
 
-With the band override enabled (control bit 1), SEARCH lasts one cycle, takes the override band and goes straight to CLOSE.
+With the band override enabled (control bit 1), the ring runs in the override band from REGULATOR on, as soon as the synchronised register reaches the sequencer, and SEARCH lasts one cycle and goes straight to CLOSE. The transistor loop run relies on this to calibrate the ring in the band it locks in.
 
 ## Lock and relock
 
@@ -113,7 +113,7 @@ A write to address 0 is signalled to the sequencer by a toggle, so every ratio w
 
 `benches/ctrl_pll.sv` wraps `pll_ctrl` for the transistor loop run. It has one input vector `pins_in` ({por_n, clk_ref, near, fb_clk, cnt_clk, band_p[2:0]}) and one output vector `pins_out` ({boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, locked, ref_lost}), most significant bit first. `reg_clk` is `clk_ref`, so the deck needs no extra clock. After `por_n` rises, the wrapper writes ratio 15, the band on `band_p` into the band override and the override enable, on the falling edges of `clk_ref` 3, 4 and 5. `benches/ctrl_pll.spice` holds the subcircuit `ctrl_pll` around it, with the same bridges, delays, output buffers and rules as `ctrl_loop` below.
 
-The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 512 releases on the first pulse instead of the 512th (the release count register resets to 512 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 8 instead of 16, which leaves the run's calibration half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
+The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 512 releases on the first pulse instead of the 512th (the release count register resets to 512 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 12 instead of 16, which leaves the override band time to reach the ring and the run's calibration about half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
 
 | Rising edge of clk_ref after por_n | Event |
 |---|---|

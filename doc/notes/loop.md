@@ -66,10 +66,6 @@ The model run for agree_pct (model.step_response) starts at the fit's own lock v
 
 scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt into doc/plots/lock_tt.png. `make loop-long CORNER=ff` runs the whole deck to 10 us at any corner, outside the sign-off.
 
-## Development bench
-
-benches/dev/loop_behavioural.sp runs pll_top with behavioural stand-ins of every leaf block (benches/dev/blocks_behavioural.spice) and fixed control ramps in place of the logic. It checks the loop's dynamics, the wiring and the measurement, and is never a sign-off bench. With the ring at 512 MHz mid-window and gain 1.1 /V, a 5.6 ns start error settles below 250 ps within 2.5 us of pump_en, with an overshoot of 0.48 ns that decays with the filter's zero time constant R C1 (1.75 us). A 31 mV start offset of the filter leaves a frequency error whose phase-error tail reaches 9 ns and decays with the same time constant.
-
 ## Design failures
 
 Crystal start. Holding both motional nodes with .ic gave no arm current at t = 0 (the current ran from one held node to the other, not through lm), so the crystal started from rest. Holding xi and the far end of lm apart by rm times the current fixed it (scratch run of xo_core, bias, xo_comparator and the crystal at tt).
