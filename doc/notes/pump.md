@@ -83,6 +83,10 @@ With UP held on for 450 ns the dummy node sits 2 to 3.5 mV under `vctrl`, and wi
 
 Mismatch of Icp·R was checked with the DC part of the bench alone (the window sweeps and the filter resistor, a copy outside the project) at tt with 8 fixed-seed samples, `signoff sim ... --samples 8 -j 1`. With 8 × 2 um PMOS devices (m = 2) in the reference's output copy and 4 × 2 um NMOS mirror units in the pump it gave icpr_error_pct of −2.2 % to +5.4 % (sigma 2.6 %), one sample over the ±5 % row. With the same W/L on four times the area (8 × 4 um PMOS with m = 4, 8 × 4 um NMOS units) it gave −1.4 % to +2.8 % (sigma 1.7 %) and a UP/DN mismatch of 0.7 % to 2.8 %. The pump bench itself has not been run with samples, so the row pump_icpr_mismatch stands on that copy until the sign-off runs it. The nominal DC figures with the larger devices are 30.06, 23.92 and 37.76 uA, mismatch 1.38, 2.05 and 1.02 %, and icpr_error_pct +0.70, +0.92 and +0.69 % at tt, ss and ff (the same copy), and the held-pulse dummy offset stays at 3.1, 3.9 and 2.9 mV (trial run of the pump alone). The table above predates the larger devices.
 
+## Pump current for the ring's gain
+
+The ring of the band plan has a gain of 2.0 to 3.1 per volt at its lock points (model bench, schematic), against the 1.2 to 1.8 that the 30 µA pump was sized for, and with 30 µA the model put the crossover at 1.10 to 1.50 MHz, over the 1.1 MHz row (doc/notes/model.md). The pump now steers two reference units and the reference divides VDD/2 over fourteen filter-resistor units, so Icp·R is vdd/14 (0.129 V at 1.8 V) and still a resistor ratio. The NMOS mirror keeps its 8 × 4 µm units and the dummy buffer's tail of six units is now three times Icp. The pump bench at tt (`signoff sim signoff/pll.toml pump --corner tt --samples 0`, commit 38ca511, schematic) gave icp_ua 18.65, mismatch_pct 1.56, icpr_v 0.1297 (+0.89 % against vdd/14), dummy_offset_mv 2.22 and spur_charge_fc −0.55; the detector's figures did not move. The table above is from the 30 µA pump. The pump reference's half-VDD divider moved from res_xhigh_po to res_high_po (about 10 µA), because the voltage terms of the res_xhigh_po model overflowed ("out of range for ^") in the operating-point search of the whole loop at ss (model bench, ss).
+
 ## Design failures
 
 **Pump reference output device too small.** With a 4 × 4 um PMOS source the amplifier's output sat at 0.27 V and the top of the resistor string reached only 0.79 V instead of 0.90 V, so the current was 14 % low. The run was a DC operating point of pump_ref with charge_pump at tt (schematic). Two 8 × 2 um devices in parallel for each of the source and the output fixed it (0.889 V against a 0.902 V tap).
