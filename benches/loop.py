@@ -40,9 +40,10 @@ CAL_PERIODS = 8
 CAL_OFFSETS = (-0.04, 0.0, 0.04)
 FORCE_OHM = 10.0
 
-# the filter starts this far above the lock voltage, a frequency step besides the counter's phase step,
-# so that the comparison with the model sees the integral path (a pure phase step hides a wrong C1)
-START_OFFSET = 0.010
+# the filter starts this far from the lock voltage, a frequency step besides the counter's phase step,
+# so that the comparison with the model sees the integral path (a pure phase step hides a wrong C1);
+# below it, because the ring then runs slow and the counter's late first edge only grows
+START_OFFSET = -0.010
 
 # after the switch to the PLL: at least 1.5 us and 16 reference cycles, and one cycle of margin
 AFTER_SWITCH = max(1.5e-6, 16 * T_REF) + T_REF

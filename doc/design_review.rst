@@ -207,7 +207,7 @@ built yet and stands in ``signoff/pending``.
      - blocks model_agreement
      - The comparison covers the whole settling (3·R·C1 or more). A pure
        phase step still hides a wrong C1 (13.5 %), so the run starts 10 mV
-       above its lock voltage as well.
+       from its lock voltage as well (10 mV below it).
      - ``loop`` bench agree_pct; ``tests/test_agreement.py`` (C1 halved and
        Icp·R raised by a quarter exceed 20 % after the frequency step; the
        pure phase step cases stay as known misses).

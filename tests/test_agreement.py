@@ -90,10 +90,11 @@ def test_wrong_filter_or_gain_fails_twenty_percent(scale):
     assert agree_pct(t_wrong, wrong, t, nominal, STEP, 0.0, WINDOW, min_window_s=WINDOW) > 20
 
 
+@pytest.mark.parametrize("offset", [0.01, -0.01])
 @pytest.mark.parametrize("scale", [{"c1": C1 / 2}, {"icp": ICP * 1.25}])
-def test_wrong_loop_after_a_frequency_step_fails_twenty_percent(scale):
-    t, nominal = second_order(STEP, offset=0.01)
-    t_wrong, wrong = second_order(STEP, offset=0.01, **scale)
+def test_wrong_loop_after_a_frequency_step_fails_twenty_percent(scale, offset):
+    t, nominal = second_order(STEP, offset=offset)
+    t_wrong, wrong = second_order(STEP, offset=offset, **scale)
     assert agree_pct(t, nominal, t_wrong, wrong, STEP, 0.0, WINDOW, min_window_s=WINDOW) > 20
     assert agree_pct(t_wrong, wrong, t, nominal, STEP, 0.0, WINDOW, min_window_s=WINDOW) > 20
 
