@@ -24,39 +24,39 @@ then switched to the PLL by a glitch-free multiplexer.
                       clk_vco, clk_ref ─► bypass_mux (sel_pll, gate) ─► out_buffer ─► clk_fabric
 ```
 
-N = 2M, and ratio[3:0] carries M − 1.
+N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences the start-up, searches the band, closes the loop, switches the fabric and watches the reference; doc/notes/logic.md is its reference.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C) and the two extremes, all from the schematic. No figure comes from the model or an extracted layout yet. The crystal, band, regulator, counter and multiplexer figures come from the `signoff run signoff/pll.toml` of commit 7053ae3, and those blocks and benches have not changed since. The pump figures come from `signoff sim signoff/pll.toml pump` and the loop figures from `signoff sim signoff/pll.toml loop` at each corner, with the pump, filter and loop bench of commit d47fe70.
-doc/datasheet.md gives every measured figure, and signoff/pending lists what is not built or not met.
+Every figure below is from ngspice on the schematic (kit cells from their own layouts' capacitance, estimated wire loads elsewhere) or from the SystemVerilog model with gains fitted on the schematic at that corner, as marked. No figure is extracted yet. The runs are `signoff sim signoff/pll.toml BENCH --corner C` of the bench's own commit, named in doc/datasheet.md, with other simulations sharing the machine. doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met.
 
-| Row (bench) | tt | ss | ff | Limit | Status |
+| Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
-| Negative resistance, steady (xo_rn) | 423 Ω | 338 Ω | 513 Ω | ≥ 180 Ω | met |
-| Negative resistance, boosted (xo_rn) | 747 Ω | 735 Ω | 678 Ω | ≥ 350 Ω | met |
-| Growth ratio with detuning (xo_rn) | 1.90 | 2.42 | 1.37 | ≥ 2, stretch | unmet at tt and ff |
-| Release from a 1 µs supply ramp (xo_start) | 306 µs | 316 µs | 347 µs | ≤ 1000 µs | met |
-| Comparator threshold (comparator) | 70 mV | 60 mV | 90 mV | 50 to 100 mV | met |
-| Slowest band at 0.75 V (bands) | 102 MHz | 86 MHz | 141 MHz | ≤ 370 MHz | met |
-| Fastest band at 1.35 V (bands) | 785 MHz | 634 MHz | 989 MHz | ≥ 530 MHz | met |
-| Band overlap (bands) | 80.3 % | 77.2 % | 78.9 % | ≥ 10 % | met |
-| Ring gain at mid-window (bands) | 1.23 to 1.74 /V | 1.20 to 1.79 /V | 1.20 to 1.67 /V | 0.8 to 1.2 /V | unmet |
-| Regulator bandwidth (regulator) | 121 MHz | 69 MHz | 196 MHz | ≥ 20 MHz | met |
-| Regulator dropout (regulator) | 0.236 V | 0.316 V | 0.256 V | ≤ 0.3 V | unmet at ss |
-| Pump current and mismatch (pump) | 30.1 µA, 1.2 % | 24.1 µA, 1.9 % | 37.7 µA, 1.1 % | mismatch ≤ 5 % | met |
-| Icp·R (pump) | 0.209 V | 0.200 V | 0.219 V | ±5 % | met |
-| Counter errors, M = 4 to 16 (counter) | 0 | 0 | 0 | 0 | met |
-| Shortest fabric pulse, 16 phases both ways (mux) | 0.890 ns | 0.898 ns | 0.892 ns | ≥ 0.80 ns | met, 0.869 ns with mismatch |
-| Start phase error (loop) | 1.91 ns | 5.68 ns | no figure | ≥ 1 ns | met at tt and ss, ff over its time limit |
-| Phase error, last 16 reference cycles (loop) | 184 ps | 163 ps | no figure | ≤ 250 ps | met at tt and ss, ff over its time limit |
-| Shortest fabric pulse with the switch (loop) | 0.942 ns | 0.953 ns | no figure | ≥ 0.80 ns | met at tt and ss, ff over its time limit |
-| Power in lock at 512 MHz (loop) | 3.40 mW | | | ≤ 35 mW at tt | met |
-| Lock bandwidth, phase margin, lock time, jitter (model) | | | | | not built |
+| Negative resistance, steady / boosted (xo_rn) | 332 / 869 Ω | 260 / 794 Ω | 417 / 829 Ω | ≥ 180 / 350 Ω | schematic |
+| Growth ratio with detuning (xo_rn) | 2.97 | 3.67 | 2.15 | ≥ 2, stretch | schematic |
+| Release from a 1 µs supply ramp (xo_start) | 272 µs | 308 µs | 295 µs | ≤ 1000 µs | schematic |
+| Slowest band at the window bottom (bands) | 102 MHz | 71 MHz | 171 MHz | ≤ 370 MHz | schematic |
+| Fastest band at the window top (bands) | 1111 MHz | 841 MHz | 1473 MHz | ≥ 530 MHz | schematic |
+| Band overlap (bands) | 82.6 % | 81.4 % | 82.9 % | ≥ 10 % | schematic |
+| Ring gain at mid-window (bands) | 1.53 to 2.59 /V | 1.69 to 3.20 /V | 1.31 to 2.08 /V | 0.8 to 1.2 /V (plan) | schematic, unmet |
+| Lock time from release, worst N (model) | 8.81 µs | 8.56 µs | 8.56 µs | ≤ 30 µs | model |
+| Bandwidth, N = 24 to 32 (model) | 0.76 to 0.88 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz | model |
+| Phase margin (model) | 62.8° | 64.8° | 58.4° | ≥ 55° | model |
+| Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.6 ps | 13.1 ps | 7.1 ps | ≤ 20 ps | model, estimate |
+| Reference spur (model) | −50.7 dBc | −53.5 dBc | −50.2 dBc | ≤ −35 dBc, stretch | model |
+| Start phase error (loop) | 0.99 ns | 2.62 ns | 5.40 ns | ≥ 1 ns | schematic, 3f39c84 |
+| Phase error, last 16 cycles (loop) | 60 ps | 162 ps | 43 ps settling, 115 ps ten cycles | ≤ 250 ps | schematic, 3f39c84; ff settling run behavioural ring |
+| Shortest fabric pulse with the switch (loop) | 0.922 ns | 0.931 ns | 0.905 ns | ≥ 0.80 ns | schematic, 3f39c84 |
+| Ring frequency step at the switch (loop) | 0.033 % | 0.024 % | 0.011 % | ≤ 0.12 % (plan) | schematic, 3f39c84 |
+| Power in lock at 512 MHz (loop) | 3.91 mW | 3.23 mW | 4.65 mW | ≤ 35 mW at tt | schematic, 3f39c84 |
+| Model against the transistor run (loop) | 19.1 % | 15.2 % | 3.0 % | ≤ 20 % | model and schematic, 3f39c84 |
+| Logic bench failures, loss-of-reference periods (logic) | 0, 2.91 | | | 0, ≤ 4 | model |
+| Unknown outputs after reset (reset) | 0 | | | 0 | logic |
+| Controller setup, hold, routing (flow) | not built | | | | |
 
-The loop run calibrates its own start at its corner (the band nearest 512 MHz at mid-window, the control voltage for 512 MHz in it, and the filter's preset pulse), then runs the whole transistor loop with the co-simulated controller for 70 reference cycles (4.375 µs). It took 42 minutes of ngspice CPU at tt and 39 at ss, calibration included, with up to five simulations sharing the machine. At ff the run had reached 2.5 µs of its 4.375 µs after 59 minutes of ngspice CPU, calibration included, and needs about 100 minutes, over the bench's 85-minute limit, so ff gives no loop figure. `.ci/run` on a clean clone of commit db4d57b (sign-off wall time 5370 s) gave the same tt and ss figures, with 50 and 46 CPU minutes, ended SIGNOFF OPEN, and stopped the ff run at its limit at 3.5 µs. Every corner takes more than 30 minutes, so the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is allowed, and it is planned for the corner that does not finish.
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts off its lock voltage by 10 mV with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The loop figures above are from `signoff sim signoff/pll.toml loop` of commit 3f39c84, which started the filter 10 mV above the lock voltage; at tt that left the first comparison at 0.99 ns, under the 1 ns row, so the bench now starts 10 mV below it (commit 4157126), and the `.ci/run` sign-off of the present commit judges that. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
-doc/plots/lock_tt.png shows the lock transient at tt and doc/plots/bands_tt.png the tuning curves.
+doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
 
 ## Use
 
@@ -74,7 +74,7 @@ Set up and run the tests (the command that CI runs, followed there by the whole 
 
     python3 -m pip install pytest matplotlib numpy && make test
 
-`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample.
+`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample. `make loop-long CORNER=ff` runs the whole transistor loop for 10 us at one corner, outside the sign-off, and `make crossings` runs each block's shortest bench at the crossing corners (doc/notes/crossings.md); both take an hour or more.
 
 ## Layout of the repository
 
@@ -82,9 +82,9 @@ Set up and run the tests (the command that CI runs, followed there by the whole 
 |---|---|
 | spice/ | one SPICE subcircuit a block, and pll_top, the level above them |
 | rtl/ | the controller's SystemVerilog |
-| benches/ | ngspice decks, the crystal model, the co-simulated logic's bridge, the closed-loop run script |
-| benches/dev/ | a behavioural development deck of the loop, never used for sign-off |
-| pllmeas/ | waveform measurements (edges, periods, pulses, phase error, power) |
+| model/ | the real-number SystemVerilog model of the PLL and its testbenches |
+| benches/ | ngspice decks, the crystal model, the co-simulated logic's bridge, the loop, model and noise scripts, the logic and reset benches |
+| pllmeas/ | waveform measurements, calibration, fitting, loop gain, phase noise and agreement arithmetic |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | tests of the measurement code and the logic |
+| tests/ | tests of the measurement code, the model and the logic; planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and plots |

@@ -1,8 +1,8 @@
 # dahstart_xo_pll datasheet
 
-dahstart_xo_pll generates the fabric clock of a network-on-chip from a 16 MHz crystal. The crystal oscillator wakes by momentary detuning, and a supply-regulated five-stage ring PLL multiplies the reference by N = 24, 28 or 32 to 384, 448 or 512 MHz. The fabric runs from the crystal in bypass until the loop has locked, and a glitch-free multiplexer then moves it to the PLL. Every analog block is a hand-written SPICE subcircuit on the SKY130 devices. The control logic is synthesisable SystemVerilog.
+dahstart_xo_pll generates the fabric clock of a network-on-chip from a 16 MHz crystal. The crystal oscillator wakes by momentary detuning, and a supply-regulated five-stage ring PLL multiplies the reference by N = 24, 28 or 32 to 384, 448 or 512 MHz. The fabric runs from the crystal in bypass until the loop has locked, and a glitch-free multiplexer then moves it to the PLL. Every analog block is a hand-written SPICE subcircuit on the SKY130 devices. The controller pll_ctrl is synthesisable SystemVerilog.
 
-Every figure below names its source: schematic (ngspice on the transistor netlists with junction areas and estimated wire loads), model or extracted. No figure is extracted yet, and no figure comes from the model yet.
+Every figure below names its source. Schematic means ngspice on the transistor netlists, with the kit's standard cells simulated from their own layouts' capacitance and estimated wire loads elsewhere. Model means the real-number SystemVerilog model (model/pll_model.sv) with every gain fitted on the schematic at that corner by the model bench. No figure is extracted yet. The runs are `signoff sim signoff/pll.toml BENCH --corner C`, made while other simulations shared the machine, so the CPU times read high.
 
 ## Operating conditions
 
@@ -12,130 +12,170 @@ Every figure below names its source: schematic (ngspice on the transistor netlis
 | Junction temperature | -40 to 125 °C |
 | Crystal | 16 MHz, Rm 60 Ω, Cm 10 fF, Lm 9.91 mH, C0 3 pF |
 | Output | 384, 448 or 512 MHz into a 0.5 pF fabric root |
+| Register clock | always-on reg_clk of the SoC (the timeouts assume 4 MHz) |
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | xi, xo | analog | crystal |
-| boost | in | raises the amplifier's bias and load capacitors (from the release counter) |
-| reg_en | in | enables the ring's regulator; low pulls vreg low |
-| preset | in | holds vctrl at 7/12 of VDD and the feedback counter at its load value |
-| pump_en | in | low holds the detector in reset and the pump off |
-| band[2:0] | in | ring band, 0 slowest to 7 fastest |
-| ratio[3:0] | in | M − 1, the feedback counter divides cnt_clk by M (4 to 16) |
-| sel_pll | in | 1 selects the PLL for the fabric |
-| gate | in | 0 holds the fabric clock low |
-| clk_ref | out | crystal clock, VDD level |
-| cnt_clk | out | VCO clock divided by 2 |
-| fb_clk | out | feedback clock, cnt_clk divided by M |
-| near | out | the last detector pulse was shorter than about 2 ns |
+| por_n | in | power-on reset, active low |
+| reg_clk, reg_write, reg_addr[2:0], reg_wdata[7:0] | in | register port |
+| reg_rdata[7:0] | out | register read data |
 | clk_fabric | out | fabric clock |
+| locked, ref_lost, cal_fail, xo_fail | out | status |
 | vdd, vss | supply | 1.8 V and ground |
+
+The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ctrl and the analog blocks (boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, clk_ref, cnt_clk, fb_clk, near), which the testbenches drive.
+
+## Registers
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | ratio | [3:0] | 15 | M − 1; N = 2M, so 11, 13 and 15 give 384, 448 and 512 MHz |
+| 1 | release | [1:0] | 3 | release after 64, 128, 256 or 512 comparator pulses |
+| 2 | control | [0] hold-in-bypass, [1] band override | 0 | keep the fabric on the crystal; skip the band search |
+| 3 | band override | [2:0] | 0 | band used when the override is set |
+| 4 | status | read only | | state, locked, ref_lost, cal_fail, xo_fail |
+| 5 | band | read only | | band in use |
+
+doc/notes/logic.md gives the states, their timing and the band search in full.
+
+## Modes
+
+| State | Fabric | What happens |
+|---|---|---|
+| DETUNE | held low | boost raises the crystal amplifier's bias and loads until the release count, or a 2 ms timeout on reg_clk sets xo_fail |
+| RELEASE | held low | 16 reference cycles for the crystal to settle |
+| REGULATOR | crystal | gate opens on the crystal, regulator on, control preset to 7/12 of VDD |
+| SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
+| CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
+| PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |
+| HOLD | unchanged | loss of reference: pump off, control held |
 
 ## Blocks
 
 | Block | Design |
 |---|---|
-| xo_core | Pierce NMOS amplifier with a mirrored PMOS load and a 1 MΩ poly self-bias resistor, 5 pF MIM loads. boost adds 3.5 pF on each side and raises the amplifier current from 27 µA to 507 µA. The bias steps down through a 10 µs RC at release. |
+| xo_core | Pierce NMOS amplifier with a mirrored PMOS load of 2 µm devices, a poly self-bias resistor and 5 pF MIM loads. boost adds 3.5 pF on each side and 48 more 1.25 µA mirror units to the steady 3. |
 | xo_comparator | AC-coupled low-Vt inverter held at a replica's trip point, a weak latch for hysteresis, two buffers |
-| bias | beta multiplier on a res_high_po resistor with start-up, 10 µA to the crystal amplifier and to the regulator |
-| pump_ref | VDD/2 across thirteen units of the loop filter's resistor, so that Icp·R depends only on VDD |
-| pfd | two kit reset flip-flops with a delayed reset (about 0.42 ns at tt) and a near detector of about 2 ns |
-| charge_pump | current-steering pump, 30 µA at tt, unity-gain buffer with a low-Vt input pair and a 60 µA tail on the dummy node |
-| loop_filter | R 6.96 kΩ (res_high_po), C1 109 pF and C2 2.9 pF (MIM), zero at 210 kHz, preset to 7/12 of VDD |
-| regulator | five-transistor OTA with a low-Vt NMOS pair and a 100 µA tail, 60 µm low-Vt PMOS pass device, Miller compensation |
-| ring | five low-Vt inverters with series poly resistors, 27/54/108 fF binary MIM band capacitors on each stage |
+| bias | beta multiplier with a low-Vt PMOS mirror on a res_high_po resistor, with start-up, about 10 µA to the crystal amplifier and to the regulator |
+| pump_ref | VDD/2 across fourteen units of the loop filter's resistor, so that Icp·R is a resistor ratio times VDD |
+| pfd | two kit reset flip-flops, reset through one a21boi gate with a capacitive trim, a near detector of delay cells |
+| charge_pump | current-steering pump of two reference units (18.5 µA at tt), a two-stage buffer with a tail of three times Icp holding the dummy node |
+| loop_filter | R 6.96 kΩ (res_high_po), C1 109 pF and C2 1.46 pF (MIM), zero at 210 kHz, preset to 7/12 of VDD |
+| regulator | five-transistor OTA with a low-Vt NMOS pair and a two-finger load, low-Vt PMOS pass device, Miller compensation |
+| ring | five low-Vt inverters with series poly resistors, 32/64/128 fF binary MIM band capacitors on each stage, wire loads from a floorplan sketch |
 | level_shifter | two PMOS comparators on the taps, cross-coupled inverters, driver to VDD |
 | div2 | TSPC divide-by-2 |
-| prog_counter | 4-bit down-counter of kit flip-flops that reloads ratio at zero, and holds it while preset is high |
+| prog_counter | 4-bit down-counter of kit flip-flops that reloads ratio at zero and holds it while preset is high |
 | bypass_mux | NAND2 gating with two negative-edge synchroniser flops a side and cross-coupled enables, gate as a clear |
 | out_buffer | two tapered inverter pairs, 90/40 µm last stage |
 
-## Control logic
-
-The logic that acts in the transistor runs is the release counter, which holds boost high until 64, 128, 256 or 512 comparator pulses have been counted, and the loop-run controller. The controller synchronises por_n to clk_ref, then enables the regulator and opens the fabric gate on the crystal. It holds preset for two reference cycles, releases it together with pump_en on one reference edge, counts 32 consecutive cycles with near high, and then sets sel_pll. The start-up sequencer, the band search, the loss-of-reference monitor and the registers are not built yet (signoff/pending).
+The control window is 5/12 to 9/12 of VDD, with the preset and the band search at 7/12.
 
 ## Performance
 
-All figures are schematic, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The crystal, band, regulator and clock path figures are from `signoff run signoff/pll.toml` at commit 7053ae3 (the CI run), and those blocks and benches have not changed since. The pump figures are from `signoff sim signoff/pll.toml pump` with the pump of commit b7d7c5a. A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
+Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). A limit marked (plan) is the project's own row from the architecture's budgets; the others are the specification's.
 
-### Crystal oscillator
+### Crystal oscillator (schematic)
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Negative resistance, steady | 423 Ω | 338 Ω | 513 Ω | ≥ 180 Ω |
-| Negative resistance, gm raised alone | 542 Ω | 629 Ω | 427 Ω | shown only |
-| Negative resistance, boosted | 747 Ω | 735 Ω | 678 Ω | ≥ 350 Ω |
-| Growth ratio, boosted over steady | 1.90 | 2.42 | 1.37 | ≥ 2 (stretch) |
-| Release from the start of the supply ramp, 512 pulses | 306 µs | 316 µs | 347 µs | ≤ 1000 µs |
-| Growth time constant before release | 28.9 µs | 29.5 µs | 32.1 µs | |
-| Longest clk_ref period after release | 62.58 ns | 62.58 ns | 62.59 ns | ≤ 70 ns (plan) |
-| Shortest clk_ref pulse after release | 29.1 ns | 28.1 ns | 28.3 ns | ≥ 25 ns (plan) |
-| Comparator threshold, peak to peak | 70 mV | 60 mV | 90 mV | 50 to 100 mV (plan) |
-| Comparator threshold, 8 mismatch samples at tt | 70 to 90 mV | | | 50 to 100 mV (plan) |
-| clk_ref duty from 100 mV | 50.2 to 52.9 % | 48.4 to 48.6 % | 51.8 to 57.2 % | 40 to 60 % (plan) |
-
-### Ring oscillator and bands
+xo_rn, xo_start, comparator and regulator benches of commit 962b306. xo_start and the comparator at ss and ff ran before the final bias change, which moved the bias current by 3 to 5 %.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Slowest band at vctrl 0.75 V | 102 MHz | 86 MHz | 141 MHz | ≤ 370 MHz |
-| Fastest band at vctrl 1.35 V | 785 MHz | 634 MHz | 989 MHz | ≥ 530 MHz |
-| Least overlap of neighbouring bands | 80.3 % | 77.2 % | 78.9 % | ≥ 10 % |
-| Least overlap, 8 mismatch samples at tt | 80.1 % | | | ≥ 10 % |
-| Fastest mid-window frequency | 593 MHz | 479 MHz | 751 MHz | ≥ 465 MHz (plan) |
-| Slowest mid-window frequency | 223 MHz | 178 MHz | 302 MHz | ≤ 427 MHz (plan) |
-| Mid-window span | 2.66 | 2.69 | 2.49 | ≥ 2.5 at tt (plan) |
-| Largest band step at mid-window | 20.0 % | 19.3 % | 19.1 % | ≤ 21 % at tt (plan) |
-| Least tuning ratio over the window | 2.53 | 2.36 | 2.47 | ≥ 1.6 at tt (plan) |
-| Ring gain at mid-window, d(ln f)/dV | 1.23 to 1.74 /V | 1.20 to 1.79 /V | 1.20 to 1.67 /V | 0.8 to 1.2 /V (plan), unmet |
-| clk_vco duty | 49.5 to 50.6 % | 48.8 to 50.2 % | 49.9 to 51.1 % | 48 to 52 % (plan) |
+| Negative resistance, steady | 332 Ω | 260 Ω | 417 Ω | ≥ 180 Ω |
+| Negative resistance, boosted | 869 Ω | 794 Ω | 829 Ω | ≥ 350 Ω |
+| Growth ratio, boosted over steady | 2.97 | 3.67 | 2.15 | ≥ 2 (stretch) |
+| Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 38 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
+| Release from the start of the supply ramp | 272 µs | 308 µs | 295 µs | ≤ 1000 µs |
+| Longest clk_ref period after release | 62.59 ns | 62.57 ns | 62.60 ns | ≤ 70 ns (plan) |
+| Shortest clk_ref pulse after release | 29.3 ns | 28.1 ns | 28.6 ns | ≥ 25 ns (plan) |
+| Comparator threshold, peak to peak | 70 mV | 59 mV | 82 mV | 50 to 100 mV (plan) |
+| clk_ref duty from 100 mV | 50.2 to 52.8 % | 48.4 to 48.5 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
-### Regulator, pump and detector
+### Ring oscillator and bands (schematic)
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Regulator closed-loop bandwidth | 121 MHz | 69 MHz | 196 MHz | ≥ 20 MHz (plan) |
-| Regulator phase margin | 65° | 72° | 63° | ≥ 50° (plan) |
-| Regulator dropout | 0.236 V | 0.316 V | 0.256 V | ≤ 0.3 V (plan), unmet at ss |
-| Tracking error at the window ends | 9.0 mV | 15.7 mV | 7.1 mV | ≤ 20 mV (plan) |
-| Regulator output noise at 1 MHz | 11.0 nV/√Hz | 14.7 nV/√Hz | 8.7 nV/√Hz | ≤ 15 nV/√Hz (plan) |
-| Pump current | 30.1 µA | 24.1 µA | 37.7 µA | |
-| UP/DN mismatch over the window | 1.2 % | 1.9 % | 1.1 % | ≤ 5 % (plan) |
-| Icp·R | 0.209 V | 0.200 V | 0.219 V | ±5 % of tt (plan) |
-| PFD reset pulse | 422 ps | 583 ps | 313 ps | 300 to 600 ps (plan) |
-| near delay | 2.14 ns | 2.89 ns | 1.61 ns | 1.5 to 3 ns (plan) |
-
-### Clock path
+bands bench of commit 880f51e.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Counter errors at M = 4, 12, 14, 16 | 0 | 0 | 0 | 0 (plan) |
-| Shortest fabric pulse, 32 switches at 530 MHz | 0.890 ns | 0.898 ns | 0.892 ns | ≥ 0.80 ns |
-| Shortest fabric pulse, 8 mismatch samples at tt | 0.869 ns | | | ≥ 0.80 ns |
-| Fabric edge, 10 to 90 %, 0.5 pF | 99 ps | 116 ps | 81 ps | ≤ 150 ps (plan) |
-| Rise and fall skew of the PLL path | 1.3 ps | 7.2 ps | 0.2 ps | ≤ 30 ps (plan) |
-| Rise and fall skew, 8 mismatch samples at tt | up to 9.7 ps | | | ≤ 30 ps (plan) |
+| Slowest band at the window bottom | 102 MHz | 71 MHz | 171 MHz | ≤ 370 MHz |
+| Fastest band at the window top | 1111 MHz | 841 MHz | 1473 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
+| Least overlap of neighbouring bands | 82.6 % | 81.4 % | 82.9 % | ≥ 10 % |
+| Fastest mid-window frequency | 792 MHz | 589 MHz | 1078 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) |
+| Slowest mid-window frequency | 274 MHz | 200 MHz | 411 MHz | ≤ 427 MHz (plan) |
+| Mid-window span, largest step, least tuning ratio | 2.89, 20.3 %, 3.13 | 2.95, 20.5 %, 3.26 | 2.63, 17.6 %, 2.71 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
+| Ring gain at mid-window, d(ln f)/dV | 1.53 to 2.59 /V | 1.69 to 3.20 /V | 1.31 to 2.08 /V | 0.8 to 1.2 /V (plan), unmet |
+| Room for temperature drift | 50.3 % | 47.9 % | 39.7 % | ≥ 5 % (plan) |
+| clk_vco duty, 1.2 times the top band included | 48.7 to 51.0 % | 49.2 to 51.1 % | 49.1 to 51.8 % | 48 to 52 % (plan) |
 
-### Closed loop on transistors
+### Regulator, pump and detector (schematic)
 
-The loop run (benches/loop.py) first calibrates its start at its corner, open loop: it picks the band nearest 512 MHz at mid-window, finds the control voltage for 512 MHz in that band, and takes the filter's start voltage from a run of the preset pulse. It then co-simulates the controller in Icarus with every block on transistors, at N = 32, for 70 reference cycles (4.375 µs). The crystal starts at a 0.25 mA arm current. A 0.5 pF load sits on clk_fabric. The figures are from `signoff sim signoff/pll.toml loop` of commit d47fe70 at each corner (schematic).
+Regulator from commit 962b306. Pump and detector from the pump bench of commit f5daba7 at tt (Icp·R of vdd/14) and of the cells' commit with 30 µA at ss and ff, where the detector's figures do not depend on the pump current.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 1.91 ns | 5.68 ns | no figure | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 184 ps | 163 ps | no figure | ≤ 250 ps |
-| Shortest fabric pulse over the run | 0.942 ns | 0.953 ns | no figure | ≥ 0.80 ns |
-| Supply power in lock, 512 MHz | 3.40 mW | 3.09 mW | no figure | ≤ 35 mW at tt |
-| pump_en to locked | 2.12 µs | 2.62 µs | no figure | |
-| Band and control voltage at 512 MHz | 6, 1.080 V | 7, 1.121 V | 5, 1.024 V | |
-| Ring gain at the lock point | 1.37 /V | 0.99 /V | 1.56 /V | |
-| VCO frequency in lock | 512.0 MHz | 512.0 MHz | no figure | 512 MHz |
-| CPU time of the run | 42 min | 39 min | over 85 min | |
+| Regulator closed-loop bandwidth | 105 MHz | 72 MHz | 157 MHz | ≥ 20 MHz (plan) |
+| Regulator phase margin | 74° | 78° | 71° | ≥ 50° (plan) |
+| Regulator dropout | 0.246 V | 0.225 V | 0.259 V | ≤ 0.3 V (plan) |
+| Tracking error at the window ends | 6.1 mV | 9.6 mV | 4.9 mV | ≤ 20 mV (plan) |
+| Regulator output noise at 1 MHz | 10.8 nV/√Hz | 13.9 nV/√Hz | 8.5 nV/√Hz | ≤ 15 nV/√Hz (plan) |
+| Pump current | 18.6 µA | not run at 18.5 µA | not run at 18.5 µA | |
+| UP/DN mismatch over the window | 1.56 % | 2.08 % at 30 µA | 1.29 % at 30 µA | ≤ 5 % (plan) |
+| Icp·R against vdd/14 | +0.89 % (0.1297 V) | not run at 18.5 µA | not run at 18.5 µA | ±5 % (plan) |
+| PFD reset pulse | 417 ps | 589 ps | 303 ps | 300 to 600 ps (plan) |
+| near delay | 2.14 ns | 2.86 ns | 1.62 ns | 1.5 to 3 ns (plan) |
+| Dummy node against vctrl, held pulses | 2.2 mV | 3.8 mV | 2.9 mV | ≤ 5 mV (plan) |
 
-The loop locks at tt and ss and meets the 250 ps row there. No step of the phase error stands out at the switch from bypass to the PLL at tt and ss, and an open-loop copy of the deck at the run's time-step settings moved the ring by 0.01 % at the switch (tt). At ss the ring gain at the lock point is 0.99 per volt, which puts the loop's crossover near the 0.5 MHz bandwidth limit. The ff run needs about 100 minutes of CPU on this machine, because ngspice takes about twice the Newton iterations a time point at -40 °C, and it does not finish within its time limit.
+### Clock path (schematic)
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | not run | not run | 0 (1762 MHz at div2) | 0 (plan) |
+| Shortest fabric pulse, 32 switches at 530 MHz | not run | 0.888 ns | not run | ≥ 0.80 ns |
+| Fabric edge, 10 to 90 %, 0.5 pF | not run | 117 ps | not run | ≤ 150 ps (plan) |
+| Rise and fall skew of the PLL path | not run | 10.1 ps | not run | ≤ 30 ps (plan) |
+
+The counter and multiplexer figures come from the cells' commit f5daba7; the other corners of these benches and their mismatch samples run in the sign-off.
+
+### Loop on the model (model)
+
+model bench of commit f5daba7 (38ca511 at ff): the blocks fitted at the corner, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock time from detune release, worst N | 8.81 µs | 8.56 µs | 8.56 µs | ≤ 30 µs |
+| Bandwidth over N = 24, 28, 32 | 0.76 to 0.88 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz |
+| Phase margin, least | 62.8° | 64.8° | 58.4° | ≥ 55° |
+| Integrated jitter, 10 kHz to 8 MHz, N = 32 | 9.6 ps | 13.1 ps | 7.1 ps | ≤ 20 ps |
+| Reference spur, no trim | −50.7 dBc | −53.5 dBc | −50.2 dBc | ≤ −35 dBc (stretch) |
+
+The jitter is an estimate: the ring's impulse sensitivity from 40 charge kicks of 3 fC in one transient, device noise from .noise at the cycle's bias points, and the loop's transfer functions (doc/notes/noise.md). doc/plots/phase_noise_tt.png shows it by source at tt, drawn by scripts/plot_phase_noise.py from the blocks of 16:40 UTC with the 30 µA pump (8.6 ps); it has not been redrawn at 18.5 µA.
+
+### Closed loop on transistors (schematic)
+
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV off its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `signoff sim signoff/pll.toml loop --corner C` of commit 3f39c84, which started 10 mV above the lock voltage; the present bench starts 10 mV below it, because the first comparison at tt came out at 0.99 ns.
+
+| Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
+|---|---|---|---|---|
+| Phase error at the first comparison | 0.99 ns | 2.62 ns | 5.40 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 60 ps | 162 ps | 43 ps (settling run), 115 ps over the ten transistor cycles | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.922 ns | 0.931 ns | 0.905 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.99 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.033 % | 0.024 % | 0.011 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.91 mW | 3.23 mW | 4.65 mW | ≤ 35 mW at tt |
+| pump_en to locked | 3.25 µs | 3.50 µs | 3.31 µs (settling run) | |
+| Band, control voltage and ring gain at 512 MHz | 4, 1.086 V, 2.29 /V | 6, 0.996 V, 2.17 /V | 2, 1.099 V, 2.05 /V | |
+| Model against the run, share of the step | 19.1 % | 15.2 % | 3.0 % (settling run) | ≤ 20 % |
+| ngspice CPU after the fit | 30.6 min | 28.1 min | 16.0 min | |
+
+doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt): the 10 mV start above the lock voltage pulls the phase error to −3.9 ns before the zero's tail brings it back.
+
+## Power
+
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above. It is measured over the whole IP; the split by block has not been simulated.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built: the loop model and its rows, the noise budget, the sequencer with band search, loss-of-reference monitor and registers, the ring layout, the planted faults and the crossing-corner runs.
+signoff/pending lists every row that is not met and every part that is not built: the ring's gain row, the drawn ring and its faults, the controller through the stock flow, and the crossing runs that remain.

@@ -66,6 +66,35 @@ The model run for agree_pct (model.step_response) starts at the fit's own lock v
 
 scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt into doc/plots/lock_tt.png. `make loop-long CORNER=ff` runs the whole deck to 10 us at any corner, outside the sign-off.
 
+## Results
+
+The runs below are `signoff sim signoff/pll.toml loop --corner C` of commit 3f39c84 (schematic), whole runs at tt and ss and the two-run form at ff, with five to seven other simulations sharing the machine. That commit started the filter 10 mV above the lock voltage. At tt that made the first comparison 0.99 ns, under the 1 ns row, because the fast start pulls the counter's first feedback edge forward by about 1.4 ns, so the start is now 10 mV below the lock voltage (commit 4157126), which the sign-off run judges.
+
+| figure | tt (whole) | ss (whole) | ff (two-run) | limit |
+|---|---|---|---|---|
+| band_code, lock_vctrl_v | 4, 1.086 V | 6, 0.9955 V | 2, 1.099 V | |
+| ring_gain_per_v | 2.29 | 2.17 | 2.05 | |
+| step_ns | 0.991 | 2.62 | 5.40 (settling run) | >= 1 |
+| phase_error_ps | 59.8 | 161.8 | 43.1 (settling run), 114.7 (ten-cycle run) | <= 250 |
+| min_pulse_ns | 0.922 | 0.931 | 0.905 (ten-cycle run) | >= 0.80 |
+| fabric_period_max_ns | 1.99 | 1.97 | 2.00 (ten-cycle run) | <= 4 |
+| switch_step_pct | 0.033 | 0.024 | 0.011 (ten-cycle run) | <= 0.12 |
+| power_mw | 3.91 | 3.23 | 4.65 (ten-cycle run) | <= 35 at tt |
+| lock_us (pump_en to locked) | 3.25 | 3.50 | 3.31 (settling run) | |
+| agree_pct | 19.1 | 15.2 | 3.0 (against the settling run) | <= 20 |
+| cpu_min (the runs after the fit) | 30.6 | 28.1 | 16.0 | |
+| wall time of the whole bench, fit included | 37.9 min | 34.5 min | 23.6 min | |
+
+In the ten-cycle run at ff the alignment left 53 ps of phase error when the pump started, and the error stayed within 115 ps through the switch at the third cycle. The model follows the whole runs to within 19 % and 15 % of the step over 3.5 to 5 us, and the settling run at ff to within 3 %, because that run's ring is the model's kind of oscillator.
+
+The same deck without the start offset and with a 30 uA pump (scratch runs of 17:52 UTC on the working tree of commit f7956f8, schematic) gave 37 ps at tt, 100 ps at ss and 69 ps at ff, switch steps of 0.014, 0.006 and 0.015 %, and 26.1, 24.8 and 44.7 minutes of CPU for the whole run alone.
+
+## CPU time
+
+The whole transistor run is the sign-off run where it takes 30 CPU minutes or less. With the same machine load, the whole run took 26.1 minutes at tt, 24.8 at ss and 44.7 at ff (runs of 17:52 UTC above), so ff takes 1.7 times tt and is the one corner over 30 minutes, and it uses the two-run form (WHOLE_RUN_CORNERS in benches/loop.py). ngspice takes about twice the Newton iterations a time point at -40 °C. These runs shared the machine with five to seven other simulations, which reads high; the times on an idle machine are those that .ci/run prints for the sign-off run. `make loop-long CORNER=ff` runs the whole deck at ff for 10 us.
+
+`make loop-long CORNER=tt` was run once, on the working tree of commit 38ca511 with the start 10 mV above the lock voltage (schematic, the machine shared with other simulations). The whole deck ran to 10 us in 2946 s of ngspice CPU (58 minutes of wall time). The first comparison was +0.991 ns, lock came 3.25 us after pump_en and the switch to the PLL at 4.41 us; the switch moved the ring by −0.027 %. Over the last 16 reference cycles the phase error was at most 8.0 ps, the shortest fabric pulse 0.923 ns and the power 3.93 mW, and the model followed the run within 19.5 % of the step over 8.75 us. signoff sim reported the 1 ns start row as missed (0.991 ns), the reason for the later start below the lock voltage.
+
 ## Design failures
 
 Crystal start. Holding both motional nodes with .ic gave no arm current at t = 0 (the current ran from one held node to the other, not through lm), so the crystal started from rest. Holding xi and the far end of lm apart by rm times the current fixed it (scratch run of xo_core, bias, xo_comparator and the crystal at tt).
@@ -85,3 +114,9 @@ Switch disturbance and slow tail. In the CI corner runs (signoff run, 72 cycles,
 Faster zero and the switch step. C1 was cut to 109 pF (zero at 210 kHz) and Icp to 30 uA (Icp·R 0.21 V), and the start was calibrated in the run itself. A 76-cycle run at tt with the maximum step at 1/20 of the VCO period and trtol 7 (`signoff sim signoff/pll.toml loop --corner tt` at commit d984577, schematic) started at +1.85 ns, overshot to -0.58 ns at 1.25 us and was back to -70 ps when sel_pll rose at 2.57 us. The switch then moved it to -0.47 ns, and the largest error of the last 16 cycles was 256 ps, at the first of them; the error was -50 to -60 ps over the last eight. The same run at ss gave 1249 ps: the error had settled to -40 ps at 3.1 us, and the switch at 3.13 us drove it to -1.25 ns. The switch step is the time step, not a circuit (clock path notes, failure log): the fabric root's edges at 512 MHz cut the step, and the trapezoidal rule makes a ring run slow by an amount that grows with the step squared. An open-loop copy at tt (scratch, schematic) gave a step of +0.21 % at 1/20 with trtol 7, +0.08 % at 1/40, -0.01 % at 1/20 with trtol 50 and +0.01 % at 1/30 with trtol 50, and the last two took 0.55 and 0.7 of the CPU time of the first. The loop run and its calibration now hold the step at 1/30 of the VCO period with trtol 50, where the ring reads 0.55 % slow at tt in both the calibration and the loop.
 
 CPU time on a loaded machine. The 76-cycle runs above took 75 and 63 minutes of ngspice CPU at tt and ss, with up to seven simulations sharing the eight cores, and an ff run at the same settings had reached 2 us after 40 minutes when it was stopped. The CPU time per simulated microsecond rises with the number of runs at once, because they share the memory bandwidth.
+
+Band before the override. The first runs with pll_ctrl calibrated the ring in band 4, the sequencer's default until SEARCH, and then locked in the override band: at ss the calibration read 365 MHz at 0.997 V where the locking band runs at 512 MHz (loop, ss, schematic). The sequencer now applies the band override from REGULATOR on, the loop build holds REGULATOR for 12 cycles so that the synchronised register reaches the ring before the calibration, and the run checks the band pins during the calibration.
+
+Detector set again after its reset in the settling run. With the default truncation tolerance and a 0.2 ns largest step, the settling run's DN flop set again 0.35 ns after the reset pulse with its clock still high, which dumped 62 ns of DN current and kept the loop from locking (settling run, tt, schematic). The same PFD driven with the same timing in a deck with 5 ps steps resets cleanly, so the flop's internal nodes were under-resolved. The settling run now uses trtol 1.
+
+A pure phase step hides a wrong zero. After a phase step alone, a model with C1 halved differs from the right one by 13.5 % of the step, and one with Icp·R a quarter high by 10.8 %, under the 20 % row (tests/test_agreement.py, known misses). The run therefore also starts the filter 10 mV off its lock voltage, which raises the differences to about 50 % and 25 %.
