@@ -230,6 +230,16 @@ module tb_logic;
         last_cnt = $realtime;
     end
 
+    // the ring's own half periods, the last two: a fabric pulse from the ring is one of them,
+    // passed through the multiplexer, so a runt is a pulse shorter than both
+    real last_vco = -1.0;
+    real vco_half[2] = '{1.0e9, 1.0e9};
+
+    always @(plant_block.plant.clk_vco) begin
+        if (last_vco >= 0.0) vco_half = '{vco_half[1], $realtime - last_vco};
+        last_vco = $realtime;
+    end
+
     always @(posedge sel_pll) begin
         last_sel = $realtime;
         if (locked !== 1'b1) fail("fabric switched to the ring without lock");
@@ -250,9 +260,10 @@ module tb_logic;
         if (last_fabric >= 0.0 && gate === 1'b1) begin
             width = $realtime - last_fabric;
             // steady bypass follows the crystal; elsewhere no runt, judged against the ring's
-            // half period, which moves quickly while the pump holds DN after a lost reference
+            // last two half periods, since the ring moves by tens of percent within a few
+            // periods when the pump stops after holding DN through a lost reference
             if (!sel_pll && $realtime - last_sel > 4.0 * TREF) least = 0.4 * TREF;
-            else least = 0.8 * cnt_period / 4.0;
+            else least = 0.8 * (vco_half[0] < vco_half[1] ? vco_half[0] : vco_half[1]);
             if (least < 0.8) least = 0.8;
             if (width < least) fail($sformatf("fabric pulse of %0.3f ns against %0.3f ns", width, least));
             if (width < fabric_min) fabric_min = width;
