@@ -252,8 +252,10 @@ rforce force xpll.vctrl {FORCE_OHM}
 rforce_zero force xpll.xloop_filter.zero {FORCE_OHM}
 .ic v(xpll.vctrl)={first:.4f} v(xpll.xloop_filter.zero)={first:.4f}
 
-* no gmin stepping: its iterates can overflow the voltage terms of the res_xhigh_po model at ss
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0
+* neither the first plain Newton solve nor gmin stepping: their iterates can overflow the voltage
+* terms of the res_xhigh_po model at ss (xo_core's gate filter, a node with no dc current); the
+* operating point comes from source stepping or ngspice's transient ramp
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 noopiter
 .control
 set num_threads=1
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
@@ -525,8 +527,10 @@ xdiv2 clk_vco cnt_clk vdd 0 div2
 cw_vreg vreg 0 15f
 cw_clk_vco clk_vco 0 25f
 
-* no gmin stepping: its iterates can overflow the voltage terms of the res_xhigh_po model at ss
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0
+* neither the first plain Newton solve nor gmin stepping: their iterates can overflow the voltage
+* terms of the res_xhigh_po model at ss (xo_core's gate filter, a node with no dc current); the
+* operating point comes from source stepping or ngspice's transient ramp
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 noopiter
 .control
 set num_threads=1
 tran {max_step:.4e} {stop:.4e} 0 {max_step:.4e}
