@@ -8,6 +8,8 @@
 .csparam wlow = {vdd*5/12}
 .csparam whigh = {vdd*9/12 + vdd*1e-4}
 .csparam wstep = {vdd*2/12}
+* 1 in a mismatch sample, whose only row is icp*r; its transients are judged at the corners only
+.csparam mismatch_run = {MC_MM_SWITCH}
 
 vdd vdd 0 {vdd}
 
@@ -103,6 +105,11 @@ echo "mismatch_pct = $&mm"
 echo "icpr_v = $&icpr"
 echo "icpr_error_pct = $&icpr_err"
 echo "leak_na = $&leak"
+
+if mismatch_run > 0.5
+  echo "mismatch sample: the dc figures only"
+  quit
+end
 
 * locked case, second cycle; fine steps for the pulse width and the charge
 tran 10p 135n
