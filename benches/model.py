@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,8 @@ RING_WINDOW = 15e-9
 FORCE_OHM = 10.0
 SUPPLY_OHM = 0.1
 FABRIC_LOAD = 0.5e-12
+# block runs of the fit that need nothing from each other run side by side, at most this many
+FIT_WORKERS = 3
 # the loop bench's time-step settings, so that the fit sees the ring as the loop run does
 STEPS_PER_VCO_CYCLE = 30
 TRUNCATION_TOLERANCE = 50
@@ -281,15 +284,36 @@ def ring_points(header, netlist, folder, vdd, plan, name):
     return points
 
 
-def fit_ring(header, netlist, folder, vdd):
+def halves(plan):
+    """A run plan cut in two, for two decks side by side; a single entry stays whole."""
+    middle = (len(plan) + 1) // 2
+    return [part for part in (plan[:middle], plan[middle:]) if part]
+
+
+def ring_points_split(header, netlist, folder, vdd, plan, name, pool):
+    """ring_points of the plan's two halves, each in its own deck, run side by side."""
+    jobs = [pool.submit(ring_points, header, netlist, folder, vdd, part, f"{name}_{k}")
+            for k, part in enumerate(halves(plan))]
+    points = {}
+    for job in jobs:
+        for band, found in job.result().items():
+            points.setdefault(band, []).extend(found)
+    return points
+
+
+def fit_ring(header, netlist, folder, vdd, pool):
     """Every band at mid-window, then the two bands nearest each N at 80 mV either side."""
     v_mid = WINDOW[1] * vdd
-    points = ring_points(header, netlist, folder, vdd, [(band, (0.0,)) for band in range(BANDS)], "ring_mid")
+    points = ring_points_split(header, netlist, folder, vdd, [(band, (0.0,)) for band in range(BANDS)],
+                               "ring_mid", pool)
+    missing = [band for band in range(BANDS) if band not in points]
+    if missing:
+        raise BenchError(f"ring_mid: no points for bands {missing}")
     mids = np.array([points[band][0][1] for band in range(BANDS)])
     candidates = sorted({int(band) for n in RATIOS for band in np.argsort(np.abs(np.log(mids / (n * F_REF))))[:2]})
     sides = tuple(offset for offset in RING_OFFSETS if offset != 0.0)
-    for band, found in ring_points(header, netlist, folder, vdd, [(band, sides) for band in candidates],
-                                   "ring_lock").items():
+    for band, found in ring_points_split(header, netlist, folder, vdd, [(band, sides) for band in candidates],
+                                         "ring_lock", pool).items():
         points[band] += found
 
     curves = {}
@@ -456,10 +480,15 @@ def near_threshold(t, clk_ref, up, dn, near, level):
     return 0.5 * (widths[first_low - 1] + widths[first_low])
 
 
-def fit_pump(header, netlist, folder, vdd, locked_voltages):
-    text = ngspice(pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc")
-    ngspice(pump_tran_deck(header, netlist, folder, vdd, locked_voltages, False), folder, "pump_locked")
-    ngspice(pump_tran_deck(header, netlist, folder, vdd, locked_voltages, True), folder, "pump_near")
+def fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job):
+    """The pump's dc sweep (dc_job, started earlier), then its locked and near runs side by side."""
+    locked_job = pool.submit(ngspice, pump_tran_deck(header, netlist, folder, vdd, locked_voltages, False),
+                             folder, "pump_locked")
+    near_job = pool.submit(ngspice, pump_tran_deck(header, netlist, folder, vdd, locked_voltages, True),
+                           folder, "pump_near")
+    text = dc_job.result()
+    locked_job.result()
+    near_job.result()
     dc = read_table(folder / "pump_dc.txt")
     sweep = next(iter(dc.values()))
     up, dn, leak = dc["up_a"], dc["dn_a"], dc["leak_a"]
@@ -591,20 +620,23 @@ def fit(header, netlist, folder, vdd):
     """Fit every quantity of the loop model at the corner of header; block runs go into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    v_mid, curves, points = fit_ring(header, netlist, folder, vdd)
-    f_mid = [c[0] for c in curves]
+    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
+        dc_job = pool.submit(ngspice, pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc")
+        v_mid, curves, points = fit_ring(header, netlist, folder, vdd, pool)
+        f_mid = [c[0] for c in curves]
 
-    # locked-case runs at the lock voltage of the band nearest each ratio
-    locked_voltages = []
-    for n in RATIOS:
-        band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (n * F_REF)))))
-        locked_voltages.append(fitting.curve_voltage(curves[band], n * F_REF, v_mid))
-    locked_voltages = sorted(locked_voltages)
-    pump = fit_pump(header, netlist, folder, vdd, locked_voltages)
+        band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (max(RATIOS) * F_REF)))))
+        pole_job = pool.submit(fit_regulator, header, netlist, folder, vdd, band,
+                               fitting.curve_voltage(curves[band], max(RATIOS) * F_REF, v_mid))
 
-    band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (max(RATIOS) * F_REF)))))
-    pole = fit_regulator(header, netlist, folder, vdd, band,
-                         fitting.curve_voltage(curves[band], max(RATIOS) * F_REF, v_mid))
+        # locked-case runs at the lock voltage of the band nearest each ratio
+        locked_voltages = []
+        for n in RATIOS:
+            nearest = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (n * F_REF)))))
+            locked_voltages.append(fitting.curve_voltage(curves[nearest], n * F_REF, v_mid))
+        locked_voltages = sorted(locked_voltages)
+        pump = fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job)
+        pole = pole_job.result()
 
     return Fit(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, v_mid=v_mid, f_mid_hz=f_mid,
                gain_per_v=[c[1] for c in curves], curvature_per_v2=[c[2] for c in curves],
@@ -755,7 +787,8 @@ def main():
     spice_cpu = child_cpu() - start
     log(f"model: fit runs took {spice_cpu:.0f} s of ngspice cpu")
 
-    runs = {n: controller_run(result, folder, n) for n in RATIOS}
+    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
+        runs = dict(zip(RATIOS, pool.map(lambda n: controller_run(result, folder, n), RATIOS)))
 
     figures = []
     if any(run["lock_s"] is None for run in runs.values()):
