@@ -211,3 +211,4 @@ The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The 
 | logic bench, ratio cases | release after 512 pulses with 128 written | the testbench wrote before the register block had left reset | the testbench waits three `reg_clk` edges after `por_n` |
 | logic bench, write_hold | band 5 kept at M = 12 where the design values put band 4 nearer | the model's fitted ring runs band 4 at 354.7 MHz and band 5 at 414.6 MHz, 29 and 31 MHz from 384 MHz, within one count | the bench judges the search on the frequencies it measures in each trial |
 | tb_logic, first run | every case ran the first case's steps | Icarus 13 mis-compiles `case` on a string | an `if` chain |
+| logic bench after the model's fit values landed (write_hold, lost_pll, lost_hold) | fabric pulse of 1.377 ns against 1.407 ns 13 ns after HOLD | the pump holds DN for three cycles after the last reference edge, so the control sits Icp·R below C2; when HOLD stops the pump it returns within a few ring periods and the ring speeds up by about 40 %, faster than the check's reference, the shortest of the last four cnt_clk periods, could follow | the check judges each fabric pulse against the ring's own last two half periods, read from the plant's clk_vco; a model with the multiplexer's synchroniser removed still fails it (0.527 ns against 0.800 ns in start_m16, run by hand) |
