@@ -150,4 +150,4 @@ ngspice steps. The first near-case deck held the time step at 20 ps and stopped 
 
 DC sweep. The first pump deck held every detector of the transient cases during the DC sweep, and each of its 80 points needed gmin stepping (2 minutes at tt). The sweep now runs on the pumps alone in steps of 25 mV.
 
-Overflow in the operating point at ss. In `signoff run` (two runs on a clean clone) the fit's ring deck at ss printed "Error: 1.72793e+219, 2 out of range for ^" in xo_core's xrg2 (res_xhigh_po, the gate filter of the amplifier's load mirror), and the bench fails on any ngspice error. The message comes from the first plain Newton solve of the transient's operating point, before source stepping: that resistor's body term holds (v·Efac)² and its resistance falls to zero near 1 kV, so a diverging iterate runs away; the same deck run by hand at ss did not print it. Without gmin stepping alone (commit 6f1fc5e) it still came. The fit decks now also skip the first plain solve (`noopiter`), so the point comes from source stepping or the transient ramp, which reach the same node voltages as the plain solve when it converges (checked on the ring deck at ss: identical initial solution). Both ss rows of the bench were then measured by `signoff sim` model and loop --corner ss (lock 8.56 µs, bandwidth 0.69 to 0.92 MHz, loop 30.5 ps).
+Overflow in the operating point at ss. In `signoff run` (two runs on a clean clone) the fit's ring deck at ss printed "Error: 1.72793e+219, 2 out of range for ^" in xo_core's xrg2 (res_xhigh_po, the gate filter of the amplifier's load mirror), and the bench fails on any ngspice error. The message comes from the first plain Newton solve of the transient's operating point, before source stepping: that resistor's body term holds (v·Efac)² and its resistance falls to zero near 1 kV, so a diverging iterate runs away; the same deck run by hand at ss did not print it. Without gmin stepping alone (commit 6f1fc5e) it still came. The fit decks now also skip the first plain solve (`noopiter`), so the point comes from source stepping or ngspice's transient ramp; run by hand on the ring deck at ss, the initial solution was the same with and without `noopiter` (both from the transient ramp, since source stepping stops on a singular matrix at xo_core's pr). Both ss rows of the bench were then measured by `signoff sim` model and loop --corner ss (lock 8.56 µs, bandwidth 0.69 to 0.92 MHz, loop 30.5 ps).
