@@ -96,6 +96,29 @@ def ngspice(deck, folder, name):
     return text
 
 
+# the operating point of a deck with the whole ring: first straight to source stepping, skipping
+# the first plain Newton solve, whose iterates overflow the res_xhigh_po model of xo_core's gate
+# filter at ss (an error message, though ngspice goes on); if that stops on an error, once more
+# with ngspice's own sequence
+OP_STARTS = ("noopiter", "")
+
+
+def ngspice_op(deck, folder, name):
+    """ngspice on a deck holding OP_START, trying each operating-point start in turn."""
+    if deck.count("OP_START") != 1:
+        raise BenchError(f"{name}: the deck has no single OP_START")
+    failures = []
+    for k, start in enumerate(OP_STARTS):
+        try:
+            return ngspice(deck.replace("OP_START", start), folder, name)
+        except BenchError as error:
+            failures.append(str(error))
+            if k + 1 < len(OP_STARTS):
+                (folder / f"{name}.log").replace(folder / f"{name}_op{k}.log")
+                log(f"model: {name}: {error}; again with '{OP_STARTS[k + 1]}'")
+    raise BenchError("; ".join(failures))
+
+
 def read_table(path):
     """Columns of a wrdata file (singlescale, with names) as a dict of arrays."""
     path = Path(path)
@@ -255,10 +278,11 @@ rforce force xpll.vctrl {FORCE_OHM}
 rforce_zero force xpll.xloop_filter.zero {FORCE_OHM}
 .ic v(xpll.vctrl)={first:.4f} v(xpll.xloop_filter.zero)={first:.4f}
 
-* neither the first plain Newton solve nor gmin stepping: their iterates can overflow the voltage
-* terms of the res_xhigh_po model at ss (xo_core's gate filter, a node with no dc current); the
-* operating point comes from source stepping or ngspice's transient ramp
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 noopiter
+* operating point: no gmin stepping, whose iterates can overflow the voltage terms of the
+* res_xhigh_po model at ss; 1 Gohm from every node to ground (under 2 nA a node), so that source
+* stepping has a dc path at zero supply through xo_core's gate filter, a node with no dc current;
+* the last option is filled in by ngspice_op
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 rshunt=1e9 OP_START
 .control
 set num_threads=1
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
@@ -274,7 +298,7 @@ def ring_points(header, netlist, folder, vdd, plan, name):
     """{band: [(vctrl, f)]} from one open-loop run of pll_top through the plan."""
     v_mid = WINDOW[1] * vdd
     band_steps, vctrl_steps, windows, stop = ring_schedule(v_mid, plan)
-    ngspice(ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop + 2e-9, name), folder, name)
+    ngspice_op(ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop + 2e-9, name), folder, name)
     data = edges.read_wrdata(folder / f"{name}.txt")
     points = {}
     for band, start, end in windows:
@@ -556,10 +580,11 @@ xdiv2 clk_vco cnt_clk vdd 0 div2
 cw_vreg vreg 0 15f
 cw_clk_vco clk_vco 0 25f
 
-* neither the first plain Newton solve nor gmin stepping: their iterates can overflow the voltage
-* terms of the res_xhigh_po model at ss (xo_core's gate filter, a node with no dc current); the
-* operating point comes from source stepping or ngspice's transient ramp
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 noopiter
+* operating point: no gmin stepping, whose iterates can overflow the voltage terms of the
+* res_xhigh_po model at ss; 1 Gohm from every node to ground (under 2 nA a node), so that source
+* stepping has a dc path at zero supply through xo_core's gate filter, a node with no dc current;
+* the last option is filled in by ngspice_op
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 rshunt=1e9 OP_START
 .control
 set num_threads=1
 tran {max_step:.4e} {stop:.4e} 0 {max_step:.4e}
@@ -569,7 +594,7 @@ wrdata {folder}/ring_load.txt v(vreg) i(vprobe) v(clk_vco)
 .endc
 .end
 """
-    ngspice(deck, folder, "ring_load")
+    ngspice_op(deck, folder, "ring_load")
     data = edges.read_wrdata(folder / "ring_load.txt")
     start, end = RING_LOAD_SETTLE, stop
     current = edges.average(data["time"], data["i(vprobe)"], start, end)

@@ -149,3 +149,48 @@ def test_broken_source_fails(tmp_path):
     broken.write_text("module step_tb; initial begin $display(\"x\") end endmodule\n")
     with pytest.raises(model.BenchError):
         model.icarus(tmp_path, "broken", "step_tb", [broken], {}, {})
+
+
+def fake_ngspice(results):
+    """A stand-in for model.ngspice that fails or succeeds in the given order, and records the decks."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        (folder / f"{name}.log").write_text(deck)
+        if not results[len(decks) - 1]:
+            raise model.BenchError(f"{name}: failed")
+        return "ok"
+    return run, decks
+
+
+def test_ngspice_op_keeps_the_first_start_when_it_runs(tmp_path, monkeypatch):
+    run, decks = fake_ngspice([True, True])
+    monkeypatch.setattr(model, "ngspice", run)
+    assert model.ngspice_op(".option a OP_START\n", tmp_path, "deck") == "ok"
+    assert decks == [f".option a {model.OP_STARTS[0]}\n"]
+
+
+def test_ngspice_op_tries_the_next_start_after_a_failure(tmp_path, monkeypatch):
+    run, decks = fake_ngspice([False, True])
+    monkeypatch.setattr(model, "ngspice", run)
+    assert model.ngspice_op(".option a OP_START\n", tmp_path, "deck") == "ok"
+    assert decks == [f".option a {start}\n" for start in model.OP_STARTS[:2]]
+    assert model.OP_STARTS[0] != model.OP_STARTS[1]
+    assert (tmp_path / "deck_op0.log").read_text() == f".option a {model.OP_STARTS[0]}\n"
+
+
+def test_ngspice_op_fails_when_every_start_fails(tmp_path, monkeypatch):
+    run, decks = fake_ngspice([False, False])
+    monkeypatch.setattr(model, "ngspice", run)
+    with pytest.raises(model.BenchError, match="failed; deck: failed"):
+        model.ngspice_op(".option a OP_START\n", tmp_path, "deck")
+    assert len(decks) == 2
+
+
+def test_ngspice_op_needs_one_placeholder(tmp_path, monkeypatch):
+    run, decks = fake_ngspice([True])
+    monkeypatch.setattr(model, "ngspice", run)
+    with pytest.raises(model.BenchError, match="OP_START"):
+        model.ngspice_op(".option a\n", tmp_path, "deck")
+    assert decks == []
