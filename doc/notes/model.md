@@ -150,4 +150,6 @@ ngspice steps. The first near-case deck held the time step at 20 ps and stopped 
 
 DC sweep. The first pump deck held every detector of the transient cases during the DC sweep, and each of its 80 points needed gmin stepping (2 minutes at tt). The sweep now runs on the pumps alone in steps of 25 mV.
 
-Overflow in the operating point at ss. In `signoff run` (two runs on a clean clone) the fit's ring deck at ss printed "Error: 1.72793e+219, 2 out of range for ^" in xo_core's xrg2 (res_xhigh_po, the gate filter of the amplifier's load mirror), and the bench fails on any ngspice error. The message comes from the first plain Newton solve of the transient's operating point, before source stepping: that resistor's body term holds (v·Efac)² and its resistance falls to zero near 1 kV, so a diverging iterate runs away; the same deck run by hand at ss did not print it. Without gmin stepping alone (commit 6f1fc5e) it still came. The fit decks now also skip the first plain solve (`noopiter`), so the point comes from source stepping or ngspice's transient ramp; run by hand on the ring deck at ss, the initial solution was the same with and without `noopiter` (both from the transient ramp, since source stepping stops on a singular matrix at xo_core's pr). Both ss rows of the bench were then measured by `signoff sim` model and loop --corner ss (lock 8.56 µs, bandwidth 0.69 to 0.92 MHz, loop 30.5 ps).
+Overflow in the operating point at ss. In `signoff run` (two runs on a clean clone) the fit's ring deck at ss printed "Error: 1.72793e+219, 2 out of range for ^" in xo_core's xrg2 (res_xhigh_po, the gate filter of the amplifier's load mirror), and the bench fails on any ngspice error. The message comes from the first plain Newton solve of the transient's operating point, before source stepping: that resistor's body term holds (v·Efac)² and its resistance falls to zero near 1 kV, so a diverging iterate runs away; the same deck run by hand at ss did not print it. Without gmin stepping alone (commit 6f1fc5e) it still came.
+
+First fix, skipping the first plain solve (`noopiter`, commit d7bb895): in the clean-clone sign-off of commit 0ed19e6 (stopped before its end, once this was seen) the ss model and loop runs gave all their figures, but at ff the second ring_lock deck, now split in two halves, then found no operating point at all: source stepping stopped on a singular matrix at xo_core's pr and ngspice's transient ramp on "timestep too small". The island pd, pr, pg of xo_core (two 1 MΩ resistors and a gate) has no dc path while the supply is stepped up from zero. Fix (commit 2370890): `rshunt=1e9` (1 GΩ from every node, under 2 nA a node) gives it one; the ring decks go straight to source stepping, with ngspice's own sequence as the fallback (`ngspice_op`, with short tests). Run by hand on the decks that had failed, source stepping completed at ss and ff, and at tt the transient ramp found the point; `signoff sim` model at tt, ss and ff then ran without a fallback (lock 8.88, 8.69 and 8.50 µs).
