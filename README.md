@@ -28,7 +28,7 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice on the schematic (kit cells from their own layouts' capacitance, estimated wire loads elsewhere) or from the SystemVerilog model with gains fitted on the schematic at that corner, as marked. No figure is extracted yet. The runs are `signoff sim signoff/pll.toml BENCH --corner C` of the bench's own commit, named in doc/datasheet.md, with other simulations sharing the machine. doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met.
+Every figure below is from ngspice on the schematic (kit cells from their own layouts' capacitance, estimated wire loads elsewhere) or from the SystemVerilog model with gains fitted on the schematic at that corner, as marked. No figure is extracted yet. They come from one `signoff run signoff/pll.toml` through `.ci/run` on a clean clone of commit f019be7 (eight simulations at a time on eight cores), whose benches are those of the present tree; doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met.
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -39,22 +39,22 @@ Every figure below is from ngspice on the schematic (kit cells from their own la
 | Fastest band at the window top (bands) | 1111 MHz | 841 MHz | 1473 MHz | ≥ 530 MHz | schematic |
 | Band overlap (bands) | 82.6 % | 81.4 % | 82.9 % | ≥ 10 % | schematic |
 | Ring gain at mid-window (bands) | 1.53 to 2.59 /V | 1.69 to 3.20 /V | 1.31 to 2.08 /V | 0.8 to 1.2 /V (plan) | schematic, unmet |
-| Lock time from release, worst N (model) | 8.81 µs | 8.56 µs | 8.56 µs | ≤ 30 µs | model |
-| Bandwidth, N = 24 to 32 (model) | 0.76 to 0.88 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz | model |
-| Phase margin (model) | 62.8° | 64.8° | 58.4° | ≥ 55° | model |
+| Lock time from release, worst N (model) | 8.88 µs | 8.69 µs | 8.50 µs | ≤ 30 µs | model |
+| Bandwidth, N = 24 to 32 (model) | 0.76 to 0.89 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz | model |
+| Phase margin (model) | 62.8° | 64.9° | 58.4° | ≥ 55° | model |
 | Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.6 ps | 13.1 ps | 7.1 ps | ≤ 20 ps | model, estimate |
 | Reference spur (model) | −50.7 dBc | −53.5 dBc | −50.2 dBc | ≤ −35 dBc, stretch | model |
-| Start phase error (loop) | 0.99 ns | 2.62 ns | 5.40 ns | ≥ 1 ns | schematic, 3f39c84 |
-| Phase error, last 16 cycles (loop) | 60 ps | 162 ps | 43 ps settling, 115 ps ten cycles | ≤ 250 ps | schematic, 3f39c84; ff settling run behavioural ring |
-| Shortest fabric pulse with the switch (loop) | 0.922 ns | 0.931 ns | 0.905 ns | ≥ 0.80 ns | schematic, 3f39c84 |
-| Ring frequency step at the switch (loop) | 0.033 % | 0.024 % | 0.011 % | ≤ 0.12 % (plan) | schematic, 3f39c84 |
-| Power in lock at 512 MHz (loop) | 3.91 mW | 3.23 mW | 4.65 mW | ≤ 35 mW at tt | schematic, 3f39c84 |
-| Model against the transistor run (loop) | 19.1 % | 15.2 % | 3.0 % | ≤ 20 % | model and schematic, 3f39c84 |
-| Logic bench failures, loss-of-reference periods (logic) | 0, 2.91 | | | 0, ≤ 4 | model |
+| Start phase error (loop) | 5.20 ns | 5.71 ns | 7.90 ns | ≥ 1 ns | schematic |
+| Phase error, last 16 cycles (loop) | 63 ps | 57 ps | 43 ps settling, 92 ps ten cycles | ≤ 250 ps | schematic; ff settling run behavioural ring |
+| Shortest fabric pulse with the switch (loop) | 0.922 ns | 0.929 ns | 0.905 ns | ≥ 0.80 ns | schematic |
+| Ring frequency step at the switch (loop) | 0.016 % | 0.011 % | 0.019 % | ≤ 0.12 % (plan) | schematic |
+| Power in lock at 512 MHz (loop) | 3.91 mW | 3.27 mW | 4.67 mW | ≤ 35 mW at tt | schematic |
+| Model against the transistor run (loop) | 2.3 % | 3.4 % | 1.1 % | ≤ 20 % | model and schematic |
+| Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup, hold, routing (flow) | not built | | | | |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts off its lock voltage by 10 mV with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The loop figures above are from `signoff sim signoff/pll.toml loop` of commit 3f39c84, which started the filter 10 mV above the lock voltage; at tt that left the first comparison at 0.99 ns, under the 1 ns row, so the bench now starts 10 mV below it (commit 4157126), and the `.ci/run` sign-off of the present commit judges that. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 23.3 (tt) and 21.8 (ss) CPU minutes and the two-run form 12.7 (ff) in the sign-off of commit f019be7. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
 

@@ -80,7 +80,7 @@ Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high)
 
 ### Crystal oscillator (schematic)
 
-xo_rn, xo_start, comparator and regulator benches of commit 962b306. xo_start and the comparator at ss and ff ran before the final bias change, which moved the bias current by 3 to 5 %.
+xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ xo_rn, xo_start, comparator and regulator benches of commit 962b306. xo_start an
 
 ### Ring oscillator and bands (schematic)
 
-bands bench of commit 880f51e.
+bands bench in the clean-clone sign-off of commit f019be7 (`.ci/run`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ bands bench of commit 880f51e.
 
 ### Regulator, pump and detector (schematic)
 
-Regulator from commit 962b306. Pump and detector from the pump bench of commit f5daba7 at tt (Icp·R of vdd/14) and of the cells' commit with 30 µA at ss and ff, where the detector's figures do not depend on the pump current.
+Regulator and pump benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -121,56 +121,56 @@ Regulator from commit 962b306. Pump and detector from the pump bench of commit f
 | Regulator dropout | 0.246 V | 0.225 V | 0.259 V | ≤ 0.3 V (plan) |
 | Tracking error at the window ends | 6.1 mV | 9.6 mV | 4.9 mV | ≤ 20 mV (plan) |
 | Regulator output noise at 1 MHz | 10.8 nV/√Hz | 13.9 nV/√Hz | 8.5 nV/√Hz | ≤ 15 nV/√Hz (plan) |
-| Pump current | 18.6 µA | not run at 18.5 µA | not run at 18.5 µA | |
-| UP/DN mismatch over the window | 1.56 % | 2.08 % at 30 µA | 1.29 % at 30 µA | ≤ 5 % (plan) |
-| Icp·R against vdd/14 | +0.89 % (0.1297 V) | not run at 18.5 µA | not run at 18.5 µA | ±5 % (plan) |
+| Pump current | 18.6 µA | 14.8 µA | 23.4 µA | |
+| UP/DN mismatch over the window | 1.56 % | 2.26 % | 1.17 % | ≤ 5 % (plan) |
+| Icp·R against vdd/14 | +0.89 % (0.1297 V) | +1.14 % (0.1235 V) | +0.87 % (0.1362 V) | ±5 % (plan); −1.07 to +3.28 % in 8 mismatch samples at tt |
 | PFD reset pulse | 417 ps | 589 ps | 303 ps | 300 to 600 ps (plan) |
-| near delay | 2.14 ns | 2.86 ns | 1.62 ns | 1.5 to 3 ns (plan) |
-| Dummy node against vctrl, held pulses | 2.2 mV | 3.8 mV | 2.9 mV | ≤ 5 mV (plan) |
+| near delay | 2.14 ns | 2.86 ns | 1.61 ns | 1.5 to 3 ns (plan) |
+| Dummy node against vctrl, held pulses | 2.2 mV | 2.4 mV | 2.1 mV | ≤ 5 mV (plan) |
 
 ### Clock path (schematic)
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | not run | not run | 0 (1762 MHz at div2) | 0 (plan) |
-| Shortest fabric pulse, 32 switches at 530 MHz | not run | 0.888 ns | not run | ≥ 0.80 ns |
-| Fabric edge, 10 to 90 %, 0.5 pF | not run | 117 ps | not run | ≤ 150 ps (plan) |
-| Rise and fall skew of the PLL path | not run | 10.1 ps | not run | ≤ 30 ps (plan) |
+| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | 0 (1329 MHz at div2) | 0 (1003 MHz) | 0 (1762 MHz) | 0 (plan) |
+| Shortest fabric pulse, 32 switches at 530 MHz | 0.874 ns | 0.888 ns | 0.874 ns | ≥ 0.80 ns; 0.867 to 0.881 ns in 8 mismatch samples at tt |
+| Fabric edge, 10 to 90 %, 0.5 pF | 93 ps | 117 ps | 89 ps | ≤ 150 ps (plan) |
+| Rise and fall skew of the PLL path | 16.5 ps | 10.1 ps | 10.1 ps | ≤ 30 ps (plan) |
 
-The counter and multiplexer figures come from the cells' commit f5daba7; the other corners of these benches and their mismatch samples run in the sign-off.
+Counter and multiplexer benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
 
 ### Loop on the model (model)
 
-model bench of commit f5daba7 (38ca511 at ff): the blocks fitted at the corner, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
+model bench in the clean-clone sign-off of commit f019be7 (`.ci/run`): the blocks fitted at the corner, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from detune release, worst N | 8.81 µs | 8.56 µs | 8.56 µs | ≤ 30 µs |
-| Bandwidth over N = 24, 28, 32 | 0.76 to 0.88 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz |
-| Phase margin, least | 62.8° | 64.8° | 58.4° | ≥ 55° |
+| Lock time from detune release, worst N | 8.88 µs | 8.69 µs | 8.50 µs | ≤ 30 µs |
+| Bandwidth over N = 24, 28, 32 | 0.76 to 0.89 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz |
+| Phase margin, least | 62.8° | 64.9° | 58.4° | ≥ 55° |
 | Integrated jitter, 10 kHz to 8 MHz, N = 32 | 9.6 ps | 13.1 ps | 7.1 ps | ≤ 20 ps |
 | Reference spur, no trim | −50.7 dBc | −53.5 dBc | −50.2 dBc | ≤ −35 dBc (stretch) |
 
-The jitter is an estimate: the ring's impulse sensitivity from 40 charge kicks of 3 fC in one transient, device noise from .noise at the cycle's bias points, and the loop's transfer functions (doc/notes/noise.md). doc/plots/phase_noise_tt.png shows it by source at tt, drawn by scripts/plot_phase_noise.py from the blocks of 16:40 UTC with the 30 µA pump (8.6 ps); it has not been redrawn at 18.5 µA.
+The jitter is an estimate: the ring's impulse sensitivity from 40 charge kicks of 3 fC in one transient, device noise from .noise at the cycle's bias points, and the loop's transfer functions (doc/notes/noise.md). doc/plots/phase_noise_tt.png shows it by source at tt, drawn by scripts/plot_phase_noise.py from its own noise run at tt (`signoff sim`, schematic, tree of commit e742bbd, Icp 18.6 µA): 9.73 ps.
 
 ### Closed loop on transistors (schematic)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV off its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `signoff sim signoff/pll.toml loop --corner C` of commit 3f39c84, which started 10 mV above the lock voltage; the present bench starts 10 mV below it, because the first comparison at tt came out at 0.99 ns.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from the clean-clone sign-off of commit f019be7 (`.ci/run`).
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 0.99 ns | 2.62 ns | 5.40 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 60 ps | 162 ps | 43 ps (settling run), 115 ps over the ten transistor cycles | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.922 ns | 0.931 ns | 0.905 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.99 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.033 % | 0.024 % | 0.011 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.91 mW | 3.23 mW | 4.65 mW | ≤ 35 mW at tt |
-| pump_en to locked | 3.25 µs | 3.50 µs | 3.31 µs (settling run) | |
-| Band, control voltage and ring gain at 512 MHz | 4, 1.086 V, 2.29 /V | 6, 0.996 V, 2.17 /V | 2, 1.099 V, 2.05 /V | |
-| Model against the run, share of the step | 19.1 % | 15.2 % | 3.0 % (settling run) | ≤ 20 % |
-| ngspice CPU after the fit | 30.6 min | 28.1 min | 16.0 min | |
+| Phase error at the first comparison | 5.20 ns | 5.71 ns | 7.90 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 63 ps | 57 ps | 43 ps (settling run), 92 ps over the ten transistor cycles | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.922 ns | 0.929 ns | 0.905 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.99 ns | 1.95 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.016 % | 0.011 % | 0.019 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.91 mW | 3.27 mW | 4.67 mW | ≤ 35 mW at tt |
+| pump_en to locked | 2.94 µs | 2.94 µs | 2.69 µs (settling run) | |
+| Band, control voltage and ring gain at 512 MHz | 4, 1.086 V, 2.28 /V | 6, 0.996 V, 2.18 /V | 2, 1.099 V, 2.04 /V | |
+| Model against the run, share of the step | 2.3 % | 3.4 % | 1.1 % (settling run) | ≤ 20 % |
+| ngspice CPU after the fit | 23.3 min | 21.8 min | 12.7 min | |
 
-doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt): the 10 mV start above the lock voltage pulls the phase error to −3.9 ns before the zero's tail brings it back.
+doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt): calibration to 0.8 µs, the start 10 mV below the lock voltage with the first comparison 5.2 ns late, lock and the switch to the PLL at 4.1 µs.
 
 ## Power
 

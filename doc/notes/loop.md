@@ -68,32 +68,33 @@ scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt 
 
 ## Results
 
-The runs below are `signoff sim signoff/pll.toml loop --corner C` of commit 3f39c84 (schematic), whole runs at tt and ss and the two-run form at ff, with five to seven other simulations sharing the machine. That commit started the filter 10 mV above the lock voltage. At tt that made the first comparison 0.99 ns, under the 1 ns row, because the fast start pulls the counter's first feedback edge forward by about 1.4 ns, so the start is now 10 mV below the lock voltage (commit 4157126), which the sign-off run judges.
+The runs below are the loop bench in the clean-clone sign-off of commit f019be7 (`.ci/run`, `signoff run signoff/pll.toml`, schematic), whole runs at tt and ss and the two-run form at ff, eight simulations at a time on eight cores. The filter starts 10 mV below its lock voltage.
 
 | figure | tt (whole) | ss (whole) | ff (two-run) | limit |
 |---|---|---|---|---|
-| band_code, lock_vctrl_v | 4, 1.086 V | 6, 0.9955 V | 2, 1.099 V | |
-| ring_gain_per_v | 2.29 | 2.17 | 2.05 | |
-| step_ns | 0.991 | 2.62 | 5.40 (settling run) | >= 1 |
-| phase_error_ps | 59.8 | 161.8 | 43.1 (settling run), 114.7 (ten-cycle run) | <= 250 |
-| min_pulse_ns | 0.922 | 0.931 | 0.905 (ten-cycle run) | >= 0.80 |
-| fabric_period_max_ns | 1.99 | 1.97 | 2.00 (ten-cycle run) | <= 4 |
-| switch_step_pct | 0.033 | 0.024 | 0.011 (ten-cycle run) | <= 0.12 |
-| power_mw | 3.91 | 3.23 | 4.65 (ten-cycle run) | <= 35 at tt |
-| lock_us (pump_en to locked) | 3.25 | 3.50 | 3.31 (settling run) | |
-| agree_pct | 19.1 | 15.2 | 3.0 (against the settling run) | <= 20 |
-| cpu_min (the runs after the fit) | 30.6 | 28.1 | 16.0 | |
-| wall time of the whole bench, fit included | 37.9 min | 34.5 min | 23.6 min | |
+| band_code, lock_vctrl_v | 4, 1.086 V | 6, 0.9956 V | 2, 1.099 V | |
+| ring_gain_per_v | 2.28 | 2.18 | 2.04 | |
+| step_ns | 5.20 | 5.71 | 7.90 (settling run) | >= 1 |
+| phase_error_ps | 63.3 | 57.0 | 43.3 (settling run), 92.4 (ten-cycle run) | <= 250 |
+| min_pulse_ns | 0.922 | 0.929 | 0.905 (ten-cycle run) | >= 0.80 |
+| fabric_period_max_ns | 1.99 | 1.95 | 2.00 (ten-cycle run) | <= 4 |
+| switch_step_pct | 0.016 | 0.011 | 0.019 (ten-cycle run) | <= 0.12 |
+| power_mw | 3.91 | 3.27 | 4.67 (ten-cycle run) | <= 35 at tt |
+| lock_us (pump_en to locked) | 2.94 | 2.94 | 2.69 (settling run) | |
+| agree_pct | 2.3 | 3.4 | 1.1 (against the settling run) | <= 20 |
+| cpu_min (the runs after the fit) | 23.3 | 21.8 | 12.7 | |
 
-In the ten-cycle run at ff the alignment left 53 ps of phase error when the pump started, and the error stayed within 115 ps through the switch at the third cycle. The model follows the whole runs to within 19 % and 15 % of the step over 3.5 to 5 us, and the settling run at ff to within 3 %, because that run's ring is the model's kind of oscillator.
+At tt the calibration ended at 0.80 us, pump_en came at 1.16 us, lock and the switch to the PLL at 4.10 us, and the run went on to 5.66 us; the model followed it within 2.3 % of the step over 4.44 us. Starting below the lock voltage makes the counter's first feedback edge late (+5.2 ns), and the integral path then carries most of the settling, which is what the agreement judges.
 
-The same deck without the start offset and with a 30 uA pump (scratch runs of 17:52 UTC on the working tree of commit f7956f8, schematic) gave 37 ps at tt, 100 ps at ss and 69 ps at ff, switch steps of 0.014, 0.006 and 0.015 %, and 26.1, 24.8 and 44.7 minutes of CPU for the whole run alone.
+Earlier runs, kept for the record: commit 3f39c84 (start 10 mV above the lock voltage, `signoff sim`, five to seven other simulations sharing the machine) gave 59.8, 161.8 and 43.1 ps (ff settling run; 114.7 ps over the ten transistor cycles), first comparisons of 0.991, 2.62 and 5.40 ns, switch steps of 0.033, 0.024 and 0.011 %, agreement of 19.1, 15.2 and 3.0 %, and 30.6, 28.1 and 16.0 CPU minutes. At tt that start left the first comparison under the 1 ns row, because the fast start pulls the counter's first feedback edge forward by about 1.4 ns; hence the start below the lock voltage (commit 4157126). The same deck without the start offset and with a 30 uA pump (scratch runs of 17:52 UTC on the working tree of commit f7956f8, schematic) gave 37 ps at tt, 100 ps at ss and 69 ps at ff, switch steps of 0.014, 0.006 and 0.015 %, and 26.1, 24.8 and 44.7 minutes of CPU for the whole run alone.
 
 ## CPU time
 
 The whole transistor run is the sign-off run where it takes 30 CPU minutes or less. With the same machine load, the whole run took 26.1 minutes at tt, 24.8 at ss and 44.7 at ff (runs of 17:52 UTC above), so ff takes 1.7 times tt and is the one corner over 30 minutes, and it uses the two-run form (WHOLE_RUN_CORNERS in benches/loop.py). ngspice takes about twice the Newton iterations a time point at -40 °C. These runs shared the machine with five to seven other simulations, which reads high; the times on an idle machine are those that .ci/run prints for the sign-off run. `make loop-long CORNER=ff` runs the whole deck at ff for 10 us.
 
 `make loop-long CORNER=tt` was run once, on the working tree of commit 38ca511 with the start 10 mV above the lock voltage (schematic, the machine shared with other simulations). The whole deck ran to 10 us in 2946 s of ngspice CPU (58 minutes of wall time). The first comparison was +0.991 ns, lock came 3.25 us after pump_en and the switch to the PLL at 4.41 us; the switch moved the ring by −0.027 %. Over the last 16 reference cycles the phase error was at most 8.0 ps, the shortest fabric pulse 0.923 ns and the power 3.93 mW, and the model followed the run within 19.5 % of the step over 8.75 us. signoff sim reported the 1 ns start row as missed (0.991 ns), the reason for the later start below the lock voltage.
+
+Sign-off time. `.ci/run` on a clean clone of commit f019be7, with nothing else running on the eight-core machine, took 55 minutes of wall time: apt, pip and the tests about 2.5 minutes, the spec check 2730 s, the two planted faults 429 s (signoff prints 3160 s for the configuration). The spec check is bound by the sum of its runs, about 350 minutes of simulation on eight cores: the loop bench's three runs (23.3, 21.8 and 12.7 minutes of ngspice after fits of about 6 minutes), xo_start (three runs of about 15 minutes), the comparator's sweep (eleven runs of about 5.4 minutes with its 8 mismatch samples), the multiplexer (eleven runs of about 3.7 minutes), the bands bench (17 runs of about 2.3 minutes), the counter (three of about 6.5 minutes) and the model bench (three of about 6 minutes). The 45-minute target for the whole of `.ci/run` is not met.
 
 ## Design failures
 
