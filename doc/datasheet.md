@@ -89,8 +89,8 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit f01
 | Growth ratio, boosted over steady | 2.97 | 3.67 | 2.15 | ≥ 2 (stretch) |
 | Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 38 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
 | Release from the start of the supply ramp | 272 µs | 308 µs | 295 µs | ≤ 1000 µs |
-| Longest clk_ref period after release | 62.59 ns | 62.57 ns | 62.60 ns | ≤ 70 ns (plan) |
-| Shortest clk_ref pulse after release | 29.3 ns | 28.1 ns | 28.6 ns | ≥ 25 ns (plan) |
+| Longest clk_ref period after release | 62.59 ns | 62.58 ns | 62.59 ns | ≤ 70 ns (plan) |
+| Shortest clk_ref pulse after release | 29.3 ns | 28.0 ns | 28.6 ns | ≥ 25 ns (plan) |
 | Comparator threshold, peak to peak | 70 mV | 59 mV | 82 mV | 50 to 100 mV (plan) |
 | clk_ref duty from 100 mV | 50.2 to 52.8 % | 48.4 to 48.5 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
