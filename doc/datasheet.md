@@ -87,7 +87,7 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit f01
 | Negative resistance, steady | 332 Ω | 260 Ω | 417 Ω | ≥ 180 Ω |
 | Negative resistance, boosted | 869 Ω | 794 Ω | 829 Ω | ≥ 350 Ω |
 | Growth ratio, boosted over steady | 2.97 | 3.67 | 2.15 | ≥ 2 (stretch) |
-| Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 38 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
+| Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 37 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
 | Release from the start of the supply ramp | 272 µs | 308 µs | 295 µs | ≤ 1000 µs |
 | Longest clk_ref period after release | 62.59 ns | 62.58 ns | 62.59 ns | ≤ 70 ns (plan) |
 | Shortest clk_ref pulse after release | 29.3 ns | 28.0 ns | 28.6 ns | ≥ 25 ns (plan) |
