@@ -158,23 +158,24 @@ The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_lo
 
 The bench prints `failures` (the sum over the cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over the cases that set `ref_lost`), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure. Through `signoff sim`, with two cases at a time, it took 4.2 to 4.6 minutes of wall time and 7.6 to 8.3 minutes of CPU in three runs on a machine shared with other runs, where CPU times read up to three times high.
 
-The figures below come from `signoff sim` of the logic bench at tt (model, design values), with the present `rtl/`.
+The figures below come from the logic bench in the clean-clone sign-off of commit f019be7 (`.ci/run`, model, design values).
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| lor_periods | 2.91 |
-| droop_mv | −57.2 |
-| fabric_min_pulse_ns | 0.977 |
+| lor_periods | 3.33 |
+| droop_mv | −82.8 |
+| fabric_min_pulse_ns | 0.975 |
 
 | Case | ref_lost after the first missing edge | Control change to 2 µs after the flag |
 |---|---|---|
-| lost_regulator | 2.91 periods | +5.8 mV (preset on) |
-| lost_search | 2.79 periods | 0.0 mV (preset on) |
-| lost_close | 2.19 periods | −57.2 mV |
-| lost_pll | 2.08 periods | −38.5 mV |
-| lost_bypass | 1.47 periods | −24.3 mV (preset on) |
-| lost_hold, second loss | 2.14 periods | pump already off |
+| lost_regulator | 2.19 periods | +8.9 mV (preset on) |
+| lost_search | 1.46 periods | 0.0 mV (preset on) |
+| lost_close | 3.33 periods | −82.8 mV |
+| lost_pll | 3.03 periods | −51.5 mV |
+| lost_bypass | 1.79 periods | −36.2 mV |
+| lost_hold, second loss | 3.03 periods | −51.5 mV |
+| write_hold | 3.03 periods | −51.5 mV |
 
 The control change in CLOSE and PLL is the charge of the DN pulses that the PFD leaves on between the first missing edge and the flag. After the flag the control stays within 1 mV, which every lost case checks. Single `vvp` runs of three cases (model, crystal from 10 mV) gave `xo_fail` 15.9 µs after the crystal stopped in RELEASE, `xo_fail` 2.00 ms after reset with no crystal, and lock 8.06 µs after release at M = 16.
 
@@ -191,7 +192,7 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 | tb_xo_release | release on exactly pulse 64, 128, 256 and 512, none after, restart after a reset mid-count |
 | tb_lock_detect, tb_fabric_switch, tb_pll_ctrl_loop | the older modules |
 
-The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. The logic bench on a patched copy gave `failures = 8`, one for each loss after REGULATOR (`ref_lost` after 4 samples instead of 3), and `lor_periods = 4.357` (lost_regulator), over the limit of 4.
+The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. In the sign-off of commit f019be7 the fault check reported the logic bench failing on the patched copy; a single `vvp` run of lost_pll on a patched copy printed `ref_lost after 4 samples, expected 3`. An earlier run of the whole bench on a patched copy, with an older model, gave `failures = 8` and `lor_periods = 4.357`.
 
 The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The band counter and the monitor run on `cnt_clk`, up to about 300 MHz at the fast corner's fastest band, which that flow must time.
 
