@@ -83,3 +83,4 @@ At ss with -40 °C and 1.71 V the comparator needs 117 mV peak to peak at xo, ov
 - xo_core, 2 um mirror with two steady units of 1.67 uA: rn_steady_ohm fell to 240 Ohm at ss, under the 250 Ohm design aim (xo_rn at ss, schematic). The units are now 1.25 uA, three steady and 48 more in boost.
 - Comparator bench, no load at xo: the 5 pF load capacitor that xo carries in the IP was missing, so the bench drove the comparator from 1 kOhm alone. It now has the MIM capacitor and reads the swing at xo.
 - Bias, standard PMOS mirror: at ss and -40 C with 1.71 V the PMOS diode (about 1.1 V) and the NMOS diode did not fit in the supply, and the cell settled at 0.44 uA with its start-up branch still on. xo_rn read 20 Ohm steady and 177 Ohm boosted there (crossing check run, schematic). The mirror is now pfet_01v8_lvt, and the resistor is 8.8 um instead of 7.8 um to keep 10 uA at tt.
+- xo_start bench, 20-minute time-out: in the clean-clone sign-off of commit 2370890, with a ninth simulation sharing the eight cores, all three corners stopped at 20 minutes and gave no figures (they took 14.9 to 16.4 minutes in the run before, with eight). The run is about 400 us of crystal at 60 steps a cycle and cannot be shortened without coarser steps; the bench's time-out is now 45 minutes (commit f019be7), and the next sign-off gave release at 272, 308 and 295 us.
