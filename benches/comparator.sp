@@ -1,12 +1,41 @@
 * comparator: threshold and duty of the reference comparator from 20 to 200 mV
 .include benches/clk_ref_load.spice
-.param amp=0.02
 * supply ramp, so the latch starts in one of its states
 vdd vdd 0 pwl(0 0 50n {vdd})
 
+* amplitude at xo in volts, peak to peak: a staircase from 20 to 200 mV in
+* 10 mV steps, one step every 22 cycles after 1 us for the coupling and the
+* replica to settle; each step falls on a zero of the sine, so the drive
+* stays continuous and the amplitude grows as a crystal's does at start-up
+.param settle = 1u
+.param cycles = 22
+.param fxo = 16meg
+.param tamp = {cycles / fxo}
+.param tedge = 1p
+vamp amp 0 pwl(
++ 0 0.02
++ {settle + 1 * tamp} 0.02 {settle + 1 * tamp + tedge} 0.03
++ {settle + 2 * tamp} 0.03 {settle + 2 * tamp + tedge} 0.04
++ {settle + 3 * tamp} 0.04 {settle + 3 * tamp + tedge} 0.05
++ {settle + 4 * tamp} 0.05 {settle + 4 * tamp + tedge} 0.06
++ {settle + 5 * tamp} 0.06 {settle + 5 * tamp + tedge} 0.07
++ {settle + 6 * tamp} 0.07 {settle + 6 * tamp + tedge} 0.08
++ {settle + 7 * tamp} 0.08 {settle + 7 * tamp + tedge} 0.09
++ {settle + 8 * tamp} 0.09 {settle + 8 * tamp + tedge} 0.10
++ {settle + 9 * tamp} 0.10 {settle + 9 * tamp + tedge} 0.11
++ {settle + 10 * tamp} 0.11 {settle + 10 * tamp + tedge} 0.12
++ {settle + 11 * tamp} 0.12 {settle + 11 * tamp + tedge} 0.13
++ {settle + 12 * tamp} 0.13 {settle + 12 * tamp + tedge} 0.14
++ {settle + 13 * tamp} 0.14 {settle + 13 * tamp + tedge} 0.15
++ {settle + 14 * tamp} 0.15 {settle + 14 * tamp + tedge} 0.16
++ {settle + 15 * tamp} 0.16 {settle + 15 * tamp + tedge} 0.17
++ {settle + 16 * tamp} 0.17 {settle + 16 * tamp + tedge} 0.18
++ {settle + 17 * tamp} 0.18 {settle + 17 * tamp + tedge} 0.19
++ {settle + 18 * tamp} 0.19 {settle + 18 * tamp + tedge} 0.20)
+
 * amplifier output: 1 kohm into the 5 pF load capacitor of xo; the source
 * is raised by |1 + j w r c| at 5 pF, and the swing is read at xo itself
-vsig sig 0 dc 0.7 sin(0.7 {amp * 1.119 / 2} 16meg)
+bsig sig 0 v = 0.7 + v(amp) * 1.119 / 2 * sin(2 * pi * {fxo} * time)
 rsig sig xo 1k
 xcxo xo 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 xdut xo clk_ref vdd 0 xo_comparator
@@ -15,29 +44,37 @@ xload clk_ref vdd 0 clk_ref_load
 .option method=trap
 .control
 set num_threads=1
+* the first step's settle, then 19 steps of 22 cycles
+let settle = 1u
+let tamp = 22 / 16e6
+let tstop = settle + 19 * tamp
+save v(clk_ref) v(vdd) v(xo)
+tran 0.1n $&tstop 0 0.25n
+linearize v(clk_ref) v(vdd) v(xo)
+let dt = 0.1n
 let threshold = 0
 let duty_min = 100
 let duty_max = 0
-let mv = 20
-while mv le 200
-  let amp_v = mv * 1e-3
-  alterparam amp = $&amp_v
-  reset
-  * 1 us to settle, then 20 cycles counted on a uniform grid
-  tran 0.1n 2.25u 1u 0.1n
-  meas tran xo_high max v(xo) from=1u to=2.25u > /dev/null
-  meas tran xo_low min v(xo) from=1u to=2.25u > /dev/null
-  let swing = (xo_high - xo_low) * 1000
+let step = 0
+while step lt 19
+  * the last 20 of the step's 22 cycles, on the uniform grid
+  let mv = 20 + 10 * step
+  let t0 = settle + step * tamp + 2 / 16e6
+  let t1 = settle + (step + 1) * tamp
+  let i0 = floor(t0 / dt + 0.5)
+  let i1 = floor(t1 / dt + 0.5)
+  let ib = i0 - 1
+  let xo_win = v(xo)[$&i0,$&i1]
+  let swing = (vecmax(xo_win) - vecmin(xo_win)) * 1000
   set swing = "$&swing"
-  linearize v(clk_ref) v(vdd)
-  let n = length(v(clk_ref))
+  let supply = v(vdd)[$&i1]
+  let high = v(clk_ref)[$&i0,$&i1] gt supply / 2
+  let before = v(clk_ref)[$&ib,$&i1] gt supply / 2
+  let n = length(high)
   let last = n - 1
-  let before = n - 2
-  let supply = v(vdd)[$&last]
-  let high = v(clk_ref) gt supply / 2
-  let rises = last * mean(high[1,$&last] * (1 - high[0,$&before]))
+  let rises = n * mean(high * (1 - before[0,$&last]))
   let duty = 100 * mean(high)
-  echo "amplitude $swing mV at xo: $&rises rises, high $&duty % of the time"
+  echo "step $&mv mV: amplitude $swing mV at xo, $&rises rises, high $&duty % of the time"
   if rises ge 19
     if threshold eq 0
       let threshold = $swing
@@ -56,7 +93,7 @@ while mv le 200
       let duty_max = duty
     end
   end
-  let mv = mv + 10
+  let step = step + 1
 end
 if threshold gt 0
   echo "comp_threshold_mv = $&threshold"

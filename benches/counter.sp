@@ -4,7 +4,7 @@
 
 .param ftest = 1e9
 .param testing = 0
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 
@@ -36,23 +36,15 @@ xdrv1 src 0 0 vdd vdd src_n sky130_fd_sc_hd__inv_1
 xdrv2 src_n 0 0 vdd vdd clk_test sky130_fd_sc_hd__inv_4
 cw_clk_test clk_test 0 25f
 
-* one div2 and counter per ratio, ratio = M - 1
-xd4 clk_test cnt4 vdd 0 div2
-xd12 clk_test cnt12 vdd 0 div2
-xd14 clk_test cnt14 vdd 0 div2
-xd16 clk_test cnt16 vdd 0 div2
-xm4 cnt4 vdd vdd 0 0 0 fb4 vdd 0 prog_counter
-xm12 cnt12 vdd vdd 0 vdd 0 fb12 vdd 0 prog_counter
-xm14 cnt14 vdd 0 vdd vdd 0 fb14 vdd 0 prog_counter
-xm16 cnt16 vdd vdd vdd vdd 0 fb16 vdd 0 prog_counter
-cw4 cnt4 0 10f
-cw12 cnt12 0 10f
-cw14 cnt14 0 10f
-cw16 cnt16 0 10f
-cl4 fb4 0 25f
-cl12 fb12 0 25f
-cl14 fb14 0 25f
-cl16 fb16 0 25f
+* one div2 and counter, its ratio pins driven by sources that each run sets
+xdiv2 clk_test cnt vdd 0 div2
+vr0 r0 0 0
+vr1 r1 0 0
+vr2 r2 0 0
+vr3 r3 0 0
+xcounter cnt r0 r1 r2 r3 0 fb vdd 0 prog_counter
+cw_cnt cnt 0 10f
+cl_fb fb 0 25f
 
 .control
 set num_threads=1
@@ -76,35 +68,56 @@ let fdiv_mhz = fdiv * 1e-6
 echo "top_ring_mhz = $&ftop_mhz"
 echo "div2_test_mhz = $&fdiv_mhz"
 
-* dividers at 1.2 times that, with the ring stopped
+* divider and counter at 1.2 times that, with the ring stopped, once for each
+* ratio (M - 1 on the pins); a run covers the counter's start from any state
+* (up to 16 counts before its first reload) and five periods of M after it
 set ftest = $&fdiv
 alterparam ftest = $&fdiv
 alterparam testing = 1
 reset
 alter ven dc = 0
+save v(fb) v(vdd)
+* each run makes a new plot, so what crosses runs is kept in variables
 let tstep = 0.02 / $ftest
-let tstop = 260 / $ftest
-tran $&tstep $&tstop
-let half = v(vdd)[0] / 2
+set tstep = "$&tstep"
 let fcnt = $ftest / 2
-let errors = 0
+set fcnt = "$&fcnt"
+set errors = 0
 foreach m 4 12 14 16
+  let ratio = $m - 1
+  let bit0 = ratio - 2 * floor(ratio / 2)
+  let bit1 = floor(ratio / 2) - 2 * floor(ratio / 4)
+  let bit2 = floor(ratio / 4) - 2 * floor(ratio / 8)
+  let bit3 = floor(ratio / 8)
+  let r0v = bit0 * v(vdd)[0]
+  let r1v = bit1 * v(vdd)[0]
+  let r2v = bit2 * v(vdd)[0]
+  let r3v = bit3 * v(vdd)[0]
+  alter vr0 dc = $&r0v
+  alter vr1 dc = $&r1v
+  alter vr2 dc = $&r2v
+  alter vr3 dc = $&r3v
+  let tstop = 2 * (16 + 5 * $m + 4) / $ftest
+  tran $tstep $&tstop
+  let half = v(vdd)[0] / 2
   let k = 2
   while k < 6
     let ta = -1
     let tb = -1
     let kb = k + 1
-    meas tran ta when v(fb$m)=$&half rise=$&k > /dev/null
-    meas tran tb when v(fb$m)=$&half rise=$&kb > /dev/null
-    let cycles = (tb - ta) * fcnt
+    meas tran ta when v(fb)=$&half rise=$&k > /dev/null
+    meas tran tb when v(fb)=$&half rise=$&kb > /dev/null
+    let cycles = (tb - ta) * $fcnt
+    echo "M $m, fb_clk period $&k: $&cycles counter clock periods"
     if (ta lt 0) or (tb lt 0) or (abs(cycles - $m) gt 0.25)
-      let errors = errors + 1
+      let errors = $errors + 1
+      set errors = "$&errors"
     end
     let k = k + 1
   end
 end
-let fmax_ok = errors lt 0.5
-echo "counter_errors = $&errors"
+let fmax_ok = $errors lt 0.5
+echo "counter_errors = $errors"
 echo "counter_fmax_ok = $&fmax_ok"
 .endc
 .end

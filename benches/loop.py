@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from pllmeas import agreement, calibration, edges, loop  # noqa: E402
+from pllmeas import fit as fitting  # noqa: E402
 
 F_REF = 16e6
 T_REF = 1 / F_REF
@@ -279,13 +281,15 @@ def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=Fal
         after = data["time"][-1] - result["switched_at"]
         if after < AFTER_SWITCH - T_REF:
             raise ValueError(f"run ends {after * 1e6:.3f} us after the switch")
-        step = loop.switch_step(data["time"], data["xpll.vctrl"], data["clk_vco"], vdd / 2,
-                                edges.crossings(data["time"], data["clk_ref"], vdd / 2, "rise"),
+        ref = edges.crossings(data["time"], data["clk_ref"], vdd / 2, "rise")
+        step = loop.switch_step(data["time"], data["xpll.vctrl"], data["clk_vco"], vdd / 2, ref,
                                 result["switched_at"], gain)
+        result["start_offset"] = loop.start_offset(data["time"], data["xpll.vctrl"], ref, result["pump_on"])
     except (ValueError, KeyError) as error:
         fail(f"measurement: {error}")
 
     log(f"loop: switch step {step:+.4f} % (positive: the ring runs faster after the switch)")
+    log(f"loop: vctrl at pump_en {result['start_offset'] * 1e3:+.2f} mV from its mean in the lock window")
     log(f"loop: corner {corner}, band {band}; first comparison "
         f"{result['step_signed'] * 1e9:+.3f} ns (positive: feedback late), pump_en {result['pump_on'] * 1e6:.3f} us, "
         f"locked {result['locked_at'] * 1e6:.3f} us, sel_pll {result['switched_at'] * 1e6:.3f} us")
@@ -606,12 +610,20 @@ def model_agreement(fit, folder, band, result):
     if abs(errors[0] - result["step_signed"]) > 1e-12:
         raise ValueError("the first comparison after pump_en is not paired within half a period")
     settle = 3 * fit.r_ohm * fit.c1_f
-    v_start = fit.lock_voltage(band, F_TARGET) + START_OFFSET
+    # the model starts as far from its own lock voltage as the run was from the one it locked at; the
+    # run's calibration can read the ring off by a clk_ref edge's disturbance in its window
+    v_start = fit.lock_voltage(band, F_TARGET) + result.get("start_offset", START_OFFSET)
     model_times, model_errors = model.step_response(fit, folder / "agreement", band, N, v_start, errors[0],
                                                     times[-1] + T_REF, MODEL_STEP)
     pct = agreement.agree_pct(times, errors, model_times, model_errors, errors[0], 0.0, times[-1],
                               min_window_s=settle)
     return pct, times[-1]
+
+
+def ring_choice(v_mid, curves):
+    """Band nearest 512 MHz at mid-window and its voltage for 512 MHz, from the fit's ring curves."""
+    band = model.nearest_band([curve[0] for curve in curves], F_TARGET)
+    return band, fitting.curve_voltage(curves[band], F_TARGET, v_mid)
 
 
 def main():
@@ -625,20 +637,36 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the model bench's fit at this corner chooses the band and centres the calibration
-    try:
-        fit = model.fit(header, netlist, folder / "fit", vdd)
-        band = fit.nearest_band(F_TARGET)
-        v_guess = fit.lock_voltage(band, F_TARGET)
-    except (model.BenchError, ValueError, RuntimeError) as error:
-        fail(f"model fit: {error}")
-    voltages = [v_guess + offset for offset in CAL_OFFSETS]
-    log(f"loop: model fit puts 512 MHz in band {band} at {v_guess:.4f} V")
+    # the model bench's fit at this corner chooses the band and centres the calibration; the whole
+    # run needs only the ring's curves, so it starts while the pump and regulator fits go on
+    ring = Future()
 
-    if long_run or corner in WHOLE_RUN_CORNERS:
-        figures, result = whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run)
-        compared = "the whole run"
-    else:
+    def ring_ready(v_mid, curves):
+        ring.set_result(ring_choice(v_mid, curves))
+
+    errors = (model.BenchError, ValueError, RuntimeError)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        fit_job = side.submit(model.fit, header, netlist, folder / "fit", vdd, ring_ready)
+        wait([ring, fit_job], return_when=FIRST_COMPLETED)
+        if not ring.done():
+            try:
+                fit_job.result()
+            except errors as error:
+                fail(f"model fit: {error}")
+            fail("model fit: no ring curves")
+        band, v_guess = ring.result()
+        voltages = [v_guess + offset for offset in CAL_OFFSETS]
+        log(f"loop: model fit puts 512 MHz in band {band} at {v_guess:.4f} V")
+
+        whole = long_run or corner in WHOLE_RUN_CORNERS
+        if whole:
+            figures, result = whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run)
+            compared = "the whole run"
+        try:
+            fit = fit_job.result()
+        except errors as error:
+            fail(f"model fit: {error}")
+    if not whole:
         figures, result = two_run(header, netlist, folder, vdd, corner, band, voltages, fit.reg_pole_hz)
         compared = "the settling run"
     try:

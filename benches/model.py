@@ -153,6 +153,11 @@ def steps_pwl(steps, edge=50e-12):
     return pwl(points)
 
 
+def nearest_band(f_mid, frequency):
+    """The band whose mid-window frequency is nearest frequency, on a log scale."""
+    return int(np.argmin(np.abs(np.log(np.asarray(f_mid) / frequency))))
+
+
 @dataclasses.dataclass
 class Fit:
     """Every quantity of the loop model fitted at one corner (SI units)."""
@@ -181,7 +186,7 @@ class Fit:
         return self.f_mid_hz[band], self.gain_per_v[band], self.curvature_per_v2[band]
 
     def nearest_band(self, frequency):
-        return int(np.argmin(np.abs(np.log(np.asarray(self.f_mid_hz) / frequency))))
+        return nearest_band(self.f_mid_hz, frequency)
 
     def lock_voltage(self, band, frequency):
         return fitting.curve_voltage(self.curve(band), frequency, self.v_mid)
@@ -641,23 +646,29 @@ echo "regulator_probe $&pole_re $&pole_im"
     return pole
 
 
-def fit(header, netlist, folder, vdd):
-    """Fit every quantity of the loop model at the corner of header; block runs go into folder."""
+def fit(header, netlist, folder, vdd, on_ring=None):
+    """Fit every quantity of the loop model at the corner of header; block runs go into folder.
+
+    on_ring(v_mid, curves) is called as soon as the ring's curves are known, while the pump
+    and regulator runs go on.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         dc_job = pool.submit(ngspice, pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc")
         v_mid, curves, points = fit_ring(header, netlist, folder, vdd, pool)
+        if on_ring is not None:
+            on_ring(v_mid, curves)
         f_mid = [c[0] for c in curves]
 
-        band = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (max(RATIOS) * F_REF)))))
+        band = nearest_band(f_mid, max(RATIOS) * F_REF)
         pole_job = pool.submit(fit_regulator, header, netlist, folder, vdd, band,
                                fitting.curve_voltage(curves[band], max(RATIOS) * F_REF, v_mid))
 
         # locked-case runs at the lock voltage of the band nearest each ratio
         locked_voltages = []
         for n in RATIOS:
-            nearest = int(np.argmin(np.abs(np.log(np.asarray(f_mid) / (n * F_REF)))))
+            nearest = nearest_band(f_mid, n * F_REF)
             locked_voltages.append(fitting.curve_voltage(curves[nearest], n * F_REF, v_mid))
         locked_voltages = sorted(locked_voltages)
         pump = fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job)
@@ -785,19 +796,22 @@ def loop_figures(fit, n, band, v_lock):
     return f_unity, margin, spur, gain, icp
 
 
-def noise_budget(header, netlist, folder, vdd, fit, n, v_lock, band):
-    """The noise part's budget at one lock point, or None when it is not there."""
-    script = ROOT / "benches" / "noise.py"
-    if not script.is_file():
+def noise_module():
+    """benches/noise.py, or None when it is not there."""
+    if not (ROOT / "benches" / "noise.py").is_file():
         return None
     sys.path.insert(0, str(ROOT / "benches"))
     import noise  # noqa: E402
+    return noise
 
+
+def noise_budget(noise, runs, header, netlist, folder, vdd, fit, n, v_lock, band):
+    """The noise budget at one lock point, from the runs that noise.simulate made for N = n."""
     up, dn, _, _ = fit.pump(v_lock)
     loop = {"icp_a": 0.5 * (up + dn), "r_ohm": fit.r_ohm, "c1_f": fit.c1_f, "c2_f": fit.c2_f,
             "kvco_hz_per_v": fit.ring_gain(band, v_lock) * n * F_REF, "n": n, "f_ref_hz": F_REF,
             "reg_pole_hz": None, "f_vco_hz": n * F_REF}
-    return noise.budget(header, netlist, Path(folder) / "noise", vdd, loop)
+    return noise.budget(header, netlist, Path(folder) / "noise", vdd, loop, runs)
 
 
 def main():
@@ -808,9 +822,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = child_cpu()
 
-    result = fit(header, netlist, folder, vdd)
-    spice_cpu = child_cpu() - start
-    log(f"model: fit runs took {spice_cpu:.0f} s of ngspice cpu")
+    # the noise runs need no fitted value, so they go beside the fit
+    n_top = max(RATIOS)
+    noise = noise_module()
+    with ThreadPoolExecutor(max_workers=1) as side:
+        noise_job = None
+        if noise is not None:
+            noise_job = side.submit(noise.simulate, header, netlist, folder / "noise", vdd, n_top * F_REF, F_REF)
+        result = fit(header, netlist, folder, vdd)
+        noise_runs = noise_job.result() if noise_job is not None else None
+    log(f"model: fit and noise runs took {child_cpu() - start:.0f} s of ngspice cpu")
 
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         runs = dict(zip(RATIOS, pool.map(lambda n: controller_run(result, folder, n), RATIOS)))
@@ -831,14 +852,13 @@ def main():
         figures += [("bw_mhz", f_unity * 1e-6), ("pm_deg", margin), ("spur_dbc", spur)]
 
     # jitter at N = 32, the lock point of the transistor loop
-    n_top = max(RATIOS)
     top = runs[n_top]
     top_band = top["band"] if top["locked"] else result.nearest_band(n_top * F_REF)
     top_v = top["vctrl"] if top["locked"] else result.lock_voltage(top_band, n_top * F_REF)
-    budget = noise_budget(header, netlist, folder, vdd, result, n_top, top_v, top_band)
-    if budget is None:
+    if noise is None:
         log("model: benches/noise.py is missing, so no jitter figure is printed")
     else:
+        budget = noise_budget(noise, noise_runs, header, netlist, folder, vdd, result, n_top, top_v, top_band)
         figures.append(("jitter_ps", float(budget["jitter_ps"])))
     log(f"model: ngspice cpu {(child_cpu() - start):.0f} s in all")
     for name, value in figures:

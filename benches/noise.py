@@ -3,8 +3,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the ring's impulse sensitivity comes from charge kicks in one transient and
-every source's noise from .noise at its bias points. budget() is called by the
-model bench. Run as a script under signoff, it measures every loop value at
+every source's noise from .noise at its bias points. The model bench calls
+simulate() beside its fit and budget() with the fitted loop. Run as a script under signoff, it measures every loop value at
 the corner itself and prints the figures.
 """
 
@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -60,6 +61,9 @@ CRYSTAL_KICK = 0.65e-3
 CRYSTAL_RUN = 1.5e-6
 CRYSTAL_SETTLE = 0.5e-6
 
+# ngspice runs side by side (each on one thread) where one does not need another's result
+WORKERS = 3
+
 SOURCES = ("ring", "regulator", "pump", "filter_resistor", "reference")
 
 
@@ -70,19 +74,6 @@ def log(message):
 def offsets():
     decades = math.log10(OFFSET_HIGH / OFFSET_LOW)
     return np.geomspace(OFFSET_LOW, OFFSET_HIGH, int(round(decades * OFFSETS_PER_DECADE)) + 1)
-
-
-def corner_temperature(header):
-    try:
-        found = re.findall(r"(?im)^\s*\.temp\s+(\S+)", Path(header).read_text())
-    except OSError as error:
-        raise RuntimeError(f"header not readable: {error}") from None
-    if not found:
-        raise RuntimeError(f"no .temp line in {header}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise RuntimeError(f"{header}: .temp {found[-1]} is not a number") from None
 
 
 def ngspice(deck, folder, name):
@@ -327,7 +318,7 @@ def noise_runs(points, command, output, source, name):
 
 def ring_noise(header, netlist, folder, vdd, band, kick, f_vco):
     """Short-circuit noise current at a ring stage's output at each bias point of the cycle."""
-    switches = "\n".join(f"vsw{bit} sw{bit} 0 {0 if band_bits(band)[bit] else vdd}" for bit in range(3))
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band_bits(band)[bit] else 0}" for bit in range(3))
     bias = kick["bias"]
     points = [[f"alter vvreg dc = {bias['vreg'][k]:.6f}", f"alter vin dc = {bias['vin'][k]:.6f}",
                f"alter vhold dc = {bias['vout'][k]:.6f}"] for k in range(BIAS_POINTS)]
@@ -337,13 +328,15 @@ def ring_noise(header, netlist, folder, vdd, band, kick, f_vco):
 .include {header}
 .include {netlist}
 
-* stage 5 frozen at one point of its cycle, the output held and its current sensed
+* stage 5 frozen at one point of its cycle, its input and output held and the output's current
+* sensed; the whole ring is placed because a drawn ring is extracted flat, with no stage of its own
+vdd vdd 0 {vdd}
 vvreg vreg 0 1
-vin in 0 dc 0 ac 1
-vhold out 0 0
+vin xring.n4 0 dc 0 ac 1
+vhold xring.n5 0 0
 hsense sense 0 vhold 1
-{switches}
-xstage in out vreg sw0 sw1 sw2 0 ring_stage
+{bits}
+xring vreg band0 band1 band2 tap_a tap_b vdd 0 ring
 
 .control
 set num_threads=1
@@ -703,35 +696,62 @@ meas ac b_high find yim at={FILTER_HIGH:g}
     return 0.5 * (up + down), r_ohm, low - c2, c2
 
 
-def budget(header, netlist, folder, vdd, loop):
+def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False):
+    """Every run of the budget at one corner, for a ring at target; the pump's current and the filter too
+    when loop_values."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        comparator_job = pool.submit(comparator_jitter, header, netlist, folder, vdd, f_ref)
+        band, vctrl, gain = lock_point(header, netlist, folder, vdd, target)
+        kick_job = pool.submit(kick_run, header, netlist, folder, vdd, band, vctrl, target)
+        reset_job = pool.submit(reset_pulse, header, netlist, folder, vdd, vctrl, f_ref)
+        pump_job = pool.submit(pump_noise, header, netlist, folder, vdd, vctrl)
+        filter_job = pool.submit(filter_noise, header, netlist, folder, vdd, vctrl)
+        loop_job = pool.submit(pump_and_filter, header, netlist, folder, vdd, vctrl) if loop_values else None
+        kick = kick_job.result()
+        ring_job = pool.submit(ring_noise, header, netlist, folder, vdd, band, kick, target)
+        regulator_job = pool.submit(regulator_noise, header, netlist, folder, vdd, vctrl, kick, target)
+        white, flicker = ring_job.result()
+        regulator_v2, pole = regulator_job.result()
+        comparator_sigma, edge_sigma = comparator_job.result()
+        return {
+            "target": target, "f_ref": f_ref, "band": band, "vctrl": vctrl, "gain": gain, "kick": kick,
+            "white": white, "flicker": flicker, "regulator_v2": regulator_v2, "pole": pole,
+            "on_time": reset_job.result(), "pump_i2": pump_job.result(), "filter_v2": filter_job.result(),
+            "comparator_sigma": comparator_sigma, "edge_sigma": edge_sigma,
+            "loop_values": loop_job.result() if loop_job is not None else None,
+        }
+
+
+def budget(header, netlist, folder, vdd, loop, runs=None):
     """Jitter by source from 10 kHz to 8 MHz at one corner.
 
     Values of loop that are None are filled from this run at the lock point:
     kvco_hz_per_v from the ring's gain, reg_pole_hz from the regulator's phase
     lag, icp_a, r_ohm, c1_f and c2_f from the pump's currents and the filter's
-    admittance. The values used come back under "loop".
+    admittance. The values used come back under "loop". runs is what simulate()
+    returned for the same frequencies, when the runs were made beforehand.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kelvin = corner_temperature(header) + 273.15
     target = float(loop["f_vco_hz"])
     f_ref = float(loop["f_ref_hz"])
     log("estimate, not a noise simulation: ring impulse sensitivity from charge kicks in a transient, "
         "device noise from .noise at bias points, combined with the loop's transfer functions")
-
-    band, vctrl, gain = lock_point(header, netlist, folder, vdd, target)
-    kick = kick_run(header, netlist, folder, vdd, band, vctrl, target)
-    white, flicker = ring_noise(header, netlist, folder, vdd, band, kick, target)
-    regulator_v2, pole = regulator_noise(header, netlist, folder, vdd, vctrl, kick, target)
-    on_time = reset_pulse(header, netlist, folder, vdd, vctrl, f_ref)
-    pump_i2 = pump_noise(header, netlist, folder, vdd, vctrl)
-    filter_v2 = filter_noise(header, netlist, folder, vdd, vctrl)
-    comparator_sigma, edge_sigma = comparator_jitter(header, netlist, folder, vdd, f_ref)
+    own_values = any(loop.get(key) is None for key in ("icp_a", "r_ohm", "c1_f", "c2_f"))
+    if runs is None:
+        runs = simulate(header, netlist, folder, vdd, target, f_ref, own_values)
+    if runs["target"] != target or runs["f_ref"] != f_ref or (own_values and runs["loop_values"] is None):
+        raise RuntimeError("the budget's runs were made for another loop")
+    band, vctrl, gain, kick = runs["band"], runs["vctrl"], runs["gain"], runs["kick"]
+    white, flicker, regulator_v2, pole = runs["white"], runs["flicker"], runs["regulator_v2"], runs["pole"]
+    on_time, pump_i2, filter_v2 = runs["on_time"], runs["pump_i2"], runs["filter_v2"]
+    comparator_sigma, edge_sigma = runs["comparator_sigma"], runs["edge_sigma"]
+    loop_values = runs["loop_values"] if own_values else None
 
     used = dict(loop)
     measured = {"kvco_hz_per_v": gain * target, "reg_pole_hz": pole}
-    if any(used.get(key) is None for key in ("icp_a", "r_ohm", "c1_f", "c2_f")):
-        measured.update(zip(("icp_a", "r_ohm", "c1_f", "c2_f"), pump_and_filter(header, netlist, folder, vdd, vctrl)))
+    if loop_values is not None:
+        measured.update(zip(("icp_a", "r_ohm", "c1_f", "c2_f"), loop_values))
     for key, value in measured.items():
         if used.get(key) is None:
             used[key] = value

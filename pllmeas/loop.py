@@ -161,6 +161,26 @@ def measure_short(data, level, voltage, current, cycles):
     }
 
 
+def start_offset(t, vctrl, ref, pump_on, window_cycles=16):
+    """Control voltage at pump_on less its mean over the last window_cycles reference periods."""
+    t, vctrl, ref = (np.asarray(x, dtype=float) for x in (t, vctrl, ref))
+    if t.size < 2 or t.size != vctrl.size:
+        raise ValueError("control voltage trace garbled")
+    if ref.size < window_cycles + 1:
+        raise ValueError(f"only {ref.size} reference edges")
+    if not t[0] <= pump_on <= t[-1]:
+        raise ValueError("pump_en outside the data")
+    start, end = ref[-window_cycles - 1], ref[-1]
+    if start <= pump_on:
+        raise ValueError("the lock window starts before pump_en")
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no control voltage samples in the lock window")
+    times, values = t[inside], vctrl[inside]
+    lock = np.sum(np.diff(times) * 0.5 * (values[1:] + values[:-1])) / (times[-1] - times[0])
+    return float(np.interp(pump_on, t, vctrl)) - float(lock)
+
+
 def measure_settling(data, level, window_cycles=16):
     """Start step, lock time and the largest phase error of the last window_cycles of a settling run."""
     names = ("time", "clk_ref", "fb_clk", "pump_en", "locked", "sel_pll")

@@ -251,3 +251,29 @@ def test_fabric_that_stops_after_the_switch_reads_long():
     data["clk_fabric"] = np.where(stopped, 0.0, data["clk_fabric"])
     result = loop.measure(data, VDD / 2, "vdd", "i(vsupply)")
     assert result["fabric_period"] > 10 * TREF
+
+
+def start_trace(v_start, v_lock, pump_on=1e-6, stop=4e-6):
+    t = np.linspace(0.0, stop, 40001)
+    v = np.where(t < pump_on, v_start, v_lock + (v_start - v_lock) * np.exp(-(t - pump_on) / 0.3e-6))
+    ref = np.arange(20e-9, stop, TREF)
+    return t, v, ref
+
+
+def test_start_offset_is_the_start_less_the_lock_window_mean():
+    t, v, ref = start_trace(1.000, 1.010)
+    assert loop.start_offset(t, v, ref, 1e-6) == pytest.approx(-0.010, abs=2e-5)
+    t, v, ref = start_trace(1.013, 1.010)
+    assert loop.start_offset(t, v, ref, 1e-6) == pytest.approx(0.003, abs=2e-5)
+
+
+def test_start_offset_refuses_short_or_garbled_runs():
+    t, v, ref = start_trace(1.000, 1.010)
+    with pytest.raises(ValueError):
+        loop.start_offset(t, v, ref[:10], 1e-6)
+    with pytest.raises(ValueError):
+        loop.start_offset(t, v[:-1], ref, 1e-6)
+    with pytest.raises(ValueError):
+        loop.start_offset(t, v, ref, 5e-6)
+    with pytest.raises(ValueError):
+        loop.start_offset(t, v, ref, 3.5e-6)

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import shutil
 import sys
@@ -194,3 +195,26 @@ def test_ngspice_op_needs_one_placeholder(tmp_path, monkeypatch):
     with pytest.raises(model.BenchError, match="OP_START"):
         model.ngspice_op(".option a\n", tmp_path, "deck")
     assert decks == []
+
+
+def test_nearest_band_is_nearest_on_a_log_scale():
+    # 300 MHz is 0.41 in ln from 200 MHz and 0.29 from 400 MHz
+    assert model.nearest_band([100e6, 200e6, 400e6], 300e6) == 2
+    assert model.nearest_band([400e6, 200e6, 100e6], 300e6) == 0
+    assert model.nearest_band([100e6, 200e6, 400e6], 270e6) == 1
+    assert model.nearest_band([100e6, 200e6, 400e6], 50e6) == 0
+
+
+def test_loop_bench_starts_from_the_ring_curves():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    # straight lines in ln f, gain 2 per volt: 512 MHz lies ln(512/480)/2 = 32.3 mV above mid-window in band 1
+    curves = [(300e6, 2.0, 0.0), (480e6, 2.0, 0.0), (700e6, 2.0, 0.0)]
+    band, v = bench.ring_choice(1.05, curves)
+    assert band == 1
+    assert v == pytest.approx(1.05 + math.log(512 / 480) / 2, abs=1e-9)
+    band, v = bench.ring_choice(1.05, curves[::-1])
+    assert band == 1
+    with pytest.raises(ValueError):
+        bench.ring_choice(1.05, [(480e6, -2.0, 0.0)])

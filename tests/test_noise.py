@@ -33,17 +33,6 @@ def test_printed_figure():
             noise.printed(text, "lag_probe", "deck")
 
 
-def test_corner_temperature(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss\n.temp -40\n.param vdd=1.71\n")
-    assert noise.corner_temperature(header) == -40
-    header.write_text("* ss\n.param vdd=1.71\n")
-    with pytest.raises(RuntimeError):
-        noise.corner_temperature(header)
-    with pytest.raises(RuntimeError):
-        noise.corner_temperature(tmp_path / "absent.spice")
-
-
 def test_noise_runs_read_the_spectrum_plot_of_each_run():
     lines = noise.noise_runs([["alter a"], ["alter b"]], "dec 10 1e4 1e6", "v(x)", "vin", "s").splitlines()
     assert lines.index("setplot noise1") < lines.index("alter b") < lines.index("setplot noise3")

@@ -32,7 +32,7 @@ Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. T
 
 ## Testbenches
 
-The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 40 cycles after 100 ns. The second run stops the ring (reg_en low) and drives four div2 and prog_counter pairs from a pulse source at 1.2 times that frequency, through kit inv_1 and inv_4 cells. Each div2 feeds one counter, at ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16), with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk. For each counter the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
+The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 40 cycles after 100 ns. Then, with the ring stopped (reg_en low), one div2 and prog_counter pair runs from a sine at 1.2 times that frequency, through kit inv_1 and inv_4 cells, once for each ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16) set on the ratio pins by sources, with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk. Each run lasts 16 + 5M + 4 counter clock periods, which covers a start from any count (up to 16 counts before the first reload) and five feedback periods. In each run the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints each period in cnt_clk periods, and top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
 
 The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
 
@@ -59,6 +59,8 @@ Earlier runs with the kit's bare cell netlists (before this change): counter_err
 A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
 
 ## Failure log
+
+**Counter testbench time.** With four divider and counter pairs in one deck, all of them were simulated during the ring's 160 ns run as well as during the 260 test clock periods, and the bench took 9.9 minutes of CPU at tt alone and 9 to 11 minutes a corner in the sign-off. One pair run once a ratio, each run as long as that ratio needs, took 3.5 minutes at tt, and 2.5 with KLU (`signoff sim signoff/pll.toml counter --corner tt`, and the same deck by hand with `.option klu`, schematic; top_ring_mhz 1107.13 in both). counter_errors stayed 0 at tt, ss (835.9 MHz top, 1003.1 MHz test) and ff (1467.9, 1761.5 MHz). The same deck with each ratio pin set one below (M − 2 on the pins, a scratch copy) printed counter_errors = 16, every period one counter clock short.
 
 **Counter testbench stalled.** The first version of the new counter testbench drove the test clock from a pulse source whose amplitude was zero during the ring measurement. ngspice stopped that run at 154.5 ns with "timestep too small" on the source's branch (counter, ss, schematic), after the ring frequency had been measured but before the dividers ran. The test clock is now a sine through the two kit inverters, which has no breakpoints.
 

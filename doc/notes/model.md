@@ -56,7 +56,7 @@ The crystal's start-up does not enter lock_us, which counts from detune release.
 
 ## Model bench
 
-`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it.
+`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it. The noise budget's runs (`simulate` in benches/noise.py) need no fitted value, so they start beside the fit, and the budget is combined with the fitted loop once the controller runs are done.
 
 | Deck | What it runs | Fitted |
 |---|---|---|
@@ -77,6 +77,8 @@ The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µ
 | jitter_ps | the noise budget of `benches/noise.py` at the N = 32 lock point |
 
 The spur estimate counts the whole static charge as an impulse, which overstates the spur of a mismatch whose charge is cancelled within the same reset pulse.
+
+The locked-case charge depends on the edges that drive the detector, not only on the pump. pump_locked drives the detector copies of all three lock voltages from one kit buffer on each clock. Run at tt with one copy per deck, each behind its own pair of buffers (a trial to run the three side by side, `signoff sim signoff/pll.toml model --corner tt`, schematic), the charges were −0.113, −0.107 and −0.043 fC against −0.555, −0.549 and −0.486 fC with the three copies on one pair of buffers, and spur_dbc fell from −50.7 to −64.9 dBc; every other figure stayed within 0.1 %. The pump bench's locked case (two detectors on the clk_ref buffer, one on the feedback buffer) gives −0.548 fC at 7/12 of vdd. The spur row is therefore read with the deck as it stands (three copies on one pair of buffers), and a deck that drives the detector from the IP's own clk_ref fan-out and counter output flop is the next step for this figure.
 
 ## Step response and agreement
 

@@ -24,7 +24,7 @@ A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's char
 
 | Source | Run | Taken as |
 |---|---|---|
-| Ring devices | `ring_stage` with its input, output and vreg held at 12 points of the cycle (from the kick run), band switches as in the lock band; short-circuit noise current at the output, 10 kHz to 512 MHz | white level at 512 MHz, flicker as the excess over the sweep's lowest level |
+| Ring devices | the whole ring with stage 5's input (n4) and output (n5) and vreg held at 12 points of the cycle (from the kick run), band inputs as in the lock band, because the drawn ring is extracted flat with no stage subcircuit; short-circuit noise current at the output, 10 kHz to 512 MHz | white level at 512 MHz, flicker as the excess over the sweep's lowest level |
 | Regulator | regulator and bias, vctrl held, vreg loaded by a noiseless resistor with the ring's mean current and a capacitor with the charge that the ring moves a cycle | output noise voltage at vreg |
 | Pump | pump reference and charge pump, UP and DN both on, output held at the lock point | output noise current, on for the reset pulse of the detector in lock each reference period |
 | Detector reset pulse | detector driving the pump, both clocks in phase through kit buffers, three reference periods | mean width of UP and DN |
@@ -32,6 +32,8 @@ A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's char
 | Reference | crystal, crystal amplifier (boost low) and comparator, 1.5 us from an arm current of 0.65 mA peak, for the slope of xo at the comparator's crossings; then the crystal amplifier with the crystal's shunt capacitance and the comparator at their operating point | edge jitter of clk_ref: noise at the comparator's first stage output (net y, 10 kHz to 10 GHz) over that stage's gain from xo at 16 MHz and the slope of xo. The comparator alone, with xo driven by an ideal source, is run the same way for its own figure. |
 
 All `.noise` runs use the default sparse solver, since KLU breaks `.noise`.
+
+The runs go three at a time (WORKERS in benches/noise.py), each ngspice on one thread: the reference runs start first, since they need no lock point; after the lock point the kick run, the detector's reset pulse, the pump and the filter go side by side, and the ring stage and regulator runs follow the kick run, whose bias points they use. The model bench at tt with this order (`signoff sim signoff/pll.toml model --corner tt`, schematic, with the unit tests running beside it) printed jitter_ps = 9.622 against 9.6 from the serial order in the sign-off of commit f019be7, and its noise runs took 82 s of wall time against about 150 s there.
 
 ## Combination
 
@@ -86,3 +88,5 @@ One corner takes 2.6 to 2.7 minutes of CPU for the whole budget with signoff's o
 - First kick fit, Γ_dc of −2.3: the fit started 1 ns into the run, while the ring's period was still rising from 1.89 to 1.95 ns, and a single period T cannot follow that. The fit now starts at 30 ns, the first kick comes at 50 ns, and a quadratic drift term takes up the rest. The residual is now 0.01 to 0.06 ps rms against steps of 2.5 to 4.5 ps rms, and Γ_dc is 0.10 to 0.18.
 - Regulator pole at 722 MHz: the -3 dB point of vreg/vctrl was searched, but the response dips to -2.9 dB near 160 MHz and peaks again near 600 MHz. The pole is now taken from the phase lag at 10 MHz, about a decade above the loop's crossover.
 - ss had no lock point: a fit over ±40 mV about the preset level could not reach 512 MHz, because the band nearest 512 MHz ran at 446 MHz at the preset level at ss. The control voltage is now stepped over the whole window.
+
+Stage run on the drawn ring. The first model bench at ss with the extracted ring stopped with "unknown subckt ring_stage" (`signoff sim signoff/pll.toml model --corner ss`, commit cba745a), because the drawn ring is extracted flat and has no stage subcircuit. The stage run now places the whole ring with n4, n5 and vreg held, which leaves the noise current at n5 to stage 5's devices and its band capacitors and switches, as before.

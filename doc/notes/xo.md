@@ -30,7 +30,7 @@ benches/crystal.spice holds the bench model of the external part: Rm 60 Ohm, Lm 
 |---|---|---|
 | xo_rn | AC impedance at 16 MHz between xi and xo with the pad and package shunt, steady, gm-only and boosted; the amplifier has its own supply source | rn_steady_ohm, rn_gm_only_ohm, rn_boost_ohm, growth_ratio, growth_ratio_gm, i_steady_ua, i_boost_ua |
 | xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 100 us after release | release_us, tau_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
-| comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, 20 to 200 mV peak to peak at xo in 10 mV steps | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
+| comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, its amplitude a staircase from 20 to 200 mV peak to peak at xo in 10 mV steps of 22 cycles (steps on zeros of the sine, after 1 us of settling from a 50 ns supply ramp), each step judged on its last 20 cycles | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
 
 i_steady_ua and i_boost_ua are the whole supply current of xo_core, diode branch included, at its operating point. The architecture's budget is 100 uA steady and 1 mA in boost.
 
@@ -82,5 +82,6 @@ At ss with -40 °C and 1.71 V the comparator needs 117 mV peak to peak at xo, ov
 - xo_core, 0.5 um load mirror: the mirror ran 13.4:1 steady and 8.9:1 in boost instead of 8:1, because the diode's source-drain voltage was about 0.4 V and the load's about 1.3 V (design review of the first loop, L12). xo_rn read 50 uA steady and 630 uA in boost at tt for that cut (schematic). The boost ratio was 12 instead of 19, and growth_ratio was 1.90 at tt and 1.37 at ff. The mirror devices are now 2 um long, which gave 2.99 at tt and 2.26 at ff, and one more steady unit keeps rn_steady_ohm above 250 Ohm at ss.
 - xo_core, 2 um mirror with two steady units of 1.67 uA: rn_steady_ohm fell to 240 Ohm at ss, under the 250 Ohm design aim (xo_rn at ss, schematic). The units are now 1.25 uA, three steady and 48 more in boost.
 - Comparator bench, no load at xo: the 5 pF load capacitor that xo carries in the IP was missing, so the bench drove the comparator from 1 kOhm alone. It now has the MIM capacitor and reads the swing at xo.
+- Comparator bench, one transient a amplitude: each of the 19 amplitudes ran from power-up with 1 us of settling, 2.25 us a run at steps of at most 0.1 ns, about 5 minutes of CPU a corner and 57 minutes over the sign-off's eleven runs. The bench now steps the amplitude up in one transient, as a crystal's swing grows, with 22 cycles a step and steps of at most 0.25 ns. Run alone at tt (scratch runs of the two decks on the sign-off's netlist, schematic), the former deck took 294 s, the staircase at 0.1 ns 197 s and at 0.25 ns 86 s, with the threshold at 70.03 mV in all three and the duty within 0.05 %. At ss the threshold stayed at 58.7 mV. At ff it rose from 81.8 to 91.9 mV: at 81.8 mV the comparator that has sat high through the lower steps stays high, where one started at that amplitude from power-up toggled. Of the 8 mismatch samples at tt, one moved from 70.0 to 80.1 mV and the largest stayed at 90.1 mV (`signoff sim signoff/pll.toml comparator --corner tt`, schematic). The staircase reads the higher of the two thresholds, which is the one a growing crystal meets.
 - Bias, standard PMOS mirror: at ss and -40 C with 1.71 V the PMOS diode (about 1.1 V) and the NMOS diode did not fit in the supply, and the cell settled at 0.44 uA with its start-up branch still on. xo_rn read 20 Ohm steady and 177 Ohm boosted there (crossing check run, schematic). The mirror is now pfet_01v8_lvt, and the resistor is 8.8 um instead of 7.8 um to keep 10 uA at tt.
 - xo_start bench, 20-minute time-out: in the clean-clone sign-off of commit 2370890, with a ninth simulation sharing the eight cores, all three corners stopped at 20 minutes and gave no figures (they took 14.9 to 16.4 minutes in the run before, with eight). The run is about 400 us of crystal at 60 steps a cycle and cannot be shortened without coarser steps; the bench's time-out is now 45 minutes (commit f019be7), and the next sign-off gave release at 272, 308 and 295 us.
