@@ -9,7 +9,7 @@ VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
 BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset loop
 
-.PHONY: all rtl test signoff tt plots clean loop-long
+.PHONY: all rtl test signoff tt plots clean loop-long layout
 
 all: rtl
 
@@ -27,14 +27,14 @@ build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL)
 	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=12 \
 	    -o $@ -s ctrl_pll benches/ctrl_pll.sv $(RTL)
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run signoff/pll.toml
 
 # typical-corner characterisation and closed-loop run, one bench at a time
-tt: rtl
+tt: rtl layout
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/pll.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -43,11 +43,16 @@ tt: rtl
 	done | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
 
 # the whole transistor loop for 10 us at any corner, outside the sign-off (about an hour of cpu)
-loop-long: rtl
+loop-long: rtl layout
 	@mkdir -p build/loop-long
 	sed -e 's#benches/loop.py"#benches/loop.py --long"#' \
 	    -e '/name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/pll.toml > build/loop-long/pll.toml
 	$(SIGNOFF) sim build/loop-long/pll.toml loop --corner $(CORNER) --out build/signoff/loop-long-$(CORNER)
+
+# the ring's GDS, for the sign-off of signoff/ring.toml; klayout's own python has the klayout module
+layout:
+	@mkdir -p build/layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/ring.py build/layout/ring.gds
 
 clean:
 	rm -rf build

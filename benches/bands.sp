@@ -135,13 +135,14 @@ while job < njobs
   let vc = volts[iv]
   alter vctrl dc = vc
 
-  * the slow bands and the window bottom get longer runs
+  * the slow bands and the window bottom get longer runs, so that the divider's check
+  * sees a whole cnt_clk period after its first edge
   let tstop = 26e-9
   if code < 4
-    let tstop = 36e-9
+    let tstop = 44e-9
   end
   if iv = 0
-    let tstop = 2.5 * tstop
+    let tstop = 3 * tstop
   end
   tran 15p $&tstop
 

@@ -13,29 +13,19 @@ xmd1p sw1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmd1n sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, min size
 xmd2p sw2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, min size
 xmd2n sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, min size
-
-* wire loads from the floorplan, metal over field with fringe and one neighbour
-cw_tap_a tap_a vss 5f $ 20 um met1, 20 um met2, 12 um met4 over the capacitors
-cw_tap_b tap_b vss 5f $ as tap_a
-cw_n3 n3 vss 5f $ as tap_a
-cw_n4 n4 vss 5f $ as tap_a
-cw_n5 n5 vss 12f $ as tap_a plus 80 um of met2 back along the row
-cw_sw0 sw0 vss 10f $ 108 um met2 along the row
-cw_sw1 sw1 vss 10f $ 108 um met2 along the row
-cw_sw2 sw2 vss 10f $ 108 um met2 along the row
-cw_vreg vreg vss 10f $ 100 um met3 strap, 2 um wide, over the pmos row
 .ends ring
 
 .subckt ring_stage in out vreg sw0 sw1 sw2 vss
-* inverter, four fingers each, so the drain areas are those of shared strips
-xmp dp in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ shortest low-vt pmos, 2x nmos width
-xmn dn in vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ min length for speed
+* inverter, four fingers each: two shared drain strips, three wide source strips
+xmp dp in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=14.22 pd=25.16 ps=40.74 $ shortest low-vt pmos, 2x nmos width
+xmn dn in vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=7.11 pd=13.16 ps=22.74 $ min length for speed
 * the resistors flatten the frequency's rise with vreg; the pull-up one is shorter
 * because the long pmos already limits the rising edge
 xrp out dp vss sky130_fd_pr__res_high_po_1p41 l=0.6 $ about 0.15 kohm
 xrn out dn vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ about 0.3 kohm
 
-* band capacitors, binary
+* band capacitors, binary; the met3 bottom plates face the switches, so their
+* substrate capacitance loads the stage only through the capacitor
 xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ unit, about 32 ff
 xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=4 l=8 $ 2 units
 xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 4 units
@@ -45,12 +35,4 @@ xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 4 units
 xs0 b0 sw0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min width, long for band steps
 xs1 b1 sw1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.3 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ 1.8x bit 0
 xs2 b2 sw2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.3 ad=0.389 as=0.389 pd=3.26 ps=3.26 $ 3.2x bit 0
-
-* wire loads from the floorplan
-cw_dp dp vss 2.5f $ drain comb, 21 um met1
-cw_dn dn vss 1.5f $ drain comb, 13 um met1
-* the bottom plates sit on the switch side, so they load the stage only through the capacitor
-cw_b0 b0 vss 1.4f $ met3 plate 4.3 x 4.3 um to substrate, via stack
-cw_b1 b1 vss 1.9f $ met3 plate 4.3 x 8.3 um to substrate, via stack
-cw_b2 b2 vss 2.6f $ met3 plate 8.3 x 8.3 um to substrate, via stack
 .ends ring_stage

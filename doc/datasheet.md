@@ -2,7 +2,7 @@
 
 dahstart_xo_pll generates the fabric clock of a network-on-chip from a 16 MHz crystal. The crystal oscillator wakes by momentary detuning, and a supply-regulated five-stage ring PLL multiplies the reference by N = 24, 28 or 32 to 384, 448 or 512 MHz. The fabric runs from the crystal in bypass until the loop has locked, and a glitch-free multiplexer then moves it to the PLL. Every analog block is a hand-written SPICE subcircuit on the SKY130 devices. The controller pll_ctrl is synthesisable SystemVerilog.
 
-Every figure below names its source. Schematic means ngspice on the transistor netlists, with the kit's standard cells simulated from their own layouts' capacitance and estimated wire loads elsewhere. Model means the real-number SystemVerilog model (model/pll_model.sv) with every gain fitted on the schematic at that corner by the model bench. No figure is extracted yet. The runs are `signoff sim signoff/pll.toml BENCH --corner C`, made while other simulations shared the machine, so the CPU times read high.
+Every figure below names its source. Extracted ring means ngspice with the drawn ring (layout/ring.py) simulated from its layout's capacitance, the other analog blocks on their transistor netlists with estimated wire loads, and the kit's standard cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring. Model means the real-number SystemVerilog model (model/pll_model.sv) with every gain fitted by the model bench at that corner on the same netlists. The figures come from the clean-clone sign-off of commit fc746e5 (`.ci/run`) unless a table says otherwise.
 
 ## Operating conditions
 
@@ -80,7 +80,7 @@ Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high)
 
 ### Crystal oscillator (schematic)
 
-xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
+xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit fc746e5 (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient (doc/notes/xo.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -91,35 +91,35 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit f01
 | Release from the start of the supply ramp | 272 µs | 308 µs | 295 µs | ≤ 1000 µs |
 | Longest clk_ref period after release | 62.59 ns | 62.58 ns | 62.59 ns | ≤ 70 ns (plan) |
 | Shortest clk_ref pulse after release | 29.3 ns | 28.0 ns | 28.6 ns | ≥ 25 ns (plan) |
-| Comparator threshold, peak to peak | 70 mV | 59 mV | 82 mV | 50 to 100 mV (plan) |
-| clk_ref duty from 100 mV | 50.2 to 52.8 % | 48.4 to 48.5 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
+| Comparator threshold, peak to peak | 70 mV | 59 mV | 92 mV | 50 to 100 mV (plan) |
+| clk_ref duty from 100 mV | 50.3 to 52.8 % | 48.6 to 48.8 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
-### Ring oscillator and bands (schematic)
+### Ring oscillator and bands (extracted ring)
 
-bands bench in the clean-clone sign-off of commit f019be7 (`.ci/run`).
+bands bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`). The ring alone (signoff/ring.toml) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1043, 788 and 1378 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Slowest band at the window bottom | 102 MHz | 71 MHz | 171 MHz | ≤ 370 MHz |
-| Fastest band at the window top | 1111 MHz | 841 MHz | 1473 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
-| Least overlap of neighbouring bands | 82.6 % | 81.4 % | 82.9 % | ≥ 10 % |
-| Fastest mid-window frequency | 792 MHz | 589 MHz | 1078 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) |
-| Slowest mid-window frequency | 274 MHz | 200 MHz | 411 MHz | ≤ 427 MHz (plan) |
-| Mid-window span, largest step, least tuning ratio | 2.89, 20.3 %, 3.13 | 2.95, 20.5 %, 3.26 | 2.63, 17.6 %, 2.71 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
-| Ring gain at mid-window, d(ln f)/dV | 1.53 to 2.59 /V | 1.69 to 3.20 /V | 1.31 to 2.08 /V | 0.8 to 1.2 /V (plan), unmet |
-| Room for temperature drift | 50.3 % | 47.9 % | 39.7 % | ≥ 5 % (plan) |
-| clk_vco duty, 1.2 times the top band included | 48.7 to 51.0 % | 49.2 to 51.1 % | 49.1 to 51.8 % | 48 to 52 % (plan) |
+| Slowest band at the window bottom | 92 MHz | 66 MHz | 151 MHz | ≤ 370 MHz |
+| Fastest band at the window top | 1044 MHz | 793 MHz | 1374 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
+| Least overlap of neighbouring bands | 82.7 % | 81.7 % | 83.3 % | ≥ 10 % |
+| Fastest mid-window frequency | 734 MHz | 549 MHz | 992 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan), unmet by 0.8 MHz |
+| Slowest mid-window frequency | 255 MHz | 187 MHz | 378 MHz | ≤ 427 MHz (plan) |
+| Mid-window span, largest step, least tuning ratio | 2.88, 20.1 %, 3.37 | 2.94, 20.9 %, 3.45 | 2.63, 18.2 %, 2.95 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
+| Ring gain at mid-window, d(ln f)/dV | 1.61 to 2.57 /V | 1.74 to 3.12 /V | 1.39 to 2.10 /V | 0.8 to 1.2 /V (plan), unmet |
+| Room for temperature drift | 52.0 % | 47.1 % | 38.6 % | ≥ 5 % (plan) |
+| clk_vco duty, 1.2 times the top band included | 48.7 to 50.7 % | 49.0 to 50.7 % | 49.3 to 51.4 % | 48 to 52 % (plan) |
 
 ### Regulator, pump and detector (schematic)
 
-Regulator and pump benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
+Regulator and pump benches in the clean-clone sign-off of commit fc746e5 (`.ci/run`); the regulator bench drives the extracted ring.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Regulator closed-loop bandwidth | 105 MHz | 72 MHz | 157 MHz | ≥ 20 MHz (plan) |
-| Regulator phase margin | 74° | 78° | 71° | ≥ 50° (plan) |
-| Regulator dropout | 0.246 V | 0.225 V | 0.259 V | ≤ 0.3 V (plan) |
-| Tracking error at the window ends | 6.1 mV | 9.6 mV | 4.9 mV | ≤ 20 mV (plan) |
+| Regulator closed-loop bandwidth | 106 MHz | 73 MHz | 161 MHz | ≥ 20 MHz (plan) |
+| Regulator phase margin | 73° | 78° | 70° | ≥ 50° (plan) |
+| Regulator dropout | 0.239 V | 0.224 V | 0.251 V | ≤ 0.3 V (plan) |
+| Tracking error at the window ends | 6.3 mV | 10.0 mV | 5.1 mV | ≤ 20 mV (plan) |
 | Regulator output noise at 1 MHz | 10.8 nV/√Hz | 13.9 nV/√Hz | 8.5 nV/√Hz | ≤ 15 nV/√Hz (plan) |
 | Pump current | 18.6 µA | 14.8 µA | 23.4 µA | |
 | UP/DN mismatch over the window | 1.56 % | 2.26 % | 1.17 % | ≤ 5 % (plan) |
@@ -132,45 +132,45 @@ Regulator and pump benches in the clean-clone sign-off of commit f019be7 (`.ci/r
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | 0 (1329 MHz at div2) | 0 (1003 MHz) | 0 (1762 MHz) | 0 (plan) |
+| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | 0 (1248 MHz at div2) | 0 (946 MHz) | 0 (1644 MHz) | 0 (plan) |
 | Shortest fabric pulse, 32 switches at 530 MHz | 0.874 ns | 0.888 ns | 0.874 ns | ≥ 0.80 ns; 0.867 to 0.881 ns in 8 mismatch samples at tt |
 | Fabric edge, 10 to 90 %, 0.5 pF | 93 ps | 117 ps | 89 ps | ≤ 150 ps (plan) |
 | Rise and fall skew of the PLL path | 16.5 ps | 10.1 ps | 10.1 ps | ≤ 30 ps (plan) |
 
-Counter and multiplexer benches in the clean-clone sign-off of commit f019be7 (`.ci/run`).
+Counter and multiplexer benches in the clean-clone sign-off of commit fc746e5 (`.ci/run`); the counter bench's top frequency comes from the extracted ring.
 
 ### Loop on the model (model)
 
-model bench in the clean-clone sign-off of commit f019be7 (`.ci/run`): the blocks fitted at the corner, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
+model bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`): the blocks fitted at the corner, the ring extracted, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from detune release, worst N | 8.88 µs | 8.69 µs | 8.50 µs | ≤ 30 µs |
-| Bandwidth over N = 24, 28, 32 | 0.76 to 0.89 MHz | 0.69 to 0.92 MHz | 0.74 to 0.76 MHz | 0.5 to 1.1 MHz |
-| Phase margin, least | 62.8° | 64.9° | 58.4° | ≥ 55° |
-| Integrated jitter, 10 kHz to 8 MHz, N = 32 | 9.6 ps | 13.1 ps | 7.1 ps | ≤ 20 ps |
-| Reference spur, no trim | −50.7 dBc | −53.5 dBc | −50.2 dBc | ≤ −35 dBc (stretch) |
+| Lock time from detune release, worst N | 8.44 µs | 9.31 µs | 8.50 µs | ≤ 30 µs |
+| Bandwidth over N = 24, 28, 32 | 0.79 to 0.85 MHz | 0.61 to 0.91 MHz | 0.73 to 0.79 MHz | 0.5 to 1.1 MHz |
+| Phase margin, least | 62.9° | 65.0° | 58.3° | ≥ 55° |
+| Integrated jitter, 10 kHz to 8 MHz, N = 32 | 9.8 ps | 12.2 ps | 7.3 ps | ≤ 20 ps |
+| Reference spur, no trim | −50.5 dBc | −53.4 dBc | −49.2 dBc | ≤ −35 dBc (stretch) |
 
 The jitter is an estimate: the ring's impulse sensitivity from 40 charge kicks of 3 fC in one transient, device noise from .noise at the cycle's bias points, and the loop's transfer functions (doc/notes/noise.md). doc/plots/phase_noise_tt.png shows it by source at tt, drawn by scripts/plot_phase_noise.py from its own noise run at tt (`signoff sim`, schematic, tree of commit e742bbd, Icp 18.6 µA): 9.73 ps.
 
-### Closed loop on transistors (schematic)
+### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from the clean-clone sign-off of commit f019be7 (`.ci/run`).
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from the clean-clone sign-off of commit fc746e5 (`.ci/run`), with the extracted ring.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 5.20 ns | 5.71 ns | 7.90 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 63 ps | 57 ps | 43 ps (settling run), 92 ps over the ten transistor cycles | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.922 ns | 0.929 ns | 0.905 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.99 ns | 1.95 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.016 % | 0.011 % | 0.019 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.91 mW | 3.27 mW | 4.67 mW | ≤ 35 mW at tt |
-| pump_en to locked | 2.94 µs | 2.94 µs | 2.69 µs (settling run) | |
-| Band, control voltage and ring gain at 512 MHz | 4, 1.086 V, 2.28 /V | 6, 0.996 V, 2.18 /V | 2, 1.099 V, 2.04 /V | |
-| Model against the run, share of the step | 2.3 % | 3.4 % | 1.1 % (settling run) | ≤ 20 % |
-| ngspice CPU after the fit | 23.3 min | 21.8 min | 12.7 min | |
+| Phase error at the first comparison | 5.41 ns | 2.43 ns | 7.94 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 69 ps | 52 ps | 43 ps (settling run), 296 ps over the ten transistor cycles, unmet | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.934 ns | 0.934 ns | 0.907 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.95 ns | 1.96 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.058 % | 0.014 % | 0.017 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.74 mW | 3.14 mW | 4.55 mW | ≤ 35 mW at tt |
+| pump_en to locked | 2.88 µs | 3.13 µs | 2.69 µs (settling run) | |
+| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.35 /V | 7, 0.964 V, 1.90 /V | 3, 1.076 V, 2.18 /V | |
+| Model against the run, share of the step | 6.6 % | 6.6 % | 1.3 % (settling run) | ≤ 20 % |
+| ngspice CPU of the transistor runs | 35.2 min | 32.9 min | 16.9 min | |
 
-doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt): calibration to 0.8 µs, the start 10 mV below the lock voltage with the first comparison 5.2 ns late, lock and the switch to the PLL at 4.1 µs.
+doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
 ## Power
 

@@ -24,7 +24,7 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 ## Closed-loop run
 
-benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, which chooses the band nearest 512 MHz at mid-window and a first guess of the lock voltage. No figure is taken from another bench or another run.
+benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, which chooses the band nearest 512 MHz at mid-window and a first guess of the lock voltage. Both come from the fit's ring runs, so the whole run starts as soon as those are done, while the fit's pump and regulator runs go on beside it; the agreement at the end uses the whole fit. No figure is taken from another bench or another run.
 
 The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts eight cycles, long enough for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT stays 32.
 
@@ -68,6 +68,24 @@ scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt 
 
 ## Results
 
+With the drawn ring, every bench simulates the ring extracted. The loop bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`, extracted ring) gave:
+
+| figure | tt (whole) | ss (whole) | ff (two-run) | limit |
+|---|---|---|---|---|
+| band_code, lock_vctrl_v (calibration) | 5, 1.046 V | 7, 0.9644 V | 3, 1.076 V | |
+| ring_gain_per_v | 2.35 | 1.90 | 2.18 | |
+| step_ns | 5.41 | 2.43 | 7.94 (settling run) | >= 1 |
+| phase_error_ps | 68.8 | 52.4 | 43.1 (settling run), 296.2 (ten-cycle run) | <= 250 |
+| min_pulse_ns | 0.934 | 0.934 | 0.907 (ten-cycle run) | >= 0.80 |
+| fabric_period_max_ns | 1.95 | 1.96 | 2.00 (ten-cycle run) | <= 4 |
+| switch_step_pct | 0.058 | 0.014 | 0.017 (ten-cycle run) | <= 0.12 |
+| power_mw | 3.74 | 3.14 | 4.55 (ten-cycle run) | <= 35 at tt |
+| lock_us (pump_en to locked) | 2.88 | 3.13 | 2.69 (settling run) | |
+| agree_pct | 6.6 | 6.6 | 1.3 (against the settling run) | <= 20 |
+| cpu_min (the transistor runs) | 35.2 | 32.9 | 16.9 | |
+
+At tt vctrl stood 11.2 mV below the voltage it locked at when the pump started, at ss 3.8 mV in the earlier run of the same deck (see the failure notes). At ff the ten transistor cycles reach 296 ps: the short run's calibration and phase alignment left +167 ps when the pump started, and the error grew over the ten cycles, where the schematic ring gave 92 ps. It stands in signoff/pending. The runs below are from the schematic ring, before the layout.
+
 The runs below are the loop bench in the clean-clone sign-off of commit f019be7 (`.ci/run`, `signoff run signoff/pll.toml`, schematic), whole runs at tt and ss and the two-run form at ff, eight simulations at a time on eight cores. The filter starts 10 mV below its lock voltage.
 
 | figure | tt (whole) | ss (whole) | ff (two-run) | limit |
@@ -94,6 +112,8 @@ The whole transistor run is the sign-off run where it takes 30 CPU minutes or le
 
 `make loop-long CORNER=tt` was run once, on the working tree of commit 38ca511 with the start 10 mV above the lock voltage (schematic, the machine shared with other simulations). The whole deck ran to 10 us in 2946 s of ngspice CPU (58 minutes of wall time). The first comparison was +0.991 ns, lock came 3.25 us after pump_en and the switch to the PLL at 4.41 us; the switch moved the ring by −0.027 %. Over the last 16 reference cycles the phase error was at most 8.0 ps, the shortest fabric pulse 0.923 ns and the power 3.93 mW, and the model followed the run within 19.5 % of the step over 8.75 us. signoff sim reported the 1 ns start row as missed (0.991 ns), the reason for the later start below the lock voltage.
 
+Sign-off time, later runs. On a clean clone of commit 529a715 (shorter comparator and counter runs, noise runs beside the fit, schematic ring) `.ci/run` took 3240 s: the spec check about 2620 s and the faults 485 s. The comparator and counter saved about 70 minutes of simulation, but the loop runs took 33.6, 31.0 and 19.7 CPU minutes against 23.3, 21.8 and 12.7 before, with a different mix of runs beside them, and the whole run at tt (started 4 minutes into the check, after a 5-minute fit) set the end of the spec check. The loop bench now starts its whole run as soon as the fit's ring curves are known. On a clean clone of commit fc746e5 (extracted ring) the spec check took 3013 s, with the loop's transistor runs at 35.2, 32.9 and 16.9 CPU minutes, so `.ci/run` runs well over the 45-minute target. In that run's faults the pump mirror fault's model bench at ff hung in ring_load's operating point: source stepping failed, ngspice went on to its transient operating point and had not finished after 9 CPU minutes, while the same deck with ngspice's default sequence (no noopiter) converged in seconds (scratch run of that deck). It converged in the end, the three faults were caught, and the faults took 1142 s; `.ci/run` took 4258 s in all and ended in SIGNOFF FAIL on loop_lock at ff alone (296 ps, now in signoff/pending), with signoff/ring.toml at SIGNOFF PASS.
+
 Sign-off time. `.ci/run` on a clean clone of commit f019be7, with nothing else running on the eight-core machine, took 55 minutes of wall time: apt, pip and the tests about 2.5 minutes, the spec check 2730 s, the two planted faults 429 s (signoff prints 3160 s for the configuration). The spec check is bound by the sum of its runs, about 350 minutes of simulation on eight cores: the loop bench's three runs (23.3, 21.8 and 12.7 minutes of ngspice after fits of about 6 minutes), xo_start (three runs of about 15 minutes), the comparator's sweep (eleven runs of about 5.4 minutes with its 8 mismatch samples), the multiplexer (eleven runs of about 3.7 minutes), the bands bench (17 runs of about 2.3 minutes), the counter (three of about 6.5 minutes) and the model bench (three of about 6 minutes). The 45-minute target for the whole of `.ci/run` is not met.
 
 ## Design failures
@@ -119,5 +139,7 @@ CPU time on a loaded machine. The 76-cycle runs above took 75 and 63 minutes of 
 Band before the override. The first runs with pll_ctrl calibrated the ring in band 4, the sequencer's default until SEARCH, and then locked in the override band: at ss the calibration read 365 MHz at 0.997 V where the locking band runs at 512 MHz (loop, ss, schematic). The sequencer now applies the band override from REGULATOR on, the loop build holds REGULATOR for 12 cycles so that the synchronised register reaches the ring before the calibration, and the run checks the band pins during the calibration.
 
 Detector set again after its reset in the settling run. With the default truncation tolerance and a 0.2 ns largest step, the settling run's DN flop set again 0.35 ns after the reset pulse with its clock still high, which dumped 62 ns of DN current and kept the loop from locking (settling run, tt, schematic). The same PFD driven with the same timing in a deck with 5 ps steps resets cleanly, so the flop's internal nodes were under-resolved. The settling run now uses trtol 1.
+
+Calibration read across a clk_ref edge. With the extracted ring at ss (`signoff sim signoff/pll.toml loop --corner ss` at commit cba745a), the run locked within 116 ps but the model disagreed by 59.8 % of the step. The calibration's middle point read 506.8 MHz at 1.0133 V, while the same ring ran at 512 MHz at that voltage in 10 ns windows of the same run, and in an open-loop deck with the same cells (512.9 MHz at 1.013 V, steady from 0.2 to 2 us). Its 8-period window (684.8 to 700.6 ns) held a clk_ref edge and a clk_fabric edge, and the other two windows held none. The parabola therefore put 512 MHz at 1.0194 V, the run started 3.8 mV below the voltage it locked at (1.0128 V over the last 16 cycles) instead of 10 mV, and the model, started 10 mV below its own lock voltage, lagged it. The model now starts as far from its own lock voltage as the run was from the voltage it locked at (pllmeas.loop.start_offset, with tests), which gave 3.6 % when recomputed by hand on the waveforms of the same run with a fresh fit at ss. The calibration window's exposure to the reference edges is not mended, so the run's frequency step at start can be smaller than the 10 mV intended.
 
 A pure phase step hides a wrong zero. After a phase step alone, a model with C1 halved differs from the right one by 13.5 % of the step, and one with Icp·R a quarter high by 10.8 %, under the 20 % row (tests/test_agreement.py, known misses). The run therefore also starts the filter 10 mV off its lock voltage, which raises the differences to about 50 % and 25 %.

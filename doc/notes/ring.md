@@ -10,24 +10,31 @@ tap_a and tap_b are the outputs of stages 1 and 2, 216° apart. The control wind
 
 ## Floorplan and wire loads
 
-The five stages sit in a row of 20 × 28 µm tiles, with the band switch drivers at the left end and the level shifter beyond them. Each tile holds, from the bottom, the vss rail, the NMOS with the three band switches, the two resistors, the PMOS in its n-well under the vreg strap, and the capacitor block. The output of each stage goes to the next tile on the right, and the output of stage 5 returns along the whole row to stage 1.
+The five stages sit in a row of 11 µm tiles, with the band switch drivers at the left end and the level shifter beyond them. Each tile holds, from the bottom, the vreg strap under the PMOS source bar and well tap, the PMOS in the n-well, the gate bars, the NMOS with the two resistors beside it, the vss rail on a substrate tap, switches 0 and 1 with their buses, c0 and c1 side by side, c2 above them, and switch 2 with its bus and a second vss rail at the top. Every switch stands at the edge of its own bottom plate and reaches it through one via stack. The output of each stage runs on met1 over its rp head to the input of the next tile, and up on met4 to its top plates. The output of stage 5 returns to stage 1 on met4 across the top of the PMOS row. The sketch is the drawn layout (x and y in µm).
 
 ```
- x (um)  0     8        28        48        68        88       108
- y 28    +-----+---------+---------+---------+---------+---------+
-         |     |  c2  c1 |  c2  c1 |         |         |         |  met3 plates, capm, met4 tops
-         |     |      c0 |      c0 |   ...   |   ...   |   ...   |
- y 17    |     +---------+---------+---------+---------+---------+  n5 return, met2
-         | drv |  pmos 4 x 6 um, n-well, vreg strap met3 2 um    |
- y  9    |     |  rp rn (res_high_po, 1.41 um wide)              |
- y  6    |     |  nmos 4 x 3 um, xs0 xs1 xs2; sw0..sw2 met2      |
- y  2    |     |  vss rail met1                                  |
- y  0    +-----+---------+---------+---------+---------+---------+
-  tap_a, tap_b    stage 1   stage 2   stage 3   stage 4   stage 5
-  to the level shifter on the left
+ x    0       7.5      18.5      29.5      40.5      51.5     62.8
+ y 38.9 +-------+---------+---------+---------+---------+--------+  vss rail met1 on a substrate tap
+        |       |  xs2, sw2 met2 at y 37.2                       |
+ y 34.5 |       +---------+---------+---------+---------+--------+
+        |       |   c2    |   c2    |   c2    |   c2    |   c2   |  met3 plates, capm
+ y 26.5 |       +---------+---------+---------+---------+--------+
+        |       |  c0 c1  |  c0 c1  |  c0 c1  |  c0 c1  |  c0 c1 |  met4 riser up the middle of c1
+ y 17.0 |       +---------+---------+---------+---------+--------+
+ y 14.6 |drivers|  xs0 xs1, sw0 and sw1 met2 at y 15.45 and 14.85  |
+ y 13.6 +-------+------------------------------------------------+  vss rail met1 on a substrate tap
+        |       |  nmos 4 x 3 um | rp, rn (res_high_po) | lane    |
+ y  9.0 |       |  gate bars, met1 to the next stage's input     |
+ y  8.3 |       +------------------------------------------------+  n-well (vreg) from y 0.8 to 8.3
+        |       |  pmos 4 x 6 um, dp bar met2 at y 7.65,          |
+        |       |  n5 return met4 at y 6.9                        |
+ y  0   +       +------------------------------------------------+  vreg strap met3, 2 um
+                  stage 1   stage 2   stage 3   stage 4   stage 5
 ```
 
-Wire capacitance is estimated from the capacitance section of the kit's Magic technology file for sky130A, for wires over field with their fringe and, where the route runs beside another, sidewall coupling taken to ground.
+Inside a tile (x from its left edge) the input spine lies at 0.3 to 0.6 µm, the PMOS at 1.0 to 5.35 µm, the NMOS at 1.2 to 4.75 µm, and the two resistors at 5.5 to 10.9 µm with the output lane at 9.7 to 10.2 µm. The source strips are 0.79 µm wide and the drain strips 0.29 µm, which keeps the drain metal of every finger away from the source metal beside it. The drains leave on met2 bars over their own devices, dp at y 7.65 µm and dn at y 12.1 µm, so that no drain strip crosses a gate bar. c0 (4 × 4 µm) and c1 (4 wide, 8 high) stand from x 0.74 and 6.22 µm with their lower edges at y 17.05 µm, and c2 (8 × 8 µm) from x 2.2 µm at y 26.53 µm. The top plates are joined on met4 by a riser up the middle of c1 (x 7.8 µm), a link across to c0 and a short strip to the lane.
+
+The wire loads below were estimated before the layout and carried in the schematic as capacitors until the layout replaced them (see Layout for the extracted figures). Wire capacitance is estimated from the capacitance section of the kit's Magic technology file for sky130A, for wires over field with their fringe and, where the route runs beside another, sidewall coupling taken to ground.
 
 | Layer, width | Area | Fringe, each edge | To ground a µm | Neighbour at minimum space |
 |---|---|---|---|---|
@@ -36,7 +43,7 @@ Wire capacitance is estimated from the capacitance section of the kit's Magic te
 | met3, 2 µm | 12.4 aF/µm² | 41.0 aF/µm | 107 aF | |
 | met4, 0.3 µm | 8.4 aF/µm² | 36.7 aF/µm | 76 aF | |
 
-| Net | Route | Load in spice/ring.spice |
+| Net | Route | Estimate |
 |---|---|---|
 | stage output (tap_a, tap_b, n3, n4) | 20 µm met1 from the resistor heads to the next gates and the capacitor stack, 20 µm met2 to the next tile, 12 µm met4 over the top plates, a neighbour along half the met1, contacts and vias | 5 fF |
 | n5 | as a stage output, plus 80 µm met2 back along the row | 12 fF |
@@ -49,16 +56,67 @@ The taps run 20 to 40 µm to the level shifter, inside the 5 fF that pll_top and
 
 ## Expected extraction ratio
 
-An extracted ring is expected to run at 0.93 of this schematic. The schematic already carries the device junctions by the layout's own drain areas, the gate and overlap capacitance (in the device models), the MIM and poly resistor capacitance (in their models, which Magic leaves to the models) and the wire loads above. Extraction will still add wires longer than sketched, coupling between neighbouring stage outputs that switch in opposite directions, contacts and vias, the field poly of the gate straps and any difference between the drawn and estimated drain areas. Together these are put at 5 fF on each stage output. Adding 5 fF to every stage output of this ring lowered band 7 at mid-window from 591.0 to 565.4 MHz (4.3 %) and at the window top from 842.7 to 808.2 MHz (4.1 %), in a copy of the bands testbench with bands 0, 6 and 7 only (ss, schematic, not kept). That gives 0.95, and 0.93 leaves room for the estimate being short by half. Against a bare schematic without junction areas or wire loads an extracted ring runs at 0.45 to 0.8, and this schematic already carries most of that difference. On an intermediate ring (20/14 µm devices), the floorplan loads alone took 9 % off band 7 at ss.
+An extracted ring was expected to run at 0.93 of the schematic with the wire loads above. That schematic carried the device junctions by the layout's own drain areas, the gate and overlap capacitance (in the device models), the MIM and poly resistor capacitance (in their models, which Magic leaves to the models) and the wire loads above. Extraction was expected to add wires longer than sketched, coupling between neighbouring stage outputs that switch in opposite directions, contacts and vias, the field poly of the gate straps and any difference between the drawn and estimated drain areas. Together these are put at 5 fF on each stage output. Adding 5 fF to every stage output of this ring lowered band 7 at mid-window from 591.0 to 565.4 MHz (4.3 %) and at the window top from 842.7 to 808.2 MHz (4.1 %), in a copy of the bands testbench with bands 0, 6 and 7 only (ss, schematic, not kept). That gives 0.95, and 0.93 leaves room for the estimate being short by half. Against a bare schematic without junction areas or wire loads an extracted ring runs at 0.45 to 0.8, and that schematic carried most of that difference. The drawn ring runs at 0.939 of it (see Layout). On an intermediate ring (20/14 µm devices), the floorplan loads alone took 9 % off band 7 at ss.
 
 The project rows at ss therefore ask:
 
 - band_high_mhz ≥ 530 / 0.93 × 1.1 = 626.9, rounded up to 627 MHz
 - mid_fast_mhz ≥ 465 / 0.93 × 1.1 = 550.0 MHz
 
+## Layout
+
+layout/ring.py draws the ring with klayout.db on the kit's layers, and `make layout` runs it with $PYTHON_EXE into build/layout/ring.gds, which signoff/ring.toml signs off. The cell is 62.8 × 38.9 µm, 2441.7 µm² (ring.area_um2 of `signoff run signoff/ring.toml`). doc/plots/ring_layout.png shows it and is made by `python3 scripts/plot_layout.py build/layout/ring.gds`.
+
+| Port | Layer | Label at (x, y µm) |
+|---|---|---|
+| vss | met1 rail, y 13.6 to 14.6 | (0.5, 14.1) |
+| vdd | met1 rail of the drivers, y 20.7 to 21.4 | (3.0, 21.05) |
+| band2, band1, band0 | met1 driver inputs | (0.515, 16.365), (2.615, 16.365), (4.715, 16.365) |
+| vreg | met3 strap, y 0 to 2 | (17.5, 1.0) |
+| tap_a, tap_b | met4 lane at the top plates of stages 1 and 2 | (17.45, 17.7), (28.45, 17.7) |
+
+The drawing departs from the floorplan sketched before the layout in these ways. The tiles are 11 µm wide because c0 and c1 stand side by side under c2, with their bottom plates 1.2 µm apart (capm.2b), and switch 2 has its own rail above c2. The resistors lie beside the NMOS since they must stay outside the n-well and 0.48 µm from diffusion. The top plates are contacted along one short strip each instead of met4 over their whole area (see Design failures). The n-well is one strip under all five PMOS, and the switch drivers have their own n-well on vdd. The drivers stand in the order of band2, band1 and band0 from the left, so that the sw2 bus climbs to the top rail without crossing the other buses, and the two vss rails are joined on met2 along the left edge.
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, kit's KLayout deck (sky130A_mr.drc) and Magic's drc(full) | `signoff run signoff/ring.toml` | no violation |
+| LVS, Magic extraction and netgen | `signoff run signoff/ring.toml` | 56 devices and 8 ports match |
+| ring_fast, extracted, tt / ss / ff | `signoff run signoff/ring.toml` | 1043.1 / 788.2 / 1377.8 MHz, at least 627 |
+| verdict | `signoff run signoff/ring.toml` | SIGNOFF PASS ring: 5 passed; not applicable: lef, rebuilt, goals, faults |
+
+The capacitances below come from the extracted netlist that `signoff extract signoff/ring.toml ring` writes (build/extracted/ring.spice, capacitance only), for this drawing and for the first one (commit cba745a). Each total counts every capacitor on the net, to vss and to other nets, and the stage nets are those of stage 3.
+
+| Net | Estimate | First drawing | Extracted total | of which to vss |
+|---|---|---|---|---|
+| tap_a, tap_b, n3, n4 | 5 fF | 13.9 fF | 9.5 fF | 3.7 fF |
+| n5 | 12 fF | 24.6 fF | 14.3 fF | 7.0 fF |
+| sw0, sw1, sw2 | 10 fF each | 20.9, 26.3, 22.8 fF | 10.2, 12.2, 11.5 fF | 4.2, 6.1, 10.2 fF |
+| vreg | 10 fF | 127.2 fF | 67.6 fF | 45.8 fF |
+| dp, dn | 2.5, 1.5 fF | 5.9, 4.5 fF | 4.7, 3.0 fF | 0.5, 2.3 fF |
+| b0, b1, b2 | 1.4, 1.9, 2.6 fF | 5.3, 5.9, 6.0 fF | 1.8, 4.2, 3.3 fF | 0.8, 1.2, 2.0 fF |
+
+A stage output carries 3.7 fF to vss, 1.3 fF to vreg (the next stage's PMOS gate bar and finger ends over the n-well), 2.9 fF to its own bottom plates and 1.1 fF to the next stage's drains. The share to its own bottom plates lies in parallel with the capacitors, so band 7 does not see it. 2.1 fF of it comes from the riser over the middle of c1, which adds 3.3 % to c1 when it is switched in, against 2.0 % in the first drawing. Of the rest, the next stage's gate bars and fingers with the met1 hop make about 2.5 fF, the two outer resistor heads with the output lane and its via stack 1.7 fF, and the met4 lane and top-plate strips 1.4 fF. Without their share to the output the bottom plates carry 1.5, 2.1 and 2.8 fF, close to the estimates and to the plates' own fringe, against 4.2, 4.6 and 4.6 fF in the first drawing. dp carries 2.9 fF to vreg and dn 2.3 fF to vss from the li and met1 of their drain strips along the gate fingers. The return of stage 5 adds 4.9 fF to n5.
+
+The ring_fast bench at tt gives 1111.3 MHz on the schematic with the estimated wire loads (spice/ring.spice of commit 529a715, `signoff sim` of a copy of signoff/ring.toml that names it, `--corner tt --schematic`) and 1043.1 MHz extracted, a ratio of 0.939 against the 0.93 expected. The first drawing gave 959.3 MHz, 0.863. Part of the remaining difference is not wiring. The extraction simulates each transistor finger by finger (w = 6 and 3 µm), while the schematic has one 24 µm and one 12 µm device, and splitting the two devices of that schematic into four fingers each lowers it from 1111.3 to 1088.0 MHz (a copy of the ring_fast deck run with ngspice at tt, not kept). Against that figure the extracted ring runs at 0.959.
+
+Extracted against schematic, band by band, at mid-window and at the window top (bands bench in the clean-clone sign-offs of commit fc746e5, extracted ring, and of commit 529a715, schematic with the estimated wire loads):
+
+| band | tt, mid / top | ss, mid / top | ff, mid / top |
+|---|---|---|---|
+| 0 | 0.932 / 0.921 | 0.934 / 0.893 | 0.919 / 0.919 |
+| 1 | 0.928 / 0.914 | 0.929 / 0.890 | 0.916 / 0.914 |
+| 2 | 0.929 / 0.911 | 0.926 / 0.897 | 0.917 / 0.914 |
+| 3 | 0.922 / 0.911 | 0.920 / 0.910 | 0.913 / 0.912 |
+| 4 | 0.914 / 0.918 | 0.912 / 0.923 | 0.906 / 0.915 |
+| 5 | 0.912 / 0.926 | 0.915 / 0.932 | 0.904 / 0.920 |
+| 6 | 0.919 / 0.933 | 0.924 / 0.937 | 0.913 / 0.926 |
+| 7 | 0.927 / 0.939 | 0.932 / 0.943 | 0.920 / 0.933 |
+
+The schematic was given 0.93 and 10 % beyond it. The ratio runs from 0.89 to 0.94, so the locked band rows keep their margin, and the project's row at ss for band 7 at mid-window (550 MHz) reads 549.2 MHz, 0.2 % short; it stands in signoff/pending. In that sign-off band_high_mhz is 1043.5, 792.9 and 1374.1 MHz at tt, ss and ff, mid_fast_mhz 733.7, 549.2 and 991.9 MHz, and div2_ok 1 at every corner, since the bands bench now gives the slow bands and the window bottom runs long enough for a whole cnt_clk period (44 ns and three times that at the bottom). The first runs on the extracted ring gave div2_ok = 0 at ss, with "divider gave under one period" for band 0 at 0.7125 and 0.9475 V, because the ring ran slower than the 36 ns runs were sized for; the same runs at ss and -40 °C failed on the measure t2, which a drift run's band with under two periods at the window bottom cannot give and which the bench already counts as three periods, so t2 is now in the bench's may_fail (`signoff sim signoff/pll.toml bands --corner ss`, commit cba745a).
+
 ## Bands
 
-Figures are from `signoff sim signoff/pll.toml bands --corner C --samples 0` (schematic). A run took 2.2 to 3 minutes of wall time while other simulations shared the machine, where CPU times read up to three times high.
+Figures are from `signoff sim signoff/pll.toml bands --corner C --samples 0` (schematic, with the estimated wire loads that the layout later replaced). A run took 2.2 to 3 minutes of wall time while other simulations shared the machine, where CPU times read up to three times high.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -177,3 +235,13 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 - pfet_01v8_lvt has no model below 0.35 µm length, so a 0.15 µm input pair stopped the netlist. The input pair is 0.35 µm long.
 - Minimum-size inverters, cross-coupled pair and mirrors gave 48.2 to 57.3 % duty with mismatch (bands, tt, 8 samples, schematic). Doubling their length and width and raising the tails brought eight samples to 49.3 to 52.5 %.
 - A scratch deck run without the start-up file that signoff gives ngspice (`set ngbehavior=hsa`) drew a much smaller mismatch and read 50.4 % where the testbench read 54.7 % (seed 5, tt, band 4 at 1.05 V). Scratch decks must use the same start-up file.
+- The poly bar that joins the four nfet_01v8_lvt fingers ended at the outer fingers, so its end contacts (0.17 µm on 0.15 µm fingers) overhung the poly (Magic, licon.1 and licon.8). The bar now runs 0.08 µm past its end contacts.
+- The three band switches of a stage had nsdm of their own, 0.27 µm apart against the 0.38 µm of nsdm.1 (KLayout deck). One nsdm now covers all three.
+- The n5 return first ran under the vreg strap and coupled 11.7 fF to vreg (`signoff extract`, capacitance only). Below the strap, over the n-well, it couples 8.7 fF.
+- Met4 over the whole area of each top plate, as Magic's device generator draws it, counted 1.9, 3.5 and 5.8 fF between a stage output and its bottom plates (`signoff extract`), so a stage output carried 22.1 fF. A met4 strip with two rows of via3 along the plates' lower edge brought it to 13.9 fF.
+- With the met4 cut down to that strip, the tap_a and tap_b labels lay on no metal and the match found both ports open. The labels now sit on the strip.
+- The first drawing ran ring_fast at 959.3 MHz at tt, 0.863 of the schematic with the estimated loads (`signoff run signoff/ring.toml`). Its band switches sat in the NMOS row about 16 µm below their plates, so each bottom plate carried 4.2 to 4.6 fF besides its own output, and the output lanes crossed the n-well and ran beside the switch buses, which made 13.9 fF on each output and 24.6 fF on n5 (`signoff extract signoff/ring.toml ring`). The switches now stand at the edges of their plates, the PMOS row lies below the NMOS so that the resistors face the capacitors, the tile is 11 µm wide with c2 above c0 and c1, and the drains leave on met2 bars over their own devices. The bottom plates now carry 1.5 to 2.8 fF besides their outputs, each output 9.5 fF and n5 14.3 fF, and ring_fast runs at 1043.1 MHz, 0.939.
+- A met4 strip that began 0.06 µm before its first via3 failed m4.3 (0.065 µm enclosure, KLayout deck). Every met4 strip now encloses its via3 by at least 0.065 µm.
+- The met3 pads of the via stacks at both ends of the n5 return, 0.45 × 0.4 and 0.5 × 0.4 µm, failed m3.6 (0.24 µm², both decks). They are now 0.55 and 0.6 µm tall.
+- With the riser to c2 moved to the middle of c1, the met4 strip from c0 ended at the riser and left the output lane unconnected, so netgen found tap_a, tap_b, n3, n4 and n5 without their top plates. The strip now runs on to the lane. An earlier version failed in the same way when 0.89 µm source strips moved the lane and the tap labels past the end of the strip.
+- Moving the PMOS gate bar 0.1 µm further from the diffusion brought its li within 0.17 µm of the li landing of the n5 return in stage 1 (li.3, both decks) and gained 0.1 MHz. The bar stays 0.22 µm above the diffusion.
