@@ -20,11 +20,12 @@ build/rtl/%.vvp: $(RTL)
 	$(IVERILOG) -g2012 -o $@ -s $* $(RTL)
 
 # the loop run's build: its crystal starts at full swing, so the release comes after one pulse and
-# one cycle, and the regulator state lasts long enough for the band override to settle and for
-# the run's open-loop calibration
-build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL)
+# one cycle; the regulator state lasts long enough for the band override to settle and for the
+# run's open-loop calibration; lock is declared after 16 near cycles instead of 32, so the fabric
+# moves to the pll a microsecond sooner and less settled, and the run is a microsecond shorter
+build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL) Makefile
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=12 \
+	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=14 -P ctrl_pll.LOCK_COUNT=16 \
 	    -o $@ -s ctrl_pll benches/ctrl_pll.sv $(RTL)
 
 test: rtl layout

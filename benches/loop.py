@@ -38,7 +38,10 @@ CAL_FIRST_SETTLE = 40e-9
 BAND_WAIT = 4 * T_REF
 CAL_SETTLE = 20e-9
 CAL_WINDOW = 25e-9
-CAL_PERIODS = 8
+# ring periods a calibration point counts: about one reference period at 512 MHz
+CAL_PERIODS = 32
+# each point's window: room for CAL_PERIODS periods with the ring 20 % below 512 MHz
+CAL_SPAN = 1.25 * T_REF
 CAL_OFFSETS = (-0.04, 0.0, 0.04)
 FORCE_OHM = 10.0
 
@@ -127,15 +130,36 @@ def resume():
 
 
 def calibration_control(vdd, voltages, delay=0.0):
-    """Control lines that step the forced vctrl, measure the ring and leave the force at the lock voltage."""
+    """Control lines that step the forced vctrl, measure the ring and leave the force at the lock voltage.
+
+    Each point counts CAL_PERIODS ring periods from a quarter reference period after a clk_ref edge, so
+    every window holds the same two clk_ref edges (a rise and a fall) well inside it and reads the
+    ring's frequency averaged over a reference period, as the loop sees it."""
     half = vdd / 2
-    lines = [f"let t_b = time[length(time)-1] + {delay + CAL_FIRST_SETTLE - CAL_SETTLE:.4e}"]
+    lines = [
+        f"let t_b = time[length(time)-1] + {delay + CAL_FIRST_SETTLE - CAL_SETTLE:.4e}",
+        f"alter vforce dc = {voltages[0]:.5f}",
+        # the reference phase: the next clk_ref rise; its edges then fall every half period
+        "delete all",
+        f"stop when v(clk_ref) < {half:.4f}",
+        resume(),
+        "delete all",
+        f"stop when v(clk_ref) > {half:.4f}",
+        resume(),
+        "let t_ref0 = tnow",
+    ]
     for k, voltage in enumerate(voltages, start=1):
+        if k > 1:
+            lines.append(f"alter vforce dc = {voltage:.5f}")
         lines += [
-            f"alter vforce dc = {voltage:.5f}",
             "delete all",
-            f"let t_a = t_b + {CAL_SETTLE:.4e}",
-            f"let t_b = t_a + {CAL_WINDOW:.4e}",
+            f"let t_min = t_b + {CAL_SETTLE:.4e}",
+            "if t_min < tnow",
+            "  let t_min = tnow",
+            "end",
+            f"let quarters = ceil((t_min - t_ref0 - {T_REF / 4:.6e}) / {T_REF / 2:.6e})",
+            f"let t_a = t_ref0 + {T_REF / 4:.6e} + quarters * {T_REF / 2:.6e}",
+            f"let t_b = t_a + {CAL_SPAN:.4e}",
             "stop when time > $&t_b",
             resume(),
             f"meas tran span{k} trig v(xpll.clk_vco) val={half:.4f} td=$&t_a rise=1"

@@ -96,11 +96,13 @@ def ngspice(deck, folder, name):
     return text
 
 
-# the operating point of a deck with the whole ring: first straight to source stepping, skipping
-# the first plain Newton solve, whose iterates overflow the res_xhigh_po model of xo_core's gate
-# filter at ss (an error message, though ngspice goes on); if that stops on an error, once more
-# with ngspice's own sequence
-OP_STARTS = ("noopiter", "")
+# the operating point of a deck with the whole ring, as optran lines (Newton first, gmin steps,
+# source steps, transient op step, its length, ramp), each tried in turn: straight to source
+# stepping, because the first plain Newton solve and gmin stepping overflow the res_xhigh_po model
+# of xo_core's gate filter at ss (an error message, though ngspice goes on); then gmin stepping,
+# which ff needs under signoff's own .spiceinit; then ngspice's own sequence. The first two leave
+# out the transient operating point, which ran for over ten minutes on a ring deck at ff.
+OP_STARTS = ("optran 0 0 1 0 1e-5 0", "optran 0 1 1 0 1e-5 0", "")
 
 
 def ngspice_op(deck, folder, name):
@@ -283,13 +285,12 @@ rforce force xpll.vctrl {FORCE_OHM}
 rforce_zero force xpll.xloop_filter.zero {FORCE_OHM}
 .ic v(xpll.vctrl)={first:.4f} v(xpll.xloop_filter.zero)={first:.4f}
 
-* operating point: no gmin stepping, whose iterates can overflow the voltage terms of the
-* res_xhigh_po model at ss; 1 Gohm from every node to ground (under 2 nA a node), so that source
-* stepping has a dc path at zero supply through xo_core's gate filter, a node with no dc current;
-* the last option is filled in by ngspice_op
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 rshunt=1e9 OP_START
+* 1 Gohm from every node to ground (under 2 nA a node), so that source stepping has a dc path at
+* zero supply through xo_core's gate filter, a node with no dc current
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} rshunt=1e9
 .control
 set num_threads=1
+OP_START
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
 set wr_singlescale
 set wr_vecnames
@@ -585,13 +586,12 @@ xdiv2 clk_vco cnt_clk vdd 0 div2
 cw_vreg vreg 0 15f
 cw_clk_vco clk_vco 0 25f
 
-* operating point: no gmin stepping, whose iterates can overflow the voltage terms of the
-* res_xhigh_po model at ss; 1 Gohm from every node to ground (under 2 nA a node), so that source
-* stepping has a dc path at zero supply through xo_core's gate filter, a node with no dc current;
-* the last option is filled in by ngspice_op
-.option method=trap klu trtol={TRUNCATION_TOLERANCE} gminsteps=0 rshunt=1e9 OP_START
+* 1 Gohm from every node to ground (under 2 nA a node), so that source stepping has a dc path at
+* zero supply through xo_core's gate filter, a node with no dc current
+.option method=trap klu trtol={TRUNCATION_TOLERANCE} rshunt=1e9
 .control
 set num_threads=1
+OP_START
 tran {max_step:.4e} {stop:.4e} 0 {max_step:.4e}
 set wr_singlescale
 set wr_vecnames

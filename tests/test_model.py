@@ -177,16 +177,16 @@ def test_ngspice_op_tries_the_next_start_after_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ngspice", run)
     assert model.ngspice_op(".option a OP_START\n", tmp_path, "deck") == "ok"
     assert decks == [f".option a {start}\n" for start in model.OP_STARTS[:2]]
-    assert model.OP_STARTS[0] != model.OP_STARTS[1]
+    assert len(set(model.OP_STARTS)) == len(model.OP_STARTS)
     assert (tmp_path / "deck_op0.log").read_text() == f".option a {model.OP_STARTS[0]}\n"
 
 
 def test_ngspice_op_fails_when_every_start_fails(tmp_path, monkeypatch):
-    run, decks = fake_ngspice([False, False])
+    run, decks = fake_ngspice([False] * len(model.OP_STARTS))
     monkeypatch.setattr(model, "ngspice", run)
     with pytest.raises(model.BenchError, match="failed; deck: failed"):
         model.ngspice_op(".option a OP_START\n", tmp_path, "deck")
-    assert len(decks) == 2
+    assert len(decks) == len(model.OP_STARTS) == 3
 
 
 def test_ngspice_op_needs_one_placeholder(tmp_path, monkeypatch):

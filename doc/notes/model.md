@@ -155,3 +155,5 @@ DC sweep. The first pump deck held every detector of the transient cases during 
 Overflow in the operating point at ss. In `signoff run` (two runs on a clean clone) the fit's ring deck at ss printed "Error: 1.72793e+219, 2 out of range for ^" in xo_core's xrg2 (res_xhigh_po, the gate filter of the amplifier's load mirror), and the bench fails on any ngspice error. The message comes from the first plain Newton solve of the transient's operating point, before source stepping: that resistor's body term holds (v·Efac)² and its resistance falls to zero near 1 kV, so a diverging iterate runs away; the same deck run by hand at ss did not print it. Without gmin stepping alone (commit 6f1fc5e) it still came.
 
 First fix, skipping the first plain solve (`noopiter`, commit d7bb895): in the clean-clone sign-off of commit 0ed19e6 (stopped before its end, once this was seen) the ss model and loop runs gave all their figures, but at ff the second ring_lock deck, now split in two halves, then found no operating point at all: source stepping stopped on a singular matrix at xo_core's pr and ngspice's transient ramp on "timestep too small". The island pd, pr, pg of xo_core (two 1 MΩ resistors and a gate) has no dc path while the supply is stepped up from zero. Fix (commit 2370890): `rshunt=1e9` (1 GΩ from every node, under 2 nA a node) gives it one; the ring decks go straight to source stepping, with ngspice's own sequence as the fallback (`ngspice_op`, with short tests). Run by hand on the decks that had failed, source stepping completed at ss and ff, and at tt the transient ramp found the point; `signoff sim` model at tt, ss and ff then ran without a fallback (lock 8.88, 8.69 and 8.50 µs).
+
+Transient operating point at ff. With the extracted ring, ring_load at ff failed source stepping under signoff's own .spiceinit (ngbehavior=hsa and its options), and ngspice 45 then went on to its transient operating point, which ran for over ten minutes (13 minutes in the pump fault's run of the clean-clone sign-off of commit fc746e5, 5 minutes in a scratch run of the same deck before it was stopped). Outside signoff's .spiceinit the same deck completed source stepping in 2.6 s. Under it, ngspice's default sequence (without noopiter) also failed source stepping and went on to the transient operating point, while gmin stepping completed in 2.4 s. Fix: each start is an `optran` line in the control section (Newton first, gmin steps, source steps, and a zero transient step, which leaves out the transient operating point): straight to source stepping, then gmin stepping, then ngspice's own sequence. The first fails at ff in 0.6 s and the second runs (scratch runs of that deck under signoff's .spiceinit; `signoff sim` of the model bench at ff with the pump fault applied fell back to gmin stepping and went on).
