@@ -66,8 +66,11 @@ C0_X, C0_Y = 3.44, 1.585
 BITS = {
     0: (0.42, 2.0, 0.74, CAP_Y, 4, 4),
     1: (0.76, 6.6, 6.22, CAP_Y, 4, 8),
-    2: (1.34, 4.0, 2.2, CAP2_Y, 8, 8),
+    2: (1.52, 4.0, 2.2, CAP2_Y, 8, 8),
 }
+
+# switch 2 is two fingers of switch 1 around one drain strip, so b2 carries a smaller drain junction
+FINGERS = {0: 1, 1: 1, 2: 2}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -182,33 +185,40 @@ def tap_row(kind, x1, x2, y):
     cuts("mcon", x1 + 0.12, y + 0.115, x2 - 0.12, y + 0.285, 0.17, 0.19)
 
 
-def switch(x, width, bus_y, edge, side):
+def switch(x, width, bus_y, edge, side, fingers=1):
     """Band switch, l = 0.3, drain to a tab of the bottom plate whose capm edge is at y = edge.
 
     side is -1 for a switch below its plate and 1 for one above it. The gate contact lies past the
     far end of the drain strip, and the gate and source run on away from the plate to the bus and
-    the substrate tap.
+    the substrate tap. Two fingers share one drain strip between two source strips.
     """
     near = edge + side * 0.65
-    far = near + side * width
-    strips, _ = mos(x, min(near, far), 1, width, 0.3, "n", metal=[0])
-    drain, source = strips
+    far = near + side * width / fingers
+    strips, gates = mos(x, min(near, far), fingers, width / fingers, 0.3, "n", metal=[0] if fingers == 1 else [])
+    drain = strips[fingers - 1]
+    if fingers == 2:
+        # mcons kept 0.06 inside the drain met1, which stops short of the gate met1
+        low, high = sorted((near - side * 0.045, far - side * 0.09))
+        cuts("mcon", drain - 0.085, low, drain + 0.085, high, 0.17, 0.19)
+    sources = strips[::2] if fingers == 2 else strips[1:]
+    gate = gate_column(x, fingers)
 
     # gate contact, met1 on to the bus
     low, high = sorted((far + side * 0.13, far + side * 0.46))
-    box("poly", x - 0.05, low, x + 0.59, high)
-    box("licon", x + 0.03, low + 0.08, x + 0.2, high - 0.08)
-    box("npc", x - 0.07, low - 0.02, x + 0.3, high + 0.02)
-    box("li", x - 0.05, low + 0.06, x + 0.28, high - 0.06)
-    cuts("mcon", x + 0.03, low + 0.08, x + 0.2, high - 0.08, 0.17, 0.19)
+    box("poly", min(gate - 0.165, gates[0]), low, gates[-1] + 0.3, high)
+    box("licon", gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
+    box("npc", gate - 0.185, low - 0.02, gate + 0.185, high + 0.02)
+    box("li", gate - 0.165, low + 0.06, gate + 0.165, high - 0.06)
+    cuts("mcon", gate - 0.085, low + 0.08, gate + 0.085, high - 0.08, 0.17, 0.19)
     start, end = sorted((far + side * 0.15, bus_y + 0.15))
-    box("met1", x - 0.03, start, x + 0.26, end)
-    stack(x - 0.06, bus_y - 0.05, x + 0.29, bus_y + 0.35, "met1", "met2")
+    box("met1", gate - 0.145, start, gate + 0.145, end)
+    stack(gate - 0.175, bus_y - 0.05, gate + 0.175, bus_y + 0.35, "met1", "met2")
 
-    # source to the tap beyond the bus
+    # sources to the tap beyond the bus
     tap = VSS_Y + 0.3 if side < 0 else TOP_Y + 3.5
     start, end = sorted((far, tap))
-    box("li", source - 0.085, start, source + 0.085, end)
+    for source in sources:
+        box("li", source - 0.085, start, source + 0.085, end)
 
     # drain through a via stack to the plate's tab, via2 0.25 um clear of the capm
     start, end = sorted((edge + side * 0.15, far - side * 0.03))
@@ -217,6 +227,11 @@ def switch(x, width, bus_y, edge, side):
     stack(drain - 0.2, start, drain + 0.2, end, "met1", "met3")
     start, end = sorted((edge, edge + side * 0.55))
     box("met3", drain - 0.2, start, drain + 0.2, end)
+
+
+def gate_column(x, fingers):
+    """x of a band switch's gate contact: over its drain strip."""
+    return x + 0.115 if fingers == 1 else x + STRIP + 0.3 + STRIP / 2
 
 
 def stage(x0, first, last):
@@ -291,7 +306,7 @@ def stage(x0, first, last):
     for bit in range(3):
         width, x, plate_x, plate_y, plate_width, plate_height = BITS[bit]
         edge, side = (plate_y + plate_height, 1) if bit == 2 else (plate_y, -1)
-        switch(x0 + x, width, BUS_Y[bit], edge, side)
+        switch(x0 + x, width, BUS_Y[bit], edge, side, FINGERS[bit])
         mim(x0 + plate_x, plate_y, plate_width, plate_height, contacts[bit])
 
     # top plates on met4: the lane, a strip along the lower edge of c0 and c1, and a riser up
@@ -325,7 +340,7 @@ def driver(x, bit):
     stack(out - 0.175, bus_y - 0.05, out + 0.175, bus_y + 0.35, "met1", "met2")
     if BUS_Y[bit] > bus_y:
         box("met2", out - 0.175, bus_y, out + 0.175, BUS_Y[bit] + 0.3)
-    end = DRIVERS + 4 * TILE + BITS[bit][1] + 0.29
+    end = DRIVERS + 4 * TILE + gate_column(BITS[bit][1], FINGERS[bit]) + 0.175
     box("met2", out - 0.115, BUS_Y[bit], end, BUS_Y[bit] + 0.3)
 
 

@@ -34,5 +34,5 @@ xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 4 units
 * bits 1 and 2 are narrower than binary because a narrow switch conducts less per width
 xs0 b0 sw0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min width, long for band steps
 xs1 b1 sw1 vss vss sky130_fd_pr__nfet_01v8 w=0.76 l=0.3 ad=0.22 as=0.22 pd=2.1 ps=2.1 $ 1.8x bit 0
-xs2 b2 sw2 vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.3 ad=0.389 as=0.389 pd=3.26 ps=3.26 $ 3.2x bit 0
+xs2 b2 sw2 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.3 ad=0.22 as=0.441 pd=2.1 ps=4.2 $ two fingers of bit 1 on one shared drain, less junction on b2
 .ends ring_stage

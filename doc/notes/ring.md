@@ -4,7 +4,7 @@
 
 Five inverter stages run on vreg. Each stage is a low-Vt inverter (pfet_01v8_lvt 24/0.35 µm, nfet_01v8_lvt 12/0.15 µm, four fingers each) with a high-resistance poly resistor between each drain and the output, about 0.15 kΩ on the pull-up side and 0.3 kΩ on the pull-down side. The resistors carry part of the stage's drive, so the frequency rises less steeply with vreg than a plain inverter ring would. The pull-up resistor is the shorter one because the 0.35 µm PMOS, the shortest low-Vt PMOS the kit models, already limits the rising edge. The PMOS gate is most of a stage's load, so it is narrower than in the first cut (28 µm). The drain areas in the netlist are those of the four-finger layout, where two fingers share each drain strip.
 
-Each stage output carries a binary bank of MIM capacitors (32, 64 and 128 fF) switched to ground by standard NMOS devices 0.3 µm long. Inverters on vdd drive the switch gates, so a low band bit switches its capacitors in and the switch resistance does not move with the control voltage. The switches are resistive on purpose. A capacitor then weighs less in the fast bands, whose edges are short against its switch time constant, and the band steps of the binary bank come out nearly even. A narrow switch conducts less per micrometre than a wide one, so bits 1 and 2 are 1.8 and 3.2 times as wide as bit 0 instead of 2 and 4 times. The MIM bottom plates face the switches, so their parasitic capacitance loads a stage only through the capacitor.
+Each stage output carries a binary bank of MIM capacitors (32, 64 and 128 fF) switched to ground by standard NMOS devices 0.3 µm long. Inverters on vdd drive the switch gates, so a low band bit switches its capacitors in and the switch resistance does not move with the control voltage. The switches are resistive on purpose. A capacitor then weighs less in the fast bands, whose edges are short against its switch time constant, and the band steps of the binary bank come out nearly even. A narrow switch conducts less per micrometre than a wide one, so bit 1 is 1.8 times as wide as bit 0 instead of twice. Bit 2 is two fingers of bit 1 (1.52 µm in all) on one shared drain strip, which conducts twice as much as bit 1 and leaves a smaller drain junction on its bottom plate than a single finger would (see Attempts on the extraction margin). The MIM bottom plates face the switches, so their parasitic capacitance loads a stage only through the capacitor.
 
 tap_a and tap_b are the outputs of stages 1 and 2, 216° apart. The control window is 5/12, 7/12 and 9/12 of vdd (bottom, middle and top), the middle being the preset level at which the band search judges a band.
 
@@ -81,8 +81,9 @@ The drawing departs from the floorplan sketched before the layout in these ways.
 |---|---|---|
 | DRC, kit's KLayout deck (sky130A_mr.drc) and Magic's drc(full) | `signoff run signoff/ring.toml` | no violation |
 | LVS, Magic extraction and netgen | `signoff run signoff/ring.toml` | 56 devices and 8 ports match |
-| ring_fast, extracted, tt / ss / ff | `signoff run signoff/ring.toml` | 1043.1 / 788.2 / 1377.8 MHz, at least 627 |
-| verdict | `signoff run signoff/ring.toml` | SIGNOFF PASS ring: 5 passed; not applicable: lef, rebuilt, goals, faults |
+| ring_fast, extracted, tt / ss / ff | `signoff run signoff/ring.toml` | 1045.1 / 789.9 / 1380.0 MHz, at least 627 |
+| switch_gate_contact fault | `signoff run signoff/ring.toml` | caught by LVS |
+| verdict | `signoff run signoff/ring.toml` | SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals |
 
 The capacitances below come from the extracted netlist that `signoff extract signoff/ring.toml ring` writes (build/extracted/ring.spice, capacitance only), for this drawing and for the first one (commit cba745a). Each total counts every capacitor on the net, to vss and to other nets, and the stage nets are those of stage 3.
 
@@ -90,14 +91,14 @@ The capacitances below come from the extracted netlist that `signoff extract sig
 |---|---|---|---|---|
 | tap_a, tap_b, n3, n4 | 5 fF | 13.9 fF | 9.5 fF | 3.7 fF |
 | n5 | 12 fF | 24.6 fF | 14.3 fF | 7.0 fF |
-| sw0, sw1, sw2 | 10 fF each | 20.9, 26.3, 22.8 fF | 10.2, 12.2, 11.5 fF | 4.2, 6.1, 10.2 fF |
+| sw0, sw1, sw2 | 10 fF each | 20.9, 26.3, 22.8 fF | 10.2, 12.2, 12.4 fF | 4.2, 6.1, 11.0 fF |
 | vreg | 10 fF | 127.2 fF | 67.6 fF | 45.8 fF |
 | dp, dn | 2.5, 1.5 fF | 5.9, 4.5 fF | 4.7, 3.0 fF | 0.5, 2.3 fF |
-| b0, b1, b2 | 1.4, 1.9, 2.6 fF | 5.3, 5.9, 6.0 fF | 1.8, 4.2, 3.3 fF | 0.8, 1.2, 2.0 fF |
+| b0, b1, b2 | 1.4, 1.9, 2.6 fF | 5.3, 5.9, 6.0 fF | 1.8, 4.2, 3.2 fF | 0.8, 1.2, 1.9 fF |
 
-A stage output carries 3.7 fF to vss, 1.3 fF to vreg (the next stage's PMOS gate bar and finger ends over the n-well), 2.9 fF to its own bottom plates and 1.1 fF to the next stage's drains. The share to its own bottom plates lies in parallel with the capacitors, so band 7 does not see it. 2.1 fF of it comes from the riser over the middle of c1, which adds 3.3 % to c1 when it is switched in, against 2.0 % in the first drawing. Of the rest, the next stage's gate bars and fingers with the met1 hop make about 2.5 fF, the two outer resistor heads with the output lane and its via stack 1.7 fF, and the met4 lane and top-plate strips 1.4 fF. Without their share to the output the bottom plates carry 1.5, 2.1 and 2.8 fF, close to the estimates and to the plates' own fringe, against 4.2, 4.6 and 4.6 fF in the first drawing. dp carries 2.9 fF to vreg and dn 2.3 fF to vss from the li and met1 of their drain strips along the gate fingers. The return of stage 5 adds 4.9 fF to n5.
+A stage output carries 3.7 fF to vss, 1.3 fF to vreg (the next stage's PMOS gate bar and finger ends over the n-well), 2.9 fF to its own bottom plates and 1.1 fF to the next stage's drains. The share to its own bottom plates lies in parallel with the capacitors, so band 7 does not see it. 2.1 fF of it comes from the riser over the middle of c1, which adds 3.3 % to c1 when it is switched in, against 2.0 % in the first drawing. Of the rest, the next stage's gate bars and fingers with the met1 hop make about 2.5 fF, the two outer resistor heads with the output lane and its via stack 1.7 fF, and the met4 lane and top-plate strips 1.4 fF. Without their share to the output the bottom plates carry 1.5, 2.1 and 2.7 fF, close to the estimates and to the plates' own fringe, against 4.2, 4.6 and 4.6 fF in the first drawing. dp carries 2.9 fF to vreg and dn 2.3 fF to vss from the li and met1 of their drain strips along the gate fingers. The return of stage 5 adds 4.9 fF to n5.
 
-The ring_fast bench at tt gives 1111.3 MHz on the schematic with the estimated wire loads (spice/ring.spice of commit 529a715, `signoff sim` of a copy of signoff/ring.toml that names it, `--corner tt --schematic`) and 1043.1 MHz extracted, a ratio of 0.939 against the 0.93 expected. The first drawing gave 959.3 MHz, 0.863. Part of the remaining difference is not wiring. The extraction simulates each transistor finger by finger (w = 6 and 3 µm), while the schematic has one 24 µm and one 12 µm device, and splitting the two devices of that schematic into four fingers each lowers it from 1111.3 to 1088.0 MHz (a copy of the ring_fast deck run with ngspice at tt, not kept). Against that figure the extracted ring runs at 0.959.
+The ring_fast bench at tt gives 1111.3 MHz on the schematic with the estimated wire loads (spice/ring.spice of commit 529a715, `signoff sim` of a copy of signoff/ring.toml that names it, `--corner tt --schematic`) and 1045.1 MHz extracted, a ratio of 0.940 against the 0.93 expected (1043.1 MHz, 0.939, before switch 2 was split into two fingers). The first drawing gave 959.3 MHz, 0.863. Part of the remaining difference is not wiring. The extraction simulates each transistor finger by finger (w = 6 and 3 µm), while the schematic has one 24 µm and one 12 µm device, and splitting the two devices of that schematic into four fingers each lowers it from 1111.3 to 1088.0 MHz (a copy of the ring_fast deck run with ngspice at tt, not kept). Against that figure the extracted ring runs at 0.961.
 
 Extracted against schematic, band by band, at mid-window and at the window top (bands bench in the clean-clone sign-offs of commit fc746e5, extracted ring, and of commit 529a715, schematic with the estimated wire loads):
 
@@ -112,7 +113,40 @@ Extracted against schematic, band by band, at mid-window and at the window top (
 | 6 | 0.919 / 0.933 | 0.924 / 0.937 | 0.913 / 0.926 |
 | 7 | 0.927 / 0.939 | 0.932 / 0.943 | 0.920 / 0.933 |
 
-The schematic was given 0.93 and 10 % beyond it. The ratio runs from 0.89 to 0.94, so the locked band rows keep their margin, and the project's row at ss for band 7 at mid-window (550 MHz) reads 549.2 MHz, 0.2 % short; it stands in signoff/pending. In that sign-off band_high_mhz is 1043.5, 792.9 and 1374.1 MHz at tt, ss and ff, mid_fast_mhz 733.7, 549.2 and 991.9 MHz, and div2_ok 1 at every corner, since the bands bench now gives the slow bands and the window bottom runs long enough for a whole cnt_clk period (44 ns and three times that at the bottom). The first runs on the extracted ring gave div2_ok = 0 at ss, with "divider gave under one period" for band 0 at 0.7125 and 0.9475 V, because the ring ran slower than the 36 ns runs were sized for; the same runs at ss and -40 °C failed on the measure t2, which a drift run's band with under two periods at the window bottom cannot give and which the bench already counts as three periods, so t2 is now in the bench's may_fail (`signoff sim signoff/pll.toml bands --corner ss`, commit cba745a).
+The schematic was given 0.93 and 10 % beyond it. The ratio runs from 0.89 to 0.94, so the locked band rows keep their margin, and the project's row at ss for band 7 at mid-window (550 MHz) read 549.2 MHz, 0.2 % short (attempt 2 of Attempts on the extraction margin). In that sign-off band_high_mhz is 1043.5, 792.9 and 1374.1 MHz at tt, ss and ff, mid_fast_mhz 733.7, 549.2 and 991.9 MHz, and div2_ok 1 at every corner, since the bands bench now gives the slow bands and the window bottom runs long enough for a whole cnt_clk period (44 ns and three times that at the bottom). The first runs on the extracted ring gave div2_ok = 0 at ss, with "divider gave under one period" for band 0 at 0.7125 and 0.9475 V, because the ring ran slower than the 36 ns runs were sized for; the same runs at ss and -40 °C failed on the measure t2, which a drift run's band with under two periods at the window bottom cannot give and which the bench already counts as three periods, so t2 is now in the bench's may_fail (`signoff sim signoff/pll.toml bands --corner ss`, commit cba745a).
+
+## Attempts on the extraction margin
+
+The project's row band_mid_fast_margin asks for 550 MHz from band 7 at mid-window at ss on the extracted ring. Every switch is open in band 7, so each bottom plate floats behind its capacitor, and a stage output carries through the capacitor what the plate carries to vss and to other nets. That is the plate's own fringe and area, its tab and via stack, and the drain junction and gate overlap of the open switch.
+
+| # | Change | mid_fast_mhz at ss, extracted | Run |
+|---|---|---|---|
+| 1 | first drawing, band switches in the NMOS row about 16 µm below their plates | 504.4 MHz, unmet | bands bench at ss on the first drawing (commit cba745a) |
+| 2 | switches at the edges of their plates, PMOS row below the NMOS, c2 above c0 and c1 in 11 µm tiles | 549.2 MHz, unmet by 0.8 MHz | bands bench in the clean-clone sign-off of commit fc746e5 |
+| 3 | switch 2 drawn as two fingers of switch 1 (2 × 0.76 µm) on one shared drain strip, in place of one 1.34 µm finger | 550.5 MHz, met by 0.46 MHz | `signoff sim signoff/pll.toml bands --corner ss -j 1 --out build/signoff/bands_ss` |
+
+In attempt 3 the drain of switch 2 on b2 shrank from 0.389 µm² and 3.26 µm of perimeter to 0.220 µm² and 2.1 µm, with a source strip to vss on either side. The wiring on b2 fell from 3.25 to 3.17 fF, 1.92 fF of it to vss (`signoff extract signoff/ring.toml ring`, capacitance only). The switch is 1.52 µm wide in all instead of 1.34 µm, which puts 13 % more gate overlap on b2 while it is open. Each finger conducts as much as switch 1, so bit 2 now conducts twice as much as bit 1, where the single finger was 1.76 times as wide. The band steps hardly moved (mid_step_pct 20.1 % at tt, 20.9 % at ss). The margin of 0.46 MHz (0.08 %) is worth about 0.1 fF on each stage output, by the sensitivity found before the layout (5 fF on every output took 4.3 % off band 7 at ss), so any later change to the plates, their tabs or the output lanes must be checked against this row. The row judges the nominal ring. With mismatch (8 samples in the same run) band 7 at mid-window spans 546.4 to 553.8 MHz, and the band overlap 81.9 to 82.7 %.
+
+The band figures of attempt 3 (extracted ring, `signoff sim signoff/pll.toml bands --corner C --samples 0 -j 2`, the same at ss as the run above) are below, with those of attempt 2 (clean-clone sign-off of commit fc746e5) in parentheses where they moved.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band_low_mhz | 92.6 | 65.6 | 151.4 | ≤ 370 |
+| band_high_mhz | 1045.5 (1043.5) | 794.6 (792.9) | 1376.2 (1374.1) | ≥ 530, and ≥ 627 at ss |
+| band_overlap_pct | 83.4 (82.7) | 82.3 (81.7) | 84.1 (83.3) | ≥ 10 |
+| mid_fast_mhz | 735.2 (733.7) | 550.5 (549.2) | 993.5 (991.9) | ≥ 465, and ≥ 550 at ss |
+| mid_slow_mhz | 253.3 (255) | 185.2 (187) | 374.7 (378) | ≤ 427 |
+| mid_span | 2.90 (2.88) | 2.97 (2.94) | 2.65 (2.63) | ≥ 2.5 at tt |
+| mid_step_pct | 20.1 | 20.9 | 18.2 | ≤ 21 at tt |
+| tune_min | 3.37 | 3.45 | 2.95 | ≥ 1.6 at tt |
+| gain_mid_min_per_v | 1.61 | 1.74 | 1.39 | ≥ 0.8 |
+| gain_mid_max_per_v | 2.48 (2.57) | 3.05 (3.12) | 2.01 (2.10) | ≤ 1.2, unmet |
+| duty_min_pct | 48.7 | 49.0 | 49.3 | ≥ 48 |
+| duty_max_pct | 50.7 | 50.7 | 51.4 | ≤ 52 |
+| div2_ok | 1 | 1 | 1 | 1 |
+| drift_room_pct | 52.0 | 47.4 (47.1) | 39.1 (38.6) | ≥ 5, at -40 and 125 °C |
+
+Against the schematic with the estimated wire loads (commit 529a715, Bands below) band 7 now runs at 0.929, 0.934 and 0.922 of it at mid-window at tt, ss and ff.
 
 ## Bands
 
@@ -209,7 +243,7 @@ The plan asks for a mid-window gain of 0.8 to 1.2 per volt (rows ring_gain_low a
 | # | Change | Gain at mid-window | Band 7 at mid-window, ss | Run |
 |---|---|---|---|---|
 | 1 | first cut: 28/14 µm, 0.7 kΩ resistors, caps 27/54/108 fF, switches 0.25 µm long, binary widths | 1.23 to 1.74 at tt | 449 MHz at 0.9975 V, under 465 | bands at tt (full); a copy with bands 0, 6 and 7 at ss, 1.35 to 1.84 |
-| 2 | this design (24/12 µm four fingers, 0.15/0.3 kΩ, caps 32/64/128 fF, switches 0.3 µm long at 1 : 1.8 : 3.2, floorplan loads) | 1.53 to 2.59 at tt, 1.69 to 3.20 at ss, 1.31 to 2.08 at ff | 589 MHz | bands at tt, ss, ff (full) |
+| 2 | this design before switch 2 was split into two fingers (24/12 µm four fingers, 0.15/0.3 kΩ, caps 32/64/128 fF, switches 0.3 µm long at 1 : 1.8 : 3.2, floorplan loads) | 1.53 to 2.59 at tt, 1.69 to 3.20 at ss, 1.31 to 2.08 at ff | 589 MHz | bands at tt, ss, ff (full) |
 | 3 | band switches of nfet_01v8_lvt driven from vreg, so that they harden as vreg rises and cancel the capacitors' softening | 1.56 to 1.82 at ss over bands 0, 6 and 7 | 596 MHz | the copy with bands 0, 6 and 7 (ss) and one with every band at mid-window (tt, ff) |
 
 Attempt 3 narrowed the spread but not the level, and at ss the switches were nearly off at the window bottom, where band 0 ran at 194 MHz against 210 MHz at mid-window and band 6 nearly at band 7's frequency. The tuning curve then has a flat stretch near the bottom whose monotonic rise was not shown, so attempt 2 stands. Across ten resistor and width variants (the copy with bands 0, 6 and 7, ss, some without the floorplan loads), every ring that reached 550 MHz at ss on band 7 had a gain of 1.6 to 1.9 per volt on that band, because the resistors can only lower the gain by the share of the delay that they add. The slow bands add the softening of their capacitors with frequency on top. ring_gain_high therefore stays unmet with its best figure of 2.59 per volt at tt (attempt 2; 1.74 in attempt 1 failed the speed row at ss), and the loop is derived from the measured gains. ring_gain_low is met at every corner.
