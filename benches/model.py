@@ -117,7 +117,9 @@ def ngspice_op(deck, folder, name):
             failures.append(str(error))
             if k + 1 < len(OP_STARTS):
                 (folder / f"{name}.log").replace(folder / f"{name}_op{k}.log")
-                log(f"model: {name}: {error}; again with '{OP_STARTS[k + 1]}'")
+                # ngspice's own words stay in the kept log: signoff voids a run whose output repeats them
+                log(f"model: {name}: no operating point with '{start}' (see {name}_op{k}.log); "
+                    f"again with '{OP_STARTS[k + 1]}'")
     raise BenchError("; ".join(failures))
 
 

@@ -3,7 +3,7 @@
 .include spice/bypass_mux.spice
 
 .param fvco = 530.25e6
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 

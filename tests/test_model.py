@@ -218,3 +218,17 @@ def test_loop_bench_starts_from_the_ring_curves():
     assert band == 1
     with pytest.raises(ValueError):
         bench.ring_choice(1.05, [(480e6, -2.0, 0.0)])
+
+
+def test_ngspice_op_prints_no_ngspice_error_text_on_a_retry(tmp_path, monkeypatch, capsys):
+    def run(deck, folder, name):
+        (folder / f"{name}.log").write_text(deck)
+        if model.OP_STARTS[0] in deck:
+            raise model.BenchError(f"{name}: ngspice exit 1; Error: no convergence; tran simulation(s) aborted")
+        return "ok"
+    monkeypatch.setattr(model, "ngspice", run)
+    assert model.ngspice_op(".option a OP_START\n", tmp_path, "deck") == "ok"
+    printed = capsys.readouterr()
+    text = printed.out + printed.err
+    assert "deck_op0.log" in text
+    assert "Error" not in text and "aborted" not in text

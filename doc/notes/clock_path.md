@@ -70,7 +70,7 @@ A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_
 
 **Comparison in the counter deck.** In the ngspice control language `<` redirects input, so a first counter deck printed an empty counter_fmax_ok and its error test could not be trusted (counter, tt, schematic). The deck now compares with `lt` and `gt`.
 
-**Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. Splitting it into shorter runs, or preset synchroniser states, is still open.
+**Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. Splitting it into shorter runs, or preset synchroniser states, is still open. The deck now uses KLU, which gave the same figures at tt (min_pulse_ns 0.874, edge_ps 93.0, skew_ps 16.5) in 3.1 minutes of CPU against 3.4 with the default solver, the two runs side by side on a shared machine (`signoff sim signoff/pll.toml mux --corner tt --samples 0`, schematic).
 
 **Ring frequency step at the switch to the PLL.** In the closed loop the control voltage fell by 2.7, 4.9 and 2.3 mV at tt, ss and ff when sel_pll moved the fabric root from clk_ref to clk_vco, a ring step of 0.39, 0.54 and 0.36 % against a target of 0.12 %. An open-loop copy of the loop deck was run to find the path: the leaf blocks wired as in pll_top without the crystal amplifier and comparator, vctrl held at the lock voltage through 100 ohm, clk_ref from a 16 MHz pulse source through a kit buf_2, the controls through kit buf_2 cells, band 6 at tt, 7 at ss and 5 at ff, ratio 15, 0.5 pF on clk_fabric, vdd through 0.1 ohm, trap and a maximum step of 1/20 of the 512 MHz period as in benches/loop.py (schematic). The step is the change of the average clk_vco frequency between a window of about 300 ns before sel_pll rises and one of 250 to 400 ns after the switch has finished. Over 50 ns windows the frequency scatters by about 0.06 %, so a step below 0.03 % is not resolved.
 

@@ -26,7 +26,7 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, which chooses the band nearest 512 MHz at mid-window and a first guess of the lock voltage. Both come from the fit's ring runs, so the whole run starts as soon as those are done, while the fit's pump and regulator runs go on beside it; the agreement at the end uses the whole fit. No figure is taken from another bench or another run.
 
-The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts eight cycles, long enough for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT stays 32.
+The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts 14 cycles, long enough for the band override to reach the ring and for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT is 16 instead of the product's 32, so locked and the switch to the PLL come 16 reference cycles (1 us) sooner and the run is that much shorter. The switch then finds the loop less settled, which the lock window after it must absorb.
 
 ### Whole run
 
@@ -34,7 +34,7 @@ One ngspice deck holds the calibration and the closed loop. The control script p
 
 | step | what happens |
 |---|---|
-| calibration | From reg_en, a force of 10 ohm holds both filter nodes (vctrl and the R-C1 node). It steps to the fitted lock voltage and 40 mV either side, 20 ns to settle and 25 ns to measure each. The script measures eight ring periods and the mean vctrl at each step and solves the quadratic of vctrl against ln f for 512 MHz. |
+| calibration | From reg_en, a force of 10 ohm holds both filter nodes (vctrl and the R-C1 node). It steps to the fitted lock voltage and 40 mV either side and waits at least 20 ns at each. Each point then counts 32 ring periods (about one reference period) from a quarter reference period after a clk_ref edge, so every window holds one rising and one falling clk_ref edge well inside it. The script measures those periods and the mean vctrl at each step and solves the quadratic of vctrl against ln f for 512 MHz. |
 | hold | The force goes to that voltage. The preset divider pulls against it, so the script measures what is held and corrects the force once by the difference. |
 | close | The force opens when pump_en rises (a switch on pump_en), together with the end of preset. The counter's load puts the first comparison a few nanoseconds apart. |
 | lock window | The run stops 1.5 us plus one reference cycle after sel_pll rises. |
@@ -68,7 +68,25 @@ scripts/plot_lock.py draws vctrl and the phase error against time from loop.txt 
 
 ## Results
 
-With the drawn ring, every bench simulates the ring extracted. The loop bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`, extracted ring) gave:
+With the drawn ring, every bench simulates the ring extracted. The loop bench on commit 073aa25 (calibration over a reference period between clk_ref edges, LOCK_COUNT 16 in the loop build; `signoff sim signoff/pll.toml loop --corner C`, with `--samples 0` at tt, extracted ring, the three corners side by side with four to five other simulations on the machine) gave:
+
+| figure | tt (whole) | ss (whole) | ff (two-run) | limit |
+|---|---|---|---|---|
+| band_code, lock_vctrl_v (calibration) | 5, 1.046 V | 7, 0.9645 V | 3, 1.077 V | |
+| ring_gain_per_v | 2.35 | 1.90 | 2.17 | |
+| step_ns | 5.18 | 3.08 | 7.92 (settling run) | >= 1 |
+| phase_error_ps | 145.9 | 130.0 | 58.1 (settling run), 96.3 (ten-cycle run) | <= 250 |
+| min_pulse_ns | 0.927 | 0.924 | 0.907 (ten-cycle run) | >= 0.80 |
+| fabric_period_max_ns | 1.95 | 1.98 | 2.00 (ten-cycle run) | <= 4 |
+| switch_step_pct | 0.063 | 0.013 | 0.034 (ten-cycle run) | <= 0.12 |
+| power_mw | 3.76 | 3.13 | 4.54 (ten-cycle run) | <= 35 at tt |
+| lock_us (pump_en to locked) | 1.94 | 2.13 | 1.69 (settling run) | |
+| agree_pct | 6.8 | 7.0 | 1.3 (against the settling run) | <= 20 |
+| cpu_min (the transistor runs) | 20.5 | 19.9 | 13.9 | |
+
+At tt the calibration ended at 1.02 us, pump_en came at 1.29 us, locked and the switch to the PLL at 3.22 us, and the run ended 1.5 us and one reference cycle later. The phase error over the last 16 cycles is the tail of the settling after the earlier switch: the same tt deck with LOCK_COUNT 32 (earlier run of the same calibration, otherwise alike) switched at 4.22 us and gave 24.8 ps, with the error per cycle at about 250 ps at 3.2 us and 66 ps at 4.0 us. At ff the ten-cycle run's alignment left +42 ps when the pump started.
+
+The clean-clone sign-off of commit fc746e5 (`.ci/run`, extracted ring, calibration windows of eight periods, LOCK_COUNT 32) gave:
 
 | figure | tt (whole) | ss (whole) | ff (two-run) | limit |
 |---|---|---|---|---|
@@ -84,7 +102,7 @@ With the drawn ring, every bench simulates the ring extracted. The loop bench in
 | agree_pct | 6.6 | 6.6 | 1.3 (against the settling run) | <= 20 |
 | cpu_min (the transistor runs) | 35.2 | 32.9 | 16.9 | |
 
-At tt vctrl stood 11.2 mV below the voltage it locked at when the pump started, at ss 3.8 mV in the earlier run of the same deck (see the failure notes). At ff the ten transistor cycles reach 296 ps: the short run's calibration and phase alignment left +167 ps when the pump started, and the error grew over the ten cycles, where the schematic ring gave 92 ps. It stands in signoff/pending. The runs below are from the schematic ring, before the layout.
+At tt vctrl stood 11.2 mV below the voltage it locked at when the pump started, at ss 3.8 mV in the earlier run of the same deck (see the failure notes). At ff the ten transistor cycles reached 296 ps: the short run's calibration and phase alignment left +167 ps when the pump started, and the error grew over the ten cycles, where the schematic ring gave 92 ps (see the failure note on the calibration windows). The runs below are from the schematic ring, before the layout.
 
 The runs below are the loop bench in the clean-clone sign-off of commit f019be7 (`.ci/run`, `signoff run signoff/pll.toml`, schematic), whole runs at tt and ss and the two-run form at ff, eight simulations at a time on eight cores. The filter starts 10 mV below its lock voltage.
 
@@ -140,6 +158,6 @@ Band before the override. The first runs with pll_ctrl calibrated the ring in ba
 
 Detector set again after its reset in the settling run. With the default truncation tolerance and a 0.2 ns largest step, the settling run's DN flop set again 0.35 ns after the reset pulse with its clock still high, which dumped 62 ns of DN current and kept the loop from locking (settling run, tt, schematic). The same PFD driven with the same timing in a deck with 5 ps steps resets cleanly, so the flop's internal nodes were under-resolved. The settling run now uses trtol 1.
 
-Calibration read across a clk_ref edge. With the extracted ring at ss (`signoff sim signoff/pll.toml loop --corner ss` at commit cba745a), the run locked within 116 ps but the model disagreed by 59.8 % of the step. The calibration's middle point read 506.8 MHz at 1.0133 V, while the same ring ran at 512 MHz at that voltage in 10 ns windows of the same run, and in an open-loop deck with the same cells (512.9 MHz at 1.013 V, steady from 0.2 to 2 us). Its 8-period window (684.8 to 700.6 ns) held a clk_ref edge and a clk_fabric edge, and the other two windows held none. The parabola therefore put 512 MHz at 1.0194 V, the run started 3.8 mV below the voltage it locked at (1.0128 V over the last 16 cycles) instead of 10 mV, and the model, started 10 mV below its own lock voltage, lagged it. The model now starts as far from its own lock voltage as the run was from the voltage it locked at (pllmeas.loop.start_offset, with tests), which gave 3.6 % when recomputed by hand on the waveforms of the same run with a fresh fit at ss. The calibration window's exposure to the reference edges is not mended, so the run's frequency step at start can be smaller than the 10 mV intended.
+Calibration read across a clk_ref edge. With the extracted ring at ss (`signoff sim signoff/pll.toml loop --corner ss` at commit cba745a), the run locked within 116 ps but the model disagreed by 59.8 % of the step. The calibration's middle point read 506.8 MHz at 1.0133 V, while the same ring ran at 512 MHz at that voltage in 10 ns windows of the same run, and in an open-loop deck with the same cells (512.9 MHz at 1.013 V, steady from 0.2 to 2 us). Its 8-period window (684.8 to 700.6 ns) held a clk_ref edge and a clk_fabric edge, and the other two windows held none. The parabola therefore put 512 MHz at 1.0194 V, the run started 3.8 mV below the voltage it locked at (1.0128 V over the last 16 cycles) instead of 10 mV, and the model, started 10 mV below its own lock voltage, lagged it. The model now starts as far from its own lock voltage as the run was from the voltage it locked at (pllmeas.loop.start_offset, with tests), which gave 3.6 % when recomputed by hand on the waveforms of the same run with a fresh fit at ss. The same exposure was the cause of the 296 ps at ff in the two-run form: the ten-cycle run's alignment starts from the calibrated voltage, and it left +167 ps when the pump started (clean-clone sign-off of commit fc746e5). The fix counts 32 ring periods at each point, about one reference period, from a quarter reference period after a clk_ref edge, so every window holds exactly one rising and one falling clk_ref edge and reads the ring as the loop sees it averaged over a reference cycle. With it the alignment at ff left +42 ps and the ten cycles gave 96 ps, the tt run started 11.2 mV and the ss run 10.0 mV below the voltage they locked at, and the agreement was 6.8 and 7.0 % (runs of commit 073aa25, Results above, extracted ring). The three points now take 0.67 us instead of 0.2 us, which still ends before pump_en.
 
 A pure phase step hides a wrong zero. After a phase step alone, a model with C1 halved differs from the right one by 13.5 % of the step, and one with Icp·R a quarter high by 10.8 %, under the 20 % row (tests/test_agreement.py, known misses). The run therefore also starts the filter 10 mV off its lock voltage, which raises the differences to about 50 % and 25 %.
