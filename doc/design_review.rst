@@ -243,7 +243,8 @@ built yet and stands in ``signoff/pending``.
      - hides a failure
      - The longest period counts the open interval to the end of the data.
      - ``tests/test_edges.py``, ``tests/test_post_xo_start.py``; ``loop``
-       row fabric_period. The mux bench's measurement is pending.
+       row fabric_period; ``tests/test_post_mux.py`` and the ``mux`` row
+       mux_fabric_period.
    * - L12
      - The crystal amplifier's load mirror runs 13.4:1 and 8.9:1, not 8:1.
      - degrades margin

@@ -87,7 +87,12 @@ def measure(data):
     if rise.size == 0 or fall.size == 0:
         raise ValueError("no complete 10-90 % edge at the fabric root")
     rise_delay, fall_delay = path_delays(t, data["clk_vco"], fabric, half, runs)
+
+    # from the first rising edge on, with the open interval after the last one, so a stopped clock reads long
+    first = edges.crossings(t, fabric, half, "rise")[0]
+    longest = edges.longest_period(t, fabric, half, first, t[-1])
     return {
+        "period_max_ns": longest * 1e9,
         "min_pulse_ns": min(high.min(), low.min()) * 1e9,
         "edge_ps": max(rise.max(), fall.max()) * 1e12,
         "skew_ps": abs(rise_delay.mean() - fall_delay.mean()) * 1e12,

@@ -23,14 +23,14 @@ def clock(t, rises, falls, rise_edge, fall_edge):
 
 
 def run(rise_delay=0.40e-9, fall_delay=0.43e-9, rise_edge=100e-12, fall_edge=140e-12,
-        short_high=None, short_in_last=False, bursts=BURSTS):
+        short_high=None, short_in_last=False, bursts=BURSTS, ref_pulses=REF_PULSES):
     t = np.arange(0.0, 700e-9, STEP)
     vco_rises = np.arange(1e-9, 699e-9, VCO_PERIOD)
     vco_falls = vco_rises + VCO_PERIOD / 2
     clk_vco = clock(t, vco_rises, vco_falls, 100e-12, 100e-12)
 
-    rises = [rise for rise, _ in REF_PULSES]
-    falls = [fall for _, fall in REF_PULSES]
+    rises = [rise for rise, _ in ref_pulses]
+    falls = [fall for _, fall in ref_pulses]
     for number, (start, stop) in enumerate(bursts):
         inside = np.flatnonzero((vco_rises > start) & (vco_rises < stop))
         burst_rises = list(vco_rises[inside] + rise_delay)
@@ -89,3 +89,15 @@ def test_missing_column_fails():
     del data["clk_vco"]
     with pytest.raises(ValueError, match="clk_vco"):
         post_mux.measure(data)
+
+
+def test_longest_period_between_edges():
+    # the reference pulse at 200 ns to the second burst's first edge (411 ns plus the rise delay)
+    figures = post_mux.measure(run())
+    assert figures["period_max_ns"] == pytest.approx(211.4, abs=0.01)
+
+
+def test_stopped_clock_reads_to_the_end_of_the_data():
+    # no reference pulses after the second burst: its last edge (439 ns plus the rise delay) to 700 ns
+    figures = post_mux.measure(run(ref_pulses=REF_PULSES[:2]))
+    assert figures["period_max_ns"] == pytest.approx(260.6, abs=0.01)

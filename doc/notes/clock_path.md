@@ -41,8 +41,9 @@ The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through 
 | min_pulse_ns | shortest complete high or low pulse of clk_fabric at vdd/2 over the whole run |
 | edge_ps | largest 10-90 % rise or fall time at clk_fabric |
 | skew_ps | mean rise delay minus mean fall delay, clk_vco to clk_fabric at vdd/2, inner edges of each PLL burst |
+| period_max_ns | longest time between rising edges of clk_fabric from its first rising edge to the end of the data, the open interval after the last edge included |
 
-The script fails unless it finds one burst of the PLL clock at the fabric root for each rising edge of sel_pll, so a multiplexer that does not switch cannot pass.
+The script fails unless it finds one burst of the PLL clock at the fabric root for each rising edge of sel_pll, so a multiplexer that does not switch cannot pass. The project row mux_fabric_period holds period_max_ns to 160 ns. On a switch back to the crystal the PLL side lets go within two clk_vco falling edges, and the reference side opens on the second clk_ref falling edge after that, so the fabric waits at most two reference periods for that edge and half a period for the next rising edge (156 ns). A fabric clock that stops after a switch reads as long as the rest of the run. At tt it reads 121.9 ns, two reference periods less the switch's own delays (`signoff sim signoff/pll.toml mux --corner tt --samples 0`, schematic, with KLU).
 
 ## Results
 
