@@ -10,6 +10,8 @@ lines that signoff prints are collected in build/crossings/summary.md after
 every run. The exit status is 1 when a run fails or a row is missed.
 """
 
+import os
+import signal
 import subprocess
 import sys
 import time
@@ -42,8 +44,6 @@ BENCHES = {
     "bands": ["ring", "level_shifter", "div2"],
 }
 
-TIME_LIMIT = 3600
-
 
 def write_config():
     FOLDER.mkdir(parents=True, exist_ok=True)
@@ -71,14 +71,17 @@ def run(bench, corner):
     command = [SIGNOFF, "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
     started = time.time()
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, start_new_session=True)
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIME_LIMIT)
-        text = result.stdout + result.stderr
-        code = result.returncode
-    except subprocess.TimeoutExpired as expired:
-        text = (expired.stdout or b"").decode() if isinstance(expired.stdout, bytes) else (expired.stdout or "")
-        text += f"\nstopped after {TIME_LIMIT} s"
-        code = -1
+        text, _ = process.communicate()
+    except BaseException:
+        # signoff puts each ngspice in a process group of its own, which a kill of this group
+        # misses, but it stops them itself on SIGTERM
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
+        raise
+    code = process.returncode
     seconds = time.time() - started
     (FOLDER / f"{bench}-{corner}.log").write_text(text)
 
@@ -108,6 +111,9 @@ def main(argv):
         print(f"crossings: unknown bench or corner {', '.join(unknown)}", file=sys.stderr)
         return 2
     write_config()
+
+    # a stop request ends the run in hand and its ngspice, not only this script
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
 
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     report = [f"# Crossing runs, started {stamp}", ""]
