@@ -9,7 +9,7 @@ VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
 BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset loop
 
-.PHONY: all rtl test signoff tt plots clean loop-long layout
+.PHONY: all rtl test signoff tt plots clean loop-long crossings layout
 
 all: rtl
 
@@ -49,6 +49,10 @@ loop-long: rtl layout
 	sed -e 's#benches/loop.py"#benches/loop.py --long"#' \
 	    -e '/name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/pll.toml > build/loop-long/pll.toml
 	$(SIGNOFF) sim build/loop-long/pll.toml loop --corner $(CORNER) --out build/signoff/loop-long-$(CORNER)
+
+# each block's shortest bench at the crossing corners, outside the sign-off (doc/notes/crossings.md)
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
 
 # the ring's GDS, for the sign-off of signoff/ring.toml; klayout's own python has the klayout module
 layout:

@@ -9,7 +9,7 @@ The sign-off corners pair slow transistors with heat and low supply and fast one
 | ss_passives_low | ss | 1.71 V | 125 °C | low |
 | ff_passives_high | ff | 1.89 V | -40 °C | high |
 
-scripts/crossings.py writes build/crossings/crossings.toml, which includes signoff/pll.toml and adds these four corners (signoff accepts the added corners, and the locked limits file is not touched). It then runs `signoff sim build/crossings/crossings.toml BENCH --corner NAME --samples 0 -j 1` for each bench and corner in turn, keeps each run's output in build/crossings/BENCH-NAME.log and collects the printed figures and rows in build/crossings/summary.md. Without arguments the script runs every bench at every corner, and a bench and corner list can be given on the command line (`python3 scripts/crossings.py comparator --corner ss_cold`). The Makefile has no crossings target.
+scripts/crossings.py writes build/crossings/crossings.toml, which includes signoff/pll.toml and adds these four corners (signoff accepts the added corners, and the locked limits file is not touched). It then runs `signoff sim build/crossings/crossings.toml BENCH --corner NAME --samples 0 -j 1` for each bench and corner in turn, keeps each run's output in build/crossings/BENCH-NAME.log and collects the printed figures and rows in build/crossings/summary.md. Without arguments the script runs every bench at every corner, and a bench and corner list can be given on the command line (`python3 scripts/crossings.py comparator --corner ss_cold`). `make crossings` runs the whole list.
 
 The script sets no time limit of its own. A run goes on until its bench ends, within the step and count limits of the deck and the bench time of signoff/pll.toml. Each `signoff sim` starts in its own process group, and stopping the script (Ctrl-C or SIGTERM) also stops the run in hand and its ngspice.
 
