@@ -96,81 +96,38 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit fc7
 
 ### Ring oscillator and bands (extracted ring)
 
-bands bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`). The ring alone (signoff/ring.toml) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1043, 788 and 1378 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
+bands bench, `signoff sim signoff/pll.toml bands --corner C` on commit d81cd47 (band switch 2 in two fingers; mismatch samples at ss only). The ring alone (signoff/ring.toml, same commit) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Slowest band at the window bottom | 92 MHz | 66 MHz | 151 MHz | ≤ 370 MHz |
-| Fastest band at the window top | 1044 MHz | 793 MHz | 1374 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
-| Least overlap of neighbouring bands | 82.7 % | 81.7 % | 83.3 % | ≥ 10 % |
-| Fastest mid-window frequency | 734 MHz | 549 MHz | 992 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan), unmet by 0.8 MHz |
-| Slowest mid-window frequency | 255 MHz | 187 MHz | 378 MHz | ≤ 427 MHz (plan) |
-| Mid-window span, largest step, least tuning ratio | 2.88, 20.1 %, 3.37 | 2.94, 20.9 %, 3.45 | 2.63, 18.2 %, 2.95 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
-| Ring gain at mid-window, d(ln f)/dV | 1.61 to 2.57 /V | 1.74 to 3.12 /V | 1.39 to 2.10 /V | 0.8 to 1.2 /V (plan), unmet |
-| Room for temperature drift | 52.0 % | 47.1 % | 38.6 % | ≥ 5 % (plan) |
+| Slowest band at the window bottom | 92.6 MHz | 65.6 MHz | 151.4 MHz | ≤ 370 MHz |
+| Fastest band at the window top | 1046 MHz | 795 MHz | 1376 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
+| Least overlap of neighbouring bands | 83.4 % | 82.3 % (81.9 % with 8 mismatch samples) | 84.1 % | ≥ 10 % |
+| Fastest mid-window frequency | 735 MHz | 550.5 MHz (546.4 to 553.8 MHz over 8 mismatch samples) | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan, nominal) |
+| Slowest mid-window frequency | 253 MHz | 185 MHz | 375 MHz | ≤ 427 MHz (plan) |
+| Mid-window span, largest step, least tuning ratio | 2.90, 20.1 %, 3.37 | 2.97, 20.9 %, 3.45 | 2.65, 18.2 %, 2.95 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
+| Ring gain at mid-window, d(ln f)/dV | 1.61 to 2.48 /V | 1.74 to 3.05 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan), unmet |
+| Room for temperature drift | 40.8 % | 47.4 % | 39.1 % | ≥ 5 % (plan) |
 | clk_vco duty, 1.2 times the top band included | 48.7 to 50.7 % | 49.0 to 50.7 % | 49.3 to 51.4 % | 48 to 52 % (plan) |
-
-### Regulator, pump and detector (schematic)
-
-Regulator and pump benches in the clean-clone sign-off of commit fc746e5 (`.ci/run`); the regulator bench drives the extracted ring.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Regulator closed-loop bandwidth | 106 MHz | 73 MHz | 161 MHz | ≥ 20 MHz (plan) |
-| Regulator phase margin | 73° | 78° | 70° | ≥ 50° (plan) |
-| Regulator dropout | 0.239 V | 0.224 V | 0.251 V | ≤ 0.3 V (plan) |
-| Tracking error at the window ends | 6.3 mV | 10.0 mV | 5.1 mV | ≤ 20 mV (plan) |
-| Regulator output noise at 1 MHz | 10.8 nV/√Hz | 13.9 nV/√Hz | 8.5 nV/√Hz | ≤ 15 nV/√Hz (plan) |
-| Pump current | 18.6 µA | 14.8 µA | 23.4 µA | |
-| UP/DN mismatch over the window | 1.56 % | 2.26 % | 1.17 % | ≤ 5 % (plan) |
-| Icp·R against vdd/14 | +0.89 % (0.1297 V) | +1.14 % (0.1235 V) | +0.87 % (0.1362 V) | ±5 % (plan); −1.07 to +3.28 % in 8 mismatch samples at tt |
-| PFD reset pulse | 417 ps | 589 ps | 303 ps | 300 to 600 ps (plan) |
-| near delay | 2.14 ns | 2.86 ns | 1.61 ns | 1.5 to 3 ns (plan) |
-| Dummy node against vctrl, held pulses | 2.2 mV | 2.4 mV | 2.1 mV | ≤ 5 mV (plan) |
-
-### Clock path (schematic)
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Counter errors at M = 4, 12, 14, 16, 1.2 times the top band | 0 (1248 MHz at div2) | 0 (946 MHz) | 0 (1644 MHz) | 0 (plan) |
-| Shortest fabric pulse, 32 switches at 530 MHz | 0.874 ns | 0.888 ns | 0.874 ns | ≥ 0.80 ns; 0.867 to 0.881 ns in 8 mismatch samples at tt |
-| Fabric edge, 10 to 90 %, 0.5 pF | 93 ps | 117 ps | 89 ps | ≤ 150 ps (plan) |
-| Rise and fall skew of the PLL path | 16.5 ps | 10.1 ps | 10.1 ps | ≤ 30 ps (plan) |
-
-Counter and multiplexer benches in the clean-clone sign-off of commit fc746e5 (`.ci/run`); the counter bench's top frequency comes from the extracted ring.
-
-### Loop on the model (model)
-
-model bench in the clean-clone sign-off of commit fc746e5 (`.ci/run`): the blocks fitted at the corner, the ring extracted, then pll_ctrl around pll_model from detune release at N = 24, 28 and 32.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lock time from detune release, worst N | 8.44 µs | 9.31 µs | 8.50 µs | ≤ 30 µs |
-| Bandwidth over N = 24, 28, 32 | 0.79 to 0.85 MHz | 0.61 to 0.91 MHz | 0.73 to 0.79 MHz | 0.5 to 1.1 MHz |
-| Phase margin, least | 62.9° | 65.0° | 58.3° | ≥ 55° |
-| Integrated jitter, 10 kHz to 8 MHz, N = 32 | 9.8 ps | 12.2 ps | 7.3 ps | ≤ 20 ps |
-| Reference spur, no trim | −50.5 dBc | −53.4 dBc | −49.2 dBc | ≤ −35 dBc (stretch) |
-
-The jitter is an estimate: the ring's impulse sensitivity from 40 charge kicks of 3 fC in one transient, device noise from .noise at the cycle's bias points, and the loop's transfer functions (doc/notes/noise.md). doc/plots/phase_noise_tt.png shows it by source at tt, drawn by scripts/plot_phase_noise.py from its own noise run at tt (`signoff sim`, schematic, tree of commit e742bbd, Icp 18.6 µA): 9.73 ps.
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from the clean-clone sign-off of commit fc746e5 (`.ci/run`), with the extracted ring.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit f40c12a as it stood before the two-finger band switch 2 of commit d81cd47 was put under it, with the extracted ring. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 5.41 ns | 2.43 ns | 7.94 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 69 ps | 52 ps | 43 ps (settling run), 296 ps over the ten transistor cycles, unmet | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.934 ns | 0.934 ns | 0.907 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.95 ns | 1.96 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.058 % | 0.014 % | 0.017 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.74 mW | 3.14 mW | 4.55 mW | ≤ 35 mW at tt |
-| pump_en to locked | 2.88 µs | 3.13 µs | 2.69 µs (settling run) | |
-| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.35 /V | 7, 0.964 V, 1.90 /V | 3, 1.076 V, 2.18 /V | |
-| Model against the run, share of the step | 6.6 % | 6.6 % | 1.3 % (settling run) | ≤ 20 % |
-| ngspice CPU of the transistor runs | 35.2 min | 32.9 min | 16.9 min | |
+| Phase error at the first comparison | 5.18 ns | 3.08 ns | 7.92 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 146 ps | 130 ps | 58 ps (settling run), 96 ps over the ten transistor cycles | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.927 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.95 ns | 1.98 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.063 % | 0.013 % | 0.034 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.76 mW | 3.13 mW | 4.54 mW | ≤ 35 mW at tt |
+| pump_en to locked | 1.94 µs | 2.13 µs | 1.69 µs (settling run) | |
+| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.35 /V | 7, 0.965 V, 1.90 /V | 3, 1.077 V, 2.17 /V | |
+| Model against the run, share of the step | 6.8 % | 7.0 % | 1.3 % (settling run) | ≤ 20 % |
+| ngspice CPU of the transistor runs | 26.5 min | 24.7 min | 17.0 min | |
 
-doc/plots/lock_tt.png shows the tt run of this table (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
+doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
 ## Power
 

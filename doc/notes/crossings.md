@@ -55,7 +55,7 @@ All figures are schematic.
 
 ## Run of 23 December 2026
 
-The run started at 08:59 UTC on commit 073aa25, whose working tree differed only in scripts/crossings.py (the time limit removed, which changes no deck). It ran the pump, mux, bands and counter benches at all four corners, the comparator at ss_passives_low and ff_passives_high, and the regulator at ss_cold, and it ended at 09:48 UTC. Commit e301235 then added the longest fabric period to the mux bench and moved its deck to KLU, so the mux ran again at all four corners on e301235 from 09:50 UTC. Both mux runs gave the same pulse, edge and skew figures except the skew at ss_cold (21.24 ps on 073aa25, 20.98 ps on e301235), and the table below is from e301235. Each bench and corner was started as its own invocation of the script, two at a time and each on one ngspice thread, so build/crossings/summary.md kept only the last run and the figures here are read from the run logs. Loop sign-off runs and ring bench runs of other work shared the 8 cores throughout (load average 2 to 6.6). xo_rn, the regulator at the other corners and the comparator at ss_cold and ff_hot_low were not run again, and their figures are those of 22 December.
+The run started at 08:59 UTC on commit 073aa25, whose working tree differed only in scripts/crossings.py (the time limit removed, which changes no deck). It ran the pump, mux, bands and counter benches at all four corners, the comparator at ss_passives_low and ff_passives_high, and the regulator at ss_cold, and it ended at 09:48 UTC. Commit f40c12a then added the longest fabric period to the mux bench and moved its deck to KLU, so the mux ran again at all four corners on f40c12a from 09:50 UTC. Both mux runs gave the same pulse, edge and skew figures except the skew at ss_cold (21.24 ps on 073aa25, 20.98 ps on f40c12a), and the table below is from f40c12a. Each bench and corner was started as its own invocation of the script, two at a time and each on one ngspice thread, so build/crossings/summary.md kept only the last run and the figures here are read from the run logs. Loop sign-off runs and ring bench runs of other work shared the 8 cores throughout (load average 2 to 6.6). xo_rn, the regulator at the other corners and the comparator at ss_cold and ff_hot_low were not run again, and their figures are those of 22 December.
 
 Every run took 1.5 to 5.2 min except bands (9.1 to 10.7 min). The counter at ss_cold took 3.1 min, against the 12 min after which the 22 December run stopped it.
 

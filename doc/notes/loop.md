@@ -134,6 +134,8 @@ Sign-off time, later runs. On a clean clone of commit 529a715 (shorter comparato
 
 Sign-off time. `.ci/run` on a clean clone of commit f019be7, with nothing else running on the eight-core machine, took 55 minutes of wall time: apt, pip and the tests about 2.5 minutes, the spec check 2730 s, the two planted faults 429 s (signoff prints 3160 s for the configuration). The spec check is bound by the sum of its runs, about 350 minutes of simulation on eight cores: the loop bench's three runs (23.3, 21.8 and 12.7 minutes of ngspice after fits of about 6 minutes), xo_start (three runs of about 15 minutes), the comparator's sweep (eleven runs of about 5.4 minutes with its 8 mismatch samples), the multiplexer (eleven runs of about 3.7 minutes), the bands bench (17 runs of about 2.3 minutes), the counter (three of about 6.5 minutes) and the model bench (three of about 6 minutes). The 45-minute target for the whole of `.ci/run` is not met.
 
+Sign-off time, commit f40c12a. `.ci/run` on a clean clone of commit f40c12a as it stood before the two-finger switch 2 of commit d81cd47 was put under it (calibration over a reference period, LOCK_COUNT 16, mux deck on KLU, the operating-point start by source and gmin stepping) took 52.6 minutes of wall time: apt, pip and the tests about 1.5 minutes, the spec check 2577 s and the three planted faults 484 s (3062 s for the configuration), and signoff/ring.toml 7 s. Two other simulations shared the machine for its first 10 minutes and one more for its first 50. The loop's transistor runs took 26.5, 24.7 and 17.0 CPU minutes at tt, ss and ff, and its figures equal those of the Results table above. The 45-minute target for the whole of `.ci/run` is still missed by about 8 minutes.
+
 ## Design failures
 
 Crystal start. Holding both motional nodes with .ic gave no arm current at t = 0 (the current ran from one held node to the other, not through lm), so the crystal started from rest. Holding xi and the far end of lm apart by rm times the current fixed it (scratch run of xo_core, bias, xo_comparator and the crystal at tt).
