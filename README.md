@@ -28,7 +28,7 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. The loop, model, crystal and logic rows come from one `signoff run signoff/pll.toml` through `.ci/run` on a clean clone of commit f40c12a as it stood before the two-finger band switch 2 of commit d81cd47 was put under it (eight simulations at a time on eight cores), and the band rows from `signoff sim signoff/pll.toml bands` at each corner on commit d81cd47, which holds that switch; doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (commit d81cd47) (at least 627 MHz).
+Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. The loop rows come from `.ci/run` on a clean clone of commit ea927ca (eight simulations at a time on eight cores, nothing else running), the model, crystal and logic rows from the same run on the tree before the two-finger band switch 2 of commit d81cd47 (their figures did not move), and the band rows from `signoff sim signoff/pll.toml bands` at each corner on commit d81cd47; doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (commit d81cd47) (at least 627 MHz).
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -45,17 +45,17 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Phase margin (model) | 62.9° | 65.0° | 58.3° | ≥ 55° | model |
 | Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.8 ps | 12.2 ps | 7.3 ps | ≤ 20 ps | model, estimate |
 | Reference spur (model) | −50.5 dBc | −53.4 dBc | −49.2 dBc | ≤ −35 dBc, stretch | model |
-| Start phase error (loop) | 5.18 ns | 3.08 ns | 7.92 ns | ≥ 1 ns | extracted ring |
-| Phase error, last 16 cycles (loop) | 146 ps | 130 ps | 58 ps settling, 96 ps ten cycles | ≤ 250 ps | extracted ring; ff settling run behavioural ring |
-| Shortest fabric pulse with the switch (loop) | 0.927 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns | extracted ring |
-| Ring frequency step at the switch (loop) | 0.063 % | 0.013 % | 0.034 % | ≤ 0.12 % (plan) | extracted ring |
-| Power in lock at 512 MHz (loop) | 3.76 mW | 3.13 mW | 4.54 mW | ≤ 35 mW at tt | extracted ring |
-| Model against the transistor run (loop) | 6.8 % | 7.0 % | 1.3 % | ≤ 20 % | model and extracted ring |
+| Start phase error (loop) | 5.01 ns | 3.94 ns | 7.89 ns | ≥ 1 ns | extracted ring |
+| Phase error, last 16 cycles (loop) | 130 ps | 117 ps | 71 ps settling, 140 ps ten cycles | ≤ 250 ps | extracted ring; ff settling run behavioural ring |
+| Shortest fabric pulse with the switch (loop) | 0.933 ns | 0.926 ns | 0.907 ns | ≥ 0.80 ns | extracted ring |
+| Ring frequency step at the switch (loop) | 0.058 % | 0.005 % | 0.027 % | ≤ 0.12 % (plan) | extracted ring |
+| Power in lock at 512 MHz (loop) | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt | extracted ring |
+| Model against the transistor run (loop) | 6.4 % | 5.4 % | 1.2 % | ≤ 20 % | model and extracted ring |
 | Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup, hold, routing (flow) | not built | | | | |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 26.5 (tt) and 24.7 (ss) CPU minutes and the two-run form 17.0 (ff) in that sign-off, and `.ci/run` took 52.6 minutes of wall time. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 20.3 (tt) and 20.0 (ss) CPU minutes and the two-run form 13.8 (ff) in the sign-off of commit ea927ca, whose spec check took 2176 s; `.ci/run` took 48.8 minutes of wall time. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
 

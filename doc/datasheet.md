@@ -112,20 +112,20 @@ bands bench, `signoff sim signoff/pll.toml bands --corner C` on commit d81cd47 (
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit f40c12a as it stood before the two-finger band switch 2 of commit d81cd47 was put under it, with the extracted ring. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit ea927ca, with the extracted ring. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 5.18 ns | 3.08 ns | 7.92 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 146 ps | 130 ps | 58 ps (settling run), 96 ps over the ten transistor cycles | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.927 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.95 ns | 1.98 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.063 % | 0.013 % | 0.034 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.76 mW | 3.13 mW | 4.54 mW | ≤ 35 mW at tt |
+| Phase error at the first comparison | 5.01 ns | 3.94 ns | 7.89 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 130 ps | 117 ps | 71 ps (settling run), 140 ps over the ten transistor cycles | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.933 ns | 0.926 ns | 0.907 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.95 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.058 % | 0.005 % | 0.027 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt |
 | pump_en to locked | 1.94 µs | 2.13 µs | 1.69 µs (settling run) | |
-| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.35 /V | 7, 0.965 V, 1.90 /V | 3, 1.077 V, 2.17 /V | |
-| Model against the run, share of the step | 6.8 % | 7.0 % | 1.3 % (settling run) | ≤ 20 % |
-| ngspice CPU of the transistor runs | 26.5 min | 24.7 min | 17.0 min | |
+| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.36 /V | 7, 0.963 V, 1.91 /V | 3, 1.086 V, 2.04 /V | |
+| Model against the run, share of the step | 6.4 % | 5.4 % | 1.2 % (settling run) | ≤ 20 % |
+| ngspice CPU of the transistor runs | 20.3 min | 20.0 min | 13.8 min | |
 
 doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
