@@ -78,7 +78,8 @@ reset
 alter ven dc = 0
 save v(fb) v(vdd)
 * each run makes a new plot, so what crosses runs is kept in variables
-let tstep = 0.02 / $ftest
+* 25 steps a test clock period; 100 moved the counter's timing by less than 3 ps
+let tstep = 0.04 / $ftest
 set tstep = "$&tstep"
 let fcnt = $ftest / 2
 set fcnt = "$&fcnt"

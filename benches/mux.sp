@@ -4,6 +4,8 @@
 
 .param fvco = 530.25e6
 .option method=trap klu
+* 1 in a mismatch sample, whose only row is min_pulse_ns
+.csparam mismatch_run = {MC_MM_SWITCH}
 
 vdd vdd 0 {vdd}
 
@@ -43,14 +45,19 @@ xmux clk_ref clk_vco sel_pll gate clk_mux vdd 0 bypass_mux
 xbuf clk_mux clk_fabric vdd 0 out_buffer
 cfab clk_fabric 0 0.5p
 
-.tran 20p 4015n 0 60p
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-run
+* steps set by the truncation error on the edges; a fixed 60 ps step read the shortest
+* pulse 15 ps short and the edges 14 ps slow. The skew needs trtol 2, the pulse only 3.
+if mismatch_run > 0.5
+  option trtol=3
+else
+  option trtol=2
+end
+tran 20p 4015n 0 120p
 wrdata mux.txt v(clk_vco) v(clk_fabric) v(sel_pll) v(vdd)
 .endc
 .end

@@ -59,6 +59,43 @@ Earlier runs with the kit's bare cell netlists (before this change): counter_err
 
 A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
 
+## Time steps
+
+The runs below are at tt on commit 5ca5ab2 with the working tree, schematic bypass_mux, out_buffer and counter with the kit cells from their layouts' capacitance and the ring extracted. Each was run by hand from the deck that `signoff sim signoff/pll.toml BENCH --corner tt --samples 0` wrote, with only the step changed and `rusage all` added, and measured with the same scripts. The after rows are `signoff sim` runs of the present decks. Accepted and rejected time points are ngspice's counts, and the CPU times were taken with two to twelve other simulations sharing eight cores, so only the point counts compare exactly.
+
+Multiplexer testbench (mux), clk_vco from a pulse source:
+
+| Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns |
+|---|---|---|---|---|---|---|
+| 120 ps largest step | 91436 / 15832 | 187 s | 0.8707 | 106.9 | 0.24 | 121.875 |
+| 60 ps largest step (former deck) | 111831 accepted | 198 s | 0.8741 | 93.0 | 16.5 | 121.888 |
+| 30 ps largest step | 164254 / 1853 | 243 s | 0.8864 | 83.9 | 19.5 | 121.878 |
+| 15 ps largest step | 298662 / 648 | 376 s | 0.8895 | 79.5 | 15.6 | 121.876 |
+| trtol 1, 120 or 240 ps largest step | 151276 / 42697 | 275 s | 0.8900 | 78.0 | 13.3 | 121.877 |
+| trtol 2, 120 ps (present deck, corners) | 124876 / 33000 | 240 s | 0.8879 | 78.8 | 13.2 | 121.878 |
+| trtol 3, 120 ps (present deck, mismatch samples) | 112599 / 28554 | 212 s | 0.8892 | 79.3 | 9.6 | 121.875 |
+
+The PLL clock's edges got only two or three points each at a fixed step, and most points went to the pulse source's breakpoints. The shortest pulse is the steady low phase of the PLL clock at the fabric root, and the smallest of about 500 noisy readings of it fell 15 ps short at 60 ps. Reading the 15 ps run at every fourth point moved edge_ps from 79.5 to 104.5 ps but min_pulse_ns by only 5 ps, so the interpolation between points sets edge_ps and the integration sets the rest. With the truncation error setting the step (trtol 1 to 3, the largest step of 120 ps never reached with trtol 1), min_pulse_ns and edge_ps agree with the 15 ps run within 2 ps. skew_ps needs trtol 2. A mismatch sample is judged on min_pulse_ns alone, so it runs at trtol 3, which takes about as many points as the former 60 ps deck. The corners run at trtol 2, with about 12 % more points than that. period_max_ns does not depend on the step.
+
+Counter testbench (counter), with the test clock fixed at 1250.22 MHz so that only the step changed:
+
+| Ring run step / test step | Points (ring, test runs) | CPU | top_ring_mhz | fb_clk rise at M = 16 | cnt_clk to fb_clk | Shortest next-state slack |
+|---|---|---|---|---|---|---|
+| 10 ps / 1/100 test period | 16008, 58032 | 316 s | 1044.65 | 152.801 ns | 380.2 ps | 566.9 ps |
+| 20 ps / 1/50 (former deck) | 8010, 31032 | 186 s | 1041.85 | | | |
+| 40 ps / 1/25 | 4305, 15628 | 109 s | 1033.46 | 152.809 ns | 382.7 ps | 563.0 ps |
+
+Slack is the time from the last change of a next-state net (n0 to n3) to the next counter clock edge. At 1/25 of a test period every feedback period still read 16.000 counter clock periods within 0.001, against a tolerance of 0.25, and the timing moved by less than 3 ps against more than 560 ps of slack. The test runs now take 25 steps a test clock period. The ring frequency falls with a coarser step as the trapezoidal rule predicts (0.27 % from 10 to 20 ps, 1.1 % from 20 to 40 ps), so the ring run keeps its 20 ps step. It reads the top frequency about 0.3 % low, and the test clock is that much below 1.2 times the true top frequency.
+
+The run lengths are set by the counter's start. At M = 16 the first fb_clk rising edge came 15.5 counter clock periods after the start and the sixth 7.2 ns before the end of the 160 ns run, so the allowance of 16 counts before the first reload is used in full, and no run was shortened.
+
+| Bench at tt | Points before / after | CPU before / after | Figures before | Figures after |
+|---|---|---|---|---|
+| counter | 39042 / 23638 | 186 s (load 3) / 162 s (load 12) | top_ring_mhz 1041.8, div2_test_mhz 1250.2, counter_errors 0, counter_fmax_ok 1 | the same |
+| mux | 111831 / 124880 accepted | 198 s (load 3) / 248 s (load 7) | min_pulse_ns 0.874, edge_ps 93.0, skew_ps 16.5, period_max_ns 121.9 | min_pulse_ns 0.889, edge_ps 80.3, skew_ps 12.3, period_max_ns 121.9 |
+
+The deck sets trtol in its control block, and its `signoff sim` run at tt read 0.8892, 80.3 and 12.3 where the hand run with `.option trtol=2` read 0.8879, 78.8 and 13.2, within the spread of the trtol 1 and 15 ps runs. The trtol 3 branch has been run by hand at the nominal corner only; no mismatch sample has been run with the present deck.
+
 ## Failure log
 
 **Counter testbench time.** With four divider and counter pairs in one deck, all of them were simulated during the ring's 160 ns run as well as during the 260 test clock periods, and the bench took 9.9 minutes of CPU at tt alone and 9 to 11 minutes a corner in the sign-off. One pair run once a ratio, each run as long as that ratio needs, took 3.5 minutes at tt, and 2.5 with KLU (`signoff sim signoff/pll.toml counter --corner tt`, and the same deck by hand with `.option klu`, schematic; top_ring_mhz 1107.13 in both). counter_errors stayed 0 at tt, ss (835.9 MHz top, 1003.1 MHz test) and ff (1467.9, 1761.5 MHz). The same deck with each ratio pin set one below (M − 2 on the pins, a scratch copy) printed counter_errors = 16, every period one counter clock short.
@@ -95,3 +132,5 @@ No circuit path accounts for this. The step stayed with an ideal supply and with
 | ff | +0.30 % | 0.000 % | 505.9 and 509.9 MHz |
 
 With the fabric buffer stopped the step at 1/80 was -0.002 % (tt). No block was changed. The loop testbench needs a maximum step near 1/80 of the VCO period, or a step fine enough that the fabric edges no longer set it, before its phase error after the switch can be trusted. In the open-loop deck 1/80 took about 1.8 times the CPU time of 1/20. The closed loop has not been run with a finer step, 1/40 has not been tried, and the isolation variants were run at tt only. The mux and bands testbenches were not re-run, since neither bypass_mux, out_buffer nor level_shifter changed. An open-loop deck for the same check at a maximum step of 1/50 of the VCO period, with the kit cells from their layouts, was written outside the project but has not been run, so the step with the extracted multiplexer cells is not measured.
+
+**Multiplexer step too coarse.** At a fixed 60 ps largest step the multiplexer testbench read min_pulse_ns 0.874, edge_ps 93.0 and skew_ps 16.5 at tt, against 0.890, 79.5 and 15.6 at 15 ps (mux, tt, schematic). Both errors lay on the safe side of their limits, but neither figure was resolved. The deck now lets the truncation error set the step (trtol 2 at the corners, 3 in mismatch samples, largest step 120 ps), which gave 0.888, 78.8 and 13.2 at trtol 2 (see Time steps).
