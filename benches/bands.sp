@@ -54,6 +54,12 @@ cw_fast_cnt fast_cnt 0 15f
 * kick the ring off its balance point
 .ic v(xring.n3)=0
 
+* 1 in a mismatch sample, whose only row is the band overlap
+.csparam mismatch_run = {MC_MM_SWITCH}
+* --at every_job=1 runs every job at a temperature point or in a sample, for a full look there
+.param every_job = 0
+.csparam every_job_run = {every_job}
+
 .option method=trap
 .control
 set num_threads=1
@@ -62,12 +68,47 @@ let vsup = v(vdd)
 let tnow = v(temp_now)
 set supply = "$&vsup"
 set run_temp = "$&tnow"
+set title = "$curplottitle"
 destroy all
 let vsup = $supply
 let run_temp = $run_temp
 let vh = 0.5 * vsup
 let nfail = 0
 echo "band,vctrl_v,freq_mhz" > bands.csv
+
+* run kinds: 0 every job, 1 a mismatch sample, 2 a temperature point.
+* signoff writes the corner and temperature into the title line and nothing else tells a
+* temperature point from the corner's own run, so a point at the corner's own temperature
+* (125 c at ss, -40 c at ff) and any unknown title run every job
+let run_kind = 0
+let own_temp = run_temp
+strstr at_tt "$title" "* run at tt,"
+strstr at_ss "$title" "* run at ss,"
+strstr at_ff "$title" "* run at ff,"
+if $at_tt = 0
+  let own_temp = 27
+end
+if $at_ss = 0
+  let own_temp = 125
+end
+if $at_ff = 0
+  let own_temp = -40
+end
+if abs(run_temp - own_temp) > 0.5
+  let run_kind = 2
+end
+if mismatch_run > 0.5
+  let run_kind = 1
+end
+if every_job_run > 0.5
+  let run_kind = 0
+end
+if run_kind = 1
+  echo "mismatch sample: every band at the window's ends, band_overlap_pct only"
+end
+if run_kind = 2
+  echo "temperature point $&run_temp c away from the corner's own $&own_temp c: band middles and drift, drift_room_pct only"
+end
 
 * control window as fractions of vdd, the preset level in the middle
 * the two points 50 mv either side of the middle give the gain only
@@ -102,6 +143,19 @@ let tsettle = 6e-9
 
 let job = 0
 while job < njobs
+  * a mismatch sample runs the window's ends, a temperature point the middles and the drift jobs
+  if job >= 40 and run_kind = 1
+    break
+  end
+  if job < 40 and run_kind = 1 and job % 5 > 0 and job % 5 < 4
+    let job = job + 1
+    continue
+  end
+  if job < 40 and run_kind = 2 and job % 5 <> 2
+    let job = job + 1
+    continue
+  end
+
   if job < 40
     let code = floor(job / 5)
     let iv = job % 5
@@ -123,8 +177,24 @@ while job < njobs
       end
       option temp = $&other_temp
     end
-    let code = chosen[floor((job - 40) / 2)]
+    let target_index = floor((job - 40) / 2)
+    let code = chosen[target_index]
     let iv = 4 * ((job - 40) % 2)
+
+    * a band chosen for an earlier target has run already
+    let same = -1
+    let kp = 0
+    while kp < target_index
+      if chosen[kp] = code
+        let same = kp
+      end
+      let kp = kp + 1
+    end
+    if same >= 0
+      let drift[job - 40] = drift[2 * same + (job - 40) % 2]
+      let job = job + 1
+      continue
+    end
   end
   let bit0 = code % 2
   let bit1 = floor(code / 2) % 2
@@ -171,8 +241,8 @@ while job < njobs
       let f = 1e-6 / period
       let duty = 100 * (tf - t1 - (nper - 1) * period) / period
     end
-    * duty and divider are judged at the run's own temperature only
-    if f > 0 and job < 40
+    * duty and divider are judged at the corner's own temperature only, without mismatch
+    if f > 0 and job < 40 and run_kind = 0
       echo "band $&code at $&vc v: duty $&duty percent"
       if duty < duty_lo
         let duty_lo = duty
@@ -239,91 +309,66 @@ if nfail > 0
   quit 1
 end
 
-* level shifter and divider at 1.2 times the fastest point, from taps as wide as the window top
-* tap_b is tap_a inverted and one stage later, 216 degrees behind
-let fast_period = 1e-6 / (1.2 * freq[39])
-let fast_edge = 0.3 * fast_period
-let fast_width = 0.5 * fast_period - fast_edge
-let fast_delay = 0.6 * fast_period
-let fast_top = volts[4]
-alter @vfast_a[pulse] = [ 0 $&fast_top 0 $&fast_edge $&fast_edge $&fast_width $&fast_period ]
-alter @vfast_b[pulse] = [ 0 $&fast_top $&fast_delay $&fast_edge $&fast_edge $&fast_width $&fast_period ]
-alter vctrl dc = 0
-let fast_stop = 6e-9 + 24 * fast_period
-tran 10p $&fast_stop
-let ta = -1
-let tb = -1
-let tfall = -1
-let tc1 = -1
-let tc2 = -1
-meas tran ta when v(fast_vco)=$&vh rise=1 td=6n > /dev/null
-meas tran tb when v(fast_vco)=$&vh rise=21 td=6n > /dev/null
-meas tran tfall when v(fast_vco)=$&vh fall=1 td=$&ta > /dev/null
-meas tran tc1 when v(fast_cnt)=$&vh rise=1 td=$&ta > /dev/null
-meas tran tc2 when v(fast_cnt)=$&vh rise=9 td=$&ta > /dev/null
-if ta > 0 and tb > ta and tfall > ta
-  let period = (tb - ta) / 20
-  let fast_freq = 1e-6 / period
-  let fast_duty = 100 * (tfall - ta) / period
-  echo "level shifter at $&fast_freq mhz from trapezoid taps: duty $&fast_duty percent"
-  if fast_duty < duty_lo
-    let duty_lo = fast_duty
-  end
-  if fast_duty > duty_hi
-    let duty_hi = fast_duty
-  end
-  if tc1 > 0 and tc2 > tc1
-    let fcnt = 1e-6 * 8 / (tc2 - tc1)
-    if abs(fcnt / fast_freq - 0.5) > 0.025
+if run_kind = 0
+  * level shifter and divider at 1.2 times the fastest point, from taps as wide as the window top
+  * tap_b is tap_a inverted and one stage later, 216 degrees behind
+  let fast_period = 1e-6 / (1.2 * freq[39])
+  let fast_edge = 0.3 * fast_period
+  let fast_width = 0.5 * fast_period - fast_edge
+  let fast_delay = 0.6 * fast_period
+  let fast_top = volts[4]
+  alter @vfast_a[pulse] = [ 0 $&fast_top 0 $&fast_edge $&fast_edge $&fast_width $&fast_period ]
+  alter @vfast_b[pulse] = [ 0 $&fast_top $&fast_delay $&fast_edge $&fast_edge $&fast_width $&fast_period ]
+  alter vctrl dc = 0
+  let fast_stop = 6e-9 + 24 * fast_period
+  tran 10p $&fast_stop
+  let ta = -1
+  let tb = -1
+  let tfall = -1
+  let tc1 = -1
+  let tc2 = -1
+  meas tran ta when v(fast_vco)=$&vh rise=1 td=6n > /dev/null
+  meas tran tb when v(fast_vco)=$&vh rise=21 td=6n > /dev/null
+  meas tran tfall when v(fast_vco)=$&vh fall=1 td=$&ta > /dev/null
+  meas tran tc1 when v(fast_cnt)=$&vh rise=1 td=$&ta > /dev/null
+  meas tran tc2 when v(fast_cnt)=$&vh rise=9 td=$&ta > /dev/null
+  if ta > 0 and tb > ta and tfall > ta
+    let period = (tb - ta) / 20
+    let fast_freq = 1e-6 / period
+    let fast_duty = 100 * (tfall - ta) / period
+    echo "level shifter at $&fast_freq mhz from trapezoid taps: duty $&fast_duty percent"
+    if fast_duty < duty_lo
+      let duty_lo = fast_duty
+    end
+    if fast_duty > duty_hi
+      let duty_hi = fast_duty
+    end
+    if tc1 > 0 and tc2 > tc1
+      let fcnt = 1e-6 * 8 / (tc2 - tc1)
+      if abs(fcnt / fast_freq - 0.5) > 0.025
+        let div_ok = 0
+        echo "divider off its ratio at $&fast_freq mhz: $&fcnt mhz"
+      end
+    else
       let div_ok = 0
-      echo "divider off its ratio at $&fast_freq mhz: $&fcnt mhz"
+      echo "divider gave no edges at $&fast_freq mhz"
     end
   else
-    let div_ok = 0
-    echo "divider gave no edges at $&fast_freq mhz"
+    echo "bands: the level shifter gave no clock at 1.2 times the fastest point"
+    quit 1
   end
-else
-  echo "bands: the level shifter gave no clock at 1.2 times the fastest point"
-  quit 1
+  destroy all
 end
-destroy all
 
 * figures
-let band_low = freq[0]
-let band_high = freq[7 * 5 + 4]
 let overlap_min = 1e9
-let step_max = 0
-let tune_min = 1e9
-let gain_min = 1e9
-let gain_max = -1e9
-let mid_fast = 0
-let mid_slow = 1e9
-let k = 0
-while k < 8
-  let lo = freq[k * 5]
-  let hi = freq[k * 5 + 4]
-  let mid = freq[k * 5 + 2]
-  let gain = ln(freq[k * 5 + 3] / freq[k * 5 + 1]) / 0.1
-  echo "band $&k: $&lo, $&mid, $&hi mhz at the window's bottom, middle and top, gain $&gain per volt"
-  if hi / lo < tune_min
-    let tune_min = hi / lo
-  end
-  if gain < gain_min
-    let gain_min = gain
-  end
-  if gain > gain_max
-    let gain_max = gain
-  end
-  if mid > mid_fast
-    let mid_fast = mid
-  end
-  if mid < mid_slow
-    let mid_slow = mid
-  end
-  if k < 7
+if run_kind < 2
+  let k = 0
+  while k < 7
+    let lo = freq[k * 5]
+    let hi = freq[k * 5 + 4]
     let lo_next = freq[k * 5 + 5]
     let hi_next = freq[k * 5 + 9]
-    let mid_next = freq[k * 5 + 7]
     let wide = hi - lo
     if hi_next - lo_next > wide
       let wide = hi_next - lo_next
@@ -332,49 +377,97 @@ while k < 8
     if overlap < overlap_min
       let overlap_min = overlap
     end
-    let step = 100 * abs(ln(mid_next / mid))
-    let step = 100 * (exp(step / 100) - 1)
-    if step > step_max
-      let step_max = step
-    end
+    let k = k + 1
   end
-  let k = k + 1
 end
-let mid_span = mid_fast / mid_slow
+
+if run_kind = 0
+  let band_low = freq[0]
+  let band_high = freq[7 * 5 + 4]
+  let step_max = 0
+  let tune_min = 1e9
+  let gain_min = 1e9
+  let gain_max = -1e9
+  let mid_fast = 0
+  let mid_slow = 1e9
+  let k = 0
+  while k < 8
+    let lo = freq[k * 5]
+    let hi = freq[k * 5 + 4]
+    let mid = freq[k * 5 + 2]
+    let gain = ln(freq[k * 5 + 3] / freq[k * 5 + 1]) / 0.1
+    echo "band $&k: $&lo, $&mid, $&hi mhz at the window's bottom, middle and top, gain $&gain per volt"
+    if hi / lo < tune_min
+      let tune_min = hi / lo
+    end
+    if gain < gain_min
+      let gain_min = gain
+    end
+    if gain > gain_max
+      let gain_max = gain
+    end
+    if mid > mid_fast
+      let mid_fast = mid
+    end
+    if mid < mid_slow
+      let mid_slow = mid
+    end
+    if k < 7
+      let mid_next = freq[k * 5 + 7]
+      let step = 100 * abs(ln(mid_next / mid))
+      let step = 100 * (exp(step / 100) - 1)
+      if step > step_max
+        let step_max = step
+      end
+    end
+    let k = k + 1
+  end
+  let mid_span = mid_fast / mid_slow
+end
 
 * drift: the least room, in percent of the target, between the target and the nearer
 * window end of its band at the other temperature
 let drift_min = 1e9
-let kt = 0
-while kt < 3
-  let target = targets[kt]
-  let band = chosen[kt]
-  let lo = drift[2 * kt]
-  let hi = drift[2 * kt + 1]
-  let room = 100 * (hi / target - 1)
-  if 100 * (1 - lo / target) < room
-    let room = 100 * (1 - lo / target)
+if run_kind <> 1
+  let kt = 0
+  while kt < 3
+    let target = targets[kt]
+    let band = chosen[kt]
+    let lo = drift[2 * kt]
+    let hi = drift[2 * kt + 1]
+    let room = 100 * (hi / target - 1)
+    if 100 * (1 - lo / target) < room
+      let room = 100 * (1 - lo / target)
+    end
+    echo "$&target mhz: band $&band chosen at $&run_temp c spans $&lo to $&hi mhz at $&other_temp c, room $&room percent"
+    if room < drift_min
+      let drift_min = room
+    end
+    let kt = kt + 1
   end
-  echo "$&target mhz: band $&band chosen at $&run_temp c spans $&lo to $&hi mhz at $&other_temp c, room $&room percent"
-  if room < drift_min
-    let drift_min = room
-  end
-  let kt = kt + 1
 end
 
-echo "band_low_mhz = $&band_low"
-echo "band_high_mhz = $&band_high"
-echo "band_overlap_pct = $&overlap_min"
-echo "mid_fast_mhz = $&mid_fast"
-echo "mid_slow_mhz = $&mid_slow"
-echo "mid_span = $&mid_span"
-echo "mid_step_pct = $&step_max"
-echo "tune_min = $&tune_min"
-echo "gain_mid_min_per_v = $&gain_min"
-echo "gain_mid_max_per_v = $&gain_max"
-echo "duty_min_pct = $&duty_lo"
-echo "duty_max_pct = $&duty_hi"
-echo "div2_ok = $&div_ok"
-echo "drift_room_pct = $&drift_min"
+if run_kind = 0
+  echo "band_low_mhz = $&band_low"
+  echo "band_high_mhz = $&band_high"
+end
+if run_kind < 2
+  echo "band_overlap_pct = $&overlap_min"
+end
+if run_kind = 0
+  echo "mid_fast_mhz = $&mid_fast"
+  echo "mid_slow_mhz = $&mid_slow"
+  echo "mid_span = $&mid_span"
+  echo "mid_step_pct = $&step_max"
+  echo "tune_min = $&tune_min"
+  echo "gain_mid_min_per_v = $&gain_min"
+  echo "gain_mid_max_per_v = $&gain_max"
+  echo "duty_min_pct = $&duty_lo"
+  echo "duty_max_pct = $&duty_hi"
+  echo "div2_ok = $&div_ok"
+end
+if run_kind <> 1
+  echo "drift_room_pct = $&drift_min"
+end
 .endc
 .end

@@ -196,6 +196,16 @@ With mismatch (`--corner tt --samples 8 -j 1`, schematic) the band overlap is 82
 
 doc/plots/bands_tt.png shows the same points and is made by `python3 scripts/plot_bands.py <run folder>/bands.csv`.
 
+A run at a corner's own temperature simulates all 46 jobs (8 bands at 5 control voltages, then the drift jobs) and prints every figure. Two kinds of run need less, and the testbench simulates only what their rows read:
+
+| Run | Row | Jobs | Prints |
+|---|---|---|---|
+| corner (tt 27 °C, ss 125 °C, ff -40 °C) | every row | 40 band points, level shifter from trapezoid taps, 6 drift jobs | every figure |
+| mismatch sample (MC_MM_SWITCH = 1) | band_overlap_mismatch | every band at the window's bottom and top (16) | band_overlap_pct |
+| temperature point away from the corner's own | band_drift | every band at mid-window (8), then the drift jobs | drift_room_pct |
+
+signoff writes MC_MM_SWITCH = 1 into a sample's deck and 0 into every other. Nothing but the temperature and the title line tells a temperature point from the corner's own run (`* run at tt, 1.8 V, -40 C` against `* run at tt, 1.8 V, 27 C`), so the testbench reads the corner's name from the title and compares the run's temperature with that corner's own. The points at 125 °C at ss and at -40 °C at ff are the same deck as the corner's own run and run every job, as does a run whose title names another corner (the crossing corners of scripts/crossings.py). In every run a band chosen for two targets is run once at the other temperature. `--at every_job=1` runs every job at a temperature point or in a sample, for the full set of figures there (Temperature extremes and crossings). Without it, `signoff sim ... --at temp=-40` judges every row at that point and reports all but band_drift as not measured.
+
 ## Temperature drift of the chosen band
 
 The search runs once at power-up and the chip may then drift across -40 to 125 °C. The bands testbench picks, at its own temperature, the band whose mid-window frequency is nearest each target (384, 448 and 512 MHz), as the search's last step does. It then moves to the opposite end of the temperature range (125 °C from a run at 42.5 °C or below, -40 °C otherwise) and runs that band at the window's two ends. drift_room_pct is the least room, in percent of the target, between the target and the nearer window end. A ring that gives under two periods at the bottom of a drift run is given three periods in the run, more than it has, which can only shrink its room. That happens at ss and -40 °C, where band 4 gives under two periods at 0.7125 V and bands 5 and 6 run at 49 and 64 MHz.
@@ -229,6 +239,42 @@ The bands testbench was also run at both temperature extremes at tt, at ss and -
 | duty_max_pct | 50.6 | 52.0 | 49.6 | 53.0 | 52.1 |
 
 At ss and -40 °C bands 0, 1, 2 and 4 give under two periods in the run at the window bottom (0.7125 V) and the others run at 34 to 95 MHz. A ring stopped at the window bottom gives the detector no feedback edges, so it can only pump up, which was not simulated. The divider check found under one cnt_clk period in several of those short runs, so div2_ok reads 0 there without a divider fault being shown. At ff and 125 °C the slowest band's middle is 466 MHz, over 427 MHz, and 384 MHz then sits below every band's middle, while band 0 still covers it at 231 MHz at the window bottom. The level shifter's duty moves by about 2.5 % across the temperature range at one corner, low when cold and high when hot, and falls outside 48 to 52 % at all three crossings, by 0.1 % at fast and hot at low supply. The drift room there is 46.7 %. These cases are listed in signoff/pending.
+
+## Run time of the bands testbench
+
+Every transient of a job runs with a largest step of 15 ps, and the step stays at that size almost everywhere: a nominal run at tt accepts 159,938 time points, against 158,800 from the run lengths divided by 15 ps. The time points are proportional to the largest step, so the step check below compares whole runs. The runs are the deck that `signoff sim signoff/pll.toml bands --corner tt` writes, rerun with ngspice and the same start-up file, with `rusage all` added, extracted ring, on commit 10883fc with the testbench as committed (before) and as in the working tree with the run kinds above (after). Commit 5ca5ab2 differs from 10883fc in .ci/run only.
+
+| figure | 15 ps | 7.5 ps | 15 ps, 20 ps for bands 0 to 3, three times that at the window bottom |
+|---|---|---|---|
+| band_low_mhz | 92.5734 | 92.5751 | 92.5694 |
+| band_high_mhz | 1045.55 | 1047.12 | 1045.55 |
+| band_overlap_pct | 83.4144 | 83.4036 | 83.4355 |
+| mid_fast_mhz | 735.158 | 735.499 | 735.158 |
+| mid_slow_mhz | 253.336 | 253.348 | 253.317 |
+| mid_span | 2.90191 | 2.90312 | 2.90213 |
+| mid_step_pct | 20.111 | 20.1167 | 20.111 |
+| tune_min | 3.37032 | 3.37552 | 3.36929 |
+| gain_mid_min_per_v | 1.60797 | 1.61065 | 1.60797 |
+| gain_mid_max_per_v | 2.48114 | 2.48163 | 2.48114 |
+| duty_min_pct | 48.6898 | 48.7149 | 48.6898 |
+| duty_max_pct | 50.6571 | 50.6768 | 50.6571 |
+| div2_ok | 1 | 1 | 1 |
+| drift_room_pct | 51.9737 | 51.9717 | 51.9864 |
+| accepted time points | 159,938 | 318,717 | 94,119 |
+| CPU (user) | 3.97 min | 7.45 min | 2.51 min |
+
+At 15 ps band 7 at the window top reads 0.15 % under the 7.5 ps run, so the fast points need the step they have, and rows with a lower limit read on the safe side. The slow points have 100 to 700 steps a period, but their clock crossings are those of the level shifter and divider, whose edges are as short in every band. The coarser steps of the third column, which keep 64 or more steps a ring period, moved band_low_mhz, band_overlap_pct, mid_slow_mhz and drift_room_pct by 1.6 to 6 times the difference between 15 and 7.5 ps (drift_room_pct by 0.013 %, against 0.002 %), so 15 ps stays for every job and 10 ps for the level shifter from trapezoid taps.
+
+Time points and CPU of the runs at tt before and after the run kinds, from the same reruns (load average about 5 on 8 cores for the temperature points, 5 to 11 for the others):
+
+| run | jobs, before / after | time points, before / after | CPU (user), before / after |
+|---|---|---|---|
+| corner | 46 / 46 | 159,938 / 159,938 | 3.97 min / unchanged |
+| mismatch sample | 46 / 16 | about 160,000 / 74,800 | about 4 min / 1.80 min |
+| temperature point -40 °C | 46 / 12, band 5 chosen twice | 155,244 / 32,636 | 3.42 / 0.90 min |
+| temperature point 125 °C | 46 / 14 | 164,926 / 49,186 | 3.62 / 1.30 min |
+
+`signoff sim signoff/pll.toml bands --corner tt --samples 2 -j 2` (the corner, two samples and both temperature points) took 11.6 min of wall time and 19.1 CPU minutes before and 5.2 and 9.3 after, under similar load, with every printed figure the same: the corner's figures as in the 15 ps column, band_overlap_pct 83.108 to 83.651 % over the samples and drift_room_pct 45.113 and 40.765 % at -40 and 125 °C. The testbench as it now stands gave the same again (5.6 min, 10.4 CPU minutes), and `--at temp=-40 --at every_job=1` gave every figure of the former run at -40 °C (band_low_mhz 65.119, band_high_mhz 1107.7, mid_step_pct 26.027, duty_min_pct 47.537, drift_room_pct 45.113). Of the 17 runs of the sign-off, the 3 corners and the points at 125 °C at ss and -40 °C at ff still run every job, and the 8 samples and the 4 other points take 0.47 and 0.2 to 0.3 of a corner's time points, which is about 0.57 of the bench's former time points in all.
 
 ## Level shifter and divider
 
