@@ -12,6 +12,8 @@ vdd vdd 0 pwl(0 0 50n {vdd})
 .param fxo = 16meg
 .param tamp = {cycles / fxo}
 .param tedge = 1p
+* 1 in a mismatch sample, whose only row is the threshold
+.csparam mismatch_run = {MC_MM_SWITCH}
 vamp amp 0 pwl(
 + 0 0.02
 + {settle + 1 * tamp} 0.02 {settle + 1 * tamp + tedge} 0.03
@@ -49,7 +51,15 @@ let settle = 1u
 let tamp = 22 / 16e6
 let tstop = settle + 19 * tamp
 save v(clk_ref) v(vdd) v(xo)
-tran 0.1n $&tstop 0 0.25n
+* the duty needs steps of 0.25 ns, and a mismatch sample counts edges only,
+* which steps of 1 ns resolve (doc/notes/xo.md)
+let tmax = 0.25n
+if mismatch_run > 0.5
+  let tmax = 1n
+end
+tran 0.1n $&tstop 0 $&tmax
+let points = length(time)
+echo "transient: $&points time points, largest step $&tmax"
 linearize v(clk_ref) v(vdd) v(xo)
 let dt = 0.1n
 let threshold = 0
@@ -98,7 +108,9 @@ end
 if threshold gt 0
   echo "comp_threshold_mv = $&threshold"
 end
-echo "comp_duty_min_pct = $&duty_min"
-echo "comp_duty_max_pct = $&duty_max"
+if mismatch_run < 0.5
+  echo "comp_duty_min_pct = $&duty_min"
+  echo "comp_duty_max_pct = $&duty_max"
+end
 .endc
 .end

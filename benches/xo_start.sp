@@ -37,19 +37,23 @@ cboost boost 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* stop at the release, then 100 us later; without a release the run ends at 1 ms
+* stop at the release, then 75 us later; without a release the run ends at 1 ms
 stop when time > 20u
-tran 1n 1m 0 1.04n
+* 52 steps a cycle; the release moves as the square of the step (doc/notes/xo.md)
+let tmax = 1.2n
+tran 1n 1m 0 $&tmax
 delete all
 stop when v(boost) < 0.4
 resume
 let now = time[length(time) - 1]
 if now lt 1m
-  let until = now + 100u
+  let until = now + 75u
   delete all
   stop when time > $&until
   resume
 end
+let points = length(time)
+echo "transient: $&points time points, largest step $&tmax"
 wrdata xo_start.txt v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
 .endc
 .end

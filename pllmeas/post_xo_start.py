@@ -15,6 +15,12 @@ FIT_LOW = 0.02
 FIT_HIGH = 0.2
 SETTLE = 2e-6
 
+# the swing dips while the bias steps down after the release; the run must go
+# on at least this many times the dip's delay, or a dropout could lie past its end
+TAIL_PER_DIP = 1.5
+BLOCK = 16
+FALL = 1e-3
+
 
 def envelope(t, v, cycle=CYCLE, t_from=None, t_to=None):
     """Peak-to-peak swing of v in whole cycles, as (cycle centres, swings)."""
@@ -62,6 +68,17 @@ def growth_tau(centres, swings, low, high):
     return 1 / slope
 
 
+def last_fall(centres, swings, cycles=BLOCK, fall=FALL):
+    """Time after which the swing, averaged over blocks of cycles, falls by no more than fall (relative) a block."""
+    count = swings.size // cycles
+    if count < 2:
+        raise ValueError(f"fewer than {2 * cycles} cycles after the release")
+    means = swings[:count * cycles].reshape(count, cycles).mean(axis=1)
+    mids = centres[:count * cycles].reshape(count, cycles).mean(axis=1)
+    falls = np.flatnonzero(means[1:] < means[:-1] * (1 - fall))
+    return mids[falls[-1] + 1] if falls.size else mids[0]
+
+
 def measure(data):
     for name in ("time", "xo", "clk_ref", "boost", "vdd"):
         if name not in data:
@@ -81,11 +98,18 @@ def measure(data):
     at_release = swings[-1]
     tau = growth_tau(centres, swings, FIT_LOW * at_release, FIT_HIGH * at_release)
 
+    after, swings_after = envelope(t, data["xo"], t_from=release)
+    dip = last_fall(after, swings_after) - release
+    tail = t[-1] - release
+    if dip * TAIL_PER_DIP > tail:
+        raise ValueError(f"swing falls until {dip * 1e6:.1f} us after the release, too late in a tail of {tail * 1e6:.1f} us")
+
     longest = edges.longest_period(t, data["clk_ref"], half, t_from=release)
     high, low = edges.pulses(t, data["clk_ref"], half, t_from=release)
     return {
         "release_us": release * 1e6,
         "tau_us": tau * 1e6,
+        "swing_dip_us": dip * 1e6,
         "clk_ref_period_max_ns": longest * 1e9,
         "clk_ref_pulse_min_ns": min(high.min(), low.min()) * 1e9,
     }

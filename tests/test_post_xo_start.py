@@ -19,12 +19,17 @@ def square(t, rises, falls, edge=0.2e-9, high_level=1.8):
     return np.interp(t, times, levels)
 
 
-def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE, stop=None):
+def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE, stop=None, dip=None):
     t = np.arange(0.0, 200e-6, STEP)
     # a start-up transient ahead of the growth that peaks above the fit window,
     # as the supply ramp leaves one
     transient = 0.1 * (t / 2e-6) * np.exp(1 - t / 2e-6)
     swing = np.minimum(0.3 * np.exp((t - release) / tau), 0.6) + transient
+    if dip is not None:
+        # after the release, down from 0.6 to 0.3 V at dip and back by twice dip
+        after = t - release
+        sag = np.clip(1 - np.abs(after - dip) / dip, 0, 1)
+        swing = np.where(after >= 0, 0.6 - 0.3 * sag, swing)
     xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
     boost = np.where(t < release, 1.8, 0.0)
 
@@ -89,6 +94,40 @@ def test_clock_that_stops_after_release_fails_the_row(stop):
     assert longest > 70.0
 
 
+@pytest.mark.parametrize("dip", [10.3e-6, 20.3e-6])
+def test_swing_dip_after_release(dip):
+    # read to the 1 us block that holds it
+    assert post_xo_start.measure(run(dip=dip))["swing_dip_us"] == pytest.approx(dip * 1e6, abs=1.0)
+
+
+def test_dip_above_the_swing_at_release_counts():
+    # the swing first rises from 0.3 V at the release, then sags to 0.35 V at 20 us
+    data = run(dip=20.3e-6)
+    after = data["time"] - RELEASE
+    first = np.clip(1 - after / 4e-6, 0, 1) * (after >= 0)
+    swing = 0.6 - 0.3 * first - 0.25 * np.clip(1 - np.abs(after - 20.3e-6) / 10e-6, 0, 1)
+    data["xo"] = np.where(after >= 0, 0.7 + swing / 2 * np.sin(2 * np.pi * data["time"] / PERIOD), data["xo"])
+    assert post_xo_start.measure(data)["swing_dip_us"] == pytest.approx(20.3, abs=1.0)
+
+
+def test_swing_without_dip():
+    assert post_xo_start.measure(run())["swing_dip_us"] < 1.0
+
+
+def test_dip_late_in_the_tail_fails():
+    # a tail of 50 us holds a dip up to 33 us
+    with pytest.raises(ValueError, match="too late"):
+        post_xo_start.measure(run(dip=36e-6))
+
+
+def test_swing_still_falling_at_the_end_fails():
+    data = run()
+    after = data["time"] > RELEASE
+    data["xo"] = np.where(after, 0.7 + (data["xo"] - 0.7) * np.exp(-(data["time"] - RELEASE) / 20e-6), data["xo"])
+    with pytest.raises(ValueError, match="too late"):
+        post_xo_start.measure(data)
+
+
 def test_no_release_fails():
     data = run()
     data["boost"] = np.full_like(data["time"], 1.8)
@@ -111,5 +150,5 @@ def test_file_round_trip(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_xo_start.main() == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(lines) == {"release_us", "tau_us", "clk_ref_period_max_ns", "clk_ref_pulse_min_ns"}
+    assert set(lines) == {"release_us", "tau_us", "swing_dip_us", "clk_ref_period_max_ns", "clk_ref_pulse_min_ns"}
     assert float(lines["release_us"]) == pytest.approx(150.0, abs=0.01)

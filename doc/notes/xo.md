@@ -29,7 +29,7 @@ benches/crystal.spice holds the bench model of the external part: Rm 60 Ohm, Lm 
 | Bench | What it runs | Figures |
 |---|---|---|
 | xo_rn | AC impedance at 16 MHz between xi and xo with the pad and package shunt, steady, gm-only and boosted; the amplifier has its own supply source | rn_steady_ohm, rn_gm_only_ohm, rn_boost_ohm, growth_ratio, growth_ratio_gm, i_steady_ua, i_boost_ua |
-| xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 100 us after release | release_us, tau_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
+| xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 75 us after release | release_us, tau_us, swing_dip_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
 | comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, its amplitude a staircase from 20 to 200 mV peak to peak at xo in 10 mV steps of 22 cycles (steps on zeros of the sine, after 1 us of settling from a 50 ns supply ramp), each step judged on its last 20 cycles | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
 
 i_steady_ua and i_boost_ua are the whole supply current of xo_core, diode branch included, at its operating point. The architecture's budget is 100 uA steady and 1 mA in boost.
@@ -38,9 +38,15 @@ In xo_start and the comparator bench clk_ref drives benches/clk_ref_load.spice, 
 
 clk_ref_period_max_ns counts the time from the release to the first clk_ref edge and from the last edge to the end of the run as periods, so a reference that stops after release reads as long as it stays still.
 
+After the release the swing at xo dips while the bias steps down, then grows again at the steady bias. swing_dip_us is the time from the release to the last fall of the swing, averaged over blocks of 16 cycles, by more than 0.1 % a block. The post script fails the run when the tail after the release is shorter than 1.5 times that time, because a dropout could then fall after the end of the data.
+
+In a mismatch sample the comparator bench prints the threshold alone, the only row with samples, and runs at steps of 1 ns instead of 0.25 ns.
+
 ## Results
 
 Figures are from the schematic, from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff --samples 0` with the blocks as they stand (xo_core with the 2 um load mirror, bias with the low-Vt mirror). The xo_start figures at ss and ff and the comparator figures come from runs made before the bias change, with the same xo_core and the earlier bias (7.8 um resistor, standard PMOS mirror), whose current at those corners differed by 3 to 5 % from the present one. The xo_start run at tt was repeated with the present bias and moved the release from 271.5 to 272.3 us.
+
+The xo_start figures at tt and ss are from the present deck (steps of at most 1.2 ns, 75 us after the release) on commit 5ca5ab2 with its working tree, and those at ff from the earlier deck (1.04 ns, 100 us).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -51,10 +57,11 @@ Figures are from the schematic, from `signoff sim signoff/pll.toml BENCH --corne
 | growth_ratio_gm | 1.38 | 1.13 | 1.69 | |
 | i_steady_ua | 36.0 | 37.4 | 37.5 | 100 (architecture) |
 | i_boost_ua | 555 | 567 | 579 | 1000 (architecture) |
-| release_us | 272 | 308 | 295 | 1000 |
+| release_us | 273 | 308 | 295 | 1000 |
 | tau_us | 24.6 | 27.1 | 25.6 | |
-| clk_ref_period_max_ns | 62.58 | 62.57 | 62.60 | 70 |
-| clk_ref_pulse_min_ns | 29.3 | 28.1 | 28.6 | 25 |
+| swing_dip_us | 27.5 | 29.5 | | |
+| clk_ref_period_max_ns | 62.61 | 62.59 | 62.60 | 70 |
+| clk_ref_pulse_min_ns | 29.3 | 28.0 | 28.6 | 25 |
 | comp_threshold_mv | 70.0 | 58.7 | 81.8 | 50 to 100 |
 | comp_duty_min_pct / max_pct | 50.2 / 52.8 | 48.4 / 48.5 | 51.8 / 56.8 | 40 to 60 |
 
@@ -62,11 +69,57 @@ The comparator has not been run with mismatch since its bench gained the 5 pF lo
 
 An operating-point run of the first cut of xo_core (0.5 um mirror) with 10 uA into ixo (scratch deck, schematic) gave 50 uA steady and 630 uA in boost at tt, against 27 and 507 uA by the mirror ratios.
 
-The xo_start runs took 11 to 13.5, 13.5 and 17 min of CPU at tt, ss and ff with other simulations sharing the machine, so they can read up to three times high; the first cut took 5 to 7 min at each corner on a lighter load. Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start. The comparator bench took 5 min of CPU at tt under the same load.
+The xo_start runs took 11 to 13.5, 13.5 and 17 min of CPU at tt, ss and ff with other simulations sharing the machine, so they can read up to three times high; the first cut took 5 to 7 min at each corner on a lighter load. Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start. The comparator bench took 5 min of CPU at tt under the same load. The time steps of both benches were checked later (see Time steps), and xo_rn takes about 1.5 s a corner.
 
 The comparator's edge jitter has not been simulated.
 
 At ss with -40 °C and 1.71 V the comparator needs 117 mV peak to peak at xo, over the 100 mV of its row, and the steady growth ratio falls to 1.86 at ff with 125 °C and 1.71 V (crossing runs, doc/notes/crossings.md). Neither is mended yet.
+
+## Time steps
+
+Each deck prints its count of accepted time points. The runs below are `signoff sim signoff/pll.toml BENCH --corner C --samples 0` (mismatch with `--samples 2 -j 1`) on commit 10883fc to 5ca5ab2 with the working tree, schematic, while other simulations shared the machine. CPU times read up to three times high under that load and compare only roughly, so the time points are the measure.
+
+xo_start at tt, at three largest steps, 100 us after the release (the 75 us figures are the same runs cut at 75 us, which stop exactly there, and the run at 1.2 ns ran 75 us):
+
+| largest step | steps a cycle | time points (100 / 75 us) | CPU | release_us | tau_us | clk_ref_period_max_ns (100 / 75 us) | clk_ref_pulse_min_ns | swing_dip_us |
+|---|---|---|---|---|---|---|---|---|
+| 0.7 ns | 89 | 667314 / 605605 | 16.0 min | 271.98 | 24.55 | 62.532 / 62.530 | 29.239 | 27.5 |
+| 1.04 ns | 60 | 505731 / 453609 | 13.5 min | 272.30 | 24.59 | 62.585 / 62.580 | 29.270 | 28.5 |
+| 1.2 ns | 52 | 412801 (75 us) | 12.4 min | 272.57 | 24.61 | 62.615 (75 us) | 29.299 | 27.5 |
+| 1.5 ns | 42 | 404879 / 358491 | 12.3 min | 273.00 | 24.66 | 62.679 / 62.679 | 29.293 | 27.5 |
+
+The release moves about as the square of the step, as trap's error does (0.32 us from 0.7 to 1.04 ns, 0.70 us from 1.04 to 1.5 ns). At 1.5 ns it moves by more than the finer rerun's own difference and is not used. At 1.2 ns every figure moves from the 1.04 ns run by less than the 0.7 ns run moves it: release 0.27 against 0.32 us, tau 0.03 against 0.04 us, longest period 0.035 against 0.050 ns, shortest pulse 0.029 against 0.031 ns. The deck runs at 1.2 ns. The longest period is the edge timing's step-to-step scatter (about 0.03 ns a period) at its largest over the run, so it grows with the step and with the number of periods.
+
+Before the release the step is at its largest throughout. From the comparator's first edges on, each clk_ref edge costs 35 to 40 points at steps of 10 to 50 ps (XSPICE sets trtol to 1), so a cycle takes about 130 points at 1.04 ns, and the 100 us after the release held 41 % of the run.
+
+After the release the swing at xo first rises as the load capacitors drop, then falls while the bias steps down (2.5 MOhm and 4 pF, about 10 us), and grows again at the steady bias. At tt its growth rate falls to -17 /ms 14.5 us after the release and returns to the steady 5.8 /ms (a growth time constant of 173 us) with a time constant of 7.8 us. It is within 5 % of the steady rate at 39 us. The swing is smallest at 29 us (0.27 V peak to peak at xo, against the comparator's 70 mV), and every later period and pulse falls within the scatter of the earlier ones (62.51 to 62.59 ns between 5 and 100 us, pulses of at least 29.49 ns from 10 us on, the shortest pulse being the first one after the release). At ss the swing is smallest at 31 us (0.24 V). The tail is 75 us: 2.5 times the dip at ss and more than 7 time constants of the bias. The post script checks at each corner that the dip lies in the first two thirds of the tail.
+
+| xo_start | time points | CPU | release_us | tau_us | swing_dip_us | clk_ref_period_max_ns | clk_ref_pulse_min_ns |
+|---|---|---|---|---|---|---|---|
+| tt before (1.04 ns, 100 us) | 505731 | 13.5 min | 272.30 | 24.59 | 28.5 | 62.585 | 29.270 |
+| tt after (1.2 ns, 75 us) | 412801 | 12.4 min | 272.57 | 24.61 | 27.5 | 62.615 | 29.299 |
+| ss after (1.2 ns, 75 us) | 429170 | 11.8 min | 308.28 | 27.13 | 29.5 | 62.589 | 28.026 |
+
+The comparator at its corners, whose rows judge the duty as well as the threshold:
+
+| corner, largest step | time points | CPU | comp_threshold_mv | comp_duty_min_pct | comp_duty_max_pct |
+|---|---|---|---|---|---|
+| tt, 0.125 ns | 218514 | 193 s | 70.031 | 50.236 | 52.796 |
+| tt, 0.25 ns | 110633 | 104 s | 70.030 | 50.308 | 52.796 |
+| tt, 0.5 ns | 57111 | 65 s | 70.027 | 50.324 | 52.764 |
+| tt, 1 ns | 30840 | 44 s | 70.017 | 50.100 | 52.452 |
+| ff, 0.125 ns | 219158 | 166 s | 91.900 | 51.836 | 56.795 |
+| ff, 0.25 ns | about 110000 (deck before it printed them) | 104 s | 91.899 | 51.788 | 56.836 |
+| ff, 0.5 ns | 58531 | 77 s | 91.887 | 51.596 | 56.651 |
+
+At 0.5 ns the duty at ff moves by 0.19 %, four times the 0.05 % that the finer rerun moves it, so the corners stay at 0.25 ns. The threshold counts rising edges in each step and takes the swing at xo. Every step toggled or stayed still alike at 1 ns as at 0.25 ns, at tt and in two mismatch samples at tt:
+
+| mismatch sample at tt | time points, 0.25 / 1 ns | comp_threshold_mv, 0.25 / 1 ns |
+|---|---|---|
+| 1 | 110362 / 30217 | 90.115 / 90.097 |
+| 2 | 110463 / 30591 | 80.089 / 80.075 |
+
+At 1 ns the swing reads 0.02 mV low, since the sampled sine misses its peak, which is nothing against the staircase's 10 mV steps. A mismatch sample therefore runs at 1 ns and prints no duty. The eight samples take about 240 000 time points where they took 880 000.
 
 ## Design failures
 
