@@ -661,8 +661,9 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the model bench's fit at this corner chooses the band and centres the calibration; the whole
-    # run needs only the ring's curves, so it starts while the pump and regulator fits go on
+    # the model bench's fit at this corner, for N = 32 alone with the band set, chooses the band and
+    # centres the calibration; the whole run needs only the ring's curves, so it starts while the pump
+    # and regulator fits go on
     ring = Future()
 
     def ring_ready(v_mid, curves):
@@ -670,7 +671,8 @@ def main():
 
     errors = (model.BenchError, ValueError, RuntimeError)
     with ThreadPoolExecutor(max_workers=1) as side:
-        fit_job = side.submit(model.fit, header, netlist, folder / "fit", vdd, ring_ready)
+        fit_job = side.submit(model.fit, header, netlist, folder / "fit", vdd, ring_ready, ratios=(N,),
+                              bands_per_ratio=1)
         wait([ring, fit_job], return_when=FIRST_COMPLETED)
         if not ring.done():
             try:

@@ -12,7 +12,7 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -45,8 +45,17 @@ TRUNCATION_TOLERANCE = 50
 
 # pump and detector
 SWEEP_STEP = 0.025
-LOCKED_STOP = 135e-9
+CLOCK_DELAY = 10e-9
+CLOCK_EDGE = 50e-12
+CLOCK_HIGH = 31.2e-9
 LOCKED_FROM = 67.5e-9
+LOCKED_STOP = LOCKED_FROM + T_REF + 1e-9
+# the locked case steps by LOCKED_EDGE_STEP within LOCKED_EDGE_WINDOW of each clock edge and by at
+# most LOCKED_MAX_STEP between them (doc/notes/model.md gives the step check)
+LOCKED_EDGE_STEP = 20e-12
+LOCKED_EDGE_WINDOW = 2.05e-9
+LOCKED_MAX_STEP = 100e-12
+LOCKED_LOADS = len(RATIOS)
 NEAR_LAGS = np.arange(0.5e-9, 4.01e-9, 0.25e-9)
 NEAR_LEAD_CYCLES = 2
 FILTER_POINTS = (1e3, 1.3e6, 2e8)
@@ -333,37 +342,55 @@ def ring_points_split(header, netlist, folder, vdd, plan, name, pool):
     return points
 
 
-def fit_ring(header, netlist, folder, vdd, pool):
-    """Every band at mid-window, then the two bands nearest each N at 80 mV either side."""
+def scan_mid(header, netlist, folder, vdd, pool):
+    """(v_mid, mid-window frequency of every band, points) from the mid-window scan."""
     v_mid = WINDOW[1] * vdd
     points = ring_points_split(header, netlist, folder, vdd, [(band, (0.0,)) for band in range(BANDS)],
                                "ring_mid", pool)
     missing = [band for band in range(BANDS) if band not in points]
     if missing:
         raise BenchError(f"ring_mid: no points for bands {missing}")
-    mids = np.array([points[band][0][1] for band in range(BANDS)])
-    candidates = sorted({int(band) for n in RATIOS for band in np.argsort(np.abs(np.log(mids / (n * F_REF))))[:2]})
+    return v_mid, np.array([points[band][0][1] for band in range(BANDS)]), points
+
+
+def lock_candidates(mids, ratios, bands_per_ratio):
+    """The bands nearest each ratio's frequency at mid-window, bands_per_ratio of them a ratio."""
+    order = [np.argsort(np.abs(np.log(np.asarray(mids) / (n * F_REF))))[:bands_per_ratio] for n in ratios]
+    return sorted({int(band) for near in order for band in near})
+
+
+def lock_curves(header, netlist, folder, vdd, pool, candidates, points, v_mid):
+    """Yield (band, curve) for each candidate as soon as its deck of 80 mV steps either side is done."""
     sides = tuple(offset for offset in RING_OFFSETS if offset != 0.0)
-    for band, found in ring_points_split(header, netlist, folder, vdd, [(band, sides) for band in candidates],
-                                         "ring_lock", pool).items():
-        points[band] += found
+    jobs = [pool.submit(ring_points, header, netlist, folder, vdd, part, f"ring_lock_{k}")
+            for k, part in enumerate(halves([(band, sides) for band in candidates]))]
+    for job in as_completed(jobs):
+        for band, found in sorted(job.result().items()):
+            points[band] += found
+            voltages, frequencies = zip(*points[band])
+            curve = fitting.ring_curve(voltages, frequencies, v_mid)
+            log(f"model: band {band}: " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in sorted(points[band]))
+                + f"; {curve[0] * 1e-6:.2f} MHz at mid-window, gain {curve[1]:.3f} /V,"
+                f" curvature {curve[2]:.2f} /V2")
+            yield band, curve
 
-    curves = {}
-    for band in candidates:
-        voltages, frequencies = zip(*points[band])
-        curves[band] = fitting.ring_curve(voltages, frequencies, v_mid)
-        log(f"model: band {band}: " + ", ".join(f"{v:.4f} V {f * 1e-6:.2f} MHz" for v, f in sorted(points[band]))
-            + f"; {curves[band][0] * 1e-6:.2f} MHz at mid-window, gain {curves[band][1]:.3f} /V,"
-            f" curvature {curves[band][2]:.2f} /V2")
 
-    # a band that no N can lock in keeps its own mid-window frequency and the shape of the nearest fitted band
+def every_curve(curves, mids):
+    """A curve for every band: a band that no ratio can lock in keeps its own mid-window frequency and
+    the shape of the nearest fitted band."""
+    fitted = sorted(curves)
+    if not fitted:
+        raise BenchError("no band has a fitted curve")
+    full = []
     for band in range(BANDS):
-        if band not in curves:
-            nearest = min(candidates, key=lambda other: abs(other - band))
-            _, gain, curvature = curves[nearest]
-            curves[band] = (float(mids[band]), gain, curvature)
-            log(f"model: band {band}: {mids[band] * 1e-6:.2f} MHz at mid-window, shape of band {nearest}")
-    return v_mid, [curves[band] for band in range(BANDS)], points
+        if band in curves:
+            full.append(curves[band])
+            continue
+        nearest = min(fitted, key=lambda other: abs(other - band))
+        _, gain, curvature = curves[nearest]
+        full.append((float(mids[band]), gain, curvature))
+        log(f"model: band {band}: {mids[band] * 1e-6:.2f} MHz at mid-window, shape of band {nearest}")
+    return full
 
 
 # pump, detector and filter
@@ -420,38 +447,7 @@ let zim = imag(v(fnode))
 """
 
 
-def pump_tran_deck(header, netlist, folder, vdd, locked_voltages, near):
-    locked = []
-    for k, v in enumerate(locked_voltages):
-        locked.append(f"""xref_z{k} iref_z{k} vdd 0 pump_ref
-xpfd_z{k} clk_ref fb_zero en up_z{k} dn_z{k} near_z{k} vdd 0 pfd
-xcp_z{k} up_z{k} dn_z{k} iref_z{k} vc_z{k} vdd 0 charge_pump
-vc_z{k} vc_z{k} 0 {v:.5f}""")
-    locked_lines = "\n".join(locked)
-    probes = " ".join(f"v(up_z{k}) v(dn_z{k}) i(vc_z{k})" for k in range(len(locked_voltages)))
-
-    edges_fb = []
-    for k, lag in enumerate([0.0] * NEAR_LEAD_CYCLES + list(NEAR_LAGS)):
-        rise = 10e-9 + k * T_REF + lag
-        edges_fb += [(rise, 0.0), (rise + 50e-12, vdd), (rise + 0.5 * T_REF - 0.1e-9, vdd),
-                     (rise + 0.5 * T_REF - 0.05e-9, 0.0)]
-    near_stop = 10e-9 + (NEAR_LEAD_CYCLES + len(NEAR_LAGS)) * T_REF
-    fb_pwl = pwl([(0.0, 0.0)] + edges_fb)
-
-    if near:
-        cases = f"""* near case, the feedback lagging by more each cycle
-vfbn fbn_src 0 pwl({fb_pwl})
-rfbn fbn_src fbn_in 50
-xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
-xpfd_n clk_ref fb_near en up_n dn_n near_n vdd 0 pfd
-xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
-xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
-        analysis = (f"tran 0.1n {near_stop:.4e}\n"
-                    f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
-    else:
-        cases = f"* locked case at each lock voltage\n{locked_lines}"
-        analysis = f"tran 10p {LOCKED_STOP:.4e}\nwrdata {folder}/pump_locked.txt {probes}"
-
+def pump_tran_deck(header, netlist, vdd, cases, analysis):
     return f"""model fit: locked-case charge and detector delays
 .include {header}
 .include {netlist}
@@ -460,10 +456,10 @@ xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
 vdd vdd 0 {vdd}
 
 * reference and feedback through kit buffers
-vref ref_src 0 pulse(0 {vdd} 10n 50p 50p 31.2n 62.5n)
+vref ref_src 0 pulse(0 {vdd} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
 rref ref_src ref_in 50
 xbref ref_in 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
-vfbz fbz_src 0 pulse(0 {vdd} 10n 50p 50p 31.2n 62.5n)
+vfbz fbz_src 0 pulse(0 {vdd} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
 rfbz fbz_src fbz_in 50
 xbfbz fbz_in 0 0 vdd vdd fb_zero sky130_fd_sc_hd__buf_2
 ven en_src 0 {vdd}
@@ -479,6 +475,82 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+def edge_grid(vdd):
+    """PWL points of a source whose breakpoints, every LOCKED_EDGE_STEP within each clock edge's window,
+    hold the time step there; between the windows the step is left to the truncation error."""
+    clock_edges = [edge + cycle * T_REF - 50e-12 for cycle in range(int(LOCKED_STOP / T_REF) + 1)
+                   for edge in (CLOCK_DELAY, CLOCK_DELAY + CLOCK_EDGE + CLOCK_HIGH)]
+    times = edges.step_grid(clock_edges, LOCKED_EDGE_WINDOW, LOCKED_EDGE_STEP, LOCKED_STOP)
+    return pwl([(0.0, 0.0)] + [(when, vdd * (k % 2 == 0)) for k, when in enumerate(times)])
+
+
+def pump_locked_deck(header, netlist, folder, vdd, voltages, name):
+    copies = []
+    for k in range(LOCKED_LOADS):
+        copies.append(f"xpfd_z{k} clk_ref fb_zero en up_z{k} dn_z{k} near_z{k} vdd 0 pfd")
+        if k < len(voltages):
+            copies.append(f"""xref_z{k} iref_z{k} vdd 0 pump_ref
+xcp_z{k} up_z{k} dn_z{k} iref_z{k} vc_z{k} vdd 0 charge_pump
+vc_z{k} vc_z{k} 0 {voltages[k]:.5f}""")
+    probes = " ".join(f"v(up_z{k}) v(dn_z{k}) i(vc_z{k})" for k in range(len(voltages)))
+    cases = f"""* locked case at each lock voltage; the clock buffers drive {LOCKED_LOADS} detectors whatever the number
+* of voltages, because the charge follows their edge rate (-0.09 fC with one, -0.53 fC with three at tt)
+{chr(10).join(copies)}
+
+* time-step grid at the clock edges
+vgrid grid 0 pwl({edge_grid(vdd)})
+rgrid grid 0 1k"""
+    analysis = (f"tran {LOCKED_EDGE_STEP:.4e} {LOCKED_STOP:.4e} 0 {LOCKED_MAX_STEP:.4e}\n"
+                f"wrdata {folder}/{name}.txt {probes}")
+    return pump_tran_deck(header, netlist, vdd, cases, analysis)
+
+
+def pump_near_deck(header, netlist, folder, vdd):
+    edges_fb = []
+    for k, lag in enumerate([0.0] * NEAR_LEAD_CYCLES + list(NEAR_LAGS)):
+        rise = 10e-9 + k * T_REF + lag
+        edges_fb += [(rise, 0.0), (rise + 50e-12, vdd), (rise + 0.5 * T_REF - 0.1e-9, vdd),
+                     (rise + 0.5 * T_REF - 0.05e-9, 0.0)]
+    near_stop = 10e-9 + (NEAR_LEAD_CYCLES + len(NEAR_LAGS)) * T_REF
+    cases = f"""* near case, the feedback lagging by more each cycle
+vfbn fbn_src 0 pwl({pwl([(0.0, 0.0)] + edges_fb)})
+rfbn fbn_src fbn_in 50
+xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
+xpfd_n clk_ref fb_near en up_n dn_n near_n vdd 0 pfd
+xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
+xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
+    analysis = (f"tran 0.1n {near_stop:.4e}\n"
+                f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
+    return pump_tran_deck(header, netlist, vdd, cases, analysis)
+
+
+def locked_case(t, up, dn, current, level):
+    """(net charge into vctrl over the reference period from LOCKED_FROM, [UP width, DN width])."""
+    inside = (t >= LOCKED_FROM) & (t <= LOCKED_FROM + T_REF)
+    if t[0] > LOCKED_FROM or t[-1] < LOCKED_FROM + T_REF or np.count_nonzero(inside) < 2:
+        raise BenchError("locked case: the run does not cover the measured reference period")
+    charge = float(np.sum(np.diff(t[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1])))
+    widths = []
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = edges.crossings(t, wave, level, "rise", allow_empty=True)
+        falls = edges.crossings(t, wave, level, "fall", allow_empty=True)
+        rises = rises[rises > LOCKED_FROM]
+        if rises.size == 0 or not np.any(falls > rises[0]):
+            raise BenchError(f"locked case: no {name} pulse")
+        widths.append(float(falls[falls > rises[0]][0] - rises[0]))
+    return charge, widths
+
+
+def run_locked(header, netlist, folder, vdd, voltages, name):
+    """The locked case at each control voltage: {v: (charge a cycle, [UP width, DN width])}."""
+    if not 0 < len(voltages) <= LOCKED_LOADS:
+        raise BenchError(f"{len(voltages)} locked-case voltages, at most {LOCKED_LOADS}")
+    ngspice(pump_locked_deck(header, netlist, folder, vdd, voltages, name), folder, name)
+    data = edges.read_wrdata(folder / f"{name}.txt")
+    return {v: locked_case(data["time"], data[f"up_z{k}"], data[f"dn_z{k}"], data[f"i(vc_z{k})"], vdd / 2)
+            for k, v in enumerate(voltages)}
 
 
 def near_threshold(t, clk_ref, up, dn, near, level):
@@ -512,43 +584,24 @@ def near_threshold(t, clk_ref, up, dn, near, level):
     return 0.5 * (widths[first_low - 1] + widths[first_low])
 
 
-def fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job):
-    """The pump's dc sweep (dc_job, started earlier), then its locked and near runs side by side."""
-    locked_job = pool.submit(ngspice, pump_tran_deck(header, netlist, folder, vdd, locked_voltages, False),
-                             folder, "pump_locked")
-    near_job = pool.submit(ngspice, pump_tran_deck(header, netlist, folder, vdd, locked_voltages, True),
-                           folder, "pump_near")
-    text = dc_job.result()
-    locked_job.result()
-    near_job.result()
+def fit_pump(folder, vdd, dc_text, locked):
+    """The pump's dc sweep and filter, the near run and the locked cases {v: (charge, widths)}."""
     dc = read_table(folder / "pump_dc.txt")
     sweep = next(iter(dc.values()))
     up, dn, leak = dc["up_a"], dc["dn_a"], dc["leak_a"]
     if not (np.all(up > 0) and np.all(dn > 0)):
         raise BenchError("pump: UP or DN current has the wrong sign")
 
-    locked = edges.read_wrdata(folder / "pump_locked.txt")
-    t = locked["time"]
-    charges, widths = [], []
-    for k in range(len(locked_voltages)):
-        current = locked[f"i(vc_z{k})"]
-        inside = (t >= LOCKED_FROM) & (t <= LOCKED_FROM + T_REF)
-        charges.append(float(np.sum(np.diff(t[inside]) * 0.5 * (current[inside][1:] + current[inside][:-1]))))
-        for name in (f"up_z{k}", f"dn_z{k}"):
-            rises = edges.crossings(t, locked[name], vdd / 2, "rise")
-            falls = edges.crossings(t, locked[name], vdd / 2, "fall")
-            rises = rises[rises > LOCKED_FROM]
-            if rises.size == 0 or not np.any(falls > rises[0]):
-                raise BenchError(f"pump: no {name} pulse in the locked case")
-            widths.append(float(falls[falls > rises[0]][0] - rises[0]))
-    reset = float(np.mean(widths))
+    voltages = sorted(locked)
+    charges = [locked[v][0] for v in voltages]
+    reset = float(np.mean([width for v in voltages for width in locked[v][1]]))
 
     near = edges.read_wrdata(folder / "pump_near.txt")
     near_delay = near_threshold(near["time"], near["clk_ref"], near["up_n"], near["dn_n"], near["near_n"], vdd / 2)
 
     frequencies, impedances = [], []
     for k in range(len(FILTER_POINTS)):
-        found = re.findall(rf"(?m)^filter_{k} (\S+) (\S+) (\S+)$", text)
+        found = re.findall(rf"(?m)^filter_{k} (\S+) (\S+) (\S+)$", dc_text)
         if len(found) != 1:
             raise BenchError(f"filter point {k} missing from the log")
         f, re_z, im_z = (float(x) for x in found[0])
@@ -556,11 +609,11 @@ def fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job):
         impedances.append(complex(re_z, im_z))
     r, c1, c2 = fitting.loop_filter(frequencies, impedances)
 
-    log(f"model: pump at {', '.join(f'{v:.3f}' for v in locked_voltages)} V: locked-case charge "
+    log(f"model: pump at {', '.join(f'{v:.3f}' for v in voltages)} V: locked-case charge "
         + ", ".join(f"{q * 1e15:.3f}" for q in charges) + f" fC; reset pulse {reset * 1e12:.0f} ps;"
         f" near delay {near_delay * 1e9:.2f} ns; filter R {r:.4g} ohm, C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF")
     return {"sweep_v": sweep.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(), "leak_a": leak.tolist(),
-            "locked_charge_c": charges, "pfd_reset_s": reset, "near_delay_s": near_delay,
+            "locked_v": voltages, "locked_charge_c": charges, "pfd_reset_s": reset, "near_delay_s": near_delay,
             "r_ohm": r, "c1_f": c1, "c2_f": c2}
 
 
@@ -648,37 +701,51 @@ echo "regulator_probe $&pole_re $&pole_im"
     return pole
 
 
-def fit(header, netlist, folder, vdd, on_ring=None):
-    """Fit every quantity of the loop model at the corner of header; block runs go into folder.
+def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_ratio=2):
+    """Fit the loop model at the corner of header for the given ratios; block runs go into folder.
 
-    on_ring(v_mid, curves) is called as soon as the ring's curves are known, while the pump
-    and regulator runs go on.
+    bands_per_ratio is the number of bands nearest each ratio that get a curve of their own: two for
+    the controller's band search, one for a run with the band set. The pump's locked case runs at
+    each ratio's lock voltage, and the regulator at the highest ratio's. on_ring(v_mid, curves) is
+    called as soon as the ring's curves are known, while the pump and regulator runs go on.
     """
+    if bands_per_ratio < 1 or not ratios:
+        raise ValueError(f"fit needs a ratio and a band for it, not {ratios} and {bands_per_ratio}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    top = max(ratios)
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
-        dc_job = pool.submit(ngspice, pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc")
-        v_mid, curves, points = fit_ring(header, netlist, folder, vdd, pool)
+        # the pump's dc and near runs need nothing from the ring, so they take one worker beside the scan
+        pump_job = pool.submit(lambda: (ngspice(pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc"),
+                                        ngspice(pump_near_deck(header, netlist, folder, vdd), folder, "pump_near")))
+        v_mid, mids, points = scan_mid(header, netlist, folder, vdd, pool)
+
+        # the locked case starts once every ratio's lock band has its curve, the regulator once the top one has
+        lock_band = {n: nearest_band(mids, n * F_REF) for n in ratios}
+        curves, locked_v, locked_job, pole_job = {}, {}, None, None
+        candidates = lock_candidates(mids, ratios, bands_per_ratio)
+        for band, curve in lock_curves(header, netlist, folder, vdd, pool, candidates, points, v_mid):
+            curves[band] = curve
+            for n in ratios:
+                if lock_band[n] == band:
+                    locked_v[n] = fitting.curve_voltage(curve, n * F_REF, v_mid)
+            if locked_job is None and len(locked_v) == len(ratios):
+                locked_job = pool.submit(run_locked, header, netlist, folder, vdd, sorted(locked_v.values()),
+                                         "pump_locked")
+            if lock_band[top] == band:
+                pole_job = pool.submit(fit_regulator, header, netlist, folder, vdd, band, locked_v[top])
+        curves = every_curve(curves, mids)
         if on_ring is not None:
             on_ring(v_mid, curves)
-        f_mid = [c[0] for c in curves]
 
-        band = nearest_band(f_mid, max(RATIOS) * F_REF)
-        pole_job = pool.submit(fit_regulator, header, netlist, folder, vdd, band,
-                               fitting.curve_voltage(curves[band], max(RATIOS) * F_REF, v_mid))
-
-        # locked-case runs at the lock voltage of the band nearest each ratio
-        locked_voltages = []
-        for n in RATIOS:
-            nearest = nearest_band(f_mid, n * F_REF)
-            locked_voltages.append(fitting.curve_voltage(curves[nearest], n * F_REF, v_mid))
-        locked_voltages = sorted(locked_voltages)
-        pump = fit_pump(header, netlist, folder, vdd, locked_voltages, pool, dc_job)
+        locked = locked_job.result()
+        dc_text, _ = pump_job.result()
+        pump = fit_pump(folder, vdd, dc_text, locked)
         pole = pole_job.result()
 
-    return Fit(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, v_mid=v_mid, f_mid_hz=f_mid,
+    return Fit(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, v_mid=v_mid, f_mid_hz=[c[0] for c in curves],
                gain_per_v=[c[1] for c in curves], curvature_per_v2=[c[2] for c in curves],
-               ring_points=points, locked_v=locked_voltages, reg_pole_hz=pole, **pump)
+               ring_points=points, reg_pole_hz=pole, **pump)
 
 
 # pll_model in icarus

@@ -46,6 +46,12 @@ KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_AMPLITUDE * (KICK_FLAT + KICK_EDGE)
 KICK_START = 50e-9
 KICK_SKIP = 3
+
+# the reset-pulse run steps by RESET_EDGE_STEP within RESET_EDGE_WINDOW of each clock edge and by at most
+# RESET_MAX_STEP between them (doc/notes/noise.md gives the step check)
+RESET_EDGE_STEP = 20e-12
+RESET_EDGE_WINDOW = 2.05e-9
+RESET_MAX_STEP = 100e-12
 # the ring and regulator settle within about 35 ns of the start
 FIT_START = 30e-9
 STEPS_PER_CYCLE = 250
@@ -417,6 +423,9 @@ def reset_pulse(header, netlist, folder, vdd, vctrl, f_ref):
     period = 1 / f_ref
     stop = 3 * period
     clock = f"pulse(0 {vdd} {period / 4:.4e} 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})"
+    clock_edges = [period / 4 + offset + k * period - 50e-12 for k in range(3) for offset in (0.0, period / 2)]
+    grid = edges.step_grid(clock_edges, RESET_EDGE_WINDOW, RESET_EDGE_STEP, stop)
+    grid_pwl = pwl([(0.0, 0.0)] + [(when, vdd * (k % 2 == 0)) for k, when in enumerate(grid)])
     deck = f"""noise budget: detector reset pulse in lock
 .include {header}
 .include {netlist}
@@ -435,9 +444,13 @@ vhold vctrl 0 {vctrl:.6f}
 cw_up up 0 5f
 cw_dn dn 0 5f
 
+* time-step grid at the clock edges
+vgrid grid 0 pwl({grid_pwl})
+rgrid grid 0 1k
+
 .control
 set num_threads=1
-tran 10p {stop:.4e} 0 10p
+tran {RESET_EDGE_STEP:.4e} {stop:.4e} 0 {RESET_MAX_STEP:.4e}
 set wr_singlescale
 set wr_vecnames
 wrdata reset.txt v(up) v(dn)

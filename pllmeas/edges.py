@@ -209,3 +209,20 @@ def supply_power(t, voltage, current, t_from, t_to):
     if current.shape != t.shape:
         raise ValueError("current and time differ in length")
     return average(t, -voltage * current, t_from, t_to)
+
+
+def step_grid(edges, window, step, stop):
+    """Times every step from each edge to edge + window, before stop, in order.
+
+    A PWL source that toggles at these times puts an ngspice breakpoint at each,
+    which holds the time step there while the truncation error sets it elsewhere.
+    """
+    if not (step > 0 and window >= step and stop > 0):
+        raise ValueError(f"step grid: step {step:g}, window {window:g} and stop {stop:g} must be positive")
+    times = [np.arange(edge, min(edge + window, stop), step) for edge in sorted(edges) if 0 <= edge < stop]
+    if not times:
+        raise ValueError("step grid: no edge before the stop time")
+    times = np.concatenate(times)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("step grid: windows overlap")
+    return times

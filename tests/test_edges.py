@@ -228,3 +228,18 @@ def test_read_wrdata_rejects_garbled(tmp_path, text):
 def test_read_wrdata_rejects_missing_file(tmp_path):
     with pytest.raises(ValueError):
         edges.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+def test_step_grid_covers_each_window_at_the_step():
+    times = edges.step_grid([5e-9, 1e-9], 1e-9, 0.25e-9, 10e-9)
+    assert times == pytest.approx(np.array([1.0, 1.25, 1.5, 1.75, 5.0, 5.25, 5.5, 5.75]) * 1e-9)
+    # the stop time cuts the last window, and an edge after it is left out
+    times = edges.step_grid([1e-9, 9.6e-9, 12e-9], 1e-9, 0.25e-9, 10e-9)
+    assert times[-1] == pytest.approx(9.85e-9) and times.size == 6
+
+
+@pytest.mark.parametrize("edge_list, window, step", [([1e-9, 1.5e-9], 1e-9, 0.25e-9), ([1e-9], 1e-9, 0.0),
+                                                     ([1e-9], 0.1e-9, 0.25e-9), ([20e-9], 1e-9, 0.25e-9), ([], 1e-9, 0.25e-9)])
+def test_step_grid_rejects_overlap_bad_steps_and_no_edges(edge_list, window, step):
+    with pytest.raises(ValueError):
+        edges.step_grid(edge_list, window, step, 10e-9)

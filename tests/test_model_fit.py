@@ -169,3 +169,97 @@ def test_near_threshold_rejects_a_wrong_near(threshold, comeback):
     model, t, clk_ref, up, dn, near = near_case(threshold, comeback)
     with pytest.raises(model.BenchError):
         model.near_threshold(t, clk_ref, up, dn, near, 0.9)
+
+
+def bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model
+    return model
+
+
+def locked_waves(model, up_width, dn_width, up_current=20e-6, dn_current=20e-6):
+    """Two reference cycles with an UP and a DN pulse each, and the pump current they steer."""
+    t = np.arange(0.0, model.LOCKED_STOP, 1e-12)
+    phase = np.mod(t - 10e-9, model.T_REF)
+    up = np.where((t >= 10e-9) & (phase < up_width), 1.8, 0.0)
+    dn = np.where((t >= 10e-9) & (phase < dn_width), 1.8, 0.0)
+    current = up / 1.8 * up_current - dn / 1.8 * dn_current
+    return t, up, dn, current
+
+
+def test_locked_case_charge_and_widths():
+    model = bench()
+    t, up, dn, current = locked_waves(model, 400e-12, 430e-12)
+    charge, widths = model.locked_case(t, up, dn, current, 0.9)
+    assert charge == pytest.approx(-20e-6 * 30e-12, rel=0.01)
+    assert widths == pytest.approx([400e-12, 430e-12], abs=2e-12)
+
+    # UP and DN swapped: the charge and the widths follow
+    charge, widths = model.locked_case(t, dn, up, -current, 0.9)
+    assert charge == pytest.approx(20e-6 * 30e-12, rel=0.01)
+    assert widths == pytest.approx([430e-12, 400e-12], abs=2e-12)
+
+    # a steady leakage adds its charge over exactly one reference period
+    charge, _ = model.locked_case(t, up, dn, current + 1e-9, 0.9)
+    assert charge == pytest.approx(-20e-6 * 30e-12 + 1e-9 * model.T_REF, rel=0.01)
+
+
+def test_locked_case_rejects_a_short_run_or_a_missing_pulse():
+    model = bench()
+    t, up, dn, current = locked_waves(model, 400e-12, 430e-12)
+    short = t < model.LOCKED_FROM + 0.5 * model.T_REF
+    with pytest.raises(model.BenchError):
+        model.locked_case(t[short], up[short], dn[short], current[short], 0.9)
+    with pytest.raises(model.BenchError):
+        model.locked_case(t, np.zeros_like(up), dn, current, 0.9)
+    late = t >= model.LOCKED_FROM + 1e-9
+    with pytest.raises(model.BenchError):
+        model.locked_case(t[late], up[late], dn[late], current[late], 0.9)
+
+
+MIDS = np.array([253, 283, 321, 371, 431, 518, 617, 733]) * 1e6
+
+
+def test_lock_candidates_per_ratio():
+    model = bench()
+    assert model.lock_candidates(MIDS, (24, 28, 32), 2) == [3, 4, 5]
+    assert model.lock_candidates(MIDS, (32,), 1) == [5]
+    assert model.lock_candidates(MIDS, (32,), 2) == [4, 5]
+    assert model.lock_candidates(MIDS, (24,), 1) == [3]
+
+
+def test_every_curve_fills_the_other_bands_from_the_nearest_fitted():
+    model = bench()
+    curves = model.every_curve({5: (517e6, 2.3, -5.7)}, MIDS)
+    assert len(curves) == model.BANDS
+    assert curves[5] == (517e6, 2.3, -5.7)
+    assert curves[0] == (253e6, 2.3, -5.7)
+    assert curves[7] == (733e6, 2.3, -5.7)
+    mixed = model.every_curve({3: (370e6, 2.4, -3.9), 5: (517e6, 2.3, -5.7)}, MIDS)
+    assert mixed[2][1:] == (2.4, -3.9)
+    assert mixed[7][1:] == (2.3, -5.7)
+    with pytest.raises(model.BenchError):
+        model.every_curve({}, MIDS)
+
+
+def test_edge_grid_holds_the_step_at_every_clock_edge():
+    model = bench()
+    values = np.array(model.edge_grid(1.8).split(), dtype=float)
+    times = values[0::2]
+    assert np.all(np.diff(times) > 0) and times[-1] < model.LOCKED_STOP
+    for edge in (10e-9, 41.25e-9, 72.5e-9, 103.75e-9):
+        near = times[(times >= edge) & (times <= edge + 1.2e-9)]
+        assert near.size > 0.9 * 1.2e-9 / model.LOCKED_EDGE_STEP
+        assert np.max(np.diff(near)) == pytest.approx(model.LOCKED_EDGE_STEP, rel=1e-6)
+    # nothing between the windows
+    assert not np.any((times > 13e-9) & (times < 41e-9))
+
+
+def test_locked_deck_loads_the_clocks_with_every_detector():
+    model = bench()
+    deck = model.pump_locked_deck("h", "n", Path("/tmp"), 1.8, [1.05], "pump_locked")
+    assert deck.count(" pfd\n") == model.LOCKED_LOADS
+    assert deck.count(" charge_pump\n") == 1
+    assert "i(vc_z0)" in deck and "vc_z1 " not in deck
+    with pytest.raises(model.BenchError):
+        model.run_locked("h", "n", Path("/tmp"), 1.8, [1.0] * (model.LOCKED_LOADS + 1), "pump_locked")

@@ -117,3 +117,41 @@ def test_noise_config_takes_the_loop_bench_cells():
     assert 'cell = ["ring", "sky130_fd_sc_hd__inv_1"]' in config
     with pytest.raises(ValueError):
         plot.noise_config(text.replace('name = "loop"', 'name = "other"'))
+
+
+def reset_waves(path, width_up, width_dn, period=62.5e-9):
+    t = np.linspace(0.0, 3 * period, 37501)
+    phase = np.mod(t - period / 4 - 0.5e-9, period)
+    up = np.where((t > period / 4) & (phase < width_up), 1.8, 0.0)
+    dn = np.where((t > period / 4) & (phase < width_dn), 1.8, 0.0)
+    rows = "\n".join(f"{a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, up, dn))
+    path.write_text("time v(up) v(dn)\n" + rows + "\n")
+
+
+def test_reset_pulse_holds_the_step_at_the_clock_edges_and_reads_the_widths(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name):
+        decks.append(deck)
+        reset_waves(Path(folder) / "reset.txt", 400e-12, 420e-12)
+        return ""
+
+    monkeypatch.setattr(noise, "ngspice", fake)
+    on_time = noise.reset_pulse("h", "n", tmp_path, 1.8, 1.05, 16e6)
+    assert on_time == pytest.approx(410e-12, abs=5e-12)
+    deck = decks[0]
+    assert f"tran {noise.RESET_EDGE_STEP:.4e} 1.8750e-07 0 {noise.RESET_MAX_STEP:.4e}" in deck
+    grid = np.array(deck.split("vgrid grid 0 pwl(")[1].split(")")[0].split(), dtype=float)[0::2]
+    for edge in (62.5e-9 / 4 + k * 31.25e-9 for k in range(6)):
+        inside = grid[(grid >= edge) & (grid <= edge + 1e-9)]
+        assert np.max(np.diff(inside)) == pytest.approx(noise.RESET_EDGE_STEP, rel=1e-6)
+
+
+def test_reset_pulse_without_pulses_raises(tmp_path, monkeypatch):
+    def fake(deck, folder, name):
+        reset_waves(Path(folder) / "reset.txt", 0.0, 0.0)
+        return ""
+
+    monkeypatch.setattr(noise, "ngspice", fake)
+    with pytest.raises(RuntimeError):
+        noise.reset_pulse("h", "n", tmp_path, 1.8, 1.05, 16e6)

@@ -24,7 +24,7 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 ## Closed-loop run
 
-benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, which chooses the band nearest 512 MHz at mid-window and a first guess of the lock voltage. Both come from the fit's ring runs, so the whole run starts as soon as those are done, while the fit's pump and regulator runs go on beside it; the agreement at the end uses the whole fit. No figure is taken from another bench or another run.
+benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, for N = 32 alone and with one band (`ratios=(32,)`, `bands_per_ratio=1`): the mid-window scan of every band, the curve of the band nearest 512 MHz, the pump's locked case at its one lock voltage, the pump's dc and near runs, the filter and the regulator. The band and a first guess of the lock voltage come from the ring runs, so the whole run starts as soon as that band's curve is known, while the fit's pump and regulator runs go on beside it. The agreement at the end uses the whole fit. No figure is taken from another bench or another run.
 
 The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts 14 cycles, long enough for the band override to reach the ring and for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT is 16 instead of the product's 32, so locked and the switch to the PLL come 16 reference cycles (1 us) sooner and the run is that much shorter. The switch then finds the loop less settled, which the lock window after it must absorb.
 
@@ -137,6 +137,8 @@ Sign-off time. `.ci/run` on a clean clone of commit f019be7, with nothing else r
 Sign-off time, commit f40c12a. `.ci/run` on a clean clone of commit f40c12a as it stood before the two-finger switch 2 of commit d81cd47 was put under it (calibration over a reference period, LOCK_COUNT 16, mux deck on KLU, the operating-point start by source and gmin stepping) took 52.6 minutes of wall time: apt, pip and the tests about 1.5 minutes, the spec check 2577 s and the three planted faults 484 s (3062 s for the configuration), and signoff/ring.toml 7 s. Two other simulations shared the machine for its first 10 minutes and one more for its first 50. The loop's transistor runs took 26.5, 24.7 and 17.0 CPU minutes at tt, ss and ff, and its figures equal those of the Results table above. The 45-minute target for the whole of `.ci/run` is still missed by about 8 minutes.
 
 Sign-off time, commit ea927ca (the same with band switch 2 in two fingers). On a clean clone with nothing else running, `.ci/run` took 46.7 minutes of wall time and exited 0: set-up and tests about 2 minutes, the spec check 2176 s, the three planted faults 533 s (2710 s for signoff/pll.toml, SIGNOFF OPEN) and signoff/ring.toml 10 s (SIGNOFF PASS). The 45-minute target is missed by about 2 minutes. The loop's transistor runs took 20.3, 20.0 and 13.8 CPU minutes at tt, ss and ff and gave 130.3, 116.8 and 140.2 ps (ff ten-cycle run; 71.0 ps in the settling run), first comparisons of 5.01, 3.94 and 7.89 ns, switch steps of 0.058, 0.005 and 0.027 %, agreement of 6.4, 5.4 and 1.2 %, 3.75 mW at tt, and at ff the ten-cycle run's alignment left +76 ps when the pump started. The ff lock voltage moved from 1.077 to 1.086 V with the narrower junction on b2.
+
+Fit for N = 32 alone. With the loop bench's fit cut to what the run and the agreement use (Closed-loop run above), `signoff sim signoff/pll.toml loop --corner tt` on the working tree of commit 10883fc (extracted ring, about four other simulations on the machine) started the whole run 131 s after the fit began and 167 s after the bench began: the mid-window scan took 88 s and the band 5 deck 43 s, where the earlier fit also waited for a second deck of two bands (160 ns of ring against 95 ns, 77 s in the model bench). Its pump_locked run, now at one voltage with two detectors without pumps as load, gave −0.535 fC and a 417 ps reset pulse, the same as the model bench's three-copy run. The run printed step_ns 5.013, phase_error_ps 130.3, min_pulse_ns 0.9332, fabric_period_max_ns 1.954, power_mw 3.751, lock_us 1.937, f_vco_mhz 512.1, switch_step_pct 0.05767, lock_vctrl_v 1.046, ring_gain_per_v 2.355 and agree_pct 6.45, the figures of the sign-off of commit ea927ca, and cpu_min 27.84 (1670 s for the whole run, against 20.3 minutes on the idle machine of that sign-off). The bench took 31.0 minutes of wall time.
 
 ## Design failures
 

@@ -61,11 +61,15 @@ The crystal's start-up does not enter lock_us, which counts from detune release.
 | Deck | What it runs | Fitted |
 |---|---|---|
 | ring_mid | pll_top open loop, regulator on, pump off, both filter nodes forced through 10 Ω, every band at 7/12·VDD (15 ns windows after 25 ns for a band change, the loop bench's time step) | F_MID of every band |
-| ring_lock | the same for the two bands nearest each N at 7/12·VDD ± 80 mV (10 ns after each voltage step) | GAIN and CURV of those bands, from a parabola in ln f through the three points |
+| ring_lock | the same for the two bands nearest each N at 7/12·VDD ± 80 mV (10 ns after each voltage step), in two decks | GAIN and CURV of those bands, from a parabola in ln f through the three points |
 | pump_dc | one pump with UP held, one with DN held and one with both off, swept over the window, and the loop filter's impedance with 1 A of AC current | UP and DN currents, leakage, R, C1 and C2 |
-| pump_locked | detector and pump with the clocks in phase, at the lock voltage of the band nearest each N | reset pulse width, net charge a cycle |
+| pump_locked | detector and pump with the clocks in phase, at the lock voltage of the band nearest each N, three detectors on the clock buffers | reset pulse width, net charge a cycle |
 | pump_near | detector with the feedback lagging by 0.5 to 4 ns in 0.25 ns steps | UP pulse width at which near falls |
 | ring_load, regulator | regulator, ring, level shifter and div2 at the N = 32 lock point, then the regulator alone loaded by the ring's mean current and its charge a cycle | equivalent pole from the phase lag at 10 MHz |
+
+The decks start as soon as what they need is known, at most three at a time (FIT_WORKERS). The two ring_mid decks and, in a third worker, pump_dc followed by pump_near start at once. The ring_lock decks follow the scan, and each band's curve is read as soon as its deck ends. The regulator runs start once the band nearest 512 MHz has its curve, and pump_locked once every N has its lock voltage.
+
+`fit` takes the ratios it fits for and the number of bands nearest each ratio that get a curve (`ratios`, `bands_per_ratio`). The model bench fits N = 24, 28 and 32 with two bands each, since the controller's search may lock in either. The loop bench sets its band, so it fits N = 32 alone with one band: the mid-window scan, ring_lock on that band (one deck of 95 ns instead of two of 160 and 95 ns), pump_locked at its one lock voltage and the regulator. Its whole run starts as soon as that band's curve is known.
 
 The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µs, writes the ratio register on a 1 MHz reg_clk, and lets the crystal start from 1 µV. It reports detune release (the fall of boost), lock and the band and control voltage 2 µs after lock. The model's pump parameters are taken at the lock voltage of the band nearest N.
 
@@ -78,7 +82,33 @@ The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µ
 
 The spur estimate counts the whole static charge as an impulse, which overstates the spur of a mismatch whose charge is cancelled within the same reset pulse.
 
-The locked-case charge depends on the edges that drive the detector, not only on the pump. pump_locked drives the detector copies of all three lock voltages from one kit buffer on each clock. Run at tt with one copy per deck, each behind its own pair of buffers (a trial to run the three side by side, `signoff sim signoff/pll.toml model --corner tt`, schematic), the charges were −0.113, −0.107 and −0.043 fC against −0.555, −0.549 and −0.486 fC with the three copies on one pair of buffers, and spur_dbc fell from −50.7 to −64.9 dBc; every other figure stayed within 0.1 %. The pump bench's locked case (two detectors on the clk_ref buffer, one on the feedback buffer) gives −0.548 fC at 7/12 of vdd. The spur row is therefore read with the deck as it stands (three copies on one pair of buffers), and a deck that drives the detector from the IP's own clk_ref fan-out and counter output flop is the next step for this figure.
+The locked-case charge depends on the edges that drive the detector, not only on the pump. pump_locked drives the detector copies of all three lock voltages from one kit buffer on each clock. Run at tt with one copy per deck, each behind its own pair of buffers (a trial to run the three side by side, `signoff sim signoff/pll.toml model --corner tt`, schematic), the charges were −0.113, −0.107 and −0.043 fC against −0.555, −0.549 and −0.486 fC with the three copies on one pair of buffers, and spur_dbc fell from −50.7 to −64.9 dBc; every other figure stayed within 0.1 %. The pump bench's locked case (two detectors on the clk_ref buffer, one on the feedback buffer) gives −0.548 fC at 7/12 of vdd. The spur row is therefore read with the deck as it stands (three copies on one pair of buffers), and a deck that drives the detector from the IP's own clk_ref fan-out and counter output flop is the next step for this figure. The clock buffers therefore drive three detectors in every pump_locked deck (LOCKED_LOADS): one for each lock voltage with its pump, and a detector without a pump for each voltage short of three (the loop bench's fit). At tt with the three copies at a 10 ps step, one copy with two such detectors gave −0.5300 fC and a 400.80/433.13 ps UP/DN pulse, the same as the first copy of the three (scratch decks, schematic).
+
+The locked case holds the step at 20 ps within 2.05 ns of every clock edge (from 50 ps before the source's edge) through the breakpoints of an unconnected PWL source, and lets the truncation error set the step between the edges, up to 100 ps. Everything the figures need happens there: the UP and DN pulses fall between 73.0 and 74.0 ns for the 72.5 ns edge, and the tail after 74.5 ns adds 0.02 fC. The run also ends 1 ns after the measured reference period (131 ns instead of 135 ns). Step check at tt, three copies in one deck, scratch runs of the working tree of commit 10883fc (schematic, shared machine):
+
+| Deck | Time points | CPU | Charge at 1.046, 1.065, 1.067 V | UP / DN pulse |
+|---|---|---|---|---|
+| 10 ps throughout (the earlier deck) | 13532 | 96 s | −0.5300, −0.5089, −0.5069 fC | 400.80 / 433.13 ps |
+| 5 ps throughout | 27032 | 133 s | −0.5373, −0.5164, −0.5145 fC | 400.90 / 433.28 ps |
+| 20 ps at the edges, up to 100 ps between | 2825 | 27 s | −0.5351, −0.5153, −0.5134 fC | 400.89 / 433.08 ps |
+| 10 ps at the edges, up to 100 ps between | 4293 | 32 s | −0.5383, −0.5175, −0.5156 fC | 400.86 / 433.28 ps |
+| 5 ps at the edges, up to 100 ps between | 7264 | 54 s | −0.5397, −0.5188, −0.5168 fC | 400.89 / 433.30 ps |
+
+The scratch decks ran to 135 ns with 1.3 ns windows at the falling edges; the bench's own deck (131 ns, 2.05 ns at every edge) printed −0.535, −0.515 and −0.513 fC and a 417 ps reset pulse. Halving the earlier deck's step moved its charge by 0.0075 fC (1.4 %), and the deck as it stands lies 0.0065 fC from the earlier figure and within 0.003 fC of every finer rerun. A uniform 25 ps step is not enough: one copy at 1.046 V gave −0.0064 fC against −0.0878 and −0.0917 fC at 10 and 5 ps.
+
+Time points of each deck at tt before and after the changes above (`signoff sim signoff/pll.toml model --corner tt` and `loop --corner tt`, commit 10883fc and its working tree; extracted ring in the ring decks, schematic elsewhere):
+
+| Deck | Model bench before | Model bench after | Loop bench's fit after |
+|---|---|---|---|
+| ring_mid (two decks) | 2984 + 2984 | 2984 + 2984 | 2984 + 2984 |
+| ring_lock | 2524 + 1512 (bands 3 and 4, band 5) | the same | 1512 (band 5) |
+| pump_locked | 13532 | 3093 | 3093 |
+| pump_near | 11296 | 11296 | 11296 |
+| pump_dc, ring_load, regulator | 282, 930, 81 | the same | the same |
+| noise: reset | 18794 | 4593 | |
+| noise: kicks, scan, tune, swing | 80766, 20050, 22556, 15073 | the same | |
+
+Before, the loop bench's fit ran every deck of the model bench's fit (36125 time points); now it runs 23162. The model bench's figures at tt did not move apart from spur_dbc, which moved with the locked-case charge by 0.11 dB or less (−53.21, −51.91 and −50.43 dBc before, −53.10, −51.80 and −50.35 dBc after; lock_us 8.5, bw_mhz 0.7983, 0.7973 and 0.7921, pm_deg 62.95, 62.95 and 62.94, jitter_ps 9.798 in both). Before, with one other run on the machine, the bench took 345 s of wall time and 675 s of ngspice CPU; after, with three to four other simulations running, 285 s and 621 s, and pump_locked took 40 s against 145 s. With tests/faults/pump_up_mirror.patch applied to a copy of the same tree, the bench at tt printed bw_mhz 1.166 to 1.175 (over 1.1) and spur_dbc −31.51 to −29.11, so the fault is still caught. In the loop bench the whole run started 131 s after the fit began (ring_mid 88 s, ring_lock 43 s, with about four other simulations running); in the model bench before, the same point (both ring_lock decks done) came 157 s after the fit began.
 
 ## Step response and agreement
 
@@ -157,3 +187,7 @@ Overflow in the operating point at ss. In `signoff run` (two runs on a clean clo
 First fix, skipping the first plain solve (`noopiter`, commit d7bb895): in the clean-clone sign-off of commit 0ed19e6 (stopped before its end, once this was seen) the ss model and loop runs gave all their figures, but at ff the second ring_lock deck, now split in two halves, then found no operating point at all: source stepping stopped on a singular matrix at xo_core's pr and ngspice's transient ramp on "timestep too small". The island pd, pr, pg of xo_core (two 1 MΩ resistors and a gate) has no dc path while the supply is stepped up from zero. Fix (commit 2370890): `rshunt=1e9` (1 GΩ from every node, under 2 nA a node) gives it one; the ring decks go straight to source stepping, with ngspice's own sequence as the fallback (`ngspice_op`, with short tests). Run by hand on the decks that had failed, source stepping completed at ss and ff, and at tt the transient ramp found the point; `signoff sim` model at tt, ss and ff then ran without a fallback (lock 8.88, 8.69 and 8.50 µs).
 
 Transient operating point at ff. With the extracted ring, ring_load at ff failed source stepping under signoff's own .spiceinit (ngbehavior=hsa and its options), and ngspice 45 then went on to its transient operating point, which ran for over ten minutes (13 minutes in the pump fault's run of the clean-clone sign-off of commit fc746e5, 5 minutes in a scratch run of the same deck before it was stopped). Outside signoff's .spiceinit the same deck completed source stepping in 2.6 s. Under it, ngspice's default sequence (without noopiter) also failed source stepping and went on to the transient operating point, while gmin stepping completed in 2.4 s. Fix: each start is an `optran` line in the control section (Newton first, gmin steps, source steps, and a zero transient step, which leaves out the transient operating point): straight to source stepping, then gmin stepping, then ngspice's own sequence. The first fails at ff in 0.6 s and the second runs (scratch runs of that deck under signoff's .spiceinit; `signoff sim` of the model bench at ff with the pump fault applied fell back to gmin stepping and went on).
+
+Locked case in one deck a voltage. Run with one detector and pump a deck, each on its own pair of clock buffers, so that the three lock voltages could run side by side, the charge at 1.046 V fell from −0.530 to −0.088 fC and the UP/DN pulses went from 400.8/433.1 ps to 407.2/415.9 ps (scratch deck at tt, 10 ps step, working tree of commit 10883fc, schematic): the buffers' edges are faster with one load. A deck a voltage with two detectors without pumps as the missing loads reproduced the three-copy figures exactly but cost nearly as much CPU as the three copies (89 s against 96 s), because the detectors' flops, not the pumps, take most of the time. The three copies therefore stay in one deck, which the loop bench's fit fills with detectors without pumps.
+
+Step grid that missed the buffers. The first grid held 20 ps only from 0.4 ns after each rising source edge, while the clock buffers switch from the edge on, and it left the falling edges out. Their edges then ran at the 100 ps maximum, and the charge read −0.7175 fC with a 440.9 ps DN pulse against −0.537 fC and 433.3 ps at a uniform 5 ps (scratch runs of the three-copy deck at tt). The windows now start 50 ps before every rising and falling source edge.

@@ -14,7 +14,17 @@ Every loop value that the caller passes is used as given. Run alone, the script 
 
 ## Impulse sensitivity of the ring
 
-One transient at the lock point (250 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms.
+One transient at the lock point (250 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
+
+| Steps a cycle | Time points | Gamma rms | Gamma dc | Fit residual |
+|---|---|---|---|---|
+| 125 | 55977 | 0.6868 | 0.1245 | 0.029 ps |
+| 160 | 62405 | 0.6856 | 0.1209 | 0.061 ps |
+| 200 | 70462 | 0.6859 | 0.1228 | 0.025 ps |
+| 250 (the bench) | 80766 | 0.6863 | 0.1223 | 0.022 ps |
+| 500 | 141825 | 0.6854 | 0.1222 | 0.021 ps |
+
+From 250 to 500 steps Gamma dc moved by 0.0001, and every coarser step moved it by 0.0005 or more, so the run keeps 250 steps a cycle.
 
 The kicks are small enough to be linear. Halving them to 1.5 fC at tt (the kick run alone, on the tt run's header and netlist, schematic) moved Γ rms from 0.766 to 0.760 and Γ dc from 0.122 to 0.129.
 
@@ -32,6 +42,8 @@ A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's char
 | Reference | crystal, crystal amplifier (boost low) and comparator, 1.5 us from an arm current of 0.65 mA peak, for the slope of xo at the comparator's crossings; then the crystal amplifier with the crystal's shunt capacitance and the comparator at their operating point | edge jitter of clk_ref: noise at the comparator's first stage output (net y, 10 kHz to 10 GHz) over that stage's gain from xo at 16 MHz and the slope of xo. The comparator alone, with xo driven by an ideal source, is run the same way for its own figure. |
 
 All `.noise` runs use the default sparse solver, since KLU breaks `.noise`.
+
+The reset-pulse run holds the step at 20 ps within 2.05 ns of every clock edge (from 50 ps before the source's edge), through the breakpoints of an unconnected PWL source, and lets the truncation error set it between the edges, up to 100 ps. At tt (same runs as above, vctrl 1.0451 V) the pump's on-time was 406.938 ps with 10 ps throughout (18794 time points, the earlier deck), 407.005 ps with 5 ps throughout (37544), 406.943 ps with the grid at 20 ps (4593) and 406.988 ps with the grid at 10 ps (7200).
 
 The runs go three at a time (WORKERS in benches/noise.py), each ngspice on one thread: the reference runs start first, since they need no lock point; after the lock point the kick run, the detector's reset pulse, the pump and the filter go side by side, and the ring stage and regulator runs follow the kick run, whose bias points they use. The model bench at tt with this order (`signoff sim signoff/pll.toml model --corner tt`, schematic, with the unit tests running beside it) printed jitter_ps = 9.622 against 9.6 from the serial order in the sign-off of commit f019be7, and its noise runs took 82 s of wall time against about 150 s there.
 
