@@ -521,7 +521,8 @@ xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
 xpfd_n clk_ref fb_near en up_n dn_n near_n vdd 0 pfd
 xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
 xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
-    analysis = (f"tran 0.1n {near_stop:.4e}\n"
+    # the pulse widths need the truncation error to set the step, as in the pump bench
+    analysis = (f"option trtol=0.5\ntran 0.1n {near_stop:.4e} 0 0.5n\n"
                 f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
     return pump_tran_deck(header, netlist, vdd, cases, analysis)
 

@@ -111,28 +111,37 @@ if mismatch_run > 0.5
   quit
 end
 
-* locked case, second cycle; fine steps for the pulse width and the charge
-tran 10p 135n
+* locked case, first reference cycle; fine steps for the pulse width and the charge
+* the detector starts in reset from the operating point, and the first cycle reads the same
+* widths and charge as the second within 0.2 ps and 0.01 fc, so the run stops after one period
+tran 10p 68n
 let h = v(vdd)[0]/2
 let tref = 62.5e-9
 let wup = -1
 let wdn = -1
 let qnet = 1
-meas tran wup trig v(upz) val=h rise=2 targ v(upz) val=h fall=2 > /dev/null
-meas tran wdn trig v(dnz) val=h rise=2 targ v(dnz) val=h fall=2 > /dev/null
-meas tran qnet integ i(vcz) from=67.5n to=130n > /dev/null
-if wup > 0 and wdn > 0 and qnet < 1
+let upstart = h
+let dnstart = h
+meas tran upstart find v(upz) at=9n > /dev/null
+meas tran dnstart find v(dnz) at=9n > /dev/null
+meas tran wup trig v(upz) val=h rise=1 targ v(upz) val=h fall=1 > /dev/null
+meas tran wdn trig v(dnz) val=h rise=1 targ v(dnz) val=h fall=1 > /dev/null
+meas tran qnet integ i(vcz) from=5n to=67.5n > /dev/null
+if upstart < h and dnstart < h and wup > 0 and wdn > 0 and qnet < 1
   let wrst = (wup + wdn)/2*1e12
   let qfc = qnet*1e15
   echo "locked case: up pulse $&wup s, dn pulse $&wdn s"
   echo "pfd_reset_ps = $&wrst"
   echo "spur_charge_fc = $&qfc"
 else
-  echo "locked case not measured"
+  echo "locked case not measured: up $&upstart V and dn $&dnstart V before the first edge"
 end
 
 * near case, one reference cycle a phase step, and the long pulses
-tran 0.1n 1.52u
+* the pulse widths need the truncation error to set the step: a uniform 0.1 ns step read each
+* width up to 35 ps off and moved the threshold by 0.13 ns at tt (doc/notes/pump.md)
+option trtol=0.5
+tran 0.1n 1.52u 0 0.5n
 let h = v(vdd)[0]/2
 let tref = 62.5e-9
 let wnear = -1

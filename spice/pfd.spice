@@ -23,8 +23,8 @@ xd1 idle vss vss vdd vdd d1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xi1 d1 vss vss vdd vdd d1n sky130_fd_sc_hd__inv_1
 xd2 d1n vss vss vdd vdd d2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xi2 d2 vss vss vdd vdd d2n sky130_fd_sc_hd__inv_1
-* gate capacitance that centres the near delay in 1.5 to 3 ns
-xmnear vss d2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitance that centres the near delay in 1.5 to 3 ns (1.60 ns at ff, 2.86 at ss)
+xmnear vss d2n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 d2n vss vss vdd vdd d3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xi3 d3 vss vss vdd vdd d3n sky130_fd_sc_hd__inv_1
 xd4 d3n vss vss vdd vdd d4 sky130_fd_sc_hd__clkdlybuf4s25_1

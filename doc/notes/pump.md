@@ -43,7 +43,7 @@ With `preset` high, transmission gates connect both `vctrl` and the node between
 
 Two kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1, D tied high) are clocked by `clk_ref` and `fb_clk`. One a21boi_2 gate makes the reset, rstb = NOT(qup AND qdn) AND pump_en, so `pump_en` low holds both flops and the `near` logic in reset. Most of the reset pulse is the flops' own reset-to-Q delay. An NMOS gate capacitor (1 × 0.8 um) on rstb centres the pulse between the limits, since the pulse at ss is 1.9 times the pulse at ff and the limits allow only a factor of 2. Both outputs stay on for about 0.4 ns at zero phase error (tt), long enough for the pump to switch fully, so the detector has no dead zone.
 
-`near` is high when the last UP or DN pulse was shorter than about 2.2 ns (tt). The NOR of the two flop outputs goes through a chain of five kit delay buffers (three clkdlybuf4s50_1 and two clkdlybuf4s25_1), with an inverter after each so that rising and falling delays alternate and a 0.4 ns pulse is not swallowed. An NMOS gate capacitor (2 × 1 um) after the second inverter trims the chain. The rising edge of the delayed copy clocks a flop that samples whether the pulse is still on. A second flop, clocked on the falling edge of `clk_ref`, retimes the result, so `near` never changes close to the rising edge of `clk_ref`, where the logic samples it.
+`near` is high when the last UP or DN pulse was shorter than about 2.1 ns (tt). The NOR of the two flop outputs goes through a chain of five kit delay buffers (three clkdlybuf4s50_1 and two clkdlybuf4s25_1), with an inverter after each so that rising and falling delays alternate and a 0.4 ns pulse is not swallowed. An NMOS gate capacitor (4 × 1 um) after the second inverter trims the chain. The rising edge of the delayed copy clocks a flop that samples whether the pulse is still on. A second flop, clocked on the falling edge of `clk_ref`, retimes the result, so `near` never changes close to the rising edge of `clk_ref`, where the logic samples it.
 
 The detector's kit cells are simulated from their own layouts' extracted capacitance (signoff/pll.toml lists each kit cell as a leaf with its layout). The kit's netlists carry no junction areas, and without the layout capacitance the reset pulse and the near delay read 26 to 32 % short (pump bench at tt, old detector).
 
@@ -62,7 +62,7 @@ Pump bench, schematic, with the kit cells from their layouts' capacitance. The b
 | leak_na | current into `vctrl` with `pump_en` low |
 | pfd_reset_ps | mean of the UP and DN pulse widths at zero phase error, 10 ps steps |
 | spur_charge_fc | net charge into `vctrl` over one reference period in lock |
-| near_delay_ns | the UP pulse width at which `near` falls, from a feedback clock whose lag grows by 0.1 ns a cycle from 0.8 to 2.9 ns |
+| near_delay_ns | the UP pulse width at which `near` falls, from a feedback clock whose lag grows by 0.1 ns a cycle from 0.8 to 2.9 ns, steps set by the truncation error (trtol 0.5, at most 0.5 ns) |
 | dummy_offset_mv | largest difference of the dummy node and `vctrl` over the last 350 ns of a 450 ns UP pulse and a 450 ns DN pulse, at the three window voltages |
 
 | Figure | tt | ss | ff | Limit |
@@ -74,7 +74,7 @@ Pump bench, schematic, with the kit cells from their layouts' capacitance. The b
 | leak_na | 0.0003 | 0.0095 | 0.0003 | |
 | pfd_reset_ps | 417.4 | 589.4 | 302.5 | 300 to 600 |
 | spur_charge_fc | −1.00 | −0.83 | −1.11 | |
-| near_delay_ns | 2.14 | 2.86 | 1.62 | 1.5 to 3 |
+| near_delay_ns | 2.14 | 2.86 | 1.62 | 1.5 to 3 (0.1 ns steps, read long; 2.105, 2.857 and 1.600 with the trimmed chain and converged steps, failure log) |
 | dummy_offset_mv | 3.17 | 3.75 | 2.94 | at most 5 |
 
 The figures come from `signoff sim signoff/pll.toml pump --corner C --samples 0` (schematic). The run took 8.3, 9.5 and 9.9 minutes of CPU at tt, ss and ff with up to seven simulations sharing the machine, which reads up to three times high. The same tt run of the bench before this change took 3.2 minutes with the kit's bare cell netlists and 4.3 minutes with the cells' layout capacitance, so the extracted cells cost about a third more; the rest of the rise comes from the longer near case and the three long-pulse pumps. Icp·R follows 3/26 of vdd within 1 %, so it moves by −4.3 % at ss and +4.7 % at ff with the supply alone. The reset pulse sits 1.8 % under its upper limit at ss and 0.8 % over its lower limit at ff. The limits allow a factor of 2.0 between the corners and the kit cells give 1.95, so no trim leaves more margin at both ends.
@@ -86,6 +86,43 @@ Mismatch of Icp·R was checked with the DC part of the bench alone (the window s
 ## Pump current for the ring's gain
 
 The ring of the band plan has a gain of 2.0 to 3.1 per volt at its lock points (model bench, schematic), against the 1.2 to 1.8 that the 30 µA pump was sized for, and with 30 µA the model put the crossover at 1.10 to 1.50 MHz, over the 1.1 MHz row (doc/notes/model.md). The pump now steers two reference units and the reference divides VDD/2 over fourteen filter-resistor units, so Icp·R is vdd/14 (0.129 V at 1.8 V) and still a resistor ratio. The NMOS mirror keeps its 8 × 4 µm units and the dummy buffer's tail of six units is now three times Icp. The pump bench at tt (`signoff sim signoff/pll.toml pump --corner tt --samples 0`, commit 38ca511, schematic) gave icp_ua 18.65, mismatch_pct 1.56, icpr_v 0.1297 (+0.89 % against vdd/14), dummy_offset_mv 2.22 and spur_charge_fc −0.55; the detector's figures did not move. The table above is from the 30 µA pump. The pump reference's half-VDD divider moved from res_xhigh_po to res_high_po (about 10 µA), because the voltage terms of the res_xhigh_po model overflowed ("out of range for ^") in the operating-point search of the whole loop at ss (model bench, ss).
+
+## Run time and step checks
+
+The locked case reads the first reference cycle and stops after one period (68 ns). The detector starts in reset from the operating point, and a check that UP and DN are low before the first edge fails the figures otherwise. The near case and the held pulses keep their run (see the failure log for the near case's step). The runs below are at tt on commit 10883fc plus working tree (schematic, kit cells from their layouts' capacitance).
+
+| Transient | Accepted time points | Newton iterations | CPU |
+|---|---|---|---|
+| locked case before (second cycle, 135 ns at 10 ps) | 13 562 | 37 733 | 152 s |
+| locked case after (first cycle, 68 ns at 10 ps) | 6 832 | not recorded | not recorded |
+| near case and held pulses (1.52 us at 0.1 ns) | 16 117 (185 rejected) | 52 454 | 188 s |
+
+The whole tt run took 392 s of CPU before and 338 s after (`signoff sim`; 29 679 and 22 949 accepted time points), with up to seven other simulations on the machine, so these CPU figures can read up to three times high.
+
+| Locked case | pfd_reset_ps | spur_charge_fc | Time points |
+|---|---|---|---|
+| second cycle, 5 ps | 417.56 | −0.567 | 27 062 |
+| second cycle, 10 ps (before) | 417.45 | −0.548 | 13 562 |
+| second cycle, 20 ps | 417.06 | −0.605 | 5 039 |
+| second cycle, 40 ps | 410.55 | −0.756 | 3 439 |
+| second cycle, 50 ps cap, trtol=1 | 416.97 | −0.627 | 2 930 |
+| first cycle, 5 ps | 417.75 | −0.562 | |
+| first cycle, 10 ps (after) | 417.75 | −0.543 | 6 832 |
+
+With the first cycle the locked case read 589.63 ps and −0.420 fC at ss and 302.55 ps and −0.619 fC at ff, against 589.4 and 302.5 ps in the table above. The charge settles within 10 ns of the edge: at 5 ps the integral over the first 15 ns after the edge equals the one over the whole period to 6 digits, and the current between edges is 0.19 pA. The net charge is a small difference of two pulses of about 7.5 fC each, so it is the figure that needs the 10 ps step; 20 ps moved it by 10 %.
+
+For the held pulses the step does not matter: dummy_offset_mv read 2.22233 at every step from 0.025 to 0.5 ns. The near case does depend on it, as the table shows (tt, the near case alone, cycles 3 to 24 unless noted). The UP pulse grows by exactly 0.1 ns a cycle, so the spread of width minus 0.1 ns per cycle over the sweep shows the measuring error directly.
+
+| Near case run | near_delay_ns | Spread of the widths | Accepted (rejected) points | Iterations |
+|---|---|---|---|---|
+| 0.5 ns | 2.218 | ±54 ps | 4 945 (440) | |
+| 0.2 ns | 2.218 | ±54 ps | 8 914 (384) | |
+| 0.1 ns (the bench) | 2.136 | ±35 ps | 16 117 (185) | 52 454 |
+| 0.05 ns | 2.007 | ±2.5 ps | 31 045 (44) | 100 361 |
+| 0.025 ns, cycles 3 to 15 | 2.006 | ±0.1 ps | 36 374 (0) | 105 977 |
+| 0.05 ns, trtol=1 | 2.005 | ±3.5 ps | 33 133 (1 941) | 115 133 |
+| 0.5 ns cap, trtol=1 | 1.999 | ±5 ps | 8 881 (2 315) | 44 510 |
+| 0.5 ns cap, trtol=0.5 | 2.005 | ±1.7 ps | 11 050 (3 401) | 54 890 |
 
 ## Design failures
 
@@ -108,3 +145,5 @@ The ring of the band plan has a gain of 2.0 to 3.1 per volt at its lock points (
 **Near delay resolved to 0.2 ns.** The first near case stepped the feedback lag by 0.2 ns, which put the printed threshold up to 0.1 ns from the real one, too coarse for a delay that sits within 10 % of both limits. The bench now uses a feedback period 0.1 ns longer than the reference's.
 
 **Icp·R over ±5 % under mismatch.** With 8 × 2 um PMOS devices in the reference's output copy and 4 × 2 um NMOS mirror units, one of 8 mismatch samples at tt gave +5.4 % (DC copy of the pump bench, schematic). The current mirrors set the spread, not the resistors: Icp varied by 2.4 % (sigma) and Icp·R by 2.6 %. The mirror devices were given four times the area at the same W/L, which gave −1.4 % to +2.8 %.
+
+**Near delay read long with a 0.1 ns step.** The near case's uniform 0.1 ns step measures each UP pulse with an error of up to 35 ps and moves the near decision by one or two cycles: near_delay_ns read 2.136 at tt, against 2.006 with a 0.025 ns step (table above). A run with a 0.5 ns cap and trtol=0.5 read 2.005 at tt at about the bench's cost, but at ff it read 1.4999 against 1.505 from a 0.025 ns rerun of cycles 3 to 10 (both the 7th cycle near, the 8th far, widths 1.449 and 1.551 ns against 1.455 and 1.555 ns). At ss the same setting read 2.657. So the converged near delay is about 2.01 ns at tt and 1.50 to 1.51 ns at ff, against 2.14 and 1.62 ns from the bench, and the ff figure sits on the 1.5 ns limit, within the 0.1 ns resolution of the sweep. The near case now lets the truncation error set the step (trtol 0.5, at most 0.5 ns), and the gate capacitor that trims the chain went from 2 × 1 um to 4 × 1 um, which moved the near delay by about 0.1 ns at tt. The pump bench (`signoff sim signoff/pll.toml pump --corner C`, commit b32db13 plus working tree, schematic) then gave 2.105 ns at tt, 2.857 ns at ss and 1.600 ns at ff, margins of 0.14 and 0.10 ns to the limits, against equal margins of about 0.13 ns for an ideal trim. The model fit's near case uses the same step.

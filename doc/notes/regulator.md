@@ -48,7 +48,28 @@ The ring figures are those of the bench's own ring instance with its level shift
 
 The ss run of the earlier bench deck (absolute window, vctrl swept upward, loads sized at tt) with the present regulator gave a dropout of 0.275 V.
 
-Each corner of the bench takes about 1 to 2 min of CPU, measured while other simulations shared the machine, so the figure can read up to three times high.
+## Run time and step checks
+
+The dropout run walks the supply grid in strides of eight 10 mV steps from the full supply and then halves the stride that fell behind. Because vreg only falls further behind as the supply drops, this lands on the same step as a walk of every step. At tt it takes 7 transients instead of 25. The tracking run at the window bottom uses a 20 ps step, the middle and top 10 ps. Every run keeps its length and its averaging window (10 to 40 ns for tracking, 12 to 24 ns for dropout), and the 30 ns tracking window is unchanged.
+
+The runs below are at tt on commit 10883fc plus working tree, with the ring extracted and the other blocks on their schematics.
+
+| Deck | Accepted time points | CPU |
+|---|---|---|
+| before: three tracking runs at 10 ps, 25 dropout runs | 12 024 + 60 200 = 72 224 | 128 s (ngspice alone), 141 s (`signoff sim`) |
+| after: tracking at 20, 10 and 10 ps, 7 dropout runs | 10 024 + 16 856 = 26 880 | 50 s (`signoff sim`) |
+
+The CPU figures were taken while up to seven other simulations shared the machine, so they can read up to three times high. The time point counts do not depend on the load.
+
+| Figure | before | after | 5 ps rerun | 20 ps rerun |
+|---|---|---|---|---|
+| reg_bw_mhz | 106.235 | 106.235 | 106.208 | 106.350 |
+| reg_pm_deg | 73.439 | 73.439 | 73.439 | 73.436 |
+| dropout_v | 0.23886 | 0.23886 | 0.23893 | 0.23866 |
+| track_err_mv | 6.3573 | 6.3578 | 6.3571 | 6.3578 |
+| noise_nv_rthz | 10.815 | 10.815 | 10.815 | 10.815 |
+
+The reruns changed the step of every tracking run (bandwidth, margin, tracking) or of every dropout run (dropout) together. A 20 ps step moved the ring's current at the window middle by 0.1 % and the bandwidth with it, so only the window bottom runs at 20 ps. There the ring runs at 316 MHz at tt (158 steps a cycle) and its current and frequency moved by under 0.01 %. At 20 ps the dropout moved by 0.2 mV against 0.07 mV for 5 ps, and averaging over 8 to 16 ns in place of 12 to 24 ns moved vreg by up to 2 mV at the full supply, because vreg is still settling, so the dropout runs keep 10 ps and 24 ns.
 
 At the crossing corners (doc/notes/crossings.md) the regulator met every row with resistors and capacitors swapped, missed the tracking row at ff with 125 °C and 1.71 V (20.6 mV at the window bottom), and gave no figures at ss with -40 °C, where the bench's ring gave too few edges at the window bottom to size the load.
 
