@@ -667,14 +667,6 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the whole transistor run is the longest of the sign-off, which runs eight benches at once with
-    # more simulations than cores in its first minutes, so this bench asks the scheduler for its cores
-    # first; only root may raise a priority, and elsewhere the run keeps the one it was given
-    try:
-        os.nice(-5)
-    except PermissionError:
-        log("loop: runs at the priority it was given (raising it needs root)")
-
     # the model bench's fit at this corner, for N = 32 alone with the band set, chooses the band and
     # centres the calibration; the whole run needs only the ring's curves, so it starts while the pump
     # and regulator fits go on
