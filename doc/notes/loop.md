@@ -142,7 +142,7 @@ Sign-off time, commit 4ed12bc (every bench on fewer time points: bands samples a
 
 With the loop figures of that run (extracted ring): 160.5, 142.0 and 176.5 ps (ff ten-cycle run; 71.1 ps in the settling run), first comparisons of 5.01, 3.55 and 7.89 ns, switch steps of 0.081, 0.012 and 0.024 %, agreement of 6.5, 7.0 and 1.4 %, 3.75 mW at tt. The last-16-cycle errors were 130, 117 and 140 ps in the sign-off of commit ea927ca. The near chain's trim moved lock at tt from 1.94 to 1.875 us after pump_en, and with it the switch to the PLL. The largest step of the run is a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid for several reference cycles, so these figures can move by tens of picoseconds with the switch's timing; a second time step has not been run on this commit.
 
-A second clean clone, commit 1aff7c6, raised the loop bench's priority (nice −5 as root) besides keeping only the written vectors. Its whole run at tt started 6.7 minutes in, 2.8 minutes sooner, but took 31.4 CPU minutes (29.0 at ss, 22.5 at ff), and the spec check took 2539 s, 222 s longer, while every figure equalled the run above. The priority was taken out again.
+A second clean clone, commit 1aff7c6, raised the loop bench's priority (nice −5 as root) besides keeping only the written vectors. Its whole run at tt started 6.7 minutes in, 2.8 minutes sooner, but took 31.4 CPU minutes (29.0 at ss, 22.5 at ff), and the spec check took 2539 s, 222 s longer, while every figure equalled the run above (faults 400 s; `.ci/run` 50.9 minutes of wall time and 350 CPU minutes, exit 0). The priority was taken out again.
 
 Keeping only the written vectors (`.save`) changes no figure: the whole deck of that run at tt, rerun with and without it side by side, gave the same calibration points (1.00598 V at 464.171 MHz, 1.04585 V at 512.107 MHz) and advanced at the same rate, with 0.5 GB less memory at 1 us.
 
