@@ -55,7 +55,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup, hold, routing (flow) | not built | | | | |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 27.4 (tt) and 27.1 (ss) CPU minutes and the two-run form 19.8 (ff) in the sign-off of commit 4ed12bc, whose spec check took 2317 s and its three planted faults 533 s; `.ci/run` took 49.2 minutes of wall time and 335 CPU minutes on eight cores, over the 45-minute target, because the loop bench's whole run at tt (28.4 minutes of wall time from 9.5 minutes in) sets the end of the spec check. doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 27.4 (tt) and 27.1 (ss) CPU minutes and the two-run form 19.8 (ff) in the sign-off of commit 4ed12bc, whose spec check took 2317 s and its three planted faults 533 s; `.ci/run` took 49.2 minutes of wall time and 335 CPU minutes on eight cores, over the 45-minute target, because the loop bench's whole run at tt (28.4 minutes of wall time from 9.5 minutes in) sets the end of the spec check. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
 

@@ -141,7 +141,7 @@ model bench in the clean-clone sign-off of commit 4ed12bc (`.ci/run`): the real-
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 4ed12bc, with the extracted ring. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 4ed12bc, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
