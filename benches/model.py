@@ -242,7 +242,7 @@ class Fit:
         return values
 
 
-# ring, open loop inside pll_top
+# ring, open loop with the loads pll_top puts on it
 
 def ring_schedule(v_mid, plan):
     """(band steps, vctrl steps, measurement windows as (band, start, end), stop) for [(band, offsets)]."""
@@ -266,38 +266,58 @@ def ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop, name)
         steps = [(when, vdd * bits(code, 3)[bit]) for when, code in band_steps]
         lines.append(f"vband{bit} band_source{bit} 0 pwl({steps_pwl(steps)})")
         lines.append(f"xbuf_band{bit} band_source{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
-    for bit, level in enumerate(bits(15, 4)):
-        lines.append(f"vratio{bit} ratio_source{bit} 0 {vdd * level}")
-        lines.append(f"xbuf_ratio{bit} ratio_source{bit} 0 0 vdd vdd ratio{bit} sky130_fd_sc_hd__buf_2")
-    for control in ("boost", "preset", "pump_en", "sel_pll"):
-        lines.append(f"v{control} {control}_source 0 0")
-        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
-    for control in ("reg_en", "gate"):
-        lines.append(f"v{control} {control}_source 0 pwl(0 0 2e-9 0 2.05e-9 {vdd})")
-        lines.append(f"xbuf_{control} {control}_source 0 0 vdd vdd {control} sky130_fd_sc_hd__buf_2")
+    lines.append(f"vreg_en reg_en_source 0 pwl(0 0 2e-9 0 2.05e-9 {vdd})")
+    lines.append("xbuf_reg_en reg_en_source 0 0 vdd vdd reg_en sky130_fd_sc_hd__buf_2")
     controls = "\n".join(lines)
     first = vctrl_steps[0][1]
-    return f"""model fit: pll_top open loop, every band about mid-window
+    return f"""model fit: regulated ring with pll_top's loads, every band about mid-window
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/pll_top.spice
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd {SUPPLY_OHM}
 
 {controls}
-xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
-+ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
-cfabric clk_fabric 0 {FABRIC_LOAD}
 
-* control voltage forced onto both filter nodes, pump off
+* oscillator as wired in pll_top, with its wire loads
+xbias ixo iota vdd 0 bias
+* stands in for the crystal amplifier's diode
+xmixo ixo ixo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xregulator vctrl vreg reg_en iota vdd 0 regulator
+xring vreg band0 band1 band2 tap_a tap_b vdd 0 ring
+xlevel_shifter tap_a tap_b clk_vco vdd 0 level_shifter
+xdiv2 clk_vco cnt_clk vdd 0 div2
+cw_ixo ixo 0 30f
+cw_iota iota 0 25f
+cw_vctrl vctrl 0 20f
+cw_vreg vreg 0 15f
+cw_tap_a tap_a 0 5f
+cw_tap_b tap_b 0 5f
+cw_clk_vco clk_vco 0 25f
+cw_cnt_clk cnt_clk 0 10f
+
+* the cells of bypass_mux and prog_counter that the clocks drive, held in reset or
+* loaded as in those blocks; the rest of both blocks is left out
+xv1 clk_vco 0 0 0 0 vdd vdd qv1 sky130_fd_sc_hd__dfrtn_1
+xv2 clk_vco qv1 0 0 0 vdd vdd qv2 sky130_fd_sc_hd__dfrtn_1
+xcv1 clk_vco 0 0 vdd vdd cv_n sky130_fd_sc_hd__inv_1
+xcv2 cv_n 0 0 vdd vdd cv sky130_fd_sc_hd__inv_2
+cw_cv_n cv_n 0 1f
+* one nand input and its wire
+cw_cv cv 0 5f
+xck1 cnt_clk 0 0 vdd vdd ckn sky130_fd_sc_hd__clkinv_2
+cw_ckn ckn 0 1f
+xck2 ckn 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_4
+* eight flop clock pins of about 2 fF and the 6 fF wire
+cw_ck ck 0 22f
+
+* control voltage forced onto the regulator's input
 vforce force 0 pwl({steps_pwl(vctrl_steps)})
-rforce force xpll.vctrl {FORCE_OHM}
-rforce_zero force xpll.xloop_filter.zero {FORCE_OHM}
-.ic v(xpll.vctrl)={first:.4f} v(xpll.xloop_filter.zero)={first:.4f}
+rforce force vctrl {FORCE_OHM}
+.ic v(vctrl)={first:.4f}
 
 * 1 Gohm from every node to ground (under 2 nA a node), so that source stepping has a dc path at
-* zero supply through xo_core's gate filter, a node with no dc current
+* zero supply
 .option method=trap klu trtol={TRUNCATION_TOLERANCE} rshunt=1e9
 .control
 set num_threads=1
@@ -305,22 +325,22 @@ OP_START
 tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata {folder}/{name}.txt v(xpll.clk_vco) v(xpll.vctrl)
+wrdata {folder}/{name}.txt v(clk_vco) v(vctrl)
 .endc
 .end
 """
 
 
 def ring_points(header, netlist, folder, vdd, plan, name):
-    """{band: [(vctrl, f)]} from one open-loop run of pll_top through the plan."""
+    """{band: [(vctrl, f)]} from one open-loop run of the loaded ring through the plan."""
     v_mid = WINDOW[1] * vdd
     band_steps, vctrl_steps, windows, stop = ring_schedule(v_mid, plan)
     ngspice_op(ring_deck(header, netlist, folder, vdd, band_steps, vctrl_steps, stop + 2e-9, name), folder, name)
     data = edges.read_wrdata(folder / f"{name}.txt")
     points = {}
     for band, start, end in windows:
-        f = edges.frequency(data["time"], data["xpll.clk_vco"], vdd / 2, start, end)
-        v = edges.average(data["time"], data["xpll.vctrl"], start, end)
+        f = edges.frequency(data["time"], data["clk_vco"], vdd / 2, start, end)
+        v = edges.average(data["time"], data["vctrl"], start, end)
         points.setdefault(band, []).append((v, f))
     return points
 
@@ -892,15 +912,25 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     start = child_cpu()
 
-    # the noise runs need no fitted value, so they go beside the fit
+    # the noise runs start from the fit's ring curves at the top ratio and go on beside the pump and
+    # regulator fits
     n_top = max(RATIOS)
     noise = noise_module()
     with ThreadPoolExecutor(max_workers=1) as side:
-        noise_job = None
-        if noise is not None:
-            noise_job = side.submit(noise.simulate, header, netlist, folder / "noise", vdd, n_top * F_REF, F_REF)
-        result = fit(header, netlist, folder, vdd)
-        noise_runs = noise_job.result() if noise_job is not None else None
+        noise_jobs = []
+
+        def start_noise(v_mid, curves):
+            if noise is None:
+                return
+            target = n_top * F_REF
+            band = nearest_band([curve[0] for curve in curves], target)
+            vctrl = fitting.curve_voltage(curves[band], target, v_mid)
+            gain = float(fitting.curve_gain(curves[band], vctrl, v_mid))
+            noise_jobs.append(side.submit(noise.simulate, header, netlist, folder / "noise", vdd, target, F_REF,
+                                          lock=(band, vctrl, gain)))
+
+        result = fit(header, netlist, folder, vdd, on_ring=start_noise)
+        noise_runs = noise_jobs[0].result() if noise_jobs else None
     log(f"model: fit and noise runs took {child_cpu() - start:.0f} s of ngspice cpu")
 
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:

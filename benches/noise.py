@@ -54,7 +54,7 @@ RESET_EDGE_WINDOW = 2.05e-9
 RESET_MAX_STEP = 100e-12
 # the ring and regulator settle within about 35 ns of the start
 FIT_START = 30e-9
-STEPS_PER_CYCLE = 250
+STEPS_PER_CYCLE = 125
 BIAS_POINTS = 12
 
 # the top ratio, for a run with no fitted loop; the rest of the loop is measured at the corner
@@ -709,14 +709,20 @@ meas ac b_high find yim at={FILTER_HIGH:g}
     return 0.5 * (up + down), r_ohm, low - c2, c2
 
 
-def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False):
+def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, lock=None):
     """Every run of the budget at one corner, for a ring at target; the pump's current and the filter too
-    when loop_values."""
+    when loop_values. lock is the (band, vctrl, gain per volt) of target when the caller has measured the
+    ring already; otherwise the runs find it themselves."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         comparator_job = pool.submit(comparator_jitter, header, netlist, folder, vdd, f_ref)
-        band, vctrl, gain = lock_point(header, netlist, folder, vdd, target)
+        if lock is None:
+            band, vctrl, gain = lock_point(header, netlist, folder, vdd, target)
+        else:
+            band, vctrl, gain = lock
+            log(f"band {band}, {target * 1e-6:.0f} MHz at vctrl {vctrl:.4f} V, gain {gain:.3f} per volt"
+                " (from the caller's ring runs)")
         kick_job = pool.submit(kick_run, header, netlist, folder, vdd, band, vctrl, target)
         reset_job = pool.submit(reset_pulse, header, netlist, folder, vdd, vctrl, f_ref)
         pump_job = pool.submit(pump_noise, header, netlist, folder, vdd, vctrl)

@@ -42,7 +42,7 @@ Dividers and multiplexer. div2 toggles cnt_clk on each rising clk_vco edge. The 
 | Parameter | Default | Fitted by the model bench from |
 |---|---|---|
 | VDD_V | 1.8 | the corner |
-| F_MID_b, GAIN_b, CURV_b | model bench at tt, pll_top ring of this tree | pll_top open loop at 7/12·VDD, and ±80 mV for the bands that some N can lock in (the others take the shape of the nearest fitted band) |
+| F_MID_b, GAIN_b, CURV_b | model bench at tt, pll_top ring of this tree | the regulated ring with pll_top's loads, open loop at 7/12·VDD, and ±80 mV for the bands that some N can lock in (the others take the shape of the nearest fitted band) |
 | ICP_A, PUMP_MISMATCH, PUMP_LEAK_A | 30.1 µA, 0, 0 | DC sweep of the pump over the window, at the lock voltage |
 | PUMP_KICK_C | 0 | locked-case charge a cycle at the lock voltage |
 | PFD_RESET_S, NEAR_DELAY_S | 303 ps, 1.63 ns | locked case and near case of the detector |
@@ -56,11 +56,11 @@ The crystal's start-up does not enter lock_us, which counts from detune release.
 
 ## Model bench
 
-`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it. The noise budget's runs (`simulate` in benches/noise.py) need no fitted value, so they start beside the fit, and the budget is combined with the fitted loop once the controller runs are done.
+`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it. The noise budget's runs (`simulate` in benches/noise.py) start as soon as the ring's curves give the band and control voltage for 512 MHz, and go on beside the pump and regulator fits; the budget is combined with the fitted loop once the controller runs are done.
 
 | Deck | What it runs | Fitted |
 |---|---|---|
-| ring_mid | pll_top open loop, regulator on, pump off, both filter nodes forced through 10 Ω, every band at 7/12·VDD (15 ns windows after 25 ns for a band change, the loop bench's time step) | F_MID of every band |
+| ring_mid | bias, regulator, ring, level shifter and div2 wired and loaded as in pll_top (its wire capacitors, the two multiplexer flops, the multiplexer's clock inverter pair and the counter's clock inverters on clk_vco and cnt_clk), the regulator's input forced through 10 Ω, every band at 7/12·VDD (15 ns windows after 25 ns for a band change, the loop bench's time step) | F_MID of every band |
 | ring_lock | the same for the two bands nearest each N at 7/12·VDD ± 80 mV (10 ns after each voltage step), in two decks | GAIN and CURV of those bands, from a parabola in ln f through the three points |
 | pump_dc | one pump with UP held, one with DN held and one with both off, swept over the window, and the loop filter's impedance with 1 A of AC current | UP and DN currents, leakage, R, C1 and C2 |
 | pump_locked | detector and pump with the clocks in phase, at the lock voltage of the band nearest each N, three detectors on the clock buffers | reset pulse width, net charge a cycle |
@@ -109,6 +109,12 @@ Time points of each deck at tt before and after the changes above (`signoff sim 
 | noise: kicks, scan, tune, swing | 80766, 20050, 22556, 15073 | the same | |
 
 Before, the loop bench's fit ran every deck of the model bench's fit (36125 time points); now it runs 23162. The model bench's figures at tt did not move apart from spur_dbc, which moved with the locked-case charge by 0.11 dB or less (−53.21, −51.91 and −50.43 dBc before, −53.10, −51.80 and −50.35 dBc after; lock_us 8.5, bw_mhz 0.7983, 0.7973 and 0.7921, pm_deg 62.95, 62.95 and 62.94, jitter_ps 9.798 in both). Before, with one other run on the machine, the bench took 345 s of wall time and 675 s of ngspice CPU; after, with three to four other simulations running, 285 s and 621 s, and pump_locked took 40 s against 145 s. With tests/faults/pump_up_mirror.patch applied to a copy of the same tree, the bench at tt printed bw_mhz 1.166 to 1.175 (over 1.1) and spur_dbc −31.51 to −29.11, so the fault is still caught. In the loop bench the whole run started 131 s after the fit began (ring_mid 88 s, ring_lock 43 s, with about four other simulations running); in the model bench before, the same point (both ring_lock decks done) came 157 s after the fit began.
+
+### Ring decks without the rest of pll_top
+
+The ring decks first ran the whole of pll_top open loop, 888 transistors of which the detector, counter and multiplexer hold 693, at about 40 ms a time point under load (ring_mid 2984 points in 91 and 118 s). They now run the oscillator alone with the cells that load its clocks in pll_top (the multiplexer's two clk_vco flops held in reset, its inverter pair, the counter's two clock inverters and the clock pins' capacitance on ck), about 190 transistors. At tt the two decks gave the same frequencies to 0.02 % (band 5 at 0.97, 1.05 and 1.13 V: 421.30, 517.02 and 611.51 MHz against 421.30, 517.02 and 611.55 MHz with pll_top; bands 3 and 4 within 0.09 MHz), and every figure of the bench stayed (lock_us 8.563, bw_mhz 0.792 to 0.7979 against 0.7921 to 0.7983, pm_deg 62.94, spur_dbc −50.35, jitter_ps 9.786 against 9.798). ring_mid took 24 and 30 s of wall time against 91 and 118 s, and the whole bench 284 s of CPU against 507 s, both with other simulations sharing the machine (`signoff sim signoff/pll.toml model --corner tt`, commit e5626fd and its working tree, extracted ring, schematic elsewhere).
+
+The noise runs now take the band and control voltage for 512 MHz from these curves, where they ran a scan of every band and a tuning run of their own (20050 and 22556 time points); noise.py run alone still finds them itself.
 
 ## Step response and agreement
 

@@ -14,17 +14,17 @@ Every loop value that the caller passes is used as given. Run alone, the script 
 
 ## Impulse sensitivity of the ring
 
-One transient at the lock point (250 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
+One transient at the lock point (125 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
 
 | Steps a cycle | Time points | Gamma rms | Gamma dc | Fit residual |
 |---|---|---|---|---|
-| 125 | 55977 | 0.6868 | 0.1245 | 0.029 ps |
+| 125 (the bench) | 55977 | 0.6868 | 0.1245 | 0.029 ps |
 | 160 | 62405 | 0.6856 | 0.1209 | 0.061 ps |
 | 200 | 70462 | 0.6859 | 0.1228 | 0.025 ps |
-| 250 (the bench) | 80766 | 0.6863 | 0.1223 | 0.022 ps |
+| 250 | 80766 | 0.6863 | 0.1223 | 0.022 ps |
 | 500 | 141825 | 0.6854 | 0.1222 | 0.021 ps |
 
-From 250 to 500 steps Gamma dc moved by 0.0001, and every coarser step moved it by 0.0005 or more, so the run keeps 250 steps a cycle.
+From 250 to 500 steps Gamma dc moved by 0.0001, and every coarser step moved it by 0.0005 or more. The run first kept 250 steps a cycle on that account. The jitter row needs far less: jitter goes as the first power of Gamma, and at 125 steps a cycle Gamma rms lies 0.2 % and Gamma dc 1.9 % from the 500-step run, which moves the 9.8 ps estimate by under 0.2 ps against a 20 ps limit. The kick run therefore takes 125 steps a cycle (31 % fewer time points).
 
 The kicks are small enough to be linear. Halving them to 1.5 fC at tt (the kick run alone, on the tt run's header and netlist, schematic) moved Γ rms from 0.766 to 0.760 and Γ dc from 0.122 to 0.129.
 
