@@ -26,7 +26,7 @@ The 0.5 pF fabric root load on clk_fabric belongs to the testbench.
 
 benches/loop.py runs at each corner from the corner's header and leaf cells, with pll_top, the crystal model and pll_ctrl co-simulated through d_cosim (benches/ctrl_pll.spice). It first runs the model bench's fit (benches/model.py) in its own folder, for N = 32 alone and with one band (`ratios=(32,)`, `bands_per_ratio=1`): the mid-window scan of every band, the curve of the band nearest 512 MHz, the pump's locked case at its one lock voltage, the pump's dc and near runs, the filter and the regulator. The band and a first guess of the lock voltage come from the ring runs, so the whole run starts as soon as that band's curve is known, while the fit's pump and regulator runs go on beside it. The agreement at the end uses the whole fit. No figure is taken from another bench or another run.
 
-The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts 14 cycles, long enough for the band override to reach the ring and for the calibration below. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT is 16 instead of the product's 32, so locked and the switch to the PLL come 16 reference cycles (1 us) sooner and the run is that much shorter. The switch then finds the loop less settled, which the lock window after it must absorb.
+The controller is the product's pll_ctrl in a simulation build (build/loop/ctrl_pll.vvp, Makefile). Its crystal starts at full swing, so the release count is cut to one pulse and RELEASE to one cycle. REGULATOR lasts 11 cycles, long enough for the band override to reach the ring (4 cycles after reg_en) and for the calibration below, which ends 10.7 cycles after reg_en; pump_en then follows 80 ns after the calibration's end. With 14 cycles the pump started 267 ns after the calibration ended. At tt the shorter state moved pump_en from 1.286 to 1.098 us and the switch from 3.161 to 3.036 us, and the whole run took 70767 time points against 72685 (`signoff sim signoff/pll.toml loop --corner tt`, commit b4c4107 and its working tree, extracted ring, on a machine shared with about fifteen other simulations: 1731 s of ngspice CPU, which reads high). Its figures: phase_error_ps 137.7, step_ns 4.527, min_pulse_ns 0.931, switch_step_pct 0.0664, agree_pct 7.11, power_mw 3.75, lock_us 1.937. A wrapper writes ratio 15 and the band override after reset, so SEARCH is skipped. LOCK_COUNT is 16 instead of the product's 32, so locked and the switch to the PLL come 16 reference cycles (1 us) sooner and the run is that much shorter. The switch then finds the loop less settled, which the lock window after it must absorb.
 
 ### Whole run
 
