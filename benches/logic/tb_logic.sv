@@ -8,6 +8,9 @@ module tb_logic;
 
     // the crystal starts from 10 mV rather than its thermal 1 uV, to keep restarts short
     parameter real XO_START_V   = 0.01;
+    // step of the ring's phase integral; against 100 ps, 1 ns gives the same checks and moves lor_periods
+    // by under 0.002 periods at a third of the run time
+    parameter real PHASE_STEP_S = 1.0e-9;
 
     localparam real TREF       = 62.5;
     localparam real REG_PERIOD = 243.9;
@@ -73,7 +76,7 @@ module tb_logic;
         pll_model #(
             .F_MID_0(79.8e6), .F_MID_1(88.2e6), .F_MID_2(98.4e6), .F_MID_3(111.0e6),
             .F_MID_4(128.8e6), .F_MID_5(148.8e6), .F_MID_6(176.8e6), .F_MID_7(211.0e6)
-            , .XO_START_V(XO_START_V)
+            , .XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)
         ) plant (
             .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .band(band),
             .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on),
@@ -81,7 +84,7 @@ module tb_logic;
             .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
         );
     end else begin : plant_block
-        pll_model #(.XO_START_V(XO_START_V)) plant (
+        pll_model #(.XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)) plant (
             .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .band(band),
             .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on),
             .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),

@@ -213,3 +213,7 @@ The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The 
 | logic bench, write_hold | band 5 kept at M = 12 where the design values put band 4 nearer | the model's fitted ring runs band 4 at 354.7 MHz and band 5 at 414.6 MHz, 29 and 31 MHz from 384 MHz, within one count | the bench judges the search on the frequencies it measures in each trial |
 | tb_logic, first run | every case ran the first case's steps | Icarus 13 mis-compiles `case` on a string | an `if` chain |
 | logic bench after the model's fit values landed (write_hold, lost_pll, lost_hold) | fabric pulse of 1.377 ns against 1.407 ns 13 ns after HOLD | the pump holds DN for three cycles after the last reference edge, so the control sits Icp·R below C2; when HOLD stops the pump it returns within a few ring periods and the ring speeds up by about 40 %, faster than the check's reference, the shortest of the last four cnt_clk periods, could follow | the check judges each fabric pulse against the ring's own last two half periods, read from the plant's clk_vco; a model with the multiplexer's synchroniser removed still fails it (0.527 ns against 0.800 ns in start_m16, run by hand) |
+
+## Run time of the logic bench
+
+The plant's ring phase is integrated by Simpson's rule over each stretch between events, in steps of at most PHASE_STEP_S. The logic bench sets it to 1 ns (the model's default, used by the model and loop benches, is 100 ps). Every one of the 22 cases gave the same checks at both steps (vvp runs of the working tree of commit a6261f3, four at a time): 183 s of CPU in all against 405 s, with lor_periods moving by at most 0.002 periods (lost_regulator 2.184 against 2.186), the held control's droop by at most 0.013 mV, and one band-counter count in lost_close by one (117 against 118 of 128). With tests/faults/lor_sample_count.patch applied to a copy, the bench at 1 ns still fails (8 failures, lor_periods 5.685).
