@@ -11,7 +11,29 @@ vdd vdd 0 {vdd}
 
 * pll clock at 16 MHz times 33 + 9/64, so that four reference periods move
 * the phase by 9/16 of a pll cycle and 16 switches visit every sixteenth
-vvco vco_src 0 pulse(0 {vdd} 0 50p 50p {0.5/fvco-50p} {1/fvco})
+* The clock runs in windows of vco_cycles, each from the last whole cycle before
+* vco_from into its four reference periods, 8 to 10 ns ahead of the reference edge
+* that clears en_ref, to at least 6 ns after en_vco clears. Outside them the pll
+* side is held clear and nothing measured sees its edges, yet a free-running clock
+* there took three quarters of the run's time points. A window that starts on a
+* whole cycle puts every edge where a free-running clock's would be.
+.param vco_from = 211n vco_cycles = 28
+vvco1 vco_src vco_1 pulse(0 {vdd} {floor(vco_from*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco2 vco_1 vco_2 pulse(0 {vdd} {floor((vco_from+250n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco3 vco_2 vco_3 pulse(0 {vdd} {floor((vco_from+500n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco4 vco_3 vco_4 pulse(0 {vdd} {floor((vco_from+750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco5 vco_4 vco_5 pulse(0 {vdd} {floor((vco_from+1000n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco6 vco_5 vco_6 pulse(0 {vdd} {floor((vco_from+1250n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco7 vco_6 vco_7 pulse(0 {vdd} {floor((vco_from+1500n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco8 vco_7 vco_8 pulse(0 {vdd} {floor((vco_from+1750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco9 vco_8 vco_9 pulse(0 {vdd} {floor((vco_from+2000n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco10 vco_9 vco_10 pulse(0 {vdd} {floor((vco_from+2250n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco11 vco_10 vco_11 pulse(0 {vdd} {floor((vco_from+2500n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco12 vco_11 vco_12 pulse(0 {vdd} {floor((vco_from+2750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco13 vco_12 vco_13 pulse(0 {vdd} {floor((vco_from+3000n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco14 vco_13 vco_14 pulse(0 {vdd} {floor((vco_from+3250n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco15 vco_14 vco_15 pulse(0 {vdd} {floor((vco_from+3500n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco16 vco_15 0 pulse(0 {vdd} {floor((vco_from+3750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
 xvco1 vco_src 0 0 vdd vdd vco_n sky130_fd_sc_hd__inv_1
 xvco2 vco_n 0 0 vdd vdd clk_vco sky130_fd_sc_hd__inv_4
 cvco clk_vco 0 10f
@@ -50,14 +72,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-* steps set by the truncation error on the edges; a fixed 60 ps step read the shortest
-* pulse 15 ps short and the edges 14 ps slow. The skew needs trtol 2, the pulse only 3.
+* steps set by the truncation error, with chgtol lowered so that it also holds the
+* kit cells' small nodes; at the default, trtol 2 read the rise delay 5 ps long
+option chgtol=1e-15
 if mismatch_run > 0.5
-  option trtol=3
+  option trtol=5
 else
-  option trtol=2
+  option trtol=4
 end
-tran 20p 4015n 0 120p
+tran 20p 4015n 0 1n
 wrdata mux.txt v(clk_vco) v(clk_fabric) v(sel_pll) v(vdd)
 .endc
 .end

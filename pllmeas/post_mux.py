@@ -64,6 +64,20 @@ def path_delays(t, source, output, level, runs):
     return rise, fall
 
 
+def check_pll_clock(t, source, level, runs, before=4, after=2):
+    """Fail unless the PLL clock runs from before periods ahead of each burst to after periods past it."""
+    source_rises = edges.crossings(t, source, level, "rise", allow_empty=True)
+    if source_rises.size < 3:
+        raise ValueError("PLL clock has fewer than three rising edges")
+    period = np.median(np.diff(source_rises))
+    targets = list(runs)
+    targets += [run[0] - period * np.arange(1, before + 1) for run in runs]
+    targets += [run[-1] + period * np.arange(1, after + 1) for run in runs]
+    lags = latest_before(source_rises, np.concatenate(targets))
+    if not np.all(lags < period):
+        raise ValueError("PLL clock not running through every burst at the fabric root")
+
+
 def measure(data):
     for name in ("time", "clk_vco", "clk_fabric", "sel_pll", "vdd"):
         if name not in data:
@@ -81,6 +95,7 @@ def measure(data):
     runs = bursts(edges.crossings(t, fabric, half, "rise", allow_empty=True))
     if len(runs) != switches:
         raise ValueError(f"{len(runs)} bursts of the PLL clock at the fabric root for {switches} switches to the PLL")
+    check_pll_clock(t, data["clk_vco"], half, runs)
 
     high, low = edges.pulses(t, fabric, half)
     rise, fall = transition_times(t, fabric, 0.1 * supply, 0.9 * supply)

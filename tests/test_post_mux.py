@@ -23,11 +23,16 @@ def clock(t, rises, falls, rise_edge, fall_edge):
 
 
 def run(rise_delay=0.40e-9, fall_delay=0.43e-9, rise_edge=100e-12, fall_edge=140e-12,
-        short_high=None, short_in_last=False, bursts=BURSTS, ref_pulses=REF_PULSES):
+        short_high=None, short_in_last=False, bursts=BURSTS, ref_pulses=REF_PULSES, vco_windows=None):
     t = np.arange(0.0, 700e-9, STEP)
     vco_rises = np.arange(1e-9, 699e-9, VCO_PERIOD)
     vco_falls = vco_rises + VCO_PERIOD / 2
-    clk_vco = clock(t, vco_rises, vco_falls, 100e-12, 100e-12)
+    running = np.ones(vco_rises.size, dtype=bool)
+    if vco_windows is not None:
+        running[:] = False
+        for start, stop in vco_windows:
+            running |= (vco_rises > start) & (vco_falls < stop)
+    clk_vco = clock(t, vco_rises[running], vco_falls[running], 100e-12, 100e-12)
 
     rises = [rise for rise, _ in ref_pulses]
     falls = [fall for _, fall in ref_pulses]
@@ -82,6 +87,32 @@ def test_half_width_pulse_is_caught():
 def test_missing_burst_fails():
     with pytest.raises(ValueError, match="bursts"):
         post_mux.measure(run(bursts=BURSTS[:1]))
+
+
+def test_pll_clock_in_windows_about_the_bursts():
+    # the PLL clock stopped away from the switches leaves every figure as it is
+    windows = [(start - 10e-9, stop + 10e-9) for start, stop in BURSTS]
+    assert post_mux.measure(run(vco_windows=windows)) == post_mux.measure(run())
+
+
+@pytest.mark.parametrize("windows", [
+    [(100e-9, 150e-9), (400e-9, 430e-9)],
+    [(100e-9, 150e-9), (412e-9, 450e-9)],
+    [(100e-9, 150e-9), (406e-9, 450e-9)],
+    [(100e-9, 150e-9), (400e-9, 442e-9)],
+])
+def test_pll_clock_stopped_near_a_burst_fails(windows):
+    # the second window ends inside its burst, starts inside it, starts two periods
+    # ahead of it, or ends one period past it
+    with pytest.raises(ValueError, match="PLL clock not running"):
+        post_mux.measure(run(vco_windows=windows))
+
+
+def test_flat_pll_clock_fails():
+    data = run()
+    data["clk_vco"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="PLL clock has fewer"):
+        post_mux.measure(data)
 
 
 def test_missing_column_fails():

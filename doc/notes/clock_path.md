@@ -34,7 +34,7 @@ Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. T
 
 The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 40 cycles after 100 ns. Then, with the ring stopped (reg_en low), one div2 and prog_counter pair runs from a sine at 1.2 times that frequency, through kit inv_1 and inv_4 cells, once for each ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16) set on the ratio pins by sources, with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk. Each run lasts 16 + 5M + 4 counter clock periods, which covers a start from any count (up to 16 counts before the first reload) and five feedback periods. In each run the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints each period in cnt_clk periods, and top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
 
-The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
+The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, in 16 windows of 28 cycles, one about each pair of switches (Time steps), clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
 
 | Figure | Definition |
 |---|---|
@@ -61,21 +61,7 @@ A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_
 
 ## Time steps
 
-The runs below are at tt on commit 5ca5ab2 with the working tree, schematic bypass_mux, out_buffer and counter with the kit cells from their layouts' capacitance and the ring extracted. Each was run by hand from the deck that `signoff sim signoff/pll.toml BENCH --corner tt --samples 0` wrote, with only the step changed and `rusage all` added, and measured with the same scripts. The after rows are `signoff sim` runs of the present decks. Accepted and rejected time points are ngspice's counts, and the CPU times were taken with two to twelve other simulations sharing eight cores, so only the point counts compare exactly.
-
-Multiplexer testbench (mux), clk_vco from a pulse source:
-
-| Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns |
-|---|---|---|---|---|---|---|
-| 120 ps largest step | 91436 / 15832 | 187 s | 0.8707 | 106.9 | 0.24 | 121.875 |
-| 60 ps largest step (former deck) | 111831 accepted | 198 s | 0.8741 | 93.0 | 16.5 | 121.888 |
-| 30 ps largest step | 164254 / 1853 | 243 s | 0.8864 | 83.9 | 19.5 | 121.878 |
-| 15 ps largest step | 298662 / 648 | 376 s | 0.8895 | 79.5 | 15.6 | 121.876 |
-| trtol 1, 120 or 240 ps largest step | 151276 / 42697 | 275 s | 0.8900 | 78.0 | 13.3 | 121.877 |
-| trtol 2, 120 ps (present deck, corners) | 124876 / 33000 | 240 s | 0.8879 | 78.8 | 13.2 | 121.878 |
-| trtol 3, 120 ps (present deck, mismatch samples) | 112599 / 28554 | 212 s | 0.8892 | 79.3 | 9.6 | 121.875 |
-
-The PLL clock's edges got only two or three points each at a fixed step, and most points went to the pulse source's breakpoints. The shortest pulse is the steady low phase of the PLL clock at the fabric root, and the smallest of about 500 noisy readings of it fell 15 ps short at 60 ps. Reading the 15 ps run at every fourth point moved edge_ps from 79.5 to 104.5 ps but min_pulse_ns by only 5 ps, so the interpolation between points sets edge_ps and the integration sets the rest. With the truncation error setting the step (trtol 1 to 3, the largest step of 120 ps never reached with trtol 1), min_pulse_ns and edge_ps agree with the 15 ps run within 2 ps. skew_ps needs trtol 2. A mismatch sample is judged on min_pulse_ns alone, so it runs at trtol 3, which takes about as many points as the former 60 ps deck. The corners run at trtol 2, with about 12 % more points than that. period_max_ns does not depend on the step.
+The counter runs below are at tt on commit 5ca5ab2 with the working tree, schematic counter with the kit cells from their layouts' capacitance and the ring extracted. Each was run by hand from the deck that `signoff sim signoff/pll.toml counter --corner tt --samples 0` wrote, with only the step changed and `rusage all` added, and measured with the same script. The CPU times were taken with two to twelve other simulations sharing eight cores, so only the point counts compare exactly.
 
 Counter testbench (counter), with the test clock fixed at 1250.22 MHz so that only the step changed:
 
@@ -89,12 +75,93 @@ Slack is the time from the last change of a next-state net (n0 to n3) to the nex
 
 The run lengths are set by the counter's start. At M = 16 the first fb_clk rising edge came 15.5 counter clock periods after the start and the sixth 7.2 ns before the end of the 160 ns run, so the allowance of 16 counts before the first reload is used in full, and no run was shortened.
 
+### Multiplexer testbench
+
+The multiplexer runs are on commit e5626fd with the working tree, schematic bypass_mux and out_buffer with the kit cells from their layouts' capacitance. Each study run is a `signoff sim signoff/pll.toml mux` run folder's deck and cells, run by hand in that folder's ngspice setup with only the step control changed and `rusage all` added, and measured with pllmeas/post_mux.py. The sign-off's own .spiceinit (ngbehavior=hsa among others) must be in place: without it the same deck reads skew_ps about 1 ps higher and edge_ps 1.6 ps shorter, which is why the former deck's hand run read 0.8879, 78.8 and 13.2 where its `signoff sim` run read 0.8892, 80.3 and 12.3. The CPU times were taken with three to fifteen other simulations sharing the eight cores.
+
+Each figure must be read to a small part of its margin at tt:
+
+| Figure | tt | Limit | Accuracy needed |
+|---|---|---|---|
+| min_pulse_ns | 0.890 ns | at least 0.80 ns | 5 ps on the shortest pulse, and about 5 ps on every pulse of the PLL clock at the fabric root |
+| edge_ps | 79 ps | at most 150 ps | 5 ps |
+| skew_ps | 14.4 ps | at most 30 ps | 2 ps |
+| period_max_ns | 121.9 ns | at most 160 ns | 1 ns |
+
+The shortest pulse is the steady low phase of the PLL clock, read about 280 times, so every single pulse is held to about 5 ps as well: a switch that cut a pulse would show as one pulse among them. A mismatch sample is judged on min_pulse_ns alone. Each setting is compared with a reference at trtol 1 and a 10 ps largest step, and the largest pulse error is the largest difference of any PLL clock pulse at the fabric root from that run's.
+
+With a free-running clk_vco, 76 % of the 124880 points fell outside the PLL bursts at the fabric root. Out of every 250 ns the fabric carries the PLL clock for only about 33 ns, from the reference falling edge that clears en_ref (218.8 ns) to en_vco clearing (near 255 ns). The rest of the time the PLL side is held clear, yet its clock still toggled the driver, the delay pair and the synchroniser clocks at 27 points a ns (51 a PLL cycle). The deck now runs clk_vco in 16 windows of 28 cycles, one about each pair of switches (the window described in the deck), from 16 pulse sources in series, each limited to 28 pulses and started on a whole cycle of the free-running clock. At trtol 1 and a 20 ps largest step, the free-running clock and windows of 32 cycles from 205 ns read the same four figures within 0.01 ps and every PLL pulse at the fabric root within 0.02 ps (both without the sign-off's .spiceinit). clk_vco's own pulses are the same from a window's first cycle on, within 0.01 ps. pllmeas/post_mux.py fails unless clk_vco runs from four periods before each burst at the fabric root to two periods after it.
+
+The remaining error came from the charge tolerance. ngspice holds each device charge to reltol times the larger of the charge and chgtol (1e-14 C by default). The kit cells' internal nodes hold less charge than that, so their edges took 20 to 40 ps steps while the fabric root took 5 ps, and the PLL rising path read 4.6 ps long (skew_ps 2.1 ps low at trtol 2). The earlier choice of trtol 2 for the skew rested on a trtol 1 run at 120 ps, which has the same fault (13.4 ps against 15.5 ps at 10 ps, without the .spiceinit). With chgtol 1e-16, trtol 2 matched the reference within 0.7 ps on every pulse. chgtol 1e-15 with a looser trtol costs fewer points, and a 1 ns largest step leaves the steps between the windows to the reference edges.
+
+With the sign-off's .spiceinit, at tt:
+
+| Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns | Largest pulse error |
+|---|---|---|---|---|---|---|---|
+| free-running clock, trtol 2, 120 ps (former deck) | 124880 / 33109 | 239 s | 0.88916 | 80.29 | 12.29 | 121.878 | 7.6 ps |
+| windows, trtol 1, 10 ps (reference) | 412020 / 3850 | 438 s | 0.89046 | 79.14 | 14.41 | 121.877 | |
+| windows, trtol 2, 120 ps, chgtol 1e-16 | 139628 / 45167 | 249 s | 0.89044 | 79.35 | 14.55 | 121.876 | 0.7 ps |
+| windows, trtol 3, 1 ns, chgtol 1e-15 | 61103 accepted | 131 s | 0.89048 | 79.99 | 13.39 | 121.876 | 4.3 ps |
+| windows, trtol 4, 1 ns, chgtol 1e-15 (present deck, corners) | 53445 / 18096 | 97 s | 0.88994 | 80.59 | 13.86 | 121.876 | 4.9 ps |
+| windows, trtol 5, 1 ns, chgtol 1e-15 (present deck, mismatch samples) | 48592 / 15502 | 104 s | 0.88840 | 81.49 | 14.87 | 121.877 | 5.2 ps |
+
+The former deck and the present one at trtol 4 ran side by side (239 s and 97 s). Without the sign-off's .spiceinit, against trtol 0.5 at 10 ps (windows of 32 cycles from 205 ns, 417596 / 8870 points, 419 s, 0.88934 ns, 77.53 ps, 15.50 ps, 121.877 ns):
+
+| Clock | Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns | Largest pulse error |
+|---|---|---|---|---|---|---|---|---|
+| free-running | trtol 2, 120 ps (former deck) | 124876 / 33000 | 237 s | 0.88794 | 78.83 | 13.19 | 121.878 | 8.1 ps |
+| free-running | trtol 1, 20 ps | 244452 / 21938 | 378 s | 0.88872 | 77.99 | 16.16 | 121.877 | 1.8 ps |
+| 32 cycles | trtol 1, 10 ps | 413051 / 4994 | 402 s | 0.88932 | 77.70 | 15.55 | 121.877 | 0.2 ps |
+| 32 cycles | trtol 1, 20 ps | 220613 / 12257 | 265 s | 0.88872 | 77.99 | 16.16 | 121.877 | 1.8 ps |
+| 32 cycles | trtol 1, 120 ps | 80507 / 18843 | 136 s | 0.88997 | 77.97 | 13.43 | 121.876 | 7.3 ps |
+| 32 cycles | trtol 2, 120 ps | 68459 / 13656 | 129 s | 0.88821 | 78.81 | 12.84 | 121.873 | 8.1 ps |
+| 32 cycles | trtol 2, 120 ps, chgtol 1e-16 | 146216 / 47152 | 217 s | 0.88926 | 77.80 | 15.69 | 121.876 | 0.6 ps |
+| 32 cycles | trtol 2, 500 ps, chgtol 1e-15 | 78808 / 27321 | 135 s | 0.88949 | 78.14 | 15.41 | 121.877 | 2.5 ps |
+| 32 cycles | trtol 4, 500 ps, chgtol 1e-16 | 93469 / 32449 | 151 s | 0.88923 | 77.96 | 15.63 | 121.877 | 1.1 ps |
+| 28 cycles | trtol 3, 1 ns, chgtol 1e-15 | 60983 / 21219 | 105 s | 0.88950 | 78.58 | 14.89 | 121.876 | 5.1 ps |
+| 28 cycles | trtol 4, 500 ps, chgtol 1e-15 | 56561 / 17936 | 93 s | 0.88838 | 78.83 | 14.58 | 121.877 | 5.0 ps |
+| 28 cycles | trtol 4, 1 ns, chgtol 1e-15 | 53632 / 17917 | 92 s | 0.88838 | 78.96 | 14.55 | 121.877 | 5.0 ps |
+| 28 cycles | trtol 5, 1 ns, chgtol 1e-15 | 48864 / 15972 | 88 s | 0.88739 | 79.91 | 14.91 | 121.877 | 4.5 ps |
+| 28 cycles | trtol 6, 1 ns, chgtol 1e-15 | 45592 / 14669 | 79 s | 0.88583 | 79.64 | 14.62 | 121.874 | 5.3 ps |
+| 28 cycles | trtol 8, 500 ps, chgtol 1e-15 | 43261 / 11772 | 70 s | 0.88159 | 82.55 | 15.44 | 121.875 | 8.6 ps |
+| 28 cycles | trtol 3, 1 ns | 38135 / 11409 | 74 s | 0.89085 | 79.45 | 10.52 | 121.878 | 9.3 ps |
+| 28 cycles | trtol 4, 1 ns | 34358 / 9631 | 64 s | 0.88288 | 80.11 | 16.71 | 121.876 | 15.2 ps |
+
+The corners run at trtol 4, whose figures lie within 0.6 ps (min_pulse_ns), 1.5 ps (edge_ps) and 0.6 ps (skew_ps) of the reference, and every pulse within 4.9 ps. trtol 3 takes 14 % more points and is not reliably closer on single pulses (4.3 and 5.1 ps in the two setups, against 4.9 and 5.0 ps). A mismatch sample runs at trtol 5, which reads min_pulse_ns 2 ps short. trtol 6 read it 3.5 ps short with single pulses 5.3 ps out, and trtol 8 7.8 ps short. At the default chgtol, trtol 3 and 4 read single pulses 9 and 15 ps out. period_max_ns does not depend on the step.
+
+Two mismatch samples at tt (`signoff sim signoff/pll.toml mux --corner tt --samples 2`), each against its own deck at trtol 2, 120 ps and chgtol 1e-16:
+
+| Sample | Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns | Largest pulse error |
+|---|---|---|---|---|---|---|---|---|
+| 1 | free-running clock, trtol 3, 120 ps (former deck) | 112108 / 26632 | 211 s | 0.88485 | 81.05 | 10.55 | 121.878 | 13.3 ps |
+| 1 | trtol 2, 120 ps, chgtol 1e-16 (reference) | 140690 / 46596 | 221 s | 0.88491 | 79.44 | 14.78 | 121.878 | |
+| 1 | trtol 5, 1 ns, chgtol 1e-15 (present deck) | 48874 / 15432 | 93 s | 0.88382 | 81.44 | 14.36 | 121.878 | 5.2 ps |
+| 2 | free-running clock, trtol 3, 120 ps (former deck) | 112606 accepted | | 0.88453 | 80.84 | 15.99 | 121.884 | 10.1 ps |
+| 2 | trtol 2, 120 ps, chgtol 1e-16 (reference) | 140735 / 46766 | 226 s | 0.88497 | 79.22 | 20.13 | 121.879 | |
+| 2 | trtol 5, 1 ns, chgtol 1e-15 (present deck) | 48596 accepted | | 0.88329 | 81.23 | 19.48 | 121.879 | 5.5 ps |
+
+The former deck's sample 1 was rerun by hand and matched the figures of the full sign-off of commit e5626fd, from which sample 2's former row is taken. At tt the reference setting (trtol 2, 120 ps, chgtol 1e-16) lay within 0.2 ps of trtol 1 at 10 ps on every figure and within 0.7 ps on every pulse. In the samples the present deck reads min_pulse_ns 1.1 and 1.7 ps short, and single pulses within 5.5 ps.
+
+The corners with the present deck (`signoff sim signoff/pll.toml mux --corner ss` and `--corner ff`, `--samples 0`):
+
+| Corner | Step control | Accepted / rejected points | CPU | min_pulse_ns | edge_ps | skew_ps | period_max_ns | Largest pulse error |
+|---|---|---|---|---|---|---|---|---|
+| ss | free-running clock, trtol 2, 120 ps (former deck) | 116699 accepted | | 0.90005 | 96.32 | 3.04 | 121.767 | 7.2 ps |
+| ss | trtol 2, 120 ps, chgtol 1e-16 (reference) | 129876 / 42290 | 208 s | 0.89852 | 95.07 | 6.21 | 121.769 | |
+| ss | trtol 4, 1 ns, chgtol 1e-15 (present deck) | 49391 accepted | 112 s | 0.89753 | 97.30 | 6.46 | 121.768 | 4.6 ps |
+| ff | free-running clock, trtol 2, 120 ps (former deck) | 128757 accepted | | 0.88659 | 66.00 | 14.22 | 121.988 | 7.1 ps |
+| ff | trtol 2, 120 ps, chgtol 1e-16 (reference) | 145455 / 50475 | 234 s | 0.88615 | 65.14 | 18.51 | 121.991 | |
+| ff | trtol 4, 1 ns, chgtol 1e-15 (present deck) | 55219 accepted | 113 s | 0.88573 | 66.30 | 17.92 | 121.989 | 5.1 ps |
+
+The former rows at ss and ff are from the full sign-off of commit e5626fd. The former deck read skew_ps 3.2 and 4.3 ps low there, where the present deck lies within 0.6 ps of the reference. Its other figures lie within 1.0 ps (min_pulse_ns) and 2.2 ps (edge_ps).
+
+### Before and after
+
 | Bench at tt | Points before / after | CPU before / after | Figures before | Figures after |
 |---|---|---|---|---|
 | counter | 39042 / 23638 | 186 s (load 3) / 162 s (load 12) | top_ring_mhz 1041.8, div2_test_mhz 1250.2, counter_errors 0, counter_fmax_ok 1 | the same |
-| mux | 111831 / 124880 accepted | 198 s (load 3) / 248 s (load 7) | min_pulse_ns 0.874, edge_ps 93.0, skew_ps 16.5, period_max_ns 121.9 | min_pulse_ns 0.889, edge_ps 80.3, skew_ps 12.3, period_max_ns 121.9 |
-
-The deck sets trtol in its control block, and its `signoff sim` run at tt read 0.8892, 80.3 and 12.3 where the hand run with `.option trtol=2` read 0.8879, 78.8 and 13.2, within the spread of the trtol 1 and 15 ps runs. The trtol 3 branch has been run by hand at the nominal corner only; no mismatch sample has been run with the present deck.
+| mux | 124880 / 53445 accepted | 239 s / 97 s (side by side, load 5) | min_pulse_ns 0.8892, edge_ps 80.3, skew_ps 12.3, period_max_ns 121.88 | min_pulse_ns 0.8899, edge_ps 80.6, skew_ps 13.9, period_max_ns 121.88 |
+| mux, mismatch sample 1 | 112108 / 48874 accepted | 211 s / 93 s (load 5) | min_pulse_ns 0.8848 | min_pulse_ns 0.8838 |
 
 ## Failure log
 
@@ -108,7 +175,7 @@ The deck sets trtol in its control block, and its `signoff sim` run at tt read 0
 
 **Comparison in the counter deck.** In the ngspice control language `<` redirects input, so a first counter deck printed an empty counter_fmax_ok and its error test could not be trusted (counter, tt, schematic). The deck now compares with `lt` and `gt`.
 
-**Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. Splitting it into shorter runs, or preset synchroniser states, is still open. The deck now uses KLU, which gave the same figures at tt (min_pulse_ns 0.874, edge_ps 93.0, skew_ps 16.5) in 3.1 minutes of CPU against 3.4 with the default solver, the two runs side by side on a shared machine (`signoff sim signoff/pll.toml mux --corner tt --samples 0`, schematic).
+**Multiplexer testbench too slow for mismatch runs.** One run of the multiplexer testbench (4 us of a 530 MHz clock, 16 switches each way, 60 ps largest step) takes 5 to 7 minutes of CPU on a loaded machine. With eight mismatch samples at ss running side by side, seven samples and the nominal run passed the 15-minute limit and gave no value (mux, ss, 8 samples, schematic). The run time is set by the four reference periods each pair of switches needs, so the schedule cannot shrink much. The PLL clock now runs only in a window about each pair of switches, and the step is set by a tighter charge tolerance and trtol 4 (5 in samples), which took a run from 124880 to 53445 time points (Time steps). The deck now uses KLU, which gave the same figures at tt (min_pulse_ns 0.874, edge_ps 93.0, skew_ps 16.5) in 3.1 minutes of CPU against 3.4 with the default solver, the two runs side by side on a shared machine (`signoff sim signoff/pll.toml mux --corner tt --samples 0`, schematic).
 
 **Ring frequency step at the switch to the PLL.** In the closed loop the control voltage fell by 2.7, 4.9 and 2.3 mV at tt, ss and ff when sel_pll moved the fabric root from clk_ref to clk_vco, a ring step of 0.39, 0.54 and 0.36 % against a target of 0.12 %. An open-loop copy of the loop deck was run to find the path: the leaf blocks wired as in pll_top without the crystal amplifier and comparator, vctrl held at the lock voltage through 100 ohm, clk_ref from a 16 MHz pulse source through a kit buf_2, the controls through kit buf_2 cells, band 6 at tt, 7 at ss and 5 at ff, ratio 15, 0.5 pF on clk_fabric, vdd through 0.1 ohm, trap and a maximum step of 1/20 of the 512 MHz period as in benches/loop.py (schematic). The step is the change of the average clk_vco frequency between a window of about 300 ns before sel_pll rises and one of 250 to 400 ns after the switch has finished. Over 50 ns windows the frequency scatters by about 0.06 %, so a step below 0.03 % is not resolved.
 
@@ -133,4 +200,4 @@ No circuit path accounts for this. The step stayed with an ideal supply and with
 
 With the fabric buffer stopped the step at 1/80 was -0.002 % (tt). No block was changed. The loop testbench needs a maximum step near 1/80 of the VCO period, or a step fine enough that the fabric edges no longer set it, before its phase error after the switch can be trusted. In the open-loop deck 1/80 took about 1.8 times the CPU time of 1/20. The closed loop has not been run with a finer step, 1/40 has not been tried, and the isolation variants were run at tt only. The mux and bands testbenches were not re-run, since neither bypass_mux, out_buffer nor level_shifter changed. An open-loop deck for the same check at a maximum step of 1/50 of the VCO period, with the kit cells from their layouts, was written outside the project but has not been run, so the step with the extracted multiplexer cells is not measured.
 
-**Multiplexer step too coarse.** At a fixed 60 ps largest step the multiplexer testbench read min_pulse_ns 0.874, edge_ps 93.0 and skew_ps 16.5 at tt, against 0.890, 79.5 and 15.6 at 15 ps (mux, tt, schematic). Both errors lay on the safe side of their limits, but neither figure was resolved. The deck now lets the truncation error set the step (trtol 2 at the corners, 3 in mismatch samples, largest step 120 ps), which gave 0.888, 78.8 and 13.2 at trtol 2 (see Time steps).
+**Multiplexer step too coarse.** At a fixed 60 ps largest step the multiplexer testbench read min_pulse_ns 0.874, edge_ps 93.0 and skew_ps 16.5 at tt, against 0.890, 79.5 and 15.6 at 15 ps (mux, tt, schematic). Both errors lay on the safe side of their limits, but neither figure was resolved. The deck now lets the truncation error set the step (trtol 2 at the corners, 3 in mismatch samples, largest step 120 ps), which gave 0.888, 78.8 and 13.2 at trtol 2. That trtol 2 reference itself read the skew about 2 ps low, because ngspice's default charge tolerance let the kit cells' small internal nodes take 20 to 40 ps steps; the deck now sets chgtol 1e-15 with trtol 4 (see Time steps).
