@@ -62,7 +62,7 @@ Pump bench, schematic, with the kit cells from their layouts' capacitance. The b
 | leak_na | current into `vctrl` with `pump_en` low |
 | pfd_reset_ps | mean of the UP and DN pulse widths at zero phase error, 10 ps steps |
 | spur_charge_fc | net charge into `vctrl` over one reference period in lock |
-| near_delay_ns | the UP pulse width at which `near` falls, from a feedback clock whose lag grows by 0.1 ns a cycle from 0.8 to 2.9 ns, steps set by the truncation error (trtol 0.5, at most 0.5 ns) |
+| near_delay_ns | the UP pulse width at which `near` falls, on a lag grid of 0.1 ns from 0.8 to 2.9 ns: a first run of 8 cycles 0.3 ns apart, then a second of the two lags between the last near and the first far pulse, steps set by the truncation error (trtol 0.5, at most 5 ns); no figure if the threshold lies outside the sweep |
 | dummy_offset_mv | largest difference of the dummy node and `vctrl` over the last 350 ns of a 450 ns UP pulse and a 450 ns DN pulse, at the three window voltages |
 
 | Figure | tt | ss | ff | Limit |
@@ -81,7 +81,7 @@ The figures come from `signoff sim signoff/pll.toml pump --corner C --samples 0`
 
 With UP held on for 450 ns the dummy node sits 2 to 3.5 mV under `vctrl`, and with DN held 2.5 to 3.8 mV over it, at every corner. The step at the start of a held pulse is not in the figure: at the start of a DN pulse the dummy node swings by up to ±0.16 V at ss and ±0.27 V at ff and settles within 40 ns (trial runs of the pump alone with the same buffer, schematic).
 
-Mismatch of Icp·R was checked with the DC part of the bench alone (the window sweeps and the filter resistor, a copy outside the project) at tt with 8 fixed-seed samples, `signoff sim ... --samples 8 -j 1`. With 8 × 2 um PMOS devices (m = 2) in the reference's output copy and 4 × 2 um NMOS mirror units in the pump it gave icpr_error_pct of −2.2 % to +5.4 % (sigma 2.6 %), one sample over the ±5 % row. With the same W/L on four times the area (8 × 4 um PMOS with m = 4, 8 × 4 um NMOS units) it gave −1.4 % to +2.8 % (sigma 1.7 %) and a UP/DN mismatch of 0.7 % to 2.8 %. The pump bench itself has not been run with samples, so the row pump_icpr_mismatch stands on that copy until the sign-off runs it. The nominal DC figures with the larger devices are 30.06, 23.92 and 37.76 uA, mismatch 1.38, 2.05 and 1.02 %, and icpr_error_pct +0.70, +0.92 and +0.69 % at tt, ss and ff (the same copy), and the held-pulse dummy offset stays at 3.1, 3.9 and 2.9 mV (trial run of the pump alone). The table above predates the larger devices.
+Mismatch of Icp·R was checked with the DC part of the bench alone (the window sweeps and the filter resistor, a copy outside the project) at tt with 8 fixed-seed samples, `signoff sim ... --samples 8 -j 1`. With 8 × 2 um PMOS devices (m = 2) in the reference's output copy and 4 × 2 um NMOS mirror units in the pump it gave icpr_error_pct of −2.2 % to +5.4 % (sigma 2.6 %), one sample over the ±5 % row. With the same W/L on four times the area (8 × 4 um PMOS with m = 4, 8 × 4 um NMOS units) it gave −1.4 % to +2.8 % (sigma 1.7 %) and a UP/DN mismatch of 0.7 % to 2.8 %. The sign-off now runs the pump bench itself with 8 samples (icpr_error_pct −1.07 to +3.28 % in the sign-off of commit e5626fd). The nominal DC figures with the larger devices are 30.06, 23.92 and 37.76 uA, mismatch 1.38, 2.05 and 1.02 %, and icpr_error_pct +0.70, +0.92 and +0.69 % at tt, ss and ff (the same copy), and the held-pulse dummy offset stays at 3.1, 3.9 and 2.9 mV (trial run of the pump alone). The table above predates the larger devices.
 
 ## Pump current for the ring's gain
 
@@ -89,35 +89,101 @@ The ring of the band plan has a gain of 2.0 to 3.1 per volt at its lock points (
 
 ## Run time and step checks
 
-The locked case reads the first reference cycle and stops after one period (68 ns). The detector starts in reset from the operating point, and a check that UP and DN are low before the first edge fails the figures otherwise. The near case and the held pulses keep their run (see the failure log for the near case's step). The runs below are at tt on commit 10883fc plus working tree (schematic, kit cells from their layouts' capacitance).
+The bench runs one dc sweep and four transients, each on what its figures need. The runs below are on commit e5626fd plus working tree (schematic, kit cells from their layouts' capacitance).
 
-| Transient | Accepted time points | Newton iterations | CPU |
+The dc sweep holds up on and then dn on in one nested sweep (up is the complement of dn) over the three window voltages. Every sweep point of a charge pump needs gmin stepping, and one nested sweep takes 1 968 Newton iterations where two sweeps took 2 982. pump_en is low in the sweep, so the locked case's pump gives the leakage with its detector holding UP and DN low. This replaces a third detector and pump that the bench kept for the leakage alone, and leak_na reads the same to five digits at every corner.
+
+The locked case starts its clocks 1 ns after the operating point and runs at 10 ps to 16 ns, 15 ns past the edge. The pulse widths read the same as with the edge at 10 ns and a 68 ns run, and 5 ps reads pfd_reset_ps 0.02 ps and spur_charge_fc 0.0004 fC away from 10 ps. The old run's charge (−0.543 fC) was itself 0.019 fC off its own 5 ps rerun (−0.562 fC, table below), which is the 0.018 fC that the figure moved.
+
+The held pulses run alone with the clocks stopped, in gear with the truncation error setting the step up to 10 ns. Trap at steps of a few ns rings from point to point on the dummy node by up to 15 uV inside the windows, which the largest offset picks up. Gear reads the fine-step figure at every step tried.
+
+| Held pulses, tt | Accepted points | dummy_offset_mv |
+|---|---|---|
+| trap, trtol 0.5, at most 0.1 ns | 12 193 | 2.22234 |
+| trap, trtol 0.5, at most 0.5 ns | 2 530 | 2.22306 |
+| trap, trtol 7, at most 1 ns | 1 279 | 2.22285 |
+| trap, trtol 7, at most 2 ns | 680 | 2.22291 |
+| trap, trtol 2, at most 2 ns | 694 | 2.22675 |
+| trap, trtol 1, at most 5 ns | 364 | 2.22545 |
+| gear, trtol 7, at most 2 ns | 690 | 2.22233 |
+| gear, trtol 7, at most 10 ns (the bench) | 203 | 2.22233 |
+| before: within the near case's run, trap, trtol 0.5, at most 0.5 ns | | 2.22233 |
+
+The near case runs twice on the lag grid of the single sweep it replaces (0.8 to 2.9 ns in steps of 0.1 ns): eight cycles 0.3 ns apart, then the two lags between the last near and the first far pulse, so the printed delay has the same 0.1 ns resolution over the same range. Each run starts from the operating point, and the first cycle after it reads the same width as a cycle inside the sweep (1.15443 against 1.15412 ns at 0.8 ns lag, tt). The bench prints no near delay when the first run finds no near pulse or no far pulse (the threshold outside 0.8 to 2.9 ns of lag, which covers 1.15 to 3.26 ns of pulse width at tt, 1.31 to 3.41 ns at ss and 1.05 to 3.15 ns at ff), when near comes back after a far pulse, or when a pulse is not measured. The locked detector's feedback clock is stopped in these runs. With it running, the widths differ by up to 3 ps at the bench's steps and 1.2 ps at 25 ps, within the widths' own step noise (±2.5 ps about a straight line over the first run). The steps stay set by the truncation error (trtol 0.5), and the limit on the step went from 0.5 to 5 ns, which matters only in the quiet part of each cycle.
+
+| Near case, tt | First run, accepted (rejected) points | Width at 1.7 ns lag | Width at 1.8 ns lag | near_delay_ns |
+|---|---|---|---|---|
+| at most 0.5 ns, locked detector running | 3 625 (1 113) | 2.05554 | | |
+| at most 2 ns, locked detector running | 3 008 (1 113) | 2.05558 | | |
+| at most 0.5 ns | 3 266 (963) | 2.05233 | | |
+| at most 2 ns | 2 655 (969) | 2.05284 | 2.15475 | 2.10379 |
+| at most 5 ns (the bench) | 2 553 (968) | 2.05284 | 2.15475 | 2.10379 |
+| uniform 25 ps | about 20 000 | 2.05488 | 2.15528 | 2.10508 |
+| uniform 25 ps, locked detector running | about 20 000 | 2.05506 | 2.15650 | 2.10578 |
+| before: single sweep of 24 cycles, at most 0.5 ns | 11 134 (3 454) with the held pulses | 2.05558 | 2.15455 | 2.10507 |
+
+The figures need these accuracies: the near delay about 20 ps (0.10 ns from the lower limit at ff and 0.14 ns from the upper limit at ss, on a 0.1 ns grid), the dummy offset about 0.2 mV against 5 mV, and the reset pulse about 0.5 ps, since it sits 2.55 ps over its lower limit at ff. spur_charge_fc is judged by no row. Every figure stays within the spread of its finer reruns.
+
+The same deck before and after, run side by side at tt with ngspice directly (`rusage everything` after each analysis, two simulations on a shared machine):
+
+| Analysis | Before | After |
+|---|---|---|
+| netlist expansion and parsing | 7.3 s | 4.5 s |
+| dc sweeps | 2 982 iterations, 6.6 s | 1 968 iterations, 2.4 s |
+| locked case | 6 832 points, 19 304 iterations, 46.7 s | 1 620 points, 5 030 iterations, 8.3 s |
+| held pulses | in the near case's run | 203 (4) points, 520 iterations, 1.6 s |
+| near case, first run | 11 134 (3 454) points, 55 459 iterations, 128.3 s, held pulses included | 2 553 (968) points, 13 790 iterations, 20.8 s |
+| near case, second run | | 668 (239) points, 3 505 iterations, 5.2 s |
+| whole run | 17 966 (3 454) points, 78 537 iterations, 186.8 s of CPU | 5 044 (1 211) points, 26 089 iterations, 41.5 s of CPU |
+
+The analysis times are ngspice's own count. A mismatch sample (dc figures only) took 11.9 s of CPU before and 4.6 s after in the same way. The whole `signoff sim signoff/pll.toml pump --corner C --samples 0 -j 1` runs, two at a time on a machine that other simulations shared (load 4 to 6), took:
+
+| CPU of the whole run | tt | ss | ff |
 |---|---|---|---|
-| locked case before (second cycle, 135 ns at 10 ps) | 13 562 | 37 733 | 152 s |
-| locked case after (first cycle, 68 ns at 10 ps) | 6 832 | not recorded | not recorded |
-| near case and held pulses (1.52 us at 0.1 ns) | 16 117 (185 rejected) | 52 454 | 188 s |
+| before | 256 s | 255 s | 282 s |
+| after | 57 s | 52 s | 67 s |
 
-The whole tt run took 392 s of CPU before and 338 s after (`signoff sim`; 29 679 and 22 949 accepted time points), with up to seven other simulations on the machine, so these CPU figures can read up to three times high.
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| icp_ua | 18.6465 | 18.6465 | 14.8411 | 14.8411 | 23.4146 | 23.4146 |
+| mismatch_pct | 1.55695 | 1.55695 | 2.25609 | 2.25609 | 1.16558 | 1.16558 |
+| icpr_v | 0.12972 | 0.12972 | 0.123532 | 0.123532 | 0.136177 | 0.136177 |
+| icpr_error_pct | 0.892949 | 0.892949 | 1.1371 | 1.1371 | 0.871857 | 0.871857 |
+| leak_na | 0.000299632 | 0.000299632 | 0.00945542 | 0.00945542 | 0.000314995 | 0.000314991 |
+| pfd_reset_ps | 417.745 | 417.745 | 589.63 | 589.63 | 302.552 | 302.552 |
+| spur_charge_fc | −0.543158 | −0.561555 | −0.41989 | −0.428558 | −0.619452 | −0.611054 |
+| dummy_offset_mv | 2.22233 | 2.22233 | 2.37325 | 2.37325 | 2.07254 | 2.07254 |
+| near_delay_ns | 2.10507 | 2.10379 | 2.85747 | 2.85777 | 1.59957 | 1.59998 |
+
+With two mismatch samples (`--samples 2`) the samples read the same draws as before: icpr_error_pct 1.04943 and 2.24834 against 1.04946 and 2.24818, and mismatch_pct 2.38741 and 1.85848 in both.
+
+The deck's measurement code is checked by tests/test_pump_bench.py, which runs benches/pump.sp on ideal stand-ins for the blocks and kit cells with a known answer for every figure, and checks that a threshold outside the sweep, a near flag that returns for long pulses and a missing UP pulse print no figure.
+
+### Reset pulse and the clock drive
+
+The kit buffer on clk_ref drives the reference inputs of both detectors, and the one on the locked case's feedback clock drives one detector, so the feedback edge arrives first and the DN pulse is the longer (401 and 435 ps at tt). With the near detector on a reference buffer of its own, each buffer drives one detector and the pulses read 408.1 and 416.9 ps, so pfd_reset_ps reads 412.5 ps against 417.7 ps and spur_charge_fc −0.04 fC against −0.56 fC at tt. At ff (−40 °C) the same change gave 298.2 ps, under the 300 ps limit, against 302.8 ps for the bench as it stands (direct ngspice runs of the sign-off deck, which read 0.2 ps more than the 302.55 ps of `signoff sim`). The row pfd_reset therefore passes at ff by less than the bench's own clock skew adds, and the deck keeps both detectors on clk_ref so that its figures stay those of the sign-off.
+
+### Earlier studies
+
+On commit 10883fc plus working tree, the locked case and the near case were stepped as below (tt, schematic). These set the locked case's 10 ps step and the near case's trtol 0.5.
 
 | Locked case | pfd_reset_ps | spur_charge_fc | Time points |
 |---|---|---|---|
 | second cycle, 5 ps | 417.56 | −0.567 | 27 062 |
-| second cycle, 10 ps (before) | 417.45 | −0.548 | 13 562 |
+| second cycle, 10 ps | 417.45 | −0.548 | 13 562 |
 | second cycle, 20 ps | 417.06 | −0.605 | 5 039 |
 | second cycle, 40 ps | 410.55 | −0.756 | 3 439 |
 | second cycle, 50 ps cap, trtol=1 | 416.97 | −0.627 | 2 930 |
 | first cycle, 5 ps | 417.75 | −0.562 | |
-| first cycle, 10 ps (after) | 417.75 | −0.543 | 6 832 |
+| first cycle, 10 ps | 417.75 | −0.543 | 6 832 |
 
-With the first cycle the locked case read 589.63 ps and −0.420 fC at ss and 302.55 ps and −0.619 fC at ff, against 589.4 and 302.5 ps in the table above. The charge settles within 10 ns of the edge: at 5 ps the integral over the first 15 ns after the edge equals the one over the whole period to 6 digits, and the current between edges is 0.19 pA. The net charge is a small difference of two pulses of about 7.5 fC each, so it is the figure that needs the 10 ps step; 20 ps moved it by 10 %.
-
-For the held pulses the step does not matter: dummy_offset_mv read 2.22233 at every step from 0.025 to 0.5 ns. The near case does depend on it, as the table shows (tt, the near case alone, cycles 3 to 24 unless noted). The UP pulse grows by exactly 0.1 ns a cycle, so the spread of width minus 0.1 ns per cycle over the sweep shows the measuring error directly.
+The net charge is a small difference of two pulses of about 7.5 fC each, so it is the figure that needs the 10 ps step; 20 ps moved it by 10 %. The near case alone (cycles 3 to 24 of the single sweep unless noted) gave the table below. The UP pulse grows by exactly 0.1 ns a cycle, so the spread of width minus 0.1 ns per cycle over the sweep shows the measuring error directly.
 
 | Near case run | near_delay_ns | Spread of the widths | Accepted (rejected) points | Iterations |
 |---|---|---|---|---|
 | 0.5 ns | 2.218 | ±54 ps | 4 945 (440) | |
 | 0.2 ns | 2.218 | ±54 ps | 8 914 (384) | |
-| 0.1 ns (the bench) | 2.136 | ±35 ps | 16 117 (185) | 52 454 |
+| 0.1 ns | 2.136 | ±35 ps | 16 117 (185) | 52 454 |
 | 0.05 ns | 2.007 | ±2.5 ps | 31 045 (44) | 100 361 |
 | 0.025 ns, cycles 3 to 15 | 2.006 | ±0.1 ps | 36 374 (0) | 105 977 |
 | 0.05 ns, trtol=1 | 2.005 | ±3.5 ps | 33 133 (1 941) | 115 133 |
