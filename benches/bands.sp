@@ -8,6 +8,8 @@ xmixo ixo ixo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * run temperature, read back by the control block
 btemp temp_now 0 v=temper
+* run time, read back to halt each transient at its window
+btime time_now 0 v=time
 
 * control voltage through about 10 kohm of poly
 vctrl vsrc 0 {7 * vdd / 12}
@@ -26,9 +28,22 @@ xrb2 b2_src band2 0 sky130_fd_pr__res_high_po_0p35 l=1
 
 * oscillator path
 xregulator vctrl vreg reg_en iota vdd 0 regulator
-xring vreg band0 band1 band2 tap_a tap_b vdd 0 ring
+xring vreg band0 band1 band2 ring_a ring_b vdd 0 ring
 xlevel_shifter tap_a tap_b clk_vco vdd 0 level_shifter
 xdiv2 clk_vco cnt_clk vdd 0 div2
+
+* level shifter inputs: the ring's taps for every band point, and for the last run of the
+* deck two trapezoids through 1 kohm of poly, about a ring stage's output resistance.
+* the side not in use is opened with 1 tohm, so no idle second level shifter and divider
+* are simulated with every band point
+rring_a ring_a tap_a 1m
+rring_b ring_b tap_b 1m
+rfast_a fast_tap_a tap_a 1e12
+rfast_b fast_tap_b tap_b 1e12
+vfast_a fast_a_src 0 0
+vfast_b fast_b_src 0 0
+xrfast_a fast_a_src fast_tap_a 0 sky130_fd_pr__res_high_po_0p35 l=1
+xrfast_b fast_b_src fast_tap_b 0 sky130_fd_pr__res_high_po_0p35 l=1
 
 * wire loads as in pll_top, plus the multiplexer and counter inputs
 cw_vreg vreg 0 15f
@@ -37,22 +52,20 @@ cw_tap_b tap_b 0 5f
 cw_clk_vco clk_vco 0 30f
 cw_cnt_clk cnt_clk 0 15f
 
-* second level shifter and divider for the duty check above the ring's range
-* the taps come from trapezoids through 1 kohm of poly, about a ring stage's output
-* resistance, and stay at 0 v until the last run of the deck
-vfast_a fast_a_src 0 0
-vfast_b fast_b_src 0 0
-xrfast_a fast_a_src fast_tap_a 0 sky130_fd_pr__res_high_po_0p35 l=1
-xrfast_b fast_b_src fast_tap_b 0 sky130_fd_pr__res_high_po_0p35 l=1
-xfast_shifter fast_tap_a fast_tap_b fast_vco vdd 0 level_shifter
-xfast_div2 fast_vco fast_cnt vdd 0 div2
-cw_fast_tap_a fast_tap_a 0 5f
-cw_fast_tap_b fast_tap_b 0 5f
-cw_fast_vco fast_vco 0 30f
-cw_fast_cnt fast_cnt 0 15f
-
 * kick the ring off its balance point
 .ic v(xring.n3)=0
+
+* the kick leaves stages 1 and 4 high in the operating point, where a floating bottom plate of
+* an open band switch sits at 0 v. such a plate would start a whole swing low and take
+* microseconds to recover (band 7 reads 0.17 % slow at 30 ns), so each is held at its stage
+* output through 1 kohm in the operating point and let go within the first picosecond.
+* the plates are named as in the extracted ring
+bhold1_0 xring.xstage1_b0 ring_a i = 1m * (v(xring.xstage1_b0) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold1_1 xring.xstage1_b1 ring_a i = 1m * (v(xring.xstage1_b1) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold1_2 xring.xstage1_b2 ring_a i = 1m * (v(xring.xstage1_b2) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold4_0 xring.xstage4_b0 xring.n4 i = 1m * (v(xring.xstage4_b0) - v(xring.n4)) * max(0, 1 - time / 1p)
+bhold4_1 xring.xstage4_b1 xring.n4 i = 1m * (v(xring.xstage4_b1) - v(xring.n4)) * max(0, 1 - time / 1p)
+bhold4_2 xring.xstage4_b2 xring.n4 i = 1m * (v(xring.xstage4_b2) - v(xring.n4)) * max(0, 1 - time / 1p)
 
 * 1 in a mismatch sample, whose only row is the band overlap
 .csparam mismatch_run = {MC_MM_SWITCH}
@@ -139,7 +152,15 @@ let drift = vector(6)
 let duty_lo = 100
 let duty_hi = 0
 let div_ok = 1
-let tsettle = 6e-9
+
+* frequency window: it opens 35 ns into each job, once the regulator has settled from the
+* stalled ring of the operating point (to 0.024 % at ss and 125 c), and holds whole periods over
+* at least 4 ns, an even number of them when more than one because the divider's load makes
+* alternate periods differ. a nominal band point holds at least four, so that the divider check
+* sees a whole cnt_clk period. no job runs past 200 ns
+let window_start = 35e-9
+let window_least = 4e-9
+let run_cap = 200e-9
 
 let job = 0
 while job < njobs
@@ -205,38 +226,108 @@ while job < njobs
   let vc = volts[iv]
   alter vctrl dc = vc
 
-  * the slow bands and the window bottom get longer runs, so that the divider's check
-  * sees a whole cnt_clk period after its first edge
-  let tstop = 26e-9
-  if code < 4
-    let tstop = 44e-9
+  let nmin = 1
+  if job < 40 and run_kind = 0
+    let nmin = 4
   end
-  if iv = 0
-    let tstop = 3 * tstop
-  end
-  tran 15p $&tstop
 
-  * a first period sets how many whole periods fit in the window
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(clk_vco)=$&vh rise=1 td=$&tsettle > /dev/null
-  meas tran t2 when v(clk_vco)=$&vh rise=2 td=$&tsettle > /dev/null
+  * the run halts at the window start, then where the edges still wanted should have passed,
+  * counted on from the last rising edge with the last period, until they are there or the
+  * cap is reached
+  let nwant = 0
+  let nseen = 0
+  let period_est = 0
+  let going = 1
+  let tgo = window_start
+  delete all
+  stop when v(time_now) > $&tgo
+  tran 15p $&run_cap
+  while going > 0
+    * rising edges of clk_vco, counted where both samples lie inside the window
+    let npt = length(time)
+    let tnow = time[npt - 1]
+    let ilast = npt - 1
+    let iprior = npt - 2
+    let high = v(clk_vco) gt vh
+    let later = high[1,$&ilast]
+    let earlier = high[0,$&iprior]
+    let tprior = time[0,$&iprior]
+    let edge = later * (1 - earlier)
+    let counted = edge * (tprior gt window_start)
+    let nseen = floor(mean(counted) * (npt - 1) + 0.5)
+    let tedge = edge * tprior
+    let tlast = vecmax(tedge)
+    let tback = vecmax(tedge * (tprior lt tlast))
+
+    if tback > 0
+      let period_est = tlast - tback
+      if nwant = 0
+        let nwant = nmin
+        if nwant * period_est < window_least
+          let nwant = ceil(window_least / period_est)
+        end
+        if nwant > 1
+          let nwant = 2 * ceil(nwant / 2)
+        end
+      end
+    end
+    let going = 0
+    if tnow < run_cap - 1e-12
+      if tback > 0
+        if nseen < nwant + 1
+          let ahead = nwant + 1 - nseen
+          if nseen = 0
+            let ahead = nwant + ceil((window_start - tlast) / period_est)
+          end
+          let tgo = tlast + 1.01 * ahead * period_est + 20e-12
+          if tgo < tnow + 0.1 * period_est
+            let tgo = tnow + 0.1 * period_est
+          end
+          let going = 1
+        end
+      else
+        let tgo = tnow + 20e-9
+        let going = 1
+      end
+    end
+    if going > 0
+      if tgo > run_cap
+        let tgo = run_cap
+      end
+      delete all
+      stop when v(time_now) > $&tgo
+      resume
+    end
+  end
+
+  * whole periods in the window: as many as wanted, or as the cap left
+  let nper = nwant
+  if nseen - 1 < nper
+    let nper = nseen - 1
+    if nper > 1
+      let nper = 2 * floor(nper / 2)
+    end
+  end
   let f = 0
-  if t1 > 0 and t2 > t1
-    let nper = floor((tstop - 0.5e-9 - t1) / (t2 - t1)) - 1
+  if nper > 0
+    * measures start a quarter period before the first edge counted, where clk_vco is steady,
+    * because a crossing that straddles td is misplaced by up to a time step
+    let tquiet = vecmin(counted * tprior + (1 - counted) * run_cap) - 0.25 * period_est
     let nrise = nper + 1
+    let t1 = -1
     let tn = -1
     let tfa = -1
     let tf = -1
-    meas tran tn when v(clk_vco)=$&vh rise=$&nrise td=$&tsettle > /dev/null
-    meas tran tfa when v(clk_vco)=$&vh fall=1 td=$&tsettle > /dev/null
+    meas tran t1 when v(clk_vco)=$&vh rise=1 td=$&tquiet > /dev/null
+    meas tran tn when v(clk_vco)=$&vh rise=$&nrise td=$&tquiet > /dev/null
+    meas tran tfa when v(clk_vco)=$&vh fall=1 td=$&tquiet > /dev/null
     let nfall = nper
     if tfa < t1
       let nfall = nper + 1
     end
-    meas tran tf when v(clk_vco)=$&vh fall=$&nfall td=$&tsettle > /dev/null
+    meas tran tf when v(clk_vco)=$&vh fall=$&nfall td=$&tquiet > /dev/null
 
-    if nper > 0 and tn > t1 and tf > t1
+    if tn > t1 and tf > t1
       let period = (tn - t1) / nper
       let f = 1e-6 / period
       let duty = 100 * (tf - t1 - (nper - 1) * period) / period
@@ -251,21 +342,26 @@ while job < njobs
         let duty_hi = duty
       end
 
-      * divider: whole cnt_clk periods between its first rising edge and the last clk_vco edge,
-      * counted with the mean period because the first one is short while the ring settles
+      * divider: whole cnt_clk periods between its first rising edge in the window and tn,
+      * counted with the window's mean clk_vco period
+      let cnt_high = v(cnt_clk) gt vh
+      let cnt_later = cnt_high[1,$&ilast]
+      let cnt_earlier = cnt_high[0,$&iprior]
+      let cnt_edge = cnt_later * (1 - cnt_earlier) * (tprior gt t1)
+      let ncnt_seen = floor(mean(cnt_edge) * (npt - 1) + 0.5)
       let tc1 = -1
       let tc2 = -1
-      meas tran tc1 when v(cnt_clk)=$&vh rise=1 td=$&t1 > /dev/null
       let ncnt = 0
-      if tc1 > 0
+      if ncnt_seen > 0
+        meas tran tc1 when v(cnt_clk)=$&vh rise=1 td=$&t1 > /dev/null
         let ncnt = floor((tn - tc1) / (2 * period))
       end
       let ncrise = ncnt + 1
-      if ncnt > 0
+      if ncnt > 0 and ncnt_seen >= ncrise
         meas tran tc2 when v(cnt_clk)=$&vh rise=$&ncrise td=$&t1 > /dev/null
       end
 
-      * a wrong ratio is off by a third or more; the margin covers settling over short windows
+      * a wrong ratio is off by a third or more
       if ncnt > 0 and tc1 > 0 and tc2 > tc1
         let fcnt = 1e-6 * ncnt / (tc2 - tc1)
         if abs(fcnt / f - 0.5) > 0.025
@@ -279,11 +375,12 @@ while job < njobs
     end
   end
 
-  * a ring too slow for two periods at the window bottom is given three periods in the run,
-  * more than it has, which can only raise band_low and lower the overlap, tuning and drift room
+  * a ring too slow for two rising edges in its window by the cap is taken as two periods
+  * there, more than it has, which can only raise band_low and lower the overlap, tuning and
+  * drift room
   if f = 0 and iv = 0
-    let f = 1e-6 * 3 / (tstop - tsettle)
-    echo "band $&code at $&vc v gave under two periods, taken as $&f mhz"
+    let f = 1e-6 * 2 / (run_cap - window_start)
+    echo "band $&code at $&vc v gave under two edges in its window, taken as $&f mhz"
   end
   if f > 0
     if job < 40
@@ -319,7 +416,12 @@ if run_kind = 0
   let fast_top = volts[4]
   alter @vfast_a[pulse] = [ 0 $&fast_top 0 $&fast_edge $&fast_edge $&fast_width $&fast_period ]
   alter @vfast_b[pulse] = [ 0 $&fast_top $&fast_delay $&fast_edge $&fast_edge $&fast_width $&fast_period ]
+  alter rring_a = 1e12
+  alter rring_b = 1e12
+  alter rfast_a = 1m
+  alter rfast_b = 1m
   alter vctrl dc = 0
+  delete all
   let fast_stop = 6e-9 + 24 * fast_period
   tran 10p $&fast_stop
   let ta = -1
@@ -327,11 +429,11 @@ if run_kind = 0
   let tfall = -1
   let tc1 = -1
   let tc2 = -1
-  meas tran ta when v(fast_vco)=$&vh rise=1 td=6n > /dev/null
-  meas tran tb when v(fast_vco)=$&vh rise=21 td=6n > /dev/null
-  meas tran tfall when v(fast_vco)=$&vh fall=1 td=$&ta > /dev/null
-  meas tran tc1 when v(fast_cnt)=$&vh rise=1 td=$&ta > /dev/null
-  meas tran tc2 when v(fast_cnt)=$&vh rise=9 td=$&ta > /dev/null
+  meas tran ta when v(clk_vco)=$&vh rise=1 td=6n > /dev/null
+  meas tran tb when v(clk_vco)=$&vh rise=21 td=6n > /dev/null
+  meas tran tfall when v(clk_vco)=$&vh fall=1 td=$&ta > /dev/null
+  meas tran tc1 when v(cnt_clk)=$&vh rise=1 td=$&ta > /dev/null
+  meas tran tc2 when v(cnt_clk)=$&vh rise=9 td=$&ta > /dev/null
   if ta > 0 and tb > ta and tfall > ta
     let period = (tb - ta) / 20
     let fast_freq = 1e-6 / period

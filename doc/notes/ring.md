@@ -148,6 +148,8 @@ The band figures of attempt 3 (extracted ring, `signoff sim signoff/pll.toml ban
 
 Against the schematic with the estimated wire loads (commit 529a715, Bands below) band 7 now runs at 0.929, 0.934 and 0.922 of it at mid-window at tt, ss and ff.
 
+The figures above were read from 6 ns into each job, while the regulator was still settling and with the floating plates of stages 1 and 4 a swing low (see Frequency window and Design failures). Read once the ring has settled, the same ring gives band 7 at mid-window at 734.5, 548.5 and 993.9 MHz at tt, ss and ff, so band_mid_fast_margin is missed at ss by 1.5 MHz.
+
 ## Bands
 
 Figures are from `signoff sim signoff/pll.toml bands --corner C --samples 0` (schematic, with the estimated wire loads that the layout later replaced). A run took 2.2 to 3 minutes of wall time while other simulations shared the machine, where CPU times read up to three times high.
@@ -202,13 +204,13 @@ A run at a corner's own temperature simulates all 46 jobs (8 bands at 5 control 
 |---|---|---|---|
 | corner (tt 27 °C, ss 125 °C, ff -40 °C) | every row | 40 band points, level shifter from trapezoid taps, 6 drift jobs | every figure |
 | mismatch sample (MC_MM_SWITCH = 1) | band_overlap_mismatch | every band at the window's bottom and top (16) | band_overlap_pct |
-| temperature point away from the corner's own | band_drift | every band at mid-window (8), then the drift jobs | drift_room_pct |
+| temperature point away from the corner's own | band_drift_cold, band_drift_hot | every band at mid-window (8), then the drift jobs | drift_room_pct |
 
-signoff writes MC_MM_SWITCH = 1 into a sample's deck and 0 into every other. Nothing but the temperature and the title line tells a temperature point from the corner's own run (`* run at tt, 1.8 V, -40 C` against `* run at tt, 1.8 V, 27 C`), so the testbench reads the corner's name from the title and compares the run's temperature with that corner's own. The points at 125 °C at ss and at -40 °C at ff are the same deck as the corner's own run and run every job, as does a run whose title names another corner (the crossing corners of scripts/crossings.py). In every run a band chosen for two targets is run once at the other temperature. `--at every_job=1` runs every job at a temperature point or in a sample, for the full set of figures there (Temperature extremes and crossings). Without it, `signoff sim ... --at temp=-40` judges every row at that point and reports all but band_drift as not measured.
+signoff writes MC_MM_SWITCH = 1 into a sample's deck and 0 into every other. Nothing but the temperature and the title line tells a temperature point from the corner's own run (`* run at tt, 1.8 V, -40 C` against `* run at tt, 1.8 V, 27 C`), so the testbench reads the corner's name from the title and compares the run's temperature with that corner's own. A point at the corner's own temperature (125 °C at ss, -40 °C at ff) would be the same deck as the corner's own run and runs every job, as does a run whose title names another corner (the crossing corners of scripts/crossings.py). The sign-off runs no such point: band_drift judges each corner's nominal run, band_drift_cold adds -40 °C at tt and ss, and band_drift_hot adds 125 °C at tt and ff. In every run a band chosen for two targets is run once at the other temperature. `--at every_job=1` runs every job at a temperature point or in a sample, for the full set of figures there (Temperature extremes and crossings). Without it, `signoff sim ... --at temp=-40` judges every row at that point and reports all but the drift rows as not measured.
 
 ## Temperature drift of the chosen band
 
-The search runs once at power-up and the chip may then drift across -40 to 125 °C. The bands testbench picks, at its own temperature, the band whose mid-window frequency is nearest each target (384, 448 and 512 MHz), as the search's last step does. It then moves to the opposite end of the temperature range (125 °C from a run at 42.5 °C or below, -40 °C otherwise) and runs that band at the window's two ends. drift_room_pct is the least room, in percent of the target, between the target and the nearer window end. A ring that gives under two periods at the bottom of a drift run is given three periods in the run, more than it has, which can only shrink its room. That happens at ss and -40 °C, where band 4 gives under two periods at 0.7125 V and bands 5 and 6 run at 49 and 64 MHz.
+The search runs once at power-up and the chip may then drift across -40 to 125 °C. The bands testbench picks, at its own temperature, the band whose mid-window frequency is nearest each target (384, 448 and 512 MHz), as the search's last step does. It then moves to the opposite end of the temperature range (125 °C from a run at 42.5 °C or below, -40 °C otherwise) and runs that band at the window's two ends. drift_room_pct is the least room, in percent of the target, between the target and the nearer window end. A ring that gives under two rising edges in its window by 200 ns at the bottom of a drift run is taken as two periods in 165 ns, more than it has, which can only shrink its room (see Frequency window). At ss and -40 °C bands 5 and 6 run at 35.4 and 45.6 MHz at 0.7125 V on the extracted ring.
 
 | run | temperature of the search, of the check | 384 MHz | 448 MHz | 512 MHz | drift_room_pct |
 |---|---|---|---|---|---|
@@ -274,13 +276,120 @@ Time points and CPU of the runs at tt before and after the run kinds, from the s
 | temperature point -40 °C | 46 / 12, band 5 chosen twice | 155,244 / 32,636 | 3.42 / 0.90 min |
 | temperature point 125 °C | 46 / 14 | 164,926 / 49,186 | 3.62 / 1.30 min |
 
-`signoff sim signoff/pll.toml bands --corner tt --samples 2 -j 2` (the corner, two samples and both temperature points) took 11.6 min of wall time and 19.1 CPU minutes before and 5.2 and 9.3 after, under similar load, with every printed figure the same: the corner's figures as in the 15 ps column, band_overlap_pct 83.108 to 83.651 % over the samples and drift_room_pct 45.113 and 40.765 % at -40 and 125 °C. The testbench as it now stands gave the same again (5.6 min, 10.4 CPU minutes), and `--at temp=-40 --at every_job=1` gave every figure of the former run at -40 °C (band_low_mhz 65.119, band_high_mhz 1107.7, mid_step_pct 26.027, duty_min_pct 47.537, drift_room_pct 45.113). Of the 17 runs of the sign-off, the 3 corners and the points at 125 °C at ss and -40 °C at ff still run every job, and the 8 samples and the 4 other points take 0.47 and 0.2 to 0.3 of a corner's time points, which is about 0.57 of the bench's former time points in all.
+`signoff sim signoff/pll.toml bands --corner tt --samples 2 -j 2` (the corner, two samples and both temperature points) took 11.6 min of wall time and 19.1 CPU minutes before and 5.2 and 9.3 after, under similar load, with every printed figure the same: the corner's figures as in the 15 ps column, band_overlap_pct 83.108 to 83.651 % over the samples and drift_room_pct 45.113 and 40.765 % at -40 and 125 °C. The testbench of commit 912c52e gave the same again (5.6 min, 10.4 CPU minutes), and `--at temp=-40 --at every_job=1` gave every figure of the former run at -40 °C (band_low_mhz 65.119, band_high_mhz 1107.7, mid_step_pct 26.027, duty_min_pct 47.537, drift_room_pct 45.113). Of the 17 runs of the sign-off, the 3 corners and the points at 125 °C at ss and -40 °C at ff still run every job, and the 8 samples and the 4 other points take 0.47 and 0.2 to 0.3 of a corner's time points, which is about 0.57 of the bench's former time points in all.
+
+The trapezoid check first had a level shifter and divider of its own. They sat idle with grounded inputs through every band point and still took about a fifth of the circuit. The testbench now has one level shifter and one divider, whose inputs reach the ring's taps through 1 mΩ and the trapezoid sources through 1 TΩ, and the last run swaps the two values. The circuit has 744 equations instead of 953. The same 100 ns job (band 0 at the window bottom) took 6.4, 7.7 and 6.2 s against 8.6, 9.0 and 8.7 s in alternating runs at a load average of about 15 on 8 cores, with 6,675 time points each. The operating point that each transient computes first takes about 240 iterations and 0.09 s, against 5 to 6 s for a job's transient, so the operating points take 1.7 % of the analysis time of a nominal run at tt (2.9 of 172 s) and 5 % of the point at tt and -40 °C (1.7 of 34 s), where ngspice's dynamic gmin stepping fails first at every job. They stay as they are.
+
+### Frequency window
+
+Each job starts from an operating point in which the kick holds the ring stalled, and the regulator then settles to the running ring's load. The testbench reads each frequency in a window that opens 35 ns into the job, after that settling:
+
+- The transient halts at 35 ns. The last period before the halt tells how far the run must go, and it halts again there, so a job runs only as long as its own periods need.
+- The window holds whole periods from the first rising edge of clk_vco after 35 ns, at least 4 ns of them, and an even number when there is more than one, because the divider's load makes alternate periods differ by up to 0.01 %.
+- A band point of a run at the corner's own temperature holds at least four periods, which gives the divider check a whole cnt_clk period. The duty is read in the last period of the window, as before.
+- No job runs past 200 ns. A window bottom with under two rising edges in its window by then is taken as two periods in 165 ns, more than it has.
+- Each measure starts a quarter period before the first edge that the window counts. A crossing that straddles a measure's td is misplaced by up to a time step, and a first version whose measures started at the window's opening read band 7 at mid-window at tt 0.06 % low from it.
+
+The opening was set from runs of every job alone for 80 to 200 ns at 15 ps, in the decks that signoff writes with the testbench's circuit (extracted ring, commits a6261f3 to 1b22b71 with the working tree, which differ in other benches only). Each job's reference is its frequency over the even number of periods from 50 ns (60 ns at ss and -40 °C) to the end of the run. The table gives the largest and the mean error over the jobs of a window of at least 4 ns that opens at the time given.
+
+| window opens at | ss, 125 °C, 40 jobs | ss, -40 °C, 16 middles and tops | tt, 27 °C, 40 jobs | ff, -40 °C, 40 jobs |
+|---|---|---|---|---|
+| 10 ns | 2.38 / 0.95 % | 1.15 / 0.61 % | 0.85 / 0.33 % | 0.24 / 0.086 % |
+| 15 ns | 0.90 / 0.32 % | 0.36 / 0.20 % | 0.17 / 0.081 % | 0.037 / 0.013 % |
+| 20 ns | 0.39 / 0.11 % | 0.12 / 0.062 % | 0.043 / 0.023 % | 0.020 / 0.005 % |
+| 25 ns | 0.13 / 0.039 % | 0.043 / 0.022 % | 0.023 / 0.007 % | 0.013 / 0.005 % |
+| 30 ns | 0.048 / 0.015 % | 0.019 / 0.006 % | 0.013 / 0.004 % | 0.014 / 0.005 % |
+| 35 ns | 0.024 / 0.005 % | 0.008 / 0.003 % | 0.015 / 0.004 % | 0.017 / 0.005 % |
+| 40 ns | 0.005 / 0.002 % | 0.006 / 0.002 % | 0.015 / 0.005 % | 0.015 / 0.005 % |
+
+The regulator settles slowest at ss and 125 °C, by a factor of about 2.9 every 5 ns (a time constant of 4.7 ns), with the tops of bands 0 and 1 last. Once it has settled, what remains is the spread of a 4 ns window, up to about 0.015 %. The frequencies are wanted to about 0.03 %. At 30 ns the jobs at ss still read up to 0.048 % high, and at 35 ns up to 0.024 % (0.005 % on average), so the window opens at 35 ns. The window bottoms at ss and -40 °C, which only the drift jobs of the ss run reach, settle more slowly: bands 4 to 6 at 35 to 46 MHz still read 0.04 to 0.07 % low at 35 to 40 ns. Their drift room is about 90 %, which this moves by under 0.01 %, and the drift room at ss is set by a window top.
+
+A second, slower settling showed in runs of a few microseconds. The bottom plate of an open band switch floats behind its capacitor and finds its level only through the switch's junction and channel. The kick leaves stages 1 and 4 high in the operating point, where their plates sit at 0 V, so those plates start a whole swing low. Band 7 at mid-window, where every plate floats, read 733.29 MHz from 30 ns at tt, 733.38 MHz from 100 ns and 733.73 MHz from 1.5 µs, and at ss 547.51, 547.59, 547.89 (1 µs) and 548.05 MHz (3.9 µs), still rising. With the six plates of stages 1 and 4 set to their stage output's level in the operating point, band 7 reads 734.50 MHz from 30 ns and from 200 ns alike. Against jobs started so (tt, bands 0, 3, 5 and 7 at every control voltage, 80 ns each), the testbench without the hold read band 7 0.14 to 0.18 % low, band 5 0.07 to 0.11 %, band 3 0.04 to 0.07 %, and band 0, whose switches are all closed, within 0.007 %. One level for every job (7/12 of vdd) left the window ends up to 0.05 % off. The testbench therefore holds each of those six plates at its stage output through 1 kΩ in the operating point, by a B-source whose conductance falls to zero at 1 ps, after which the circuit is the extracted ring alone. The hold adds no time points (6,675 for a 100 ns job with and without it) and no measurable CPU. The plate nets are named as in the extracted ring (xring.xstage1_b0). The ring's schematic names them xring.xstage1.b0, so a run with --schematic would need those names. The long runs of the table above were made with the hold.
+
+The testbench's figures (`signoff sim signoff/pll.toml bands --corner C --out ...`, tt with `--samples 2`, ss and ff with `--samples 0`, extracted ring, commit 1b22b71 with the working tree) against the same long runs:
+
+| figure | tt, window / long runs | ss | ff |
+|---|---|---|---|
+| band_low_mhz | 92.526 / 92.526 | 65.5619 / 65.5621 | 151.302 / 151.303 |
+| band_high_mhz | 1044.85 / 1044.78 | 791.915 / 791.884 | 1376.85 / 1376.68 |
+| band_overlap_pct | 83.3618 / 83.351 | 82.3544 / 82.3575 | 84.0982 / 84.0856 |
+| mid_fast_mhz | 734.479 / 734.511 | 548.515 / 548.513 | 993.932 / 993.763 |
+| mid_slow_mhz | 252.986 / 252.985 | 184.712 / 184.710 | 374.528 / 374.530 |
+| mid_span | 2.90324 / 2.90337 | 2.96957 / 2.96958 | 2.65383 / 2.65336 |
+| mid_step_pct | 20.2489 / 20.2505 | 20.9463 / 20.9426 | 18.2173 / 18.1990 |
+| tune_min | 3.36486 / 3.36473 | 3.45115 / 3.45112 | 2.94367 / 2.94336 |
+| gain_mid_min_per_v | 1.60482 / 1.60474 | 1.76303 / 1.76312 | 1.38993 / 1.38910 |
+| gain_mid_max_per_v | 2.47586 / 2.47620 | 3.09511 / 3.09506 | 2.00681 / 2.00680 |
+
+Every frequency agrees within 0.018 %. mid_step_pct and the gains are differences of two frequencies and carry the windows' spread enlarged, so mid_step_pct at ff reads 0.1 % of itself high (0.018 of a step of 18.2 %) and gain_mid_min_per_v at ff 0.06 % high.
+
+Every printed figure before and after, where before is the testbench with the 6 ns start and neither hold nor window (runs of commit e5626fd with the working tree, the same circuit and ring):
+
+| figure | tt, before / after | ss, before / after | ff, before / after |
+|---|---|---|---|
+| band_low_mhz | 92.5734 / 92.526 | 65.6377 / 65.5619 | 151.358 / 151.302 |
+| band_high_mhz | 1045.55 / 1044.85 | 794.644 / 791.915 | 1376.17 / 1376.85 |
+| band_overlap_pct | 83.4144 / 83.3618 | 82.3288 / 82.3544 | 84.1276 / 84.0982 |
+| mid_fast_mhz | 735.158 / 734.479 | 550.457 / 548.515 | 993.535 / 993.932 |
+| mid_slow_mhz | 253.336 / 252.986 | 185.162 / 184.712 | 374.661 / 374.528 |
+| mid_span | 2.90191 / 2.90324 | 2.97283 / 2.96957 | 2.65183 / 2.65383 |
+| mid_step_pct | 20.111 / 20.2489 | 20.8962 / 20.9463 | 18.1684 / 18.2173 |
+| tune_min | 3.37032 / 3.36486 | 3.45299 / 3.45115 | 2.94517 / 2.94367 |
+| gain_mid_min_per_v | 1.60797 / 1.60482 | 1.73672 / 1.76303 | 1.38866 / 1.38993 |
+| gain_mid_max_per_v | 2.48114 / 2.47586 | 3.04994 / 3.09511 | 2.00584 / 2.00681 |
+| duty_min_pct | 48.6898 / 48.6909 | 48.9742 / 49.3446 | 49.2682 / 49.2673 |
+| duty_max_pct | 50.6571 / 50.7451 | 50.7266 / 50.9889 | 51.3893 / 51.4822 |
+| div2_ok | 1 / 1 | 1 / 1 | 1 / 1 |
+| drift_room_pct | 51.9737 / 52.0317 | 47.4416 / 46.9772 | 39.1229 / 39.1429 |
+
+| run | figure | before | after |
+|---|---|---|---|
+| tt, sample 1 | band_overlap_pct | 83.0983 | 83.0497 |
+| tt, sample 2 | band_overlap_pct | 83.6444 | 83.5869 |
+| tt, -40 °C | drift_room_pct | 45.1128 | 45.1791 |
+| tt, 125 °C | drift_room_pct | 40.7648 | 40.5890 |
+| ss, -40 °C | drift_room_pct | 48.6312 | 48.7670 |
+| ff, 125 °C | drift_room_pct | 39.3675 | 39.2909 |
+
+The frequencies fall by up to 0.14 % at tt (mid_slow_mhz) and 0.35 % at ss (band 7 at mid-window, from 550.457 to 548.515 MHz), and at ff the fast bands rise by up to 0.05 %, because there the plates' error outweighed the settling. The ss run's drift jobs at -40 °C now measure band 5 at the window bottom at 35.37 MHz, where the 78 ns run had given under two periods and taken 41.67 MHz. band_mid_fast_margin (550 MHz at ss) is missed by 1.5 MHz with 548.515 MHz. The duty moves because it is now read once the ring has settled.
+
+The window leaves the time step as it was. The same decks of the corners at tt and ss rerun at 7.5 ps (the trapezoid run kept at 10 ps) give:
+
+| figure | tt, 15 / 7.5 ps | ss, 15 / 7.5 ps |
+|---|---|---|
+| band_low_mhz | 92.526 / 92.528 | 65.5619 / 65.5627 |
+| band_high_mhz | 1044.85 / 1046.39 | 791.915 / 792.548 |
+| band_overlap_pct | 83.3618 / 83.3418 | 82.3544 / 82.3490 |
+| mid_fast_mhz | 734.479 / 734.846 | 548.515 / 548.652 |
+| mid_slow_mhz | 252.986 / 253.003 | 184.712 / 184.717 |
+| mid_span | 2.90324 / 2.90450 | 2.96957 / 2.97022 |
+| mid_step_pct | 20.2489 / 20.2572 | 20.9463 / 20.9455 |
+| tune_min | 3.36486 / 3.37003 | 3.45115 / 3.45397 |
+| gain_mid_min_per_v | 1.60482 / 1.60728 | 1.76303 / 1.76475 |
+| gain_mid_max_per_v | 2.47586 / 2.47645 | 3.09511 / 3.09555 |
+| duty_min_pct | 48.6909 / 48.6887 | 49.3446 / 49.3489 |
+| duty_max_pct | 50.7451 / 50.7991 | 50.9889 / 51.0149 |
+| div2_ok | 1 / 1 | 1 / 1 |
+| drift_room_pct | 52.0317 / 52.0282 | 46.9772 / 47.0220 |
+
+As with the 6 ns start, 15 ps reads the fast points low, by up to 0.15 % at tt (band 7 at the window top) and 0.08 % at ss, while the window's own spread stays under 0.02 %. band_mid_fast_margin is missed at either step (548.652 MHz at 7.5 ps). The run at tt took 313,812 time points at 7.5 ps.
+
+Time points and CPU of a run at tt of each kind, before and after, from the decks that signoff wrote, rerun with ngspice, the same start-up file and `rusage all`, each pair side by side on an otherwise quiet machine (load average 1 to 3 on 8 cores):
+
+| run | time points | transient iterations | CPU (user) |
+|---|---|---|---|
+| corner tt | 159,938 / 153,003 | 516,988 / 505,659 | 155.8 / 154.1 s |
+| mismatch sample 1 | 46,800 / 46,517 | 153,000 / 154,853 | 47.2 / 49.3 s |
+| temperature point -40 °C | 32,636 / 33,730 | 106,511 / 112,506 | 32.6 / 34.0 s |
+| temperature point 125 °C | 49,186 / 41,454 | 157,640 / 136,353 | 45.4 / 39.9 s |
+
+A job now ends where its window does, 40 to 80 ns in at tt, instead of at a fixed 26 to 132 ns, and the settling phase takes about 2 % more iterations a time point than the rest. Summed over the 17 runs of the sign-off (three corners, eight samples and four temperature points), from the simulated time of each run, the time points come to about 4 % fewer than before and the iterations to about 2 % fewer. The ss corner is the longest run, at about 2.4 µs of simulated time against 2.2 µs before.
 
 ## Level shifter and divider
 
 The level shifter compares tap_a with tap_b instead of holding each tap against a trip point. Two PMOS comparators run from vdd, each with a low-Vt input pair (pfet_01v8_lvt 1/0.35 µm, chosen because the tap common mode falls to about 0.37 V at the bottom of the window) and an NMOS mirror load. One output is high when tap_a is above tap_b and the other has its inputs swapped. An edge of clk_vco therefore falls where a rising tap crosses a falling one, and the ring's own rise and fall times drop out. Both comparators lag in the same way on the same edge, so their inverted outputs are tied together by a cross-coupled inverter pair, which places each edge between a rising edge of one path and a falling edge of the other. A second stage and the output driver follow. A 20 µA branch (a pfet_01v8_lvt diode and a 60 kΩ poly resistor) biases the two 160 µA tails. No device of the level shifter is held at its trip point, so there is no static crowbar current.
 
-The duty rows hold up to 1.2 times the corner's highest ring frequency. The bands testbench runs a second level shifter and divider from two trapezoids 216° apart, as wide as the window top and 30 % of a period in each edge, through 1 kΩ of poly, at 1.2 times band 7's frequency at the window top. Its duty and division enter duty_min_pct, duty_max_pct and div2_ok. The divider is a true single-phase clock flip-flop whose inverted output is fed back to its data input, followed by an inverter.
+The duty rows hold up to 1.2 times the corner's highest ring frequency. The bands testbench has one level shifter and one divider. For every band point their inputs reach the ring's taps through 1 mΩ, and for the last run of the deck they are switched to two trapezoids 216° apart, as wide as the window top and 30 % of a period in each edge, through 1 kΩ of poly, at 1.2 times band 7's frequency at the window top. The resistors of the side not in use are set to 1 TΩ. The duty and division of that run enter duty_min_pct, duty_max_pct and div2_ok with those of the band points. The divider is a true single-phase clock flip-flop whose inverted output is fed back to its data input, followed by an inverter.
 
 ## Attempts on the ring gain
 
@@ -296,6 +405,8 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 
 ## Design failures
 
+- The bands testbench averaged each period from the first edge after 6 ns, while the regulator was still settling from the stalled ring of the operating point (time constant 4.7 ns at ss and 125 °C), so the frequencies read high by the tail of that settling. Band 7 at mid-window at ss read 550.46 MHz, over the 550 MHz of band_mid_fast_margin, against 547.51 MHz from 30 ns on in the same deck, 0.54 % high (bands, ss, extracted, commit e5626fd with the working tree). The window now opens at 35 ns, where the slowest corner has settled to 0.024 %, and holds whole periods over at least 4 ns (Frequency window).
+- The kick left the outputs of stages 1 and 4 high in the operating point while the floating bottom plates of their open band switches sat at 0 V. Those plates started a whole swing low and recovered over microseconds, so band 7 read 0.17 % low at 30 ns and was still 0.1 % low after 1.5 µs (bands, tt and ss, extracted, single jobs up to 4 µs, commits a6261f3 to 1b22b71 with the working tree). With both corrected band 7 at mid-window at ss runs at 548.5 MHz, 1.5 MHz short of band_mid_fast_margin. The six plates are now held at their stage outputs in the operating point and let go at 1 ps.
 - A ring of plain low-Vt inverters (ring alone on an ideal supply, tt, schematic) had a gain of about 1.9 per volt between 1.05 and 1.35 V and about 2.6 per volt below, because the nfet_01v8_lvt at 0.15 µm sits near 0.55 V threshold. Series poly resistors in each stage brought the gain at mid-window down.
 - Band switch drivers on vreg with standard switches lowered the mid-window gain of the capacitor-loaded bands to 0.6 to 1.0 per volt (ring alone, tt, schematic), but at 0.75 V the switches were nearly off and band 0 ran faster than at 1.05 V. The tuning curve was not monotonic, so the drivers went back to vdd.
 - Binary switch widths at 0.15 µm length gave band steps up to 25 % at tt (ring alone, schematic). Narrow 0.25 µm switches brought the largest step to 20 %.
