@@ -29,6 +29,19 @@ adac [d_boost] [boost_u] release_dac
 xbuf boost_u 0 0 vdd vdd boost sky130_fd_sc_hd__buf_2
 cboost boost 0 10f
 
+* step governor, loads nothing: ngspice keeps a transient's largest step over
+* a resume, so after the release four sines 45 degrees apart hold the step
+* near 0.8 ns by their truncation error at trtol 1; at trtol 7 they allow
+* about 2.1 ns, above the largest step of the growth
+vpace_a pace_a 0 sin(0 1 60meg 0 0 0)
+vpace_b pace_b 0 sin(0 1 60meg 0 0 45)
+vpace_c pace_c 0 sin(0 1 60meg 0 0 90)
+vpace_d pace_d 0 sin(0 1 60meg 0 0 135)
+cpace_a pace_a 0 1p
+cpace_b pace_b 0 1p
+cpace_c pace_c 0 1p
+cpace_d pace_d 0 1p
+
 * keep only the vectors written out
 .save v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
 
@@ -37,23 +50,28 @@ cboost boost 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* stop at the release, then 75 us later; without a release the run ends at 1 ms
+* growth and count at steps of 1.8 ns and trtol 7, on to 50 us after the
+* release at trtol 1; without a release the run ends at 1 ms. The release
+* moves as the square of the step, and at trtol 7 a step can jump a whole
+* clk_ref edge (doc/notes/xo.md)
+set xtrtol=7
 stop when time > 20u
-* 52 steps a cycle; the release moves as the square of the step (doc/notes/xo.md)
-let tmax = 1.2n
+let tmax = 1.8n
 tran 1n 1m 0 $&tmax
 delete all
 stop when v(boost) < 0.4
 resume
+let grown = length(time)
 let now = time[length(time) - 1]
 if now lt 1m
-  let until = now + 75u
+  let until = now + 50u
   delete all
   stop when time > $&until
+  set xtrtol=1
   resume
 end
 let points = length(time)
-echo "transient: $&points time points, largest step $&tmax"
+echo "transient: $&points time points, $&grown to the release, largest step $&tmax"
 wrdata xo_start.txt v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
 .endc
 .end

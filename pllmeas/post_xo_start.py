@@ -21,6 +21,12 @@ TAIL_PER_DIP = 1.5
 BLOCK = 16
 FALL = 1e-3
 
+# time grid after the release: the crystal's period lengthens with the square
+# of the step, so the steps are held to a root mean square over time, and a
+# clk_ref edge crossed in one long step reads late by up to that step
+TAIL_STEP = 1.25e-9
+EDGE_STEP = 0.15e-9
+
 
 def envelope(t, v, cycle=CYCLE, t_from=None, t_to=None):
     """Peak-to-peak swing of v in whole cycles, as (cycle centres, swings)."""
@@ -79,6 +85,27 @@ def last_fall(centres, swings, cycles=BLOCK, fall=FALL):
     return mids[falls[-1] + 1] if falls.size else mids[0]
 
 
+def check_steps(t, clk, level, t_from, tail_step=TAIL_STEP, edge_step=EDGE_STEP):
+    """Fail when the samples after t_from are too coarse for the clk_ref figures."""
+    t = np.asarray(t, dtype=float)
+    clk = np.asarray(clk, dtype=float)
+    steps = np.diff(t[t >= t_from])
+    if steps.size == 0:
+        raise ValueError("no samples after the release")
+    rms = np.sqrt(np.sum(steps ** 3) / np.sum(steps))
+    if rms > tail_step:
+        raise ValueError(f"steps after the release are {rms * 1e9:.3f} ns (root mean square over time), more than {tail_step * 1e9:.2f} ns")
+
+    above = clk >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    change = change[t[change + 1] >= t_from]
+    if change.size:
+        jumps = t[change + 1] - t[change]
+        worst = int(np.argmax(jumps))
+        if jumps[worst] > edge_step:
+            raise ValueError(f"clk_ref crosses {level:g} V at {t[change[worst]] * 1e6:.3f} us in one step of {jumps[worst] * 1e9:.3f} ns, more than {edge_step * 1e9:.2f} ns")
+
+
 def measure(data):
     for name in ("time", "xo", "clk_ref", "boost", "vdd"):
         if name not in data:
@@ -104,6 +131,7 @@ def measure(data):
     if dip * TAIL_PER_DIP > tail:
         raise ValueError(f"swing falls until {dip * 1e6:.1f} us after the release, too late in a tail of {tail * 1e6:.1f} us")
 
+    check_steps(t, data["clk_ref"], half, release)
     longest = edges.longest_period(t, data["clk_ref"], half, t_from=release)
     high, low = edges.pulses(t, data["clk_ref"], half, t_from=release)
     return {

@@ -19,25 +19,11 @@ def square(t, rises, falls, edge=0.2e-9, high_level=1.8):
     return np.interp(t, times, levels)
 
 
-def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE, stop=None, dip=None):
-    t = np.arange(0.0, 200e-6, STEP)
-    # a start-up transient ahead of the growth that peaks above the fit window,
-    # as the supply ramp leaves one
-    transient = 0.1 * (t / 2e-6) * np.exp(1 - t / 2e-6)
-    swing = np.minimum(0.3 * np.exp((t - release) / tau), 0.6) + transient
-    if dip is not None:
-        # after the release, down from 0.6 to 0.3 V at dip and back by twice dip
-        after = t - release
-        sag = np.clip(1 - np.abs(after - dip) / dip, 0, 1)
-        swing = np.where(after >= 0, 0.6 - 0.3 * sag, swing)
-    xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
-    boost = np.where(t < release, 1.8, 0.0)
-
-    # clk_ref from the release to the end of the data, or until stop; period 8
-    # is stretched, pulses of 20 and 30 may be cut
+def clock_edges(release, end, long_period, short_high, short_low):
+    # clk_ref from the release until end; period 8 is stretched, pulses of 20
+    # and 30 may be cut
     rises, falls = [], []
     start = release + 10e-9
-    end = t[-1] - PERIOD / 2 if stop is None else stop
     count = -1
     while start < end:
         count += 1
@@ -54,6 +40,35 @@ def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=R
             start = rise + PERIOD
         rises.append(rise)
         falls.append(fall)
+    return rises, falls
+
+
+def time_grid(step, edge_times, edge_step=20e-12, span=0.3e-9):
+    # uniform steps, finer across each clock edge as the simulator takes them
+    uniform = np.arange(0.0, 200e-6, step)
+    fine = np.arange(-span, span + edge_step / 2, edge_step)
+    near = (np.asarray(edge_times)[:, None] + fine[None, :]).ravel()
+    near = near[(near > 0) & (near < uniform[-1])]
+    return np.unique(np.concatenate((uniform, near)))
+
+
+def run(tau=15e-6, long_period=90e-9, short_high=None, short_low=None, release=RELEASE, stop=None, dip=None, step=STEP):
+    last = np.arange(0.0, 200e-6, step)[-1]
+    end = last - PERIOD / 2 if stop is None else stop
+    rises, falls = clock_edges(release, end, long_period, short_high, short_low)
+    t = time_grid(step, rises + falls)
+
+    # a start-up transient ahead of the growth that peaks above the fit window,
+    # as the supply ramp leaves one
+    transient = 0.1 * (t / 2e-6) * np.exp(1 - t / 2e-6)
+    swing = np.minimum(0.3 * np.exp((t - release) / tau), 0.6) + transient
+    if dip is not None:
+        # after the release, down from 0.6 to 0.3 V at dip and back by twice dip
+        after = t - release
+        sag = np.clip(1 - np.abs(after - dip) / dip, 0, 1)
+        swing = np.where(after >= 0, 0.6 - 0.3 * sag, swing)
+    xo = 0.7 + swing / 2 * np.sin(2 * np.pi * t / PERIOD)
+    boost = np.where(t < release, 1.8, 0.0)
     clk_ref = square(t, rises, falls)
     return {"time": t, "xo": xo, "clk_ref": clk_ref, "boost": boost, "vdd": np.full_like(t, 1.8)}
 
@@ -81,8 +96,7 @@ def test_open_interval_after_release_counts():
     # the first rise comes 10 ns after the release, and in a second run 70 ns
     assert post_xo_start.measure(run(long_period=PERIOD))["clk_ref_period_max_ns"] == pytest.approx(62.5, abs=0.05)
     data = run(long_period=PERIOD)
-    late = run(long_period=PERIOD, release=RELEASE - 60e-9)
-    data["boost"] = late["boost"]
+    data["boost"] = np.where(data["time"] < RELEASE - 60e-9, 1.8, 0.0)
     assert post_xo_start.measure(data)["clk_ref_period_max_ns"] == pytest.approx(70.0, abs=0.3)
 
 
@@ -152,3 +166,48 @@ def test_file_round_trip(tmp_path, monkeypatch, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(lines) == {"release_us", "tau_us", "swing_dip_us", "clk_ref_period_max_ns", "clk_ref_pulse_min_ns"}
     assert float(lines["release_us"]) == pytest.approx(150.0, abs=0.01)
+
+
+def test_coarse_steps_after_release_fail():
+    # 2 ns steps lengthen the crystal's period by about 0.2 ns
+    with pytest.raises(ValueError, match="root mean square"):
+        post_xo_start.measure(run(step=2e-9))
+
+
+def test_steps_at_the_limit_pass():
+    assert post_xo_start.measure(run(step=1.2e-9))["clk_ref_period_max_ns"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_edge_crossed_in_one_long_step_fails():
+    data = run()
+    t = data["time"]
+    rise = post_xo_start.edges.crossings(t, data["clk_ref"], 0.9, "rise")[40]
+    keep = np.abs(t - rise) > 0.4e-9
+    data = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(ValueError, match="one step of 1.000 ns"):
+        post_xo_start.measure(data)
+
+
+def test_edges_before_release_are_not_judged():
+    data = run()
+    t = data["time"]
+    early = (t > 100e-6) & (t < 100e-6 + 31.25e-9)
+    data["clk_ref"] = np.where(early, 1.8, data["clk_ref"])
+    assert post_xo_start.measure(data)["clk_ref_pulse_min_ns"] == pytest.approx(31.25, abs=0.05)
+
+
+def test_step_limits():
+    # 0.5 ns steps with 20 ps across each edge
+    data = run()
+    t, clk_ref = data["time"], data["clk_ref"]
+    post_xo_start.check_steps(t, clk_ref, 0.9, RELEASE, tail_step=0.6e-9, edge_step=30e-12)
+    with pytest.raises(ValueError, match="root mean square"):
+        post_xo_start.check_steps(t, clk_ref, 0.9, RELEASE, tail_step=0.4e-9, edge_step=30e-12)
+    with pytest.raises(ValueError, match="one step"):
+        post_xo_start.check_steps(t, clk_ref, 0.9, RELEASE, tail_step=0.6e-9, edge_step=10e-12)
+
+
+def test_no_samples_after_release_fail():
+    data = run()
+    with pytest.raises(ValueError, match="no samples"):
+        post_xo_start.check_steps(data["time"], data["clk_ref"], 0.9, 300e-6)

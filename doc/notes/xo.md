@@ -29,7 +29,7 @@ benches/crystal.spice holds the bench model of the external part: Rm 60 Ohm, Lm 
 | Bench | What it runs | Figures |
 |---|---|---|
 | xo_rn | AC impedance at 16 MHz between xi and xo with the pad and package shunt, steady, gm-only and boosted; the amplifier has its own supply source | rn_steady_ohm, rn_gm_only_ohm, rn_boost_ohm, growth_ratio, growth_ratio_gm, i_steady_ua, i_boost_ua |
-| xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 75 us after release | release_us, tau_us, swing_dip_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
+| xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 50 us after release | release_us, tau_us, swing_dip_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
 | comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, its amplitude a staircase from 20 to 200 mV peak to peak at xo in 10 mV steps of 22 cycles (steps on zeros of the sine, after 1 us of settling from a 50 ns supply ramp), each step judged on its last 20 cycles | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
 
 i_steady_ua and i_boost_ua are the whole supply current of xo_core, diode branch included, at its operating point. The architecture's budget is 100 uA steady and 1 mA in boost.
@@ -38,15 +38,15 @@ In xo_start and the comparator bench clk_ref drives benches/clk_ref_load.spice, 
 
 clk_ref_period_max_ns counts the time from the release to the first clk_ref edge and from the last edge to the end of the run as periods, so a reference that stops after release reads as long as it stays still.
 
-After the release the swing at xo dips while the bias steps down, then grows again at the steady bias. swing_dip_us is the time from the release to the last fall of the swing, averaged over blocks of 16 cycles, by more than 0.1 % a block. The post script fails the run when the tail after the release is shorter than 1.5 times that time, because a dropout could then fall after the end of the data.
+After the release the swing at xo dips while the bias steps down, then grows again at the steady bias. swing_dip_us is the time from the release to the last fall of the swing, averaged over blocks of 16 cycles, by more than 0.1 % a block. The post script fails the run when the tail after the release is shorter than 1.5 times that time, because a dropout could then fall after the end of the data, and when the steps after the release are too coarse for the clk_ref figures (see Time steps).
 
 In a mismatch sample the comparator bench prints the threshold alone, the only row with samples, and runs at steps of 1 ns instead of 0.25 ns.
 
 ## Results
 
-Figures are from the schematic, from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff --samples 0` with the blocks as they stand (xo_core with the 2 um load mirror, bias with the low-Vt mirror). The xo_start figures at ss and ff and the comparator figures come from runs made before the bias change, with the same xo_core and the earlier bias (7.8 um resistor, standard PMOS mirror), whose current at those corners differed by 3 to 5 % from the present one. The xo_start run at tt was repeated with the present bias and moved the release from 271.5 to 272.3 us.
+Figures are from the schematic, from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff --samples 0` with the blocks as they stand (xo_core with the 2 um load mirror, bias with the low-Vt mirror). The comparator figures come from runs made before the bias change, with the same xo_core and the earlier bias (7.8 um resistor, standard PMOS mirror), whose current at those corners differed by 3 to 5 % from the present one. The xo_start run at tt was repeated with the present bias and moved the release from 271.5 to 272.3 us.
 
-The xo_start figures at tt and ss are from the present deck (steps of at most 1.2 ns, 75 us after the release) on commit 5ca5ab2 with its working tree, and those at ff from the earlier deck (1.04 ns, 100 us).
+The xo_start figures are from the present deck (growth at steps of 1.8 ns, 50 us after the release at about 0.8 ns) on commit e5626fd with its working tree.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -57,11 +57,11 @@ The xo_start figures at tt and ss are from the present deck (steps of at most 1.
 | growth_ratio_gm | 1.38 | 1.13 | 1.69 | |
 | i_steady_ua | 36.0 | 37.4 | 37.5 | 100 (architecture) |
 | i_boost_ua | 555 | 567 | 579 | 1000 (architecture) |
-| release_us | 273 | 308 | 295 | 1000 |
-| tau_us | 24.6 | 27.1 | 25.6 | |
-| swing_dip_us | 27.5 | 29.5 | | |
-| clk_ref_period_max_ns | 62.61 | 62.59 | 62.60 | 70 |
-| clk_ref_pulse_min_ns | 29.3 | 28.0 | 28.6 | 25 |
+| release_us | 273 | 309 | 296 | 1000 |
+| tau_us | 24.7 | 27.3 | 26.0 | |
+| swing_dip_us | 27.5 | 29.5 | 24.5 | |
+| clk_ref_period_max_ns | 62.55 | 62.55 | 62.54 | 70 |
+| clk_ref_pulse_min_ns | 29.3 | 28.2 | 28.6 | 25 |
 | comp_threshold_mv | 70.0 | 58.7 | 81.8 | 50 to 100 |
 | comp_duty_min_pct / max_pct | 50.2 / 52.8 | 48.4 / 48.5 | 51.8 / 56.8 | 40 to 60 |
 
@@ -69,7 +69,7 @@ The comparator has not been run with mismatch since its bench gained the 5 pF lo
 
 An operating-point run of the first cut of xo_core (0.5 um mirror) with 10 uA into ixo (scratch deck, schematic) gave 50 uA steady and 630 uA in boost at tt, against 27 and 507 uA by the mirror ratios.
 
-The xo_start runs took 11 to 13.5, 13.5 and 17 min of CPU at tt, ss and ff with other simulations sharing the machine, so they can read up to three times high; the first cut took 5 to 7 min at each corner on a lighter load. Most of it is the 11 growth time constants from the thermal level, which no bench setting removes without changing the start. The comparator bench took 5 min of CPU at tt under the same load. The time steps of both benches were checked later (see Time steps), and xo_rn takes about 1.5 s a corner.
+The xo_start runs of the present deck took 7.4, 7.2 and 10.9 min of CPU at tt, ss and ff with other simulations sharing the machine, so they can read up to three times high; the deck before took 10.6 to 12.4 min at tt and 13.5 min at ff. About half of the time points are the 11 growth time constants from the thermal level, which no bench setting removes without changing the start, and most of the rest are the clk_ref edges after the release. The comparator bench took 5 min of CPU at tt under the load of the earlier xo_start runs. The time steps of both benches were checked later (see Time steps), and xo_rn takes about 1.5 s a corner.
 
 The comparator's edge jitter has not been simulated.
 
@@ -77,9 +77,63 @@ At ss with -40 °C and 1.71 V the comparator needs 117 mV peak to peak at xo, ov
 
 ## Time steps
 
-Each deck prints its count of accepted time points. The runs below are `signoff sim signoff/pll.toml BENCH --corner C --samples 0` (mismatch with `--samples 2 -j 1`) on commit 10883fc to 5ca5ab2 with the working tree, schematic, while other simulations shared the machine. CPU times read up to three times high under that load and compare only roughly, so the time points are the measure.
+Each deck prints its count of accepted time points. The runs below are `signoff sim signoff/pll.toml BENCH --corner C --samples 0` (mismatch with `--samples 2 -j 1`), schematic, while other simulations shared the machine. CPU times are the user time of the whole command, read up to three times high under that load and compare only roughly, so the time points are the measure.
 
-xo_start at tt, at three largest steps, 100 us after the release (the 75 us figures are the same runs cut at 75 us, which stop exactly there, and the run at 1.2 ns ran 75 us):
+### xo_start
+
+The accuracy a figure needs follows from its use and its margin. release_us is a start-up time held to 1000 us, so an error of 1 % of it (2 to 3 us) is immaterial. The clk_ref figures are held to 70 and 25 ns and need about 0.1 ns. The converged estimates come from the finer runs in the tables below: for the release, the square of the growth step fitted to two runs at finer steps, since trap's error goes as the square of the step.
+
+| figure | converged estimate, tt / ss / ff | from | need | present deck, tt / ss / ff |
+|---|---|---|---|---|
+| release_us | 271.64 / 307.20 / 293.65 | growth at 1.0 and 1.2 ns at tt (1.4 ns lies 0.03 us off that line), 1.2 and 1.4 ns at ss and ff | 2 to 3 us | 273.48 / 309.50 / 296.37 |
+| tau_us | 24.52 at tt | growth at 1.0 and 1.2 ns | | 24.72 / 27.25 / 25.98 |
+| clk_ref_period_max_ns | 62.50 / 62.52 / 62.52 | tail at 0.6 ns and uniform 0.7 ns at tt, tail at 0.6 ns at ss and ff | 0.1 ns | 62.549 / 62.545 / 62.540 |
+| clk_ref_pulse_min_ns | 29.20 / 28.08 / 28.62 | the same | 0.1 ns | 29.268 / 28.155 / 28.639 |
+| swing_dip_us | 27.5 / 29.5 / 24.5 | the finer runs, read to the 1 us block | tail at least 1.5 times it | 27.5 / 29.5 / 24.5 |
+
+The deck has three phases with different needs. The growth from the thermal level to the comparator's first edges (about 240 us at tt) has no edges, and only the release time rests on it, so it runs at steps of 1.8 ns. The count of 512 pulses up to the release needs every pulse but not its timing. The 50 us after the release carry the clk_ref figures, whose edges need trtol 1 and whose crystal period needs steps under 1 ns: trap lengthens the crystal's period as the square of the step (0.04 ns at 1 ns), and the longest period also carries the scatter of the edge timing.
+
+XSPICE sets trtol to 1 for the whole circuit, which costs 35 to 40 points at each clk_ref edge (steps of 25 to 60 ps across it). The control variable xtrtol overrides that value, and ngspice reads it again at each resume, so the deck runs to the release at trtol 7 and the tail at trtol 1. At trtol 7 a step of the largest size can jump a whole clk_ref edge (from 0 to 1.7 V in one step of 1.2 ns), which put up to 1 ns of error on single periods. ngspice keeps the transient's largest step over a resume, so the tail's step is set by the truncation error of a governor: four 60 MHz sines 45 degrees apart, each on its own 1 pF capacitor, which load nothing. At trtol 1 they hold the step away from the edges between 0.72 and 0.97 ns (0.8 ns on average), and at trtol 7 they allow more than 2 ns: a growth at 2 ns took the same points with and without them. Two sines in quadrature gave steps from 0.9 to 1.5 ns that varied with the beat against the crystal and doubled the period scatter (0.026 against 0.014 ns), so the longest period read 0.08 ns longer.
+
+The post script fails the run when the steps after the release are too coarse: their root mean square over time must stay within 1.25 ns (0.71 to 0.76 ns in the present deck, 1.10 ns in the deck of commit e5626fd), and no clk_ref edge after the release may be crossed in a step longer than 0.15 ns (at most 0.065 ns at trtol 1, 0.31 ns at trtol 2).
+
+Runs at tt on commit e5626fd with the working tree, on a machine shared with other simulations (from 2 to 15 of them). Growth is the largest step, and tail the steps after the release away from the edges.
+
+| run | growth | trtol to release / tail | tail | time points (to release / total) | CPU | release_us | tau_us | swing_dip_us | clk_ref_period_max_ns | clk_ref_pulse_min_ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| deck of e5626fd | 1.2 ns | 1 / 1 | 75 us, 1.2 ns | 263289 / 412801 | 652 s | 272.571 | 24.615 | 27.5 | 62.615 | 29.299 |
+| trtol 7 throughout | 1.2 ns | 7 / 7 | 75 us, 1.2 ns | 232202 / 306113 | 397 s | 272.574 | 24.615 | 27.5 | 63.619 | 28.508 |
+| trtol 2 in the tail | 1.2 ns | 7 / 2 | 75 us, 1.2 ns | 232202 / 339897 | 552 s | 272.574 | 24.615 | 27.5 | 62.653 | 29.327 |
+| trtol 3 in the tail | 1.2 ns | 7 / 3 | 75 us, 1.2 ns | 232202 / 321418 | 500 s | 272.574 | 24.615 | 27.5 | 62.906 | 29.156 |
+| finer growth | 1.0 ns | 7 / 1 | 75 us, at most 1.0 ns | 276932 / 441019 | 610 s | 272.287 | 24.586 | 27.5 | 62.571 | 29.250 |
+| finer growth and tail, two sines | 1.4 ns | 7 / 1 | 50 us, 0.6 ns | 199411 / 331072 | 514 s | 272.878 | 24.644 | 27.5 | 62.530 | 29.203 |
+| finer growth and tail, four sines | 1.4 ns | 7 / 1 | 50 us, 0.55 ns | 199461 / 338435 | 569 s | 272.878 | 24.644 | 27.5 | 62.520 | 29.203 |
+| two sines, 48.5 MHz | 2 ns | 7 / 1 | 75 us, 1.2 ns | 143059 / 294216 | 493 s | 273.767 | 24.771 | 27.5 | 62.673 | 29.319 |
+| two sines, 60 MHz | 2 ns | 7 / 1 | 50 us, 1.0 ns | 143127 / 249694 | 429 s | 273.765 | 24.771 | 27.5 | 62.629 | 29.247 |
+| two sines, 70 MHz | 2 ns | 7 / 1 | 50 us, 0.9 ns | 159355 / 271069 | 499 s | 273.467 | 24.721 | 28.5 | 62.625 | 29.338 |
+| four sines, 60 MHz | 2 ns | 7 / 1 | 50 us, 0.8 ns | 143203 / 259729 | 417 s | 273.765 | 24.771 | 27.5 | 62.546 | 29.236 |
+| present deck | 1.8 ns | 7 / 1 | 50 us, 0.8 ns | 156781 / 272241 | 441 s | 273.476 | 24.723 | 27.5 | 62.549 | 29.268 |
+
+The two sines at 70 MHz also bound the growth's step at trtol 7, which moved the release by 0.3 us. Against the converged 271.64 us the release at tt is 0.65 us late at 1.0 ns, 0.93 us at 1.2 ns, 1.24 us at 1.4 ns, 1.84 us at 1.8 ns and 2.13 us at 2 ns, a little less at the coarser steps than the square foretells. At ff it moves faster: 294.87 us at 1.2 ns and 295.31 us at 1.4 ns put it at 293.65 us, and 2 ns read 297.06 us, 3.4 us (1.2 %) late, past its need, where 1.8 ns reads 296.37 us (0.9 %). The growth therefore runs at 1.8 ns. The tail's figures at 0.8 ns lie within 0.07 ns of their converged estimates at tt and within 0.03 ns at ff, nearer than the deck of e5626fd (0.12 and 0.10 ns at tt). Run side by side at tt under the same load, the deck of e5626fd took 635 s of CPU (10.8 min of wall time) and the deck with 2 ns of growth 421 s (7.2 min), on 37 % fewer time points; the present deck took 441 s in a later run under a like load, 31 % less on 34 % fewer time points. The points at the clk_ref edges cost more than those of the growth.
+
+At ss and ff (the two-sine rows ran the governor at 60 MHz in quadrature, the others as at tt):
+
+| xo_start | growth | time points (to release / total) | CPU | release_us | tau_us | swing_dip_us | clk_ref_period_max_ns | clk_ref_pulse_min_ns |
+|---|---|---|---|---|---|---|---|---|
+| ss, deck of e5626fd (commit 5ca5ab2) | 1.2 ns | 429170 | 11.8 min | 308.28 | 27.13 | 29.5 | 62.589 | 28.026 |
+| ss, finer growth and tail | 1.4 ns | 224881 / 358919 | 513 s | 308.671 | 27.167 | 29.5 | 62.523 | 28.081 |
+| ss, two sines | 2 ns | 159464 / 265210 | 409 s | 310.001 | 27.305 | 29.5 | 62.601 | 28.097 |
+| ss, four sines | 2 ns | 158877 / 269849 | 421 s | 310.002 | 27.306 | 29.5 | 62.550 | 28.083 |
+| ss, present deck | 1.8 ns | 177104 / 289865 | 430 s | 309.496 | 27.254 | 29.5 | 62.545 | 28.155 |
+| ff, deck of e5626fd | 1.2 ns | 442727 | 808 s | 294.871 | 25.865 | 25.5 | 62.630 | 28.546 |
+| ff, finer growth and tail | 1.4 ns | 226895 / 374454 | 789 s | 295.313 | 25.897 | 24.5 | 62.515 | 28.622 |
+| ff, two sines | 2 ns | 168376 / 286376 | 636 s | 297.121 | 26.029 | 23.5 | 62.562 | 28.622 |
+| ff, four sines | 2 ns | 168107 / 291568 | 607 s | 297.058 | 26.029 | 24.5 | 62.550 | 28.634 |
+| ff, present deck | 1.8 ns | 182572 / 306030 | 656 s | 296.374 | 25.979 | 24.5 | 62.540 | 28.639 |
+
+The finer runs at ss and ff ran the present deck's governor at 85 MHz (tail steps of 0.53 to 0.56 ns). At ss they put the release at 307.20 us converged, 2.3 us (0.75 %) before the present deck's, and the present deck's clk_ref figures lie within 0.08 ns of theirs at both corners.
+
+The earlier study with uniform steps and trtol 1 throughout (commit 10883fc to 5ca5ab2, 100 us after the release, the 75 us figures cut from the same runs):
 
 | largest step | steps a cycle | time points (100 / 75 us) | CPU | release_us | tau_us | clk_ref_period_max_ns (100 / 75 us) | clk_ref_pulse_min_ns | swing_dip_us |
 |---|---|---|---|---|---|---|---|---|
@@ -88,19 +142,13 @@ xo_start at tt, at three largest steps, 100 us after the release (the 75 us figu
 | 1.2 ns | 52 | 412801 (75 us) | 12.4 min | 272.57 | 24.61 | 62.615 (75 us) | 29.299 | 27.5 |
 | 1.5 ns | 42 | 404879 / 358491 | 12.3 min | 273.00 | 24.66 | 62.679 / 62.679 | 29.293 | 27.5 |
 
-The release moves about as the square of the step, as trap's error does (0.32 us from 0.7 to 1.04 ns, 0.70 us from 1.04 to 1.5 ns). At 1.5 ns it moves by more than the finer rerun's own difference and is not used. At 1.2 ns every figure moves from the 1.04 ns run by less than the 0.7 ns run moves it: release 0.27 against 0.32 us, tau 0.03 against 0.04 us, longest period 0.035 against 0.050 ns, shortest pulse 0.029 against 0.031 ns. The deck runs at 1.2 ns. The longest period is the edge timing's step-to-step scatter (about 0.03 ns a period) at its largest over the run, so it grows with the step and with the number of periods.
+At trtol 1 the crystal's own truncation error allows more than 1.5 ns, so every step away from the clk_ref edges sat at the largest step, and the figures moved with it as its square.
 
-Before the release the step is at its largest throughout. From the comparator's first edges on, each clk_ref edge costs 35 to 40 points at steps of 10 to 50 ps (XSPICE sets trtol to 1), so a cycle takes about 130 points at 1.04 ns, and the 100 us after the release held 41 % of the run.
+After the release the swing at xo first rises as the load capacitors drop, then falls while the bias steps down (2.5 MOhm and 4 pF, about 10 us), and grows again at the steady bias. At tt its growth rate falls to -17 /ms 14.5 us after the release and returns to the steady 5.8 /ms (a growth time constant of 173 us) with a time constant of 7.8 us. It is within 5 % of the steady rate at 39 us. The swing is smallest at 29 us (0.27 V peak to peak at xo, against the comparator's 70 mV). From 30 us on, each 1 us block of the swing grows by 0.1 to 0.6 % on the one before at tt, and by 0.46 to 0.82 % at ff. The tail is 50 us, 1.5 times the largest dip at the three corners (29.5 us at ss) with 13 % to spare, which is the post script's own check. The run of the e5626fd deck cut at 45, 50, 55 and 60 us gave the same dip, 27.5 us, and the longest period 62.601, 62.601, 62.608 and 62.608 ns against 62.615 ns at 75 us.
 
-After the release the swing at xo first rises as the load capacitors drop, then falls while the bias steps down (2.5 MOhm and 4 pF, about 10 us), and grows again at the steady bias. At tt its growth rate falls to -17 /ms 14.5 us after the release and returns to the steady 5.8 /ms (a growth time constant of 173 us) with a time constant of 7.8 us. It is within 5 % of the steady rate at 39 us. The swing is smallest at 29 us (0.27 V peak to peak at xo, against the comparator's 70 mV), and every later period and pulse falls within the scatter of the earlier ones (62.51 to 62.59 ns between 5 and 100 us, pulses of at least 29.49 ns from 10 us on, the shortest pulse being the first one after the release). At ss the swing is smallest at 31 us (0.24 V). The tail is 75 us: 2.5 times the dip at ss and more than 7 time constants of the bias. The post script checks at each corner that the dip lies in the first two thirds of the tail.
+### comparator
 
-| xo_start | time points | CPU | release_us | tau_us | swing_dip_us | clk_ref_period_max_ns | clk_ref_pulse_min_ns |
-|---|---|---|---|---|---|---|---|
-| tt before (1.04 ns, 100 us) | 505731 | 13.5 min | 272.30 | 24.59 | 28.5 | 62.585 | 29.270 |
-| tt after (1.2 ns, 75 us) | 412801 | 12.4 min | 272.57 | 24.61 | 27.5 | 62.615 | 29.299 |
-| ss after (1.2 ns, 75 us) | 429170 | 11.8 min | 308.28 | 27.13 | 29.5 | 62.589 | 28.026 |
-
-The comparator at its corners, whose rows judge the duty as well as the threshold:
+Runs on commit 10883fc to 5ca5ab2 with the working tree. The comparator at its corners, whose rows judge the duty as well as the threshold:
 
 | corner, largest step | time points | CPU | comp_threshold_mv | comp_duty_min_pct | comp_duty_max_pct |
 |---|---|---|---|---|---|
@@ -138,3 +186,4 @@ At 1 ns the swing reads 0.02 mV low, since the sampled sine misses its peak, whi
 - Comparator bench, one transient a amplitude: each of the 19 amplitudes ran from power-up with 1 us of settling, 2.25 us a run at steps of at most 0.1 ns, about 5 minutes of CPU a corner and 57 minutes over the sign-off's eleven runs. The bench now steps the amplitude up in one transient, as a crystal's swing grows, with 22 cycles a step and steps of at most 0.25 ns. Run alone at tt (scratch runs of the two decks on the sign-off's netlist, schematic), the former deck took 294 s, the staircase at 0.1 ns 197 s and at 0.25 ns 86 s, with the threshold at 70.03 mV in all three and the duty within 0.05 %. At ss the threshold stayed at 58.7 mV. At ff it rose from 81.8 to 91.9 mV: at 81.8 mV the comparator that has sat high through the lower steps stays high, where one started at that amplitude from power-up toggled. Of the 8 mismatch samples at tt, one moved from 70.0 to 80.1 mV and the largest stayed at 90.1 mV (`signoff sim signoff/pll.toml comparator --corner tt`, schematic). The staircase reads the higher of the two thresholds, which is the one a growing crystal meets.
 - Bias, standard PMOS mirror: at ss and -40 C with 1.71 V the PMOS diode (about 1.1 V) and the NMOS diode did not fit in the supply, and the cell settled at 0.44 uA with its start-up branch still on. xo_rn read 20 Ohm steady and 177 Ohm boosted there (crossing check run, schematic). The mirror is now pfet_01v8_lvt, and the resistor is 8.8 um instead of 7.8 um to keep 10 uA at tt.
 - xo_start bench, 20-minute time-out: in the clean-clone sign-off of commit 2370890, with a ninth simulation sharing the eight cores, all three corners stopped at 20 minutes and gave no figures (they took 14.9 to 16.4 minutes in the run before, with eight). The run is about 400 us of crystal at 60 steps a cycle and cannot be shortened without coarser steps; the bench's time-out is now 45 minutes (commit f019be7), and the next sign-off gave release at 272, 308 and 295 us.
+- xo_start at trtol 7 after the release: with the XSPICE override raised to ngspice's default (xtrtol 7) for the whole run, steps of 1.2 ns jumped whole clk_ref edges, and the longest period read 63.62 ns and the shortest pulse 28.51 ns against 62.62 and 29.30 ns at trtol 1 (xo_start at tt, schematic). The deck now runs the tail at trtol 1, and the post script fails a run whose clk_ref edges after the release are crossed in steps longer than 0.15 ns.
