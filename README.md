@@ -28,34 +28,34 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 4ed12bc (eight simulations at a time on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
+Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 5f26b64 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | Negative resistance, steady / boosted (xo_rn) | 332 / 869 Ω | 260 / 794 Ω | 417 / 829 Ω | ≥ 180 / 350 Ω | schematic |
 | Growth ratio with detuning (xo_rn) | 2.97 | 3.67 | 2.15 | ≥ 2, stretch | schematic |
-| Release from a 1 µs supply ramp (xo_start) | 273 µs | 308 µs | 295 µs | ≤ 1000 µs | schematic |
+| Release from a 1 µs supply ramp (xo_start) | 273 µs | 309 µs | 296 µs | ≤ 1000 µs | schematic |
 | Slowest band at the window bottom (bands) | 93 MHz | 66 MHz | 151 MHz | ≤ 370 MHz | extracted ring |
-| Fastest band at the window top (bands) | 1046 MHz | 795 MHz | 1376 MHz | ≥ 530 MHz | extracted ring |
+| Fastest band at the window top (bands) | 1045 MHz | 792 MHz | 1377 MHz | ≥ 530 MHz | extracted ring |
 | Band overlap (bands) | 83.4 % | 82.3 % | 84.1 % | ≥ 10 % | extracted ring |
-| Fastest band at mid-window (bands) | 735 MHz | 550.5 MHz | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) | extracted ring |
-| Ring gain at mid-window (bands) | 1.61 to 2.48 /V | 1.74 to 3.05 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan) | extracted ring, unmet |
-| Lock time from release, worst N (model) | 8.56 µs | 9.31 µs | 8.44 µs | ≤ 30 µs | model |
+| Fastest band at mid-window (bands) | 734 MHz | 548.5 MHz | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) | extracted ring; unmet at ss against the plan's 550 MHz |
+| Ring gain at mid-window (bands) | 1.60 to 2.48 /V | 1.76 to 3.10 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan) | extracted ring, unmet |
+| Lock time from release, worst N (model) | 8.56 µs | 9.38 µs | 8.50 µs | ≤ 30 µs | model |
 | Bandwidth, N = 24 to 32 (model) | 0.79 to 0.80 MHz | 0.60 to 0.91 MHz | 0.71 to 0.75 MHz | 0.5 to 1.1 MHz | model |
 | Phase margin (model) | 62.9° | 65.0° | 58.0° | ≥ 55° | model |
 | Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.8 ps | 12.2 ps | 7.0 ps | ≤ 20 ps | model, estimate |
-| Reference spur (model) | −50.4 dBc | −53.2 dBc | −49.6 dBc | ≤ −35 dBc, stretch | model |
-| Start phase error (loop) | 5.01 ns | 3.55 ns | 7.89 ns | ≥ 1 ns | extracted ring |
-| Phase error, last 16 cycles (loop) | 161 ps | 142 ps | 71 ps settling, 177 ps ten cycles | ≤ 250 ps | extracted ring; ff settling run behavioural ring |
-| Shortest fabric pulse with the switch (loop) | 0.931 ns | 0.921 ns | 0.907 ns | ≥ 0.80 ns | extracted ring |
-| Ring frequency step at the switch (loop) | 0.081 % | 0.012 % | 0.024 % | ≤ 0.12 % (plan) | extracted ring |
-| Power in lock at 512 MHz (loop) | 3.75 mW | 3.13 mW | 4.56 mW | ≤ 35 mW at tt | extracted ring |
-| Model against the transistor run (loop) | 6.5 % | 7.0 % | 1.4 % | ≤ 20 % | model and extracted ring |
+| Reference spur (model) | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc, stretch | model |
+| Start phase error (loop) | 4.53 ns | 3.90 ns | 7.89 ns | ≥ 1 ns | extracted ring |
+| Phase error, last 16 cycles (loop) | 138 ps | 140 ps | 71 ps settling, 57 ps ten cycles | ≤ 250 ps | extracted ring; ff settling run behavioural ring |
+| Shortest fabric pulse with the switch (loop) | 0.931 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns | extracted ring |
+| Ring frequency step at the switch (loop) | 0.066 % | 0.003 % | 0.038 % | ≤ 0.12 % (plan) | extracted ring |
+| Power in lock at 512 MHz (loop) | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt | extracted ring |
+| Model against the transistor run (loop) | 7.1 % | 5.4 % | 1.2 % | ≤ 20 % | model and extracted ring |
 | Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup, hold, routing (flow) | not built | | | | |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 27.4 (tt) and 27.1 (ss) CPU minutes and the two-run form 19.8 (ff) in the sign-off of commit 4ed12bc, whose spec check took 2317 s and its three planted faults 533 s; `.ci/run` took 49.2 minutes of wall time and 335 CPU minutes on eight cores, over the 45-minute target, because the loop bench's whole run at tt (28.4 minutes of wall time from 9.5 minutes in) sets the end of the spec check. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 25.9 (tt) and 23.1 (ss) CPU minutes and the two-run form 19.7 (ff) in the sign-off of commit 5f26b64, whose spec check took 1795 s and its three planted faults 279 s; `.ci/run` took 36.6 minutes of wall time (2196 s) and 197 CPU minutes on eight cores. By bench (CPU minutes, all corners, samples and temperature points of the same run, read from each process's own time): loop 71.0, xo_start 26.6, bands 20.6, mux 19.9, model 10.6, comparator 10.5, counter 7.3, pump 3.7, regulator 2.7, logic 2.4, xo_rn and reset under 0.1; faults 16.2 (pump_up_mirror 11.1, band_capacitor_weight 2.8, lor_sample_count 2.3). The run has not yet been measured pinned to two cores. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
 

@@ -80,7 +80,7 @@ Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high)
 
 ### Crystal oscillator (schematic)
 
-xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit 4ed12bc (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
+xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -88,31 +88,31 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit 4ed
 | Negative resistance, boosted | 869 Ω | 794 Ω | 829 Ω | ≥ 350 Ω |
 | Growth ratio, boosted over steady | 2.97 | 3.67 | 2.15 | ≥ 2 (stretch) |
 | Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 37 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
-| Release from the start of the supply ramp | 273 µs | 308 µs | 295 µs | ≤ 1000 µs |
-| Longest clk_ref period after release | 62.61 ns | 62.59 ns | 62.63 ns | ≤ 70 ns (plan) |
-| Shortest clk_ref pulse after release | 29.3 ns | 28.0 ns | 28.5 ns | ≥ 25 ns (plan) |
+| Release from the start of the supply ramp | 273 µs | 309 µs | 296 µs | ≤ 1000 µs |
+| Longest clk_ref period after release | 62.55 ns | 62.55 ns | 62.54 ns | ≤ 70 ns (plan) |
+| Shortest clk_ref pulse after release | 29.3 ns | 28.2 ns | 28.6 ns | ≥ 25 ns (plan) |
 | Comparator threshold, peak to peak | 70 mV | 59 mV | 92 mV | 50 to 100 mV (plan) |
 | clk_ref duty from 100 mV | 50.3 to 52.8 % | 48.6 to 48.8 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
 ### Ring oscillator and bands (extracted ring)
 
-bands bench in the clean-clone sign-off of commit 4ed12bc (`.ci/run`); mismatch samples at tt, temperature points at -40 and 125 °C at every corner (doc/notes/ring.md). The ring alone (signoff/ring.toml, same run) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
+bands bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); mismatch samples at tt, and each corner at its own temperature and the other end of the range (-40 and 125 °C at tt) (doc/notes/ring.md). Each frequency is read once the regulator and the ring have settled. The ring alone (signoff/ring.toml, same run) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Slowest band at the window bottom | 92.6 MHz | 65.6 MHz | 151.4 MHz | ≤ 370 MHz |
-| Fastest band at the window top | 1046 MHz | 795 MHz | 1376 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
-| Least overlap of neighbouring bands | 83.4 % (83.1 to 83.7 % over 8 mismatch samples) | 82.3 % | 84.1 % | ≥ 10 % |
-| Fastest mid-window frequency | 735 MHz | 550.5 MHz (546.4 to 553.8 MHz over 8 mismatch samples, commit d81cd47) | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan, nominal) |
+| Slowest band at the window bottom | 92.5 MHz | 65.6 MHz | 151.3 MHz | ≤ 370 MHz |
+| Fastest band at the window top | 1045 MHz | 792 MHz | 1377 MHz | ≥ 530 MHz; ≥ 627 MHz at ss (plan, extraction margin) |
+| Least overlap of neighbouring bands | 83.4 % (83.0 to 83.6 % over 8 mismatch samples) | 82.4 % | 84.1 % | ≥ 10 % |
+| Fastest mid-window frequency | 734 MHz | 548.5 MHz, unmet against the plan's 550 MHz (546.4 to 553.8 MHz over 8 mismatch samples, commit d81cd47, read before the ring settled) | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan, nominal) |
 | Slowest mid-window frequency | 253 MHz | 185 MHz | 375 MHz | ≤ 427 MHz (plan) |
-| Mid-window span, largest step, least tuning ratio | 2.90, 20.1 %, 3.37 | 2.97, 20.9 %, 3.45 | 2.65, 18.2 %, 2.95 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
-| Ring gain at mid-window, d(ln f)/dV | 1.61 to 2.48 /V | 1.74 to 3.05 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan), unmet |
-| Room for temperature drift, least of -40 and 125 °C | 40.8 % | 47.4 % | 39.1 % | ≥ 5 % (plan) |
-| clk_vco duty, 1.2 times the top band included | 48.7 to 50.7 % | 49.0 to 50.7 % | 49.3 to 51.4 % | 48 to 52 % (plan) |
+| Mid-window span, largest step, least tuning ratio | 2.90, 20.2 %, 3.36 | 2.97, 20.9 %, 3.45 | 2.65, 18.2 %, 2.94 | ≥ 2.5, ≤ 21 %, ≥ 1.6 at tt (plan) |
+| Ring gain at mid-window, d(ln f)/dV | 1.60 to 2.48 /V | 1.76 to 3.10 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan), unmet |
+| Room for temperature drift, least of -40 and 125 °C | 40.6 % | 47.0 % | 39.1 % | ≥ 5 % (plan) |
+| clk_vco duty, 1.2 times the top band included | 48.7 to 50.7 % | 49.3 to 51.0 % | 49.3 to 51.5 % | 48 to 52 % (plan) |
 
 ### Detector, pump, regulator and clock path (schematic)
 
-pump, regulator, counter and mux benches in the clean-clone sign-off of commit 4ed12bc (`.ci/run`); mismatch samples at tt.
+pump, regulator, counter and mux benches in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); mismatch samples at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -120,41 +120,41 @@ pump, regulator, counter and mux benches in the clean-clone sign-off of commit 4
 | Icp·R against vdd/14 | +0.89 % (−1.07 to +3.28 % over 8 mismatch samples) | +1.14 % | +0.87 % | ±5 % (plan) |
 | Dummy node against vctrl, held pulses | 2.2 mV | 2.4 mV | 2.1 mV | ≤ 5 mV (plan) |
 | Detector reset pulse at zero phase error | 418 ps | 590 ps | 303 ps | 300 to 600 ps (plan) |
-| Near delay | 2.11 ns | 2.86 ns | 1.60 ns | 1.5 to 3 ns (plan) |
+| Near delay | 2.10 ns | 2.86 ns | 1.60 ns | 1.5 to 3 ns (plan) |
 | Regulator bandwidth, phase margin | 106 MHz, 73.4° | 72.5 MHz, 77.5° | 161 MHz, 70.3° | ≥ 20 MHz, ≥ 50° (plan) |
 | Regulator dropout, tracking error, noise at 1 MHz | 0.239 V, 6.4 mV, 10.8 nV/√Hz | 0.224 V, 10.0 mV, 13.9 nV/√Hz | 0.251 V, 5.1 mV, 8.5 nV/√Hz | ≤ 0.3 V, ≤ 20 mV, ≤ 15 nV/√Hz (plan) |
 | Feedback counter errors, M = 4, 12, 14, 16 | 0 | 0 | 0 | 0 (plan) |
-| Shortest fabric pulse over 32 switches | 0.889 ns (0.879 to 0.895 ns over 8 mismatch samples) | 0.900 ns | 0.887 ns | ≥ 0.80 ns |
-| Fabric edge, skew, longest period over the switches | 80 ps, 12.3 ps, 121.9 ns | 96 ps, 3.0 ps, 121.8 ns | 66 ps, 14.2 ps, 122.0 ns | ≤ 150 ps, ≤ 30 ps, ≤ 160 ns (plan) |
+| Shortest fabric pulse over 32 switches | 0.890 ns (0.876 to 0.892 ns over 8 mismatch samples) | 0.898 ns | 0.886 ns | ≥ 0.80 ns |
+| Fabric edge, skew, longest period over the switches | 81 ps, 13.9 ps, 121.9 ns | 97 ps, 6.5 ps, 121.8 ns | 66 ps, 17.9 ps, 122.0 ns | ≤ 150 ps, ≤ 30 ps, ≤ 160 ns (plan) |
 
 ### Loop model (model)
 
-model bench in the clean-clone sign-off of commit 4ed12bc (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
+model bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from release, worst N | 8.56 µs | 9.31 µs | 8.44 µs | ≤ 30 µs |
-| Bandwidth, N = 24, 28, 32 | 0.798, 0.797, 0.792 MHz | 0.905, 0.771, 0.605 MHz | 0.711, 0.750, 0.745 MHz | 0.5 to 1.1 MHz |
+| Lock time from release, worst N | 8.56 µs | 9.38 µs | 8.50 µs | ≤ 30 µs |
+| Bandwidth, N = 24, 28, 32 | 0.798, 0.797, 0.792 MHz | 0.905, 0.771, 0.605 MHz | 0.712, 0.752, 0.744 MHz | 0.5 to 1.1 MHz |
 | Phase margin, least over N | 62.9° | 65.0° | 58.0° | ≥ 55° |
 | Jitter, 10 kHz to 8 MHz, N = 32 | 9.8 ps | 12.2 ps | 7.0 ps | ≤ 20 ps |
-| Reference spur, worst N | −50.4 dBc | −53.2 dBc | −49.6 dBc | ≤ −35 dBc (stretch) |
+| Reference spur, worst N | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc (stretch) |
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 4ed12bc, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 5f26b64, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 5.01 ns | 3.55 ns | 7.89 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 161 ps | 142 ps | 71 ps (settling run), 177 ps over the ten transistor cycles | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.931 ns | 0.921 ns | 0.907 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.98 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.081 % | 0.012 % | 0.024 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.75 mW | 3.13 mW | 4.56 mW | ≤ 35 mW at tt |
-| pump_en to locked | 1.88 µs | 2.06 µs | 1.69 µs (settling run) | |
+| Phase error at the first comparison | 4.53 ns | 3.90 ns | 7.89 ns (settling run) | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles | 138 ps | 140 ps | 71 ps (settling run), 57 ps over the ten transistor cycles | ≤ 250 ps |
+| Shortest fabric pulse, switch included | 0.931 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch | 1.95 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch | 0.066 % | 0.003 % | 0.038 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt |
+| pump_en to locked | 1.94 µs | 2.00 µs | 1.69 µs (settling run) | |
 | Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.36 /V | 7, 0.963 V, 1.91 /V | 3, 1.085 V, 2.04 /V | |
-| Model against the run, share of the step | 6.5 % | 7.0 % | 1.4 % (settling run) | ≤ 20 % |
-| ngspice CPU of the transistor runs, eight simulations at a time | 27.4 min | 27.1 min | 19.8 min | |
+| Model against the run, share of the step | 7.1 % | 5.4 % | 1.2 % (settling run) | ≤ 20 % |
+| ngspice CPU of the transistor runs, sign-off on eight cores | 25.9 min | 23.1 min | 19.7 min | |
 
 doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
