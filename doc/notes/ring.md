@@ -436,3 +436,5 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 - The met3 pads of the via stacks at both ends of the n5 return, 0.45 × 0.4 and 0.5 × 0.4 µm, failed m3.6 (0.24 µm², both decks). They are now 0.55 and 0.6 µm tall.
 - With the riser to c2 moved to the middle of c1, the met4 strip from c0 ended at the riser and left the output lane unconnected, so netgen found tap_a, tap_b, n3, n4 and n5 without their top plates. The strip now runs on to the lane. An earlier version failed in the same way when 0.89 µm source strips moved the lane and the tap labels past the end of the strip.
 - Moving the PMOS gate bar 0.1 µm further from the diffusion brought its li within 0.17 µm of the li landing of the n5 return in stage 1 (li.3, both decks) and gained 0.1 MHz. The bar stays 0.22 µm above the diffusion.
+
+**Operating point by the transient fallback at ff.** In the clean-clone sign-off of commit 5f26b64 the nominal ff run of the bands bench found two of its jobs' operating points only by ngspice's transient fallback, after gmin and source stepping failed (extracted ring, with the band plates held at their stage outputs during the operating point). signoff notes that a node may then float or be unsettled. Every figure at ff stayed within 0.1 % of the run before the window change, and the frequency is read from 35 ns on, but which jobs and why has not been traced; open.
