@@ -24,7 +24,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from pllmeas import agreement, calibration, edges, loop  # noqa: E402
-from pllmeas import fit as fitting  # noqa: E402
 
 F_REF = 16e6
 T_REF = 1 / F_REF
@@ -652,8 +651,8 @@ def model_agreement(fit, folder, band, result):
 
 def ring_choice(v_mid, curves):
     """Band nearest 512 MHz at mid-window and its voltage for 512 MHz, from the fit's ring curves."""
-    band = model.nearest_band([curve[0] for curve in curves], F_TARGET)
-    return band, fitting.curve_voltage(curves[band], F_TARGET, v_mid)
+    band, v, _ = model.curve_lock_point(v_mid, curves, F_TARGET)
+    return band, v
 
 
 def main():

@@ -36,7 +36,6 @@ RING_STEP_SETTLE = 10e-9
 RING_WINDOW = 15e-9
 FORCE_OHM = 10.0
 SUPPLY_OHM = 0.1
-FABRIC_LOAD = 0.5e-12
 # block runs of the fit that need nothing from each other run side by side, at most this many
 FIT_WORKERS = 3
 # the loop bench's time-step settings, so that the fit sees the ring as the loop run does
@@ -169,6 +168,13 @@ def steps_pwl(steps, edge=50e-12):
 def nearest_band(f_mid, frequency):
     """The band whose mid-window frequency is nearest frequency, on a log scale."""
     return int(np.argmin(np.abs(np.log(np.asarray(f_mid) / frequency))))
+
+
+def curve_lock_point(v_mid, curves, frequency):
+    """(band, control voltage, gain per volt) of frequency in the band nearest it at mid-window."""
+    band = nearest_band([curve[0] for curve in curves], frequency)
+    v = fitting.curve_voltage(curves[band], frequency, v_mid)
+    return band, v, float(fitting.curve_gain(curves[band], v, v_mid))
 
 
 @dataclasses.dataclass
@@ -923,11 +929,8 @@ def main():
             if noise is None:
                 return
             target = n_top * F_REF
-            band = nearest_band([curve[0] for curve in curves], target)
-            vctrl = fitting.curve_voltage(curves[band], target, v_mid)
-            gain = float(fitting.curve_gain(curves[band], vctrl, v_mid))
             noise_jobs.append(side.submit(noise.simulate, header, netlist, folder / "noise", vdd, target, F_REF,
-                                          lock=(band, vctrl, gain)))
+                                          lock=curve_lock_point(v_mid, curves, target)))
 
         result = fit(header, netlist, folder, vdd, on_ring=start_noise)
         noise_runs = noise_jobs[0].result() if noise_jobs else None
