@@ -114,6 +114,8 @@ Before, the loop bench's fit ran every deck of the model bench's fit (36125 time
 
 The ring decks first ran the whole of pll_top open loop, 888 transistors of which the detector, counter and multiplexer hold 693, at about 40 ms a time point under load (ring_mid 2984 points in 91 and 118 s). They now run the oscillator alone with the cells that load its clocks in pll_top (the multiplexer's two clk_vco flops held in reset, its inverter pair, the counter's two clock inverters and the clock pins' capacitance on ck), about 190 transistors. At tt the two decks gave the same frequencies to 0.02 % (band 5 at 0.97, 1.05 and 1.13 V: 421.30, 517.02 and 611.51 MHz against 421.30, 517.02 and 611.55 MHz with pll_top; bands 3 and 4 within 0.09 MHz), and every figure of the bench stayed (lock_us 8.563, bw_mhz 0.792 to 0.7979 against 0.7921 to 0.7983, pm_deg 62.94, spur_dbc −50.35, jitter_ps 9.786 against 9.798). ring_mid took 24 and 30 s of wall time against 91 and 118 s, and the whole bench 284 s of CPU against 507 s, both with other simulations sharing the machine (`signoff sim signoff/pll.toml model --corner tt`, commit e5626fd and its working tree, extracted ring, schematic elsewhere).
 
+The bands bench found that a band switch's floating bottom plate, left at 0 V by the operating point, takes microseconds to recover and reads band 7 up to 0.17 % slow at 30 ns (doc/notes/ring.md). The ring decks here start from the same kind of operating point and have not been checked for it; their windows open 55 ns in for the first band and 25 ns after each band change, and a bias of that size moves the lock voltage by under 1 mV and the gain, a ratio of two points, by far less.
+
 The noise runs now take the band and control voltage for 512 MHz from these curves, where they ran a scan of every band and a tuning run of their own (20050 and 22556 time points); noise.py run alone still finds them itself.
 
 ## Step response and agreement
