@@ -7,9 +7,9 @@ RTL := $(wildcard rtl/*.sv)
 COSIM_TOPS := xo_release
 VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
-BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset loop
+BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset flow loop
 
-.PHONY: all rtl test signoff tt plots clean loop-long crossings layout
+.PHONY: all rtl test signoff tt plots clean loop-long crossings layout flow
 
 all: rtl
 
@@ -53,6 +53,10 @@ loop-long: rtl layout
 # each block's shortest bench at the crossing corners, outside the sign-off (doc/notes/crossings.md)
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# the controller through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	$(PYTHON) flow/run.py
 
 # the ring's GDS, for the sign-off of signoff/ring.toml; klayout's own python has the klayout module
 layout:

@@ -8,6 +8,8 @@ module tb_band_counter;
     logic [8:0] count;
     logic       running = 1'b1;
     int         errors = 0;
+    int         edge_counts[] = '{1, 7, 8, 9, 15, 16, 63, 64, 65, 127, 128, 447, 448, 449, 503, 504,
+                                   510, 511, 512, 600};
 
     band_counter dut (.cnt_clk(cnt_clk), .count_run(count_run), .window(window), .count(count));
 
@@ -31,10 +33,27 @@ module tb_band_counter;
                 $sformatf("count %0d over %0.1f ns, expected %0d", count, window_ns, expected));
     endtask
 
+    // a window that spans exactly edges cycles of cnt_clk, read once the carries have settled
+    task automatic exact(input int edges, input int expected);
+        count_run = 1'b0;
+        #10 count_run = 1'b1;
+        @(posedge cnt_clk) #1 window = 1'b1;
+        repeat (edges) @(posedge cnt_clk);
+        #1 window = 1'b0;
+        repeat (4) @(posedge cnt_clk);
+        #1 require(count == 9'(expected),
+                   $sformatf("count %0d over %0d edges, expected %0d", count, edges, expected));
+    endtask
+
     initial begin
         #1 count_run = 1'b0;
         trial(500.0, 128);
         trial(250.0, 64);
+
+        // every carry between the three-bit groups, and the last counts before saturation
+        foreach (edge_counts[k]) begin
+            exact(edge_counts[k], edge_counts[k] > 511 ? 511 : edge_counts[k]);
+        end
 
         // saturates instead of wrapping
         trial(2100.0, 511);

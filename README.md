@@ -53,7 +53,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Model against the transistor run (loop) | 7.1 % | 5.4 % | 1.2 % | ≤ 20 % | model and extracted ring |
 | Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
-| Controller setup, hold, routing (flow) | not built | | | | |
+| Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, working tree of commit 9e190d5 (`signoff sim`) |
 
 The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 25.9 (tt) and 23.1 (ss) CPU minutes and the two-run form 19.7 (ff) in the sign-off of commit 5f26b64, whose spec check took 1795 s and its three planted faults 279 s; `.ci/run` took 36.6 minutes of wall time (2196 s) and 197 CPU minutes on eight cores. By bench (CPU minutes, all corners, samples and temperature points of the same run, read from each process's own time): loop 71.0, xo_start 26.6, bands 20.6, mux 19.9, model 10.6, comparator 10.5, counter 7.3, pump 3.7, regulator 2.7, logic 2.4, xo_rn and reset under 0.1; faults 16.2 (pump_up_mirror 11.1, band_capacitor_weight 2.8, lor_sample_count 2.3). The run has not yet been measured pinned to two cores. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 

@@ -158,10 +158,28 @@ The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated throu
 
 doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
+### Controller (routed, stock OpenROAD flow)
+
+flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree of commit 9e190d5): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
+
+| Figure | Slow (ss, 100 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) | Limit |
+|---|---|---|---|
+| Worst setup slack | 0.080 ns | 0.679 ns | ≥ 0 |
+| Worst hold slack | 0.256 ns | 0.087 ns | ≥ 0 |
+| Routing DRC errors, antenna nets, slew and capacitance violations | 0 | 0 | 0 |
+
+| Figure | Value |
+|---|---|
+| Cell area | 11,462 µm² (1,243 instances, 211 flip-flops) |
+| Core and die area | 24,248 µm² and 25,240 µm² |
+| Power in lock at 512 MHz, typical Liberty | 1.0 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
+
+The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+
 ## Power
 
-The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above. It is measured over the whole IP; the split by block has not been simulated.
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.75 mW at tt, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.0 mW at typical. The split by analog block has not been simulated.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built: the ring's gain row, the drawn ring and its faults, the controller through the stock flow, and the crossing runs that remain.
+signoff/pending lists every row that is not met and every part that is not built: the ring's gain row, the fastest band's extraction margin at ss, the loop's second time step, the detector bench's clock skew and the crossing failures.

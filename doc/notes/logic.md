@@ -187,14 +187,38 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 |---|---|
 | tb_pll_ctrl | reset values, register read-back, ratio output unchanged before SEARCH, detune timeout with no crystal, status and band reads, a late crystal released on pulse 128 |
 | tb_ref_monitor | no loss while disarmed, `lost` on exactly the third sample at M = 16 and 12, held while the reference is missing, cleared by 16 changed samples, no false loss with the ring at 0.55 and 1.9 times its target |
-| tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, saturation at 511, clear with the clock stopped |
+| tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, exact counts over windows of 1 to 600 edges across every carry between the three-bit groups, saturation at 511, clear with the clock stopped |
 | tb_ctrl_pll | the edge table of the wrapper above |
 | tb_xo_release | release on exactly pulse 64, 128, 256 and 512, none after, restart after a reset mid-count |
 | tb_lock_detect, tb_fabric_switch, tb_pll_ctrl_loop | the older modules |
 
 The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. In the sign-off of commit f019be7 the fault check reported the logic bench failing on the patched copy; a single `vvp` run of lost_pll on a patched copy printed `ref_lost after 4 samples, expected 3`. An earlier run of the whole bench on a patched copy, with an older model, gave `failures = 8` and `lor_periods = 4.357`.
 
-The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The band counter and the monitor run on `cnt_clk`, up to about 300 MHz at the fast corner's fastest band, which that flow must time.
+## Physical flow
+
+`flow/run.py` (`make flow`, and the sign-off's flow bench) runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on `pll_ctrl` from `flow/pll_ctrl/`, which holds only `config.mk` and `constraint.sdc`, in the run's own folder with two threads. The flow loads the slow Liberty (ss, 100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V) into one session and repairs against both. The routed design is then timed again by `flow/sta.tcl` in OpenSTA, one corner at a time, with the routed parasitics, propagated clocks and a 5 % derate (early 0.95, late 1.05). A third session at the typical Liberty gives the power estimate and is not judged. The bench prints the worst setup and hold slack over the slow and fast corners, and the sum of the routing DRC errors, antenna nets and maximum slew and capacitance violations.
+
+| Clock | Period | Reason |
+|---|---|---|
+| clk_ref, fb_clk | 62.5 ns | 16 MHz reference; fb_clk has no sink in the logic |
+| reg_clk | 250 ns | the 4 MHz that the timeouts assume |
+| cnt_clk | 3.2 ns at slow, 1.75 ns at fast | half the ring with band 7 at mid-window, 274 MHz at ss and 497 MHz at ff (bands bench), plus 14 % |
+
+The SDC picks the cnt_clk period from the corner being timed. The flow's own session, which holds both corners, gets the slow period, so the fast corner's cnt_clk paths are judged only by the second timing. Every clock has 0.1 ns of uncertainty. The register bus has input and output delays of 30 % of reg_clk, and `near` and the analog controls 20 % of clk_ref.
+
+The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio` and the counter's clear) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
+
+`signoff sim signoff/pll.toml flow` on the working tree of commit 9e190d5 (routed layout):
+
+| Corner | Setup slack | Hold slack | Worst setup endpoint |
+|---|---|---|---|
+| slow | 0.080 ns | 0.256 ns | monitor `good` counter, cnt_clk |
+| fast | 0.679 ns | 0.087 ns | |
+| typical (not judged) | 1.565 ns | 0.157 ns | |
+
+Detailed routing ended with no DRC error after four iterations (328, 124, 98 and 0 errors), with no antenna net and no slew or capacitance violation. The cells take 11,462 µm² (1,243 instances, 211 of them flip-flops) in a core of 24,248 µm² (die 25,240 µm²). The typical session estimates 1.0 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. The flow took 4.5 CPU minutes (user and system time of its steps). A second run on the same tree gave the same slacks.
+
+Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the routed GDS, and a simulation of the routed netlist (the logic and reset benches simulate the RTL).
 
 ## Failure notes
 
@@ -211,6 +235,7 @@ The flow through the kit's OpenROAD scripts has not been run on `pll_ctrl`. The 
 | logic bench, unreachable | the ratio written after `cal_fail` never left BYPASS | the BYPASS timer had saturated past its exit compare | the timer restarts on a ratio write and the exit compares greater or equal |
 | logic bench, ratio cases | release after 512 pulses with 128 written | the testbench wrote before the register block had left reset | the testbench waits three `reg_clk` edges after `por_n` |
 | logic bench, write_hold | band 5 kept at M = 12 where the design values put band 4 nearer | the model's fitted ring runs band 4 at 354.7 MHz and band 5 at 414.6 MHz, 29 and 31 MHz from 384 MHz, within one count | the bench judges the search on the frequencies it measures in each trial |
+| flow, first run | setup slack −2.85 ns at the slow corner with cnt_clk at 1.75 ns | the band counter's nine-bit carry chain and saturation compare took 4.9 ns from clock to data on the slow cells | the counter counts in three-bit groups with registered carries, and the slow corner is timed at its own ring's frequency (3.2 ns); the count settles two cycles after the window closes, long before the sequencer reads it |
 | tb_logic, first run | every case ran the first case's steps | Icarus 13 mis-compiles `case` on a string | an `if` chain |
 | logic bench after the model's fit values landed (write_hold, lost_pll, lost_hold) | fabric pulse of 1.377 ns against 1.407 ns 13 ns after HOLD | the pump holds DN for three cycles after the last reference edge, so the control sits Icp·R below C2; when HOLD stops the pump it returns within a few ring periods and the ring speeds up by about 40 %, faster than the check's reference, the shortest of the last four cnt_clk periods, could follow | the check judges each fabric pulse against the ring's own last two half periods, read from the plant's clk_vco; a model with the multiplexer's synchroniser removed still fails it (0.527 ns against 0.800 ns in start_m16, run by hand) |
 
