@@ -57,14 +57,15 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 
 The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 25.9 (tt) and 23.1 (ss) CPU minutes and the two-run form 19.7 (ff) in the sign-off of commit 5f26b64, whose spec check took 1795 s and its three planted faults 279 s; `.ci/run` took 36.6 minutes of wall time (2196 s) and 197 CPU minutes on eight cores. By bench (CPU minutes, all corners, samples and temperature points of the same run, read from each process's own time): loop 71.0, xo_start 26.6, bands 20.6, mux 19.9, model 10.6, comparator 10.5, counter 7.3, pump 3.7, regulator 2.7, logic 2.4, xo_rn and reset under 0.1; faults 16.2 (pump_up_mirror 11.1, band_capacitor_weight 2.8, lor_sample_count 2.3). The run has not yet been measured pinned to two cores. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
-doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves and doc/plots/phase_noise_tt.png the estimated phase noise by source at tt.
+doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 
 ## Use
 
 The project needs the `signoff` command, which is its sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in signoff/pending.
-It also needs ngspice with XSPICE and the ivlng co-simulation library, Icarus Verilog, Yosys, Python 3
-with NumPy, and the SKY130 kit under `$PDK_ROOT`.
+It also needs ngspice with XSPICE and the ivlng co-simulation library, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME` (for the controller's flow), Python 3 with NumPy, and
+the SKY130 kit under `$PDK_ROOT`.
 
 On a fresh machine, set up and run the typical-corner characterisation and the closed-loop run, which
 print the results table:
@@ -75,7 +76,7 @@ Set up and run the tests (the command that CI runs, followed there by the whole 
 
     python3 -m pip install pytest matplotlib numpy && make test
 
-`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample. `make loop-long CORNER=ff` runs the whole transistor loop for 10 us at one corner, outside the sign-off, and `make crossings` runs each block's shortest bench at the crossing corners (doc/notes/crossings.md); both take an hour or more.
+`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample, and `make flow` takes the controller through the stock OpenROAD flow into build/flow. `make loop-long CORNER=ff` runs the whole transistor loop for 10 us at one corner, outside the sign-off, and `make crossings` runs each block's shortest bench at the crossing corners (doc/notes/crossings.md); both take an hour or more.
 
 ## Layout of the repository
 

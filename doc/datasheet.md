@@ -174,7 +174,7 @@ flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tr
 | Core and die area | 24,248 µm² and 25,240 µm² |
 | Power in lock at 512 MHz, typical Liberty | 1.0 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
 
-The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+doc/plots/controller_layout.png shows the routed controller (scripts/plot_controller.py on the GDS of the same run). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
 
 ## Power
 
