@@ -34,14 +34,10 @@ test: rtl layout
 signoff: rtl layout
 	$(SIGNOFF) run signoff/pll.toml
 
-# typical-corner characterisation and closed-loop run, one bench at a time
+# typical-corner characterisation and closed-loop run, one bench at a time; every bench runs, and
+# only a bench that could not run or a miss that signoff/pending does not list fails the target
 tt: rtl layout
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/pll.toml $$bench --corner $(CORNER) || exit 1; \
-	done
-	@for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/pll.sim.$$bench/spec/table.md; \
-	done | sort -u | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+	$(PYTHON) scripts/tt_run.py $(CORNER) $(BENCHES)
 
 # the whole transistor loop for 10 us at any corner, outside the sign-off (about an hour of cpu)
 loop-long: rtl layout

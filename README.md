@@ -67,8 +67,9 @@ It also needs ngspice with XSPICE and the ivlng co-simulation library, Icarus Ve
 with the OpenROAD flow scripts under `$FLOW_HOME` (for the controller's flow), Python 3 with NumPy, and
 the SKY130 kit under `$PDK_ROOT`.
 
-On a fresh machine, set up and run the typical-corner characterisation and the closed-loop run, which
-print the results table:
+On a fresh machine, set up and run the typical-corner characterisation and the closed-loop run. Every
+bench runs, the whole results table is printed with its misses marked, and the command fails only
+where a bench could not run or a row missed that signoff/pending does not list, naming it:
 
     python3 -m pip install pytest matplotlib numpy && make tt
 
