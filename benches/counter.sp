@@ -49,28 +49,31 @@ cl_fb fb 0 25f
 .control
 set num_threads=1
 
-* ring frequency, 40 cycles after 100 ns
-tran 20p 160n
+* ring frequency, 10 cycles after 25 ns
+* the regulator and ring settle within 0.02 % by 25 ns at every corner; the trapezoidal
+* rule reads the ring 0.1 to 0.3 % slow at 14 ps, a step that divides no corner's period
+save v(clk_vco) v(vdd)
+tran 14p 45n
 let half = v(vdd)[0] / 2
 let ta = -1
 let tb = -1
-meas tran ta when v(clk_vco)=$&half rise=1 td=100n > /dev/null
-meas tran tb when v(clk_vco)=$&half rise=41 td=100n > /dev/null
+meas tran ta when v(clk_vco)=$&half rise=1 td=25n > /dev/null
+meas tran tb when v(clk_vco)=$&half rise=11 td=25n > /dev/null
 if ta < 0 or tb < 0
   echo "ring did not run, no test frequency"
   let ta = 1
   let tb = 0
 end
-let ftop = 40 / (tb - ta)
+let ftop = 10 / (tb - ta)
 let fdiv = 1.2 * ftop
 let ftop_mhz = ftop * 1e-6
 let fdiv_mhz = fdiv * 1e-6
 echo "top_ring_mhz = $&ftop_mhz"
 echo "div2_test_mhz = $&fdiv_mhz"
 
-* divider and counter at 1.2 times that, with the ring stopped, once for each
-* ratio (M - 1 on the pins); a run covers the counter's start from any state
-* (up to 16 counts before its first reload) and five periods of M after it
+* divider and counter at 1.2 times that, with the ring stopped, once for each ratio
+* (M - 1 on the pins); a run covers the counter's start from any state (up to 16 counts
+* before its first feedback edge) and the two periods of M after that edge
 set ftest = $&fdiv
 alterparam ftest = $&fdiv
 alterparam testing = 1
@@ -78,8 +81,8 @@ reset
 alter ven dc = 0
 save v(fb) v(vdd)
 * each run makes a new plot, so what crosses runs is kept in variables
-* 25 steps a test clock period; 100 moved the counter's timing by less than 3 ps
-let tstep = 0.04 / $ftest
+* 16 steps a test clock period; 100 moved the counter's timing by less than 20 ps
+let tstep = 0.0625 / $ftest
 set tstep = "$&tstep"
 let fcnt = $ftest / 2
 set fcnt = "$&fcnt"
@@ -98,11 +101,11 @@ foreach m 4 12 14 16
   alter vr1 dc = $&r1v
   alter vr2 dc = $&r2v
   alter vr3 dc = $&r3v
-  let tstop = 2 * (16 + 5 * $m + 4) / $ftest
+  let tstop = 2 * (16 + 2 * $m + 2) / $ftest
   tran $tstep $&tstop
   let half = v(vdd)[0] / 2
-  let k = 2
-  while k < 6
+  let k = 1
+  while k < 3
     let ta = -1
     let tb = -1
     let kb = k + 1

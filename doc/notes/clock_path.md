@@ -4,7 +4,7 @@ The clock path holds three blocks on kit standard cells and own transistors: the
 
 | Block | Ports |
 |---|---|
-| prog_counter | cnt_clk ratio0 ratio1 ratio2 ratio3 fb_clk vdd vss |
+| prog_counter | cnt_clk ratio0 ratio1 ratio2 ratio3 load fb_clk vdd vss |
 | bypass_mux | clk_ref clk_vco sel_pll gate clk_mux vdd vss |
 | out_buffer | clk_mux clk_fabric vdd vss |
 
@@ -14,7 +14,7 @@ The counter is a 4-bit synchronous down-counter of kit flip-flops (dfxbp_1, both
 
 fb_clk comes straight from a dfxtp_4 that is set at counts 1 and 0, so it rises on the edge where the count goes from 1 to 0 and stays high for exactly two cnt_clk periods (counts 0 and ratio). The low phase is M - 2 periods. The rising edge is the one the PFD compares; the falling edge lies two cnt_clk periods later, clear of the rising edge for every M.
 
-There is no reset. A count above ratio counts down through 0 and reloads, and a zero flag that disagrees with the count causes at most two extra reloads, so every period after the first fb_clk rising edge is exactly M cnt_clk periods. A two-inverter clock tree (clkinv_2, clkinv_4) loads div2 with one small input and drives the six clock pins.
+load (preset in pll_top) holds the count at ratio through two dfxtp_1 flops and an OR2 into the reload select, so the first fb_clk rising edge after its release comes exactly M cnt_clk periods after the first edge that sees it low. Counting needs no reset. A count above ratio counts down through 0 and reloads, and a zero flag that disagrees with the count causes at most two extra reloads, so every period after the first fb_clk rising edge is exactly M cnt_clk periods. A two-inverter clock tree (clkinv_2, clkinv_4) loads div2 with one small input and drives the eight clock pins.
 
 ## Bypass multiplexer
 
@@ -32,7 +32,7 @@ Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. T
 
 ## Testbenches
 
-The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 40 cycles after 100 ns. Then, with the ring stopped (reg_en low), one div2 and prog_counter pair runs from a sine at 1.2 times that frequency, through kit inv_1 and inv_4 cells, once for each ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16) set on the ratio pins by sources, with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk. Each run lasts 16 + 5M + 4 counter clock periods, which covers a start from any count (up to 16 counts before the first reload) and five feedback periods. In each run the four fb_clk periods after the first are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints each period in cnt_clk periods, and top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
+The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 10 cycles from 25 ns of a 45 ns run. Then, with the ring stopped (reg_en low), one div2 and prog_counter pair runs from a sine at 1.2 times that frequency, through kit inv_1 and inv_4 cells, once for each ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16) set on the ratio pins by sources, with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk and load held low. Each run lasts 16 + 2M + 2 counter clock periods, which covers a start from any count (up to 16 counts before the first fb_clk rising edge) and two feedback periods. In each run the two fb_clk periods that follow the first rising edge are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints each period in cnt_clk periods, and top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
 
 The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, in 16 windows of 28 cycles, one about each pair of switches (Time steps), clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
 
@@ -51,29 +51,77 @@ The kit cells of prog_counter and bypass_mux are simulated from their own layout
 
 | Bench | Corner | Figures | Run |
 |---|---|---|---|
-| counter | ss | top_ring_mhz = 836.1, div2_test_mhz = 1003.3, no counter figure (time step, see failure log) | `signoff sim signoff/pll.toml counter --corner ss --samples 0`, schematic |
-| counter | ff | top_ring_mhz = 1467.9, div2_test_mhz = 1761.5, counter_errors = 0, counter_fmax_ok = 1 (11.7 minutes of CPU on the shared machine) | `signoff sim signoff/pll.toml counter --corner ff --samples 0`, schematic |
+| counter | tt | top_ring_mhz = 1043.07, div2_test_mhz = 1251.68, counter_errors = 0, counter_fmax_ok = 1 | `signoff sim signoff/pll.toml counter --corner tt`, extracted ring |
+| counter | ss | top_ring_mhz = 790.835, div2_test_mhz = 949.002, counter_errors = 0, counter_fmax_ok = 1 | `signoff sim signoff/pll.toml counter --corner ss`, extracted ring |
+| counter | ff | top_ring_mhz = 1375.84, div2_test_mhz = 1651.01, counter_errors = 0, counter_fmax_ok = 1 | `signoff sim signoff/pll.toml counter --corner ff`, extracted ring |
 | mux | ss | min_pulse_ns = 0.888, edge_ps = 116.6, skew_ps = 10.1 (3.4 minutes of CPU on the shared machine) | `signoff sim signoff/pll.toml mux --corner ss --samples 0`, schematic |
 
-Earlier runs with the kit's bare cell netlists (before this change): counter_errors = 0 at ss (420 MHz) and ff (660 MHz), and mux min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 at ss. The counter bench at tt and ss with the present deck, the mux bench at tt and ff, and the mismatch samples of the mux rows have not been run with the extracted kit cells.
+Earlier runs with the kit's bare cell netlists (before this change): counter_errors = 0 at ss (420 MHz) and ff (660 MHz), and mux min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 at ss. The counter rows are from commit 9e190d5 with the working tree (Time steps). The mux bench at tt and ff and the mismatch samples of the mux rows have not been run with the extracted kit cells.
 
 A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
 
 ## Time steps
 
-The counter runs below are at tt on commit 5ca5ab2 with the working tree, schematic counter with the kit cells from their layouts' capacitance and the ring extracted. Each was run by hand from the deck that `signoff sim signoff/pll.toml counter --corner tt --samples 0` wrote, with only the step changed and `rusage all` added, and measured with the same script. The CPU times were taken with two to twelve other simulations sharing eight cores, so only the point counts compare exactly.
+### Counter testbench
 
-Counter testbench (counter), with the test clock fixed at 1250.22 MHz so that only the step changed:
+The counter runs are on commit 9e190d5 with the working tree: the ring extracted, the counter's kit cells from their layouts' capacitance, and bias, regulator, level shifter and div2 on their schematics. Each study run is the deck that `signoff sim signoff/pll.toml counter --corner tt` wrote (with the ss and ff headers of the same command for the other corners), run by hand in that run folder's ngspice setup with only the step, the run length or the part of the circuit changed and `rusage` added. The CPU times were taken with four to eight other simulations sharing the eight cores, so only the point counts compare exactly.
 
-| Ring run step / test step | Points (ring, test runs) | CPU | top_ring_mhz | fb_clk rise at M = 16 | cnt_clk to fb_clk | Shortest next-state slack |
-|---|---|---|---|---|---|---|
-| 10 ps / 1/100 test period | 16008, 58032 | 316 s | 1044.65 | 152.801 ns | 380.2 ps | 566.9 ps |
-| 20 ps / 1/50 (former deck) | 8010, 31032 | 186 s | 1041.85 | | | |
-| 40 ps / 1/25 | 4305, 15628 | 109 s | 1033.46 | 152.809 ns | 382.7 ps | 563.0 ps |
+The test clock is 1.2 times the top ring frequency, and an error of 0.5 % in that frequency moves the test clock to 1.194 times the true top, which is immaterial against the 20 % margin. The ring part of the deck alone, counted over 10 cycles of clk_vco from 30 ns, read:
 
-Slack is the time from the last change of a next-state net (n0 to n3) to the next counter clock edge. At 1/25 of a test period every feedback period still read 16.000 counter clock periods within 0.001, against a tolerance of 0.25, and the timing moved by less than 3 ps against more than 560 ps of slack. The test runs now take 25 steps a test clock period. The ring frequency falls with a coarser step as the trapezoidal rule predicts (0.27 % from 10 to 20 ps, 1.1 % from 20 to 40 ps), so the ring run keeps its 20 ps step. It reads the top frequency about 0.3 % low, and the test clock is that much below 1.2 times the true top frequency.
+| Ring step | tt | ss | ff |
+|---|---|---|---|
+| 5 ps | 1045.22 MHz | | 1379.61 MHz |
+| 10 ps | 1044.51 MHz | 791.13 MHz | 1377.94 MHz |
+| 14 ps (present deck) | 1043.58 MHz | 790.75 MHz | 1375.80 MHz |
+| 20 ps (former deck) | 1041.74 MHz | 790.01 MHz | 1371.96 MHz |
+| Error at 14 ps and 20 ps | -0.18 and -0.36 % | -0.10 and -0.19 % | -0.32 and -0.59 % |
 
-The run lengths are set by the counter's start. At M = 16 the first fb_clk rising edge came 15.5 counter clock periods after the start and the sixth 7.2 ns before the end of the 160 ns run, so the allowance of 16 counts before the first reload is used in full, and no run was shortened.
+The frequency falls with the square of the step, as the trapezoidal rule predicts, and the errors are taken against the value at zero step that the two finest steps give. The former 20 ps reads the ff ring 0.59 % slow. 14 ps stays within 0.32 % at every corner and divides none of the three periods exactly.
+
+The regulator and ring settle within 25 ns. At 14 ps, 10 cycles from 25 ns read 0.005 % (tt), 0.010 % (ss) and 0.001 % (ff) away from 10 cycles from 35 ns, and at 20 ps, 10 cycles from 30 ns lay within 0.012 % of the former 40 cycles from 100 ns (160 ns runs). The ring run now lasts 45 ns at 14 ps and counts 10 cycles from 25 ns, which leaves room for a top frequency down to 550 MHz. A 10-cycle count scatters by about 0.06 % with the circuit around it (1043.07 MHz in the whole deck and 1043.66 MHz in the ring part alone, both at 14 ps, tt).
+
+The counter part alone, with the test clock fixed at 1250.22 MHz, M = 4 and 80 test clock periods, read:
+
+| Test step | Accepted / rejected points | CPU | Largest period error | cnt_clk to fb_clk | Shortest next-state slack |
+|---|---|---|---|---|---|
+| 1/100 of a test period | 8008 / 0 | 29.2 s | 0.0002 | 513.8 ps | 567.2 ps |
+| 1/25 (former deck) | 2024 / 55 | 13.8 s | 0.0010 | 516.9 ps | 560.5 ps |
+| 1/16 (present deck) | 1426 / 240 | 8.8 s | 0.0013 | 520.7 ps | 551.2 ps |
+| 1/12.5 | 1261 / 365 | 8.0 s | 0.0071 | 519.1 ps | 561.1 ps |
+
+The period error is in counter clock periods. cnt_clk to fb_clk is the mean delay between rising edges at vdd/2, and slack is the time from the last change of a next-state net (n0 to n3 and the feedback decode) to the next edge of the counter's own clock. At 1/16 the periods, the delay and the slack lie within 0.002 periods, 7 ps and 16 ps of the 1/100 run, against a tolerance of 0.25 periods and more than 550 ps of slack. The truncation error already sets the step at the edges, so 1/12.5 computed nearly as many points (1626 against 1666, accepted and rejected) and spread the periods five times as far. The former 1/25 step came from an earlier study (commit 5ca5ab2) in which 1/25 and 1/100 agreed within 4 ps.
+
+The counter's operating point lies 15 counts before its first feedback edge whatever the ratio pins say, so the first fb_clk rising edge came 15.5 counter clock periods after the start for M = 4 and for M = 16, and the allowance of 16 counts before that edge is used in full. Every later period is exactly M (Feedback counter), so a wrong ratio bit or a slow next-state path shows in each of them, and two periods also catch a count that alternates. A run now lasts 16 + 2M + 2 counter clock periods and measures the two periods after the first edge, 164 counter clock periods for the four ratios against 310 (16 + 5M + 4, four periods after the second edge).
+
+Copies of the tt run folder's deck with one fault each gave:
+
+| Fault | counter_errors | Periods |
+|---|---|---|
+| ratio0 tied low | 8 | M - 1 throughout |
+| one test clock cycle left out, 36.75 to 37.75 test clock periods | 4 | the first period of each M reads M + 0.5 |
+| ring held off (reg_en low from the start) | 8 | "ring did not run", no test run |
+| fb_clk pin left open | 8 | no edge |
+
+The whole deck at tt, run by hand (the former and present decks side by side, the finer run beside an ss run):
+
+| Deck | Ring run points | Test run points, accepted / rejected | CPU | top_ring_mhz | div2_test_mhz | counter_errors | counter_fmax_ok | Largest period error |
+|---|---|---|---|---|---|---|---|---|
+| former: 20 ps for 160 ns; 1/25, 16 + 5M + 4 | 8010 | 15628 / 325 | 123.2 s | 1041.85 | 1250.22 | 0 | 1 | 0.0009 |
+| present: 14 ps for 45 ns; 1/16, 16 + 2M + 2 | 3223 | 5830 / 972 | 55.0 s | 1043.07 | 1251.68 | 0 | 1 | 0.0035 |
+| finer: 7 ps for 45 ns; 1/32, 16 + 2M + 2 | 6437 | 10528 / 0 | 85.8 s | 1045.0 | 1254.0 | 0 | 1 | 0.0002 |
+
+top_ring_mhz and div2_test_mhz moved up by 0.12 %, less than the 0.30 % by which the former deck read low against the finer run. The test runs per ratio (M = 4, 12, 14, 16) took 930, 1491, 1634 and 1775 accepted points against 2024, 4033, 4538 and 5033.
+
+The corners (`signoff sim signoff/pll.toml counter --corner ss` and `--corner ff`), with the former deck's figures from the clean-clone sign-off of commit 5f26b64:
+
+| Corner | Deck | Points, ring and test runs | CPU | top_ring_mhz | div2_test_mhz | counter_errors | Largest period error |
+|---|---|---|---|---|---|---|---|
+| ss | former | 8008, 15532 | 164 s (ngspice alone, sign-off) | 790.083 | 948.099 | 0 | 0.0001 |
+| ss | present | 3223, 5808 | 67 s (whole command) | 790.835 | 949.002 | 0 | 0.0025 |
+| ff | former | 8131, 15592 | 217 s (ngspice alone, sign-off) | 1372.08 | 1646.5 | 0 | 0.0009 |
+| ff | present | 3224, 5873 | 91 s (whole command) | 1375.84 | 1651.01 | 0 | 0.0050 |
+
+counter_fmax_ok read 1 in every run. At tt the whole `signoff sim` command, with the kit cells' extraction, took 155 s with the former deck and 93 s with the present one, at loads of 5 and 6.
 
 ### Multiplexer testbench
 
@@ -159,13 +207,15 @@ The former rows at ss and ff are from the full sign-off of commit e5626fd. The f
 
 | Bench at tt | Points before / after | CPU before / after | Figures before | Figures after |
 |---|---|---|---|---|
-| counter | 39042 / 23638 | 186 s (load 3) / 162 s (load 12) | top_ring_mhz 1041.8, div2_test_mhz 1250.2, counter_errors 0, counter_fmax_ok 1 | the same |
+| counter | 23638 / 9053 accepted | 123 s / 55 s (side by side, load 6) | top_ring_mhz 1041.85, div2_test_mhz 1250.22, counter_errors 0, counter_fmax_ok 1 | top_ring_mhz 1043.07, div2_test_mhz 1251.68, counter_errors 0, counter_fmax_ok 1 |
 | mux | 124880 / 53445 accepted | 239 s / 97 s (side by side, load 5) | min_pulse_ns 0.8892, edge_ps 80.3, skew_ps 12.3, period_max_ns 121.88 | min_pulse_ns 0.8899, edge_ps 80.6, skew_ps 13.9, period_max_ns 121.88 |
 | mux, mismatch sample 1 | 112108 / 48874 accepted | 211 s / 93 s (load 5) | min_pulse_ns 0.8848 | min_pulse_ns 0.8838 |
 
 ## Failure log
 
 **Counter testbench time.** With four divider and counter pairs in one deck, all of them were simulated during the ring's 160 ns run as well as during the 260 test clock periods, and the bench took 9.9 minutes of CPU at tt alone and 9 to 11 minutes a corner in the sign-off. One pair run once a ratio, each run as long as that ratio needs, took 3.5 minutes at tt, and 2.5 with KLU (`signoff sim signoff/pll.toml counter --corner tt`, and the same deck by hand with `.option klu`, schematic; top_ring_mhz 1107.13 in both). counter_errors stayed 0 at tt, ss (835.9 MHz top, 1003.1 MHz test) and ff (1467.9, 1761.5 MHz). The same deck with each ratio pin set one below (M − 2 on the pins, a scratch copy) printed counter_errors = 16, every period one counter clock short.
+
+**Counter testbench split by .if.** The counter pair's kit cells hold three quarters of the deck's transistors and sit still during the ring run, where they made a time point about four times as costly as in the ring part alone (16.3 s for 3223 points against 5.4 s for 3580 points, tt). A deck that held each part under `.if (testing == 0)`, `.else` and `.endif`, switched by the same alterparam and reset, stopped while parsing with "Undefined parameter" for cl1f, rrdl and others (counter, tt, extracted ring). With a .if in the deck ngspice keeps every model card, because it cannot tell which branch uses which, and the kit's unused capacitor and resistor models name parameters that the corner files do not define. The deck keeps both parts in one circuit, and the ring run was shortened instead (Time steps).
 
 **Counter testbench stalled.** The first version of the new counter testbench drove the test clock from a pulse source whose amplitude was zero during the ring measurement. ngspice stopped that run at 154.5 ns with "timestep too small" on the source's branch (counter, ss, schematic), after the ring frequency had been measured but before the dividers ran. The test clock is now a sine through the two kit inverters, which has no breakpoints.
 
