@@ -55,17 +55,32 @@ cw_cnt_clk cnt_clk 0 15f
 * kick the ring off its balance point
 .ic v(xring.n3)=0
 
-* the kick leaves stages 1 and 4 high in the operating point, where a floating bottom plate of
-* an open band switch sits at 0 v. such a plate would start a whole swing low and take
-* microseconds to recover (band 7 reads 0.17 % slow at 30 ns), so each is held at its stage
-* output through 1 kohm in the operating point and let go within the first picosecond.
-* the plates are named as in the extracted ring
-bhold1_0 xring.xstage1_b0 ring_a i = 1m * (v(xring.xstage1_b0) - v(ring_a)) * max(0, 1 - time / 1p)
-bhold1_1 xring.xstage1_b1 ring_a i = 1m * (v(xring.xstage1_b1) - v(ring_a)) * max(0, 1 - time / 1p)
-bhold1_2 xring.xstage1_b2 ring_a i = 1m * (v(xring.xstage1_b2) - v(ring_a)) * max(0, 1 - time / 1p)
-bhold4_0 xring.xstage4_b0 xring.n4 i = 1m * (v(xring.xstage4_b0) - v(xring.n4)) * max(0, 1 - time / 1p)
-bhold4_1 xring.xstage4_b1 xring.n4 i = 1m * (v(xring.xstage4_b1) - v(xring.n4)) * max(0, 1 - time / 1p)
-bhold4_2 xring.xstage4_b2 xring.n4 i = 1m * (v(xring.xstage4_b2) - v(xring.n4)) * max(0, 1 - time / 1p)
+* nodes that the operating point leaves floating are held at their level in the running circuit
+* through 1 megohm and let go within the first picosecond. left to the solver, they made jobs at
+* ff and -40 c reach their operating point only by the transient fallback. 1 megohm is weak
+* against a conducting device and strong against an off one's leakage.
+* the bottom plate of an open band switch follows its stage output. left at the 0 v its junction
+* gives, a plate on a high stage would start a whole swing low and take microseconds to recover
+* (band 7 reads 0.17 % slow at 30 ns). the plates are named as in the extracted ring
+bhold1_0 xring.xstage1_b0 ring_a i = 1u * (v(xring.xstage1_b0) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold1_1 xring.xstage1_b1 ring_a i = 1u * (v(xring.xstage1_b1) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold1_2 xring.xstage1_b2 ring_a i = 1u * (v(xring.xstage1_b2) - v(ring_a)) * max(0, 1 - time / 1p)
+bhold2_0 xring.xstage2_b0 ring_b i = 1u * (v(xring.xstage2_b0) - v(ring_b)) * max(0, 1 - time / 1p)
+bhold2_1 xring.xstage2_b1 ring_b i = 1u * (v(xring.xstage2_b1) - v(ring_b)) * max(0, 1 - time / 1p)
+bhold2_2 xring.xstage2_b2 ring_b i = 1u * (v(xring.xstage2_b2) - v(ring_b)) * max(0, 1 - time / 1p)
+bhold3_0 xring.xstage3_b0 xring.n3 i = 1u * (v(xring.xstage3_b0) - v(xring.n3)) * max(0, 1 - time / 1p)
+bhold3_1 xring.xstage3_b1 xring.n3 i = 1u * (v(xring.xstage3_b1) - v(xring.n3)) * max(0, 1 - time / 1p)
+bhold3_2 xring.xstage3_b2 xring.n3 i = 1u * (v(xring.xstage3_b2) - v(xring.n3)) * max(0, 1 - time / 1p)
+bhold4_0 xring.xstage4_b0 xring.n4 i = 1u * (v(xring.xstage4_b0) - v(xring.n4)) * max(0, 1 - time / 1p)
+bhold4_1 xring.xstage4_b1 xring.n4 i = 1u * (v(xring.xstage4_b1) - v(xring.n4)) * max(0, 1 - time / 1p)
+bhold4_2 xring.xstage4_b2 xring.n4 i = 1u * (v(xring.xstage4_b2) - v(xring.n4)) * max(0, 1 - time / 1p)
+bhold5_0 xring.xstage5_b0 xring.n5 i = 1u * (v(xring.xstage5_b0) - v(xring.n5)) * max(0, 1 - time / 1p)
+bhold5_1 xring.xstage5_b1 xring.n5 i = 1u * (v(xring.xstage5_b1) - v(xring.n5)) * max(0, 1 - time / 1p)
+bhold5_2 xring.xstage5_b2 xring.n5 i = 1u * (v(xring.xstage5_b2) - v(xring.n5)) * max(0, 1 - time / 1p)
+* one node of the divider is dynamic at either level of clk_vco. y low and qb high is its state
+* after a rising clock edge and after the falling edge that follows
+bhold_y xdiv2.y 0 i = 1u * v(xdiv2.y) * max(0, 1 - time / 1p)
+bhold_qb xdiv2.qb vdd i = 1u * (v(xdiv2.qb) - v(vdd)) * max(0, 1 - time / 1p)
 
 * 1 in a mismatch sample, whose only row is the band overlap
 .csparam mismatch_run = {MC_MM_SWITCH}

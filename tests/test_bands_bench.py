@@ -36,12 +36,22 @@ epass vreg vss vctrl vss 1
 .subckt ring vreg band0 band1 band2 tap_a tap_b vdd vss
 rn3 n3 vss 1k
 rn4 n4 vss 1k
+rn5 n5 vss 1k
 rplate1_0 xstage1_b0 vss 1k
 rplate1_1 xstage1_b1 vss 1k
 rplate1_2 xstage1_b2 vss 1k
+rplate2_0 xstage2_b0 vss 1k
+rplate2_1 xstage2_b1 vss 1k
+rplate2_2 xstage2_b2 vss 1k
+rplate3_0 xstage3_b0 vss 1k
+rplate3_1 xstage3_b1 vss 1k
+rplate3_2 xstage3_b2 vss 1k
 rplate4_0 xstage4_b0 vss 1k
 rplate4_1 xstage4_b1 vss 1k
 rplate4_2 xstage4_b2 vss 1k
+rplate5_0 xstage5_b0 vss 1k
+rplate5_1 xstage5_b1 vss 1k
+rplate5_2 xstage5_b2 vss 1k
 bcode code vss v = (v(band0) > 0.9) + 2*(v(band1) > 0.9) + 4*(v(band2) > 0.9)
 bfreq freq vss v = 200*pow(1.2, v(code))*exp((1.5 + 0.1*v(code))*(v(vreg) - 1.05))*(1 - 0.001*(temper - 27))*((v(code) < {stall} - 0.5) + (v(code) > {stall} + 0.5))
 bphase phase vss v = 1e6*v(freq)*(time + 0.05*5n*(1 - exp(-time/5n)))
@@ -55,6 +65,8 @@ bclk clk_vco vss v = 0.5*v(vdd)*(1 + tanh((v(tap_a) - v(tap_b))/0.1))
 
 .subckt div2 clk_vco cnt_clk vdd vss
 {divider}
+ry y vss 1k
+rqb qb vss 1k
 .ends
 """
 
@@ -183,3 +195,20 @@ def test_stalled_band_gives_no_figures(tmp_path):
     assert result.returncode != 0
     assert figures == {}
     assert "band 3 at 1.05 v gave no clock" in result.stdout
+
+
+def test_operating_point_holds():
+    outputs = {1: "ring_a", 2: "ring_b", 3: "xring.n3", 4: "xring.n4", 5: "xring.n5"}
+    holds = {}
+    for line in DECK.read_text().splitlines():
+        match = re.match(r"^b\w+ (\S+) (\S+) i = 1u \* (.+) \* max\(0, 1 - time / 1p\)$", line)
+        if match:
+            assert match.group(1) not in holds, line
+            holds[match.group(1)] = (match.group(2), match.group(3))
+    for stage, output in outputs.items():
+        for bit in range(3):
+            plate = f"xring.xstage{stage}_b{bit}"
+            assert holds.pop(plate) == (output, f"(v({plate}) - v({output}))"), plate
+    assert holds.pop("xdiv2.y") == ("0", "v(xdiv2.y)")
+    assert holds.pop("xdiv2.qb") == ("vdd", "(v(xdiv2.qb) - v(vdd))")
+    assert holds == {}

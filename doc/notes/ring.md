@@ -304,7 +304,7 @@ The opening was set from runs of every job alone for 80 to 200 ns at 15 ps, in t
 
 The regulator settles slowest at ss and 125 °C, by a factor of about 2.9 every 5 ns (a time constant of 4.7 ns), with the tops of bands 0 and 1 last. Once it has settled, what remains is the spread of a 4 ns window, up to about 0.015 %. The frequencies are wanted to about 0.03 %. At 30 ns the jobs at ss still read up to 0.048 % high, and at 35 ns up to 0.024 % (0.005 % on average), so the window opens at 35 ns. The window bottoms at ss and -40 °C, which only the drift jobs of the ss run reach, settle more slowly: bands 4 to 6 at 35 to 46 MHz still read 0.04 to 0.07 % low at 35 to 40 ns. Their drift room is about 90 %, which this moves by under 0.01 %, and the drift room at ss is set by a window top.
 
-A second, slower settling showed in runs of a few microseconds. The bottom plate of an open band switch floats behind its capacitor and finds its level only through the switch's junction and channel. The kick leaves stages 1 and 4 high in the operating point, where their plates sit at 0 V, so those plates start a whole swing low. Band 7 at mid-window, where every plate floats, read 733.29 MHz from 30 ns at tt, 733.38 MHz from 100 ns and 733.73 MHz from 1.5 µs, and at ss 547.51, 547.59, 547.89 (1 µs) and 548.05 MHz (3.9 µs), still rising. With the six plates of stages 1 and 4 set to their stage output's level in the operating point, band 7 reads 734.50 MHz from 30 ns and from 200 ns alike. Against jobs started so (tt, bands 0, 3, 5 and 7 at every control voltage, 80 ns each), the testbench without the hold read band 7 0.14 to 0.18 % low, band 5 0.07 to 0.11 %, band 3 0.04 to 0.07 %, and band 0, whose switches are all closed, within 0.007 %. One level for every job (7/12 of vdd) left the window ends up to 0.05 % off. The testbench therefore holds each of those six plates at its stage output through 1 kΩ in the operating point, by a B-source whose conductance falls to zero at 1 ps, after which the circuit is the extracted ring alone. The hold adds no time points (6,675 for a 100 ns job with and without it) and no measurable CPU. The plate nets are named as in the extracted ring (xring.xstage1_b0). The ring's schematic names them xring.xstage1.b0, so a run with --schematic would need those names. The long runs of the table above were made with the hold.
+A second, slower settling showed in runs of a few microseconds. The bottom plate of an open band switch floats behind its capacitor and finds its level only through the switch's junction and channel. The kick leaves stages 1 and 4 high in the operating point, where their plates sit at 0 V, so those plates start a whole swing low. Band 7 at mid-window, where every plate floats, read 733.29 MHz from 30 ns at tt, 733.38 MHz from 100 ns and 733.73 MHz from 1.5 µs, and at ss 547.51, 547.59, 547.89 (1 µs) and 548.05 MHz (3.9 µs), still rising. With the six plates of stages 1 and 4 set to their stage output's level in the operating point, band 7 reads 734.50 MHz from 30 ns and from 200 ns alike. Against jobs started so (tt, bands 0, 3, 5 and 7 at every control voltage, 80 ns each), the testbench without the hold read band 7 0.14 to 0.18 % low, band 5 0.07 to 0.11 %, band 3 0.04 to 0.07 %, and band 0, whose switches are all closed, within 0.007 %. One level for every job (7/12 of vdd) left the window ends up to 0.05 % off. The testbench therefore holds each plate at its stage output in the operating point, by a B-source whose conductance falls to zero at 1 ps, after which the circuit is the extracted ring alone. The hold first covered the six plates of stages 1 and 4, through 1 kΩ, and now covers all fifteen through 1 MΩ (see Operating point). The hold adds no time points (6,675 for a 100 ns job with and without it) and no measurable CPU. The plate nets are named as in the extracted ring (xring.xstage1_b0). The ring's schematic names them xring.xstage1.b0, so a run with --schematic would need those names. The long runs of the table above were made with the first hold.
 
 The testbench's figures (`signoff sim signoff/pll.toml bands --corner C --out ...`, tt with `--samples 2`, ss and ff with `--samples 0`, extracted ring, commit 1b22b71 with the working tree) against the same long runs:
 
@@ -385,6 +385,58 @@ Time points and CPU of a run at tt of each kind, before and after, from the deck
 
 A job now ends where its window does, 40 to 80 ns in at tt, instead of at a fixed 26 to 132 ns, and the settling phase takes about 2 % more iterations a time point than the rest. Summed over the 17 runs of the sign-off (three corners, eight samples and four temperature points), from the simulated time of each run, the time points come to about 4 % fewer than before and the iterations to about 2 % fewer. The ss corner is the longest run, at about 2.4 µs of simulated time against 2.2 µs before.
 
+### Operating point
+
+Each job's transient starts from an operating point in which the kick (.ic v(xring.n3)=0) holds the ring stalled with stages 1 and 4 high, and clk_vco is then high. Some nodes have no path to a supply there but the leakage of off devices, and the testbench holds each at its level in the circuit through 1 MΩ, by a B-source whose conductance falls to zero at 1 ps:
+
+| Node | Floats when | Held at |
+|---|---|---|
+| bottom plate of an open band switch (all fifteen) | always | its stage output |
+| y of the divider | clk_vco high (every band point) | 0 V |
+| qb of the divider | clk_vco low (the run from trapezoid taps) | vdd |
+
+1 MΩ is weak against a closed switch or a conducting transistor, so it moves no driven node, and strong against leakage (y sits at 0.14 V at ff and 125 °C). y low with qb high is the divider's state after a rising clock edge and after the falling edge that follows.
+
+The testbench first held only the plates of stages 1 and 4, through 1 kΩ. In the nominal run at ff (-40 °C) the operating points of 27 of the 40 band points then failed dynamic gmin stepping and 7 failed true gmin stepping too. Band 1 at 1.1525 V and band 2 at 1.0525 V failed source stepping as well and reached an operating point only by the transient fallback (clean-clone sign-off of commit 5f26b64). At tt, ss and ff at 125 °C every job converged by dynamic gmin stepping at the latest, and at -40 °C at tt and ss 5 to 6 jobs needed true gmin stepping, since leakage falls steeply as the circuit cools. The fallback's state was not the kicked ring. Band 1 at 1.1525 V run alone gave n3 at 80 mV instead of 0, tap_b at 0.60 V, qb at 1.11 V and the level shifter's xa at 1.90 V, after 250,084 iterations and 77 s of analysis. The 1 kΩ hold also loaded a stage output through each closed switch, so at the window bottom the stalled ring's state changed with the band (at tt, band 0 at 0.75 V, n4 sat at 0.28 V and stage 5 was high), and with it the level of clk_vco and the divider node that floated. Setting the divider's y alone brought band 1 at 1.1525 V to true gmin stepping, and holding the plates alone left the divider between levels (x, y and qb at 0.19, 0.90 and 0.38 V). With both, and every plate held through 1 kΩ, bands 1 and 3 at the window top still needed source and true gmin stepping. With the present holds every job of every run below finds its operating point directly or by dynamic gmin stepping, with the same stalled ring and divider state in every job, and a scratch deck of the 40 band points at each corner's own temperature and the 16 window ends at the other showed the same at tt, ss and ff.
+
+The runs are `signoff sim signoff/pll.toml bands --corner C --out ...` (ff and ss with `--samples 0`, tt with `--samples 2`, each with the temperature points that the corner's rows add, extracted ring, commit 9e190d5 with the working tree) and their ff deck rerun with ngspice, the same start-up file and `rusage all`. The machine was shared (load average 5 to 7 on 8 cores), so the CPU times compare only with each other.
+
+| run | operating points, before / after | time points | iterations | CPU (user) |
+|---|---|---|---|---|
+| ff, 15 ps, before | 2 by the transient fallback | 140,231 | 946,694 | 303.7 s |
+| ff, 15 ps, after | none failed | 140,238 | 511,457 | 163.0 s |
+| ff, 7.5 ps, after | none failed | 277,150 | 898,001 | 312.2 s |
+
+The operating points took about 451,000 iterations of the run before and 15,900 after, so the fallback was the extra CPU at ff. A run at ff now takes fewer time points than one at tt (153,003), because its rings are faster and its windows end sooner. Its fastest point runs at 1377 MHz, 48 steps a period at 15 ps, so the step stays. The whole `signoff sim` at ff, which runs the corner, the -40 °C point (the corner's own temperature, every job again) and the 125 °C point, took 10 min 11 s of CPU before and 6 min 26 s after.
+
+| figure | ff, before / after | ff, after at 7.5 ps | tt, before / after | ss, before / after |
+|---|---|---|---|---|
+| band_low_mhz | 151.302 / 151.306 | 151.306 | 92.526 / 92.5258 | 65.5619 / 65.5624 |
+| band_high_mhz | 1376.85 / 1376.86 | 1380.44 | 1044.85 / 1044.86 | 791.915 / 791.911 |
+| band_overlap_pct | 84.0982 / 84.0827 | 84.0305 | 83.3618 / 83.345 | 82.3544 / 82.3535 |
+| mid_fast_mhz | 993.932 / 993.907 | 994.738 | 734.479 / 734.481 | 548.515 / 548.516 |
+| mid_slow_mhz | 374.528 / 374.528 | 374.578 | 252.986 / 252.988 | 184.712 / 184.712 |
+| mid_span | 2.65383 / 2.65376 | 2.65562 | 2.90324 / 2.90323 | 2.96957 / 2.96957 |
+| mid_step_pct | 18.2173 / 18.2141 | 18.2447 | 20.2489 / 20.2523 | 20.9463 / 20.9392 |
+| tune_min | 2.94367 / 2.94368 | 2.95155 | 3.36486 / 3.36489 | 3.45115 / 3.45114 |
+| gain_mid_min_per_v | 1.38993 / 1.38984 | 1.39395 | 1.60482 / 1.60486 | 1.76303 / 1.76301 |
+| gain_mid_max_per_v | 2.00681 / 2.00672 | 2.00778 | 2.47586 / 2.47562 | 3.09511 / 3.09519 |
+| duty_min_pct | 49.2673 / 49.2673 | 49.2656 | 48.6909 / 48.6908 | 49.3446 / 49.3419 |
+| duty_max_pct | 51.4822 / 51.4635 | 51.5258 | 50.7451 / 50.7501 | 50.9889 / 50.9709 |
+| div2_ok | 1 / 1 | 1 | 1 / 1 | 1 / 1 |
+| drift_room_pct | 39.1429 / 39.1316 | 39.1277 | 52.0317 / 52.0484 | 46.9772 / 46.9639 |
+
+| run | figure | before | after |
+|---|---|---|---|
+| ff, 125 °C | drift_room_pct | 39.2909 | 39.2913 |
+| tt, sample 1 | band_overlap_pct | 83.0497 | 83.0378 |
+| tt, sample 2 | band_overlap_pct | 83.5869 | 83.5783 |
+| tt, -40 °C | drift_room_pct | 45.1791 | 45.1982 |
+| tt, 125 °C | drift_room_pct | 40.589 | 40.593 |
+| ss, -40 °C | drift_room_pct | 48.767 | 48.7844 |
+
+Before is the clean-clone sign-off of commit 5f26b64, whose testbench and circuit are those of commit 9e190d5, and `signoff sim` of that testbench gave the same figures at ff. The frequencies moved by under 0.004 %, within the spread of a 4 ns window (Frequency window), and the figures built from them (overlap, step, gains, duty and drift room) by under 0.05 %. The step moves most figures further: at ff 15 ps reads band 7 at the window top 0.26 % low against 7.5 ps (0.15 % at tt), and the other frequencies by up to 0.08 %.
+
 ## Level shifter and divider
 
 The level shifter compares tap_a with tap_b instead of holding each tap against a trip point. Two PMOS comparators run from vdd, each with a low-Vt input pair (pfet_01v8_lvt 1/0.35 µm, chosen because the tap common mode falls to about 0.37 V at the bottom of the window) and an NMOS mirror load. One output is high when tap_a is above tap_b and the other has its inputs swapped. An edge of clk_vco therefore falls where a rising tap crosses a falling one, and the ring's own rise and fall times drop out. Both comparators lag in the same way on the same edge, so their inverted outputs are tied together by a cross-coupled inverter pair, which places each edge between a rising edge of one path and a falling edge of the other. A second stage and the output driver follow. A 20 µA branch (a pfet_01v8_lvt diode and a 60 kΩ poly resistor) biases the two 160 µA tails. No device of the level shifter is held at its trip point, so there is no static crowbar current.
@@ -406,7 +458,7 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 ## Design failures
 
 - The bands testbench averaged each period from the first edge after 6 ns, while the regulator was still settling from the stalled ring of the operating point (time constant 4.7 ns at ss and 125 °C), so the frequencies read high by the tail of that settling. Band 7 at mid-window at ss read 550.46 MHz, over the 550 MHz of band_mid_fast_margin, against 547.51 MHz from 30 ns on in the same deck, 0.54 % high (bands, ss, extracted, commit e5626fd with the working tree). The window now opens at 35 ns, where the slowest corner has settled to 0.024 %, and holds whole periods over at least 4 ns (Frequency window).
-- The kick left the outputs of stages 1 and 4 high in the operating point while the floating bottom plates of their open band switches sat at 0 V. Those plates started a whole swing low and recovered over microseconds, so band 7 read 0.17 % low at 30 ns and was still 0.1 % low after 1.5 µs (bands, tt and ss, extracted, single jobs up to 4 µs, commits a6261f3 to 1b22b71 with the working tree). With both corrected band 7 at mid-window at ss runs at 548.5 MHz, 1.5 MHz short of band_mid_fast_margin. The six plates are now held at their stage outputs in the operating point and let go at 1 ps.
+- The kick left the outputs of stages 1 and 4 high in the operating point while the floating bottom plates of their open band switches sat at 0 V. Those plates started a whole swing low and recovered over microseconds, so band 7 read 0.17 % low at 30 ns and was still 0.1 % low after 1.5 µs (bands, tt and ss, extracted, single jobs up to 4 µs, commits a6261f3 to 1b22b71 with the working tree). With both corrected band 7 at mid-window at ss runs at 548.5 MHz, 1.5 MHz short of band_mid_fast_margin. Every plate is now held at its stage output in the operating point and let go at 1 ps.
 - A ring of plain low-Vt inverters (ring alone on an ideal supply, tt, schematic) had a gain of about 1.9 per volt between 1.05 and 1.35 V and about 2.6 per volt below, because the nfet_01v8_lvt at 0.15 µm sits near 0.55 V threshold. Series poly resistors in each stage brought the gain at mid-window down.
 - Band switch drivers on vreg with standard switches lowered the mid-window gain of the capacitor-loaded bands to 0.6 to 1.0 per volt (ring alone, tt, schematic), but at 0.75 V the switches were nearly off and band 0 ran faster than at 1.05 V. The tuning curve was not monotonic, so the drivers went back to vdd.
 - Binary switch widths at 0.15 µm length gave band steps up to 25 % at tt (ring alone, schematic). Narrow 0.25 µm switches brought the largest step to 20 %.
@@ -436,5 +488,4 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 - The met3 pads of the via stacks at both ends of the n5 return, 0.45 × 0.4 and 0.5 × 0.4 µm, failed m3.6 (0.24 µm², both decks). They are now 0.55 and 0.6 µm tall.
 - With the riser to c2 moved to the middle of c1, the met4 strip from c0 ended at the riser and left the output lane unconnected, so netgen found tap_a, tap_b, n3, n4 and n5 without their top plates. The strip now runs on to the lane. An earlier version failed in the same way when 0.89 µm source strips moved the lane and the tap labels past the end of the strip.
 - Moving the PMOS gate bar 0.1 µm further from the diffusion brought its li within 0.17 µm of the li landing of the n5 return in stage 1 (li.3, both decks) and gained 0.1 MHz. The bar stays 0.22 µm above the diffusion.
-
-**Operating point by the transient fallback at ff.** In the clean-clone sign-off of commit 5f26b64 the nominal ff run of the bands bench found two of its jobs' operating points only by ngspice's transient fallback, after gmin and source stepping failed (extracted ring, with the band plates held at their stage outputs during the operating point). signoff notes that a node may then float or be unsettled. Every figure at ff stayed within 0.1 % of the run before the window change, and the frequency is read from 35 ns on, but which jobs and why has not been traced; open.
+- Two jobs of the nominal run at ff (-40 °C), band 1 at 1.1525 V and band 2 at 1.0525 V, found their operating point only by ngspice's transient fallback after gmin and source stepping had failed (clean-clone sign-off of commit 5f26b64, extracted ring). A dynamic node of the divider and the bottom plates of the open band switches of stages 2, 3 and 5 had no path to a supply but the leakage of off devices, which is tiny at -40 °C, so the solver had nothing to settle them to. Every such node is now held at its level in the operating point (see Operating point).
