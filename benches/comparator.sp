@@ -4,14 +4,16 @@
 vdd vdd 0 pwl(0 0 50n {vdd})
 
 * amplitude at xo in volts, peak to peak: a staircase from 20 to 200 mV in
-* 10 mV steps, one step every 22 cycles after 1 us for the coupling and the
+* 10 mV steps, one step every 8 cycles after 1 us for the coupling and the
 * replica to settle; each step falls on a zero of the sine, so the drive
 * stays continuous and the amplitude grows as a crystal's does at start-up
 .param settle = 1u
-.param cycles = 22
+.param cycles = 8
 .param fxo = 16meg
 .param tamp = {cycles / fxo}
 .param tedge = 1p
+.csparam settle_time = {settle}
+.csparam step_cycles = {cycles}
 * 1 in a mismatch sample, whose only row is the threshold
 .csparam mismatch_run = {MC_MM_SWITCH}
 vamp amp 0 pwl(
@@ -46,9 +48,10 @@ xload clk_ref vdd 0 clk_ref_load
 .option method=trap
 .control
 set num_threads=1
-* the first step's settle, then 19 steps of 22 cycles
-let settle = 1u
-let tamp = 22 / 16e6
+* the first step's settle, then 19 steps
+let settle = settle_time
+let tamp = step_cycles / 16e6
+let judged = step_cycles - 2
 let tstop = settle + 19 * tamp
 save v(clk_ref) v(vdd) v(xo)
 * the duty needs steps of 0.25 ns, and a mismatch sample counts edges only,
@@ -67,7 +70,7 @@ let duty_min = 100
 let duty_max = 0
 let step = 0
 while step lt 19
-  * the last 20 of the step's 22 cycles, on the uniform grid
+  * every cycle of the step but its first two, on the uniform grid
   let mv = 20 + 10 * step
   let t0 = settle + step * tamp + 2 / 16e6
   let t1 = settle + (step + 1) * tamp
@@ -82,10 +85,11 @@ while step lt 19
   let before = v(clk_ref)[$&ib,$&i1] gt supply / 2
   let n = length(high)
   let last = n - 1
-  let rises = n * mean(high * (1 - before[0,$&last]))
+  let rises = floor(n * mean(high * (1 - before[0,$&last])) + 0.5)
   let duty = 100 * mean(high)
   echo "step $&mv mV: amplitude $swing mV at xo, $&rises rises, high $&duty % of the time"
-  if rises ge 19
+  * a step counts only with a rise in every judged cycle
+  if rises ge judged
     if threshold eq 0
       let threshold = $swing
     end
@@ -93,7 +97,7 @@ while step lt 19
     let threshold = 0
   end
   if $swing ge 100
-    if rises lt 19
+    if rises lt judged
       let duty_min = 0
     end
     if duty lt duty_min

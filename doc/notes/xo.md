@@ -30,7 +30,7 @@ benches/crystal.spice holds the bench model of the external part: Rm 60 Ohm, Lm 
 |---|---|---|
 | xo_rn | AC impedance at 16 MHz between xi and xo with the pad and package shunt, steady, gm-only and boosted; the amplifier has its own supply source | rn_steady_ohm, rn_gm_only_ohm, rn_boost_ohm, growth_ratio, growth_ratio_gm, i_steady_ua, i_boost_ua |
 | xo_start | 1 ms from a 1 us supply ramp with the bias, the comparator and the co-simulated release counter (512 pulses), on to 50 us after release | release_us, tau_us, swing_dip_us, clk_ref_period_max_ns, clk_ref_pulse_min_ns |
-| comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, its amplitude a staircase from 20 to 200 mV peak to peak at xo in 10 mV steps of 22 cycles (steps on zeros of the sine, after 1 us of settling from a 50 ns supply ramp), each step judged on its last 20 cycles | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
+| comparator | 16 MHz sine through 1 kOhm into the 5 pF MIM load of xo, its amplitude a staircase from 20 to 200 mV peak to peak at xo in 10 mV steps of 8 cycles (steps on zeros of the sine, after 1 us of settling from a 50 ns supply ramp), each step judged on its last 6 cycles | comp_threshold_mv, comp_duty_min_pct, comp_duty_max_pct |
 
 i_steady_ua and i_boost_ua are the whole supply current of xo_core, diode branch included, at its operating point. The architecture's budget is 100 uA steady and 1 mA in boost.
 
@@ -40,7 +40,7 @@ clk_ref_period_max_ns counts the time from the release to the first clk_ref edge
 
 After the release the swing at xo dips while the bias steps down, then grows again at the steady bias. swing_dip_us is the time from the release to the last fall of the swing, averaged over blocks of 16 cycles, by more than 0.1 % a block. The post script fails the run when the tail after the release is shorter than 1.5 times that time, because a dropout could then fall after the end of the data, and when the steps after the release are too coarse for the clk_ref figures (see Time steps).
 
-In a mismatch sample the comparator bench prints the threshold alone, the only row with samples, and runs at steps of 1 ns instead of 0.25 ns.
+The comparator's threshold is the smallest swing from which clk_ref rises once in every judged cycle of every higher step, so a step that misses a single cycle sets it back; when no step qualifies the bench prints no threshold and the row fails. In a mismatch sample the comparator bench prints the threshold alone, the only row with samples, and runs at steps of 1 ns instead of 0.25 ns.
 
 ## Results
 
@@ -146,6 +146,35 @@ At trtol 1 the crystal's own truncation error allows more than 1.5 ns, so every 
 
 After the release the swing at xo first rises as the load capacitors drop, then falls while the bias steps down (2.5 MOhm and 4 pF, about 10 us), and grows again at the steady bias. At tt its growth rate falls to -17 /ms 14.5 us after the release and returns to the steady 5.8 /ms (a growth time constant of 173 us) with a time constant of 7.8 us. It is within 5 % of the steady rate at 39 us. The swing is smallest at 29 us (0.27 V peak to peak at xo, against the comparator's 70 mV). From 30 us on, each 1 us block of the swing grows by 0.1 to 0.6 % on the one before at tt, and by 0.46 to 0.82 % at ff. The tail is 50 us, 1.5 times the largest dip at the three corners (29.5 us at ss) with 13 % to spare, which is the post script's own check. The run of the e5626fd deck cut at 45, 50, 55 and 60 us gave the same dip, 27.5 us, and the longest period 62.601, 62.601, 62.608 and 62.608 ns against 62.615 ns at 75 us.
 
+#### Cost by phase and corner
+
+In the clean-clone sign-off of commit 5f26b64 the deck took 449, 460 and 685 s of CPU at tt, ss and ff on 272241, 289865 and 306030 time points, so ff costs half as much again as tt on 12 % more points. The runs below split that cost by phase. They are the present deck on commit 9e190d5 (working tree) with ngspice's `rusage all` after each phase, tt and ff run side by side on a machine shared with other simulations (schematic). The count is the 512 comparator pulses up to the release, from the first clk_ref edge (241.5 us at tt, 264.4 us at ff). Iterations are Newton iterations, and attempts count the rejected time points as well as the accepted ones.
+
+| phase | tt: time points / iterations / CPU | ff: time points / iterations / CPU |
+|---|---|---|
+| supply ramp, 0 to 20 us | 11162 / 23038 / 12 s | 11176 / 23333 / 12 s |
+| growth, 20 us to the first edge | 123070 points | 135773 points; to 260 us 133336 / 277617 / 162 s |
+| count, first edge to the release | 22550 points | 35623 points; from 260 us 37851 / 535232 / 235 s |
+| growth and count together | 145619 / 375538 / 191 s | 171396 / 813896 / 354 s |
+| tail, 50 us after the release | 115460 / 561874 / 233 s | 123458 / 629233 / 294 s |
+| whole run | 272241 / 960450 / 436 s | 306030 / 1466462 / 660 s |
+
+The growth at ff costs about 2.1 iterations a point, and the tail about 3.5 an attempt at both corners. The count at ff takes 14 iterations a point, about 500 for each clk_ref edge, against about 5 a point at tt if its growth costs the same. By the growth's cost a point, the count took about 190 s at ff and 40 s at tt, which is most of ff's excess of 224 s; the tail (61 s) and the longer growth at ff (244 against 222 us) make up the rest. The count runs at trtol 7 and steps of 1.8 ns.
+
+The count was studied in a scratch deck of the same netlist whose crystal starts at 0.2 mA (ikick), so that clk_ref toggles from 1 us with boost high, over 8 to 13 us (160 clk_ref edges, schematic, shared machine):
+
+| count setting | ff: iterations / attempts / CPU | tt: iterations / attempts / CPU |
+|---|---|---|
+| trtol 7, 1.8 ns (present) | 81426 / 6841 / 35.6 s | 18598 / 4220 / 7.8 s |
+| trtol 1, governor at 0.8 ns | 63910 / 17715 / 30.3 s | 59577 / 17113 / 29.1 s |
+| trtol 3, 1.8 ns | 79047 / 9928 / 35.6 s | |
+| trtol 7, 1.0 ns | 71328 / 8276 / 30.9 s | |
+| trtol 7, 1.8 ns, chgtol 1e-15 | 78369 / 7998 / 29.3 s | 23834 / 5500 / 9.3 s |
+| trtol 7, 1.8 ns, no clk_ref load | 75272 / 5959 / 8.3 s | |
+| trtol 7, 1.8 ns, no comparator and no load | 7336 / 2781 / 0.7 s | |
+
+Read in slices of 5 ns at ff (the same deck without the load), a slice between edges took 13 to 20 iterations and a slice holding an edge up to 520. The iterations follow the comparator, not the release counter's bridge (unchanged with the bridge's input tied off), the bias (unchanged with an ideal 10 uA) or the load, which holds three quarters of the cost of each iteration but does not change their number. The iteration limit (itl4 from 2 to 50, in the options and in the control block), abstol 1e-10 and the KLU solver left the count as it was. No step setting helps ff without costing tt more: trtol 1 saves 15 % of the count at ff and costs 3.7 times as much at tt. A whole run with growth and count at trtol 1 and the governor turned off while boost is high (its sines scaled by 1 - boost/vdd), tt and ff side by side, took from the start to the release 208124 points, 765066 iterations and 356 s at ff against 182572, 837229 and 366 s for the present deck, and 190865 points, 595414 iterations and 297 s at tt against 156781, 398576 and 203 s. It was stopped at the release, its split between growth and count was not read, and the deck is unchanged. The excess at ff comes from the comparator's switching at -40 C on fast devices, and no step setting tried here removes it without costing tt as much.
+
 ### comparator
 
 Runs on commit 10883fc to 5ca5ab2 with the working tree. The comparator at its corners, whose rows judge the duty as well as the threshold:
@@ -169,6 +198,37 @@ At 0.5 ns the duty at ff moves by 0.19 %, four times the 0.05 % that the finer r
 
 At 1 ns the swing reads 0.02 mV low, since the sampled sine misses its peak, which is nothing against the staircase's 10 mV steps. A mismatch sample therefore runs at 1 ns and prints no duty. The eight samples take about 240 000 time points where they took 880 000.
 
+#### Cycles a step
+
+The steps held 22 cycles and were judged on their last 20. A step now holds 8 cycles and is judged on its last 6, which start 125 ns after the step, about a time constant of the coupling and bias resistor (0.45 pF and 250 kOhm) past it. The runs below are on commit 9e190d5 with the working tree (schematic). The 22-cycle rows at 0.25 ns are the clean-clone sign-off of commit 5f26b64 (CPU on an otherwise idle machine), the 22-cycle rows at 0.125 ns the runs above, and the other rows ran while other simulations shared the machine (CPU of the whole `signoff sim` command, or of ngspice alone for the 0.125 ns rows).
+
+| corner | cycles, largest step | time points | CPU | comp_threshold_mv | comp_duty_min_pct | comp_duty_max_pct |
+|---|---|---|---|---|---|---|
+| tt | 22, 0.125 ns | 218514 | 193 s | 70.031 | 50.236 | 52.796 |
+| tt | 22, 0.25 ns | 110633 | 110 s | 70.030 | 50.308 | 52.796 |
+| tt | 12, 0.25 ns | 62311 | 63 s | 70.030 | 50.280 | 52.824 |
+| tt | 8, 0.125 ns | 84714 | 68 s | 70.031 | 50.227 | 52.786 |
+| tt | 8, 0.25 ns | 42961 | 49 s | 70.030 | 50.307 | 52.813 |
+| ss | 22, 0.25 ns | 110580 | 106 s | 58.718 | 48.628 | 48.780 |
+| ss | 8, 0.25 ns | 42929 | 40 s | 58.718 | 48.574 | 48.680 |
+| ff | 22, 0.125 ns | 219158 | 166 s | 91.900 | 51.836 | 56.795 |
+| ff | 22, 0.25 ns | 111906 | 121 s | 91.899 | 51.788 | 56.836 |
+| ff | 8, 0.125 ns | 84965 | 68 s | 91.900 | 51.826 | 56.785 |
+| ff | 8, 0.25 ns | 43434 | 47 s | 91.897 | 51.826 | 56.758 |
+
+Every step toggled or stayed still alike at 8 as at 22 cycles, at every corner, and the threshold moved by at most 0.002 mV. The duty moved by 0.001 and 0.017 % at tt, where halving the step at 8 cycles moves it by 0.080 and 0.027 %, and by 0.04 to 0.10 % at ss and ff. The duty is read on a 0.1 ns grid, and since the period is exactly 625 grid steps, each edge keeps its grid error of up to 0.1 ns (0.16 % of duty) in every cycle, so more cycles do not average it away. The margins are 8.6 % and 3.2 % at the worst corners. Run side by side at tt, the 22-cycle deck took 108 s of CPU and the 8-cycle deck 40 s.
+
+Mismatch samples at tt, at 1 ns (`--samples 2 -j 1`):
+
+| mismatch sample at tt | time points, 22 / 8 cycles | comp_threshold_mv, 22 / 8 cycles |
+|---|---|---|
+| 1 | 30217 / 11909 | 90.097 / 90.090 |
+| 2 | 30591 / 11990 | 80.075 / 80.067 |
+
+Run side by side, sample 1 took 31.0 s of CPU with 22 cycles and 12.9 s with 8. The eight samples take about 96 000 time points.
+
+The threshold rule was also checked on the bench's own measurement with clk_ref from a behavioural source in place of the comparator and its load (scratch decks, tt, 8 cycles). A clock that toggles from 75 mV on gave the 80 mV step's swing and 50.07 % duty. A clock at 70 % duty gave 69.93 %. A clock at half the crystal's rate, one that never toggles, and one that drops one pulse in every 8 cycles gave no threshold and a duty minimum of 0, which fails both rows.
+
 ## Design failures
 
 - Comparator, first keeper (0.42/4 um for both devices, pfet_01v8 input stage): clk_ref did not toggle at 200 mV peak to peak (scratch transient at tt, schematic). The standard PMOS sits close to threshold at the trip point and could not lift the input stage's output against the keeper. The input stage and replica now use pfet_01v8_lvt, and the keeper is 6 um long.
@@ -187,3 +247,4 @@ At 1 ns the swing reads 0.02 mV low, since the sampled sine misses its peak, whi
 - Bias, standard PMOS mirror: at ss and -40 C with 1.71 V the PMOS diode (about 1.1 V) and the NMOS diode did not fit in the supply, and the cell settled at 0.44 uA with its start-up branch still on. xo_rn read 20 Ohm steady and 177 Ohm boosted there (crossing check run, schematic). The mirror is now pfet_01v8_lvt, and the resistor is 8.8 um instead of 7.8 um to keep 10 uA at tt.
 - xo_start bench, 20-minute time-out: in the clean-clone sign-off of commit 2370890, with a ninth simulation sharing the eight cores, all three corners stopped at 20 minutes and gave no figures (they took 14.9 to 16.4 minutes in the run before, with eight). The run is about 400 us of crystal at 60 steps a cycle and cannot be shortened without coarser steps; the bench's time-out is now 45 minutes (commit f019be7), and the next sign-off gave release at 272, 308 and 295 us.
 - xo_start at trtol 7 after the release: with the XSPICE override raised to ngspice's default (xtrtol 7) for the whole run, steps of 1.2 ns jumped whole clk_ref edges, and the longest period read 63.62 ns and the shortest pulse 28.51 ns against 62.62 and 29.30 ns at trtol 1 (xo_start at tt, schematic). The deck now runs the tail at trtol 1, and the post script fails a run whose clk_ref edges after the release are crossed in steps longer than 0.15 ns.
+- Comparator bench, one missed cycle accepted: the threshold counted a step as toggling with 19 rises in its 20 judged cycles, so a comparator that drops one pulse in 20 could pass (no corner or sample had such a step). A step now needs a rise in every judged cycle, and a behavioural clock that drops one pulse in 8 cycles gives no threshold (scratch deck, tt).
