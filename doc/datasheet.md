@@ -36,8 +36,14 @@ The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ct
 | 1 | release | [1:0] | 3 | release after 64, 128, 256 or 512 comparator pulses |
 | 2 | control | [0] hold-in-bypass, [1] band override | 0 | keep the fabric on the crystal; skip the band search |
 | 3 | band override | [2:0] | 0 | band used when the override is set |
-| 4 | status | read only | | state, locked, ref_lost, cal_fail, xo_fail |
+| 4 | status | read only | | [2:0] state (table below), [3] locked, [4] ref_lost, [5] cal_fail, [6] xo_fail, through two-flop synchronisers on reg_clk |
 | 5 | band | read only | | band in use |
+
+Reads return the register one reg_clk edge after the address. Unused bits and addresses 6 and 7 read 0.
+
+| State code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| State | DETUNE | RELEASE | REGULATOR | SEARCH | CLOSE | PLL | HOLD | BYPASS |
 
 doc/notes/logic.md gives the states, their timing and the band search in full.
 

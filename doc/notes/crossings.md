@@ -51,7 +51,7 @@ All figures are schematic.
 - regulator at ss_cold: the bench stopped because the ring in its deck gave no frequency at the window bottom (0.71 V, fastest band). The ring tap gave fewer than five rising edges between 10 and 40 ns, so either the ring does not start at that supply and temperature or it runs below about 150 MHz. The points at 1.00 V and 1.28 V ran (596 and 973 MHz, tracking 3.0 and 0.4 mV). That run did not settle which of the two holds. The run of 23 December does (below).
 - regulator at ff_hot_low: the tracking error at the window bottom is 20.6 mV against 20 mV, with vreg above vctrl. The pass device carries only 224 uA there, so its gate sits well above the OTA's diode node and the mirror's drain voltages differ most. A longer input pair, for more OTA gain, is the likely fix and has not been tried.
 - xo_rn at ff_hot_low and ss_passives_low: growth_ratio is 1.86 and 1.77, under the stretch target of 2, which gates nothing. In both the bias current is about 1.5 times that of tt and the capacitors are low, so the steady amplifier already sits near the peak of its negative resistance (418 Ohm at ss_passives_low).
-- xo_comparator at ss_cold: clk_ref toggles on every cycle only from 117 mV peak to peak at xo, against the 50 to 100 mV of the project's row, and at 59 to 108 mV it gives at most one edge in 20 cycles (duty 0 and 98.7 % by the bench's rule). The latch's keeper is a standard-Vt pair against a low-Vt input stage, and at -40 °C the keeper gains on the input stage, so the hysteresis widens. A shorter or narrower keeper for that corner, checked again at ff, is the likely fix and has not been tried. The release counter still counts once the swing passes 117 mV, so by estimate the release comes about ln(117/70) = 0.5 growth time constants (about 13 us) later. xo_start was not run at that corner.
+- xo_comparator at ss_cold: clk_ref toggles on every cycle only from 117 mV peak to peak at xo, against the 50 to 100 mV of the project's row, and at 59 to 108 mV it gives at most one edge in 20 cycles (duty 0 and 98.7 % by the bench's rule). The latch's keeper is a standard-Vt pair against a low-Vt input stage, and at -40 °C the keeper gains on the input stage, so the hysteresis widens. A shorter or narrower keeper for that corner, checked again at ff, is the likely fix and has not been tried. The release counter still counts once the swing passes 117 mV, so by estimate the release comes about ln(117/70) = 0.5 growth time constants (about 13 us) later. xo_start was not run at that corner. These comparator runs judged 20 cycles a step with 19 rises required; the bench now judges 6 cycles with a rise in each (doc/notes/xo.md), and the crossing runs have not been repeated with it.
 
 ## Run of 23 December 2026
 
@@ -115,6 +115,8 @@ The bands bench runs each corner at its own temperature and again at the other e
 | div2_test_mhz | 1046.9 | 1273.3 | 1039.7 | 1454.4 |
 | counter_errors (0) | 0 | 0 | 0 | 0 |
 | counter_fmax_ok | 1 | 1 | 1 | 1 |
+
+These counter runs used the earlier deck (the ring read over 40 cycles from 100 ns at 20 ps steps, five feedback periods a ratio). The present deck reads the ring over 10 cycles at 14 ps, 0.1 to 0.3 % faster (doc/notes/clock_path.md), and has not been run at the crossing corners.
 
 The regulator at ss_cold gave no figures, and none of its five rows was measured.
 
