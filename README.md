@@ -28,7 +28,7 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 5f26b64 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
+Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit b49c1a8 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Model against the transistor run (loop) | 7.1 % | 5.4 % | 1.2 % | ≤ 20 % | model and extracted ring |
 | Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
-| Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, working tree of commit 9e190d5 (`signoff sim`) |
+| Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. The whole runs took 25.9 (tt) and 23.1 (ss) CPU minutes and the two-run form 19.7 (ff) in the sign-off of commit 5f26b64, whose spec check took 1795 s and its three planted faults 279 s; `.ci/run` took 36.6 minutes of wall time (2196 s) and 197 CPU minutes on eight cores. By bench (CPU minutes, all corners, samples and temperature points of the same run, read from each process's own time): loop 71.0, xo_start 26.6, bands 20.6, mux 19.9, model 10.6, comparator 10.5, counter 7.3, pump 3.7, regulator 2.7, logic 2.4, xo_rn and reset under 0.1; faults 16.2 (pump_up_mirror 11.1, band_capacitor_weight 2.8, lor_sample_count 2.3). The run has not yet been measured pinned to two cores. The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. Sign-off time. `.ci/run` on a clean clone of commit b49c1a8 with nothing else running took 29.1 minutes of wall time (1747 s) and 154 CPU minutes on eight cores: the spec check 1385 s, the three planted faults 244 s, signoff/ring.toml 5 s of checks. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, nothing else on the machine), a clean clone of commit da20586, whose benches and logic are those of b49c1a8, took 76.5 minutes (4589 s) and 149 CPU minutes, with the spec check 4037 s and the faults 440 s. Both exited 0 with SIGNOFF OPEN for signoff/pll.toml (63 of 65 spec items, the two misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml, and both printed the same figures. CPU by bench in the eight-core run (minutes, all corners, samples and temperature points, read from each process's own time; the two-core run in parentheses): loop 53.3 (48.2; tt whole run 18.6, ss whole run 16.9, ff ten transistor cycles 11.9 and settling run 1.9), xo_start 23.0 (24.9), bands 16.6 (17.6), mux 16.2 (15.7), model 9.3 (9.9), flow 3.7 (3.4), comparator 3.2 (3.1), pump 3.1 (2.6), counter 2.7 (2.3), regulator 2.4 (2.2), logic 1.9 (1.9), xo_rn and reset under 0.1; faults 13.8 (12.6: pump_up_mirror 9.2, band_capacitor_weight 2.6, lor_sample_count 2.0). The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 

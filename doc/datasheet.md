@@ -2,7 +2,7 @@
 
 dahstart_xo_pll generates the fabric clock of a network-on-chip from a 16 MHz crystal. The crystal oscillator wakes by momentary detuning, and a supply-regulated five-stage ring PLL multiplies the reference by N = 24, 28 or 32 to 384, 448 or 512 MHz. The fabric runs from the crystal in bypass until the loop has locked, and a glitch-free multiplexer then moves it to the PLL. Every analog block is a hand-written SPICE subcircuit on the SKY130 devices. The controller pll_ctrl is synthesisable SystemVerilog.
 
-Every figure below names its source. Extracted ring means ngspice with the drawn ring (layout/ring.py) simulated from its layout's capacitance, the other analog blocks on their transistor netlists with estimated wire loads, and the kit's standard cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring. Model means the real-number SystemVerilog model (model/pll_model.sv) with every gain fitted by the model bench at that corner on the same netlists. The figures come from the clean-clone sign-off of commit fc746e5 (`.ci/run`) unless a table says otherwise.
+Every figure below names its source. Extracted ring means ngspice with the drawn ring (layout/ring.py) simulated from its layout's capacitance, the other analog blocks on their transistor netlists with estimated wire loads, and the kit's standard cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring. Model means the real-number SystemVerilog model (model/pll_model.sv) with every gain fitted by the model bench at that corner on the same netlists. The figures come from the clean-clone sign-off of commit b49c1a8 (`.ci/run` on eight cores) unless a table says otherwise.
 
 ## Operating conditions
 
@@ -86,7 +86,7 @@ Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high)
 
 ### Crystal oscillator (schematic)
 
-xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
+xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit b49c1a8 (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -98,11 +98,11 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit 5f2
 | Longest clk_ref period after release | 62.55 ns | 62.55 ns | 62.54 ns | ≤ 70 ns (plan) |
 | Shortest clk_ref pulse after release | 29.3 ns | 28.2 ns | 28.6 ns | ≥ 25 ns (plan) |
 | Comparator threshold, peak to peak | 70 mV | 59 mV | 92 mV | 50 to 100 mV (plan) |
-| clk_ref duty from 100 mV | 50.3 to 52.8 % | 48.6 to 48.8 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
+| clk_ref duty from 100 mV | 50.3 to 52.8 % | 48.6 to 48.7 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
 ### Ring oscillator and bands (extracted ring)
 
-bands bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); mismatch samples at tt, and each corner at its own temperature and the other end of the range (-40 and 125 °C at tt) (doc/notes/ring.md). Each frequency is read once the regulator and the ring have settled. The ring alone (signoff/ring.toml, same run) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
+bands bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`); mismatch samples at tt, and each corner at its own temperature and the other end of the range (-40 and 125 °C at tt) (doc/notes/ring.md). Each frequency is read once the regulator and the ring have settled. The ring alone (signoff/ring.toml, same run) passes DRC and LVS, and band 7 at the window top with the level shifter as load runs at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz). The drawn ring is 62.8 × 38.9 µm (doc/plots/ring_layout.png).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ bands bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); mismatch 
 
 ### Detector, pump, regulator and clock path (schematic)
 
-pump, regulator, counter and mux benches in the clean-clone sign-off of commit 5f26b64 (`.ci/run`); mismatch samples at tt.
+pump, regulator, counter and mux benches in the clean-clone sign-off of commit b49c1a8 (`.ci/run`); mismatch samples at tt.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ pump, regulator, counter and mux benches in the clean-clone sign-off of commit 5
 
 ### Loop model (model)
 
-model bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
+model bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ model bench in the clean-clone sign-off of commit 5f26b64 (`.ci/run`): the real-
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 5f26b64, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit b49c1a8, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
 
 | Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
 |---|---|---|---|---|
@@ -160,13 +160,13 @@ The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated throu
 | pump_en to locked | 1.94 µs | 2.00 µs | 1.69 µs (settling run) | |
 | Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.36 /V | 7, 0.963 V, 1.91 /V | 3, 1.085 V, 2.04 /V | |
 | Model against the run, share of the step | 7.1 % | 5.4 % | 1.2 % (settling run) | ≤ 20 % |
-| ngspice CPU of the transistor runs, sign-off on eight cores | 25.9 min | 23.1 min | 19.7 min | |
+| ngspice CPU of the transistor runs, sign-off on eight cores | 18.6 min | 16.9 min | 13.8 min | |
 
 doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
 
 ### Controller (routed, stock OpenROAD flow)
 
-flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree of commit 9e190d5): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
+flow bench (`flow/run.py`) in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
 
 | Figure | Slow (ss, 100 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) | Limit |
 |---|---|---|---|

@@ -142,6 +142,8 @@ Sign-off time, commit 4ed12bc (every bench on fewer time points: bands samples a
 
 With the loop figures of that run (extracted ring): 160.5, 142.0 and 176.5 ps (ff ten-cycle run; 71.1 ps in the settling run), first comparisons of 5.01, 3.55 and 7.89 ns, switch steps of 0.081, 0.012 and 0.024 %, agreement of 6.5, 7.0 and 1.4 %, 3.75 mW at tt. The last-16-cycle errors were 130, 117 and 140 ps in the sign-off of commit ea927ca. The near chain's trim moved lock at tt from 1.94 to 1.875 us after pump_en, and with it the switch to the PLL. The largest step of the run is a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid for several reference cycles, so these figures can move by tens of picoseconds with the switch's timing; a second time step has not been run on this commit.
 
+Sign-off time, commit b49c1a8 (the controller's flow bench added; the counter, comparator and bands benches on fewer time points and the bands bench's operating point without the transient fallback). On a clean clone with nothing else running, `.ci/run` took 29.1 minutes of wall time (1747 s) and 154 CPU minutes on eight cores: the spec check 1385 s and the three planted faults 244 s. A clean clone of commit da20586, whose benches and logic are those of b49c1a8, pinned to two cores (`taskset -c 0,1`, empty HOME, nothing else running) took 76.5 minutes (4589 s) and 149 CPU minutes: the spec check 4037 s and the faults 440 s. Both exited 0 and printed the same figures. The loop's transistor runs took 18.6, 16.9 and 11.9 CPU minutes at tt, ss and ff (ff ten cycles; the settling run 1.9) on eight cores and 16.8, 16.1 and 10.1 on two, against 25.9, 23.1 and 16.9 for the same loop decks in the sign-off of commit 5f26b64 on the same machine, also with nothing else running; the cause of that difference has not been traced. The loop figures equal those of the 5f26b64 sign-off to the printed digit: 137.7, 140.3 and 71.03 ps (57.33 ps over the ten transistor cycles), first comparisons of 4.527, 3.899 and 7.889 ns, agreement of 7.11, 5.45 and 1.20 %, 3.75 mW at tt.
+
 A second clean clone, commit 1aff7c6, raised the loop bench's priority (nice −5 as root) besides keeping only the written vectors. Its whole run at tt started 6.7 minutes in, 2.8 minutes sooner, but took 31.4 CPU minutes (29.0 at ss, 22.5 at ff), and the spec check took 2539 s, 222 s longer, while every figure equalled the run above (faults 400 s; `.ci/run` 50.9 minutes of wall time and 350 CPU minutes, exit 0). The priority was taken out again.
 
 Keeping only the written vectors (`.save`) changes no figure: the whole deck of that run at tt, rerun with and without it side by side, gave the same calibration points (1.00598 V at 464.171 MHz, 1.04585 V at 512.107 MHz) and advanced at the same rate, with 0.5 GB less memory at 1 us.
