@@ -59,6 +59,8 @@ The loop bench fits the model at its corner, then runs the whole transistor loop
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 
+Release bars. `signoff run --release` was run once on each configuration, on a clean clone of commit b49c1a8 with nothing else running. signoff/ring.toml ends in SIGNOFF PASS. Its notes say that the configuration includes no locked limits file, that antenna rules are not run and that mismatch was not simulated. signoff/pll.toml ends in SIGNOFF FAIL: a release admits nothing open, and the spec check fails on ring_gain_high (3.10 per volt at ss against 1.2) and band_mid_fast_margin (548.5 MHz at ss against 550 MHz), the two rows that signoff/pending lists as unmet. Every other check passed or was not applicable, and the three planted faults were caught.
+
 ## Use
 
 The project needs the `signoff` command, which is its sign-off. Only a run whose last line is
