@@ -107,8 +107,13 @@ simulates extracted.
      - Benches, mismatch and faults add to about 190 CPU-minutes.
      - degrades margin
      - Short benches for faults, mismatch at band edges only, loop bench
-       time measured first.
-     - ``.ci/run`` prints each configuration's wall time.
+       time measured first; every bench simulates only what its rows read,
+       with each coarser step checked against a finer rerun in the block's
+       notes.
+     - ``.ci/run`` prints each configuration's wall time and CPU minutes.
+       Clean-clone runs of commit b49c1a8 on eight cores (29.1 min,
+       154 CPU min) and of da20586 pinned to two cores (76.5 min, 149 CPU
+       min), recorded in doc/notes/loop.md and the README.
    * - R2-1
      - The comparator toggles on a few millivolts, so the boost can end
        before the swing is useful and amplified noise can hide a missing

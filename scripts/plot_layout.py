@@ -39,22 +39,21 @@ def polygons(layout, cell, layer):
             for polygon in region.each()]
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit(__doc__)
+def plot(gds, cell_name, layers, output, title, width=9.0, dpi=100):
+    """Draws one cell's layers, bottom to top, into a PNG."""
     layout = db.Layout()
-    layout.read(argv[1])
-    cell = layout.cell("ring")
+    layout.read(gds)
+    cell = layout.cell(cell_name)
     if cell is None:
-        raise SystemExit(f"{argv[1]}: no cell ring")
+        raise SystemExit(f"{gds}: no cell {cell_name}")
     box = cell.dbbox()
 
-    figure, axes = plt.subplots(figsize=(9, 1.0 + 7.0 * box.height() / box.width()), dpi=100)
+    figure, axes = plt.subplots(figsize=(width, 1.0 + (width - 2.0) * box.height() / box.width()), dpi=dpi)
     handles = []
-    for name, layer, colour, alpha in LAYERS:
+    for name, layer, colour, alpha in layers:
         shapes = polygons(layout, cell, layer)
         if not shapes:
-            raise SystemExit(f"{argv[1]}: nothing on {name} {layer}")
+            raise SystemExit(f"{gds}: nothing on {name} {layer}")
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
     axes.set_xlim(box.left - 1, box.right + 1)
@@ -62,12 +61,18 @@ def main(argv):
     axes.set_aspect("equal")
     axes.set_xlabel("x (µm)")
     axes.set_ylabel("y (µm)")
-    axes.set_title(f"ring, {box.width():.1f} × {box.height():.1f} µm (build/layout/ring.gds)", fontsize=10)
+    axes.set_title(title.format(width=box.width(), height=box.height()), fontsize=10)
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.005, 1.0), fontsize=8, frameon=False)
     figure.tight_layout()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUTPUT)
-    print(f"wrote {OUTPUT}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit(__doc__)
+    plot(argv[1], "ring", LAYERS, OUTPUT, "ring, {width:.1f} × {height:.1f} µm (build/layout/ring.gds)")
 
 
 if __name__ == "__main__":

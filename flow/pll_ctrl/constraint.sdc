@@ -1,6 +1,6 @@
 current_design pll_ctrl
 
-# cnt_clk is half the ring with band 7 at mid-window, 274 MHz at ss and 497 MHz at ff, and each
+# cnt_clk is half the ring with band 7 at mid-window, 275 MHz at ss and 497 MHz at ff in the plan, and each
 # Liberty corner is timed at its own ring's frequency plus 14 %; the flow itself, which loads both
 # corners into one session, repairs against the slow corner's period
 set ref_period 62.5

@@ -180,7 +180,7 @@ flow bench (`flow/run.py`) in the clean-clone sign-off of commit b49c1a8 (`.ci/r
 | Core and die area | 24,248 µm² and 25,240 µm² |
 | Power in lock at 512 MHz, typical Liberty | 1.0 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
 
-doc/plots/controller_layout.png shows the routed controller (scripts/plot_controller.py on the GDS of the same run). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+doc/plots/controller_layout.png shows the routed controller (scripts/plot_controller.py on the routed GDS of the two-core clean-clone run of commit da20586, whose flow inputs are those of b49c1a8). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
 
 ## Power
 
