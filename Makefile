@@ -9,7 +9,7 @@ VVP := $(COSIM_TOPS:%=build/rtl/%.vvp) build/loop/ctrl_pll.vvp
 
 BENCHES := xo_rn xo_start comparator bands regulator pump counter mux model logic reset flow loop
 
-.PHONY: all rtl test signoff tt plots clean loop-long crossings layout flow
+.PHONY: all rtl test signoff tt plots clean loop-long loop-whole loop-steps crossings layout flow
 
 all: rtl
 
@@ -39,12 +39,22 @@ signoff: rtl layout
 tt: rtl layout
 	$(PYTHON) scripts/tt_run.py $(CORNER) $(BENCHES)
 
-# the whole transistor loop for 10 us at any corner, outside the sign-off (about an hour of cpu)
+# the whole transistor loop for 10 us at any corner, outside the sign-off (about an hour of cpu);
+# LOOP_RUN=whole stops it where the sign-off run stops, which is how ff's whole deck is timed
+LOOP_RUN ?= long
 loop-long: rtl layout
-	@mkdir -p build/loop-long
-	sed -e 's#benches/loop.py"#benches/loop.py --long"#' \
-	    -e '/name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/pll.toml > build/loop-long/pll.toml
-	$(SIGNOFF) sim build/loop-long/pll.toml loop --corner $(CORNER) --out build/signoff/loop-long-$(CORNER)
+	@mkdir -p build/loop-$(LOOP_RUN)
+	sed -e 's#benches/loop.py"#benches/loop.py --$(LOOP_RUN)"#' \
+	    -e '/name = "loop"/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/pll.toml > build/loop-$(LOOP_RUN)/pll.toml
+	$(SIGNOFF) sim build/loop-$(LOOP_RUN)/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(LOOP_RUN)-$(CORNER)
+
+loop-whole:
+	$(MAKE) loop-long LOOP_RUN=whole CORNER=$(CORNER)
+
+# the tt loop at the sign-off step and at about two thirds of it, side by side, outside the sign-off;
+# fails unless the two lock figures agree within 20 ps (about 50 cpu minutes)
+loop-steps: rtl layout
+	$(PYTHON) scripts/loop_steps.py tt
 
 # each block's shortest bench at the crossing corners, outside the sign-off (doc/notes/crossings.md)
 crossings: rtl layout

@@ -6,6 +6,7 @@ SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Figures go to stdout as
 `name = number`; everything else goes to stderr or into SIGNOFF_DIR.
 """
 
+import argparse
 import math
 import os
 import re
@@ -61,10 +62,15 @@ WHOLE_RUN_CORNERS = ("tt", "ss")
 # largest step of the model's ring phase integral in the comparison
 MODEL_STEP = 100e-12
 
-STEPS_PER_VCO_CYCLE = 30
+# largest steps a ring period in lock; make loop-steps repeats the tt run at about two thirds of the step
+STEPS_PER_VCO_CYCLE = 30.2735
 # trapezoidal steps make a ring run slow by an amount that grows with the step squared, so the
 # step is held at its maximum rather than cut by the fabric edges once sel_pll rises
 TRUNCATION_TOLERANCE = 50
+# with every step at its largest, a step that divides the ring's period lands on the same ring phase
+# each cycle and holds the ring's phase to the time grid, so the ring's period in lock and the
+# reference period must each lie this far from a whole or half number of steps
+GRID_CLEARANCE = 0.2
 SUPPLY_OHM = 0.1
 FABRIC_LOAD = 0.5e-12
 POR_CYCLES = 1.5
@@ -75,7 +81,7 @@ SHORT_CYCLES = 10
 SHORT_SWITCH_CYCLES = 3
 # (offset held, cycles before the phase is read) of each pass that pulls the feedback phase onto the reference
 ALIGNMENT = ((2, 1.5), (1, 1.0), (1, 1.0))
-SETTLING_STEP = 0.2e-9
+SETTLING_STEP = T_REF / 312.27
 SETTLING_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "preset", "vctrl", "lag", "up", "dn", "near",
                     "x", "y"]
 SHORT_SIGNALS = ["clk_ref", "fb_clk", "pump_en", "sel_pll", "gate", "clk_fabric", "xpll.clk_vco", "xpll.vctrl",
@@ -116,6 +122,17 @@ def ngspice(deck, folder, name):
     if done.returncode != 0 or trouble:
         fail(f"{name}: ngspice exit {done.returncode}; " + "; ".join(trouble[:3]) + f" (see {folder / name}.log)")
     return text, cpu
+
+
+def largest_step(step):
+    """The step as the deck writes it, once both periods clear the time grid."""
+    step = float(f"{step:.6e}")
+    for name, period in (("ring", 1 / F_TARGET), ("reference", T_REF)):
+        clearance = loop.grid_distance(period, step)
+        if clearance < GRID_CLEARANCE:
+            fail(f"a largest step of {step * 1e12:.3f} ps puts the {name} period {period / step:.3f} steps long, "
+                 f"{clearance:.3f} from a whole or half number")
+    return step
 
 
 def bits(code, width):
@@ -206,8 +223,8 @@ xctrl por_n clk_ref near fb_clk cnt_clk band_p0 band_p1 band_p2
 + ctrl_pll vhigh={{vdd}}"""
 
 
-def whole_deck(header, netlist, folder, vdd, band, voltages, stop=None):
-    max_step = 1 / F_TARGET / STEPS_PER_VCO_CYCLE
+def whole_deck(header, netlist, folder, vdd, band, voltages, steps, stop=None):
+    max_step = largest_step(1 / F_TARGET / steps)
     half = vdd / 2
     signals = " ".join(f"v({name})" for name in SIGNALS)
     return f"""closed loop at N = 32, every block on transistors, calibrated in the same run
@@ -244,7 +261,7 @@ set xtrtol={TRUNCATION_TOLERANCE}
 
 * calibration while the regulator runs and the pump is held off
 stop when v(reg_en) > {half:.4f}
-tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
+tran {max_step:.6e} {LONGEST_RUN:.4e} 0 {max_step:.6e}
 let tnow = time[length(time)-1]
 echo calibration start $&tnow
 {calibration_control(vdd, voltages, BAND_WAIT)}
@@ -277,9 +294,9 @@ def parse_calibration(text):
     return points, float(lock[0]), [float(x) for x in held[0]]
 
 
-def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=False):
+def whole_run(header, netlist, folder, vdd, corner, band, voltages, steps, long_run=False):
 
-    deck = whole_deck(header, netlist, folder, vdd, band, voltages, LONG_RUN if long_run else None)
+    deck = whole_deck(header, netlist, folder, vdd, band, voltages, steps, LONG_RUN if long_run else None)
     text, cpu = ngspice(deck, folder, "loop")
     if "analysis ended before its stop condition" in text:
         fail(f"the run reached {LONGEST_RUN * 1e6:.1f} us before the switch to the pll and its lock window")
@@ -328,9 +345,9 @@ def whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run=Fal
     return figures, result
 
 
-def short_deck(header, netlist, folder, vdd, band, voltages):
+def short_deck(header, netlist, folder, vdd, band, voltages, steps):
     """Ten reference cycles on transistors alone, started in lock by the calibration in the same deck."""
-    max_step = 1 / F_TARGET / STEPS_PER_VCO_CYCLE
+    max_step = largest_step(1 / F_TARGET / steps)
     half = vdd / 2
     lines = []
     for bit, level in enumerate(bits(band, 3)):
@@ -401,7 +418,7 @@ set num_threads=1
 
 * calibration with the counter held by preset
 stop when time > 2e-9
-tran {max_step:.4e} {LONGEST_RUN:.4e} 0 {max_step:.4e}
+tran {max_step:.6e} {LONGEST_RUN:.4e} 0 {max_step:.6e}
 let tnow = time[length(time)-1]
 echo calibration start $&tnow
 {calibration_control(vdd, voltages)}
@@ -450,8 +467,8 @@ wrdata {folder}/short.txt {signals} i(vsupply)
 """
 
 
-def short_run(header, netlist, folder, vdd, corner, band, voltages):
-    deck = short_deck(header, netlist, folder, vdd, band, voltages)
+def short_run(header, netlist, folder, vdd, corner, band, voltages, steps):
+    deck = short_deck(header, netlist, folder, vdd, band, voltages, steps)
     text, cpu = ngspice(deck, folder, "short")
     if "analysis ended before its stop condition" in text:
         fail(f"the ten-cycle run reached {LONGEST_RUN * 1e6:.1f} us before its end")
@@ -483,6 +500,7 @@ def settling_deck(header, netlist, folder, vdd, band, log_fit, reg_pole_hz, v_lo
     """Settling run: crystal, detector, pump, filter and logic on transistors, the regulated ring and the
     dividers behavioural, with ln f a quadratic in the control voltage fitted at this corner."""
     half = vdd / 2
+    settling_step = largest_step(SETTLING_STEP)
     a, b, c = log_fit
     omega = f"2*pi*exp({a:.8e}*v(lag)*v(lag) + {b:.8e}*v(lag) + {c:.8e})/{N}"
     lag_r, lag_c = 1e3, 1 / (2 * math.pi * 1e3 * reg_pole_hz)
@@ -561,7 +579,7 @@ set xtrtol=1
 
 * the preset divider pulls against the force, so correct the force once by what it left
 stop when v(preset) > {half:.4f}
-tran {SETTLING_STEP:.4e} {LONGEST_RUN:.4e} 0 {SETTLING_STEP:.4e}
+tran {settling_step:.6e} {LONGEST_RUN:.4e} 0 {settling_step:.6e}
 let t_a = time[length(time)-1] + {CAL_SETTLE:.4e}
 let t_b = t_a + {CAL_WINDOW:.4e}
 delete all
@@ -607,8 +625,9 @@ def settling_run(header, netlist, folder, vdd, band, points, reg_pole_hz, v_lock
     return result, cpu
 
 
-def two_run(header, netlist, folder, vdd, corner, band, voltages, reg_pole_hz):
-    short, step, gain, v_lock, points, cpu_short = short_run(header, netlist, folder, vdd, corner, band, voltages)
+def two_run(header, netlist, folder, vdd, corner, band, voltages, reg_pole_hz, steps):
+    short, step, gain, v_lock, points, cpu_short = short_run(header, netlist, folder, vdd, corner, band, voltages,
+                                                             steps)
     settling, cpu_settling = settling_run(header, netlist, folder, vdd, band, points, reg_pole_hz, v_lock)
     log(f"loop: corner {corner}, two-run form; settling run (behavioural ring and dividers): first comparison "
         f"{settling['step_signed'] * 1e9:+.3f} ns, locked {settling['locked_at'] * 1e6:.3f} us, "
@@ -656,9 +675,17 @@ def ring_choice(v_mid, curves):
 
 
 def main():
-    long_run = sys.argv[1:] == ["--long"]
-    if sys.argv[1:] and not long_run:
-        fail("usage: loop.py [--long]")
+    parser = argparse.ArgumentParser(description="closed-loop run at N = 32 at the corner signoff sets")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--long", action="store_true", help=f"the whole transistor deck to {LONG_RUN * 1e6:g} us")
+    runs.add_argument("--whole", action="store_true", help="the whole transistor deck at any corner, to the "
+                      "sign-off run's stop")
+    parser.add_argument("--steps", type=float, default=STEPS_PER_VCO_CYCLE,
+                        help="largest steps a ring period in lock on transistors")
+    arguments = parser.parse_args()
+    long_run, steps = arguments.long, arguments.steps
+    largest_step(1 / F_TARGET / steps)
+    largest_step(SETTLING_STEP)
     header = setting("HEADER")
     netlist = setting("NETLIST")
     folder = Path(setting("DIR")).resolve()
@@ -689,16 +716,16 @@ def main():
         voltages = [v_guess + offset for offset in CAL_OFFSETS]
         log(f"loop: model fit puts 512 MHz in band {band} at {v_guess:.4f} V")
 
-        whole = long_run or corner in WHOLE_RUN_CORNERS
+        whole = long_run or arguments.whole or corner in WHOLE_RUN_CORNERS
         if whole:
-            figures, result = whole_run(header, netlist, folder, vdd, corner, band, voltages, long_run)
+            figures, result = whole_run(header, netlist, folder, vdd, corner, band, voltages, steps, long_run)
             compared = "the whole run"
         try:
             fit = fit_job.result()
         except errors as error:
             fail(f"model fit: {error}")
     if not whole:
-        figures, result = two_run(header, netlist, folder, vdd, corner, band, voltages, fit.reg_pole_hz)
+        figures, result = two_run(header, netlist, folder, vdd, corner, band, voltages, fit.reg_pole_hz, steps)
         compared = "the settling run"
     try:
         pct, window = model_agreement(fit, folder, band, result)

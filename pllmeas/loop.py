@@ -235,3 +235,11 @@ def band_code(data, level, when):
             raise ValueError("time outside the data")
         code |= int(np.interp(when, data["time"], data[name]) > level) << bit
     return code
+
+
+def grid_distance(period, step):
+    """How far period / step lies from the nearest whole or half number (0 to 0.25)."""
+    if not (period > 0 and step > 0 and np.isfinite(period) and np.isfinite(step)):
+        raise ValueError("period and step must be positive")
+    ratio = 2 * period / step
+    return abs(ratio - round(ratio)) / 2

@@ -277,3 +277,29 @@ def test_start_offset_refuses_short_or_garbled_runs():
         loop.start_offset(t, v, ref, 5e-6)
     with pytest.raises(ValueError):
         loop.start_offset(t, v, ref, 3.5e-6)
+
+
+def test_grid_distance_whole_half_and_between():
+    ring = 1 / 512e6
+    assert loop.grid_distance(ring, ring / 30) == pytest.approx(0, abs=1e-9)
+    assert loop.grid_distance(ring, ring / 30.5) == pytest.approx(0, abs=1e-9)
+    assert loop.grid_distance(ring, ring / 30.25) == pytest.approx(0.25)
+    assert loop.grid_distance(ring, ring / 30.37) == pytest.approx(0.13)
+    assert loop.grid_distance(ring, ring / 29.8) == pytest.approx(0.2)
+    # the period over the step, not the step over the period
+    assert loop.grid_distance(ring / 30.37, ring) == pytest.approx(0.0329, abs=1e-4)
+
+
+def test_grid_distance_of_the_sign_off_steps():
+    ring, reference = 1 / 512e6, 62.5e-9
+    for steps in (30.2735, 45.2735):
+        assert loop.grid_distance(ring, ring / steps) >= 0.2
+        assert loop.grid_distance(reference, ring / steps) >= 0.2
+    # the step of the staircase: a thirtieth of the ring, a 960th of the reference
+    assert loop.grid_distance(reference, 65.104166e-12) < 0.01
+
+
+@pytest.mark.parametrize("period, step", [(0, 1e-12), (1e-9, 0), (-1e-9, 1e-12), (float("nan"), 1e-12)])
+def test_grid_distance_bad_input(period, step):
+    with pytest.raises(ValueError):
+        loop.grid_distance(period, step)
