@@ -63,7 +63,7 @@ WHOLE_RUN_CORNERS = ("tt", "ss")
 MODEL_STEP = 100e-12
 
 # largest steps a ring period in lock; make loop-steps repeats the tt run at about two thirds of the step
-STEPS_PER_VCO_CYCLE = 30.2735
+STEPS_PER_VCO_CYCLE = 45.2096
 # trapezoidal steps make a ring run slow by an amount that grows with the step squared, so the
 # step is held at its maximum rather than cut by the fabric edges once sel_pll rises
 TRUNCATION_TOLERANCE = 50

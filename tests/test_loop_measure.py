@@ -292,7 +292,7 @@ def test_grid_distance_whole_half_and_between():
 
 def test_grid_distance_of_the_sign_off_steps():
     ring, reference = 1 / 512e6, 62.5e-9
-    for steps in (30.2735, 45.2735):
+    for steps in (45.2096, 68.2096):
         assert loop.grid_distance(ring, ring / steps) >= 0.2
         assert loop.grid_distance(reference, ring / steps) >= 0.2
     # the step of the staircase: a thirtieth of the ring, a 960th of the reference
