@@ -8,7 +8,8 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted.
+simulates extracted. M1, M6 and M9 are covered by the runs named in their
+rows, and M2 to M5, M7 and M8 are pending.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +282,146 @@ built yet and stands in ``signoff/pending``.
      - Pending rows set from runs that finish, with time limits that hold
        on an idle machine.
      - ``.ci/run`` on a clean clone.
+
+Review of the second landing
+----------------------------
+
+The second landing, main after the drawn ring (commit 10883fc), was taken
+through a clean clone's ``.ci/run`` on an otherwise idle machine (50.9
+minutes, 59 of 63 items with the four open ones in ``signoff/pending``). The
+waveforms of its loop runs were measured cycle by cycle, the tt loop deck was
+run again at two other time steps, and a leakage run was made of the filter
+and the idle pump. The netlists, logic, model and benches were read as well,
+and M9 came from the README's main command on a fresh clone. Findings M1 to
+M9 follow the same form. A row marked pending names the work that will cover
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The loop run's largest step of 65.104 ps is exactly a thirtieth of
+       the ring's period at 512 MHz, and trtol 50 holds every step there,
+       so each step falls at the same ring phase. At tt the phase error
+       stands on plateaus of 309, 163, 102 and 63 ps for 5 to 9 reference
+       cycles each, and the row reads 130.3 ps. The same deck at a 64.0 ps
+       step ends within 46 ps, and at 41 ps with trtol 7 within 30 ps.
+     - loop rows read the time grid
+     - A largest step that keeps the ring's period in lock and the
+       reference period at least 0.2 of a step from a whole or half number
+       of steps (45.2096 steps a ring period at 512 MHz, 312.27 a reference
+       period in the ff settling run), and the tt loop repeated at a second
+       step outside CI.
+     - Covered by the ``loop`` bench, which checks its steps before any
+       deck runs (pllmeas.loop.grid_distance, tests/test_loop_measure.py),
+       and by ``make loop-steps`` (scripts/loop_steps.py). That target runs
+       the tt loop at the sign-off step and at about two thirds of it
+       (68.2096 steps a ring period), both with trtol 50, and fails unless
+       the two lock figures agree within 20 ps. Its figures and CPU time go
+       in doc/notes/loop.md.
+   * - M2
+     - The loss-of-reference monitor samples every M cycles of cnt_clk in
+       every state, so a ring above 64·M MHz puts two samples in one
+       reference period and sets ref_lost. The first search trial trips it
+       for M of 6 or less at tt and 9 or less at ff, HOLD ignores ratio
+       writes, and only por_n recovers. The ratios this ring cannot reach
+       (M of 2 or less at tt, 4 or less at ff) end in this trap, while the
+       logic bench shows cal_fail on a typed-in plant of 80 to 211 MHz.
+     - blocks logic_bench
+     - Monitor spacing independent of M outside lock, timed from the
+       search's count of the ring. Ratio writes leave HOLD, and the
+       register table states the accepted ratio range.
+     - Pending, waits for the controller-edge work: the ``logic`` bench on
+       the fitted plant with every accepted ratio, the unreachable ones
+       included, and the loss-of-reference fault.
+   * - M3
+     - The logic bench's plant is typed in and stale (Icp 30.1 uA against
+       the pump's 18.5 uA, a band table from before extraction, no
+       leakage), so its hold check cannot fail. The filter and idle pump
+       leak 0.14 nA at ss and 125 C, about 1.3 mV a millisecond on C1.
+       After about a second the ring stops, and HOLD's exit and the
+       multiplexer's return to the crystal both need the ring.
+     - degrades hold, hides a failure
+     - The plant fitted in the logic bench's own run, with the leakage
+       fitted from transistors at 125 C. HOLD's exit and the multiplexer's
+       escape do not depend on the ring, and a case removes the crystal
+       until the ring stops and then brings it back.
+     - Pending, waits for the controller-edge work: the ``logic`` bench on
+       the fitted plant and a fitted leakage row on the ``pump`` bench at
+       ss.
+   * - M4
+     - The jitter row is computed at N = 32 only, where the lock band's
+       gain is lowest at ss (1.91 per volt against about 3.1 for N = 24),
+       and at the crystal's steady swing. At N = 24 the wider loop passes
+       an estimated 15 ps at ss. At the switch, 9 us after release, the
+       crystal is only a little past the comparator's 60 to 90 mV
+       threshold, and the comparator's edge jitter is several times its
+       budget.
+     - jitter row judged at its best case
+     - jitter_ps is the worst over N. The budget is also taken at the
+       crystal's swing at the switch, from the comparator's threshold and
+       the growth constants of the same run. Above 20 ps the boost is held
+       longer.
+     - Pending: ``model`` bench figures jitter_ps, the worst over N = 24,
+       28 and 32, and jitter_switch_ps.
+   * - M5
+     - A long UP pulse can raise the ring to about 690 MHz (a factor of
+       e^0.30), a half period of 0.72 ns. One missing reference edge gives
+       a next pulse of about 0.79 ns and one extra edge about 0.70 ns, and
+       the fabric stays on the ring through 8 missed near cycles.
+     - may break the fabric's 0.80 ns pulse
+     - A model case with one missing and one extra reference edge in lock
+       that prints the fabric's shortest pulse and highest frequency. If it
+       misses, the pump's on-time in lock is limited.
+     - Pending: ``model`` bench figure disturbed_pulse_ns.
+   * - M6
+     - The ff loop row uses the two-run form because the whole ff deck
+       took 44.7 CPU minutes on a shared machine, and the only idle figure
+       was 24.5 minutes (L2). The present whole ff deck, with one other
+       bench running, took 44.1 CPU minutes and locked to 17.3 ps with
+       6.1 % agreement.
+     - none
+     - The idle timing of the whole ff deck and its figures recorded in
+       doc/notes/loop.md. The two-run form stands at ff.
+     - Covered by an idle run of ``make loop-whole CORNER=ff``, the whole
+       transistor deck at ff stopped where the sign-off run stops,
+       recorded in doc/notes/loop.md.
+   * - M7
+     - The documents carry figures from several commits and designs.
+       doc/notes/model.md and noise.md describe the 30 uA pump, logic.md
+       gives LOCK_COUNT 32 where the Makefile sets 16, the datasheet's open
+       items list the drawn ring, and the README mixes three sign-offs.
+     - misleads
+     - Every figure from one clean-clone sign-off, which the document
+       names.
+     - Pending, waits for the datasheet of the present design, read with
+       the README against the last ``.ci/run``.
+   * - M8
+     - After cal_fail the controller parks in BYPASS with the preset
+       divider, the regulator and the ring running (several milliwatts,
+       not measured), and a crystal that stops before lock leaves them
+       running too.
+     - degrades power
+     - The ring, regulator and divider parked in a failed state, with the
+       power there printed.
+     - Pending, waits for the controller-edge work: the ``loop`` or
+       ``model`` bench power after cal_fail.
+   * - M9
+     - In a fresh clone with an empty HOME, ``make tt`` ran xo_rn,
+       xo_start, comparator and bands (22 minutes) and stopped on make's
+       Error 1, because ``signoff sim`` exits non-zero on ring_gain_high,
+       a row listed in ``signoff/pending``. Eight benches never ran and no
+       table was printed.
+     - breaks make tt
+     - ``make tt`` runs every bench, prints the whole table with its misses
+       marked, and fails only on a bench that could not run or a miss not
+       in ``signoff/pending``, naming it.
+     - Covered by ``make tt`` (scripts/tt_run.py, tests/test_tt_run.py),
+       tried on a fresh clone with an empty HOME, its wall time in the
+       README.

@@ -79,7 +79,7 @@ Set up and run the tests (the command that CI runs, followed there by the whole 
 
     python3 -m pip install pytest matplotlib numpy && make test
 
-`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample, and `make flow` takes the controller through the stock OpenROAD flow into build/flow. `make loop-long CORNER=ff` runs the whole transistor loop for 10 us at one corner, outside the sign-off, and `make crossings` runs each block's shortest bench at the crossing corners (doc/notes/crossings.md); both take an hour or more.
+`make signoff` runs `signoff run signoff/pll.toml` over every corner and mismatch sample, and `make flow` takes the controller through the stock OpenROAD flow into build/flow. Outside the sign-off, `make loop-steps` runs the tt loop at the sign-off time step and at about two thirds of it side by side and fails unless the two lock figures agree within 20 ps, `make loop-long CORNER=ff` runs the whole transistor loop for 10 us at one corner, `make loop-whole CORNER=ff` runs it to the sign-off run's stop (the whole form that the sign-off replaces by two runs at ff), and `make crossings` runs each block's shortest bench at the crossing corners (doc/notes/crossings.md). Each takes about an hour.
 
 ## Layout of the repository
 

@@ -39,7 +39,7 @@ One ngspice deck holds the calibration and the closed loop. The control script p
 | close | The force opens when pump_en rises (a switch on pump_en), together with the end of preset. The counter's load puts the first comparison a few nanoseconds apart. |
 | lock window | The run stops 1.5 us plus one reference cycle after sel_pll rises. |
 
-pllmeas/calibration.py repeats the calibration arithmetic on the printed points and the bench fails if the two answers differ by more than 0.1 mV. The supply is fed through 0.1 ohm and the crystal starts with 0.65 mA in its arm. The maximum step is 1/30 of the 512 MHz period with trtol 50 (design failures, below).
+pllmeas/calibration.py repeats the calibration arithmetic on the printed points and the bench fails if the two answers differ by more than 0.1 mV. The supply is fed through 0.1 ohm and the crystal starts with 0.65 mA in its arm. The largest step is 1/45.2096 of the 512 MHz period (43.20 ps) with trtol 50, so the ring's period in lock is 45.2096 steps and the reference period 1446.707 steps, each at least 0.2 of a step from a whole or half number. benches/loop.py checks both before any deck runs, and the ten-cycle run uses the same step. The settling run's largest step is 1/312.27 of the reference period (design failures, below).
 
 ### Two-run form
 
@@ -150,7 +150,31 @@ Keeping only the written vectors (`.save`) changes no figure: the whole deck of 
 
 Fit for N = 32 alone. With the loop bench's fit cut to what the run and the agreement use (Closed-loop run above), `signoff sim signoff/pll.toml loop --corner tt` on the working tree of commit 10883fc (extracted ring, about four other simulations on the machine) started the whole run 131 s after the fit began and 167 s after the bench began: the mid-window scan took 88 s and the band 5 deck 43 s, where the earlier fit also waited for a second deck of two bands (160 ns of ring against 95 ns, 77 s in the model bench). Its pump_locked run, now at one voltage with two detectors without pumps as load, gave −0.535 fC and a 417 ps reset pulse, the same as the model bench's three-copy run. The run printed step_ns 5.013, phase_error_ps 130.3, min_pulse_ns 0.9332, fabric_period_max_ns 1.954, power_mw 3.751, lock_us 1.937, f_vco_mhz 512.1, switch_step_pct 0.05767, lock_vctrl_v 1.046, ring_gain_per_v 2.355 and agree_pct 6.45, the figures of the sign-off of commit ea927ca, and cpu_min 27.84 (1670 s for the whole run, against 20.3 minutes on the idle machine of that sign-off). The bench took 31.0 minutes of wall time.
 
+## Time step
+
+The loop runs at a largest step of 1/45.2096 of the ring's period in lock (43.20 ps) with trtol 50. `make loop-steps` (scripts/loop_steps.py) repeats the whole tt run at 68.2096 steps a ring period (28.63 ps), about two thirds of the step, also with trtol 50, and fails unless the two lock figures agree within 20 ps. On commit 01da33a (extracted ring) it passed:
+
+| figure | 45.2096 steps (sign-off) | 68.2096 steps |
+|---|---|---|
+| phase_error_ps, last 16 cycles | 5.5 | 15.4 |
+| step_ns | 3.627 | 3.236 |
+| min_pulse_ns | 0.950 | 0.953 |
+| switch_step_pct | 0.0195 | 0.0029 |
+| power_mw | 3.773 | 3.761 |
+| agree_pct | 2.8 | 2.4 |
+| lock voltage, ring gain | 1.0450 V, 2.382 /V | 1.0447 V, 2.392 /V |
+| time points | 118924 | |
+| ngspice CPU of the whole run | 33.2 min | 50.5 min |
+
+The two runs ran side by side, with the whole ff deck below as a third simulation on the eight cores, so the CPU times read somewhat high. The target took 50.9 minutes of wall time. The phase error decayed smoothly through both lock windows, to a steady −2 to −5 ps at the coarser step and −6 ps at the finer one, with no plateau. doc/plots/lock_tt.png is drawn from the run at the sign-off step.
+
+The whole ff deck at this step (`make loop-whole CORNER=ff` on commit 01da33a, extracted ring, beside the two runs of `make loop-steps`) took 2589 s of ngspice CPU, 43.2 minutes, against 33.2 minutes for the tt deck beside it. It locked in band 3 at 1.0852 V (gain 2.057 /V), with a first comparison of +2.554 ns, 23.4 ps over the last 16 cycles, a shortest fabric pulse of 0.947 ns, a switch step of −0.0042 %, 4.53 mW and 7.4 % agreement with the model. Over 30 CPU minutes, the whole run stays out of the sign-off at ff and the two-run form stands there. The same deck at 1/30 of the ring's period took 44.1 CPU minutes beside one other bench and 24.5 minutes in an early idle run (design review L2 and M6). No run of this deck on an otherwise idle machine has been made at the present step.
+
 ## Design failures
+
+Time grid. With the largest step at exactly 1/30 of the ring's period at 512 MHz (65.104 ps, a 960th of the reference period) and trtol 50, every step stayed at its largest and landed on the same ring phase each cycle, so the ring's phase locked to the time grid. In the sign-off of commit 10883fc at tt the phase error at the detector stood still for 5 to 9 reference cycles at 309, 163, 102 and 63 ps, with UP 105 ps longer than DN in each of those cycles and the ring exactly at 512 MHz, and jumped between plateaus; loop_lock_typical read 130.3 ps. The same deck at 64.0 ps decayed smoothly through zero to within 46 ps. The fix puts the ring's period in lock and the reference period each at least 0.2 of a step away from a whole or half number of steps, and `make loop-steps` repeats the tt run at about two thirds of the step (trtol 50 in both) and fails unless the two lock figures agree within 20 ps. The first step that met the rule, 30.2735 steps a ring period (64.516 ps), failed that test (`make loop-steps` on commit d4599a0, extracted ring, the two runs side by side on an otherwise idle machine). It gave 50.1 ps over the last 16 cycles against 8.2 ps at 45.2735 steps (43.14 ps). The two runs agreed within 4 ps up to 1.94 us after pump_en (202 and 206 ps), but from there the coarse run decayed with about 0.36 us and then wandered by ±15 ps about −15 ps, while the fine one decayed with about 0.12 us to a steady −6 ps. The likely cause, not isolated further, is that the coarse grid resolves the detector's pulses only to about a step, which acts as a dead zone for errors of tens of picoseconds. The first comparison also differed (4.45 against 3.68 ns), because the ring's phase when the counter is loaded follows its slightly different speed on each grid. The ring ran the calibration at 1.0458 and 1.0450 V for 512 MHz. The whole runs took 20.8 and 26.9 CPU minutes. The sign-off step is now 45.2096 steps a ring period, and its fraction was chosen away from ratios of small whole numbers (0.2735 is close to 3/11, so the grid nearly repeats every 11 ring cycles).
+
+Lock window after the switch. The pair 45.2096 and 68.2096 steps also failed the test, the other way round (`make loop-steps` on commit 15c2200, extracted ring, the two runs side by side on an otherwise idle machine): 7.0 ps at the sign-off step and 44.2 ps at the finer one, 28.1 and 36.0 CPU minutes. The first comparisons were 3.63 and 3.24 ns, the two runs agreed within 90 ps from 0.25 us after pump_en and within 25 ps from 1.75 us up to the switch to the PLL (1.94 and 2.00 us after pump_en), and the finer one then decayed with about 0.35 us where the coarser one decayed with about 0.12 us. The difference grew to 54 ps 0.3 us after the switches and fell to 15 and 6 ps at 2.94 and 3.00 us after pump_en, about 1 us after them. The switch itself moved the ring by +0.0195 % at 45.2096 steps and +0.0029 % at 68.2096 steps, and by +0.013 and +0.022 % at 30.2735 and 45.2735 steps. A step of +0.02 % is a frequency error of 100 kHz, which with the loop's crossover of 0.8 MHz gives a time error of about 40 ps, so the run that the switch speeds up settles sooner, and the figure over the 16 cycles that started 0.56 us after the switch followed the switch step rather than the loop. The switch step follows the time step (0.003 to 0.022 % here, under the 0.12 % row at every step), so it is most likely the trapezoidal error of the ring's steps changing with the circuit's activity when the fabric starts at 512 MHz, as the open-loop copies of the faster zero failure showed. The lock window now starts 1 us after the switch (AFTER_SWITCH in benches/loop.py), where these runs were within 6 to 15 ps of each other. That costs 0.5 us more of each whole run.
 
 Crystal start. Holding both motional nodes with .ic gave no arm current at t = 0 (the current ran from one held node to the other, not through lm), so the crystal started from rest. Holding xi and the far end of lm apart by rm times the current fixed it (scratch run of xo_core, bias, xo_comparator and the crystal at tt).
 
@@ -166,7 +190,7 @@ Ring running before reg_en. In the runs above clk_vco ran at about 158 MHz while
 
 Switch disturbance and slow tail. In the CI corner runs (signoff run, 72 cycles, schematic) the loop locked at tt and ss with the counter load, but missed the 250 ps row: 303 ps at tt and 1398 ps at ss. At tt the error fell from +4.45 ns to about +250 ps by 2.5 us, then moved to -354 ps within 0.4 us of sel_pll rising at 2.76 us, and decayed to -144 ps by 4.44 us. At ss it sat near -600 ps before the switch and reached -1.4 ns after it. Both tails decay with about R C1 (1.75 us). The cause of the step at the switch (the multiplexer and the fabric buffer starting to toggle at 512 MHz) is not isolated yet. The fixes to try are a faster zero (a smaller C1 with the margin re-derived from the measured ring gain), the supply and substrate path of the fabric buffer, and a longer run. The ff run took more than 85 minutes of CPU and did not finish within the bench's limit.
 
-Faster zero and the switch step. C1 was cut to 109 pF (zero at 210 kHz) and Icp to 30 uA (Icp·R 0.21 V), and the start was calibrated in the run itself. A 76-cycle run at tt with the maximum step at 1/20 of the VCO period and trtol 7 (`signoff sim signoff/pll.toml loop --corner tt` at commit d984577, schematic) started at +1.85 ns, overshot to -0.58 ns at 1.25 us and was back to -70 ps when sel_pll rose at 2.57 us. The switch then moved it to -0.47 ns, and the largest error of the last 16 cycles was 256 ps, at the first of them; the error was -50 to -60 ps over the last eight. The same run at ss gave 1249 ps: the error had settled to -40 ps at 3.1 us, and the switch at 3.13 us drove it to -1.25 ns. The switch step is the time step, not a circuit (clock path notes, failure log): the fabric root's edges at 512 MHz cut the step, and the trapezoidal rule makes a ring run slow by an amount that grows with the step squared. An open-loop copy at tt (scratch, schematic) gave a step of +0.21 % at 1/20 with trtol 7, +0.08 % at 1/40, -0.01 % at 1/20 with trtol 50 and +0.01 % at 1/30 with trtol 50, and the last two took 0.55 and 0.7 of the CPU time of the first. The loop run and its calibration now hold the step at 1/30 of the VCO period with trtol 50, where the ring reads 0.55 % slow at tt in both the calibration and the loop.
+Faster zero and the switch step. C1 was cut to 109 pF (zero at 210 kHz) and Icp to 30 uA (Icp·R 0.21 V), and the start was calibrated in the run itself. A 76-cycle run at tt with the maximum step at 1/20 of the VCO period and trtol 7 (`signoff sim signoff/pll.toml loop --corner tt` at commit d984577, schematic) started at +1.85 ns, overshot to -0.58 ns at 1.25 us and was back to -70 ps when sel_pll rose at 2.57 us. The switch then moved it to -0.47 ns, and the largest error of the last 16 cycles was 256 ps, at the first of them; the error was -50 to -60 ps over the last eight. The same run at ss gave 1249 ps: the error had settled to -40 ps at 3.1 us, and the switch at 3.13 us drove it to -1.25 ns. The switch step is the time step, not a circuit (clock path notes, failure log): the fabric root's edges at 512 MHz cut the step, and the trapezoidal rule makes a ring run slow by an amount that grows with the step squared. An open-loop copy at tt (scratch, schematic) gave a step of +0.21 % at 1/20 with trtol 7, +0.08 % at 1/40, -0.01 % at 1/20 with trtol 50 and +0.01 % at 1/30 with trtol 50, and the last two took 0.55 and 0.7 of the CPU time of the first. The loop run and its calibration then held the step at 1/30 of the VCO period with trtol 50, where the ring reads 0.55 % slow at tt in both the calibration and the loop (that step later proved to lock the ring's phase to the grid, Time grid above).
 
 CPU time on a loaded machine. The 76-cycle runs above took 75 and 63 minutes of ngspice CPU at tt and ss, with up to seven simulations sharing the eight cores, and an ff run at the same settings had reached 2 us after 40 minutes when it was stopped. The CPU time per simulated microsecond rises with the number of runs at once, because they share the memory bandwidth.
 
