@@ -59,8 +59,10 @@ LONGEST_RUN = 10.5e-6
 LONG_RUN = 10e-6
 
 # the whole run on transistors is the sign-off run where it takes 30 cpu minutes or less on an idle
-# machine; the corners that take longer use the two-run form (doc/notes/loop.md gives the times)
-WHOLE_RUN_CORNERS = ("tt", "ss")
+# machine; the corners that take longer use the two-run form (doc/notes/loop.md gives the times). at
+# 45.2096 steps a ring period every corner takes longer, so the whole run is left to make loop-steps
+# and make loop-whole
+WHOLE_RUN_CORNERS = ()
 # largest step of the model's ring phase integral in the comparison
 MODEL_STEP = 100e-12
 

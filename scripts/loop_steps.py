@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "pll.toml"
 COMMAND = 'command = "python3 benches/loop.py"'
 # (folder, bench arguments); the second step's ring and reference periods clear the grid as the first's do
-RUNS = (("sign-off", ""), ("two-thirds", "--steps 68.2096"))
+RUNS = (("sign-off", "--whole"), ("two-thirds", "--whole --steps 68.2096"))
 AGREE_PS = 20.0
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
