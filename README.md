@@ -28,7 +28,7 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit b49c1a8 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
+Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 0bd7081 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -45,17 +45,19 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Phase margin (model) | 62.9° | 65.0° | 58.0° | ≥ 55° | model |
 | Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.8 ps | 12.2 ps | 7.0 ps | ≤ 20 ps | model, estimate |
 | Reference spur (model) | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc, stretch | model |
-| Start phase error (loop) | 4.53 ns | 3.90 ns | 7.89 ns | ≥ 1 ns | extracted ring |
-| Phase error, last 16 cycles (loop) | 138 ps | 140 ps | 71 ps settling, 57 ps ten cycles | ≤ 250 ps | extracted ring; ff settling run behavioural ring |
-| Shortest fabric pulse with the switch (loop) | 0.931 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns | extracted ring |
-| Ring frequency step at the switch (loop) | 0.066 % | 0.003 % | 0.038 % | ≤ 0.12 % (plan) | extracted ring |
-| Power in lock at 512 MHz (loop) | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt | extracted ring |
-| Model against the transistor run (loop) | 7.1 % | 5.4 % | 1.2 % | ≤ 20 % | model and extracted ring |
+| Start phase error (loop) | 8.25 ns | 8.12 ns | 7.89 ns | ≥ 1 ns | settling run (behavioural ring) |
+| Phase error, last 16 cycles (loop) | 59 ps settling, 54 ps ten cycles | 65 ps settling, 42 ps ten cycles | 45 ps settling, 47 ps ten cycles | ≤ 250 ps | settling run behavioural ring; ten cycles extracted ring |
+| Shortest fabric pulse with the switch (loop) | 0.951 ns | 0.944 ns | 0.950 ns | ≥ 0.80 ns | extracted ring |
+| Ring frequency step at the switch (loop) | 0.011 % | 0.015 % | 0.009 % | ≤ 0.12 % (plan) | extracted ring |
+| Power in lock at 512 MHz (loop) | 3.77 mW | 3.12 mW | 4.53 mW | ≤ 35 mW at tt | extracted ring |
+| Model against the settling run (loop) | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % | model and settling run |
 | Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout |
 
-The loop bench fits the model at its corner, then runs the whole transistor loop with pll_ctrl co-simulated: the ring is calibrated open loop in the same deck, the filter starts 10 mV below its lock voltage with the counter's phase step, and the run goes on 1.5 µs past the switch to the PLL. At ff, where the whole run took 44.7 CPU minutes against 26 at tt under the same load, it uses the specification's two-run form: a settling run with the ring and dividers behavioural, fitted at ff, and ten reference cycles on transistors started in lock. Sign-off time. `.ci/run` on a clean clone of commit b49c1a8 with nothing else running took 29.1 minutes of wall time (1747 s) and 154 CPU minutes on eight cores: the spec check 1385 s, the three planted faults 244 s, signoff/ring.toml 5 s of checks. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, nothing else on the machine), a clean clone of commit da20586, whose benches and logic are those of b49c1a8, took 76.5 minutes (4589 s) and 149 CPU minutes, with the spec check 4037 s and the faults 440 s. Both exited 0 with SIGNOFF OPEN for signoff/pll.toml (63 of 65 spec items, the two misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml, and both printed the same figures. CPU by bench in the eight-core run (minutes, all corners, samples and temperature points, read from each process's own time; the two-core run in parentheses): loop 53.3 (48.2; tt whole run 18.6, ss whole run 16.9, ff ten transistor cycles 11.9 and settling run 1.9), xo_start 23.0 (24.9), bands 16.6 (17.6), mux 16.2 (15.7), model 9.3 (9.9), flow 3.7 (3.4), comparator 3.2 (3.1), pump 3.1 (2.6), counter 2.7 (2.3), regulator 2.4 (2.2), logic 1.9 (1.9), xo_rn and reset under 0.1; faults 13.8 (12.6: pump_up_mirror 9.2, band_capacitor_weight 2.6, lor_sample_count 2.0). The loop run's largest step (65.104 ps) is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and no second step has been run on this circuit, so the loop rows have not had their second look (signoff/pending, loop_time_grid). doc/notes/loop.md gives every run, the CPU times and a 10 µs run at tt (`make loop-long`).
+The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
+
+Sign-off time. `.ci/run` on a clean clone of commit 0bd7081 with an empty HOME and nothing else running took 29.4 minutes of wall time (1765 s) and 166 CPU minutes on eight cores: the spec check 1364 s, the three planted faults 266 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (63 of 65 spec items, the two misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.6, 13.2 and 16.2 CPU minutes at tt, ss and ff (ten cycles and settling run together). A two-core run of this commit has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores.
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 

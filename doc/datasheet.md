@@ -147,22 +147,25 @@ model bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): the real-
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. The ring is calibrated open loop in the run's own deck, the filter starts 10 mV below its lock voltage, and the run lasts 1.5 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. At ff the bench uses the two-run form (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit b49c1a8, with the extracted ring. The run's largest step, 65.104 ps, is exactly a thirtieth of the ring's period at 512 MHz, which can hold the ring's phase on the time grid, and these figures have not been repeated at a second step. The calibration counts 32 ring periods a point between clk_ref edges, and the loop build declares lock after 16 near cycles.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. It uses the specification's two-run form at every corner: a settling run with the ring and dividers behavioural (fitted at the corner) and the crystal, detector, pump, filter and logic on transistors, and ten reference cycles with every block on transistors, started in lock by an open-loop calibration in their own deck. The settling run's filter starts 10 mV below its lock voltage and runs 2.06 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. The largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), and `make loop-steps` repeats the whole transistor run at tt at 68.2096 steps a ring period (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 0bd7081, with the extracted ring.
 
-| Figure | tt (whole run) | ss (whole run) | ff (two-run form) | Limit |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison | 4.53 ns | 3.90 ns | 7.89 ns (settling run) | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles | 138 ps | 140 ps | 71 ps (settling run), 57 ps over the ten transistor cycles | ≤ 250 ps |
-| Shortest fabric pulse, switch included | 0.931 ns | 0.924 ns | 0.907 ns | ≥ 0.80 ns |
-| Longest fabric period after the switch | 1.95 ns | 1.97 ns | 2.00 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch | 0.066 % | 0.003 % | 0.038 % | ≤ 0.12 % (plan) |
-| Supply power in lock at 512 MHz | 3.75 mW | 3.13 mW | 4.55 mW | ≤ 35 mW at tt |
-| pump_en to locked | 1.94 µs | 2.00 µs | 1.69 µs (settling run) | |
-| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.046 V, 2.36 /V | 7, 0.963 V, 1.91 /V | 3, 1.085 V, 2.04 /V | |
-| Model against the run, share of the step | 7.1 % | 5.4 % | 1.2 % (settling run) | ≤ 20 % |
-| ngspice CPU of the transistor runs, sign-off on eight cores | 18.6 min | 16.9 min | 13.8 min | |
+| Phase error at the first comparison (settling run) | 8.25 ns | 8.12 ns | 7.89 ns | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles (settling run) | 59 ps | 65 ps | 45 ps | ≤ 250 ps |
+| Largest phase error over the ten transistor cycles | 54 ps | 42 ps | 47 ps | ≤ 250 ps |
+| Shortest fabric pulse, switch included (ten cycles) | 0.951 ns | 0.944 ns | 0.950 ns | ≥ 0.80 ns |
+| Longest fabric period after the switch (ten cycles) | 1.96 ns | 1.96 ns | 1.98 ns | ≤ 4 ns (plan) |
+| Ring frequency step at the switch (ten cycles) | 0.011 % | 0.015 % | 0.009 % | ≤ 0.12 % (plan) |
+| Supply power in lock at 512 MHz (ten cycles) | 3.77 mW | 3.12 mW | 4.53 mW | ≤ 35 mW at tt |
+| pump_en to locked (settling run) | 1.75 µs | 1.88 µs | 1.69 µs | |
+| Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.045 V, 2.38 /V | 7, 0.961 V, 1.94 /V | 3, 1.085 V, 2.06 /V | |
+| Model against the settling run, share of the step | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % |
+| ngspice CPU of both runs, sign-off on eight cores | 13.6 min | 13.2 min | 16.2 min | |
 
-doc/plots/lock_tt.png shows an earlier tt run (commit fc746e5, eight-period calibration windows, LOCK_COUNT 32) (scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 0.8 µs, the start 11.2 mV below the voltage it locked at with the first comparison 5.4 ns late, lock and the switch to the PLL at 4.0 µs.
+The whole transistor run at the same step, outside the sign-off, locked to 5.5 ps at tt (and 15.4 ps at 68.2096 steps, `make loop-steps` on commit 01da33a), 31.7 ps at ss (sign-off of commit 55ea3bb) and 23.4 ps at ff (`make loop-whole CORNER=ff` on commit 01da33a), with the model within 2.8, 4.5 and 7.4 % of the step.
+
+doc/plots/lock_tt.png shows the whole transistor run at tt at the sign-off step (`make loop-steps` on commit 01da33a, scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 1.02 µs, pump_en at 1.10 µs with the first comparison 3.6 ns late, lock and the switch to the PLL at 3.04 µs.
 
 ### Controller (routed, stock OpenROAD flow)
 
@@ -184,8 +187,8 @@ doc/plots/controller_layout.png shows the routed controller (scripts/plot_contro
 
 ## Power
 
-The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.75 mW at tt, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.0 mW at typical. The split by analog block has not been simulated.
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.0 mW at typical. The split by analog block has not been simulated.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built: the ring's gain row, the fastest band's extraction margin at ss, the loop's second time step, the detector bench's clock skew and the crossing failures.
+signoff/pending lists every row that is not met and every part that is not built: the ring's gain row, the fastest band's extraction margin at ss, the detector bench's clock skew, the crossing failures and the review findings not yet built.

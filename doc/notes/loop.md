@@ -43,7 +43,7 @@ pllmeas/calibration.py repeats the calibration arithmetic on the printed points 
 
 ### Two-run form
 
-At a corner where the whole run takes more than 30 minutes of CPU on an idle machine (ff, CPU time below), the bench runs two decks instead:
+At a corner where the whole run takes more than 30 minutes of CPU on an idle machine, the bench runs two decks instead. At the present step that is every corner (Time step, below), so the sign-off runs this form at tt, ss and ff:
 
 | run | what it runs | judged |
 |---|---|---|
@@ -169,6 +169,21 @@ The loop runs at a largest step of 1/45.2096 of the ring's period in lock (43.20
 The two runs ran side by side, with the whole ff deck below as a third simulation on the eight cores, so the CPU times read somewhat high. The target took 50.9 minutes of wall time. The phase error decayed smoothly through both lock windows, to a steady −2 to −5 ps at the coarser step and −6 ps at the finer one, with no plateau. doc/plots/lock_tt.png is drawn from the run at the sign-off step.
 
 The whole ff deck at this step (`make loop-whole CORNER=ff` on commit 01da33a, extracted ring, beside the two runs of `make loop-steps`) took 2589 s of ngspice CPU, 43.2 minutes, against 33.2 minutes for the tt deck beside it. It locked in band 3 at 1.0852 V (gain 2.057 /V), with a first comparison of +2.554 ns, 23.4 ps over the last 16 cycles, a shortest fabric pulse of 0.947 ns, a switch step of −0.0042 %, 4.53 mW and 7.4 % agreement with the model. Over 30 CPU minutes, the whole run stays out of the sign-off at ff and the two-run form stands there. The same deck at 1/30 of the ring's period took 44.1 CPU minutes beside one other bench and 24.5 minutes in an early idle run (design review L2 and M6). No run of this deck on an otherwise idle machine has been made at the present step.
+
+The clean-clone sign-off of commit 55ea3bb (`.ci/run`, empty HOME, nothing else on the machine, extracted ring) still ran the whole deck at tt and ss and the two-run form at ff, all at 45.2096 steps a ring period:
+
+| figure | tt (whole) | ss (whole) | ff (two-run) | limit |
+|---|---|---|---|---|
+| band_code, lock_vctrl_v, ring_gain_per_v | 5, 1.0450 V, 2.382 /V | 7, 0.9619 V, 1.937 /V | 3, 1.085 V, 2.057 /V | |
+| step_ns | 3.627 | 2.857 | 7.891 (settling run) | >= 1 |
+| phase_error_ps | 5.5 | 31.7 | 45.3 (settling run), 47.1 (ten-cycle run) | <= 250 |
+| min_pulse_ns | 0.950 | 0.944 | 0.950 (ten-cycle run) | >= 0.80 |
+| switch_step_pct | 0.0195 | 0.0245 | 0.0094 (ten-cycle run) | <= 0.12 |
+| power_mw | 3.77 | 3.12 | 4.53 (ten-cycle run) | <= 35 at tt |
+| agree_pct | 2.8 | 4.5 | 1.0 (against the settling run) | <= 20 |
+| cpu_min (the transistor runs) | 34.4 | 32.9 | 12.7 ten-cycle, 2.3 settling | |
+
+The tt figures equal those of `make loop-steps` above to the printed digit. `.ci/run` exited 0 in 45.6 minutes of wall time (2734 s) and 203 CPU minutes, against 31.6 minutes and 170 CPU minutes for commit 4ecf3cc, whose whole runs at 1/30 of the ring's period took 18.6 and 16.9 CPU minutes. Both whole runs now take more than the 30 CPU minutes that admit the whole form to the sign-off, and the sum over the project's 185 CPU minutes would not fit two cores within CI's 120 minutes. The sign-off therefore uses the two-run form at every corner (WHOLE_RUN_CORNERS is empty), and the whole deck runs outside it: `make loop-steps` at tt at two steps and `make loop-whole CORNER=C` at any corner.
 
 ## Design failures
 
