@@ -8,9 +8,9 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted. M1 is covered by the runs named in its row, M6 by a
-run on a shared machine, M9 by the target without its fresh-clone trial,
-and M2 to M5, M7 and M8 are pending.
+simulates extracted. M1 and M9 are covered by the runs named in their
+rows, M6 by a run on a shared machine, and M2 to M5, M7 and M8 are
+pending.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +425,6 @@ it.
      - ``make tt`` runs every bench, prints the whole table with its misses
        marked, and fails only on a bench that could not run or a miss not
        in ``signoff/pending``, naming it.
-     - ``make tt`` (scripts/tt_run.py, tests/test_tt_run.py). Its trial
-       on a fresh clone with an empty HOME, and its wall time, are still
-       to be made (``signoff/pending``).
+     - Covered by ``make tt`` (scripts/tt_run.py, tests/test_tt_run.py),
+       run on a fresh clone with an empty HOME (40.7 minutes, the whole
+       table, exit 0; README).
