@@ -51,7 +51,7 @@ FORCE_OHM = 10.0
 START_OFFSET = -0.010
 
 # after the switch to the PLL: 16 reference cycles that start 1 us after it, and one cycle of margin.
-# the switch moves the ring by 0.003 to 0.02 % depending on the time step, whose tail of about
+# the switch moves the ring by 0.003 to 0.025 % depending on the time step and corner, whose tail of about
 # 0.35 us still differs by 40 ps between two steps 0.5 us after the switch and by under 10 ps at 1 us
 AFTER_SWITCH = 1e-6 + 16 * T_REF + T_REF
 LONGEST_RUN = 10.5e-6
