@@ -8,9 +8,8 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted. M1 and M9 are covered by the runs named in their
-rows, M6 by a run on a shared machine, and M2 to M5, M7 and M8 are
-pending.
+simulates extracted. M1, M6 and M9 are covered by the runs named in their
+rows, and M2 to M5, M7 and M8 are pending.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +390,9 @@ it.
      - The idle timing of the whole ff deck and its figures recorded in
        doc/notes/loop.md. The two-run form stands at ff.
      - ``make loop-whole CORNER=ff``, the whole transistor deck at ff
-       stopped where the sign-off run stops, run at the present step beside
-       ``make loop-steps`` (43.2 CPU minutes, 23.4 ps) and recorded in
-       doc/notes/loop.md. A run on an otherwise idle machine is still to
-       be made.
+       stopped where the sign-off run stops, on an otherwise idle machine
+       at the present step: 47.7 CPU minutes, 23.42 ps and 7.41 %
+       agreement (commit 296ddd8, doc/notes/loop.md).
    * - M7
      - The documents carry figures from several commits and designs.
        doc/notes/model.md and noise.md describe the 30 uA pump, logic.md

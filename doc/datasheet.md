@@ -163,7 +163,7 @@ The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated throu
 | Model against the settling run, share of the step | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % |
 | ngspice CPU of both runs, sign-off on eight cores | 13.6 min | 13.2 min | 16.2 min | |
 
-The whole transistor run at the same step, outside the sign-off, locked to 5.5 ps at tt (and 15.4 ps at 68.2096 steps, `make loop-steps` on commit 01da33a), 31.7 ps at ss (sign-off of commit 55ea3bb) and 23.4 ps at ff (`make loop-whole CORNER=ff` on commit 01da33a), with the model within 2.8, 4.5 and 7.4 % of the step.
+The whole transistor run at the same step, outside the sign-off, locked to 5.5 ps at tt (and 15.4 ps at 68.2096 steps, `make loop-steps` on commit 01da33a), 31.7 ps at ss (sign-off of commit 55ea3bb) and 23.4 ps at ff (`make loop-whole CORNER=ff` on commit 296ddd8, 47.7 CPU minutes on an otherwise idle machine), with the model within 2.8, 4.5 and 7.4 % of the step.
 
 doc/plots/lock_tt.png shows the whole transistor run at tt at the sign-off step (`make loop-steps` on commit 01da33a, scripts/plot_lock.py on its loop.txt, extracted ring): calibration to 1.02 µs, pump_en at 1.10 µs with the first comparison 3.6 ns late, lock and the switch to the PLL at 3.04 µs.
 

@@ -168,7 +168,7 @@ The loop runs at a largest step of 1/45.2096 of the ring's period in lock (43.20
 
 The two runs ran side by side, with the whole ff deck below as a third simulation on the eight cores, so the CPU times read somewhat high. The target took 50.9 minutes of wall time. The phase error decayed smoothly through both lock windows, to a steady −2 to −5 ps at the coarser step and −6 ps at the finer one, with no plateau. doc/plots/lock_tt.png is drawn from the run at the sign-off step.
 
-The whole ff deck at this step (`make loop-whole CORNER=ff` on commit 01da33a, extracted ring, beside the two runs of `make loop-steps`) took 2589 s of ngspice CPU, 43.2 minutes, against 33.2 minutes for the tt deck beside it. It locked in band 3 at 1.0852 V (gain 2.057 /V), with a first comparison of +2.554 ns, 23.4 ps over the last 16 cycles, a shortest fabric pulse of 0.947 ns, a switch step of −0.0042 %, 4.53 mW and 7.4 % agreement with the model. Over 30 CPU minutes, the whole run stays out of the sign-off at ff and the two-run form stands there. The same deck at 1/30 of the ring's period took 44.1 CPU minutes beside one other bench and 24.5 minutes in an early idle run (design review L2 and M6). No run of this deck on an otherwise idle machine has been made at the present step.
+The whole ff deck at this step (`make loop-whole CORNER=ff` on commit 01da33a, extracted ring, beside the two runs of `make loop-steps`) took 2589 s of ngspice CPU, 43.2 minutes, against 33.2 minutes for the tt deck beside it. It locked in band 3 at 1.0852 V (gain 2.057 /V), with a first comparison of +2.554 ns, 23.4 ps over the last 16 cycles, a shortest fabric pulse of 0.947 ns, a switch step of −0.0042 %, 4.53 mW and 7.4 % agreement with the model. Over 30 CPU minutes, the whole run stays out of the sign-off at ff and the two-run form stands there. The same deck at 1/30 of the ring's period took 44.1 CPU minutes beside one other bench and 24.5 minutes in an early idle run (design review L2 and M6). On an otherwise idle machine the same deck (`make loop-whole CORNER=ff` on commit 296ddd8, extracted ring) took 2862 s of ngspice CPU, 47.7 minutes, and 48.1 minutes of wall time, with the same figures to the printed digit: 23.42 ps over the last 16 cycles, first comparison +2.554 ns, shortest fabric pulse 0.947 ns, switch step −0.0042 %, 4.527 mW and 7.41 % agreement. The idle run took longer than the shared one, so the shared figure did not read high here, and the two-run form stands at ff.
 
 The clean-clone sign-off of commit 55ea3bb (`.ci/run`, empty HOME, nothing else on the machine, extracted ring) still ran the whole deck at tt and ss and the two-run form at ff, all at 45.2096 steps a ring period:
 
