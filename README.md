@@ -55,7 +55,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout |
 
-The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
+The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps, and again on commit 296ddd8 on an otherwise idle machine, where the two whole runs took 43.7 and 54.1 CPU minutes and the whole ff deck 47.7. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
 
 Sign-off time. `.ci/run` on a clean clone of commit 0bd7081 with an empty HOME and nothing else running took 29.4 minutes of wall time (1765 s) and 166 CPU minutes on eight cores: the spec check 1364 s, the three planted faults 266 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (63 of 65 spec items, the two misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.6, 13.2 and 16.2 CPU minutes at tt, ss and ff (ten cycles and settling run together). A two-core run of this commit has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores.
 

@@ -164,9 +164,9 @@ The loop runs at a largest step of 1/45.2096 of the ring's period in lock (43.20
 | agree_pct | 2.8 | 2.4 |
 | lock voltage, ring gain | 1.0450 V, 2.382 /V | 1.0447 V, 2.392 /V |
 | time points | 118924 | |
-| ngspice CPU of the whole run | 33.2 min | 50.5 min |
+| ngspice CPU of the whole run, shared / idle machine | 33.2 / 43.7 min | 50.5 / 54.1 min |
 
-The two runs ran side by side, with the whole ff deck below as a third simulation on the eight cores, so the CPU times read somewhat high. The target took 50.9 minutes of wall time. The phase error decayed smoothly through both lock windows, to a steady −2 to −5 ps at the coarser step and −6 ps at the finer one, with no plateau. doc/plots/lock_tt.png is drawn from the run at the sign-off step.
+The two runs ran side by side, with the whole ff deck below as a third simulation on the eight cores. On an otherwise idle machine (`make loop-steps` on a clean clone of commit 296ddd8) the target gave the same lock figures, 5.5 and 15.4 ps (9.9 ps apart), in 54.2 minutes of wall time, and the two whole runs took 43.7 and 54.1 minutes of ngspice CPU. The idle CPU times are higher than the shared ones, so the shared figures did not read high here. The phase error decayed smoothly through both lock windows, to a steady −2 to −5 ps at the coarser step and −6 ps at the finer one, with no plateau. doc/plots/lock_tt.png is drawn from the run at the sign-off step.
 
 The whole ff deck at this step (`make loop-whole CORNER=ff` on commit 01da33a, extracted ring, beside the two runs of `make loop-steps`) took 2589 s of ngspice CPU, 43.2 minutes, against 33.2 minutes for the tt deck beside it. It locked in band 3 at 1.0852 V (gain 2.057 /V), with a first comparison of +2.554 ns, 23.4 ps over the last 16 cycles, a shortest fabric pulse of 0.947 ns, a switch step of −0.0042 %, 4.53 mW and 7.4 % agreement with the model. Over 30 CPU minutes, the whole run stays out of the sign-off at ff and the two-run form stands there. The same deck at 1/30 of the ring's period took 44.1 CPU minutes beside one other bench and 24.5 minutes in an early idle run (design review L2 and M6). On an otherwise idle machine the same deck (`make loop-whole CORNER=ff` on commit 296ddd8, extracted ring) took 2862 s of ngspice CPU, 47.7 minutes, and 48.1 minutes of wall time, with the same figures to the printed digit: 23.42 ps over the last 16 cycles, first comparison +2.554 ns, shortest fabric pulse 0.947 ns, switch step −0.0042 %, 4.527 mW and 7.41 % agreement. The idle run took longer than the shared one, so the shared figure did not read high here, and the two-run form stands at ff.
 
