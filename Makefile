@@ -25,7 +25,7 @@ build/rtl/%.vvp: $(RTL)
 # moves to the pll a microsecond sooner and less settled, and the run is a microsecond shorter
 build/loop/ctrl_pll.vvp: benches/ctrl_pll.sv $(RTL) Makefile
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=512 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=11 -P ctrl_pll.LOCK_COUNT=16 \
+	$(IVERILOG) -g2012 -P ctrl_pll.RELEASE_SCALE=1024 -P ctrl_pll.RELEASE_CYCLES=1 -P ctrl_pll.REGULATOR_CYCLES=11 -P ctrl_pll.LOCK_COUNT=16 \
 	    -o $@ -s ctrl_pll benches/ctrl_pll.sv $(RTL)
 
 test: rtl layout

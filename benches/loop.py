@@ -243,7 +243,7 @@ rsupply vdd_source vdd {SUPPLY_OHM}
 
 {controller(folder, vdd, band)}
 xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
-+ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
++ sel_pll gate locked clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
 xcrystal xi xo crystal ikick={CRYSTAL_KICK}
 cfabric clk_fabric 0 {FABRIC_LOAD}
 
@@ -401,8 +401,9 @@ rsupply vdd_source vdd {SUPPLY_OHM}
 
 * controls through kit buffers, stepped by the control script
 {controls}
+* the run starts in lock, so the detector's on-time limit follows the pump enable
 xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
-+ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
++ sel_pll gate pump_en clk_ref cnt_clk fb_clk near clk_fabric vdd 0 pll_top
 xcrystal xi xo crystal ikick={CRYSTAL_KICK}
 cfabric clk_fabric 0 {FABRIC_LOAD}
 
@@ -531,7 +532,7 @@ xcomparator xo clk_ref vdd 0 xo_comparator
 xbias ixo iota vdd 0 bias
 xmiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpump_ref iref vdd 0 pump_ref
-xpfd clk_ref fb_clk pump_en up dn near vdd 0 pfd
+xpfd clk_ref fb_clk pump_en locked up dn near vdd 0 pfd
 xcharge_pump up dn iref vctrl vdd 0 charge_pump
 xloop_filter vctrl preset vdd 0 loop_filter
 xcrystal xi xo crystal ikick={CRYSTAL_KICK}

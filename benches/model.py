@@ -7,6 +7,7 @@ SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Figures go to stdout as
 """
 
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -20,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pllmeas import edges, fit as fitting, loopgain  # noqa: E402
+from pllmeas import edges, fit as fitting, loopgain, switch  # noqa: E402
 
 F_REF = 16e6
 T_REF = 1 / F_REF
@@ -57,6 +58,8 @@ LOCKED_MAX_STEP = 100e-12
 LOCKED_LOADS = len(RATIOS)
 NEAR_LAGS = np.arange(0.5e-9, 4.01e-9, 0.25e-9)
 NEAR_LEAD_CYCLES = 2
+# a lag well past the near delay (1.5 to 3 ns), so that the on-time limit cuts every UP pulse
+LIMIT_LAG = 8e-9
 FILTER_POINTS = (1e3, 1.3e6, 2e8)
 
 # regulator: the ring's mean current and charge a cycle, then its phase lag near the loop's crossover
@@ -68,6 +71,13 @@ POLE_PROBE = 10e6
 LOCK_LIMIT = 100e-6
 AFTER_LOCK = 2e-6
 RUN_LIMIT = 3e-3
+# one missing reference edge 3 us after lock and one extra edge 9 us after, each followed by 6 us
+# for the loop to settle (its crossover is about 0.8 MHz), with clk_vco's duty at the bottom of the
+# duty rows (48 %), where the fabric's high pulse is shortest
+MISSING_AFTER = 3e-6
+EXTRA_AFTER = 9e-6
+DISTURB_END = 15e-6
+DISTURB_DUTY = 0.48
 
 
 def log(message):
@@ -196,10 +206,12 @@ class Fit:
     locked_charge_c: list   # net charge into vctrl a cycle at zero phase error
     pfd_reset_s: float
     near_delay_s: float
+    limit_s: float          # UP or DN on-time with the limit on (in lock)
     r_ohm: float
     c1_f: float
     c2_f: float
     reg_pole_hz: float
+    crystal: dict = None    # crystal_values(): the comparator's threshold and the growth constants
 
     def curve(self, band):
         return self.f_mid_hz[band], self.gain_per_v[band], self.curvature_per_v2[band]
@@ -232,6 +244,7 @@ class Fit:
             "VDD_V": self.vdd,
             "PFD_RESET_S": self.pfd_reset_s,
             "NEAR_DELAY_S": self.near_delay_s,
+            "PUMP_LIMIT_S": self.limit_s,
             "ICP_A": icp,
             "PUMP_MISMATCH": mismatch,
             "PUMP_KICK_C": kick,
@@ -241,6 +254,10 @@ class Fit:
             "C2_F": self.c2_f,
             "REG_POLE_HZ": self.reg_pole_hz,
         }
+        if self.crystal is not None:
+            values["COMP_THRESHOLD_V"] = self.crystal["threshold_pp_v"]
+            values["XO_TAU_BOOST_S"] = self.crystal["tau_boost_s"]
+            values["XO_TAU_STEADY_S"] = self.crystal["tau_steady_s"]
         for band in range(BANDS):
             values[f"F_MID_{band}"] = self.f_mid_hz[band]
             values[f"GAIN_{band}"] = self.gain_per_v[band]
@@ -515,14 +532,15 @@ def edge_grid(vdd):
 def pump_locked_deck(header, netlist, folder, vdd, voltages, name):
     copies = []
     for k in range(LOCKED_LOADS):
-        copies.append(f"xpfd_z{k} clk_ref fb_zero en up_z{k} dn_z{k} near_z{k} vdd 0 pfd")
+        copies.append(f"xpfd_z{k} clk_ref fb_zero en en up_z{k} dn_z{k} near_z{k} vdd 0 pfd")
         if k < len(voltages):
             copies.append(f"""xref_z{k} iref_z{k} vdd 0 pump_ref
 xcp_z{k} up_z{k} dn_z{k} iref_z{k} vc_z{k} vdd 0 charge_pump
 vc_z{k} vc_z{k} 0 {voltages[k]:.5f}""")
     probes = " ".join(f"v(up_z{k}) v(dn_z{k}) i(vc_z{k})" for k in range(len(voltages)))
-    cases = f"""* locked case at each lock voltage; the clock buffers drive {LOCKED_LOADS} detectors whatever the number
-* of voltages, because the charge follows their edge rate (-0.09 fC with one, -0.53 fC with three at tt)
+    cases = f"""* locked case at each lock voltage, the on-time limit on as in lock; the clock buffers drive
+* {LOCKED_LOADS} detectors whatever the number of voltages, because the charge follows their edge rate
+* (-0.09 fC with one, -0.53 fC with three at tt)
 {chr(10).join(copies)}
 
 * time-step grid at the clock edges
@@ -540,16 +558,28 @@ def pump_near_deck(header, netlist, folder, vdd):
         edges_fb += [(rise, 0.0), (rise + 50e-12, vdd), (rise + 0.5 * T_REF - 0.1e-9, vdd),
                      (rise + 0.5 * T_REF - 0.05e-9, 0.0)]
     near_stop = 10e-9 + (NEAR_LEAD_CYCLES + len(NEAR_LAGS)) * T_REF
-    cases = f"""* near case, the feedback lagging by more each cycle
+    cases = f"""* near case, the feedback lagging by more each cycle, the on-time limit off
 vfbn fbn_src 0 pwl({pwl([(0.0, 0.0)] + edges_fb)})
 rfbn fbn_src fbn_in 50
 xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
-xpfd_n clk_ref fb_near en up_n dn_n near_n vdd 0 pfd
+xpfd_n clk_ref fb_near en 0 up_n dn_n near_n vdd 0 pfd
 xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
-xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
+xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1
+
+* limit case: the feedback {LIMIT_LAG * 1e9:g} ns late every cycle with the on-time limit on, on clocks of
+* its own so that the near case's edges stay as they are
+vrefl refl_src 0 pulse(0 {vdd} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
+rrefl refl_src refl_in 50
+xbrefl refl_in 0 0 vdd vdd ref_limit sky130_fd_sc_hd__buf_2
+vfbl fbl_src 0 pulse(0 {vdd} {CLOCK_DELAY + LIMIT_LAG:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
+rfbl fbl_src fbl_in 50
+xbfbl fbl_in 0 0 vdd vdd fb_limit sky130_fd_sc_hd__buf_2
+xpfd_l ref_limit fb_limit en en up_l dn_l near_l vdd 0 pfd
+xlul up_l 0 0 vdd vdd up_lb sky130_fd_sc_hd__inv_1
+xldl dn_l 0 0 vdd vdd dn_lb sky130_fd_sc_hd__inv_1"""
     # the pulse widths need the truncation error to set the step, as in the pump bench
     analysis = (f"option trtol=0.5\ntran 0.1n {near_stop:.4e} 0 0.5n\n"
-                f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
+                f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n) v(up_l) v(dn_l)")
     return pump_tran_deck(header, netlist, vdd, cases, analysis)
 
 
@@ -611,6 +641,28 @@ def near_threshold(t, clk_ref, up, dn, near, level):
     return 0.5 * (widths[first_low - 1] + widths[first_low])
 
 
+def limit_width(t, up, dn, level):
+    """UP's width with the on-time limit on and the feedback LIMIT_LAG late: the median of the cycles after
+    the first, which must all lie under the lag. The limit resets the detector, so the late feedback edge
+    may give a DN pulse of its own, which must be cut as well."""
+    start = CLOCK_DELAY + 0.5 * T_REF
+    try:
+        up_high, _ = edges.pulses(t, up, level, start)
+    except ValueError as error:
+        raise BenchError(f"limit case: {error}") from None
+    rises = edges.crossings(t, dn, level, "rise", allow_empty=True)
+    falls = edges.crossings(t, dn, level, "fall", allow_empty=True)
+    dn_high = [float(falls[falls > rise][0] - rise) if np.any(falls > rise) else math.inf
+               for rise in rises[rises >= start]]
+    if up_high.size < 3:
+        raise BenchError("limit case: fewer than three UP pulses")
+    width = float(np.median(up_high))
+    if not (np.all(up_high < LIMIT_LAG - 1e-9) and all(high < LIMIT_LAG - 1e-9 for high in dn_high)):
+        raise BenchError(f"limit case: UP pulses {up_high.min() * 1e9:.2f} to {up_high.max() * 1e9:.2f} ns and DN"
+                         f" up to {max(dn_high, default=0.0) * 1e9:.2f} ns are not cut by the on-time limit")
+    return width
+
+
 def fit_pump(folder, vdd, dc_text, locked):
     """The pump's dc sweep and filter, the near run and the locked cases {v: (charge, widths)}."""
     dc = read_table(folder / "pump_dc.txt")
@@ -625,6 +677,7 @@ def fit_pump(folder, vdd, dc_text, locked):
 
     near = edges.read_wrdata(folder / "pump_near.txt")
     near_delay = near_threshold(near["time"], near["clk_ref"], near["up_n"], near["dn_n"], near["near_n"], vdd / 2)
+    limit = limit_width(near["time"], near["up_l"], near["dn_l"], vdd / 2)
 
     frequencies, impedances = [], []
     for k in range(len(FILTER_POINTS)):
@@ -638,10 +691,10 @@ def fit_pump(folder, vdd, dc_text, locked):
 
     log(f"model: pump at {', '.join(f'{v:.3f}' for v in voltages)} V: locked-case charge "
         + ", ".join(f"{q * 1e15:.3f}" for q in charges) + f" fC; reset pulse {reset * 1e12:.0f} ps;"
-        f" near delay {near_delay * 1e9:.2f} ns; filter R {r:.4g} ohm, C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF")
+        f" near delay {near_delay * 1e9:.2f} ns; UP limited to {limit * 1e9:.2f} ns in lock; filter R {r:.4g} ohm, C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF")
     return {"sweep_v": sweep.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(), "leak_a": leak.tolist(),
             "locked_v": voltages, "locked_charge_c": charges, "pfd_reset_s": reset, "near_delay_s": near_delay,
-            "r_ohm": r, "c1_f": c1, "c2_f": c2}
+            "limit_s": limit, "r_ohm": r, "c1_f": c1, "c2_f": c2}
 
 
 def fit_regulator(header, netlist, folder, vdd, band, v):
@@ -775,6 +828,149 @@ def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_rat
                ring_points=points, reg_pole_hz=pole, **pump)
 
 
+# crystal: the comparator's threshold and the amplifier's growth constants at the corner, for the
+# swing when the fabric switches to the ring
+
+# a staircase of swings at xo as in the comparator bench, 20 to 150 mV peak to peak in 10 mV steps
+# of 8 cycles, each judged on its last 6; the comparator bench's thresholds lie at 59 to 117 mV over
+# the corners and crossings. Steps of 1 ns count the edges as its 0.25 ns do (doc/notes/xo.md).
+THRESHOLD_LEVELS = tuple(0.02 + 0.01 * k for k in range(14))
+THRESHOLD_SETTLE = 1e-6
+THRESHOLD_CYCLES = 8
+THRESHOLD_JUDGED = 6
+THRESHOLD_STEP = 1e-9
+# the source is raised by |1 + j w R C| of 1 kohm into the 5 pF at xo, as in the comparator bench
+THRESHOLD_DRIVE = 1.119
+
+
+def crystal_arm():
+    """(Rm, Lm) of the motional arm in benches/crystal.spice."""
+    text = (ROOT / "benches" / "crystal.spice").read_text()
+    values = {}
+    for name in ("rm", "lm"):
+        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"benches/crystal.spice: no single {name} line")
+        try:
+            values[name] = switch.spice_number(found[0])
+        except ValueError as error:
+            raise BenchError(f"benches/crystal.spice: {error}") from None
+    return values["rm"], values["lm"]
+
+
+def threshold_deck(header, netlist, folder, vdd):
+    period = 1 / F_REF
+    step = THRESHOLD_CYCLES * period
+    points = [(0.0, THRESHOLD_LEVELS[0])]
+    for k, level in enumerate(THRESHOLD_LEVELS[1:], start=1):
+        when = THRESHOLD_SETTLE + k * step
+        points += [(when, THRESHOLD_LEVELS[k - 1]), (when + 1e-12, level)]
+    stop = THRESHOLD_SETTLE + len(THRESHOLD_LEVELS) * step
+    return f"""model: comparator threshold, a staircase of swings at xo
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/clk_ref_load.spice
+
+* supply ramp, so the latch starts in one of its states
+vdd vdd 0 pwl(0 0 50n {vdd})
+
+* swing at xo, peak to peak, stepped on zeros of the sine after 1 us of settling
+vamp amp 0 pwl({pwl(points)})
+bsig sig 0 v = 0.7 + v(amp) * {THRESHOLD_DRIVE} / 2 * sin(2 * pi * {F_REF:g} * time)
+rsig sig xo 1k
+xcxo xo 0 sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+xdut xo clk_ref vdd 0 xo_comparator
+xload clk_ref vdd 0 clk_ref_load
+
+.option method=trap
+.control
+set num_threads=1
+tran 0.1n {stop:.6e} 0 {THRESHOLD_STEP:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/threshold.txt v(xo) v(clk_ref)
+.endc
+.end
+"""
+
+
+def comparator_threshold(header, netlist, folder, vdd):
+    """The comparator's threshold at xo, volts peak to peak."""
+    ngspice(threshold_deck(header, netlist, folder, vdd), folder, "threshold")
+    data = edges.read_wrdata(folder / "threshold.txt")
+    period = 1 / F_REF
+    skip = THRESHOLD_CYCLES - THRESHOLD_JUDGED
+    # each window starts a quarter cycle early, so that the rise near each cycle's start falls inside
+    windows = [(THRESHOLD_SETTLE + (k * THRESHOLD_CYCLES + skip - 0.25) * period,
+                THRESHOLD_SETTLE + ((k + 1) * THRESHOLD_CYCLES - 0.25) * period)
+               for k in range(len(THRESHOLD_LEVELS))]
+    try:
+        return switch.comparator_threshold(data["time"], data["xo"], data["clk_ref"], vdd, windows,
+                                           THRESHOLD_JUDGED)
+    except ValueError as error:
+        raise BenchError(f"threshold: {error}") from None
+
+
+def amplifier_deck(header, netlist, vdd):
+    return f"""model: negative resistance of the crystal amplifier at 16 MHz, steady and boosted
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/crystal.spice
+
+vdd vdd 0 {vdd}
+.param boosted=0
+vboost bsrc 0 {{{vdd}*boosted}}
+rboost bsrc boost 100
+xbias ixo iota vdd 0 bias
+xiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut xi xo boost ixo vdd 0 xo_core
+xcomp xo clk_ref vdd 0 xo_comparator
+xsh xi xo crystal_shunt
+* 1 A into xi out of xo, so v(xi) - v(xo) is the impedance
+iprobe xo xi dc 0 ac 1
+
+.option method=trap
+.control
+set num_threads=1
+op
+ac lin 1 {F_REF:g} {F_REF:g}
+let rn_steady = -real(v(xi) - v(xo))
+echo "rn_steady = $&rn_steady"
+alterparam boosted=1
+reset
+op
+ac lin 1 {F_REF:g} {F_REF:g}
+let rn_boost = -real(v(xi) - v(xo))
+echo "rn_boost = $&rn_boost"
+.endc
+.end
+"""
+
+
+def crystal_values(header, netlist, folder, vdd):
+    """{threshold_pp_v, tau_steady_s, tau_boost_s, rn_steady, rn_boost} at the corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rm, lm = crystal_arm()
+    text = ngspice(amplifier_deck(header, netlist, vdd), folder, "amplifier")
+    rn = {}
+    for name in ("rn_steady", "rn_boost"):
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(found) != 1:
+            raise BenchError(f"amplifier: {name} missing from the log")
+        rn[name] = float(found[0])
+    try:
+        tau_steady = switch.growth_constant(rn["rn_steady"], rm, lm)
+        tau_boost = switch.growth_constant(rn["rn_boost"], rm, lm)
+    except ValueError as error:
+        raise BenchError(f"amplifier: {error}") from None
+    threshold = comparator_threshold(header, netlist, folder, vdd)
+    log(f"model: crystal: Rn {rn['rn_steady']:.0f} ohm steady, {rn['rn_boost']:.0f} ohm boosted against Rm"
+        f" {rm:g} ohm: growth constants {tau_steady * 1e6:.1f} and {tau_boost * 1e6:.1f} us; comparator"
+        f" threshold {threshold * 1e3:.1f} mV peak to peak at xo")
+    return {"threshold_pp_v": threshold, "tau_steady_s": tau_steady, "tau_boost_s": tau_boost, **rn}
+
+
 # pll_model in icarus
 
 def parameter_module(name, top, instance, values):
@@ -801,13 +997,14 @@ def icarus(folder, name, top, sources, parameters, overrides):
     return ran.stdout.splitlines()
 
 
-def step_response(fit, folder, band, n, v_start, step_s, t_stop, dt):
+def step_response(fit, folder, band, n, v_start, step_s, t_stop, dt, limit=False):
     """(times, phase errors) of pll_model after a phase step, at each reference edge.
 
     The filter and regulator start at v_start with the ring in band, ratio n, and the
     pump is enabled just before the first comparison, whose error is step_s (positive:
     feedback late). dt is the model's largest step of the ring's phase integral. Times
-    count from the reference edge of the first comparison.
+    count from the reference edge of the first comparison. limit holds the detector's
+    on-time limit on, as in lock.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -818,7 +1015,7 @@ def step_response(fit, folder, band, n, v_start, step_s, t_stop, dt):
     sources = [ROOT / "model" / "step_tb.sv", ROOT / "model" / "pll_model.sv"]
     values = fit.parameters(v_start)
     values.update({"INIT_VCTRL_V": v_start, "XO_START_V": 0.6, "XO_FULL_V": 0.6, "PHASE_STEP_S": dt})
-    base = {"BAND": band, "RATIO_M1": n // 2 - 1}
+    base = {"BAND": band, "RATIO_M1": n // 2 - 1, "LIMIT": int(limit)}
 
     # free run first: the ring and counter do not depend on the crystal while the pump is off
     free = icarus(folder, "step_free", "step_tb", sources, values, {**base, "T_STOP_S": 1e-6})
@@ -853,32 +1050,72 @@ def step_response(fit, folder, band, n, v_start, step_s, t_stop, dt):
     return times - times[0], errors
 
 
-def controller_run(fit, folder, n):
-    """pll_ctrl around pll_model from power-up at ratio n: (lock time from release, band, lock vctrl)."""
+def controller_run(fit, folder, n, disturb=True):
+    """pll_ctrl around pll_model from power-up at ratio n.
+
+    Returns the lock time from release, the band and vctrl 2 us after lock, the crystal's swing
+    (peak to peak) when the fabric switches to the ring and, with disturb, the fabric's shortest pulse
+    and period from one missing and one extra reference edge on, with clk_vco at DISTURB_DUTY.
+    """
     sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "pll_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     band = fit.nearest_band(n * F_REF)
     values = fit.parameters(fit.lock_voltage(band, n * F_REF))
-    lines = icarus(folder, f"ctrl_n{n}", "model_tb", sources, values,
-                   {"RATIO_M1": n // 2 - 1, "T_STOP_S": RUN_LIMIT, "LOCK_LIMIT_S": LOCK_LIMIT,
-                    "AFTER_LOCK_S": AFTER_LOCK})
+    overrides = {"RATIO_M1": n // 2 - 1, "T_STOP_S": RUN_LIMIT, "LOCK_LIMIT_S": LOCK_LIMIT, "AFTER_LOCK_S": AFTER_LOCK}
+    if disturb:
+        values["VCO_DUTY"] = DISTURB_DUTY
+        overrides.update({"MISSING_AFTER_S": MISSING_AFTER, "EXTRA_AFTER_S": EXTRA_AFTER, "END_AFTER_S": DISTURB_END})
+    lines = icarus(folder, f"ctrl_n{n}", "model_tb", sources, values, overrides)
     release = [float(line.split()[1]) for line in lines if line.startswith("release ")]
     locked = [line.split() for line in lines if line.startswith("locked ")]
     held = [line.split() for line in lines if line.startswith("held ")]
+    switched = [line.split() for line in lines if line.startswith("switch ")]
     states = " ".join(line.split()[1] for line in lines if line.startswith("state "))
     log(f"model: N = {n}: states {states}")
+    failed = {"lock_s": None, "band": None, "vctrl": None, "locked": False, "switch_pp_v": None, "pulse_s": None,
+              "period_s": None}
     if not release:
         failures = [line for line in lines if line.startswith(("xo_fail", "cal_fail", "timeout"))]
         log(f"model: N = {n}: no detune release ({'; '.join(failures) or 'run ended'})")
-        return {"lock_s": None, "band": None, "vctrl": None, "locked": False}
+        return failed
     if not locked or not held:
         timeout = [line for line in lines if line.startswith("timeout ")]
         log(f"model: N = {n}: no lock within {LOCK_LIMIT * 1e6:.0f} us of release ({'; '.join(timeout)})")
-        return {"lock_s": LOCK_LIMIT, "band": None, "vctrl": None, "locked": False}
+        return {**failed, "lock_s": LOCK_LIMIT}
     t_locked, band, vctrl = float(locked[0][1]), int(locked[0][3]), float(locked[0][5])
     held_band, held_vctrl = int(held[0][2]), float(held[0][4])
     log(f"model: N = {n}: release {release[0] * 1e6:.2f} us, locked {t_locked * 1e6:.2f} us in band {band}"
         f" at {vctrl:.4f} V; {AFTER_LOCK * 1e6:.1f} us later band {held_band}, {held_vctrl:.4f} V, {held[0][5:]}")
-    return {"lock_s": t_locked - release[0], "band": held_band, "vctrl": held_vctrl, "locked": True}
+    result = {"lock_s": t_locked - release[0], "band": held_band, "vctrl": held_vctrl, "locked": True,
+              "switch_pp_v": None, "pulse_s": None, "period_s": None}
+    if not switched:
+        log(f"model: N = {n}: the fabric never switched to the ring")
+        return result
+    if len(switched) > 1:
+        log(f"model: N = {n}: the fabric switched to the ring {len(switched)} times, so lock was lost and found"
+            " again on the way")
+    t_switch, amplitude = float(switched[0][1]), float(switched[0][3])
+    result["switch_pp_v"] = 2 * amplitude
+    log(f"model: N = {n}: fabric on the ring {(t_switch - release[0]) * 1e6:.2f} us after release, crystal swing"
+        f" {2 * amplitude * 1e3:.1f} mV peak to peak there (model)")
+    if not disturb:
+        return result
+    missing = [float(line.split()[1]) for line in lines if line.startswith("missing ")]
+    extra = [float(line.split()[1]) for line in lines if line.startswith("extra ")]
+    ended = [line.split() for line in lines if line.startswith("end ")]
+    events = [(float(line.split()[1]), int(line.split()[2])) for line in lines if line.startswith("fab ")]
+    if len(missing) != 1 or len(extra) != 1 or len(ended) != 1:
+        raise BenchError(f"ctrl_n{n}: the disturbed run did not run to its end (see ctrl_n{n}.out)")
+    try:
+        before = switch.shortest_pulses([event for event in events if event[0] < missing[0]], t_switch)
+        pulse, period = switch.shortest_pulses(events, missing[0] - T_REF)
+    except ValueError as error:
+        raise BenchError(f"ctrl_n{n}: fabric pulses: {error}") from None
+    log(f"model: N = {n}: clk_vco at {DISTURB_DUTY * 100:.0f} % duty; fabric's shortest pulse {before[0] * 1e9:.3f} ns"
+        f" and period {before[1] * 1e9:.3f} ns in lock; {pulse * 1e9:.3f} and {period * 1e9:.3f} ns from the missing"
+        f" edge at {missing[0] * 1e6:.3f} us and the extra edge at {extra[0] * 1e6:.3f} us on; at the end"
+        f" {' '.join(ended[0][2:])}")
+    result.update({"pulse_s": pulse, "period_s": period})
+    return result
 
 
 def loop_figures(fit, n, band, v_lock):
@@ -917,24 +1154,20 @@ def main():
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
     start = child_cpu()
-
-    # the noise runs start from the fit's ring curves at the top ratio and go on beside the pump and
-    # regulator fits
-    n_top = max(RATIOS)
     noise = noise_module()
+
+    # the crystal's runs and the noise budget's comparator run need nothing from the ring, so they go
+    # on beside the fit
     with ThreadPoolExecutor(max_workers=1) as side:
-        noise_jobs = []
-
-        def start_noise(v_mid, curves):
-            if noise is None:
-                return
-            target = n_top * F_REF
-            noise_jobs.append(side.submit(noise.simulate, header, netlist, folder / "noise", vdd, target, F_REF,
-                                          lock=curve_lock_point(v_mid, curves, target)))
-
-        result = fit(header, netlist, folder, vdd, on_ring=start_noise)
-        noise_runs = noise_jobs[0].result() if noise_jobs else None
-    log(f"model: fit and noise runs took {child_cpu() - start:.0f} s of ngspice cpu")
+        crystal_job = side.submit(crystal_values, header, netlist, folder / "crystal", vdd)
+        comparator_job = None
+        if noise is not None:
+            (folder / "noise").mkdir(parents=True, exist_ok=True)
+            comparator_job = side.submit(noise.comparator_jitter, header, netlist, folder / "noise", vdd, F_REF)
+        result = fit(header, netlist, folder, vdd)
+        result.crystal = crystal_job.result()
+        comparator = comparator_job.result() if comparator_job is not None else None
+    log(f"model: fit and crystal runs took {child_cpu() - start:.0f} s of ngspice cpu")
 
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         runs = dict(zip(RATIOS, pool.map(lambda n: controller_run(result, folder, n), RATIOS)))
@@ -944,25 +1177,54 @@ def main():
         log("model: no lock_us, since the controller never released the crystal at some N")
     else:
         figures.append(("lock_us", max(run["lock_s"] for run in runs.values()) * 1e6))
+    lock_points = {}
     for n in RATIOS:
         run = runs[n]
         band = run["band"] if run["locked"] else result.nearest_band(n * F_REF)
         v_lock = run["vctrl"] if run["locked"] else result.lock_voltage(band, n * F_REF)
+        lock_points[n] = (band, v_lock)
         f_unity, margin, spur, gain, icp = loop_figures(result, n, band, v_lock)
         log(f"model: N = {n}: band {band}, {v_lock:.4f} V, gain {gain:.3f} /V, Icp {icp * 1e6:.2f} uA,"
             f" Icp*R {icp * result.r_ohm:.4f} V: crossover {f_unity * 1e-6:.3f} MHz, margin {margin:.1f} deg,"
             f" spur {spur:.1f} dBc")
         figures += [("bw_mhz", f_unity * 1e-6), ("pm_deg", margin), ("spur_dbc", spur)]
 
-    # jitter at N = 32, the lock point of the transistor loop
-    top = runs[n_top]
-    top_band = top["band"] if top["locked"] else result.nearest_band(n_top * F_REF)
-    top_v = top["vctrl"] if top["locked"] else result.lock_voltage(top_band, n_top * F_REF)
+    # the fabric's shortest pulse and highest frequency with one missing and one extra reference edge
+    pulses = {n: run["pulse_s"] for n, run in runs.items()}
+    if any(value is None for value in pulses.values()):
+        log("model: no disturbed_pulse_ns, since the fabric did not reach the ring at some N")
+    else:
+        n_pulse, pulse = switch.worst(pulses, highest=False)
+        _, period = switch.worst({n: run["period_s"] for n, run in runs.items()}, highest=False)
+        log(f"model: fabric's shortest pulse with a disturbed reference {pulse * 1e9:.3f} ns at N = {n_pulse}")
+        figures += [("disturbed_pulse_ns", pulse * 1e9), ("disturbed_fmax_mhz", 1e-6 / period)]
+
+    # jitter at every N, each at its own lock point, and again at the crystal's swing when the fabric switches
     if noise is None:
         log("model: benches/noise.py is missing, so no jitter figure is printed")
     else:
-        budget = noise_budget(noise, noise_runs, header, netlist, folder, vdd, result, n_top, top_v, top_band)
-        figures.append(("jitter_ps", float(budget["jitter_ps"])))
+        jitter, at_switch = {}, {}
+        for n in RATIOS:
+            band, v_lock = lock_points[n]
+            lock = (band, v_lock, result.ring_gain(band, v_lock))
+            log(f"model: noise runs for N = {n}")
+            runs_n = noise.simulate(header, netlist, folder / "noise" / f"n{n}", vdd, n * F_REF, F_REF, lock=lock,
+                                    comparator=comparator)
+            budget = noise_budget(noise, runs_n, header, netlist, folder, vdd, result, n, v_lock, band)
+            jitter[n] = float(budget["jitter_ps"])
+            swing = runs[n]["switch_pp_v"]
+            if swing is not None:
+                at_switch[n] = switch.jitter_at_swing(budget["by_source"], budget["crystal_swing_v"], swing)
+                log(f"model: N = {n}: {jitter[n]:.3f} ps with the crystal at its steady"
+                    f" {budget['crystal_swing_v'] * 1e3:.0f} mV, {at_switch[n]:.3f} ps at"
+                    f" {swing * 1e3:.0f} mV when the fabric switches")
+        n_worst, worst_jitter = switch.worst(jitter)
+        log("model: jitter " + ", ".join(f"{jitter[n]:.3f} ps at N = {n}" for n in RATIOS) + f": worst N = {n_worst}")
+        figures.append(("jitter_ps", worst_jitter))
+        if len(at_switch) != len(RATIOS):
+            log("model: no jitter_switch_ps, since the fabric did not reach the ring at some N")
+        else:
+            figures.append(("jitter_switch_ps", switch.worst(at_switch)[1]))
     log(f"model: ngspice cpu {(child_cpu() - start):.0f} s in all")
     for name, value in figures:
         print(f"{name} = {value:.4g}")

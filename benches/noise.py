@@ -22,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pllmeas import calibration, edges  # noqa: E402
+from pllmeas import calibration, edges, switch  # noqa: E402
 from pllmeas import phase_noise as pn  # noqa: E402
 
 OFFSET_LOW = 1e4
@@ -57,8 +57,10 @@ FIT_START = 30e-9
 STEPS_PER_CYCLE = 125
 BIAS_POINTS = 12
 
-# the top ratio, for a run with no fitted loop; the rest of the loop is measured at the corner
-SCRIPT_LOOP = {"n": 32, "f_ref_hz": 16e6}
+# the ratios of a run with no fitted loop, each at its own lock point; the rest of the loop is measured
+# at the corner
+SCRIPT_RATIOS = (24, 28, 32)
+SCRIPT_F_REF = 16e6
 FILTER_LOW = 10.0
 FILTER_HIGH = 100e6
 
@@ -232,10 +234,20 @@ def lock_point(header, netlist, folder, vdd, target):
     ngspice(deck, folder, "tune")
     data = wrdata(folder, "tune")
     windows = [(when + SCAN_STEP - SCAN_WINDOW, when + SCAN_STEP - 0.1e-9) for when in times]
+    # a level where the band runs too slowly for its window is left out, since the fit needs only
+    # the three levels nearest the target
+    found = []
+    for level, window in zip(levels, windows):
+        try:
+            found.append((level, calibration.window_frequencies(data["time"], data["clk_vco"], vdd / 2, [window])[0]))
+        except ValueError:
+            log(f"band {band} at {level:.3f} V: too few edges in its window")
     try:
-        frequencies = calibration.window_frequencies(data["time"], data["clk_vco"], vdd / 2, windows)
+        if len(found) < 3:
+            raise ValueError(f"{len(found)} levels with a frequency")
+        levels_found, frequencies = (np.array(column) for column in zip(*found))
         nearest = np.sort(np.argsort(np.abs(np.log(frequencies / target)))[:3])
-        vctrl, gain = calibration.lock_voltage(np.array(levels)[nearest], frequencies[nearest], target)
+        vctrl, gain = calibration.lock_voltage(levels_found[nearest], frequencies[nearest], target)
     except ValueError as error:
         raise RuntimeError(f"control voltage fit: {error}") from None
     log(f"band {band}, {target * 1e-6:.0f} MHz at vctrl {vctrl:.4f} V, gain {gain:.3f} per volt")
@@ -264,8 +276,9 @@ set wr_vecnames
 wrdata kicks.txt v(xring.n4) v(xring.n5) v(tap_a) v(vreg) i(vmeter)"""
     deck = oscillator_deck(header, netlist, vdd, "noise budget: charge kicks into the ring",
                            [(0.0, band)], [(0.0, vctrl)], extra, analysis)
-    # edge times must resolve a fraction of a picosecond
-    deck = deck.replace(".option method=trap", ".option method=trap reltol=1e-5 abstol=1e-14 vntol=1e-7")
+    # edge times must resolve a fraction of a picosecond; reltol 1e-4 gives the same gamma as 1e-5 within
+    # 2 % at half the cpu (doc/notes/noise.md)
+    deck = deck.replace(".option method=trap", ".option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-6")
     ngspice(deck, folder, "kicks")
     data = wrdata(folder, "kicks")
     t = data["time"]
@@ -437,7 +450,8 @@ vfb fb_source 0 {clock}
 xbuf_ref ref_source 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
 xbuf_fb fb_source 0 0 vdd vdd fb_clk sky130_fd_sc_hd__buf_2
 ven pump_en 0 {vdd}
-xpfd clk_ref fb_clk pump_en up dn near vdd 0 pfd
+* in lock, with the on-time limit on
+xpfd clk_ref fb_clk pump_en pump_en up dn near vdd 0 pfd
 xpump_ref iref vdd 0 pump_ref
 xcharge_pump up dn iref vctrl vdd 0 charge_pump
 vhold vctrl 0 {vctrl:.6f}
@@ -534,7 +548,8 @@ wrdata filter_noise.txt onoise_spectrum
 
 
 def comparator_jitter(header, netlist, folder, vdd, f_ref):
-    """(comparator alone, with the crystal amplifier) edge jitter of clk_ref, from the slope of xo at the crossings."""
+    """(comparator alone, with the crystal amplifier) edge jitter of clk_ref, from the slope of xo at the
+    crossings, and the steady swing at xo (peak to peak) that sets that slope."""
     stop = CRYSTAL_RUN
     deck = f"""noise budget: crystal swing at the comparator
 .include {header}
@@ -584,7 +599,7 @@ wrdata swing.txt v(xo) v(xcomparator.y)
         f"{slope_out * 1e-6:.1f} V/us at its first stage's output; alone {noise_alone * 1e3:.2f} mV rms there, "
         f"gain {gain_alone:.1f} from xo at {f_ref * 1e-6:.0f} MHz, edge jitter {sigma_alone * 1e12:.2f} ps rms; "
         f"with the crystal amplifier {sigma_reference * 1e12:.2f} ps rms")
-    return sigma_alone, sigma_reference
+    return sigma_alone, sigma_reference, swing
 
 
 def edge_noise(header, netlist, folder, vdd, f_ref, slope_in, amplifier):
@@ -709,14 +724,16 @@ meas ac b_high find yim at={FILTER_HIGH:g}
     return 0.5 * (up + down), r_ohm, low - c2, c2
 
 
-def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, lock=None):
+def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, lock=None, comparator=None):
     """Every run of the budget at one corner, for a ring at target; the pump's current and the filter too
     when loop_values. lock is the (band, vctrl, gain per volt) of target when the caller has measured the
-    ring already; otherwise the runs find it themselves."""
+    ring already; otherwise the runs find it themselves. comparator is what comparator_jitter() returned
+    at this corner when the caller ran it already, since it does not depend on the ring."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        comparator_job = pool.submit(comparator_jitter, header, netlist, folder, vdd, f_ref)
+        if comparator is None:
+            comparator_job = pool.submit(comparator_jitter, header, netlist, folder, vdd, f_ref)
         if lock is None:
             band, vctrl, gain = lock_point(header, netlist, folder, vdd, target)
         else:
@@ -733,24 +750,25 @@ def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, loc
         regulator_job = pool.submit(regulator_noise, header, netlist, folder, vdd, vctrl, kick, target)
         white, flicker = ring_job.result()
         regulator_v2, pole = regulator_job.result()
-        comparator_sigma, edge_sigma = comparator_job.result()
+        comparator_sigma, edge_sigma, swing = comparator_job.result() if comparator is None else comparator
         return {
             "target": target, "f_ref": f_ref, "band": band, "vctrl": vctrl, "gain": gain, "kick": kick,
             "white": white, "flicker": flicker, "regulator_v2": regulator_v2, "pole": pole,
             "on_time": reset_job.result(), "pump_i2": pump_job.result(), "filter_v2": filter_job.result(),
-            "comparator_sigma": comparator_sigma, "edge_sigma": edge_sigma,
+            "comparator_sigma": comparator_sigma, "edge_sigma": edge_sigma, "crystal_swing_v": swing,
             "loop_values": loop_job.result() if loop_job is not None else None,
         }
 
 
-def budget(header, netlist, folder, vdd, loop, runs=None):
+def budget(header, netlist, folder, vdd, loop, runs=None, comparator=None):
     """Jitter by source from 10 kHz to 8 MHz at one corner.
 
     Values of loop that are None are filled from this run at the lock point:
     kvco_hz_per_v from the ring's gain, reg_pole_hz from the regulator's phase
     lag, icp_a, r_ohm, c1_f and c2_f from the pump's currents and the filter's
     admittance. The values used come back under "loop". runs is what simulate()
-    returned for the same frequencies, when the runs were made beforehand.
+    returned for the same frequencies, when the runs were made beforehand; comparator is passed on to
+    simulate() otherwise.
     """
     target = float(loop["f_vco_hz"])
     f_ref = float(loop["f_ref_hz"])
@@ -758,7 +776,7 @@ def budget(header, netlist, folder, vdd, loop, runs=None):
         "device noise from .noise at bias points, combined with the loop's transfer functions")
     own_values = any(loop.get(key) is None for key in ("icp_a", "r_ohm", "c1_f", "c2_f"))
     if runs is None:
-        runs = simulate(header, netlist, folder, vdd, target, f_ref, own_values)
+        runs = simulate(header, netlist, folder, vdd, target, f_ref, own_values, comparator=comparator)
     if runs["target"] != target or runs["f_ref"] != f_ref or (own_values and runs["loop_values"] is None):
         raise RuntimeError("the budget's runs were made for another loop")
     band, vctrl, gain, kick = runs["band"], runs["vctrl"], runs["gain"], runs["kick"]
@@ -825,6 +843,7 @@ def budget(header, netlist, folder, vdd, loop, runs=None):
         "pump_on_s": on_time,
         "comparator_sigma_s": comparator_sigma,
         "reference_sigma_s": edge_sigma,
+        "crystal_swing_v": runs["crystal_swing_v"],
         "regulator_pole_hz": pole,
     }
 
@@ -845,20 +864,28 @@ def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         log(f"signoff settings missing or garbled: {error}")
         return 1
-    loop = dict(SCRIPT_LOOP, f_vco_hz=SCRIPT_LOOP["n"] * SCRIPT_LOOP["f_ref_hz"])
-    for key in ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "reg_pole_hz"):
-        loop[key] = None
+    results = {}
     try:
-        result = budget(header, netlist, folder, vdd, loop)
-    except RuntimeError as error:
+        folder.mkdir(parents=True, exist_ok=True)
+        comparator = comparator_jitter(header, netlist, folder, vdd, SCRIPT_F_REF)
+        for n in SCRIPT_RATIOS:
+            loop = {"n": n, "f_ref_hz": SCRIPT_F_REF, "f_vco_hz": n * SCRIPT_F_REF}
+            for key in ("icp_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "reg_pole_hz"):
+                loop[key] = None
+            log(f"N = {n}")
+            results[n] = budget(header, netlist, folder / f"n{n}", vdd, loop, comparator=comparator)
+        n_worst, _ = switch.worst({n: result["jitter_ps"] for n, result in results.items()})
+    except (RuntimeError, ValueError) as error:
         log(str(error))
         return 1
-    save(result, Path(folder) / "noise.json")
+    result = results[n_worst]
+    log(f"worst N = {n_worst}: " + ", ".join(f"N = {n} {results[n]['jitter_ps']:.3f} ps" for n in SCRIPT_RATIOS))
+    save(result, folder / "noise.json")
     print(f"jitter_ps = {result['jitter_ps']:.4g}")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {result['by_source'][name]:.4g}")

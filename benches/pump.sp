@@ -60,7 +60,8 @@ vfbz fbz_src 0 pulse(0 {vdd} 1n 50p 50p 31.2n 62.5n)
 rfbz fbz_src fbz_in 50
 xbfbz fbz_in 0 0 vdd vdd fbz sky130_fd_sc_hd__buf_2
 xrefz irefz vdd 0 pump_ref
-xpfdz clk_ref fbz en upz dnz nearz vdd 0 pfd
+* the on-time limit is low in both detectors, so the pulses are the flops' own
+xpfdz clk_ref fbz en 0 upz dnz nearz vdd 0 pfd
 xcpz upz dnz irefz vcz vdd 0 charge_pump
 vcz vcz 0 {vdd*7/12}
 
@@ -68,7 +69,7 @@ vcz vcz 0 {vdd*7/12}
 vfbn fbn_src 0 pulse(0 {vdd} 1.6n 50p 50p 31.2n 62.6n)
 rfbn fbn_src fbn_in 50
 xbfbn fbn_in 0 0 vdd vdd fbn sky130_fd_sc_hd__buf_2
-xpfdn clk_ref fbn en upn dnn nearn vdd 0 pfd
+xpfdn clk_ref fbn en 0 upn dnn nearn vdd 0 pfd
 xlun upn 0 0 vdd vdd upn_b sky130_fd_sc_hd__inv_1
 xldn dnn 0 0 vdd vdd dnn_b sky130_fd_sc_hd__inv_1
 

@@ -15,7 +15,7 @@ xcr xi xo crystal ikick=0.65n
 xcomp xo clk_ref vdd 0 xo_comparator
 xload clk_ref vdd 0 clk_ref_load
 
-* release counter: por_n high 4 us after the ramp, count 512; the short pulse
+* release counter: por_n high 4 us after the ramp, count 1024; the short pulse
 * at 0.1 us gives the asynchronous reset the falling edge that Icarus needs
 * to leave its unknown start
 vpor por_n 0 pwl(0 0 0.1u 0 0.11u {vdd} 0.2u {vdd} 0.21u 0 5u 0 5.05u {vdd})

@@ -8,8 +8,8 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted. M1, M6 and M9 are covered by the runs named in their
-rows, and M2 to M5, M7 and M8 are pending.
+simulates extracted. M1, M4 to M6 and M9 are covered by the runs named in their
+rows, and M2, M3, M7 and M8 are pending.
 
 .. list-table::
    :header-rows: 1
@@ -368,8 +368,13 @@ it.
        crystal's swing at the switch, from the comparator's threshold and
        the growth constants of the same run. Above 20 ps the boost is held
        longer.
-     - Pending: ``model`` bench figures jitter_ps, the worst over N = 24,
-       28 and 32, and jitter_switch_ps.
+     - ``model`` bench: jitter_ps is the worst over N = 24, 28 and 32,
+       each from noise runs at its own lock point, and jitter_switch_ps
+       (row jitter_switch, 20 ps) scales the reference's share to the
+       crystal's swing at the switch. With the release after 512 pulses it
+       read 29.4 ps at ss; the release count now resets to 1024 pulses.
+       The swing estimate was checked against xo_start's envelope at tt
+       and ss (doc/notes/noise.md).
    * - M5
      - A long UP pulse can raise the ring to about 690 MHz (a factor of
        e^0.30), a half period of 0.72 ns. One missing reference edge gives
@@ -379,7 +384,12 @@ it.
      - A model case with one missing and one extra reference edge in lock
        that prints the fabric's shortest pulse and highest frequency. If it
        misses, the pump's on-time in lock is limited.
-     - Pending: ``model`` bench figure disturbed_pulse_ns.
+     - ``model`` bench figures disturbed_pulse_ns (row disturbed_pulse,
+       0.80 ns) and disturbed_fmax_mhz. Without a limit the missing edge
+       threw the loop out of lock at every corner and N, and the fabric
+       went back to the crystal. The detector now cuts a pulse at about
+       the near delay while locked (doc/notes/pump.md), and the loop holds
+       lock through both edges.
    * - M6
      - The ff loop row uses the two-run form because the whole ff deck
        took 44.7 CPU minutes on a shared machine, and the only idle figure

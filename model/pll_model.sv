@@ -22,6 +22,8 @@ module pll_model #(
     parameter real PUMP_MISMATCH = 0.0,
     parameter real PUMP_KICK_C   = 0.0,
     parameter real PUMP_LEAK_A   = 0.0,
+    // longest UP or DN pulse with pump_limit high (0: no limit)
+    parameter real PUMP_LIMIT_S  = 0.0,
 
     // filter
     parameter real R_OHM         = 6.96e3,
@@ -50,6 +52,9 @@ module pll_model #(
     parameter real COUNTER_DELAY_S = 350.0e-12,
     parameter real MUX_DELAY_S     = 400.0e-12,
 
+    // clk_vco's high time as a fraction of its period
+    parameter real VCO_DUTY = 0.5,
+
     // largest step of the ring's phase integral
     parameter real PHASE_STEP_S = 100.0e-12
 ) (
@@ -57,11 +62,14 @@ module pll_model #(
     input  logic       reg_en,
     input  logic       preset,
     input  logic       pump_en,
+    input  logic       pump_limit,
     input  logic [2:0] band,
     input  logic [3:0] ratio,
     input  logic       sel_pll,
     input  logic       gate,
     input  logic       crystal_on,
+    // holds the comparator's output low while high: a disturbed reference in a testbench
+    input  logic       ref_block,
     output logic       clk_ref,
     output logic       fb_clk,
     output logic       cnt_clk,
@@ -244,7 +252,7 @@ module pll_model #(
         advance($realtime);
         if (phase >= edge_target - EDGE_TOL) begin
             clk_vco = ~clk_vco;
-            edge_target = edge_target + 0.5;
+            edge_target = edge_target + (clk_vco ? VCO_DUTY : 1.0 - VCO_DUTY);
         end
         wait_s = time_to_edge();
         begin : ring_wait
@@ -268,8 +276,9 @@ module pll_model #(
 
     real  amplitude;
     logic xo_level = 1'b0;
+    logic comp_out = 1'b0;
 
-    initial clk_ref = 1'b0;
+    assign clk_ref = comp_out && (ref_block !== 1'b1);
 
     always begin : crystal
         real half, tau;
@@ -288,7 +297,7 @@ module pll_model #(
                 amplitude = amplitude * $exp(half / tau);
                 if (amplitude > XO_FULL_V) amplitude = XO_FULL_V;
                 xo_level = ~xo_level;
-                if (2.0 * amplitude >= COMP_THRESHOLD_V) clk_ref <= #(COMP_DELAY_S) xo_level;
+                if (2.0 * amplitude >= COMP_THRESHOLD_V) comp_out <= #(COMP_DELAY_S) xo_level;
             end
         end
     end
@@ -300,6 +309,11 @@ module pll_model #(
     wire  pulse = up | dn;
     logic near_sample = 1'b0;
 
+    // on-time limit: with pump_limit high, a pulse still on PUMP_LIMIT_S after it began resets the
+    // detector, which ignores both clocks until that delayed copy of the pulse has cleared
+    logic busy_d = 1'b0;
+    wire  cut = (PUMP_LIMIT_S > 0.0) && (pump_limit === 1'b1) && busy_d;
+
     function automatic void pump_update();
         advance($realtime);
         i_pump = PUMP_LEAK_A;
@@ -308,10 +322,21 @@ module pll_model #(
         plan();
     endfunction
 
+    always @(pulse) busy_d <= #(PUMP_LIMIT_S) pulse;
+
+    always @(posedge cut) begin
+        if (up || dn) begin
+            up = 1'b0;
+            dn = 1'b0;
+            pump_update();
+            disable ring.ring_wait;
+        end
+    end
+
     initial near = 1'b0;
 
     always @(posedge clk_ref) begin
-        if (pump_en === 1'b1 && !up) begin
+        if (pump_en === 1'b1 && !cut && !up) begin
             up = 1'b1;
             pump_update();
             disable ring.ring_wait;
@@ -319,7 +344,7 @@ module pll_model #(
     end
 
     always @(posedge fb_clk) begin
-        if (pump_en === 1'b1 && !dn) begin
+        if (pump_en === 1'b1 && !cut && !dn) begin
             dn = 1'b1;
             pump_update();
             disable ring.ring_wait;

@@ -6,6 +6,7 @@ module step_tb #(
     parameter real PUMP_ON_S = -1.0,
     parameter real T_STOP_S = 10.0e-6,
     parameter real CRYSTAL_OFF_S = -1.0,
+    parameter bit  LIMIT = 1'b0,
     parameter bit  BOOST = 1'b0
 );
 
@@ -13,11 +14,13 @@ module step_tb #(
     logic       reg_en = 1'b1;
     logic       preset = 1'b0;
     logic       pump_en = 1'b0;
+    logic       pump_limit = LIMIT;
     logic [2:0] band = 3'(BAND);
     logic [3:0] ratio = 4'(RATIO_M1);
     logic       sel_pll = 1'b0;
     logic       gate = 1'b0;
     logic       crystal_on = 1'b1;
+    logic       ref_block = 1'b0;
     logic       clk_ref, fb_clk, cnt_clk, near, clk_fabric;
     real        vctrl, phase_error_s;
 

@@ -9,20 +9,20 @@ module xo_release #(
     output logic       boost
 );
 
-    // 64 << count_sel pulses, divided by RELEASE_SCALE in a simulation-only build
-    function automatic logic [9:0] pulses(input int base);
-        return (base / RELEASE_SCALE > 0) ? 10'(base / RELEASE_SCALE) : 10'd1;
+    // 128 << count_sel pulses, divided by RELEASE_SCALE in a simulation-only build
+    function automatic logic [10:0] pulses(input int base);
+        return (base / RELEASE_SCALE > 0) ? 11'(base / RELEASE_SCALE) : 11'd1;
     endfunction
 
-    logic [9:0] count;
-    logic [9:0] target;
+    logic [10:0] count;
+    logic [10:0] target;
 
     always_comb begin
         case (count_sel)
-            2'd0:    target = pulses(64);
-            2'd1:    target = pulses(128);
-            2'd2:    target = pulses(256);
-            default: target = pulses(512);
+            2'd0:    target = pulses(128);
+            2'd1:    target = pulses(256);
+            2'd2:    target = pulses(512);
+            default: target = pulses(1024);
         endcase
     end
 
@@ -31,10 +31,10 @@ module xo_release #(
             count <= '0;
             boost <= 1'b1;
         end else if (boost) begin
-            if (count == target - 10'd1) begin
+            if (count == target - 11'd1) begin
                 boost <= 1'b0;
             end
-            count <= count + 10'd1;
+            count <= count + 11'd1;
         end
     end
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/phase_noise_tt.png, the phase-noise estimate by source at tt.
+"""Generates doc/plots/phase_noise_tt.png, the phase-noise estimate by source at tt, at the worst of N = 24, 28
+and 32.
 
 Usage: python3 scripts/plot_phase_noise.py [noise.json]
 
@@ -79,7 +80,7 @@ def read_result(path):
 
 def title(result):
     loop = result["loop"]
-    return (f"Phase noise estimate, tt, schematic (signoff sim, noise bench): {result['jitter_ps']:.2f} ps rms "
+    return (f"Phase noise estimate, tt, schematic (signoff sim, noise bench), worst N: {result['jitter_ps']:.2f} ps rms "
             f"from 10 kHz to 8 MHz\nloop measured in the same run: Icp {loop['icp_a'] * 1e6:.1f} uA, "
             f"R {loop['r_ohm'] * 1e-3:.2f} kohm, C1 {loop['c1_f'] * 1e12:.0f} pF, C2 {loop['c2_f'] * 1e12:.2f} pF,\n"
             f"Kvco {loop['kvco_hz_per_v'] * 1e-6:.0f} MHz/V, regulator pole {loop['reg_pole_hz'] * 1e-6:.0f} MHz, "

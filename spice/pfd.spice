@@ -1,14 +1,18 @@
-* tri-state pfd with a delayed reset and a short-pulse (near) flag
-.subckt pfd clk_ref fb_clk pump_en up dn near vdd vss
+* tri-state pfd with a delayed reset, a short-pulse (near) flag and an on-time limit in lock
+.subckt pfd clk_ref fb_clk pump_en limit up dn near vdd vss
 
 * phase flops, d tied high
 xfu clk_ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 xfd fb_clk vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * reset path
-* one a21boi gate, rstb = !(qup & qdn) & pump_en
+* one a21boi gate, rstb = !(qup & qdn) & pump_run
 * the flops' own reset-to-q delay sets most of the pulse
-xrst qup qdn pump_en vss vss vdd vdd rstb sky130_fd_sc_hd__a21boi_2
+xrst qup qdn pump_run vss vss vdd vdd rstb sky130_fd_sc_hd__a21boi_2
+* on-time limit in lock, pump_run = pump_en & !(busy_d & limit): a pulse still on after the near
+* delay resets both flops, which stay reset until the delayed copy clears, so a lost or extra
+* reference edge gives one pulse of about the near delay instead of a whole reference period
+xlim busy_d limit pump_en vss vss vdd vdd pump_run sky130_fd_sc_hd__a21boi_2
 * gate capacitance that centres the pulse in 300 to 600 ps, since ss runs 1.95 times ff
 xmtrim vss rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -40,6 +44,7 @@ xfn clk_ref short pump_en vss vss vdd vdd near sky130_fd_sc_hd__dfrtn_1
 cw1 qup vss 2f
 cw2 qdn vss 2f
 cw3 rstb vss 3f
+cw7 pump_run vss 1f
 cw4 idle vss 2f
 cw5 busy_d vss 2f
 cw6 short vss 1f

@@ -8,7 +8,7 @@
 .include bypass_mux.spice
 
 .subckt pll_top xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
-+ sel_pll gate clk_ref cnt_clk fb_clk near clk_fabric vdd vss
++ sel_pll gate locked clk_ref cnt_clk fb_clk near clk_fabric vdd vss
 
 * reference
 xxo_core xi xo boost ixo vdd vss xo_core
@@ -17,7 +17,7 @@ xbias ixo iota vdd vss bias
 
 * phase detector, pump, filter
 xpump_ref iref vdd vss pump_ref
-xpfd clk_ref fb_clk pump_en up dn near vdd vss pfd
+xpfd clk_ref fb_clk pump_en locked up dn near vdd vss pfd
 xcharge_pump up dn iref vctrl vdd vss charge_pump
 xloop_filter vctrl preset vdd vss loop_filter
 

@@ -33,7 +33,7 @@ def design_fit(c1=109e-12, icp=30.1e-6):
                      gain_per_v=[c[1] for c in CURVES], curvature_per_v2=[c[2] for c in CURVES], ring_points={},
                      sweep_v=[0.7, 1.4], up_a=[icp, icp], dn_a=[icp, icp], leak_a=[0.0, 0.0],
                      locked_v=[0.7, 1.4], locked_charge_c=[0.0, 0.0], pfd_reset_s=422e-12,
-                     near_delay_s=2.14e-9, r_ohm=6.96e3, c1_f=c1, c2_f=1.46e-12, reg_pole_hz=121e6)
+                     near_delay_s=2.14e-9, limit_s=2.2e-9, r_ohm=6.96e3, c1_f=c1, c2_f=1.46e-12, reg_pole_hz=121e6)
 
 
 def edges_of(lines, kind):
@@ -93,6 +93,22 @@ def test_near_follows_the_phase_error(tmp_path):
     late = [state for when, state in near if when > pump_on + 3e-6]
     assert early and not any(early)
     assert late and all(late)
+
+
+@pytest.mark.parametrize("step, corrected", [(3e-9, True), (8e-9, False)])
+def test_on_time_limit(tmp_path, step, corrected):
+    # limit 2.2 ns: a 3 ns error gives one cut UP pulse a cycle, the feedback edge falling while the
+    # detector is held; an 8 ns error gives an UP and a DN pulse of the same length, so no correction
+    fit = design_fit()
+    v = fit.lock_voltage(6, 512e6)
+    free = model.step_response(fit, tmp_path / "free", 6, 32, v, step, 2e-6, 100e-12)[1]
+    held = model.step_response(fit, tmp_path / "held", 6, 32, v, step, 2e-6, 100e-12, limit=True)[1]
+    assert free[1] / step < 0.8
+    if corrected:
+        assert abs(held[-1] / step) < 0.5
+        assert held[1] / step > free[1] / step + 0.05
+    else:
+        assert abs(held[-1] / step - 1) < 0.05
 
 
 def test_model_agrees_with_itself(tmp_path):

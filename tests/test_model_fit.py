@@ -171,6 +171,41 @@ def test_near_threshold_rejects_a_wrong_near(threshold, comeback):
         model.near_threshold(t, clk_ref, up, dn, near, 0.9)
 
 
+def limit_case(up_width, dn_width=0.4e-9):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model
+
+    period = 62.5e-9
+    t = np.arange(0, 8 * period, 10e-12)
+    phase = np.mod(t - model.CLOCK_DELAY, period)
+    running = t >= model.CLOCK_DELAY
+    up = np.where(running & (phase < up_width), 1.8, 0.0)
+    dn = np.where(running & (phase >= model.LIMIT_LAG) & (phase < model.LIMIT_LAG + dn_width), 1.8, 0.0)
+    return model, t, up, dn
+
+
+def test_limit_width_reads_the_cut_pulse():
+    model, t, up, dn = limit_case(2.3e-9)
+    assert model.limit_width(t, up, dn, 0.9) == pytest.approx(2.3e-9, abs=20e-12)
+    model, t, up, dn = limit_case(1.2e-9)
+    assert model.limit_width(t, up, dn, 0.9) == pytest.approx(1.2e-9, abs=20e-12)
+    # DN cut before it starts
+    assert model.limit_width(t, up, np.zeros_like(t), 0.9) == pytest.approx(1.2e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(8e-9, 0.4e-9), (2.3e-9, 7.5e-9)])
+def test_limit_width_rejects_an_uncut_pulse(up_width, dn_width):
+    model, t, up, dn = limit_case(up_width, dn_width)
+    with pytest.raises(model.BenchError):
+        model.limit_width(t, up, dn, 0.9)
+
+
+def test_limit_width_needs_pulses():
+    model, t, up, dn = limit_case(2.3e-9)
+    with pytest.raises(model.BenchError):
+        model.limit_width(t, np.zeros_like(t), dn, 0.9)
+
+
 def bench():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import model

@@ -66,7 +66,7 @@ def test_failed_simulation_raises(tmp_path, line):
 def test_budget_without_a_corner_raises(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no corner\n")
-    loop = dict(noise.SCRIPT_LOOP, icp_a=None, r_ohm=None, c1_f=None, c2_f=None, kvco_hz_per_v=None,
+    loop = dict(n=32, f_ref_hz=noise.SCRIPT_F_REF, icp_a=None, r_ohm=None, c1_f=None, c2_f=None, kvco_hz_per_v=None,
                 reg_pole_hz=None, f_vco_hz=512e6)
     with pytest.raises(RuntimeError):
         noise.budget(header, tmp_path / "cells.spice", tmp_path / "run", 1.8, loop)

@@ -45,7 +45,7 @@ rleak vctrl vss 1e12
 bdummy dummy vss v = v(vctrl) - 2m*v(vctrl)/1.05*ramp(v(up)) + 1m*ramp(v(dn))
 .ends
 
-.subckt pfd clk_ref fb_clk pump_en up dn near vdd vss
+.subckt pfd clk_ref fb_clk pump_en limit up dn near vdd vss
 xup fb_clk upend delay td=0.4n
 xdn fb_clk dnend delay td=0.5n
 bup upx vss v = {{upgain*vdd}}*ramp(v(pump_en))*ramp(v(clk_ref))*(1 - ramp(v(upend)))

@@ -78,15 +78,15 @@ module tb_logic;
             .F_MID_4(128.8e6), .F_MID_5(148.8e6), .F_MID_6(176.8e6), .F_MID_7(211.0e6)
             , .XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)
         ) plant (
-            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .band(band),
-            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on),
+            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
+            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
             .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),
             .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
         );
     end else begin : plant_block
         pll_model #(.XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)) plant (
-            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .band(band),
-            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on),
+            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
+            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
             .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),
             .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
         );
@@ -412,7 +412,7 @@ module tb_logic;
         real t_release, t_regulator, t_search, t_close;
         power_up(-1);
         wait_state(PLL, 300.0, reached);
-        check(release_pulses == 512, $sformatf("release after %0d pulses, expected 512", release_pulses));
+        check(release_pulses == 1024, $sformatf("release after %0d pulses, expected 1024", release_pulses));
         t_release   = time_in(RELEASE);
         t_regulator = time_in(REGULATOR);
         t_search    = time_in(SEARCH);
@@ -489,7 +489,9 @@ module tb_logic;
         wait_us(5.0);
         check(state == BYPASS && cal_fail && !sel_pll && gate && !pump_en, "not parked on the crystal after cal_fail");
         check(visits(PLL) == 0 && visits(SEARCH) == 2, "wrong number of searches or a lock");
+        // counted from a fabric edge, so that no edge sits on the window's ends
         edges = 0;
+        @(posedge clk_fabric);
         fork
             begin
                 repeat (64) begin
@@ -497,7 +499,7 @@ module tb_logic;
                     edges++;
                 end
             end
-            #(16.0 * TREF + 1.0);
+            #(16.5 * TREF);
         join_any
         disable fork;
         check(edges == 16, $sformatf("%0d fabric edges in 16 reference periods after cal_fail", edges));
@@ -701,8 +703,8 @@ module tb_logic;
         end
         // an if chain, because Icarus mis-compiles a case statement on a string
         if (case_name == "start_m16") case_start_m16();
-        else if (case_name == "ratio_m12") case_ratio(1, 128, 12);
-        else if (case_name == "ratio_m14") case_ratio(2, 256, 14);
+        else if (case_name == "ratio_m12") case_ratio(1, 256, 12);
+        else if (case_name == "ratio_m14") case_ratio(2, 512, 14);
         else if (case_name == "write_release") case_write_early(RELEASE, 12);
         else if (case_name == "write_regulator") case_write_early(REGULATOR, 14);
         else if (case_name == "write_search") case_write_late(SEARCH, 14);

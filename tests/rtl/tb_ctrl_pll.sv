@@ -15,7 +15,7 @@ module tb_ctrl_pll;
     localparam int REGULATOR_CYCLES = 8;
 
     ctrl_pll #(
-        .RELEASE_SCALE   (512),
+        .RELEASE_SCALE   (1024),
         .RELEASE_CYCLES  (RELEASE_CYCLES),
         .REGULATOR_CYCLES(REGULATOR_CYCLES)
     ) dut (

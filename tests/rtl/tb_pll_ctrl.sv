@@ -94,10 +94,10 @@ module tb_pll_ctrl;
         read_register(3'd5, value);
         require(value == 8'h04, $sformatf("band reads 0x%02h", value));
 
-        // a late crystal still releases, with 128 pulses after the write above
+        // a late crystal still releases, with 256 pulses after the write above
         ref_running = 1'b1;
         wait (state == 3'd1);
-        require(dut.release_counter.count == 10'd128, $sformatf("release after %0d pulses", dut.release_counter.count));
+        require(dut.release_counter.count == 11'd256, $sformatf("release after %0d pulses", dut.release_counter.count));
         require(xo_fail === 1'b1, "xo_fail not kept");
 
         if (errors == 0) $display("PASS");

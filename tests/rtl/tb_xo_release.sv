@@ -52,20 +52,20 @@ module tb_xo_release;
         por_n = 1'b0;
         #1;
         if (boost !== 1'b1) fail("boost not high at power-on reset");
-        check_release(2'd0, 64);
-        check_release(2'd1, 128);
-        check_release(2'd2, 256);
-        check_release(2'd3, 512);
+        check_release(2'd0, 128);
+        check_release(2'd1, 256);
+        check_release(2'd2, 512);
+        check_release(2'd3, 1024);
 
         // reset mid-count restarts the full count
         count_sel = 2'd0;
         por_n = 1'b0; #10 por_n = 1'b1; #10;
-        repeat (40) pulse();
+        repeat (100) pulse();
         por_n = 1'b0; #10 por_n = 1'b1; #10;
-        repeat (63) pulse();
+        repeat (127) pulse();
         if (boost !== 1'b1) fail("count not restarted by por_n");
         pulse();
-        if (boost !== 1'b0) fail("no release 64 pulses after a second reset");
+        if (boost !== 1'b0) fail("no release 128 pulses after a second reset");
 
         if (errors == 0) $display("PASS");
         $finish;

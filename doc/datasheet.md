@@ -33,7 +33,7 @@ The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ct
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | ratio | [3:0] | 15 | M − 1; N = 2M, so 11, 13 and 15 give 384, 448 and 512 MHz |
-| 1 | release | [1:0] | 3 | release after 64, 128, 256 or 512 comparator pulses |
+| 1 | release | [1:0] | 3 | release after 128, 256, 512 or 1024 comparator pulses |
 | 2 | control | [0] hold-in-bypass, [1] band override | 0 | keep the fabric on the crystal; skip the band search |
 | 3 | band override | [2:0] | 0 | band used when the override is set |
 | 4 | status | read only | | [2:0] state (table below), [3] locked, [4] ref_lost, [5] cal_fail, [6] xo_fail, through two-flop synchronisers on reg_clk |

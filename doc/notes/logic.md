@@ -44,7 +44,7 @@ Before release only the release counter runs. The sequencer, the band counter an
 | LOR_SAMPLES | 2 | unchanged monitor samples that set `ref_lost` |
 | DETUNE_TIMEOUT | 8192 | `reg_clk` cycles of boost before `xo_fail` (2.05 ms at a 4 MHz register clock) |
 | RELOCK_MISSES | 8 | consecutive missing `near` samples in PLL that restart the search |
-| RELEASE_SCALE | 1 | divides the release counts 64, 128, 256 and 512 (simulation builds only) |
+| RELEASE_SCALE | 1 | divides the release counts 128, 256, 512 and 1024 (simulation builds only) |
 | REF_WATCH | 64 | `reg_clk` cycles without a reference handshake in RELEASE before `xo_fail` |
 
 DETUNE_TIMEOUT and REF_WATCH are counted on `reg_clk` and must be scaled with the SoC's register clock. REF_WATCH must exceed the handshake's round trip of about three `reg_clk` cycles plus three reference cycles.
@@ -101,7 +101,7 @@ When the reference returns, the sequencer sees the synchronised `ref_lost` withi
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0 | ratio | read, write | [3:0] M − 1 | 15 (N = 32) |
-| 1 | release count | read, write | [1:0] 0, 1, 2, 3 for 64, 128, 256, 512 pulses | 3 |
+| 1 | release count | read, write | [1:0] 0, 1, 2, 3 for 128, 256, 512, 1024 pulses | 3 |
 | 2 | control | read, write | [0] hold in bypass, [1] band override enable | 0 |
 | 3 | band override | read, write | [2:0] band | 0 |
 | 4 | status | read | [2:0] state, [3] locked, [4] ref_lost, [5] cal_fail, [6] xo_fail | 0 |
@@ -113,7 +113,7 @@ A write to address 0 is signalled to the sequencer by a toggle, so every ratio w
 
 `benches/ctrl_pll.sv` wraps `pll_ctrl` for the transistor loop run. It has one input vector `pins_in` ({por_n, clk_ref, near, fb_clk, cnt_clk, band_p[2:0]}) and one output vector `pins_out` ({boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, locked, ref_lost}), most significant bit first. `reg_clk` is `clk_ref`, so the deck needs no extra clock. After `por_n` rises, the wrapper writes ratio 15, the band on `band_p` into the band override and the override enable, on the falling edges of `clk_ref` 3, 4 and 5. `benches/ctrl_pll.spice` holds the subcircuit `ctrl_pll` around it, with the same bridges, delays, output buffers and rules as `ctrl_loop` below.
 
-The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 512 releases on the first pulse instead of the 512th (the release count register resets to 512 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 12 instead of 16, which leaves the override band time to reach the ring and the run's calibration about half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
+The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 1024 releases on the first pulse instead of the 1024th (the release count register resets to 1024 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 12 instead of 16, which leaves the override band time to reach the ring and the run's calibration about half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
 
 | Rising edge of clk_ref after por_n | Event |
 |---|---|
@@ -189,7 +189,7 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 | tb_ref_monitor | no loss while disarmed, `lost` on exactly the third sample at M = 16 and 12, held while the reference is missing, cleared by 16 changed samples, no false loss with the ring at 0.55 and 1.9 times its target |
 | tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, exact counts over windows of 1 to 600 edges across every carry between the three-bit groups, saturation at 511, clear with the clock stopped |
 | tb_ctrl_pll | the edge table of the wrapper above |
-| tb_xo_release | release on exactly pulse 64, 128, 256 and 512, none after, restart after a reset mid-count |
+| tb_xo_release | release on exactly pulse 128, 256, 512 and 1024, none after, restart after a reset mid-count |
 | tb_lock_detect, tb_fabric_switch, tb_pll_ctrl_loop | the older modules |
 
 The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. In the sign-off of commit f019be7 the fault check reported the logic bench failing on the patched copy; a single `vvp` run of lost_pll on a patched copy printed `ref_lost after 4 samples, expected 3`. An earlier run of the whole bench on a patched copy, with an older model, gave `failures = 8` and `lor_periods = 4.357`.

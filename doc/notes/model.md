@@ -7,7 +7,9 @@
 | Port | Direction | Meaning |
 |---|---|---|
 | boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate | in | controls from pll_ctrl |
+| pump_limit | in | the detector's on-time limit, pll_ctrl's locked |
 | crystal_on | in | testbench control, the crystal is present |
+| ref_block | in | testbench control, holds the comparator's output low (a missing or extra reference edge) |
 | clk_ref | out | comparator output |
 | fb_clk | out | ÷M counter output |
 | cnt_clk | out | div2 output |
@@ -20,7 +22,7 @@
 
 Crystal and comparator. The crystal's swing grows as A(t) = A0·exp(t/τ), with τ = 2Lm/(Rn − Rm) for the boosted and the steady amplifier, and is limited at XO_FULL_V. Boost also pulls the frequency by XO_DETUNE_PPM, the difference of Cm/(2(C0 + CL)) between the boosted and the steady load. The comparator toggles clk_ref at each half period once the peak-to-peak swing reaches COMP_THRESHOLD_V. crystal_on low drops the swing to zero, so clk_ref stops at its last level.
 
-Detector and pump. A rising clk_ref sets UP and a rising fb_clk sets DN while pump_en is high. Both are cleared PFD_RESET_S after both are set, and pump_en low clears them at once. The pump's current into vctrl is ICP_A·(1 + PUMP_MISMATCH/2) with UP, −ICP_A·(1 − PUMP_MISMATCH/2) with DN, and PUMP_LEAK_A always. Each reset adds PUMP_KICK_C, the part of the locked-case charge that neither the mismatch nor the leakage explains. near samples, NEAR_DELAY_S after the rising edge of (UP or DN), whether the pulse has ended.
+Detector and pump. A rising clk_ref sets UP and a rising fb_clk sets DN while pump_en is high. Both are cleared PFD_RESET_S after both are set, and pump_en low clears them at once. The pump's current into vctrl is ICP_A·(1 + PUMP_MISMATCH/2) with UP, −ICP_A·(1 − PUMP_MISMATCH/2) with DN, and PUMP_LEAK_A always. Each reset adds PUMP_KICK_C, the part of the locked-case charge that neither the mismatch nor the leakage explains. near samples, NEAR_DELAY_S after the rising edge of (UP or DN), whether the pulse has ended. With pump_limit high, a copy of (UP or DN) delayed by PUMP_LIMIT_S stops the pump's current while it is high, as the detector's output gates do, and UP and DN themselves stay set until the reset.
 
 Filter. Between events the pump current I is constant, so the filter is integrated exactly. The total charge rises linearly and the voltage across R decays towards I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2):
 
@@ -33,7 +35,7 @@ Regulator and ring. vreg follows vctrl through one pole at REG_POLE_HZ, solved e
 
     ln f = ln F_MID_b + GAIN_b·x + CURV_b·x²/2,  x = vreg − 7/12·VDD
 
-inside the control window, continued as a straight line in ln f outside it so that a strong curvature cannot fold the curve back. vreg is limited at VDD − REG_DROPOUT_V, and the ring stops below RING_MIN_V. The phase is the integral of f, taken by Simpson's rule on the exact vreg with steps of at most PHASE_STEP_S, and each clk_vco edge is placed by Newton's method on that integral. Every change of the pump, preset, reg_en or band ends the ring's wait, so an edge is never placed with a stale frequency.
+inside the control window, continued as a straight line in ln f outside it so that a strong curvature cannot fold the curve back. vreg is limited at VDD − REG_DROPOUT_V, and the ring stops below RING_MIN_V. The phase is the integral of f, taken by Simpson's rule on the exact vreg with steps of at most PHASE_STEP_S, and each clk_vco edge is placed by Newton's method on that integral. clk_vco is high for VCO_DUTY of each cycle. Every change of the pump, preset, reg_en or band ends the ring's wait, so an edge is never placed with a stale frequency.
 
 Dividers and multiplexer. div2 toggles cnt_clk on each rising clk_vco edge. The counter is the flop-level copy of spice/prog_counter.spice: it counts down from ratio to zero, fb_clk is high for the counts 0 and ratio, and the load input (preset) holds the count at ratio through two flops, so the first fb_clk edge comes exactly M cnt_clk periods after the first counter clock edge that sees preset low. The multiplexer has two falling-edge synchronisers a side with cross-coupled enables, cleared by gate, as in spice/bypass_mux.spice.
 
@@ -46,17 +48,20 @@ Dividers and multiplexer. div2 toggles cnt_clk on each rising clk_vco edge. The 
 | ICP_A, PUMP_MISMATCH, PUMP_LEAK_A | 30.1 µA, 0, 0 | DC sweep of the pump over the window, at the lock voltage |
 | PUMP_KICK_C | 0 | locked-case charge a cycle at the lock voltage |
 | PFD_RESET_S, NEAR_DELAY_S | 303 ps, 1.63 ns | locked case and near case of the detector |
+| PUMP_LIMIT_S | 0 (no limit) | UP's width in the limit case of the detector (feedback 8 ns late, limit on) |
 | R_OHM, C1_F, C2_F | 6.96 kΩ, 109 pF, 1.46 pF | AC impedance of loop_filter at 1 kHz, 1.3 MHz and 200 MHz |
 | REG_POLE_HZ | 120 MHz | phase lag at 10 MHz of the regulator loaded by the running ring's mean current and charge a cycle |
-| XO_*, COMP_* | crystal model and comparator at tt | not fitted |
+| COMP_THRESHOLD_V, XO_TAU_BOOST_S, XO_TAU_STEADY_S | 70 mV, 28.8 µs, 54.6 µs | a staircase of swings into the comparator (as in the comparator bench) and the amplifier's negative resistance at 16 MHz, steady and boosted (as in xo_rn), with τ = 2Lm/(Rn − Rm) and Lm, Rm from benches/crystal.spice |
+| XO_FREQ_HZ, XO_DETUNE_PPM, XO_START_V, XO_FULL_V, COMP_DELAY_S | crystal model at tt | not fitted |
+| VCO_DUTY | 0.5 | 0.48 in the controller runs, the bottom of the duty rows |
 | PRESET_TAU_S | 122 ns | not fitted |
 | DIV2_DELAY_S, COUNTER_DELAY_S, MUX_DELAY_S | 150, 350, 400 ps | not fitted, since the loop removes a fixed delay |
 
-The crystal's start-up does not enter lock_us, which counts from detune release. The crystal and comparator parameters are therefore left at their design values, and the crystal's own bench (xo_start) judges the release.
+The crystal's start-up does not enter lock_us, which counts from detune release, and the crystal's own bench (xo_start) judges the release. The threshold and the growth constants are fitted because they set the crystal's swing when the fabric switches to the ring, which sets the reference's share of the jitter there.
 
 ## Model bench
 
-`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it. The noise budget's runs (`simulate` in benches/noise.py) start as soon as the ring's curves give the band and control voltage for 512 MHz, and go on beside the pump and regulator fits; the budget is combined with the fitted loop once the controller runs are done.
+`benches/model.py` is the command bench `model`. It builds its decks from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model at its corner, runs pll_ctrl around pll_model in Icarus and prints the loop figures. The loop bench imports `fit` and `step_response` from it. Beside the fit, one worker runs the crystal decks (threshold and amplifier) and the noise budget's comparator run. The noise budget's other runs (`simulate` in benches/noise.py) follow the controller runs, once for each N at the band and control voltage that N holds 2 µs after lock, and each budget is combined with the fitted loop at that lock point.
 
 | Deck | What it runs | Fitted |
 |---|---|---|
@@ -71,14 +76,19 @@ The decks start as soon as what they need is known, at most three at a time (FIT
 
 `fit` takes the ratios it fits for and the number of bands nearest each ratio that get a curve (`ratios`, `bands_per_ratio`). The model bench fits N = 24, 28 and 32 with two bands each, since the controller's search may lock in either. The loop bench sets its band, so it fits N = 32 alone with one band: the mid-window scan, ring_lock on that band (one deck of 95 ns instead of two of 160 and 95 ns), pump_locked at its one lock voltage and the regulator. Its whole run starts as soon as that band's curve is known.
 
-The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µs, writes the ratio register on a 1 MHz reg_clk, and lets the crystal start from 1 µV. It reports detune release (the fall of boost), lock and the band and control voltage 2 µs after lock. The model's pump parameters are taken at the lock voltage of the band nearest N.
+The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µs, writes the ratio register on a 1 MHz reg_clk, and lets the crystal start from 1 µV. It reports detune release (the fall of boost), lock, the crystal's swing when sel_pll rises, and the band and control voltage 2 µs after lock. The model's pump parameters are taken at the lock voltage of the band nearest N. With clk_vco at 48 % duty, the run then disturbs the reference twice in lock and records every clk_fabric edge from the switch on. 3 µs after lock the comparator's output is held low from 5 ns before a rising edge to 40 ns after it, so one edge is missing. 9 µs after lock it is pulled low for 3 ns, 3 ns after a rising edge, which adds an edge just after the detector has reset, so UP stays on for almost a reference period, the longest an extra edge can give. The run ends 15 µs after lock.
 
 | Figure | Definition |
 |---|---|
 | lock_us | worst of N = 24, 28 and 32, detune release to the rise of locked |
 | bw_mhz, pm_deg | unity-gain frequency and phase margin of Icp·Z(s)·g·f_ref/s with the half-period sampling delay and the regulator's pole, at the band and control voltage held 2 µs after lock, one each for N = 24, 28 and 32 |
 | spur_dbc | reference spur of the locked-case charge at the lock voltage taken as one impulse a cycle, one for each N |
-| jitter_ps | the noise budget of `benches/noise.py` at the N = 32 lock point |
+| jitter_ps | the worst over N = 24, 28 and 32 of the noise budget of `benches/noise.py`, each at its own lock point |
+| jitter_switch_ps | the worst over N of the same budget with the reference's share scaled by the steady swing over the swing when the fabric switches (no lower than the steady figure) |
+| disturbed_pulse_ns | the fabric's shortest high or low pulse, worst over N, from one reference period before the missing edge to the end of the run |
+| disturbed_fmax_mhz | the inverse of the fabric's shortest rising-edge period over the same span, worst over N |
+
+The swing at the switch is the model's: the comparator starts at COMP_THRESHOLD_V, the swing grows with XO_TAU_BOOST_S through the release count and with XO_TAU_STEADY_S from the release to the switch. It leaves out the release's own transient (the boost capacitors drop, which raises the swing at xo, and the bias steps down, which lowers its growth for about 30 µs). doc/notes/noise.md compares it with xo_start's envelope.
 
 The spur estimate counts the whole static charge as an impulse, which overstates the spur of a mismatch whose charge is cancelled within the same reset pulse.
 

@@ -7,7 +7,7 @@ The pump path turns the phase error at the detector into charge on the loop filt
 | Block | Ports |
 |---|---|
 | pump_ref | iref vdd vss |
-| pfd | clk_ref fb_clk pump_en up dn near vdd vss |
+| pfd | clk_ref fb_clk pump_en limit up dn near vdd vss |
 | charge_pump | up dn iref vctrl vdd vss |
 | loop_filter | vctrl preset vdd vss |
 
@@ -44,6 +44,8 @@ With `preset` high, transmission gates connect both `vctrl` and the node between
 Two kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1, D tied high) are clocked by `clk_ref` and `fb_clk`. One a21boi_2 gate makes the reset, rstb = NOT(qup AND qdn) AND pump_en, so `pump_en` low holds both flops and the `near` logic in reset. Most of the reset pulse is the flops' own reset-to-Q delay. An NMOS gate capacitor (1 × 0.8 um) on rstb centres the pulse between the limits, since the pulse at ss is 1.9 times the pulse at ff and the limits allow only a factor of 2. Both outputs stay on for about 0.4 ns at zero phase error (tt), long enough for the pump to switch fully, so the detector has no dead zone.
 
 `near` is high when the last UP or DN pulse was shorter than about 2.1 ns (tt). The NOR of the two flop outputs goes through a chain of five kit delay buffers (three clkdlybuf4s50_1 and two clkdlybuf4s25_1), with an inverter after each so that rising and falling delays alternate and a 0.4 ns pulse is not swallowed. An NMOS gate capacitor (4 × 1 um) after the second inverter trims the chain. The rising edge of the delayed copy clocks a flop that samples whether the pulse is still on. A second flop, clocked on the falling edge of `clk_ref`, retimes the result, so `near` never changes close to the rising edge of `clk_ref`, where the logic samples it.
+
+In lock the controller raises `limit` (its `locked` output). A second a21boi_2 gate then drives the reset gate's enable, pump_run = pump_en AND NOT(busy_d AND limit), where busy_d is the near chain's delayed copy of the pulse. A pulse that is still on after the near delay resets both flops, and they stay reset until the delayed copy has cleared, about one near delay later. Without the limit, one missing reference edge in lock leaves DN on for a whole reference period and the next cycle's UP pulse for about 14 ns, and one extra edge leaves UP on for almost a period. Each such pulse steps vctrl by up to Icp·R and speeds the ring by up to e^(g·Icp·R), about 1.35 at tt, which takes the fabric's high pulse under 0.8 ns at 48 % duty. With the limit, the pump charges C2 for at most the near delay, and vctrl moves by about Icp·t/C2 (about 30 mV). Pulses in lock are shorter than the near delay, since lock requires it, so the limit does not act on them, and the reset path of the normal pulse is unchanged. A phase error between the near delay and about twice it is still corrected by one pulse of the limit's length a cycle, since the later edge falls while the flops are held. A longer one gives an UP and a DN pulse of the same length and no correction. near then stays low, and the controller leaves lock after its relock count. Out of lock `limit` is low and the detector keeps its full frequency detection.
 
 The detector's kit cells are simulated from their own layouts' extracted capacitance (signoff/pll.toml lists each kit cell as a leaf with its layout). The kit's netlists carry no junction areas, and without the layout capacitance the reset pulse and the near delay read 26 to 32 % short (pump bench at tt, old detector).
 
