@@ -35,7 +35,9 @@ rows, and M2, M3, M7 and M8 are pending.
      - Pump current from a fixed fraction of VDD across a res_high_po
        resistor, the filter resistor's type.
      - ``pump`` bench (rows pump_icpr, pump_icpr_mismatch); ``model``
-       bandwidth rows; the pump mirror fault (tests/faults/pump_up_mirror.patch).
+       bandwidth rows; the pump mirror fault (tests/faults/pump_up_mirror.patch),
+       caught by the pump's mismatch row and shown once to move the model's
+       bandwidth (doc/notes/model.md).
    * - 3
      - A standard PMOS ring sits near threshold at mid-window, so its gain
        is 8 to 17 per volt and bandwidth, margin and jitter fail.

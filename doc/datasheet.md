@@ -67,7 +67,7 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 | xo_comparator | AC-coupled low-Vt inverter held at a replica's trip point, a weak latch for hysteresis, two buffers |
 | bias | beta multiplier with a low-Vt PMOS mirror on a res_high_po resistor, with start-up, about 10 µA to the crystal amplifier and to the regulator |
 | pump_ref | VDD/2 across fourteen units of the loop filter's resistor, so that Icp·R is a resistor ratio times VDD |
-| pfd | two kit reset flip-flops, reset through one a21boi gate with a capacitive trim, a near detector of delay cells |
+| pfd | two kit reset flip-flops, reset through one a21boi gate with a capacitive trim, a near detector of delay cells, and in lock (limit) a reset of any pulse longer than the near delay |
 | charge_pump | current-steering pump of two reference units (18.5 µA at tt), a two-stage buffer with a tail of three times Icp holding the dummy node |
 | loop_filter | R 6.96 kΩ (res_high_po), C1 109 pF and C2 1.46 pF (MIM), zero at 210 kHz, preset to 7/12 of VDD |
 | regulator | five-transistor OTA with a low-Vt NMOS pair and a two-finger load, low-Vt PMOS pass device, Miller compensation |
@@ -142,7 +142,9 @@ model bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): the real-
 | Lock time from release, worst N | 8.56 µs | 9.38 µs | 8.50 µs | ≤ 30 µs |
 | Bandwidth, N = 24, 28, 32 | 0.798, 0.797, 0.792 MHz | 0.905, 0.771, 0.605 MHz | 0.712, 0.752, 0.744 MHz | 0.5 to 1.1 MHz |
 | Phase margin, least over N | 62.9° | 65.0° | 58.0° | ≥ 55° |
-| Jitter, 10 kHz to 8 MHz, N = 32 | 9.8 ps | 12.2 ps | 7.0 ps | ≤ 20 ps |
+| Jitter, 10 kHz to 8 MHz, worst N | 9.84 ps (N = 28) | 15.45 ps (N = 24) | 7.06 ps (N = 28) | ≤ 20 ps |
+| Jitter with the crystal's swing when the fabric switches, worst N | 9.84 ps | 16.10 ps | 7.06 ps | ≤ 20 ps (plan) |
+| Fabric's shortest pulse with one missing and one extra reference edge, clk_vco at 48 % duty, worst N | 0.884 ns | 0.895 ns | 0.888 ns | ≥ 0.80 ns (plan) |
 | Reference spur, worst N | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc (stretch) |
 
 ### Closed loop on transistors (extracted ring)

@@ -128,6 +128,24 @@ The bands bench found that a band switch's floating bottom plate, left at 0 V by
 
 The noise runs now take the band and control voltage for 512 MHz from these curves, where they ran a scan of every band and a tuning run of their own (20050 and 22556 time points); noise.py run alone still finds them itself.
 
+### Cost of the bench and the pump fault
+
+With the noise budget at three ratios the bench took 465, 445 and 559 s of CPU (ngspice and Icarus) at tt, ss and ff in the clean-clone `.ci/run` of commit ab0f9a3, against 192, 182 and 248 s at N = 32 alone (commit 0bd7081): the three kick runs take about 47 s each at tt, and the disturbed controller runs about 16 s each. In that sign-off the planted pump mirror fault (tests/faults/pump_up_mirror.patch) still ran this bench at every corner and was caught by the bandwidth row: bw_mhz 1.175, 1.173 and 1.166 at tt, 1.345, 1.143 and 0.901 at ss, and 1.028, 1.089 and 1.077 at ff (N = 24, 28, 32). That rerun cost another 21 CPU minutes, so the fault now aims at the pump bench's mismatch row (UP twice DN), whose bench takes under two minutes a corner.
+
+### Missing and extra reference edges
+
+Runs of `signoff sim signoff/pll.toml model --corner C` on commit ee9c07b (model, fitted at the corner; clk_vco at 48 % duty). The fabric's shortest pulse and period are taken from one reference period before the missing edge to the end of the run, and in lock before it.
+
+| Corner | N = 24 | N = 28 | N = 32 | Detector's limit (UP width) |
+|---|---|---|---|---|
+| tt | 1.177 ns, 2.453 ns | 1.009 ns, 2.104 ns | 0.884 ns, 1.844 ns | 2.92 ns |
+| ss | 1.164 ns, 2.429 ns | 1.009 ns, 2.105 ns | 0.895 ns, 1.865 ns | 3.98 ns |
+| ff | 1.188 ns, 2.482 ns | 1.017 ns, 2.115 ns | 0.888 ns, 1.851 ns | 2.19 ns |
+
+In lock before the disturbance the shortest pulse is 48 % of the ring's period (0.937 ns at N = 32). disturbed_pulse_ns reads 0.884, 0.895 and 0.888 ns at tt, ss and ff, and disturbed_fmax_mhz 542, 536 and 540 MHz. The controller stayed in PLL at every corner and N (states 0 to 5 only).
+
+Without the detector's limit (the same runs with pump_limit tied low in model_tb, and the release after 512 pulses), the missing edge took the loop out of lock at every N at tt and ss: near stayed low for the relock count, the controller went to BYPASS and searched again, and the fabric switched back to the crystal and later to the ring a second time. The shortest pulse on the ring was then 0.836 ns at tt and 0.879 ns at ss (N = 32), and the extra edge 9 µs after the first lock fell while the loop was searching again, so it was not seen in lock. The pulse row was met without the limit only because the loop left lock; the limit keeps the fabric on the ring.
+
 ## Step response and agreement
 
 `step_response(fit, folder, band, n, v_start, step_s, t_stop, dt)` runs pll_model alone (model/step_tb.sv) with the filter and regulator at v_start. A first run without the pump gives the feedback edges, and the crystal's start is then delayed so that the first comparison after pump_en is step_s. The first UP or DN pulse moves the ring before the later edge of the pair, so the delay is corrected until the measured first comparison equals step_s to 0.1 %. It returns the phase error at each reference edge, with times counted from the first comparison.

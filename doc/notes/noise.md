@@ -1,12 +1,12 @@
 # Noise budget
 
-The PLL's random jitter is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so no simulation of the running loop can show it. benches/noise.py measures how sensitive the ring is to injected charge, takes every source's noise density from `.noise` at its own bias point, and combines them with the loop's transfer functions in pllmeas/phase_noise.py. The jitter is the phase spectrum integrated from 10 kHz to 8 MHz at 512 MHz (N = 32), by source and in total, summed in power. Every run logs that its figure is an estimate and how it was made.
+The PLL's random jitter is an estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so no simulation of the running loop can show it. benches/noise.py measures how sensitive the ring is to injected charge, takes every source's noise density from `.noise` at its own bias point, and combines them with the loop's transfer functions in pllmeas/phase_noise.py. The jitter is the phase spectrum integrated from 10 kHz to 8 MHz at the output frequency, by source and in total, summed in power, for each of N = 24, 28 and 32 at its own lock point, and the figure is the worst of the three. Every run logs that its figure is an estimate and how it was made.
 
 The model bench calls `budget(header, netlist, folder, vdd, loop)` with its fitted loop. Run alone under signoff (a command bench with `python3 benches/noise.py`), the script measures every loop value at its corner and prints `jitter_ps`, one `jitter_SOURCE_ps` for each source, `comparator_jitter_ps`, `gamma_rms` and `gamma_dc`.
 
 ## Lock point
 
-All runs share the bands bench's oscillator path: bias, regulator, ring, level shifter and div2 as load, with the control voltage fed through 10 kOhm of poly. One transient steps the band through its eight codes at the preset level (7/12 of VDD) and picks the band nearest 512 MHz. A second steps the control voltage of that band over the window in steps of VDD/24. A parabola of ln f through the three levels nearest 512 MHz gives the control voltage for 512 MHz and the ring gain there, and Kvco is 512 MHz times that gain.
+All runs share the bands bench's oscillator path: bias, regulator, ring, level shifter and div2 as load, with the control voltage fed through 10 kOhm of poly. Run alone, for each N one transient steps the band through its eight codes at the preset level (7/12 of VDD) and picks the band nearest N·16 MHz. A second steps the control voltage of that band over the window in steps of VDD/24. A parabola of ln f through the three levels nearest the target gives its control voltage and the ring gain there, and Kvco is the target times that gain. A level at which the band runs too slowly to give two edges in its 12 ns window is left out. The model bench passes each N's band and control voltage from its controller run instead.
 
 ## Loop values
 
@@ -14,7 +14,7 @@ Every loop value that the caller passes is used as given. Run alone, the script 
 
 ## Impulse sensitivity of the ring
 
-One transient at the lock point (125 time steps a cycle, reltol 1e-5) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
+One transient at the lock point (125 time steps a cycle, reltol 1e-4) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
 
 | Steps a cycle | Time points | Gamma rms | Gamma dc | Fit residual |
 |---|---|---|---|---|
@@ -25,6 +25,8 @@ One transient at the lock point (125 time steps a cycle, reltol 1e-5) injects 40
 | 500 | 141825 | 0.6854 | 0.1222 | 0.021 ps |
 
 From 250 to 500 steps Gamma dc moved by 0.0001, and every coarser step moved it by 0.0005 or more. The run first kept 250 steps a cycle on that account. The jitter row needs far less: jitter goes as the first power of Gamma, and at 125 steps a cycle Gamma rms lies 0.2 % and Gamma dc 1.9 % from the 500-step run, which moves the 9.8 ps estimate by under 0.2 ps against a 20 ps limit. The kick run therefore takes 125 steps a cycle (31 % fewer time points).
+
+The run now takes reltol 1e-4 (abstol 1e-13, vntol 1e-6) instead of 1e-5 (1e-14, 1e-7), because it runs once for each N. At tt in band 5 at 1.0458 V (kick run alone on the header and cells of a model bench run of commit ee9c07b's working tree, schematic, shared machine) 1e-4 gave Γ rms 0.6846 and Γ dc 0.1257 against 0.6859 and 0.1276 at 1e-5, in 47 s of CPU against 90 s. The count of kicks matters more: 24, 40 and 60 kicks (6 cycles apart) gave Γ rms 0.659, 0.686 and 0.699 and Γ dc 0.098, 0.128 and 0.144 at 1e-5, so 40 kicks read Γ rms about 2 % and Γ dc about 11 % under 60. The ring's share of the jitter goes as Γ, and it is 3.2 ps of 9.8 ps at tt, so the estimate reads low by roughly 0.1 ps on that account. Fewer cycles between kicks (5 instead of 6) also lowered Γ dc, to 0.112 with 40 kicks.
 
 The kicks are small enough to be linear. Halving them to 1.5 fC at tt (the kick run alone, on the tt run's header and netlist, schematic) moved Γ rms from 0.766 to 0.760 and Γ dc from 0.122 to 0.129.
 
@@ -87,6 +89,35 @@ The ring's open-loop phase noise at 1 MHz is -106.7 dBc/Hz at tt, where the ring
 
 One corner takes 2.6 to 2.7 minutes of CPU for the whole budget with signoff's own set-up, measured with several other simulations sharing the machine, which reads up to three times high. The kick run takes about half of it.
 
+## Every ratio and the switch to the ring
+
+The model bench runs the budget once for each N, with the band and control voltage that N holds 2 µs after lock in its controller run and the loop fitted in the same run. The comparator's run does not depend on the ring and runs once. The wider loops of the lower ratios pass more of the filter resistor's and the regulator's noise, and at ss N = 24 locks in band 5 with a gain of 2.88 per volt against 1.89 for N = 32 in band 7, so the worst N is 24 there.
+
+| Corner | N | Band, control voltage, gain | Ring | Regulator | Pump | Filter resistor | Reference | Total | Swing at the switch, jitter there |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 24 | 3, 1.065 V, 2.37 /V | 3.25 | 5.91 | 1.98 | 6.31 | 2.74 | 9.83 | 1068 mV, 9.83 |
+| tt | 28 | 4, 1.067 V, 2.37 /V | 3.30 | 5.90 | 1.98 | 6.30 | 2.74 | 9.84 | 1069 mV, 9.84 |
+| tt | 32 | 5, 1.046 V, 2.35 /V | 3.25 | 5.88 | 1.98 | 6.28 | 2.73 | 9.79 | 1052 mV, 9.79 |
+| ss | 24 | 5, 0.980 V, 2.88 /V | 5.37 | 8.78 | 2.90 | 9.08 | 6.47 | 15.45 | 685 mV, 16.10 |
+| ss | 28 | 6, 0.972 V, 2.44 /V | 4.65 | 8.00 | 2.69 | 8.23 | 5.94 | 14.00 | 687 mV, 14.59 |
+| ss | 32 | 7, 0.963 V, 1.89 /V | 4.03 | 6.98 | 2.43 | 7.11 | 5.26 | 12.21 | 689 mV, 12.73 |
+| ff | 24 | 0, 1.117 V, 1.93 /V | 2.23 | 4.05 | 1.45 | 4.45 | 1.81 | 6.82 | 1138 mV, 6.82 |
+| ff | 28 | 2, 1.084 V, 2.06 /V | 2.35 | 4.18 | 1.48 | 4.61 | 1.86 | 7.06 | 1143 mV, 7.06 |
+| ff | 32 | 3, 1.087 V, 2.03 /V | 2.31 | 4.15 | 1.47 | 4.58 | 1.85 | 7.01 | 1141 mV, 7.01 |
+
+Jitter in ps rms from 10 kHz to 8 MHz, estimate, schematic with the extracted ring (`signoff sim signoff/pll.toml model --corner C` on commit ee9c07b). jitter_ps is 9.84, 15.45 and 7.06 ps at tt, ss and ff, and jitter_switch_ps 9.84, 16.10 and 7.06 ps.
+
+The fabric switches to the ring 7 to 10 µs after the release, while the crystal's swing is still below its steady value at ss, and the comparator's edge jitter goes as one over the slope of xo at its threshold. jitter_switch_ps takes the budget with the reference's share multiplied by the steady swing over the swing at the switch (never below one). The steady swing is the noise run's own (850, 835 and 871 mV at tt, ss and ff), and the swing at the switch is the model's: the comparator's threshold measured in the same run (70.0, 58.7 and 81.8 mV), grown by the boosted growth constant over the release count and by the steady one up to the switch (2Lm/(Rn − Rm) with Rn of 869, 794 and 829 Ω boosted and 332, 260 and 417 Ω steady, 24.5, 27.0 and 25.8 µs and 72.9, 99.0 and 55.5 µs).
+
+The estimate was checked against the xo_start bench's envelope of xo (`signoff sim signoff/pll.toml xo_start --corner C` on the working tree of commit ee9c07b, schematic, peak to peak over whole cycles). The estimate leaves out the release's own transient. At the release the boost capacitors drop, which first raises the swing at xo, and then the bias steps down over about 10 µs, which lowers it to a minimum about 33 µs after the release.
+
+| Corner | xo_start at the release | xo_start at the switch (N = 32, 24) | model at the switch | smallest swing after the release |
+|---|---|---|---|---|
+| tt | 858 mV | 909, 855 mV | 1052, 1068 mV | 624 mV at 32.7 µs |
+| ss | 547 mV | 742, 730 mV | 689, 685 mV | 545 mV at 35.3 µs |
+
+At tt the model reads 16 to 25 % high at the switch, where the swing is above the steady one by both counts and the figure does not change. At ss, the corner that sets the row, it reads 7 % low, so the figure there is pessimistic. The fabric is on the ring when the swing is smallest. With 545 mV at ss the reference's share grows by 835/545 and the N = 24 budget by estimate to 17.2 ps, under the 20 ps row; the bench does not print this figure.
+
 ## Limits of the estimate
 
 - The reference figure is likely pessimistic. The first stage's noise is referred to xo by the stage's gain at its operating point, where the latch holds the stage's output low (0.26 V at tt). There its gain at 16 MHz is 5.7 at tt, 3.3 at ss and 8.0 at ff, and its band is wider than at the crossing, where the output slews 14 to 19 times faster than xo. The noise is integrated over that whole band.
@@ -102,3 +133,4 @@ One corner takes 2.6 to 2.7 minutes of CPU for the whole budget with signoff's o
 - ss had no lock point: a fit over ±40 mV about the preset level could not reach 512 MHz, because the band nearest 512 MHz ran at 446 MHz at the preset level at ss. The control voltage is now stepped over the whole window.
 
 Stage run on the drawn ring. The first model bench at ss with the extracted ring stopped with "unknown subckt ring_stage" (`signoff sim signoff/pll.toml model --corner ss`, commit cba745a), because the drawn ring is extracted flat and has no stage subcircuit. The stage run now places the whole ring with n4, n5 and vreg held, which leaves the noise current at n5 to stage 5's devices and its band capacitors and switches, as before.
+- Jitter at the switch with the release after 512 pulses: with the release count at its earlier reset value the crystal had grown for 32 µs with boost from the comparator's threshold, and the model put the swing at the switch at about 210 mV at ss. The reference's share grew by about four, and jitter_switch_ps read 29.4 ps at ss against 20 ps (N = 24, `signoff sim signoff/pll.toml model --corner ss` on a copy of the working tree with the release counter at 512 pulses, schematic). The release count now resets to 1024 pulses (128 to 1024 selectable), which adds 32 µs with boost and gives 685 mV and 16.1 ps. release_us rises by 32 µs to 305.5, 341.6 and 328.4 µs at tt, ss and ff (xo_start on the working tree of commit ee9c07b), within the 1 ms row, and lock_us, which counts from the release, does not move.
