@@ -23,7 +23,7 @@ Every figure below names its source. Extracted ring means ngspice with the drawn
 | reg_clk, reg_write, reg_addr[2:0], reg_wdata[7:0] | in | register port |
 | reg_rdata[7:0] | out | register read data |
 | clk_fabric | out | fabric clock |
-| locked, ref_lost, cal_fail, xo_fail | out | status |
+| locked, ref_lost, cal_fail, xo_fail | out | status; inside the IP locked also turns on the detector's on-time limit |
 | vdd, vss | supply | 1.8 V and ground |
 
 The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ctrl and the analog blocks (boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, clk_ref, cnt_clk, fb_clk, near), which the testbenches drive.
@@ -86,7 +86,7 @@ Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high)
 
 ### Crystal oscillator (schematic)
 
-xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit b49c1a8 (`.ci/run`); the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
+xo_rn and comparator benches in the clean-clone sign-off of commit b49c1a8 and xo_start in that of commit ab0f9a3 (`.ci/run`), with the release after 1024 pulses; the comparator's threshold at ff reads 92 mV since its bench steps the amplitude up in one transient, and 60 to 90 mV over 8 mismatch samples at tt (doc/notes/xo.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -94,9 +94,9 @@ xo_rn, xo_start and comparator benches in the clean-clone sign-off of commit b49
 | Negative resistance, boosted | 869 Ω | 794 Ω | 829 Ω | ≥ 350 Ω |
 | Growth ratio, boosted over steady | 2.97 | 3.67 | 2.15 | ≥ 2 (stretch) |
 | Amplifier current, steady and boosted | 36 µA, 555 µA | 37 µA, 567 µA | 37 µA, 579 µA | ≤ 100 µA, ≤ 1 mA (plan) |
-| Release from the start of the supply ramp | 273 µs | 309 µs | 296 µs | ≤ 1000 µs |
-| Longest clk_ref period after release | 62.55 ns | 62.55 ns | 62.54 ns | ≤ 70 ns (plan) |
-| Shortest clk_ref pulse after release | 29.3 ns | 28.2 ns | 28.6 ns | ≥ 25 ns (plan) |
+| Release from the start of the supply ramp (1024 pulses) | 305.5 µs | 341.6 µs | 328.4 µs | ≤ 1000 µs |
+| Longest clk_ref period after release | 62.56 ns | 62.55 ns | 62.55 ns | ≤ 70 ns (plan) |
+| Shortest clk_ref pulse after release | 28.7 ns | 27.8 ns | 28.4 ns | ≥ 25 ns (plan) |
 | Comparator threshold, peak to peak | 70 mV | 59 mV | 92 mV | 50 to 100 mV (plan) |
 | clk_ref duty from 100 mV | 50.3 to 52.8 % | 48.6 to 48.7 % | 51.8 to 56.8 % | 40 to 60 % (plan) |
 
@@ -135,11 +135,11 @@ pump, regulator, counter and mux benches in the clean-clone sign-off of commit b
 
 ### Loop model (model)
 
-model bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
+model bench in the clean-clone sign-off of commit ab0f9a3 (`.ci/run`): the real-number model of model/pll_model.sv with its gains fitted at each corner from short runs of the same netlists, run with pll_ctrl from the detune release at N = 24, 28 and 32. Jitter is an estimate from the noise budget (doc/notes/noise.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock time from release, worst N | 8.56 µs | 9.38 µs | 8.50 µs | ≤ 30 µs |
+| Lock time from release, worst N | 8.44 µs | 9.38 µs | 8.50 µs | ≤ 30 µs |
 | Bandwidth, N = 24, 28, 32 | 0.798, 0.797, 0.792 MHz | 0.905, 0.771, 0.605 MHz | 0.712, 0.752, 0.744 MHz | 0.5 to 1.1 MHz |
 | Phase margin, least over N | 62.9° | 65.0° | 58.0° | ≥ 55° |
 | Jitter, 10 kHz to 8 MHz, worst N | 9.84 ps (N = 28) | 15.45 ps (N = 24) | 7.06 ps (N = 28) | ≤ 20 ps |
@@ -149,21 +149,21 @@ model bench in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): the real-
 
 ### Closed loop on transistors (extracted ring)
 
-The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. It uses the specification's two-run form at every corner: a settling run with the ring and dividers behavioural (fitted at the corner) and the crystal, detector, pump, filter and logic on transistors, and ten reference cycles with every block on transistors, started in lock by an open-loop calibration in their own deck. The settling run's filter starts 10 mV below its lock voltage and runs 2.06 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. The largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), and `make loop-steps` repeats the whole transistor run at tt at 68.2096 steps a ring period (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit 0bd7081, with the extracted ring.
+The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated through d_cosim and the band override set from the model fit of the same run. It uses the specification's two-run form at every corner: a settling run with the ring and dividers behavioural (fitted at the corner) and the crystal, detector, pump, filter and logic on transistors, and ten reference cycles with every block on transistors, started in lock by an open-loop calibration in their own deck. The settling run's filter starts 10 mV below its lock voltage and runs 2.06 µs past the switch to the PLL, with a 0.5 pF load on clk_fabric. The largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), and `make loop-steps` repeats the whole transistor run at tt at 68.2096 steps a ring period (doc/notes/loop.md). The figures are from `.ci/run` on a clean clone of commit ab0f9a3, with the extracted ring. In lock the detector's on-time limit is on (the ten-cycle run raises it with pump_en).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase error at the first comparison (settling run) | 8.25 ns | 8.12 ns | 7.89 ns | ≥ 1 ns |
-| Largest phase error, last 16 reference cycles (settling run) | 59 ps | 65 ps | 45 ps | ≤ 250 ps |
-| Largest phase error over the ten transistor cycles | 54 ps | 42 ps | 47 ps | ≤ 250 ps |
-| Shortest fabric pulse, switch included (ten cycles) | 0.951 ns | 0.944 ns | 0.950 ns | ≥ 0.80 ns |
+| Phase error at the first comparison (settling run) | 8.25 ns | 8.15 ns | 7.88 ns | ≥ 1 ns |
+| Largest phase error, last 16 reference cycles (settling run) | 60 ps | 65 ps | 44 ps | ≤ 250 ps |
+| Largest phase error over the ten transistor cycles | 55 ps | 43 ps | 59 ps | ≤ 250 ps |
+| Shortest fabric pulse, switch included (ten cycles) | 0.952 ns | 0.943 ns | 0.950 ns | ≥ 0.80 ns |
 | Longest fabric period after the switch (ten cycles) | 1.96 ns | 1.96 ns | 1.98 ns | ≤ 4 ns (plan) |
-| Ring frequency step at the switch (ten cycles) | 0.011 % | 0.015 % | 0.009 % | ≤ 0.12 % (plan) |
+| Ring frequency step at the switch (ten cycles) | 0.018 % | 0.015 % | 0.008 % | ≤ 0.12 % (plan) |
 | Supply power in lock at 512 MHz (ten cycles) | 3.77 mW | 3.12 mW | 4.53 mW | ≤ 35 mW at tt |
-| pump_en to locked (settling run) | 1.75 µs | 1.88 µs | 1.69 µs | |
+| pump_en to locked (settling run) | 1.75 µs | 1.81 µs | 1.69 µs | |
 | Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.045 V, 2.38 /V | 7, 0.961 V, 1.94 /V | 3, 1.085 V, 2.06 /V | |
 | Model against the settling run, share of the step | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % |
-| ngspice CPU of both runs, sign-off on eight cores | 13.6 min | 13.2 min | 16.2 min | |
+| ngspice CPU of both runs, sign-off on eight cores | 17.9 min | 17.0 min | 19.9 min | |
 
 The whole transistor run at the same step, outside the sign-off, locked to 5.5 ps at tt (and 15.4 ps at 68.2096 steps, `make loop-steps` on commit 01da33a), 31.7 ps at ss (sign-off of commit 55ea3bb) and 23.4 ps at ff (`make loop-whole CORNER=ff` on commit 296ddd8, 47.7 CPU minutes on an otherwise idle machine), with the model within 2.8, 4.5 and 7.4 % of the step.
 

@@ -27,7 +27,7 @@ Before release only the release counter runs. The sequencer, the band counter an
 | reg_en, preset, pump_en | out | clk_ref | regulator enable, control preset, pump enable |
 | band[2:0], ratio[3:0] | out | clk_ref | ring band, counter ratio M − 1 |
 | sel_pll, gate | out | clk_ref | multiplexer select (1 is the ring), fabric gate (0 holds the fabric low) |
-| locked, ref_lost, cal_fail, xo_fail | out | | status |
+| locked, ref_lost, cal_fail, xo_fail | out | | status; locked also turns on the detector's on-time limit (pfd limit) |
 | state[2:0] | out | | sequencer state, shown as HOLD while `ref_lost` is high |
 
 `pump_en` and `locked` are the sequencer's registered outputs gated by the monitor's `lost`, so a lost reference clears them at once and not at the next `clk_ref` edge, which never comes.

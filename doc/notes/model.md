@@ -134,7 +134,7 @@ With the noise budget at three ratios the bench took 465, 445 and 559 s of CPU (
 
 ### Missing and extra reference edges
 
-Runs of `signoff sim signoff/pll.toml model --corner C` on commit ee9c07b (model, fitted at the corner; clk_vco at 48 % duty). The fabric's shortest pulse and period are taken from one reference period before the missing edge to the end of the run, and in lock before it.
+Runs of `signoff sim signoff/pll.toml model --corner C` on commit ee9c07b, with the same figures in the clean-clone `.ci/run` of commit ab0f9a3 (model, fitted at the corner; clk_vco at 48 % duty). The fabric's shortest pulse and period are taken from one reference period before the missing edge to the end of the run, and in lock before it.
 
 | Corner | N = 24 | N = 28 | N = 32 | Detector's limit (UP width) |
 |---|---|---|---|---|

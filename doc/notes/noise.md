@@ -105,7 +105,7 @@ The model bench runs the budget once for each N, with the band and control volta
 | ff | 28 | 2, 1.084 V, 2.06 /V | 2.35 | 4.18 | 1.48 | 4.61 | 1.86 | 7.06 | 1143 mV, 7.06 |
 | ff | 32 | 3, 1.087 V, 2.03 /V | 2.31 | 4.15 | 1.47 | 4.58 | 1.85 | 7.01 | 1141 mV, 7.01 |
 
-Jitter in ps rms from 10 kHz to 8 MHz, estimate, schematic with the extracted ring (`signoff sim signoff/pll.toml model --corner C` on commit ee9c07b). jitter_ps is 9.84, 15.45 and 7.06 ps at tt, ss and ff, and jitter_switch_ps 9.84, 16.10 and 7.06 ps.
+Jitter in ps rms from 10 kHz to 8 MHz, estimate, schematic with the extracted ring (`signoff sim signoff/pll.toml model --corner C` on commit ee9c07b, and the same figures in the clean-clone `.ci/run` of commit ab0f9a3). jitter_ps is 9.84, 15.45 and 7.06 ps at tt, ss and ff, and jitter_switch_ps 9.84, 16.10 and 7.06 ps.
 
 The fabric switches to the ring 7 to 10 µs after the release, while the crystal's swing is still below its steady value at ss, and the comparator's edge jitter goes as one over the slope of xo at its threshold. jitter_switch_ps takes the budget with the reference's share multiplied by the steady swing over the swing at the switch (never below one). The steady swing is the noise run's own (850, 835 and 871 mV at tt, ss and ff), and the swing at the switch is the model's: the comparator's threshold measured in the same run (70.0, 58.7 and 81.8 mV), grown by the boosted growth constant over the release count and by the steady one up to the switch (2Lm/(Rn − Rm) with Rn of 869, 794 and 829 Ω boosted and 332, 260 and 417 Ω steady, 24.5, 27.0 and 25.8 µs and 72.9, 99.0 and 55.5 µs).
 
