@@ -95,6 +95,20 @@ SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "reg_en"
            "band1", "band2",
            "xpll.clk_vco", "xpll.vctrl", "xpll.up", "xpll.dn", "near", "vdd"]
 
+# parked states: regulator, ring, preset and pump off, band and ratio held at their last codes
+PARKED_BAND = 4
+PARKED_CONTROLS = (("boost", 0), ("reg_en", 0), ("preset", 0), ("pump_en", 0), ("locked", 0), ("gate", 1),
+                   ("sel_pll", 0))
+# the ring is stopped, so the time-grid rule of the ring's runs does not apply. the largest step holds
+# 50 steps a crystal cycle, and trtol 2 resolves the multiplexer's synchroniser flops, which at the
+# default tolerance dropped fabric edges and scattered the power of single cycles by 2 %
+PARKED_STEP = T_REF / 50
+PARKED_TRTOL = 2
+PARKED_SETTLE_CYCLES = 4
+PARKED_WINDOW_CYCLES = 4
+PARKED_TOLERANCE = 0.01
+PARKED_SIGNALS = ["clk_ref", "clk_fabric", "xo", "xpll.clk_vco", "xpll.vreg", "vdd"]
+
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
@@ -679,12 +693,189 @@ def ring_choice(v_mid, curves):
     return band, v
 
 
+def split_top(folder):
+    """pll_top as spice/pll_top.spice holds it, with a supply pin of its own for every block.
+
+    Returns the block names; the subcircuit pll_top_split goes to folder/pll_top_split.spice, with the
+    block supplies as pins vdd_BLOCK after pll_top's own."""
+    text = (ROOT / "spice" / "pll_top.spice").read_text()
+    start, end = text.index(".subckt pll_top "), text.index(".ends pll_top")
+    lines = text[start:end].splitlines()
+    header = [lines.pop(0).replace("pll_top", "pll_top_split", 1)]
+    while lines and lines[0].startswith("+"):
+        header.append(lines.pop(0))
+    blocks, body = [], []
+    for line in lines:
+        code, mark, comment = line.partition("$")
+        words = code.split()
+        if words and words[0].startswith("x") and "vdd" in words:
+            blocks.append(words[0])
+            code = " ".join(f"vdd_{words[0]}" if word == "vdd" else word for word in words) + " "
+        body.append(code + mark + comment)
+    if not blocks:
+        raise ValueError("no block on vdd in spice/pll_top.spice")
+    includes = [f".include {ROOT / 'spice' / name}" for name in re.findall(r"(?m)^\.include (\S+)", text[:start])]
+    header.append("+ " + " ".join(f"vdd_{block}" for block in blocks))
+    (folder / "pll_top_split.spice").write_text("\n".join(includes + header + body) + "\n.ends pll_top_split\n")
+    return blocks
+
+
+def parked_deck(header, netlist, folder, vdd, name, running, blocks):
+    stop = (PARKED_SETTLE_CYCLES + 2 * PARKED_WINDOW_CYCLES + 1) * T_REF
+    levels = list(PARKED_CONTROLS)
+    levels += [(f"band{bit}", level) for bit, level in enumerate(bits(PARKED_BAND, 3))]
+    levels += [(f"ratio{bit}", level) for bit, level in enumerate(bits(RATIO, 4))]
+    controls = []
+    for control, level in levels:
+        if control == "gate":
+            # gate starts low to clear the multiplexer's synchronisers, which the operating point leaves
+            # in any state; the fabric then follows clk_ref after two of its falling edges, as in bypass
+            controls.append(f"vgate gate 0 pwl(0 0 2e-9 0 2.05e-9 {vdd * level})")
+        else:
+            controls.append(f"v{control} {control} 0 {vdd * level}")
+    controls = "\n".join(controls)
+    if running:
+        crystal = f"xcrystal xi xo crystal ikick={CRYSTAL_KICK}"
+    else:
+        # a stopped crystal is an open motional arm; with the arm in place the bias point is the
+        # oscillator's unstable equilibrium, which a transient holds only by accident
+        crystal = "xcrystal_pins xi xo crystal_shunt"
+    supplies = "\n".join(f"vsupply_{block} vdd vdd_{block} 0" for block in blocks)
+    pins = " ".join(f"vdd_{block}" for block in blocks)
+    signals = " ".join([f"v({signal})" for signal in PARKED_SIGNALS] + ["i(vsupply)"]
+                       + [f"i(vsupply_{block})" for block in blocks])
+    return f"""pll_top parked after {"cal_fail, crystal running" if running else "a stopped crystal"}
+.include {header}
+.include {netlist}
+.include {folder}/pll_top_split.spice
+.include {ROOT}/benches/crystal.spice
+
+* supply, and a zero-volt source into each block
+vsupply vdd_source 0 {{vdd}}
+rsupply vdd_source vdd {SUPPLY_OHM}
+{supplies}
+
+* controls held by the logic
+{controls}
+
+xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ratio3
++ sel_pll gate locked clk_ref cnt_clk fb_clk near clk_fabric vdd 0
++ {pins} pll_top_split
+{crystal}
+cfabric clk_fabric 0 {FABRIC_LOAD}
+
+.save {signals}
+.option method=trap klu trtol={PARKED_TRTOL}
+.control
+set num_threads=1
+tran {PARKED_STEP:.6e} {stop:.6e} 0 {PARKED_STEP:.6e}
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata {folder}/{name}.txt {signals}
+.endc
+.end
+"""
+
+
+def settled_power(t, voltage, current, bounds, cycles, tolerance=PARKED_TOLERANCE):
+    """(last, before): mean supply power over the last `cycles` periods between bounds and over the
+    `cycles` periods before them, in watts; fails unless the two agree within tolerance."""
+    bounds = np.asarray(bounds, dtype=float)
+    if cycles < 1 or bounds.ndim != 1 or bounds.size < 2 * cycles + 1:
+        raise ValueError(f"{bounds.size} period bounds, two windows of {cycles} periods need {2 * cycles + 1}")
+    if np.any(np.diff(bounds) <= 0):
+        raise ValueError("period bounds must be strictly increasing")
+    last = edges.supply_power(t, voltage, current, bounds[-cycles - 1], bounds[-1])
+    before = edges.supply_power(t, voltage, current, bounds[-2 * cycles - 1], bounds[-cycles - 1])
+    if not abs(last - before) <= tolerance * abs(last):
+        raise ValueError(f"power not settled: {before * 1e3:.4f} mW, then {last * 1e3:.4f} mW over "
+                         f"{cycles} periods from {bounds[-cycles - 1] * 1e6:.3f} us")
+    return last, before
+
+
+def parked_bounds(data, level, running, settle, cycles=PARKED_WINDOW_CYCLES):
+    """The last 2 * cycles + 1 bounds of whole reference periods after settle.
+
+    With the crystal running the periods run from clk_ref rise to rise and clk_fabric must rise once in
+    each; with it stopped they are nominal reference periods ending at the run's end, and clk_ref and
+    clk_fabric must stand still. The ring must stand still in both."""
+    missing = [name for name in ("time", "vdd", "i(vsupply)", "clk_ref", "clk_fabric", "xpll.clk_vco")
+               if name not in data]
+    if missing:
+        raise ValueError("missing vectors: " + ", ".join(missing))
+    t = data["time"]
+    if not t[0] < settle < t[-1]:
+        raise ValueError(f"settling time {settle * 1e6:.3f} us lies outside the run")
+
+    def rises(signal):
+        times = edges.crossings(t, data[signal], level, "rise", allow_empty=True)
+        return times[times > settle]
+
+    if rises("xpll.clk_vco").size:
+        raise ValueError("the ring runs in a parked state")
+    ref, fabric = rises("clk_ref"), rises("clk_fabric")
+    if running:
+        if ref.size < 2 * cycles + 1:
+            raise ValueError(f"{ref.size} clk_ref rises after the settling time, {2 * cycles + 1} needed")
+        bounds = ref[-2 * cycles - 1:]
+        followed = fabric[(fabric > bounds[0]) & (fabric <= bounds[-1])]
+        if followed.size != 2 * cycles:
+            raise ValueError(f"clk_fabric rose {followed.size} times in {2 * cycles} reference periods")
+        return bounds
+    if ref.size or fabric.size:
+        raise ValueError(f"clk_ref rose {ref.size} and clk_fabric {fabric.size} times with the crystal stopped")
+    bounds = t[-1] - T_REF * np.arange(2 * cycles, -1, -1)
+    if bounds[0] < settle:
+        raise ValueError(f"the run ends {(t[-1] - settle) * 1e6:.3f} us after the settling time, "
+                         f"{2 * cycles * T_REF * 1e6:.3f} us needed")
+    return bounds
+
+
+def parked_run(header, netlist, folder, vdd):
+    cases = (("parked", True), ("parked_stopped", False))
+    blocks = split_top(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=2) as runs:
+        jobs = {name: runs.submit(ngspice, parked_deck(header, netlist, folder, vdd, name, running, blocks),
+                                  folder, name)
+                for name, running in cases}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
+    for name, running in cases:
+        text, _ = jobs[name].result()
+        try:
+            analysis = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", text)
+            if len(analysis) != 1:
+                raise ValueError("no analysis time in the log")
+            data = edges.read_wrdata(folder / f"{name}.txt")
+            bounds = parked_bounds(data, vdd / 2, running, PARKED_SETTLE_CYCLES * T_REF)
+            last, previous = settled_power(data["time"], data["vdd"], data["i(vsupply)"], bounds,
+                                           PARKED_WINDOW_CYCLES)
+            shares = {block: edges.average(data["time"], data["vdd"] * data[f"i(vsupply_{block})"],
+                                           bounds[-PARKED_WINDOW_CYCLES - 1], bounds[-1])
+                      for block in blocks}
+        except (ValueError, KeyError) as error:
+            fail(f"{name} run: {error}")
+        if abs(sum(shares.values()) - last) > 0.01 * last:
+            fail(f"{name} run: the blocks draw {sum(shares.values()) * 1e3:.4f} mW of {last * 1e3:.4f} mW")
+        log(f"loop: {name} {previous * 1e3:.4f} mW, then {last * 1e3:.4f} mW over {PARKED_WINDOW_CYCLES} "
+            f"reference periods each, after {PARKED_SETTLE_CYCLES}; {float(analysis[0]):.1f} s of ngspice analysis")
+        log(f"loop: {name} by block: " + ", ".join(f"{block[1:]} {power * 1e3:.4f} mW"
+                                                   for block, power in shares.items() if power > 0.005 * last))
+        figures[f"{name}_mw"] = last * 1e3
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log(f"loop: parked runs {cpu:.1f} s of cpu, with that of any other run of the bench that ended meanwhile")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed-loop run at N = 32 at the corner signoff sets")
     runs = parser.add_mutually_exclusive_group()
     runs.add_argument("--long", action="store_true", help=f"the whole transistor deck to {LONG_RUN * 1e6:g} us")
     runs.add_argument("--whole", action="store_true", help="the whole transistor deck at any corner, to the "
                       "sign-off run's stop")
+    runs.add_argument("--parked", action="store_true", help="the parked states' power runs alone")
     parser.add_argument("--steps", type=float, default=STEPS_PER_VCO_CYCLE,
                         help="largest steps a ring period in lock on transistors")
     arguments = parser.parse_args()
@@ -697,6 +888,13 @@ def main():
     corner = setting("CORNER")
     vdd = float(setting("VDD"))
     folder.mkdir(parents=True, exist_ok=True)
+
+    if arguments.parked:
+        for name, value in parked_run(header, netlist, folder, vdd).items():
+            print(f"{name} = {value:.4g}")
+        return
+    parked = ThreadPoolExecutor(max_workers=1)
+    parked_job = parked.submit(parked_run, header, netlist, folder, vdd)
 
     # the model bench's fit at this corner, for N = 32 alone with the band set, chooses the band and
     # centres the calibration; the whole run needs only the ring's curves, so it starts while the pump
@@ -738,6 +936,8 @@ def main():
         fail(f"agreement: {error}")
     log(f"loop: model against {compared}: {pct:.1f} % of the step over {window * 1e6:.2f} us")
     figures["agree_pct"] = pct
+    figures.update(parked_job.result())
+    parked.shutdown()
     for name, value in figures.items():
         for one in value if isinstance(value, list) else [value]:
             print(f"{name} = {one:.4g}")

@@ -62,6 +62,17 @@ NEAR_LEAD_CYCLES = 2
 LIMIT_LAG = 8e-9
 FILTER_POINTS = (1e3, 1.3e6, 2e8)
 
+# hold: the control's leakage at the hottest temperature of the range
+HOLD_TEMP = 125
+# preset: the filter held at a window end, preset raised at PRESET_AT, the tail fitted from
+# PRESET_FIT_FROM to PRESET_FIT_TO of the start offset. The settling is not quite one exponential
+# (about 110 ns to 1/e and 130 ns in the tail at tt), and the tail is where the search counts the ring.
+PRESET_AT = 10e-9
+PRESET_STOP = 1.6e-6
+PRESET_MAX_STEP = 5e-9
+PRESET_FIT_FROM = 0.5
+PRESET_FIT_TO = 0.02
+
 # regulator: the ring's mean current and charge a cycle, then its phase lag near the loop's crossover
 RING_LOAD_SETTLE = 30e-9
 RING_LOAD_WINDOW = 30e-9
@@ -212,6 +223,8 @@ class Fit:
     c2_f: float
     reg_pole_hz: float
     crystal: dict = None    # crystal_values(): the comparator's threshold and the growth constants
+    hot_leak_a: list = None     # current into vctrl in hold at HOLD_TEMP, at each sweep voltage
+    preset_tau_s: float = None  # the filter's settling with preset high
 
     def curve(self, band):
         return self.f_mid_hz[band], self.gain_per_v[band], self.curvature_per_v2[band]
@@ -232,6 +245,12 @@ class Fit:
         leak = float(np.interp(v, self.sweep_v, self.leak_a))
         charge = float(np.interp(v, self.locked_v, self.locked_charge_c))
         return up, dn, leak, charge
+
+    def hold_leak(self, v):
+        """Current into vctrl at control voltage v in hold (filter, idle pump, regulator input) at HOLD_TEMP."""
+        if self.hot_leak_a is None or len(self.hot_leak_a) != len(self.sweep_v):
+            raise BenchError("the fit holds no hold leakage over the pump sweep")
+        return float(np.interp(v, self.sweep_v, self.hot_leak_a))
 
     def parameters(self, v_lock):
         """pll_model parameters for a run that locks near v_lock."""
@@ -254,6 +273,8 @@ class Fit:
             "C2_F": self.c2_f,
             "REG_POLE_HZ": self.reg_pole_hz,
         }
+        if self.preset_tau_s is not None:
+            values["PRESET_TAU_S"] = self.preset_tau_s
         if self.crystal is not None:
             values["COMP_THRESHOLD_V"] = self.crystal["threshold_pp_v"]
             values["XO_TAU_BOOST_S"] = self.crystal["tau_boost_s"]
@@ -438,8 +459,12 @@ def every_curve(curves, mids):
 
 # pump, detector and filter
 
+def pump_sweep(vdd):
+    return WINDOW[0] * vdd - 0.05, WINDOW[2] * vdd + 0.05
+
+
 def pump_dc_deck(header, netlist, folder, vdd):
-    low, high = WINDOW[0] * vdd - 0.05, WINDOW[2] * vdd + 0.05
+    low, high = pump_sweep(vdd)
     v_mid = WINDOW[1] * vdd
     filter_lines = "\n".join(
         f"meas ac zre{k} find zre at={f:g}\nmeas ac zim{k} find zim at={f:g}\n"
@@ -488,6 +513,149 @@ let zim = imag(v(fnode))
 .endc
 .end
 """
+
+
+def hold_deck(header, netlist, folder, vdd):
+    low, high = pump_sweep(vdd)
+    return f"""model fit: what hangs on the control in hold, at {HOLD_TEMP} C
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vdd vdd 0 {vdd}
+
+* filter with preset low, idle pump and the regulator's input, each behind its own probe
+vhold hold 0 {WINDOW[1] * vdd:.5f}
+vmf hold hold_f 0
+xloop_filter hold_f 0 vdd 0 loop_filter
+vmp hold hold_p 0
+xref iref vdd 0 pump_ref
+xcharge_pump 0 0 iref hold_p vdd 0 charge_pump
+vmr hold hold_r 0
+xregulator hold_r vreg vdd iota vdd 0 regulator
+* the bias cell's 10 uA, and about the ring's current
+iiota vdd iota 10u
+rload vreg 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp={HOLD_TEMP}
+dc vhold {low:.4f} {high:.4f} {SWEEP_STEP}
+let filter_a = -i(vmf)
+let pump_a = -i(vmp)
+let regulator_a = -i(vmr)
+wrdata {folder}/hold.txt filter_a pump_a regulator_a
+.endc
+.end
+"""
+
+
+def hold_leakage(folder, text, sweep_v):
+    """Current into vctrl in hold at HOLD_TEMP at each sweep voltage, and the parts that make it up."""
+    if not re.search(rf"(?m)^Doing analysis at TEMP = {HOLD_TEMP:f}\b", text):
+        raise BenchError(f"hold: the log shows no analysis at {HOLD_TEMP} C")
+    table = read_table(Path(folder) / "hold.txt")
+    if set(table) != {"v-sweep", "filter_a", "pump_a", "regulator_a"}:
+        raise BenchError(f"hold: columns {sorted(table)}")
+    sweep = table["v-sweep"]
+    if sweep.shape != np.shape(sweep_v) or not np.allclose(sweep, sweep_v, rtol=0, atol=1e-6):
+        raise BenchError("hold: the sweep is not the pump sweep's")
+    parts = {name: table[name] for name in ("filter_a", "pump_a", "regulator_a")}
+    return parts["filter_a"] + parts["pump_a"] + parts["regulator_a"], parts
+
+
+def preset_deck(header, netlist, folder, vdd):
+    low, top = WINDOW[0] * vdd, WINDOW[2] * vdd
+    return f"""model fit: the loop filter's preset from both window ends
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/pll_top.spice
+
+vdd vdd 0 {vdd}
+vpreset preset_src 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + CLOCK_EDGE:.4e} {vdd})
+rpreset preset_src preset 100
+xfilter_low low preset vdd 0 loop_filter
+xfilter_top top preset vdd 0 loop_filter
+.ic v(low)={low:.5f} v(xfilter_low.zero)={low:.5f} v(top)={top:.5f} v(xfilter_top.zero)={top:.5f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n {PRESET_STOP:.4e} 0 {PRESET_MAX_STEP:.4e}
+wrdata {folder}/preset.txt v(low) v(xfilter_low.zero) v(top) v(xfilter_top.zero)
+.endc
+.end
+"""
+
+
+def exponential_fit(t, v):
+    """(a, b, tau) of v = a + b exp(-(t - t[0]) / tau), least squares on a uniform grid."""
+    grid = np.linspace(t[0], t[-1], 400)
+    wave = np.interp(grid, t, v)
+    x = grid - grid[0]
+    span = x[-1]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, wave, rcond=None)
+        return float(np.sum((basis @ coefficients - wave) ** 2)), coefficients
+
+    # coarse scan in log tau, then golden section about the best point
+    taus = np.geomspace(span / 100, span * 10, 61)
+    errors = [solve(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    if best in (0, len(taus) - 1):
+        raise BenchError(f"settling: no time constant between {taus[0]:.3g} and {taus[-1]:.3g} s")
+    low, high = np.log(taus[best - 1]), np.log(taus[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp(0.5 * (low + high))
+    error, (a, b) = solve(tau)
+    if math.sqrt(error / x.size) > 0.01 * abs(b):
+        raise BenchError(f"settling: not one exponential (rms error {math.sqrt(error / x.size):.3g} V"
+                         f" on a {abs(b):.3g} V step)")
+    return float(a), float(b), tau
+
+
+def settling_tau(t, v, start):
+    """Time constant of v settling after start, fitted from PRESET_FIT_FROM to PRESET_FIT_TO of its start offset."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10 or not np.all(np.isfinite(t) & np.isfinite(v)):
+        raise BenchError("settling: garbled wave")
+    if np.any(np.diff(t) <= 0) or t[0] > start or t[-1] <= start:
+        raise BenchError("settling: the run does not cover the start")
+    final = v[-1]
+    offset = np.interp(start, t, v) - final
+    if abs(offset) < 1e-3:
+        raise BenchError(f"settling: a start offset of {offset:.3g} V leaves nothing to fit")
+    left = np.abs(v - final) / abs(offset)
+    after = t >= start
+    begin = np.flatnonzero(after & (left <= PRESET_FIT_FROM))
+    if begin.size == 0:
+        raise BenchError("settling: never moves")
+    end = np.flatnonzero((t > t[begin[0]]) & (left <= PRESET_FIT_TO))
+    # the run must go on at least as long again, so that its last value stands for the final one
+    if end.size == 0 or t[end[0]] - start > 0.5 * (t[-1] - start):
+        raise BenchError("settling: the run ends before the wave has settled")
+    inside = slice(begin[0], end[0] + 1)
+    a, b, tau = exponential_fit(t[inside], v[inside])
+    if b * offset <= 0 or abs(a - final) > 0.05 * abs(offset):
+        raise BenchError(f"settling: the fit settles to {a:.4g} V, the run to {final:.4g} V")
+    return tau
+
+
+def preset_settling(folder):
+    """Time constant of the R-C1 node with preset high, from each window end."""
+    data = edges.read_wrdata(Path(folder) / "preset.txt")
+    return {name: settling_tau(data["time"], data[f"xfilter_{name}.zero"], PRESET_AT) for name in ("low", "top")}
 
 
 def pump_tran_deck(header, netlist, vdd, cases, analysis):
@@ -663,8 +831,9 @@ def limit_width(t, up, dn, level):
     return width
 
 
-def fit_pump(folder, vdd, dc_text, locked):
-    """The pump's dc sweep and filter, the near run and the locked cases {v: (charge, widths)}."""
+def fit_pump(folder, vdd, dc_text, locked, hold_text):
+    """The pump's dc sweep and filter, the near run, the locked cases {v: (charge, widths)}, the hold
+    leakage and the preset's settling."""
     dc = read_table(folder / "pump_dc.txt")
     sweep = next(iter(dc.values()))
     up, dn, leak = dc["up_a"], dc["dn_a"], dc["leak_a"]
@@ -689,12 +858,25 @@ def fit_pump(folder, vdd, dc_text, locked):
         impedances.append(complex(re_z, im_z))
     r, c1, c2 = fitting.loop_filter(frequencies, impedances)
 
+    hot, parts = hold_leakage(folder, hold_text, sweep)
+    # the r-c1 node, not vctrl: vctrl moves about a fifth of the way within a few ns through the small
+    # c2 and then follows the r-c1 node's tail, and once preset falls it returns to the charge-weighted
+    # mean, 99 % the r-c1 node. The slower start is kept, so the model never settles before the circuit.
+    taus = preset_settling(folder)
+    _, tau = switch.worst(taus)
+
+    log(f"model: hold at {HOLD_TEMP} C: " + ", ".join(
+        f"{sweep[k]:.3f} V {hot[k] * 1e9:+.4f} nA (filter {parts['filter_a'][k] * 1e9:+.4f},"
+        f" pump {parts['pump_a'][k] * 1e9:+.4f}, regulator {parts['regulator_a'][k] * 1e9:+.4f})"
+        for k in (0, len(sweep) // 2, len(sweep) - 1)))
+    log(f"model: preset settles the r-c1 node with {taus['low'] * 1e9:.1f} ns from the window bottom and"
+        f" {taus['top'] * 1e9:.1f} ns from the top")
     log(f"model: pump at {', '.join(f'{v:.3f}' for v in voltages)} V: locked-case charge "
         + ", ".join(f"{q * 1e15:.3f}" for q in charges) + f" fC; reset pulse {reset * 1e12:.0f} ps;"
         f" near delay {near_delay * 1e9:.2f} ns; UP limited to {limit * 1e9:.2f} ns in lock; filter R {r:.4g} ohm, C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF")
     return {"sweep_v": sweep.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(), "leak_a": leak.tolist(),
             "locked_v": voltages, "locked_charge_c": charges, "pfd_reset_s": reset, "near_delay_s": near_delay,
-            "limit_s": limit, "r_ohm": r, "c1_f": c1, "c2_f": c2}
+            "limit_s": limit, "r_ohm": r, "c1_f": c1, "c2_f": c2, "hot_leak_a": hot.tolist(), "preset_tau_s": tau}
 
 
 def fit_regulator(header, netlist, folder, vdd, band, v):
@@ -797,7 +979,9 @@ def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_rat
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         # the pump's dc and near runs need nothing from the ring, so they take one worker beside the scan
         pump_job = pool.submit(lambda: (ngspice(pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc"),
-                                        ngspice(pump_near_deck(header, netlist, folder, vdd), folder, "pump_near")))
+                                        ngspice(pump_near_deck(header, netlist, folder, vdd), folder, "pump_near"),
+                                        ngspice(hold_deck(header, netlist, folder, vdd), folder, "hold"),
+                                        ngspice(preset_deck(header, netlist, folder, vdd), folder, "preset")))
         v_mid, mids, points = scan_mid(header, netlist, folder, vdd, pool)
 
         # the locked case starts once every ratio's lock band has its curve, the regulator once the top one has
@@ -819,8 +1003,8 @@ def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_rat
             on_ring(v_mid, curves)
 
         locked = locked_job.result()
-        dc_text, _ = pump_job.result()
-        pump = fit_pump(folder, vdd, dc_text, locked)
+        dc_text, _, hold_text, _ = pump_job.result()
+        pump = fit_pump(folder, vdd, dc_text, locked, hold_text)
         pole = pole_job.result()
 
     return Fit(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=vdd, v_mid=v_mid, f_mid_hz=[c[0] for c in curves],
@@ -1129,6 +1313,13 @@ def loop_figures(fit, n, band, v_lock):
     return f_unity, margin, spur, gain, icp
 
 
+def hold_drift(fit, band, v):
+    """(the ring's drift in % a millisecond, leakage, ring gain) in hold at control voltage v in band."""
+    gain = fit.ring_gain(band, v)
+    leak = fit.hold_leak(v)
+    return 100 * gain * abs(leak) / (fit.c1_f + fit.c2_f) * 1e-3, leak, gain
+
+
 def noise_module():
     """benches/noise.py, or None when it is not there."""
     if not (ROOT / "benches" / "noise.py").is_file():
@@ -1188,6 +1379,18 @@ def main():
             f" Icp*R {icp * result.r_ohm:.4f} V: crossover {f_unity * 1e-6:.3f} MHz, margin {margin:.1f} deg,"
             f" spur {spur:.1f} dBc")
         figures += [("bw_mhz", f_unity * 1e-6), ("pm_deg", margin), ("spur_dbc", spur)]
+
+    # the ring's drift in hold at HOLD_TEMP, from the leakage at each lock point
+    drift = {}
+    for n in RATIOS:
+        band, v_lock = lock_points[n]
+        drift[n], leak, gain = hold_drift(result, band, v_lock)
+        toward = "vdd (the ring speeds up)" if leak > 0 else "vss (the ring slows down)" if leak < 0 else "neither rail"
+        log(f"model: N = {n}: hold leakage {leak * 1e9:+.4f} nA at {v_lock:.4f} V and {HOLD_TEMP} C, the control"
+            f" drifts towards {toward}, the ring by {drift[n]:.4f} %/ms (gain {gain:.3f} /V)")
+    n_drift, worst_drift = switch.worst(drift)
+    log(f"model: hold drift {worst_drift:.4f} %/ms at N = {n_drift}")
+    figures.append(("hold_drift_pct_ms", worst_drift))
 
     # the fabric's shortest pulse and highest frequency with one missing and one extra reference edge
     pulses = {n: run["pulse_s"] for n, run in runs.items()}

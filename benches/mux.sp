@@ -1,4 +1,4 @@
-* bypass_mux and out_buffer, 16 switches each way at 16 phases of clk_vco
+* bypass_mux and out_buffer, 16 switches each way at 16 phases of clk_vco, then the escape from a stopped clk_vco
 
 .include spice/bypass_mux.spice
 
@@ -33,7 +33,16 @@ vvco12 vco_11 vco_12 pulse(0 {vdd} {floor((vco_from+2750n)*fvco)/fvco} 50p 50p {
 vvco13 vco_12 vco_13 pulse(0 {vdd} {floor((vco_from+3000n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
 vvco14 vco_13 vco_14 pulse(0 {vdd} {floor((vco_from+3250n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
 vvco15 vco_14 vco_15 pulse(0 {vdd} {floor((vco_from+3500n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
-vvco16 vco_15 0 pulse(0 {vdd} {floor((vco_from+3750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+vvco16 vco_15 vco_16 pulse(0 {vdd} {floor((vco_from+3750n)*fvco)/fvco} 50p 50p {0.5/fvco-50p} {1/fvco} {vco_cycles})
+
+* escapes, clk_vco stopped low, then high
+* Each window runs only until a few cycles have reached the fabric, and the clock
+* then stays at its level for over three reference periods before gate falls.
+.param escape_cycles = 12 low_from = {floor((vco_from+4000n)*fvco)/fvco} high_from = {floor(4772n*fvco)/fvco}
+vvco17 vco_16 vco_17 pulse(0 {vdd} {low_from} 50p 50p {0.5/fvco-50p} {1/fvco} {escape_cycles})
+vvco18 vco_17 vco_18 pulse(0 {vdd} {high_from} 50p 50p {0.5/fvco-50p} {1/fvco} {escape_cycles})
+vvco19 vco_18 0 pwl(0 0 {high_from+escape_cycles/fvco} 0 {high_from+escape_cycles/fvco+50p} {vdd})
+
 xvco1 vco_src 0 0 vdd vdd vco_n sky130_fd_sc_hd__inv_1
 xvco2 vco_n 0 0 vdd vdd clk_vco sky130_fd_sc_hd__inv_4
 cvco clk_vco 0 10f
@@ -44,7 +53,10 @@ xref ref_src 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
 cref clk_ref 0 5f
 
 * controls from the logic
-vgate gate_src 0 pwl(0 0 10n 0 10.05n {vdd})
+* gate low for two reference periods in each escape, 1.5 ns after a rising edge of
+* clk_ref, against 2 ns for sel_pll in the first escape and 1 ns in the second
+vgate gate_src 0 pwl(0 0 10n 0 10.05n {vdd}
++ 4439n {vdd} 4439.05n 0 4564n 0 4564.05n {vdd} 5001.5n {vdd} 5001.55n 0 5126.5n 0 5126.55n {vdd})
 xgate gate_src 0 0 vdd vdd gate sky130_fd_sc_hd__buf_1
 
 * sel_pll moves 2 ns after a reference rising edge, every two reference periods,
@@ -60,7 +72,8 @@ vsel sel_src 0 pwl(
 + 2627.05n {vdd} 2752n {vdd} 2752.05n 0 2877n 0 2877.05n {vdd} 3002n {vdd}
 + 3002.05n 0 3127n 0 3127.05n {vdd} 3252n {vdd} 3252.05n 0 3377n 0
 + 3377.05n {vdd} 3502n {vdd} 3502.05n 0 3627n 0 3627.05n {vdd} 3752n {vdd}
-+ 3752.05n 0 3877n 0 3877.05n {vdd} 4002n {vdd} 4002.05n 0)
++ 3752.05n 0 3877n 0 3877.05n {vdd} 4002n {vdd} 4002.05n 0 4127n 0
++ 4127.05n {vdd} 4439.5n {vdd} 4439.55n 0 4689.5n 0 4689.55n {vdd} 5001n {vdd} 5001.05n 0)
 xsel sel_src 0 0 vdd vdd sel_pll sky130_fd_sc_hd__buf_1
 
 xmux clk_ref clk_vco sel_pll gate clk_mux vdd 0 bypass_mux
@@ -80,7 +93,7 @@ if mismatch_run > 0.5
 else
   option trtol=4
 end
-tran 20p 4015n 0 1n
-wrdata mux.txt v(clk_vco) v(clk_fabric) v(sel_pll) v(vdd)
+tran 20p 5320n 0 1n
+wrdata mux.txt v(clk_vco) v(clk_fabric) v(clk_ref) v(sel_pll) v(gate) v(vdd)
 .endc
 .end

@@ -1,6 +1,7 @@
 * pump: charge pump, pump reference and pfd across the control window
 .include spice/pfd.spice
 .include spice/charge_pump.spice
+.include spice/loop_filter.spice
 .option method=trap
 
 * control window as fractions of vdd, for the dc sweeps
@@ -20,7 +21,8 @@ xres rtop rbot 0 sky130_fd_pr__res_high_po_1p41 l=29
 
 * dc: up held on, then dn held on, in one pump so that both see the same iref
 * up is the complement of dn, so that one nested sweep takes both
-vwin vwin 0 {vdd*7/12}
+* its ac drive serves the hold's filter capacitance only
+vwin vwin 0 dc {vdd*7/12} ac 1
 vmc vwin vcc 0
 eup up_src 0 vdd dn_src 1
 vdn dn_src 0 0
@@ -47,6 +49,16 @@ rdnt dnl_src dnt 100
 xreft ireft vdd 0 pump_ref
 xcpt upt dnt ireft vct vdd 0 charge_pump
 vct vct 0 {vdd*9/12}
+
+* hold: the loop filter with preset low and the regulator's input on the swept window
+* the held-pulse pumps above sit idle at the same three voltages in the dc sweeps and give the pump's share
+vmhf vwin vhf 0
+xlfh vhf 0 vdd 0 loop_filter
+vmhr vwin vhr 0
+xregh vhr vhreg vdd iotah vdd 0 regulator
+* the bias cell's 10 uA, and about the ring's current
+iiotah vdd iotah 10u
+rhload vhreg 0 1k
 
 * reference clock through a kit buffer, first edge 1 ns after the operating point
 * clk_ref drives both detectors in every run. With one detector on it, its edge is faster
@@ -82,6 +94,7 @@ set num_threads=1
 
 * window sweeps, up held on and then dn held on, with pump_en low
 dc vwin $&wlow $&whigh $&wstep vdn 0 $&vhigh $&vhigh
+set cornerplot = $curplot
 let iup = -i(vmc)[0,2]
 let idn = i(vmc)[3,5]
 let window = v(vwin)[0,2]
@@ -243,6 +256,51 @@ if $bad = 0 and wnear > 0 and wfar > wnear
   echo "near_delay_ns = $&ndel"
 else
   echo "near threshold not found: last near pulse $&wnear ns, first far pulse $&wfar ns"
+end
+
+* hold: current into vctrl from the filter, the regulator's input and an idle pump at the three
+* window voltages, in the corner's own dc sweep and in the window sweep again at 125 C
+alter ven dc = 0
+option temp=125
+dc vwin $&wlow $&whigh $&wstep
+set hotplot = $curplot
+
+* c1 + c2 from the filter's admittance at 1 khz, far below its zero
+ac lin 1 1e3 1e3
+let cfilt = imag(i(vmhf))/(2*pi*1e3)
+echo "hold at 125 C: filter capacitance $&cfilt F"
+set cfilt = "$&cfilt"
+
+set hot = 0
+foreach plotname $cornerplot $hotplot
+  setplot $plotname
+  let k = 0
+  let worst = 0
+  foreach side b m t
+    let vk = v(vwin)[$&k]
+    let ifilter = -i(vmhf)[$&k]
+    let iregulator = -i(vmhr)[$&k]
+    let ipump = i(vc{$side})[$&k]
+    let ihold = ifilter + iregulator + ipump
+    echo "hold, $plotname: $&vk V, filter $&ifilter A, regulator $&iregulator A, pump $&ipump A"
+    if abs(ihold) > abs(worst)
+      let worst = ihold
+    end
+    let k = k + 1
+  end
+  let worst_na = worst*1e9
+  if $hot = 0
+    echo "hold_leak_na = $&worst_na"
+  else
+    echo "hold_leak_hot_na = $&worst_na"
+    if $cfilt > 1e-12
+      let drift = abs(worst)/$cfilt
+      echo "hold_drift_mv_ms = $&drift"
+    else
+      echo "hold: no drift without a filter capacitance"
+    end
+  end
+  set hot = 1
 end
 .endc
 .end

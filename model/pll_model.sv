@@ -130,6 +130,9 @@ module pll_model #(
     real phase;
     real i_pump;
 
+    // leakage into the control in use; a testbench may scale it to shorten a long hold
+    real leak_a = PUMP_LEAK_A;
+
     // vctrl(dt) = a + b dt + c exp(-dt / tau) until the next event
     real coef_a, coef_b, coef_c, coef_tau;
     real v_mean, diff_start, diff_final;
@@ -253,6 +256,10 @@ module pll_model #(
         if (phase >= edge_target - EDGE_TOL) begin
             clk_vco = ~clk_vco;
             edge_target = edge_target + (clk_vco ? VCO_DUTY : 1.0 - VCO_DUTY);
+
+            // a ring that starts at full speed within one poll runs ahead of its edges, and would
+            // then toggle once a poll for ever; it starts afresh from its present phase instead
+            if (edge_target < phase) edge_target = phase + (clk_vco ? VCO_DUTY : 1.0 - VCO_DUTY);
         end
         wait_s = time_to_edge();
         begin : ring_wait
@@ -316,7 +323,7 @@ module pll_model #(
 
     function automatic void pump_update();
         advance($realtime);
-        i_pump = PUMP_LEAK_A;
+        i_pump = leak_a;
         if (up) i_pump = i_pump + ICP_A * (1.0 + 0.5 * PUMP_MISMATCH);
         if (dn) i_pump = i_pump - ICP_A * (1.0 - 0.5 * PUMP_MISMATCH);
         plan();

@@ -18,8 +18,8 @@ module band_counter (
     logic       step;
 
     // three-bit groups with registered carries, because a nine-bit carry chain does not close at
-    // half the ring's frequency on the slow cells; the count settles two cycles after the window
-    assign full  = middle == 3'd7 && high == 3'd7;
+    // half the ring's frequency on the slow cells; the count settles two cycles after the window.
+    // full is registered too: the upper groups reach 7 at least seven steps before low does.
     assign step  = window_sync && !(full && low == 3'd7);
     assign count = {high, middle, low};
 
@@ -33,7 +33,9 @@ module band_counter (
             high         <= '0;
             carry_low    <= 1'b0;
             carry_middle <= 1'b0;
+            full         <= 1'b0;
         end else begin
+            full         <= middle == 3'd7 && high == 3'd7;
             window_meta  <= window;
             window_sync  <= window_meta;
             carry_low    <= step && low == 3'd7;

@@ -31,6 +31,7 @@ module ctrl_registers #(
 );
 
     localparam logic [2:0] RELEASE = 3'd1;
+    localparam logic [2:0] BYPASS  = 3'd7;
 
     localparam int TIMEOUT_WIDTH = $clog2(DETUNE_TIMEOUT + 1);
     localparam int WATCH_WIDTH   = $clog2(REF_WATCH + 1);
@@ -127,7 +128,8 @@ module ctrl_registers #(
         end
     end
 
-    // detune timeout and the reference watchdog after release
+    // detune timeout and the reference watchdog, after release and while cal_fail has parked the
+    // ring, whose monitor is then off
     always_ff @(posedge reg_clk or negedge rst_n) begin
         if (!rst_n) begin
             detune_count <= '0;
@@ -141,7 +143,7 @@ module ctrl_registers #(
                 detune_count <= detune_count + 1'b1;
             end
 
-            if (state_sync != RELEASE || pong_sync != pong_seen) begin
+            if (!(state_sync == RELEASE || (cal_fail_sync && state_sync == BYPASS)) || pong_sync != pong_seen) begin
                 watch_count <= '0;
             end else if (watch_count == WATCH_WIDTH'(REF_WATCH - 1)) begin
                 xo_fail <= 1'b1;

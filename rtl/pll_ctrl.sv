@@ -62,6 +62,12 @@ module pll_ctrl #(
     logic [2:0] sequence_state;
     logic       pump_on;
     logic       locked_on;
+    logic       reg_on;
+    logic       preset_on;
+    logic [3:0] spacing;
+    logic       monitor_clear;
+    logic       ring_ping;
+    logic       ring_pong;
 
     // release counter on the raw comparator output, reset by por_n alone
     for (genvar i = 0; i < 2; i++) begin : release_bits
@@ -136,15 +142,19 @@ module pll_ctrl #(
         .override_band(override_band),
         .count        (count),
         .ref_ping     (ref_ping),
+        .ring_pong    (ring_pong),
         .ref_pong     (ref_pong),
         .ref_phase    (ref_phase),
+        .ring_ping    (ring_ping),
+        .spacing      (spacing),
+        .monitor_clear(monitor_clear),
         .arm          (arm),
         .window       (window),
         .count_run    (count_run),
         .state        (sequence_state),
-        .reg_en       (reg_en),
+        .reg_en       (reg_on),
         .gate         (gate),
-        .preset       (preset),
+        .preset       (preset_on),
         .pump_en      (pump_on),
         .sel_pll      (sel_pll),
         .locked       (locked_on),
@@ -166,16 +176,22 @@ module pll_ctrl #(
     ) monitor (
         .cnt_clk  (cnt_clk),
         .rst_n    (rst_n),
+        .clear    (monitor_clear),
         .arm      (arm),
-        .ratio    (ratio),
+        .spacing  (spacing),
         .ref_phase(ref_phase),
+        .ring_ping(ring_ping),
+        .ring_pong(ring_pong),
         .lost     (lost)
     );
 
-    // a lost reference stops the pump at once, since the sequencer's clock is gone too
+    // a lost reference stops the pump at once, since the sequencer's clock is gone too; the preset
+    // divider serves nothing then, and the ring only while the fabric runs from it
     assign ref_lost = lost;
     assign pump_en  = pump_on && !lost;
     assign locked   = locked_on && !lost;
+    assign preset   = preset_on && !lost;
+    assign reg_en   = reg_on && !(lost && !sel_pll);
     assign state    = lost ? HOLD : sequence_state;
 
 endmodule

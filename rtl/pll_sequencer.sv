@@ -8,6 +8,7 @@ module pll_sequencer #(
     parameter int CLOSE_TIMEOUT       = 256,
     parameter int RELOCK_MISSES       = 8,
     parameter int HOLD_CYCLES         = 16,
+    parameter int ESCAPE_CYCLES       = 2,
     parameter int BYPASS_CYCLES       = 4
 ) (
     input  logic       clk_ref,
@@ -21,8 +22,12 @@ module pll_sequencer #(
     input  logic [2:0] override_band,
     input  logic [8:0] count,
     input  logic       ref_ping,
+    input  logic       ring_pong,
     output logic       ref_pong,
     output logic [3:0] ref_phase,
+    output logic       ring_ping,
+    output logic [3:0] spacing,
+    output logic       monitor_clear,
     output logic       arm,
     output logic       window,
     output logic       count_run,
@@ -49,19 +54,22 @@ module pll_sequencer #(
         BYPASS    = 3'd7
     } state_t;
 
-    // each band trial: settle after the band change, count, let the counter's synchroniser drain
+    // each band trial: settle after the band change, count, let the counter's synchroniser drain;
+    // outside the search the same window keeps counting the ring for the monitor's spacing
     localparam int SETTLE_CYCLES = 2;
     localparam int FLUSH_CYCLES  = 2;
     localparam int TRIAL_CYCLES  = SETTLE_CYCLES + SEARCH_COUNT_CYCLES + FLUSH_CYCLES;
 
     localparam int TIMER_WIDTH = $clog2(RELEASE_CYCLES + REGULATOR_CYCLES + TRIAL_CYCLES + CLOSE_TIMEOUT
-                                        + HOLD_CYCLES + BYPASS_CYCLES + 1);
+                                        + HOLD_CYCLES + ESCAPE_CYCLES + BYPASS_CYCLES + 1);
+    localparam int WATCH_WIDTH = $clog2(TRIAL_CYCLES + 1);
     localparam int LOCK_WIDTH  = $clog2(LOCK_COUNT + 1);
     localparam int MISS_WIDTH  = $clog2(RELOCK_MISSES + 1);
 
     state_t                  current;
     state_t                  next;
     logic [TIMER_WIDTH-1:0]  timer;
+    logic [WATCH_WIDTH-1:0]  watch;
     logic [LOCK_WIDTH-1:0]   lock_run;
     logic [MISS_WIDTH-1:0]   miss_run;
     logic [1:0]              trial;
@@ -69,6 +77,9 @@ module pll_sequencer #(
     logic [8:0]              last_count;
     logic                    overridden;
     logic                    retry;
+    logic                    escape;
+    logic                    waking;
+    logic [3:0]              quiet;
 
     logic                    lost_sync;
     logic                    toggle_sync;
@@ -78,20 +89,32 @@ module pll_sequencer #(
     logic [2:0]              override_band_sync;
     logic [3:0]              ratio_sync;
     logic                    ping_sync;
+    logic                    ring_pong_sync;
     logic [3:0]              ref_edges;
 
     logic                    ratio_written;
     logic                    restart;
     logic [8:0]              target;
     logic                    trial_end;
+    logic                    search_done;
     logic                    below;
     logic [2:0]              neighbour;
     logic                    has_neighbour;
     logic [9:0]              error_now;
     logic [9:0]              error_last;
+    logic [8:0]              chosen_count;
+    logic                    out_of_reach;
     logic                    lock_now;
     logic                    close_expired;
+    logic                    give_up;
     logic                    relock_now;
+    logic                    watching;
+    logic                    watch_end;
+    logic [5:0]              units;
+    logic                    ring_alive;
+    logic                    escape_next;
+    logic                    fail_next;
+    logic [2:0]              band_next;
 
     // synchronisers
     sync_bit lost_s (.clk(clk_ref), .rst_n(rst_n), .d(lost), .q(lost_sync));
@@ -99,6 +122,7 @@ module pll_sequencer #(
     sync_bit hold_s (.clk(clk_ref), .rst_n(rst_n), .d(hold_bypass), .q(hold_sync));
     sync_bit override_s (.clk(clk_ref), .rst_n(rst_n), .d(override_en), .q(override_sync));
     sync_bit ping_s (.clk(clk_ref), .rst_n(rst_n), .d(ref_ping), .q(ping_sync));
+    sync_bit ring_s (.clk(clk_ref), .rst_n(rst_n), .d(ring_pong), .q(ring_pong_sync));
 
     for (genvar i = 0; i < 3; i++) begin : band_bits
         sync_bit band_s (.clk(clk_ref), .rst_n(rst_n), .d(override_band[i]), .q(override_band_sync[i]));
@@ -122,13 +146,27 @@ module pll_sequencer #(
         neighbour     = below ? band + 3'd1 : band - 3'd1;
         error_now     = below ? 10'(target) - 10'(count) : 10'(count) - 10'(target);
         error_last    = last_count < target ? 10'(target) - 10'(last_count) : 10'(last_count) - 10'(target);
+        search_done   = trial_end && (trial == 2'd3 || (trial == 2'd2 && !has_neighbour));
+
+        // a band more than a factor of two off the target at mid-window cannot lock inside the window
+        chosen_count  = (trial == 2'd3 && error_last <= error_now) ? last_count : count;
+        out_of_reach  = 10'(chosen_count) > {target, 1'b0} || {chosen_count, 1'b0} < 10'(target);
     end
 
-    // lock and relock
+    // lock, relock and failure
     always_comb begin
         lock_now      = current == CLOSE && near && lock_run == LOCK_WIDTH'(LOCK_COUNT - 1);
         close_expired = current == CLOSE && timer == TIMER_WIDTH'(CLOSE_TIMEOUT - 1);
+        give_up       = ((close_expired && !lock_now) || (search_done && out_of_reach)) && !restart && !lost_sync;
         relock_now    = current == PLL && !near && miss_run == MISS_WIDTH'(RELOCK_MISSES - 1);
+        fail_next     = (cal_fail && !ratio_written) || (give_up && retry);
+    end
+
+    // the ring's own count outside the search, each TRIAL_CYCLES long, for the monitor's spacing
+    always_comb begin
+        watching  = current == CLOSE || current == PLL;
+        watch_end = watching && watch == WATCH_WIDTH'(TRIAL_CYCLES - 1);
+        units     = 6'((10'(count) + 10'd8) >> 4);
     end
 
     // next state
@@ -141,8 +179,10 @@ module pll_sequencer #(
             SEARCH: begin
                 if (overridden) begin
                     next = CLOSE;
-                end else if (trial_end && (trial == 2'd3 || (trial == 2'd2 && !has_neighbour))) begin
+                end else if (search_done && !out_of_reach) begin
                     next = CLOSE;
+                end else if (search_done && retry) begin
+                    next = BYPASS;
                 end
             end
             CLOSE: begin
@@ -155,8 +195,16 @@ module pll_sequencer #(
                 end
             end
             PLL:    if (relock_now) next = BYPASS;
-            HOLD:   if (!lost_sync && timer == TIMER_WIDTH'(HOLD_CYCLES - 1)) next = BYPASS;
-            BYPASS: if (!cal_fail && timer >= TIMER_WIDTH'(BYPASS_CYCLES - 1)) next = SEARCH;
+            HOLD: begin
+                if (!lost_sync && timer >= TIMER_WIDTH'(HOLD_CYCLES - 1 + (escape ? ESCAPE_CYCLES - 1 : 0))) begin
+                    next = BYPASS;
+                end
+            end
+            BYPASS: begin
+                if (!cal_fail && timer >= TIMER_WIDTH'((waking ? REGULATOR_CYCLES : BYPASS_CYCLES) - 1)) begin
+                    next = SEARCH;
+                end
+            end
             default: next = DETUNE;
         endcase
 
@@ -165,6 +213,15 @@ module pll_sequencer #(
         end else if (restart) begin
             next = BYPASS;
         end
+
+        // the escape drops the gate for ESCAPE_CYCLES once HOLD has seen the ring stopped
+        escape_next = escape;
+        if (current == HOLD && timer == TIMER_WIDTH'(HOLD_CYCLES - 2)) begin
+            escape_next = sel_pll && !ring_alive;
+        end
+        if (next != HOLD) begin
+            escape_next = 1'b0;
+        end
     end
 
     // state, timers and search
@@ -172,6 +229,7 @@ module pll_sequencer #(
         if (!rst_n) begin
             current     <= DETUNE;
             timer       <= '0;
+            watch       <= '0;
             lock_run    <= '0;
             miss_run    <= '0;
             trial       <= '0;
@@ -179,6 +237,8 @@ module pll_sequencer #(
             last_count  <= '0;
             overridden  <= 1'b0;
             retry       <= 1'b0;
+            escape      <= 1'b0;
+            waking      <= 1'b0;
             cal_fail    <= 1'b0;
             toggle_seen <= 1'b0;
             band        <= 3'd4;
@@ -186,31 +246,43 @@ module pll_sequencer #(
         end else begin
             current     <= next;
             toggle_seen <= toggle_sync;
+            escape      <= escape_next;
+            cal_fail    <= fail_next;
 
             if (next != current || restart) begin
-                timer <= '0;
-            end else if (current == HOLD && lost_sync) begin
                 timer <= '0;
             end else if (timer != '1) begin
                 timer <= timer + 1'b1;
             end
 
-            if (ratio_written) begin
-                cal_fail <= 1'b0;
-                retry    <= 1'b0;
+            if (next != current || watch_end) begin
+                watch <= '0;
+            end else if (watching) begin
+                watch <= watch + 1'b1;
             end
 
-            // with the band override set, the ring runs in its band while the regulator starts
-            if (current == REGULATOR && override_sync) begin
-                band <= override_band_sync;
+            if (ratio_written) begin
+                retry <= 1'b0;
             end
+
+            // a parked ring needs the regulator's start-up time before the next search
+            if (ratio_written && cal_fail) begin
+                waking <= 1'b1;
+            end
+            if (current == HOLD && next == BYPASS && !sel_pll) begin
+                waking <= 1'b1;
+            end
+            if (next == SEARCH) begin
+                waking <= 1'b0;
+            end
+
+            band <= band_next;
 
             // search entry loads the shadow ratio
             if (next == SEARCH && current != SEARCH) begin
                 ratio      <= ratio_sync;
                 overridden <= override_sync;
                 trial      <= '0;
-                band       <= override_sync ? override_band_sync : 3'd4;
             end
 
             if (trial_end) begin
@@ -219,23 +291,17 @@ module pll_sequencer #(
                     last_band  <= band;
                     last_count <= count;
                 end
-                case (trial)
-                    2'd0: band <= below ? 3'd6 : 3'd2;
-                    2'd1: band <= below ? band + 3'd1 : band - 3'd1;
-                    2'd2: if (has_neighbour) band <= neighbour;
-                    default: band <= error_now < error_last ? band : last_band;
-                endcase
                 trial <= trial + 2'd1;
+                if (search_done && out_of_reach && !retry && !restart && !lost_sync) begin
+                    trial <= '0;
+                end
             end
 
             if (next == PLL || next == HOLD) begin
                 retry <= 1'b0;
             end
 
-            if (close_expired && !lock_now && !restart && !lost_sync) begin
-                if (retry) begin
-                    cal_fail <= 1'b1;
-                end
+            if (give_up) begin
                 retry <= 1'b1;
             end
 
@@ -253,30 +319,93 @@ module pll_sequencer #(
         end
     end
 
-    // outputs registered from the next state
+    // monitor spacing, in units of two cnt_clk cycles: from the band at mid-window while the control
+    // is preset, from the ring's own count while the loop moves it
+    function automatic logic [3:0] band_spacing(input logic [2:0] b);
+        case (b)
+            3'd0, 3'd1: return 4'd4;
+            3'd2:       return 4'd5;
+            3'd3:       return 4'd6;
+            3'd4:       return 4'd7;
+            3'd5:       return 4'd8;
+            3'd6:       return 4'd10;
+            default:    return 4'd12;
+        endcase
+    endfunction
+
+    // with the band override set, the ring runs in its band while the regulator starts; a search
+    // that ends out of reach runs once more from the middle band
+    always_comb begin
+        band_next = band;
+        if (current == REGULATOR && override_sync) band_next = override_band_sync;
+        if (next == SEARCH && current != SEARCH) band_next = override_sync ? override_band_sync : 3'd4;
+        if (trial_end) begin
+            case (trial)
+                2'd0: band_next = below ? 3'd6 : 3'd2;
+                2'd1: band_next = below ? band + 3'd1 : band - 3'd1;
+                2'd2: if (has_neighbour) band_next = neighbour;
+                default: band_next = error_now < error_last ? band : last_band;
+            endcase
+            if (search_done && out_of_reach && !retry && !restart && !lost_sync) band_next = 3'd4;
+        end
+    end
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            reg_en    <= 1'b0;
-            gate      <= 1'b0;
-            preset    <= 1'b0;
-            pump_en   <= 1'b0;
-            sel_pll   <= 1'b0;
-            locked    <= 1'b0;
-            arm       <= 1'b0;
-            window    <= 1'b0;
-            count_run <= 1'b0;
+            spacing <= band_spacing(3'd4);
+        end else if (watch_end && next == current) begin
+            spacing <= units == 6'd0 ? 4'd0 : units > 6'd16 ? 4'd15 : 4'(units - 6'd1);
+        end else if (next == REGULATOR || next == SEARCH || next == BYPASS) begin
+            spacing <= band_spacing(band_next);
+        end else if (next == CLOSE && current != CLOSE) begin
+            spacing <= band_spacing(band_next);
+        end
+    end
+
+    // is the ring running: a ping into the cnt_clk domain that its echo answers
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            ring_ping <= 1'b0;
+            quiet     <= '0;
+        end else if (ring_pong_sync == ring_ping) begin
+            ring_ping <= !ring_ping;
+            quiet     <= '0;
+        end else if (quiet != '1) begin
+            quiet <= quiet + 1'b1;
+        end
+    end
+
+    assign ring_alive = quiet < 4'd8;
+
+    // outputs registered from the next state; cal_fail parks the regulator, the preset divider and
+    // the monitor
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_en        <= 1'b0;
+            gate          <= 1'b0;
+            preset        <= 1'b0;
+            pump_en       <= 1'b0;
+            sel_pll       <= 1'b0;
+            locked        <= 1'b0;
+            arm           <= 1'b0;
+            monitor_clear <= 1'b0;
+            window        <= 1'b0;
+            count_run     <= 1'b0;
         end else begin
-            reg_en  <= next != DETUNE && next != RELEASE;
-            gate    <= next != DETUNE && next != RELEASE;
-            preset  <= next == REGULATOR || next == SEARCH || next == BYPASS;
+            reg_en  <= next != DETUNE && next != RELEASE && !fail_next;
+            gate    <= next != DETUNE && next != RELEASE && !escape_next;
+            preset  <= (next == REGULATOR || next == SEARCH || next == BYPASS) && !fail_next;
             pump_en <= next == CLOSE || next == PLL;
             locked  <= next == PLL;
-            arm     <= next != DETUNE;
+            arm     <= next != DETUNE && !fail_next;
+
+            // HOLD's last cycles clear the monitor, whose lost then reaches lost_sync before the exit
+            monitor_clear <= current == HOLD && next == HOLD && timer >= TIMER_WIDTH'(HOLD_CYCLES - 5);
 
             // the multiplexer stays where it is while the reference is missing
             if (next == PLL) begin
                 sel_pll <= !hold_sync;
-            end else if (next != HOLD) begin
+            end else if (next != HOLD || escape_next) begin
                 sel_pll <= 1'b0;
             end
 
@@ -285,6 +414,10 @@ module pll_sequencer #(
                 count_run <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                 window    <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1)
                              && timer < TIMER_WIDTH'(SETTLE_CYCLES + SEARCH_COUNT_CYCLES - 1);
+            end else if (watching && next == current && !watch_end) begin
+                count_run <= watch >= WATCH_WIDTH'(SETTLE_CYCLES - 1);
+                window    <= watch >= WATCH_WIDTH'(SETTLE_CYCLES - 1)
+                             && watch < WATCH_WIDTH'(SETTLE_CYCLES + SEARCH_COUNT_CYCLES - 1);
             end else begin
                 count_run <= 1'b0;
                 window    <= 1'b0;

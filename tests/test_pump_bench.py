@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -9,7 +10,8 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "pump.sp"
 # ideal stand-ins for every block and kit cell of the pump bench, so that each figure has a
 # known answer: up 22 uA (10 %/V about mid-window), dn 20 uA, filter resistor 7 kOhm, up pulse
 # lag + 0.4 ns, dn pulse 0.5 ns (each 1.5 ps longer from the output poles), near set when the up
-# pulse is shorter than tnear
+# pulse is shorter than tnear; in hold the filter (110 pF) draws 1 pA/V out of vctrl at 27 C, doubling
+# every 10 C, and the regulator's input feeds (vdd - v)/0.2 TOhm into it
 TWIN = """
 .param vdd=1.8 MC_MM_SWITCH={mismatch} tnear={tnear} upgain={upgain} nearsense={nearsense}
 .func ramp(x) {{min(max((x - 0.45)/0.9, 0), 1)}}
@@ -38,6 +40,17 @@ co out 0 20f
 rl iref vss 10k
 .ends
 
+.subckt loop_filter vctrl preset vdd vss
+bleak vctrl vss i = {filterleak}*v(vctrl)*exp((temper - 27)*0.0693147)
+cfilter vctrl vss {filtercap}
+.ends
+
+.subckt regulator vctrl vreg reg_en iota vdd vss
+rin vctrl vdd 0.2e12
+rout vreg vss 1k
+rbias iota vss 1k
+.ends
+
 .subckt charge_pump up dn iref vctrl vdd vss
 bup vdd vctrl i = 22u*(1 + 0.1*(v(vctrl) - 1.05))*ramp(v(up))
 bdn vctrl vss i = 20u*ramp(v(dn))
@@ -64,16 +77,20 @@ bnear near vss v = {{vdd*nearsense}}*(1 - ramp(v(far))) + {{vdd*(1 - nearsense)}
 """
 
 
-def run_twin(tmp_path, tnear=2.13e-9, upgain=1, nearsense=1, mismatch=0):
+def run_twin(tmp_path, tnear=2.13e-9, upgain=1, nearsense=1, mismatch=0, filterleak=1e-12, filtercap=110e-12):
     lines = DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    twin = TWIN.format(tnear=tnear, upgain=upgain, nearsense=nearsense, mismatch=mismatch)
+    twin = TWIN.format(tnear=tnear, upgain=upgain, nearsense=nearsense, mismatch=mismatch, filterleak=filterleak,
+                       filtercap=filtercap)
     deck = tmp_path / "pump_twin.sp"
     deck.write_text("\n".join([lines[0], twin] + body) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "Error" not in result.stdout, result.stdout
+    # a failed measure is the deck's own business, any other error is a broken control block
+    errors = [line for line in result.stderr.splitlines() if "Error" in line and "Error: measure" not in line]
+    assert not errors, result.stderr
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
         figures[name] = float(value)
@@ -118,6 +135,38 @@ def test_missing_up_pulse_fails(tmp_path):
     assert "near_delay_ns" not in figures
     assert "locked case not measured" in log
     assert "near case: run 1 cycle 1 not measured" in log
+
+
+def hold_current(v, temp, filterleak=1e-12):
+    """Current into vctrl of the stand-ins in hold: filter, regulator input and idle pump."""
+    return -filterleak * v * math.exp((temp - 27) * 0.0693147) + (1.8 - v) / 0.2e12 - v / 1e12
+
+
+def test_hold_leakage_keeps_the_sign_of_the_worst_point(tmp_path):
+    figures, log = run_twin(tmp_path)
+    window = [1.8 * 5 / 12, 1.8 * 7 / 12, 1.8 * 9 / 12]
+    # at 27 C the regulator's feed wins at the window bottom, at 125 C the filter at the top
+    corner = max((hold_current(v, 27) for v in window), key=abs)
+    hot = max((hold_current(v, 125) for v in window), key=abs)
+    assert corner > 0 and hot < 0
+    assert figures["hold_leak_na"] == pytest.approx(corner * 1e9, rel=1e-3)
+    assert figures["hold_leak_hot_na"] == pytest.approx(hot * 1e9, rel=1e-3)
+    assert figures["hold_drift_mv_ms"] == pytest.approx(abs(hot) / 110e-12, rel=1e-3)
+    assert "Doing analysis at TEMP = 125" in log
+
+
+def test_hold_leakage_with_an_ideal_filter(tmp_path):
+    figures, _ = run_twin(tmp_path, filterleak=0, filtercap=55e-12)
+    assert figures["hold_leak_na"] == pytest.approx(hold_current(0.75, 27, 0) * 1e9, rel=1e-3)
+    assert figures["hold_leak_hot_na"] == pytest.approx(figures["hold_leak_na"], rel=1e-6)
+    assert figures["hold_drift_mv_ms"] == pytest.approx(hold_current(0.75, 125, 0) / 55e-12, rel=1e-3)
+
+
+def test_hold_drift_needs_the_filter_capacitance(tmp_path):
+    figures, log = run_twin(tmp_path, filtercap=0)
+    assert "hold_leak_hot_na" in figures
+    assert "hold_drift_mv_ms" not in figures
+    assert "no drift without a filter capacitance" in log
 
 
 def test_mismatch_sample_gives_the_dc_figures_only(tmp_path):

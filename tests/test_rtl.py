@@ -159,6 +159,21 @@ def test_combine_rejects_missing_measurement():
         run.combine({})
 
 
+def test_plant_module_known_answer(tmp_path):
+    run = bench_module()
+    text = run.parameter_module({"ICP_A": 1.85e-5, "PUMP_LEAK_A": -1.5e-10})
+    assert "defparam tb_logic.plant.ICP_A = 1.850000000000e-05;" in text
+    assert "defparam tb_logic.plant.PUMP_LEAK_A = -1.500000000000e-10;" in text
+    assert text.startswith("module tb_logic_plant;") and text.rstrip().endswith("endmodule")
+
+
+def test_fitted_plant_needs_the_corner(monkeypatch, tmp_path):
+    run = bench_module()
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(run.BenchError):
+        run.fitted_plant(tmp_path)
+
+
 def test_run_image_rejects_a_crash(tmp_path):
     run = bench_module()
     source = tmp_path / "tb_crash.sv"

@@ -11,16 +11,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
-# case name and whether it runs on the slow plant
+# the longest first, so that the pool ends together
 LOGIC_CASES = [
-    ("start_m16", False), ("ratio_m12", False), ("ratio_m14", False),
-    ("write_release", False), ("write_regulator", False), ("write_search", False),
-    ("write_close", False), ("write_pll", False), ("write_hold", False),
-    ("unreachable", True), ("override", False), ("hold_bypass", False), ("relock", False),
-    ("missing_from_reset", False), ("lost_detune", False), ("lost_release", False),
-    ("lost_regulator", False), ("lost_search", False), ("lost_close", False),
-    ("lost_pll", False), ("lost_bypass", False), ("lost_hold", False),
+    "every_ratio", "override_m12", "override_m16", "long_loss", "unreachable",
+    "start_m16", "ratio_m12", "ratio_m14",
+    "write_release", "write_regulator", "write_search", "write_close", "write_pll", "write_hold",
+    "override", "hold_bypass", "relock", "missing_from_reset", "lost_detune", "lost_release",
+    "lost_regulator", "lost_search", "lost_close", "lost_pll", "lost_bypass", "lost_hold",
 ]
+
+# the plant is fitted at the top ratio's lock point
+FIT_RATIO = 32
+F_REF = 16e6
 
 CASE_SECONDS = 900
 COMPILE_SECONDS = 120
@@ -91,8 +93,9 @@ def tool(name):
     return path
 
 
-def compile_image(image, top, sources, defines=()):
+def compile_image(image, top, sources, defines=(), tops=()):
     command = [tool("iverilog"), "-g2012", "-o", str(image), "-s", top]
+    command += [argument for name in tops for argument in ("-s", name)]
     command += [f"-P{top}.{key}={value}" for key, value in defines]
     command += [str(path) for path in sources]
     done = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_SECONDS)
@@ -120,18 +123,56 @@ def rtl_sources():
     return sources
 
 
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def fitted_plant(work):
+    """pll_model parameters fitted from transistor runs at the corner, with the hold leakage at 125 C."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model as model_bench
+
+    header, netlist, vdd = setting("HEADER"), setting("NETLIST"), float(setting("VDD"))
+    folder = work / "fit"
+    try:
+        fit = model_bench.fit(header, netlist, folder, vdd, ratios=(FIT_RATIO,), bands_per_ratio=1)
+        fit.crystal = model_bench.crystal_values(header, netlist, folder / "crystal", vdd)
+    except (model_bench.BenchError, ValueError) as error:
+        raise BenchError(f"plant fit: {error}") from None
+    band = fit.nearest_band(FIT_RATIO * F_REF)
+    v_lock = fit.lock_voltage(band, FIT_RATIO * F_REF)
+    values = fit.parameters(v_lock)
+    values["PUMP_LEAK_A"] = fit.hold_leak(v_lock)
+    print("plant: band " + ", ".join(f"{b} {f * 1e-6:.1f}" for b, f in enumerate(fit.f_mid_hz))
+          + f" MHz at mid-window; Icp {values['ICP_A'] * 1e6:.2f} uA, hold leakage {values['PUMP_LEAK_A'] * 1e9:.4f} nA"
+          f" at 125 C and {v_lock:.3f} V, preset {values['PRESET_TAU_S'] * 1e9:.1f} ns, comparator threshold"
+          f" {values['COMP_THRESHOLD_V'] * 1e3:.1f} mV", file=sys.stderr)
+    return values
+
+
+def parameter_module(values):
+    lines = ["module tb_logic_plant;"]
+    lines += [f"    defparam tb_logic.plant.{key} = {value:.12e};" for key, value in values.items()]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
 def logic_bench(work, jobs):
     model = ROOT / "model" / "pll_model.sv"
     if not model.exists():
         raise BenchError("model/pll_model.sv missing")
-    sources = rtl_sources() + [model, HERE / "tb_logic.sv"]
-    images = {False: work / "tb_logic.vvp", True: work / "tb_logic_slow.vvp"}
-    compile_image(images[False], "tb_logic", sources)
-    compile_image(images[True], "tb_logic", sources, [("SLOW_RING", 1)])
+    values = fitted_plant(work)
+    plant = work / "tb_logic_plant.sv"
+    plant.write_text(parameter_module(values))
+    sources = rtl_sources() + [model, HERE / "tb_logic.sv", plant]
+    image = work / "tb_logic.vvp"
+    compile_image(image, "tb_logic", sources, tops=("tb_logic_plant",))
 
-    def one(entry):
-        name, slow = entry
-        return name, parse_case(name, run_image(images[slow], work, [f"+case={name}"]))
+    def one(name):
+        return name, parse_case(name, run_image(image, work, [f"+case={name}"]))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(pool.map(one, LOGIC_CASES))
@@ -170,7 +211,7 @@ def reset_bench(work):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["logic", "reset"])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / args.bench)).resolve()
     work.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,6 @@
 
 module tb_logic;
 
-    parameter bit SLOW_RING     = 1'b0;
     parameter int LOR_SAMPLES   = 2;
     parameter int RELOCK_MISSES = 8;
 
@@ -11,6 +10,9 @@ module tb_logic;
     // step of the ring's phase integral; against 100 ps, 1 ns gives the same checks and moves lor_periods
     // by under 0.002 periods at a third of the run time
     parameter real PHASE_STEP_S = 1.0e-9;
+    // the long hold's leakage, as a multiple of the fitted one: about a second to a rail becomes
+    // tens of microseconds, and what is judged is the recovery once the ring has stopped
+    parameter real LONG_LEAK_SCALE = 3.0e4;
 
     localparam real TREF       = 62.5;
     localparam real REG_PERIOD = 243.9;
@@ -71,26 +73,13 @@ module tb_logic;
         .state    (state)
     );
 
-    // the slow plant has its bands at 80 to 211 MHz at mid-window, so that 512 MHz lies out of reach
-    if (SLOW_RING) begin : plant_block
-        pll_model #(
-            .F_MID_0(79.8e6), .F_MID_1(88.2e6), .F_MID_2(98.4e6), .F_MID_3(111.0e6),
-            .F_MID_4(128.8e6), .F_MID_5(148.8e6), .F_MID_6(176.8e6), .F_MID_7(211.0e6)
-            , .XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)
-        ) plant (
-            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
-            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
-            .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),
-            .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
-        );
-    end else begin : plant_block
-        pll_model #(.XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)) plant (
-            .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
-            .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
-            .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),
-            .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
-        );
-    end
+    // the plant's values come from the bench's own fit, as defparams of a second top module
+    pll_model #(.XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)) plant (
+        .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
+        .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
+        .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),
+        .clk_fabric(clk_fabric), .vctrl(vctrl), .phase_error_s(phase_error_s)
+    );
 
     // results
     string case_name;
@@ -216,6 +205,16 @@ module tb_logic;
         end
     end
 
+    // the monitor never flags a reference that is still running
+    always @(posedge ref_lost) begin
+        if (por_n === 1'b1 && $realtime - last_ref < 1.5 * TREF) fail("ref_lost with the reference running");
+    end
+
+    real gate_fall = -1.0;
+    real gate_rise = -1.0;
+    always @(negedge gate) gate_fall = $realtime;
+    always @(posedge gate) gate_rise = $realtime;
+
     // multiplexer and fabric pulses
     real last_sel = 0.0;
     real last_fabric = -1.0;
@@ -238,7 +237,7 @@ module tb_logic;
     real last_vco = -1.0;
     real vco_half[2] = '{1.0e9, 1.0e9};
 
-    always @(plant_block.plant.clk_vco) begin
+    always @(plant.clk_vco) begin
         if (last_vco >= 0.0) vco_half = '{vco_half[1], $realtime - last_vco};
         last_vco = $realtime;
     end
@@ -306,14 +305,14 @@ module tb_logic;
     // expected band: the design's nearest at mid-window
     function automatic real band_freq(input int b);
         case (b)
-            0: return plant_block.plant.F_MID_0;
-            1: return plant_block.plant.F_MID_1;
-            2: return plant_block.plant.F_MID_2;
-            3: return plant_block.plant.F_MID_3;
-            4: return plant_block.plant.F_MID_4;
-            5: return plant_block.plant.F_MID_5;
-            6: return plant_block.plant.F_MID_6;
-            default: return plant_block.plant.F_MID_7;
+            0: return plant.F_MID_0;
+            1: return plant.F_MID_1;
+            2: return plant.F_MID_2;
+            3: return plant.F_MID_3;
+            4: return plant.F_MID_4;
+            5: return plant.F_MID_5;
+            6: return plant.F_MID_6;
+            default: return plant.F_MID_7;
         endcase
     endfunction
 
@@ -384,6 +383,8 @@ module tb_logic;
               $sformatf("ref_lost after %0d samples, expected %0d", samples, LOR_SAMPLES + 1));
         #0.1;
         check(pump_en === 1'b0 && locked === 1'b0 && state == HOLD, "pump, lock or state not cleared by ref_lost");
+        if (fabric_was_ring) check(reg_en === 1'b1, "ring parked while the fabric runs from it");
+        else check(reg_en === 1'b0 && preset === 1'b0, "ring or preset divider not parked with the fabric on a lost crystal");
         // the filter's own charge sharing settles within a few R C2 before the hold is judged
         #300;
         v_flag = vctrl;
@@ -471,25 +472,9 @@ module tb_logic;
         restore_and_relock(m);
     endtask
 
-    task automatic case_unreachable();
-        bit reached;
-        real t_first, t_second;
-        int edges;
-        power_up(0);
-        wait_state(CLOSE, 300.0, reached);
-        t_first = $realtime;
-        wait_state(SEARCH, 30.0, reached);
-        check($rtoi(($realtime - t_first) / TREF + 0.5) == 256, $sformatf("first CLOSE lasted %0.1f cycles", ($realtime - t_first) / TREF));
-        wait_state(CLOSE, 10.0, reached);
-        t_second = $realtime;
-        wait_state(BYPASS, 30.0, reached);
-        check($rtoi(($realtime - t_second) / TREF + 0.5) == 256, $sformatf("second CLOSE lasted %0.1f cycles", ($realtime - t_second) / TREF));
-        #(TREF);
-        check(cal_fail === 1'b1, "cal_fail not set after the second timeout");
-        wait_us(5.0);
-        check(state == BYPASS && cal_fail && !sel_pll && gate && !pump_en, "not parked on the crystal after cal_fail");
-        check(visits(PLL) == 0 && visits(SEARCH) == 2, "wrong number of searches or a lock");
-        // counted from a fabric edge, so that no edge sits on the window's ends
+    // fabric edges over 16 reference periods, counted from a fabric edge so that none sits on the
+    // window's ends
+    task automatic count_fabric_edges(output int edges);
         edges = 0;
         @(posedge clk_fabric);
         fork
@@ -502,14 +487,140 @@ module tb_logic;
             #(16.5 * TREF);
         join_any
         disable fork;
+    endtask
+
+    task automatic case_unreachable();
+        bit reached;
+        real t_search, t_write;
+        int edges, vco_edges;
+        power_up(0);
+        write_register(3'd0, 8'd1);
+        wait_state(SEARCH, 300.0, reached);
+        t_search = $realtime;
+        while (cal_fail !== 1'b1 && $realtime - t_search < 20000.0) #5;
+        check(cal_fail === 1'b1, "no cal_fail at M = 2");
+        $display("%s: cal_fail %0.2f us after SEARCH, band %0d", case_name, ($realtime - t_search) / 1000.0, band);
+        check(visits(CLOSE) == 0 && visits(PLL) == 0, "CLOSE or PLL with a ratio out of reach");
+        wait_us(2.0);
+        check(state == BYPASS && !sel_pll && gate && !pump_en, "not on the crystal after cal_fail");
+        check(!reg_en && !preset, "regulator or preset divider not parked after cal_fail");
+        vco_edges = 0;
+        fork
+            forever @(plant.clk_vco) vco_edges++;
+            #1000;
+        join_any
+        disable fork;
+        check(vco_edges == 0, $sformatf("ring ran after cal_fail (%0d edges in 1 us)", vco_edges));
+        count_fabric_edges(edges);
         check(edges == 16, $sformatf("%0d fabric edges in 16 reference periods after cal_fail", edges));
 
-        // a reachable ratio written in BYPASS starts again
-        write_register(3'd0, 8'd5);
+        // a reachable ratio written in BYPASS wakes the ring and starts again
+        t_write = $realtime;
+        write_register(3'd0, 8'd15);
         wait_state(SEARCH, 3.0, reached);
+        check($realtime - t_write > 16.0 * TREF, $sformatf("SEARCH %0.2f us after the write, before the regulator's 16 cycles",
+                                                         ($realtime - t_write) / 1000.0));
         #(TREF);
         check(cal_fail === 1'b0, "cal_fail not cleared by the ratio write");
-        expect_lock(6, 60.0);
+        expect_lock(16, 60.0);
+    endtask
+
+    // every accepted ratio, written in turn, ends in lock or cal_fail, with ref_lost low
+    task automatic case_every_ratio();
+        bit reached;
+        real start;
+        int failed = 0;
+        string outcome;
+        power_up(0);
+        expect_lock(16, 300.0);
+        for (int m = 1; m <= 16; m++) begin
+            write_register(3'd0, 8'(m - 1));
+            #(4.0 * TREF);
+            start = $realtime;
+            while (!(state == PLL && locked === 1'b1 && sel_pll === 1'b1) && !(state == BYPASS && cal_fail === 1'b1)
+                   && $realtime - start < 80000.0) #5;
+            if (state == PLL && locked === 1'b1) begin
+                check(ratio == 4'(m - 1), $sformatf("M = %0d: ratio %0d in lock", m, ratio));
+                outcome = $sformatf("locked in band %0d at %0.3f V", band, vctrl);
+            end else if (cal_fail === 1'b1) begin
+                failed++;
+                check(!reg_en && !preset && !sel_pll && gate, $sformatf("M = %0d: not parked after cal_fail", m));
+                outcome = "cal_fail";
+            end else begin
+                fail($sformatf("M = %0d: neither lock nor cal_fail within 80 us (state %s)", m, state_name(state)));
+                outcome = "stuck";
+            end
+            if ((m == 12 || m == 14 || m == 16) && outcome == "cal_fail") fail($sformatf("cal_fail at M = %0d", m));
+            $display("%s: M = %0d: %s after %0.2f us", case_name, m, outcome, ($realtime - start) / 1000.0);
+            #(4.0 * TREF);
+        end
+        check(failed > 0, "no accepted ratio out of reach of the fitted ring");
+    endtask
+
+    // every band override at one ratio ends in lock or cal_fail, in its own band
+    task automatic case_every_override(input int m);
+        bit reached;
+        real start;
+        string outcome;
+        power_up(0);
+        write_register(3'd0, 8'(m - 1));
+        expect_lock(m, 300.0);
+        for (int b = 0; b < 8; b++) begin
+            write_register(3'd3, 8'(b));
+            write_register(3'd2, 8'h02);
+            write_register(3'd0, 8'(m - 1));
+            #(4.0 * TREF);
+            start = $realtime;
+            while (!(state == PLL && locked === 1'b1 && sel_pll === 1'b1) && !(state == BYPASS && cal_fail === 1'b1)
+                   && $realtime - start < 80000.0) #5;
+            if (state == PLL && locked === 1'b1) outcome = $sformatf("locked at %0.3f V", vctrl);
+            else if (cal_fail === 1'b1) outcome = "cal_fail";
+            else begin
+                fail($sformatf("band %0d at M = %0d: neither lock nor cal_fail within 80 us (state %s)", b, m, state_name(state)));
+                outcome = "stuck";
+            end
+            check(band == 3'(b), $sformatf("band %0d with override %0d", band, b));
+            $display("%s: band %0d at M = %0d: %s after %0.2f us", case_name, b, m, outcome, ($realtime - start) / 1000.0);
+            #(4.0 * TREF);
+        end
+        write_register(3'd2, 8'h00);
+    endtask
+
+    // the crystal away until the held control has leaked to a rail and the ring has stopped
+    task automatic case_long_loss();
+        bit reached;
+        real start, t_back;
+        int edges;
+        power_up(0);
+        expect_lock(16, 300.0);
+        wait_us(2.0);
+        remove_crystal();
+        expect_ref_lost(1'b1);
+        if (plant.PUMP_LEAK_A == 0.0) fail("the plant has no leakage");
+        plant.leak_a = LONG_LEAK_SCALE * plant.PUMP_LEAK_A;
+        plant.pump_update();
+        start = $realtime;
+        while ($realtime - last_vco < 1000.0 && $realtime - start < 500000.0) #100;
+        check($realtime - last_vco >= 1000.0, "the ring did not stop");
+        $display("%s: ring stopped %0.1f us after the leakage was scaled, control at %0.3f V", case_name,
+                 (last_vco - start) / 1000.0, vctrl);
+        wait_us(2.0);
+        plant.leak_a = plant.PUMP_LEAK_A;
+        plant.pump_update();
+        check(sel_pll === 1'b1 && ref_lost === 1'b1, "fabric left the stopped ring while the crystal was away");
+
+        // HOLD ends on the crystal's own edges, the gate drops, and the fabric follows the crystal
+        crystal_on = 1'b1;
+        t_back = $realtime;
+        wait_state(BYPASS, 300.0, reached);
+        check(gate_fall > t_back && gate_rise > gate_fall, "no escape through the gate");
+        check(gate_rise - gate_fall > 1.9 * TREF && gate_rise - gate_fall < 2.1 * TREF,
+              $sformatf("gate low for %0.1f ns", gate_rise - gate_fall));
+        check(sel_pll === 1'b0 && ref_lost === 1'b0, "fabric or ref_lost wrong after the escape");
+        #(4.0 * TREF);
+        count_fabric_edges(edges);
+        check(edges == 16, $sformatf("%0d fabric edges in 16 reference periods after the escape", edges));
+        expect_lock(16, 60.0);
     endtask
 
     task automatic case_override();
@@ -633,12 +744,15 @@ module tb_logic;
         wait_us(2.0);
         remove_crystal();
         expect_ref_lost(1'b1);
+
+        // the crystal comes back for a few cycles of HOLD and stops again
         crystal_on = 1'b1;
-        while (!(dut.sequence_state == HOLD && ref_lost === 1'b0) && $realtime < 5.0e6) #5;
-        #(4.0 * TREF);
-        check(dut.sequence_state == HOLD, "HOLD left before the crystal was removed again");
+        while (dut.sequence_state != HOLD && $realtime < 5.0e6) #5;
+        repeat (4) @(posedge clk_ref);
+        check(ref_lost === 1'b1 && dut.sequence_state == HOLD, "ref_lost cleared before HOLD had counted the crystal");
         remove_crystal();
-        expect_ref_lost(1'b1);
+        #(20.0 * TREF);
+        check(ref_lost === 1'b1 && sel_pll === 1'b1 && state == HOLD, "HOLD not kept when the crystal stopped again");
         restore_and_relock(16);
     endtask
 
@@ -672,7 +786,7 @@ module tb_logic;
             $display("%s: trial %0d band %0d count %0d target %0d, ring %0.1f MHz against %0.1f", case_name,
                      trial, tried, dut.sequencer.count, dut.sequencer.target, f, target_mhz);
             #1;
-            if (trial != 2'd3 && state == SEARCH) begin
+            if (trial != 2'd3 && state == SEARCH && dut.sequencer.trial != 2'd0) begin
                 if (f < target_mhz - 2.0 * COUNT_MHZ && band <= tried) fail("search did not step up from a slow band");
                 if (f > target_mhz + 2.0 * COUNT_MHZ && band >= tried) fail("search did not step down from a fast band");
             end
@@ -712,6 +826,10 @@ module tb_logic;
         else if (case_name == "write_pll") case_write_late(PLL, 14);
         else if (case_name == "write_hold") case_write_hold(12);
         else if (case_name == "unreachable") case_unreachable();
+        else if (case_name == "every_ratio") case_every_ratio();
+        else if (case_name == "override_m12") case_every_override(12);
+        else if (case_name == "override_m16") case_every_override(16);
+        else if (case_name == "long_loss") case_long_loss();
         else if (case_name == "override") case_override();
         else if (case_name == "hold_bypass") case_hold_bypass();
         else if (case_name == "relock") begin power_up(0); case_relock(); end

@@ -34,16 +34,59 @@ Two tapered inverter pairs (taper about 3.3, p twice n) drive the fabric root. T
 
 The counter testbench (benches/counter.sp) first finds the corner's top frequency itself. The regulator, ring, level shifter and div2 run as in pll_top with band 7 and the control at the window's top (9/12 of vdd, through about 10 kOhm of poly), and the clk_vco frequency is counted over 10 cycles from 25 ns of a 45 ns run. Then, with the ring stopped (reg_en low), one div2 and prog_counter pair runs from a sine at 1.2 times that frequency, through kit inv_1 and inv_4 cells, once for each ratio 3, 11, 13 and 15 (M = 4, 12, 14, 16) set on the ratio pins by sources, with pll_top's 10 fF on cnt_clk and 25 fF on fb_clk and load held low. Each run lasts 16 + 2M + 2 counter clock periods, which covers a start from any count (up to 16 counts before the first fb_clk rising edge) and two feedback periods. In each run the two fb_clk periods that follow the first rising edge are measured between rising edges at vdd/2 and counted as errors unless they are M cnt_clk periods (2M test clock periods) within a quarter of a cnt_clk period. A missing edge counts as an error. The bench prints each period in cnt_clk periods, and top_ring_mhz, div2_test_mhz, counter_errors (the sum) and counter_fmax_ok (1 when there is no error).
 
-The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, in 16 windows of 28 cycles, one about each pair of switches (Time steps), clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. pllmeas/post_mux.py reads mux.txt from the run folder and prints:
+The multiplexer testbench (benches/mux.sp) drives clk_vco at 530.25 MHz through kit inv_1 and inv_4, in 16 windows of 28 cycles, one about each pair of switches (Time steps), clk_ref at 16 MHz through a kit buf_2, and sel_pll and gate through kit buf_1 cells, with out_buffer and 0.5 pF at the fabric root. sel_pll changes 2 ns after a reference rising edge, rising every four reference periods and falling two reference periods later. Four reference periods hold 132 + 9/16 PLL periods, so the 16 switches each way fall on 16 phases of sel_pll relative to clk_vco, spread over one PLL period, and the reference edges that clear en_ref take 16 phases as well. Two escapes from a stopped clk_vco follow the switches (Escape from a stopped ring). pllmeas/post_mux.py reads mux.txt from the run folder and prints:
 
 | Figure | Definition |
 |---|---|
 | min_pulse_ns | shortest complete high or low pulse of clk_fabric at vdd/2 over the whole run |
 | edge_ps | largest 10-90 % rise or fall time at clk_fabric |
 | skew_ps | mean rise delay minus mean fall delay, clk_vco to clk_fabric at vdd/2, inner edges of each PLL burst |
-| period_max_ns | longest time between rising edges of clk_fabric from its first rising edge to the end of the data, the open interval after the last edge included |
+| period_max_ns | longest time between rising edges of clk_fabric from its first rising edge to the end of the data, the open interval after the last edge included, each escape left out from the last clk_vco edge to the rise of the first full pulse from clk_ref |
 
 The script fails unless it finds one burst of the PLL clock at the fabric root for each rising edge of sel_pll, so a multiplexer that does not switch cannot pass. The project row mux_fabric_period holds period_max_ns to 160 ns. On a switch back to the crystal the PLL side lets go within two clk_vco falling edges, and the reference side opens on the second clk_ref falling edge after that, so the fabric waits at most two reference periods for that edge and half a period for the next rising edge (156 ns). A fabric clock that stops after a switch reads as long as the rest of the run. At tt it reads 121.9 ns, two reference periods less the switch's own delays (`signoff sim signoff/pll.toml mux --corner tt --samples 0`, schematic, with KLU).
+
+## Escape from a stopped ring
+
+In lock the fabric runs from clk_vco (sel_pll high), and it stays there in HOLD while the crystal is missing. If the crystal stays away long enough, the held control leaks to a rail and the ring stops. Dropping sel_pll then moves nothing, because the PLL-side flops (xv1, xv2) clear en_vco only on falling clk_vco edges, and the reference side waits for en_vco to clear. The fabric would have no clock until por_n.
+
+Once the controller has seen that the ring is stopped, it leaves through gate. At a clk_ref rising edge it drops sel_pll and gate together (both registered on that edge, so they move 1 to 2 ns after it), holds gate low for two reference periods, and raises it again at a later rising edge with sel_pll left low. gate low clears all four flops, so en_vco falls and clk_mux is held low. No pulse is cut, since clk_vco is still and en_ref is already low. After gate rises, the reference side sets en_ref on the second falling clk_ref edge and the fabric follows the crystal from the next rising edge. The multiplexer itself is unchanged.
+
+From the gate fall to the end of the first full fabric pulse, this takes two reference periods of gate low, one and a half to the second falling edge and one to the end of the next high phase, 281.25 ns less the controller's delay. The project row mux_escape holds it to 312.5 ns (five periods): two of gate low, at most two more to the second falling edge wherever gate rises within a period, and one for the rising edge and the high phase.
+
+The multiplexer testbench runs two escapes after its 16 switches each way, the first with clk_vco stopped low and the second stopped high. In each, clk_vco runs in a window of 12 cycles that starts about 9 ns ahead of the reference edge that clears en_ref, so that 5 or 6 cycles reach the fabric, and then stops. The high stop is a step source in series with the windows that holds the last rise. clk_ref keeps running, and gate falls 3.3 reference periods after clk_vco stops. sel_pll falls 0.5 ns after gate in the first escape and 0.5 ns before it in the second, so both orders are covered. The run lasts 5320 ns against the former 4015 ns, which also lets the 16th switch back to the crystal finish. Source times (the kit buffers add under 1 ns):
+
+| Event | Stopped low | Stopped high |
+|---|---|---|
+| sel_pll rises | 4127 ns | 4689.5 ns |
+| clk_vco window starts | 4209.3 ns | 4771.3 ns |
+| clk_vco stops | 4231.0 ns (fall) | 4794.0 ns (rise) |
+| gate falls, sel_pll falls | 4439 ns, 4439.5 ns | 5001.5 ns, 5001 ns |
+| gate rises | 4564 ns | 5126.5 ns |
+| first full pulse from clk_ref | 4687.5 to 4718.75 ns | 5250 to 5281.25 ns |
+
+pllmeas/post_mux.py also reads clk_ref and gate. Every gate fall after the release at power-up is an escape, and the script fails unless clk_vco has been still for at least three reference periods before it, a burst of the PLL clock at the fabric root ends with clk_vco's last rising edge, sel_pll is high where clk_vco stops and falls within 5 ns of gate, and there is one escape at each level. A full pulse starts within 5 ns of a clk_ref rising edge and ends within 5 ns of that clk_ref pulse's falling edge. An escape with no full pulse after gate rises, before the next rise of sel_pll, fails the run (the fabric never leaves the stopped ring).
+
+| Figure | Definition |
+|---|---|
+| escape_high_ns, escape_low_ns | gate fall to the falling edge of the first full clk_fabric pulse after gate rises, at vdd/2, clk_vco stopped high or low |
+| escape_ns | the larger of the two, held by mux_escape |
+| escape_high_stopped_v, escape_low_stopped_v | clk_fabric where gate falls |
+| escape_high_held_v, escape_low_held_v | highest clk_fabric voltage from 5 ns after gate falls until it rises |
+| escape_high_edges, escape_low_edges | clk_fabric crossings of vdd/2 from 5 ns after the last clk_vco edge to the first full pulse |
+
+min_pulse_ns and edge_ps take in the escapes' pulses and edges. period_max_ns leaves out each escape from the last clk_vco edge to the rise of the first full pulse, where the fabric has no edges by construction, and escape_ns judges that stretch instead. skew_ps is taken over the switches' bursts alone, because an escape's burst ends where clk_vco stops. The four former figures came out exactly as before at every corner, so the appended stretch does not disturb the switches.
+
+Figures (`signoff sim signoff/pll.toml mux --corner C --samples 0 --out build/escape/mux_C`, working tree on commit df5d31d, schematic bypass_mux and out_buffer with the kit cells from their layouts' capacitance):
+
+| Corner | escape_ns (high, low) | stopped_v (high, low) | held_v (high, low) | edges (high, low) | min_pulse_ns | edge_ps | skew_ps | period_max_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 280.23, 280.23 | 1.80, 0.00 V | 9 uV, 0.2 uV | 1, 0 | 0.88994 | 80.59 | 13.86 | 121.88 |
+| ss, 1.71 V, 125 C | 280.36, 280.36 | 1.71, 0.00 V | 10 uV, 5 uV | 1, 0 | 0.89753 | 97.30 | 6.46 | 121.77 |
+| ff, 1.89 V, -40 C | 280.14, 280.14 | 1.89, 0.00 V | 0.8 uV, 0.06 uV | 1, 0 | 0.88574 | 66.30 | 17.92 | 121.99 |
+
+The one edge with clk_vco stopped high is the fall that the clear forces, 0.6 ns after gate. The shortest pulse of the escapes' part of the run (from 4100 ns) is a PLL pulse of a burst, 0.890, 0.898 and 0.886 ns at tt, ss and ff, so the escapes do not set min_pulse_ns. MISMATCH_SENTENCE
+
+The escapes add about 5250 time points (58690 against 53445 at tt, 54348 against 49391 at ss, 60623 against 55219 at ff, 10 %). Their CPU was read by running each corner's deck by hand beside the former deck from the same corner's run folder (ngspice alone, `/usr/bin/time`, the two side by side with other simulations on the machine): 115.3 against 110.3 s at tt, 118.1 against 108.5 s at ss and 126.2 against 121.6 s at ff, so 5 to 10 s a corner. MISMATCH_CPU
 
 ## Results
 
@@ -56,7 +99,7 @@ The kit cells of prog_counter and bypass_mux are simulated from their own layout
 | counter | ff | top_ring_mhz = 1375.84, div2_test_mhz = 1651.01, counter_errors = 0, counter_fmax_ok = 1 | `signoff sim signoff/pll.toml counter --corner ff`, extracted ring |
 | mux | ss | min_pulse_ns = 0.888, edge_ps = 116.6, skew_ps = 10.1 (3.4 minutes of CPU on the shared machine) | `signoff sim signoff/pll.toml mux --corner ss --samples 0`, schematic |
 
-Earlier runs with the kit's bare cell netlists (before this change): counter_errors = 0 at ss (420 MHz) and ff (660 MHz), and mux min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 at ss. The counter rows are from commit 9e190d5 with the working tree (Time steps). The mux bench at tt and ff and the mismatch samples of the mux rows have not been run with the extracted kit cells.
+Earlier runs with the kit's bare cell netlists (before this change): counter_errors = 0 at ss (420 MHz) and ff (660 MHz), and mux min_pulse_ns = 0.898, edge_ps = 116, skew_ps = 7.2 at ss. The counter rows are from commit 9e190d5 with the working tree (Time steps). Later mux runs with the extracted kit cells are under Time steps and Escape from a stopped ring.
 
 A short transient of the multiplexer and out_buffer alone at ss (schematic, sel_pll held high) gave a PLL-side enable 375 ps after the falling edge of clk_vco at the flop, and 650 ps from the enable to the next rising edge of the gated clock at the NAND. The shortest fabric pulses follow the low phase of clk_vco itself (0.912 ns after the kit inverter driver at ss), and the path takes less than 10 ps from it.
 
