@@ -88,12 +88,17 @@ option numdgt=12
 * steps set by the truncation error, with chgtol lowered so that it also holds the
 * kit cells' small nodes; at the default, trtol 2 read the rise delay 5 ps long
 option chgtol=1e-15
+* a mismatch sample stops after the switches, since its only row does not
+* judge the escapes; the file tells the script how many escapes to expect
 if mismatch_run > 0.5
   option trtol=5
+  tran 20p 4015n 0 1n
+  echo escapes 0 > mux_escapes.txt
 else
   option trtol=4
+  tran 20p 5320n 0 1n
+  echo escapes 2 > mux_escapes.txt
 end
-tran 20p 5320n 0 1n
 wrdata mux.txt v(clk_vco) v(clk_fabric) v(clk_ref) v(sel_pll) v(gate) v(vdd)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Fabric clock figures of the bypass multiplexer run."""
 
+import os
 import sys
 
 import numpy as np
@@ -7,6 +8,7 @@ import numpy as np
 from pllmeas import edges, post
 
 DATA_FILE = "mux.txt"
+ESCAPES_FILE = "mux_escapes.txt"
 
 # rising edges closer than this belong to one burst of the PLL clock; the
 # reference clock's are 62.5 ns apart
@@ -166,7 +168,18 @@ def escape(t, data, half, ref_period, gate_fall, runs):
     return level, figures, (stop, first[0]), burst
 
 
-def measure(data):
+def read_escapes(path):
+    """Number of escapes the deck ran, from its line "escapes N" (0 in a mismatch sample, else 2)."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    with open(path) as handle:
+        words = handle.read().split()
+    if len(words) != 2 or words[0] != "escapes" or words[1] not in ("0", "2"):
+        raise ValueError(f"{path}: expected 'escapes 0' or 'escapes 2', read {' '.join(words)!r}")
+    return int(words[1])
+
+
+def measure(data, escape_count=2):
     for name in ("time", "clk_vco", "clk_fabric", "clk_ref", "sel_pll", "gate", "vdd"):
         if name not in data:
             raise ValueError(f"column {name} missing")
@@ -195,10 +208,15 @@ def measure(data):
     if gate_rises.size == 0:
         raise ValueError("gate never rises")
     gate_falls = edges.crossings(t, data["gate"], half, "fall", allow_empty=True)
+    gate_falls = gate_falls[gate_falls > gate_rises[0]]
+    if escape_count not in (0, 2):
+        raise ValueError(f"{escape_count} escapes: the deck runs 0 or 2")
+    if escape_count == 0 and gate_falls.size:
+        raise ValueError(f"gate falls at {gate_falls[0] * 1e9:.2f} ns in a run without escapes")
     escapes = {}
     skipped = []
     stopped = set()
-    for gate_fall in gate_falls[gate_falls > gate_rises[0]]:
+    for gate_fall in gate_falls:
         level, figures, window, burst = escape(t, data, half, ref_period, gate_fall, runs)
         if level in escapes:
             raise ValueError(f"two escapes with the PLL clock stopped {level}")
@@ -206,7 +224,7 @@ def measure(data):
         skipped.append(window)
         stopped.add(burst)
     for level in ("high", "low"):
-        if level not in escapes:
+        if escape_count and level not in escapes:
             raise ValueError(f"no escape with the PLL clock stopped {level}")
 
     check_pll_clock(t, data["clk_vco"], half, runs, stopped)
@@ -231,16 +249,18 @@ def measure(data):
         "min_pulse_ns": min(high.min(), low.min()) * 1e9,
         "edge_ps": max(rise.max(), fall.max()) * 1e12,
         "skew_ps": abs(rise_delay.mean() - fall_delay.mean()) * 1e12,
-        "escape_ns": max(escapes[level]["ns"] for level in escapes),
     }
-    for level in ("high", "low"):
+    if escapes:
+        figures["escape_ns"] = max(escapes[level]["ns"] for level in escapes)
+    for level in sorted(escapes):
         for name, value in escapes[level].items():
             figures[f"escape_{level}_{name}"] = value
     return figures
 
 
 def main():
-    return post.run("post_mux", DATA_FILE, measure)
+    escapes_path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), ESCAPES_FILE)
+    return post.run("post_mux", DATA_FILE, lambda data: measure(data, read_escapes(escapes_path)))
 
 
 if __name__ == "__main__":

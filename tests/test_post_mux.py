@@ -283,3 +283,84 @@ def test_garbled_gate_fails():
     data["gate"][200000] = np.nan
     with pytest.raises(ValueError, match="nan"):
         post_mux.measure(data)
+
+
+# a mismatch sample: the switches alone, cut before the first escape
+def switches_only(data, end=690e-9):
+    kept = data["time"] < end
+    return {name: values[kept] for name, values in data.items()}
+
+
+def test_run_without_escapes():
+    figures = post_mux.measure(switches_only(run()), escape_count=0)
+    assert figures["min_pulse_ns"] == pytest.approx(0.97, abs=2e-3)
+    assert figures["edge_ps"] == pytest.approx(112, abs=1)
+    assert figures["skew_ps"] == pytest.approx(30, abs=1)
+    assert figures["period_max_ns"] == pytest.approx(211.4, abs=0.01)
+    assert not [name for name in figures if name.startswith("escape")]
+
+
+def test_run_without_escapes_keeps_a_short_pulse():
+    figures = post_mux.measure(switches_only(run(short_high=0.45e-9, short_in_last=True)), escape_count=0)
+    assert figures["min_pulse_ns"] == pytest.approx(0.45, abs=2e-3)
+
+
+def test_escapes_missing_from_a_full_run_fail():
+    with pytest.raises(ValueError, match="no escape with the PLL clock stopped high"):
+        post_mux.measure(switches_only(run()), escape_count=2)
+
+
+def test_gate_falling_in_a_run_without_escapes_fails():
+    with pytest.raises(ValueError, match="gate falls at 1076.5"):
+        post_mux.measure(run(), escape_count=0)
+
+
+def test_odd_escape_count_fails():
+    with pytest.raises(ValueError, match="1 escapes"):
+        post_mux.measure(run(), escape_count=1)
+
+
+@pytest.mark.parametrize("text, count", [("escapes 0\n", 0), ("escapes 2\n", 2)])
+def test_read_escapes(tmp_path, text, count):
+    path = tmp_path / post_mux.ESCAPES_FILE
+    path.write_text(text)
+    assert post_mux.read_escapes(str(path)) == count
+
+
+@pytest.mark.parametrize("text", ["", "escapes\n", "escapes 1\n", "escapes two\n", "escapes 2 2\n", "runs 2\n"])
+def test_garbled_escapes_file_fails(tmp_path, text):
+    path = tmp_path / post_mux.ESCAPES_FILE
+    path.write_text(text)
+    with pytest.raises(ValueError, match="expected"):
+        post_mux.read_escapes(str(path))
+
+
+def test_missing_escapes_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        post_mux.read_escapes(str(tmp_path / post_mux.ESCAPES_FILE))
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mux")
+    data = run()
+    names = ["clk_vco", "clk_fabric", "clk_ref", "sel_pll", "gate", "vdd"]
+    table = np.column_stack([data["time"]] + [data[name] for name in names])
+    header = " ".join(["time"] + [f"v({name})" for name in names])
+    np.savetxt(folder / post_mux.DATA_FILE, table, fmt="%.12g", header=header, comments="")
+    return folder
+
+
+def test_main_reads_the_escape_count(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder))
+    (run_folder / post_mux.ESCAPES_FILE).write_text("escapes 2\n")
+    assert post_mux.main() == 0
+    assert "escape_ns = 280.25" in capsys.readouterr().out
+
+    (run_folder / post_mux.ESCAPES_FILE).write_text("escapes 0\n")
+    assert post_mux.main() != 0
+    assert "gate falls" in capsys.readouterr().err
+
+    (run_folder / post_mux.ESCAPES_FILE).unlink()
+    assert post_mux.main() != 0
+    assert post_mux.ESCAPES_FILE in capsys.readouterr().err
