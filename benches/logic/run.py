@@ -23,6 +23,7 @@ LOGIC_CASES = [
 # the plant is fitted at the top ratio's lock point
 FIT_RATIO = 32
 F_REF = 16e6
+XO_START_SHARE = 0.8
 
 CASE_SECONDS = 900
 COMPILE_SECONDS = 120
@@ -146,10 +147,14 @@ def fitted_plant(work):
     v_lock = fit.lock_voltage(band, FIT_RATIO * F_REF)
     values = fit.parameters(v_lock)
     values["PUMP_LEAK_A"] = fit.hold_leak(v_lock)
+
+    # the crystal restarts with its swing at 80 % of the comparator's threshold rather than from its
+    # thermal 1 uV, so every restart still grows through the threshold and a lost case stays short
+    values["XO_START_V"] = XO_START_SHARE * values["COMP_THRESHOLD_V"] / 2
     print("plant: band " + ", ".join(f"{b} {f * 1e-6:.1f}" for b, f in enumerate(fit.f_mid_hz))
           + f" MHz at mid-window; Icp {values['ICP_A'] * 1e6:.2f} uA, hold leakage {values['PUMP_LEAK_A'] * 1e9:.4f} nA"
           f" at 125 C and {v_lock:.3f} V, preset {values['PRESET_TAU_S'] * 1e9:.1f} ns, comparator threshold"
-          f" {values['COMP_THRESHOLD_V'] * 1e3:.1f} mV", file=sys.stderr)
+          f" {values['COMP_THRESHOLD_V'] * 1e3:.1f} mV, crystal restarts at {values['XO_START_V'] * 1e3:.1f} mV", file=sys.stderr)
     return values
 
 

@@ -5,8 +5,6 @@ module tb_logic;
     parameter int LOR_SAMPLES   = 2;
     parameter int RELOCK_MISSES = 8;
 
-    // the crystal starts from 10 mV rather than its thermal 1 uV, to keep restarts short
-    parameter real XO_START_V   = 0.01;
     // step of the ring's phase integral; against 100 ps, 1 ns gives the same checks and moves lor_periods
     // by under 0.002 periods at a third of the run time
     parameter real PHASE_STEP_S = 1.0e-9;
@@ -74,7 +72,7 @@ module tb_logic;
     );
 
     // the plant's values come from the bench's own fit, as defparams of a second top module
-    pll_model #(.XO_START_V(XO_START_V), .PHASE_STEP_S(PHASE_STEP_S)) plant (
+    pll_model #(.PHASE_STEP_S(PHASE_STEP_S)) plant (
         .boost(boost), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .pump_limit(locked), .band(band),
         .ratio(ratio), .sel_pll(sel_pll), .gate(gate), .crystal_on(crystal_on), .ref_block(1'b0),
         .clk_ref(clk_ref), .fb_clk(fb_clk), .cnt_clk(cnt_clk), .near(plant_near),

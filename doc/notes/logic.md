@@ -45,7 +45,9 @@ Before release only the release counter runs. The sequencer, the band counter an
 | DETUNE_TIMEOUT | 8192 | `reg_clk` cycles of boost before `xo_fail` (2.05 ms at a 4 MHz register clock) |
 | RELOCK_MISSES | 8 | consecutive missing `near` samples in PLL that restart the search |
 | RELEASE_SCALE | 1 | divides the release counts 128, 256, 512 and 1024 (simulation builds only) |
-| REF_WATCH | 64 | `reg_clk` cycles without a reference handshake in RELEASE before `xo_fail` |
+| REF_WATCH | 64 | `reg_clk` cycles without a reference handshake in RELEASE, or in BYPASS after `cal_fail`, before `xo_fail` |
+
+The sequencer also holds HOLD_CYCLES (16 reference cycles in HOLD once the reference is back), ESCAPE_CYCLES (2 cycles of `gate` low when HOLD leaves a stopped ring) and BYPASS_CYCLES (4 cycles in BYPASS before a new search), which `pll_ctrl` leaves at their defaults.
 
 DETUNE_TIMEOUT and REF_WATCH are counted on `reg_clk` and must be scaled with the SoC's register clock. REF_WATCH must exceed the handshake's round trip of about three `reg_clk` cycles plus three reference cycles.
 
@@ -61,10 +63,12 @@ The state changes on the rising edge of `clk_ref`. The outputs are registered fr
 | 3 | SEARCH | 0 | 1 | 1 | 0 | 0 | four trials (CLOSE), one cycle with the band override (CLOSE) |
 | 4 | CLOSE | 0 | 1 | 0 | 1 | 0 | LOCK_COUNT consecutive `near` (PLL), CLOSE_TIMEOUT (SEARCH once, then BYPASS with `cal_fail`) |
 | 5 | PLL | 0 | 1 | 0 | 1 | 1 | RELOCK_MISSES missing `near` (BYPASS) |
-| 6 | HOLD | 0 | 1 | 0 | 0 | kept | reference good again (BYPASS) |
-| 7 | BYPASS | 0 | 1 | 1 | 0 | 0 | 4 cycles (SEARCH), or never while `cal_fail` is set |
+| 6 | HOLD | 0 | 1 | 0 | 0 | kept | 16 reference cycles after the reference returns (BYPASS) |
+| 7 | BYPASS | 0 | 1 | 1 | 0 | 0 | 4 cycles (SEARCH), 16 after a wake, or never while `cal_fail` is set |
 
-Any state after DETUNE goes to HOLD when the synchronised `ref_lost` is seen. A ratio write in SEARCH, CLOSE, PLL or BYPASS goes to BYPASS and so restarts the search with the fabric on the crystal. A ratio write in an earlier state is picked up on entry to SEARCH, and one in HOLD after it. `sel_pll` is 1 in PLL unless hold-in-bypass is set. It keeps its value in HOLD, so the multiplexer is never switched to a stopped crystal, and falls in BYPASS, which is entered only with the reference running.
+Any state after DETUNE goes to HOLD when the synchronised `ref_lost` is seen. A ratio write in SEARCH, CLOSE, PLL or BYPASS goes to BYPASS and so restarts the search with the fabric on the crystal. A ratio write in an earlier state, or in HOLD, is picked up on the next entry to SEARCH, which HOLD reaches through BYPASS. `sel_pll` is 1 in PLL unless hold-in-bypass is set. It keeps its value in HOLD, so the multiplexer is never switched to a stopped crystal, and falls in BYPASS, which is entered only with the reference running.
+
+`cal_fail` parks the analog blocks. In BYPASS with `cal_fail` set, `reg_en` and `preset` are low, so the regulator, the ring, both dividers and the preset divider stop, the pump is off and the monitor is disarmed. The fabric runs on the crystal with the gate open. A ratio write clears `cal_fail` and wakes the blocks, and BYPASS then waits REGULATOR_CYCLES (16) for the regulator and the preset before the search. After `xo_fail` the controller stays in DETUNE or RELEASE (or in parked BYPASS, where the reference watchdog found the crystal gone), so the regulator, ring, pump and preset are already off. The crystal amplifier has no enable and keeps running in every state.
 
 At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release.
 
@@ -76,6 +80,8 @@ The first three trials are a binary search: a count below 8M moves to the faster
 
 The counter is cleared asynchronously while the sequencer holds `count_run` low, so a stopped ring reads zero and sends the search to the fastest band, where CLOSE then times out.
 
+A search whose kept band lies more than a factor of two from the target count (a count above 16M or below 4M) cannot lock inside the control window. The first such search runs again from band 4. The second sets `cal_fail` and parks in BYPASS without entering CLOSE. A CLOSE timeout counts the same way, so any ratio ends in lock or in `cal_fail` after at most two searches.
+
 With the band override enabled (control bit 1), the ring runs in the override band from REGULATOR on, as soon as the synchronised register reaches the sequencer, and SEARCH lasts one cycle and goes straight to CLOSE. The transistor loop run relies on this to calibrate the ring in the band it locks in.
 
 ## Lock and relock
@@ -86,21 +92,25 @@ In PLL, eight consecutive missing `near` samples clear `locked` and go through B
 
 ## Loss of reference
 
-The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and samples it once every M cycles of `cnt_clk`, which is once a reference period in lock. Two samples in a row without a change set `lost`, which appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. Sixteen changed samples in a row clear it. The monitor is armed in every state after DETUNE.
+The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and samples it once every 2(S + 1) cycles of `cnt_clk`, where S is the 4-bit `spacing` from the sequencer, so that a sample comes about once a reference period. Two samples in a row without a change set `lost`, which appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. The monitor is armed in every state after DETUNE except parked BYPASS.
+
+The spacing follows the ring, never the ratio. While the control is preset (REGULATOR, SEARCH, BYPASS) and on entry to CLOSE it comes from a table of the band in use, which runs at its mid-window frequency there (S = 4, 4, 5, 6, 7, 8, 10 and 12 for bands 0 to 7). In CLOSE and PLL the band counter keeps counting the ring over 8 of every 12 reference cycles, and S becomes the count over 16, rounded, less one, so that the spacing tracks the loop as it moves the control. A ring at any speed therefore sees a reference edge between two samples while the reference runs, and the first search trial of a low ratio no longer trips the monitor.
 
 The monitor does not sample on `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
 
-After the last reference edge, `lost` rises on the third sample that can see that edge. Samples come later as the ring runs slower than its target, and in CLOSE and PLL the ring also slows while the PFD holds DN on after the missing edge. In the logic bench `lost` rose 2.1 periods after the first missing edge in PLL and 2.9 periods in REGULATOR, where the ring runs at 0.69 of its target at M = 16. The Gray count is four bits wide, so a sample looks unchanged only if 16 edges passed between two samples. A ring running more than twice as fast as its target would see unchanged samples while the reference runs. The search's first trial is the middle band, within about 1.6 times of any target inside the band plan's span of 2.5 times, and each later trial comes closer.
+After the last reference edge, `lost` rises on the third sample that can see that edge. Samples come later as the ring runs slower than its target, and in CLOSE and PLL the ring also slows while the PFD holds DN on after the missing edge. In the logic bench `lost` rose 2.1 periods after the first missing edge in PLL and 2.9 periods in REGULATOR, where the ring runs at 0.69 of its target at M = 16. The Gray count is four bits wide, so a sample looks unchanged only if 16 edges passed between two samples, which a spacing of at most 13 reference periods (S = 15 with the slowest ring) never allows.
 
 In RELEASE the ring is off, so no monitor sample is taken. There the register block sends a toggle to the sequencer and waits for its echo. REF_WATCH `reg_clk` cycles without an echo set `xo_fail`. The same flag is set in DETUNE by the detune timeout. `xo_fail` is kept until `por_n`, and a crystal that starts late still releases and runs the sequence.
 
-When the reference returns, the sequencer sees the synchronised `ref_lost` within two edges and enters HOLD. It waits until the monitor has cleared `ref_lost`, counts 16 more reference cycles and goes through BYPASS, with the crystal running, to a new search.
+When the reference returns, the sequencer sees the synchronised `ref_lost` within two edges and enters HOLD. HOLD counts 16 reference cycles on the crystal's own edges and needs nothing from the ring. In its last four cycles it clears the monitor asynchronously (`monitor_clear`), which works with `cnt_clk` stopped, and `ref_lost` falls before HOLD goes through BYPASS, with the crystal running, to a new search.
+
+A long loss lets the held control leak to a rail, where the ring may stop. The sequencer sends a toggle into the `cnt_clk` domain and waits for its echo, and eight reference cycles without an echo mark the ring as stopped. If the fabric is still on the ring when HOLD ends, HOLD drops `gate` and `sel_pll` for ESCAPE_CYCLES (2). The low gate clears the multiplexer's PLL-side flip-flops, which a stopped `clk_vco` can no longer clock, so the fabric returns to the crystal (`mux_escape` in the mux bench). BYPASS then waits REGULATOR_CYCLES for the preset to bring the control back before the search.
 
 ## Registers
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | ratio | read, write | [3:0] M − 1 | 15 (N = 32) |
+| 0 | ratio | read, write | [3:0] M − 1, bits [7:4] ignored | 15 (N = 32) |
 | 1 | release count | read, write | [1:0] 0, 1, 2, 3 for 128, 256, 512, 1024 pulses | 3 |
 | 2 | control | read, write | [0] hold in bypass, [1] band override enable | 0 |
 | 3 | band override | read, write | [2:0] band | 0 |
@@ -113,7 +123,7 @@ A write to address 0 is signalled to the sequencer by a toggle, so every ratio w
 
 `benches/ctrl_pll.sv` wraps `pll_ctrl` for the transistor loop run. It has one input vector `pins_in` ({por_n, clk_ref, near, fb_clk, cnt_clk, band_p[2:0]}) and one output vector `pins_out` ({boost, reg_en, preset, pump_en, band[2:0], ratio[3:0], sel_pll, gate, locked, ref_lost}), most significant bit first. `reg_clk` is `clk_ref`, so the deck needs no extra clock. After `por_n` rises, the wrapper writes ratio 15, the band on `band_p` into the band override and the override enable, on the falling edges of `clk_ref` 3, 4 and 5. `benches/ctrl_pll.spice` holds the subcircuit `ctrl_pll` around it, with the same bridges, delays, output buffers and rules as `ctrl_loop` below.
 
-The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 1024 releases on the first pulse instead of the 1024th (the release count register resets to 1024 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 12 instead of 16, which leaves the override band time to reach the ring and the run's calibration about half a microsecond with the preset on. LOCK_COUNT stays 32, so lock and the switch to the PLL are the product's.
+The loop run starts with the crystal at full swing and calibrates its own control voltage while the regulator runs with the pump off, so its build shortens the start-up with `iverilog -P`: RELEASE_SCALE = 1024 releases on the first pulse instead of the 1024th (the release count register resets to 1024 pulses), and RELEASE_CYCLES is 1 instead of 16, because the crystal has nothing left to settle. REGULATOR_CYCLES is 11 instead of 16, which leaves the override band time to reach the ring and the run's open-loop calibration time with the preset on. LOCK_COUNT is 16 instead of 32, so the fabric moves to the ring a microsecond sooner and less settled, and the run is a microsecond shorter (the Makefile's build/loop/ctrl_pll.vvp). The table below is the result of the wrapper's own testbench, which builds it with REGULATOR_CYCLES 8 and the product's LOCK_COUNT of 32.
 
 | Rising edge of clk_ref after por_n | Event |
 |---|---|
@@ -133,12 +143,13 @@ The table is the result of `tests/rtl/tb_ctrl_pll.sv`. A scratch deck with the t
 
 ## Verification
 
-The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_logic.sv`, which closes the loops of `pll_ctrl` around the plant model `model/pll_model.sv` at its design values in Icarus. The register clock runs at 4.1 MHz. The crystal starts from 10 mV rather than its thermal 1 µV, to keep the restarts after a removed crystal short, so start-up times from this bench say nothing about the crystal. One case is one `vvp` run. Every case carries the same assertions, sampled every 5 ns and on every edge:
+The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_logic.sv`, which closes the loops of `pll_ctrl` around the plant model `model/pll_model.sv` in Icarus. The plant is fitted in the bench's own run at its corner, from the same transistor decks as the model bench's fit at N = 32 (the ring's bands, the pump and filter, the regulator's load, the preset, the crystal and comparator), and carries the hold leakage of the filter, the idle pump and the regulator's input at 125 °C at the lock voltage. No plant value is typed in. The register clock runs at 4.1 MHz. The crystal starts with its swing at 80 % of the fitted comparator threshold rather than from its thermal 1 µV, so every restart after a removed crystal still grows through the threshold while the case stays short, and start-up times from this bench say nothing about the crystal. One case is one `vvp` run. Every case carries the same assertions, sampled every 5 ns and on every edge:
 
 - the state steps only along the table above, `boost` only in DETUNE, and nothing but `boost` before REGULATOR
 - `preset` and `pump_en` are never high together, `pump_en` only in CLOSE and PLL, `locked` only in PLL, `sel_pll` only in PLL and HOLD, and `ref_lost` only with the pump off, lock low and HOLD shown
 - the fabric clock is low while the gate is low, `sel_pll` rises only with lock and falls only within a reference period of a `clk_ref` edge
 - no fabric pulse is shorter than 0.8 ns or 0.8 of the ring's half period, and in steady bypass none shorter than 0.4 of a reference period
+- `ref_lost` never rises within 1.5 reference periods of a reference edge
 - every search step goes the right way for the ring frequency that the bench measures in the trial, and the band kept is within two counts (8 MHz) of the nearest band tried
 
 | Case | What is checked |
@@ -148,7 +159,10 @@ The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_lo
 | write_release, write_regulator | ratio written in RELEASE and REGULATOR, used at SEARCH without a restart |
 | write_search, write_close, write_pll | ratio written in SEARCH, CLOSE and PLL, back to BYPASS with the fabric on the crystal, lock at the new ratio |
 | write_hold | ratio written with the crystal missing, lock at the new ratio after it returns |
-| unreachable | bands of 80 to 211 MHz at mid-window, M = 16: two CLOSE timeouts of 256 cycles, `cal_fail`, parked in BYPASS with 16 fabric edges in 16 reference periods, then a ratio write in BYPASS (M = 6) clears `cal_fail` and locks |
+| unreachable | M = 2, below every band of the fitted ring: two searches out of reach, `cal_fail` without CLOSE, parked in BYPASS with the regulator and preset off, no ring edge in 1 µs, 16 fabric edges in 16 reference periods, then a ratio write (M = 16) clears `cal_fail`, waits the regulator's 16 cycles and locks |
+| every_ratio | every ratio register value 0 to 15 (M = 1 to 16) written in turn after lock: each ends in lock or in parked `cal_fail` within 80 µs with `ref_lost` low, M = 12, 14 and 16 lock, and at least one value is out of reach |
+| override_m12, override_m16 | every band override 0 to 7 at M = 12 and 16: lock or `cal_fail` in the override band |
+| long_loss | crystal removed in lock, the held control's leakage scaled by 3·10⁴ until the control reaches the rail and the ring stops, leakage restored: the fabric stays on the stopped ring while the crystal is away, then HOLD ends on the crystal's edges, the gate drops for 2 reference periods, the fabric follows the crystal (16 edges in 16 periods), `ref_lost` falls and the loop relocks, without `por_n` |
 | override | SEARCH of one cycle, lock in override band 5 |
 | hold_bypass | locked with the fabric on the crystal, switched to the ring when the bit is cleared |
 | relock | seven missing `near` samples keep lock, eight go through BYPASS to a new search and relock |
@@ -156,28 +170,38 @@ The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_lo
 | lost_detune, lost_release | crystal removed in DETUNE and RELEASE: `xo_fail`, then in RELEASE a restored crystal locks |
 | lost_regulator, lost_search, lost_close, lost_pll, lost_bypass, lost_hold | crystal removed in that state: `ref_lost` on the third monitor sample, pump off, lock low, control held (under 1 mV from 0.3 to 2.3 µs after the flag), multiplexer not moved, then the crystal restored and a relock through HOLD and BYPASS |
 
-The bench prints `failures` (the sum over the cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over the cases that set `ref_lost`), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure. Through `signoff sim`, with two cases at a time, it took 4.2 to 4.6 minutes of wall time and 7.6 to 8.3 minutes of CPU in three runs on a machine shared with other runs, where CPU times read up to three times high.
+The bench prints `failures` (the sum over the cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over the cases that set `ref_lost`), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure.
 
-The figures below come from the logic bench in the clean-clone sign-off of commit f019be7 (`.ci/run`, model, design values).
+The figures below come from `signoff sim signoff/pll.toml logic --corner tt -j 1` on commit 946f6a3 (model fitted at tt from the schematic blocks and the extracted ring, crystal restarting from 10 mV). The fit gave bands 0 to 7 at 252.8, 282.7, 320.6, 370.7, 430.5, 517.0, 614.3 and 724.0 MHz at mid-window, Icp 18.65 µA, a hold leakage of −0.154 nA at 125 °C and 1.046 V, a preset time constant of 129.4 ns and a comparator threshold of 70.0 mV.
 
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| lor_periods | 3.33 |
-| droop_mv | −82.8 |
-| fabric_min_pulse_ns | 0.975 |
+| lor_periods | 2.232 |
+| droop_mv | −20.7 |
+| fabric_min_pulse_ns | 0.972 |
 
 | Case | ref_lost after the first missing edge | Control change to 2 µs after the flag |
 |---|---|---|
-| lost_regulator | 2.19 periods | +8.9 mV (preset on) |
-| lost_search | 1.46 periods | 0.0 mV (preset on) |
-| lost_close | 3.33 periods | −82.8 mV |
-| lost_pll | 3.03 periods | −51.5 mV |
-| lost_bypass | 1.79 periods | −36.2 mV |
-| lost_hold, second loss | 3.03 periods | −51.5 mV |
-| write_hold | 3.03 periods | −51.5 mV |
+| lost_regulator | 2.10 periods | +8.7 mV (preset on) |
+| lost_search | 1.58 periods | 0.0 mV (preset on) |
+| lost_close | 2.23 periods | −20.7 mV |
+| lost_pll | 1.78 periods | −1.0 mV |
+| lost_bypass | 1.98 periods | +3.1 mV (preset on) |
+| lost_hold, second loss | 1.78 periods | −1.0 mV |
+| write_hold, long_loss | 1.78 periods | −1.0 mV |
 
-The control change in CLOSE and PLL is the charge of the DN pulses that the PFD leaves on between the first missing edge and the flag. After the flag the control stays within 1 mV, which every lost case checks. Single `vvp` runs of three cases (model, crystal from 10 mV) gave `xo_fail` 15.9 µs after the crystal stopped in RELEASE, `xo_fail` 2.00 ms after reset with no crystal, and lock 8.06 µs after release at M = 16.
+The control change in CLOSE and PLL is the charge of the DN pulses that the PFD leaves on between the first missing edge and the flag. After the flag the control stays within 1 mV, which every lost case checks.
+
+| Ratio register | M | Outcome at tt on the fitted plant |
+|---|---|---|
+| 0, 1, 2 | 1, 2, 3 | `cal_fail` after two searches out of reach (6.0 to 6.8 µs after the write) |
+| 3 to 7 | 4 to 8 | lock in band 0 at 0.822 to 1.055 V |
+| 8 to 15 | 9 to 16 | lock in bands 1 to 5 at 1.019 to 1.068 V |
+
+Every accepted ratio ends in lock or `cal_fail`, so no write leaves the controller stuck. Band 0 reaches down to about 93 MHz at the window bottom, but the out-of-reach rule judges the band at mid-window (252.8 MHz), so M = 3 (96 MHz) ends in `cal_fail`. At M = 16 the band overrides 0 and 1 end in `cal_fail` after two CLOSE timeouts and bands 2 to 7 lock (1.398 to 0.921 V). At M = 12 every band locks (1.325 to 0.834 V). In long_loss the scaled leakage took the control to 0.257 V and stopped the ring 17.1 µs after it was applied. The logic bench runs at tt only, as its rows hold it. The plant has not been fitted at ss or ff, where the band table and the out-of-reach ratios differ.
+
+The bench's CPU at tt was 460 s (`/usr/bin/time` of the run above, with four other simulations on the machine), of which the 26 `vvp` cases took 183 s run one at a time and the plant's fit the rest. The restart from 10 mV made the lost cases wait about 140 µs for the crystal to grow through the 70 mV threshold (lost_hold 45 s, lost_pll 24 s, write_hold 20 s of `vvp` CPU). With the restart at 80 % of the threshold (28 mV, same plant) the 26 cases took 128 s in all, run one at a time, and gave the same failures and figures to the printed digit except lost_close's droop (−20.702 against −20.696 mV) and lost_bypass's lor_periods (1.982 against 1.981). The planted monitor fault still fails lost_pll and lost_close there (`ref_lost after 4 samples, expected 3`, patched copy of rtl/).
 
 The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_reset.sv` on `pll_ctrl` alone. It checks every output bit for x or z every 3.7 ns with `por_n` low and the clocks stopped, with the clocks running in reset, for 60 µs of free-running clocks after reset, with the clocks stopped, and again through a second reset. It also checks the reset values. It printed `unknown_outputs = 0` and `reset_value_errors = 0` (`signoff sim` of the reset bench).
 
@@ -186,7 +210,7 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 | Testbench | Cases |
 |---|---|
 | tb_pll_ctrl | reset values, register read-back, ratio output unchanged before SEARCH, detune timeout with no crystal, status and band reads, a late crystal released on pulse 128 |
-| tb_ref_monitor | no loss while disarmed, `lost` on exactly the third sample at M = 16 and 12, held while the reference is missing, cleared by 16 changed samples, no false loss with the ring at 0.55 and 1.9 times its target |
+| tb_ref_monitor | no loss while disarmed, samples 62.5 ns apart at spacings 7 and 5, `lost` within 3 periods of the last edge, held while the reference is missing and after it returns, cleared by `clear` with `cnt_clk` stopped, no false loss with samples 0.6 and 1.5 reference periods apart, the ring echo answering only while `cnt_clk` runs |
 | tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, exact counts over windows of 1 to 600 edges across every carry between the three-bit groups, saturation at 511, clear with the clock stopped |
 | tb_ctrl_pll | the edge table of the wrapper above |
 | tb_xo_release | release on exactly pulse 128, 256, 512 and 1024, none after, restart after a reset mid-count |
@@ -238,7 +262,13 @@ Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the r
 | flow, first run | setup slack −2.85 ns at the slow corner with cnt_clk at 1.75 ns | the band counter's nine-bit carry chain and saturation compare took 4.9 ns from clock to data on the slow cells | the counter counts in three-bit groups with registered carries, and the slow corner is timed at its own ring's frequency (3.2 ns); the count settles two cycles after the window closes, long before the sequencer reads it |
 | tb_logic, first run | every case ran the first case's steps | Icarus 13 mis-compiles `case` on a string | an `if` chain |
 | logic bench after the model's fit values landed (write_hold, lost_pll, lost_hold) | fabric pulse of 1.377 ns against 1.407 ns 13 ns after HOLD | the pump holds DN for three cycles after the last reference edge, so the control sits Icp·R below C2; when HOLD stops the pump it returns within a few ring periods and the ring speeds up by about 40 %, faster than the check's reference, the shortest of the last four cnt_clk periods, could follow | the check judges each fabric pulse against the ring's own last two half periods, read from the plant's clk_vco; a model with the multiplexer's synchroniser removed still fails it (0.527 ns against 0.800 ns in start_m16, run by hand) |
+| logic bench on the fitted plant, low ratios | `ref_lost` in the first search trial at M ≤ 6, then HOLD for ever | the monitor sampled every M cycles of `cnt_clk` in every state, so band 4 at mid-window (430 MHz) put two samples inside one reference period, and HOLD waited for 16 changed samples that a stopped or mistuned ring never gave | the spacing comes from the band while the control is preset and from the ring's own count in CLOSE and PLL; HOLD counts reference edges and clears the monitor itself |
+| logic bench, every HOLD entry | a one-cycle `monitor_clear` on entering HOLD | the clear was decoded from the next state and the timer, which still held the previous state's count | the clear also needs the present state to be HOLD |
+| logic bench, long_loss | `gate` low for 3 reference periods instead of 2 | HOLD's exit waited ESCAPE_CYCLES past its own end, one cycle more than the escape needs, since `gate` already falls inside HOLD | the exit waits ESCAPE_CYCLES − 1 more cycles, and the bench requires 1.9 to 2.1 periods |
+| logic bench, long_loss with the model | the model's ring toggled once a poll for ever after it restarted | a ring that starts at full speed within one poll runs ahead of its edge target | the model starts the edge target afresh from the present phase |
+| flow, after the monitor's spacing | setup slack −0.109 ns at the slow corner into the band counter | the counter's `full` flag was decoded from the upper groups in the same cycle as the step | `full` is registered, since the upper groups reach 7 at least seven steps before the low group |
+| logic bench, lost cases on the fitted plant | each restart took about 140 µs of plant time and the bench 183 s of `vvp` CPU | the crystal restarted from 10 mV and grew with the fitted 72.9 µs constant to the 70 mV threshold | the restart starts at 80 % of the fitted threshold |
 
 ## Run time of the logic bench
 
-The plant's ring phase is integrated by Simpson's rule over each stretch between events, in steps of at most PHASE_STEP_S. The logic bench sets it to 1 ns (the model's default, used by the model and loop benches, is 100 ps). Every one of the 22 cases gave the same checks at both steps (vvp runs of the working tree of commit a6261f3, four at a time): 183 s of CPU in all against 405 s, with lor_periods moving by at most 0.002 periods (lost_regulator 2.184 against 2.186), the held control's droop by at most 0.013 mV, and one band-counter count in lost_close by one (117 against 118 of 128). With tests/faults/lor_sample_count.patch applied to a copy, the bench at 1 ns still fails (8 failures, lor_periods 5.685).
+The plant's ring phase is integrated by Simpson's rule over each stretch between events, in steps of at most PHASE_STEP_S. The logic bench sets it to 1 ns (the model's default, used by the model and loop benches, is 100 ps). Every one of the 22 cases of that time gave the same checks at both steps (vvp runs of the working tree of commit a6261f3, four at a time): 183 s of CPU in all against 405 s, with lor_periods moving by at most 0.002 periods (lost_regulator 2.184 against 2.186), the held control's droop by at most 0.013 mV, and one band-counter count in lost_close by one (117 against 118 of 128). With tests/faults/lor_sample_count.patch applied to a copy, the bench at 1 ns still fails (8 failures, lor_periods 5.685).
