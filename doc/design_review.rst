@@ -8,8 +8,8 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted. M1, M4 to M6 and M9 are covered by the runs named in their
-rows, and M2, M3, M7 and M8 are pending.
+simulates extracted. M1 to M6 and M9 are covered by the runs named in their
+rows, and M7 and M8 are pending.
 
 .. list-table::
    :header-rows: 1
@@ -339,9 +339,17 @@ it.
      - Monitor spacing independent of M outside lock, timed from the
        search's count of the ring. Ratio writes leave HOLD, and the
        register table states the accepted ratio range.
-     - Pending, waits for the controller-edge work: the ``logic`` bench on
-       the fitted plant with every accepted ratio, the unreachable ones
-       included, and the loss-of-reference fault.
+     - ``logic`` bench on the plant fitted at tt: every_ratio writes every
+       ratio register value 0 to 15 (M = 1 to 3 end in cal_fail, 4 to 16
+       lock), override_m12 and override_m16 every band override, and
+       unreachable M = 2; every case asserts that ref_lost never rises
+       within 1.5 reference periods of a reference edge (lor_periods 2.232,
+       commit 946f6a3). The spacing comes from the band while the control
+       is preset and from the ring's count in CLOSE and PLL
+       (tests/rtl/tb_ref_monitor.sv). The planted monitor fault
+       (tests/faults/lor_sample_count.patch) still fails the bench. The
+       datasheet's register table gives the accepted range. The plant is
+       not fitted at ff.
    * - M3
      - The logic bench's plant is typed in and stale (Icp 30.1 uA against
        the pump's 18.5 uA, a band table from before extraction, no
@@ -354,9 +362,15 @@ it.
        fitted from transistors at 125 C. HOLD's exit and the multiplexer's
        escape do not depend on the ring, and a case removes the crystal
        until the ring stops and then brings it back.
-     - Pending, waits for the controller-edge work: the ``logic`` bench on
-       the fitted plant and a fitted leakage row on the ``pump`` bench at
-       ss.
+     - ``logic`` bench: the plant is fitted in its own run from transistor
+       decks, with the hold leakage at 125 C (-0.154 nA at tt and
+       1.046 V). long_loss scales that leakage until the ring stops, then
+       brings the crystal back: HOLD ends on the crystal's edges, the gate
+       drops for two reference periods and the fabric returns to the
+       crystal, without por_n. The ``mux`` bench's mux_escape row (escape
+       from clk_vco stopped high and low, 312.5 ns) and the ``model``
+       bench's hold_drift row (1 %/ms at 125 C) with the ``pump`` bench's
+       hold leakage at its corner and 125 C.
    * - M4
      - The jitter row is computed at N = 32 only, where the lock band's
        gain is lowest at ss (1.91 per volt against about 3.1 for N = 24),

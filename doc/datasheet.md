@@ -32,7 +32,7 @@ The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ct
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0 | ratio | [3:0] | 15 | M − 1; N = 2M, so 11, 13 and 15 give 384, 448 and 512 MHz |
+| 0 | ratio | [3:0] | 15 | M − 1, every value 0 to 15 accepted, bits [7:4] ignored; N = 2M, so 11, 13 and 15 give 384, 448 and 512 MHz |
 | 1 | release | [1:0] | 3 | release after 128, 256, 512 or 1024 comparator pulses |
 | 2 | control | [0] hold-in-bypass, [1] band override | 0 | keep the fabric on the crystal; skip the band search |
 | 3 | band override | [2:0] | 0 | band used when the override is set |
@@ -40,6 +40,8 @@ The analog top pll_top (spice/pll_top.spice) exposes the controls between pll_ct
 | 5 | band | read only | | band in use |
 
 Reads return the register one reg_clk edge after the address. Unused bits and addresses 6 and 7 read 0.
+
+Every ratio write ends in lock or in cal_fail. A ratio whose nearest band lies more than a factor of two from the target at mid-window is out of reach. Its search runs twice, then cal_fail parks the IP in BYPASS with the fabric on the crystal, and the next ratio write clears cal_fail and starts again. In the logic bench on the plant fitted at tt (commit 946f6a3, model), values 3 to 15 (M = 4 to 16, 128 to 512 MHz) lock and values 0 to 2 end in cal_fail. The out-of-reach ratios differ by corner, and only N = 24, 28 and 32 are specified.
 
 | State code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -57,7 +59,8 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 | SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
 | CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
 | PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |
-| HOLD | unchanged | loss of reference: pump off, control held |
+| HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped |
+| BYPASS | crystal | control preset, then a new search after 4 cycles (16 after a wake); with cal_fail the regulator, ring, dividers and pump are off until a ratio write |
 
 ## Blocks
 
@@ -171,25 +174,25 @@ doc/plots/lock_tt.png shows the whole transistor run at tt at the sign-off step 
 
 ### Controller (routed, stock OpenROAD flow)
 
-flow bench (`flow/run.py`) in the clean-clone sign-off of commit b49c1a8 (`.ci/run`): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
+flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on commit 8072fe7): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
 
 | Figure | Slow (ss, 100 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.080 ns | 0.679 ns | ≥ 0 |
-| Worst hold slack | 0.256 ns | 0.087 ns | ≥ 0 |
+| Worst setup slack | 0.255 ns | 0.728 ns | ≥ 0 |
+| Worst hold slack | 0.443 ns | 0.099 ns | ≥ 0 |
 | Routing DRC errors, antenna nets, slew and capacitance violations | 0 | 0 | 0 |
 
 | Figure | Value |
 |---|---|
-| Cell area | 11,462 µm² (1,243 instances, 211 flip-flops) |
-| Core and die area | 24,248 µm² and 25,240 µm² |
-| Power in lock at 512 MHz, typical Liberty | 1.0 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
+| Cell area | 11,519 µm² synthesised (1,048 instances), 13,590 µm² placed with the flow's buffers |
+| Core area | 28,087 µm² |
+| Power in lock at 512 MHz, typical Liberty | 1.51 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
 
-doc/plots/controller_layout.png shows the routed controller (scripts/plot_controller.py on the routed GDS of the two-core clean-clone run of commit da20586, whose flow inputs are those of b49c1a8). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+doc/plots/controller_layout.png shows the routed controller, 171.7 × 171.7 µm (scripts/plot_controller.py on the routed GDS of the flow run above). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
 
 ## Power
 
-The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.0 mW at typical. The split by analog block has not been simulated.
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.51 mW at typical. The split by analog block has not been simulated.
 
 ## Open items
 

@@ -84,9 +84,9 @@ Figures (`signoff sim signoff/pll.toml mux --corner C --samples 0 --out build/es
 | ss, 1.71 V, 125 C | 280.36, 280.36 | 1.71, 0.00 V | 10 uV, 5 uV | 1, 0 | 0.89753 | 97.30 | 6.46 | 121.77 |
 | ff, 1.89 V, -40 C | 280.14, 280.14 | 1.89, 0.00 V | 0.8 uV, 0.06 uV | 1, 0 | 0.88574 | 66.30 | 17.92 | 121.99 |
 
-The one edge with clk_vco stopped high is the fall that the clear forces, 0.6 ns after gate. The shortest pulse of the escapes' part of the run (from 4100 ns) is a PLL pulse of a burst, 0.890, 0.898 and 0.886 ns at tt, ss and ff, so the escapes do not set min_pulse_ns. MISMATCH_SENTENCE
+The one edge with clk_vco stopped high is the fall that the clear forces, 0.6 ns after gate. The shortest pulse of the escapes' part of the run (from 4100 ns) is a PLL pulse of a burst, 0.890, 0.898 and 0.886 ns at tt, ss and ff, so the escapes do not set min_pulse_ns. A mismatch sample therefore stops at 4015 ns, because its only row (mux_pulse_mismatch) judges min_pulse_ns alone. By then the PLL side of the 16th switch back to the crystal has let go (last fabric pulse from clk_vco ending at 4005.3 ns in sample 1 at tt) and clk_vco has stopped (4012.4 ns). The deck writes escapes 0 into mux_escapes.txt in a sample and escapes 2 in the nominal run, and pllmeas/post_mux.py fails a run without that file or line, a run that expects no escape and sees gate fall after the release, and a run that expects two and lacks either. Sample 1 read min_pulse_ns 0.88382 ns both when stopped at 4015 ns and when run by hand to 5320 ns with both escapes, so the escapes do not set it under mismatch either. In `signoff sim signoff/pll.toml mux --corner tt --samples 2 -j 1` (working tree of commit c4df18f, schematic bypass_mux and out_buffer with the kit cells from their layouts' capacitance) the two samples read min_pulse_ns 0.88382 and 0.88329 ns on 48874 and 48596 accepted points, the same as the samples under Time steps, and the nominal run read min_pulse_ns 0.88994 ns and escape_ns 280.23 ns. All six rows of the bench were met.
 
-The escapes add about 5250 time points (58690 against 53445 at tt, 54348 against 49391 at ss, 60623 against 55219 at ff, 10 %). Their CPU was read by running each corner's deck by hand beside the former deck from the same corner's run folder (ngspice alone, `/usr/bin/time`, the two side by side with other simulations on the machine): 115.3 against 110.3 s at tt, 118.1 against 108.5 s at ss and 126.2 against 121.6 s at ff, so 5 to 10 s a corner. MISMATCH_CPU
+The escapes add about 5250 time points (58690 against 53445 at tt, 54348 against 49391 at ss, 60623 against 55219 at ff, 10 %). Their CPU was read by running each corner's deck by hand beside the former deck from the same corner's run folder (ngspice alone, `/usr/bin/time`, the two side by side with other simulations on the machine): 115.3 against 110.3 s at tt, 118.1 against 108.5 s at ss and 126.2 against 121.6 s at ff, so 5 to 10 s a corner. A mismatch sample that stops after the switches takes 229508 Newton iterations and 64306 time points (48874 accepted) against 250352 and 70299 (53751) when it runs to 5320 ns, 8 % fewer (sample 1 at tt). The CPU was read on the decks of sample 1 and of the nominal run from that sign-off run with `rusage all` added, and for the longer sample the tran and the escapes line of the nominal branch, run by hand one at a time in the run's ngspice setup with four to five other simulations on the machine. ngspice's analysis time read 100.6 and 112.7 s for the stopped sample against 130.4 and 118.1 s for the long one in two rounds, and 129.8 s for the nominal run. The spread between the rounds is the shared machine's, so the saving is taken from the iteration count, about 10 s a sample and 1.3 minutes of CPU for the 8 samples of mux_pulse_mismatch at tt.
 
 ## Results
 
