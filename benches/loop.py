@@ -99,13 +99,18 @@ SIGNALS = ["clk_ref", "fb_clk", "pump_en", "locked", "sel_pll", "gate", "reg_en"
 PARKED_BAND = 4
 PARKED_CONTROLS = (("boost", 0), ("reg_en", 0), ("preset", 0), ("pump_en", 0), ("locked", 0), ("gate", 1),
                    ("sel_pll", 0))
-# the ring is stopped, so the time-grid rule of the ring's runs does not apply. the largest step holds
-# 50 steps a crystal cycle, and trtol 2 resolves the multiplexer's synchroniser flops, which at the
-# default tolerance dropped fabric edges and scattered the power of single cycles by 2 %
-PARKED_STEP = T_REF / 50
+# the ring is stopped, so only the reference period must clear the time grid. the largest step holds
+# about 50 steps a crystal cycle, and trtol 2 resolves the multiplexer's synchroniser flops, which at
+# the default tolerance dropped fabric edges and scattered the power of single cycles by 2 %
+PARKED_STEP = T_REF / 50.25
+# the parked decks use the default solver. with the ring unpowered its taps float at the same few
+# microvolts into the level shifter's high-gain comparators, and klu's rounding there failed newton
+# on most steps (30 iterations a point, 74 s for 200 ns at tt against 1.3 s for 40 ns without it)
 PARKED_TRTOL = 2
-PARKED_SETTLE_CYCLES = 4
-PARKED_WINDOW_CYCLES = 4
+# every block's supply current is steady after the first reference period at tt; the fabric follows
+# clk_ref from its second falling edge on
+PARKED_SETTLE_CYCLES = 3
+PARKED_WINDOW_CYCLES = 2
 PARKED_TOLERANCE = 0.01
 PARKED_SIGNALS = ["clk_ref", "clk_fabric", "xo", "xpll.clk_vco", "xpll.vreg", "vdd"]
 
@@ -721,7 +726,9 @@ def split_top(folder):
 
 
 def parked_deck(header, netlist, folder, vdd, name, running, blocks):
-    stop = (PARKED_SETTLE_CYCLES + 2 * PARKED_WINDOW_CYCLES + 1) * T_REF
+    # half a cycle of margin keeps 2 * PARKED_WINDOW_CYCLES + 1 clk_ref rises after the settling time
+    # with a crystal up to 10 % slower than 16 MHz
+    stop = (PARKED_SETTLE_CYCLES + 2 * PARKED_WINDOW_CYCLES + 1.5) * T_REF
     levels = list(PARKED_CONTROLS)
     levels += [(f"band{bit}", level) for bit, level in enumerate(bits(PARKED_BAND, 3))]
     levels += [(f"ratio{bit}", level) for bit, level in enumerate(bits(RATIO, 4))]
@@ -765,7 +772,7 @@ xpll xi xo boost reg_en preset pump_en band0 band1 band2 ratio0 ratio1 ratio2 ra
 cfabric clk_fabric 0 {FABRIC_LOAD}
 
 .save {signals}
-.option method=trap klu trtol={PARKED_TRTOL}
+.option method=trap trtol={PARKED_TRTOL}
 .control
 set num_threads=1
 tran {PARKED_STEP:.6e} {stop:.6e} 0 {PARKED_STEP:.6e}
@@ -788,7 +795,9 @@ def settled_power(t, voltage, current, bounds, cycles, tolerance=PARKED_TOLERANC
         raise ValueError("period bounds must be strictly increasing")
     last = edges.supply_power(t, voltage, current, bounds[-cycles - 1], bounds[-1])
     before = edges.supply_power(t, voltage, current, bounds[-2 * cycles - 1], bounds[-cycles - 1])
-    if not abs(last - before) <= tolerance * abs(last):
+    if not (last > 0 and before > 0):
+        raise ValueError(f"the supply delivers {before * 1e3:.4f} mW, then {last * 1e3:.4f} mW")
+    if not abs(last - before) <= tolerance * last:
         raise ValueError(f"power not settled: {before * 1e3:.4f} mW, then {last * 1e3:.4f} mW over "
                          f"{cycles} periods from {bounds[-cycles - 1] * 1e6:.3f} us")
     return last, before
@@ -833,17 +842,11 @@ def parked_bounds(data, level, running, settle, cycles=PARKED_WINDOW_CYCLES):
 
 
 def parked_run(header, netlist, folder, vdd):
-    cases = (("parked", True), ("parked_stopped", False))
     blocks = split_top(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=2) as runs:
-        jobs = {name: runs.submit(ngspice, parked_deck(header, netlist, folder, vdd, name, running, blocks),
-                                  folder, name)
-                for name, running in cases}
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {}
-    for name, running in cases:
-        text, _ = jobs[name].result()
+    for name, running in (("parked", True), ("parked_stopped", False)):
+        # one deck at a time, so that each reads its own cpu time when nothing else runs beside it
+        text, cpu = ngspice(parked_deck(header, netlist, folder, vdd, name, running, blocks), folder, name)
         try:
             analysis = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", text)
             if len(analysis) != 1:
@@ -860,12 +863,11 @@ def parked_run(header, netlist, folder, vdd):
         if abs(sum(shares.values()) - last) > 0.01 * last:
             fail(f"{name} run: the blocks draw {sum(shares.values()) * 1e3:.4f} mW of {last * 1e3:.4f} mW")
         log(f"loop: {name} {previous * 1e3:.4f} mW, then {last * 1e3:.4f} mW over {PARKED_WINDOW_CYCLES} "
-            f"reference periods each, after {PARKED_SETTLE_CYCLES}; {float(analysis[0]):.1f} s of ngspice analysis")
+            f"reference periods each, after {PARKED_SETTLE_CYCLES}; {float(analysis[0]):.1f} s of ngspice "
+            f"analysis, {cpu:.1f} s of cpu with that of any other run of the bench that ended meanwhile")
         log(f"loop: {name} by block: " + ", ".join(f"{block[1:]} {power * 1e3:.4f} mW"
                                                    for block, power in shares.items() if power > 0.005 * last))
-        figures[f"{name}_mw"] = last * 1e3
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log(f"loop: parked runs {cpu:.1f} s of cpu, with that of any other run of the bench that ended meanwhile")
+        figures[f"{name}_power_mw"] = last * 1e3
     return figures
 
 

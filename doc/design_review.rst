@@ -8,8 +8,8 @@ severity, the fix, and the test or run that covers it. A test marked pending
 is not built yet and stands in ``signoff/pending``. Findings 1, 2, 6, 7, 9,
 12 and R2-1 to R2-4 are covered by the benches named below, and 5 and L9 by
 the same benches on the drawn ring, which every bench of signoff/pll.toml
-simulates extracted. M1 to M6 and M9 are covered by the runs named in their
-rows, and M7 and M8 are pending.
+simulates extracted. M1 to M6, M8 and M9 are covered by the runs named in
+their rows (M8 with two rows pending at ff), and M7 is pending.
 
 .. list-table::
    :header-rows: 1
@@ -437,8 +437,14 @@ it.
      - degrades power
      - The ring, regulator and divider parked in a failed state, with the
        power there printed.
-     - Pending, waits for the controller-edge work: the ``loop`` or
-       ``model`` bench power after cal_fail.
+     - ``loop`` bench: two parked decks of pll_top on transistors, after
+       cal_fail with the crystal running and with the crystal stopped,
+       rows parked_power and parked_stopped_power (1 mW): 0.941 and
+       0.915 mW at tt, 0.701 and 0.672 mW at ss, 1.206 and 1.191 mW at
+       ff (doc/notes/loop.md). The ff misses stand in signoff/pending:
+       the level shifter and the pump's steered sources have no enable.
+       The logic bench's unreachable case checks that the ring, regulator
+       and preset are off after cal_fail.
    * - M9
      - In a fresh clone with an empty HOME, ``make tt`` ran xo_rn,
        xo_start, comparator and bands (22 minutes) and stopped on make's

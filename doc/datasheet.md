@@ -192,7 +192,16 @@ doc/plots/controller_layout.png shows the routed controller, 171.7 × 171.7 µm 
 
 ## Power
 
-The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.51 mW at typical. The split by analog block has not been simulated.
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.51 mW at typical. The split by analog block has not been simulated in lock.
+
+Parked, the regulator, ring, dividers, preset and pump switches are off and the band and ratio keep their codes. The loop bench's parked decks (transistors, extracted ring, other blocks schematic, working tree of commit 1b0a687, doc/notes/loop.md) give the supply power of the analog IP:
+
+| State | tt | ss | ff | Project row |
+|---|---|---|---|---|
+| BYPASS after cal_fail, crystal running | 0.941 mW | 0.701 mW | 1.206 mW | ≤ 1 mW, unmet at ff |
+| Crystal stopped before lock, or xo_fail | 0.915 mW | 0.672 mW | 1.191 mW | ≤ 1 mW, unmet at ff |
+
+At tt the level shifter draws 0.373 mW and the charge pump's steered sources 0.261 mW of the parked power. Neither has an enable yet (signoff/pending), and the crystal amplifier keeps its bias after xo_fail.
 
 ## Open items
 

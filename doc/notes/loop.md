@@ -124,6 +124,33 @@ At tt the calibration ended at 0.80 us, pump_en came at 1.16 us, lock and the sw
 
 Earlier runs, kept for the record: commit 3f39c84 (start 10 mV above the lock voltage, `signoff sim`, five to seven other simulations sharing the machine) gave 59.8, 161.8 and 43.1 ps (ff settling run; 114.7 ps over the ten transistor cycles), first comparisons of 0.991, 2.62 and 5.40 ns, switch steps of 0.033, 0.024 and 0.011 %, agreement of 19.1, 15.2 and 3.0 %, and 30.6, 28.1 and 16.0 CPU minutes. At tt that start left the first comparison under the 1 ns row, because the fast start pulls the counter's first feedback edge forward by about 1.4 ns; hence the start below the lock voltage (commit 4157126). The same deck without the start offset and with a 30 uA pump (scratch runs of 17:52 UTC on the working tree of commit f7956f8, schematic) gave 37 ps at tt, 100 ps at ss and 69 ps at ff, switch steps of 0.014, 0.006 and 0.015 %, and 26.1, 24.8 and 44.7 minutes of CPU for the whole run alone.
 
+## Parked states
+
+After cal_fail the controller parks in BYPASS with the regulator, the preset and the pump off, and a reference lost before lock drops reg_en, preset, pump_en and locked at once (pll_ctrl), so the ring stops in both cases. The band and the ratio hold their codes. The loop bench runs two decks of pll_top on transistors with the controls held at those levels, beside its loop runs or alone with `python3 benches/loop.py --parked`:
+
+| deck | crystal | what runs | controls |
+|---|---|---|---|
+| parked | running, started at full swing (0.65 mA in its arm) | crystal amplifier, comparator, bias and pump reference; the multiplexer and fabric buffer pass clk_ref into the 0.5 pF fabric load | reg_en, preset, pump_en, boost, locked and sel_pll low, gate high, band 4, ratio 15 |
+| parked_stopped | motional arm left out (C0 and strays only) | the same blocks, static | the same |
+
+After xo_fail the gate is also low, which makes no difference in a static deck, so parked_stopped stands for that state too.
+
+Each figure is the mean power delivered by the supply over the last two reference periods (rise to rise of clk_ref with the crystal running, nominal periods ending at the run's end with it stopped). The bench fails unless the two periods before agree within 1 %, clk_vco stays below vdd/2 after the settling time, clk_fabric rises once in every reference period (crystal running) or clk_ref and clk_fabric stand still (crystal stopped), and the blocks' own supply sources add up to the total within 1 %. The run is 8.5 reference periods long: three to settle, since every block's current is steady after the first period and the fabric follows clk_ref from its second falling edge, two windows of two periods, and half a period of margin for a slow crystal. The largest step is 1/50.25 of the reference period (1.244 ns), with trtol 2 to resolve the multiplexer's synchroniser flops.
+
+Results on the working tree of commit 1b0a687 (extracted ring, the other blocks schematic), from a copy of signoff/pll.toml whose loop bench runs `python3 benches/loop.py --parked`, with `signoff sim COPY loop --corner C -j 1`:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| parked_power_mw, last two periods | 0.9409 | 0.7011 | 1.206 |
+| the two periods before | 0.9411 | 0.7014 | 1.2065 |
+| parked_stopped_power_mw, last two periods | 0.9147 | 0.6719 | 1.191 |
+| the two periods before | 0.9148 | 0.6719 | 1.1910 |
+| ngspice analysis, parked and parked_stopped (s) | 33.5, 8.0 | 31.5, 8.2 | 72.2, 23.6 |
+
+The same tt decks at half the largest step (1/100.25 of the reference period) gave 0.9408 and 0.9148 mW. Rerun alone on the same machine, the decks took 36.7 and 17.0 s of CPU (user and system) at tt, 36.5 and 17.6 s at ss and 63.7 and 26.1 s at ff, of which 23.4, 7.1, 20.2, 5.0, 49.3 and 8.2 s were analysis. Other simulations shared the machine in all these runs, so the times read high.
+
+At tt the power with the crystal running splits into the level shifter 0.373 mW, the charge pump 0.261 mW, the bias 0.071 mW, the crystal amplifier 0.066 mW, the comparator 0.061 mW, the pump reference 0.060 mW and the fabric buffer 0.045 mW. With the crystal stopped the comparator sits at its trip point and draws 0.085 mW. The level shifter's comparator tails and the pump's steered current have no enable, so together they draw two thirds of the parked power, and at ff the total is over 1 mW. Gating them while the ring is parked would remove most of it, and no such change has been made.
+
 ## CPU time
 
 The whole transistor run is the sign-off run where it takes 30 CPU minutes or less. With the same machine load, the whole run took 26.1 minutes at tt, 24.8 at ss and 44.7 at ff (runs of 17:52 UTC above), so ff takes 1.7 times tt and is the one corner over 30 minutes, and it uses the two-run form (WHOLE_RUN_CORNERS in benches/loop.py). ngspice takes about twice the Newton iterations a time point at -40 °C. These runs shared the machine with five to seven other simulations, which reads high; the times on an idle machine are those that .ci/run prints for the sign-off run. `make loop-long CORNER=ff` runs the whole deck at ff for 10 us.
@@ -216,3 +243,5 @@ Detector set again after its reset in the settling run. With the default truncat
 Calibration read across a clk_ref edge. With the extracted ring at ss (`signoff sim signoff/pll.toml loop --corner ss` at commit cba745a), the run locked within 116 ps but the model disagreed by 59.8 % of the step. The calibration's middle point read 506.8 MHz at 1.0133 V, while the same ring ran at 512 MHz at that voltage in 10 ns windows of the same run, and in an open-loop deck with the same cells (512.9 MHz at 1.013 V, steady from 0.2 to 2 us). Its 8-period window (684.8 to 700.6 ns) held a clk_ref edge and a clk_fabric edge, and the other two windows held none. The parabola therefore put 512 MHz at 1.0194 V, the run started 3.8 mV below the voltage it locked at (1.0128 V over the last 16 cycles) instead of 10 mV, and the model, started 10 mV below its own lock voltage, lagged it. The model now starts as far from its own lock voltage as the run was from the voltage it locked at (pllmeas.loop.start_offset, with tests), which gave 3.6 % when recomputed by hand on the waveforms of the same run with a fresh fit at ss. The same exposure was the cause of the 296 ps at ff in the two-run form: the ten-cycle run's alignment starts from the calibrated voltage, and it left +167 ps when the pump started (clean-clone sign-off of commit fc746e5). The fix counts 32 ring periods at each point, about one reference period, from a quarter reference period after a clk_ref edge, so every window holds exactly one rising and one falling clk_ref edge and reads the ring as the loop sees it averaged over a reference cycle. With it the alignment at ff left +42 ps and the ten cycles gave 96 ps, the tt run started 11.2 mV and the ss run 10.0 mV below the voltage they locked at, and the agreement was 6.8 and 7.0 % (runs of commit 073aa25, Results above, extracted ring). The three points now take 0.67 us instead of 0.2 us, which still ends before pump_en.
 
 A pure phase step hides a wrong zero. After a phase step alone, a model with C1 halved differs from the right one by 13.5 % of the step, and one with Icp·R a quarter high by 10.8 %, under the 20 % row (tests/test_agreement.py, known misses). The run therefore also starts the filter 10 mV off its lock voltage, which raises the differences to about 50 % and 25 %.
+
+KLU in the parked decks. With the ring unpowered its taps float at the same few microvolts into the level shifter, whose comparators and cross-coupled inverters then sit at their balance points with high gain. On KLU the parked decks failed Newton on most steps (about 30 iterations a point, 74 s of analysis for 200 ns at tt), and the same deck ran 40 ns in 1.3 s on the default solver with 4 iterations a point (scratch runs of the tt parked_stopped deck). The stall also followed the order of the supply sources in the deck, which changes KLU's pivots. The parked decks now use the default solver.
