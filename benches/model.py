@@ -60,6 +60,9 @@ NEAR_LAGS = np.arange(0.5e-9, 4.01e-9, 0.25e-9)
 NEAR_LEAD_CYCLES = 2
 # a lag well past the near delay (1.5 to 3 ns), so that the on-time limit cuts every UP pulse
 LIMIT_LAG = 8e-9
+# the limit case runs in a deck of its own: beside the near case their edges interleave, and the
+# one deck took three times the cpu of the two (doc/notes/model.md)
+LIMIT_CYCLES = 5
 FILTER_POINTS = (1e3, 1.3e6, 2e8)
 
 # hold: the control's leakage at the hottest temperature of the range
@@ -732,22 +735,24 @@ rfbn fbn_src fbn_in 50
 xbfbn fbn_in 0 0 vdd vdd fb_near sky130_fd_sc_hd__buf_2
 xpfd_n clk_ref fb_near en 0 up_n dn_n near_n vdd 0 pfd
 xlu up_n 0 0 vdd vdd up_nb sky130_fd_sc_hd__inv_1
-xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1
+xld dn_n 0 0 vdd vdd dn_nb sky130_fd_sc_hd__inv_1"""
+    # the pulse widths need the truncation error to set the step, as in the pump bench
+    analysis = (f"option trtol=0.5\ntran 0.1n {near_stop:.4e} 0 0.5n\n"
+                f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n)")
+    return pump_tran_deck(header, netlist, vdd, cases, analysis)
 
-* limit case: the feedback {LIMIT_LAG * 1e9:g} ns late every cycle with the on-time limit on, on clocks of
-* its own so that the near case's edges stay as they are
-vrefl refl_src 0 pulse(0 {vdd} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
-rrefl refl_src refl_in 50
-xbrefl refl_in 0 0 vdd vdd ref_limit sky130_fd_sc_hd__buf_2
+
+def pump_limit_deck(header, netlist, folder, vdd):
+    stop = CLOCK_DELAY + (LIMIT_CYCLES + 0.5) * T_REF
+    cases = f"""* limit case: the feedback {LIMIT_LAG * 1e9:g} ns late every cycle with the on-time limit on
 vfbl fbl_src 0 pulse(0 {vdd} {CLOCK_DELAY + LIMIT_LAG:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_HIGH:.4e} {T_REF:.4e})
 rfbl fbl_src fbl_in 50
 xbfbl fbl_in 0 0 vdd vdd fb_limit sky130_fd_sc_hd__buf_2
-xpfd_l ref_limit fb_limit en en up_l dn_l near_l vdd 0 pfd
+xpfd_l clk_ref fb_limit en en up_l dn_l near_l vdd 0 pfd
 xlul up_l 0 0 vdd vdd up_lb sky130_fd_sc_hd__inv_1
 xldl dn_l 0 0 vdd vdd dn_lb sky130_fd_sc_hd__inv_1"""
-    # the pulse widths need the truncation error to set the step, as in the pump bench
-    analysis = (f"option trtol=0.5\ntran 0.1n {near_stop:.4e} 0 0.5n\n"
-                f"wrdata {folder}/pump_near.txt v(clk_ref) v(up_n) v(dn_n) v(near_n) v(up_l) v(dn_l)")
+    analysis = (f"option trtol=0.5\ntran 0.1n {stop:.4e} 0 0.5n\n"
+                f"wrdata {folder}/pump_limit.txt v(up_l) v(dn_l)")
     return pump_tran_deck(header, netlist, vdd, cases, analysis)
 
 
@@ -846,7 +851,8 @@ def fit_pump(folder, vdd, dc_text, locked, hold_text):
 
     near = edges.read_wrdata(folder / "pump_near.txt")
     near_delay = near_threshold(near["time"], near["clk_ref"], near["up_n"], near["dn_n"], near["near_n"], vdd / 2)
-    limit = limit_width(near["time"], near["up_l"], near["dn_l"], vdd / 2)
+    limit_run = edges.read_wrdata(folder / "pump_limit.txt")
+    limit = limit_width(limit_run["time"], limit_run["up_l"], limit_run["dn_l"], vdd / 2)
 
     frequencies, impedances = [], []
     for k in range(len(FILTER_POINTS)):
@@ -977,9 +983,10 @@ def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_rat
     folder.mkdir(parents=True, exist_ok=True)
     top = max(ratios)
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
-        # the pump's dc and near runs need nothing from the ring, so they take one worker beside the scan
+        # the pump, hold and preset runs need nothing from the ring, so they take one worker beside the scan
         pump_job = pool.submit(lambda: (ngspice(pump_dc_deck(header, netlist, folder, vdd), folder, "pump_dc"),
                                         ngspice(pump_near_deck(header, netlist, folder, vdd), folder, "pump_near"),
+                                        ngspice(pump_limit_deck(header, netlist, folder, vdd), folder, "pump_limit"),
                                         ngspice(hold_deck(header, netlist, folder, vdd), folder, "hold"),
                                         ngspice(preset_deck(header, netlist, folder, vdd), folder, "preset")))
         v_mid, mids, points = scan_mid(header, netlist, folder, vdd, pool)
@@ -1003,7 +1010,7 @@ def fit(header, netlist, folder, vdd, on_ring=None, ratios=RATIOS, bands_per_rat
             on_ring(v_mid, curves)
 
         locked = locked_job.result()
-        dc_text, _, hold_text, _ = pump_job.result()
+        dc_text, _, _, hold_text, _ = pump_job.result()
         pump = fit_pump(folder, vdd, dc_text, locked, hold_text)
         pole = pole_job.result()
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -204,6 +205,20 @@ def test_limit_width_needs_pulses():
     model, t, up, dn = limit_case(2.3e-9)
     with pytest.raises(model.BenchError):
         model.limit_width(t, np.zeros_like(t), dn, 0.9)
+
+
+def test_limit_deck_runs_long_enough_for_the_median():
+    model, t, up, dn = limit_case(2.3e-9)
+    deck = model.pump_limit_deck("header.spice", "netlist.spice", Path("run"), 1.8)
+    stop = float(re.search(r"(?m)^tran 0\.1n (\S+) 0 0\.5n$", deck).group(1))
+    inside = t <= stop
+    high, _ = model.edges.pulses(t[inside], up[inside], 0.9, model.CLOCK_DELAY + 0.5 * model.T_REF)
+    assert high.size == model.LIMIT_CYCLES >= 3
+    assert model.limit_width(t[inside], up[inside], dn[inside], 0.9) == pytest.approx(2.3e-9, abs=20e-12)
+    # each case in its own deck, the near deck without the limit's detector
+    assert "xpfd_l" in deck and "xpfd_n" not in deck
+    near = model.pump_near_deck("header.spice", "netlist.spice", Path("run"), 1.8)
+    assert "xpfd_n" in near and "xpfd_l" not in near
 
 
 def bench():

@@ -54,7 +54,7 @@ Dividers and multiplexer. div2 toggles cnt_clk on each rising clk_vco edge. The 
 | COMP_THRESHOLD_V, XO_TAU_BOOST_S, XO_TAU_STEADY_S | 70 mV, 28.8 µs, 54.6 µs | a staircase of swings into the comparator (as in the comparator bench) and the amplifier's negative resistance at 16 MHz, steady and boosted (as in xo_rn), with τ = 2Lm/(Rn − Rm) and Lm, Rm from benches/crystal.spice |
 | XO_FREQ_HZ, XO_DETUNE_PPM, XO_START_V, XO_FULL_V, COMP_DELAY_S | crystal model at tt | not fitted |
 | VCO_DUTY | 0.5 | 0.48 in the controller runs, the bottom of the duty rows |
-| PRESET_TAU_S | 122 ns | not fitted |
+| PRESET_TAU_S | 122 ns | exponential fit to the r-c1 node's tail (from 50 % to 2 % of the start offset) with preset high, the slower of the two window ends |
 | DIV2_DELAY_S, COUNTER_DELAY_S, MUX_DELAY_S | 150, 350, 400 ps | not fitted, since the loop removes a fixed delay |
 
 The crystal's start-up does not enter lock_us, which counts from detune release, and the crystal's own bench (xo_start) judges the release. The threshold and the growth constants are fitted because they set the crystal's swing when the fabric switches to the ring, which sets the reference's share of the jitter there.
@@ -70,9 +70,12 @@ The crystal's start-up does not enter lock_us, which counts from detune release,
 | pump_dc | one pump with UP held, one with DN held and one with both off, swept over the window, and the loop filter's impedance with 1 A of AC current | UP and DN currents, leakage, R, C1 and C2 |
 | pump_locked | detector and pump with the clocks in phase, at the lock voltage of the band nearest each N, three detectors on the clock buffers | reset pulse width, net charge a cycle |
 | pump_near | detector with the feedback lagging by 0.5 to 4 ns in 0.25 ns steps | UP pulse width at which near falls |
+| pump_limit | detector with the feedback 8 ns late and the on-time limit on, five reference periods | UP's width under the limit (median of five cycles) |
+| hold | loop filter with preset low, an idle pump and the regulator's input on one swept source at 125 °C, each behind its own probe | leakage into vctrl over the pump's sweep |
+| preset | two loop filters started at the window's bottom and top, preset raised at 10 ns, 1.6 µs | PRESET_TAU_S, the slower of the two r-c1 tails |
 | ring_load, regulator | regulator, ring, level shifter and div2 at the N = 32 lock point, then the regulator alone loaded by the ring's mean current and its charge a cycle | equivalent pole from the phase lag at 10 MHz |
 
-The decks start as soon as what they need is known, at most three at a time (FIT_WORKERS). The two ring_mid decks and, in a third worker, pump_dc followed by pump_near start at once. The ring_lock decks follow the scan, and each band's curve is read as soon as its deck ends. The regulator runs start once the band nearest 512 MHz has its curve, and pump_locked once every N has its lock voltage.
+The decks start as soon as what they need is known, at most three at a time (FIT_WORKERS). The two ring_mid decks and, in a third worker, pump_dc followed by pump_near, pump_limit, hold and preset start at once. The ring_lock decks follow the scan, and each band's curve is read as soon as its deck ends. The regulator runs start once the band nearest 512 MHz has its curve, and pump_locked once every N has its lock voltage.
 
 `fit` takes the ratios it fits for and the number of bands nearest each ratio that get a curve (`ratios`, `bands_per_ratio`). The model bench fits N = 24, 28 and 32 with two bands each, since the controller's search may lock in either. The loop bench sets its band, so it fits N = 32 alone with one band: the mid-window scan, ring_lock on that band (one deck of 95 ns instead of two of 160 and 95 ns), pump_locked at its one lock voltage and the regulator. Its whole run starts as soon as that band's curve is known.
 
@@ -87,6 +90,7 @@ The controller run (model/model_tb.sv) drives por_n low at 1 ns and high at 2 µ
 | jitter_switch_ps | the worst over N of the same budget with the reference's share scaled by the steady swing over the swing when the fabric switches (no lower than the steady figure) |
 | disturbed_pulse_ns | the fabric's shortest high or low pulse, worst over N, from one reference period before the missing edge to the end of the run |
 | disturbed_fmax_mhz | the inverse of the fabric's shortest rising-edge period over the same span, worst over N |
+| hold_drift_pct_ms | the ring's drift in HOLD at 125 °C, worst over N: the hold leakage at the control voltage held 2 µs after lock, over C1 + C2, times the ring's gain there |
 
 The swing at the switch is the model's: the comparator starts at COMP_THRESHOLD_V, the swing grows with XO_TAU_BOOST_S through the release count and with XO_TAU_STEADY_S from the release to the switch. It leaves out the release's own transient (the boost capacitors drop, which raises the swing at xo, and the bias steps down, which lowers its growth for about 30 µs). doc/notes/noise.md compares it with xo_start's envelope.
 
@@ -120,6 +124,22 @@ Time points of each deck at tt before and after the changes above (`signoff sim 
 
 Before, the loop bench's fit ran every deck of the model bench's fit (36125 time points); now it runs 23162. The model bench's figures at tt did not move apart from spur_dbc, which moved with the locked-case charge by 0.11 dB or less (−53.21, −51.91 and −50.43 dBc before, −53.10, −51.80 and −50.35 dBc after; lock_us 8.5, bw_mhz 0.7983, 0.7973 and 0.7921, pm_deg 62.95, 62.95 and 62.94, jitter_ps 9.798 in both). Before, with one other run on the machine, the bench took 345 s of wall time and 675 s of ngspice CPU; after, with three to four other simulations running, 285 s and 621 s, and pump_locked took 40 s against 145 s. With tests/faults/pump_up_mirror.patch applied to a copy of the same tree, the bench at tt printed bw_mhz 1.166 to 1.175 (over 1.1) and spur_dbc −31.51 to −29.11, so the fault is still caught. In the loop bench the whole run started 131 s after the fit began (ring_mid 88 s, ring_lock 43 s, with about four other simulations running); in the model bench before, the same point (both ring_lock decks done) came 157 s after the fit began.
 
+### Hold leakage and drift
+
+In HOLD the pump is idle and preset is low, so vctrl keeps only what leaks into it. The hold deck sweeps one source over the pump's sweep (the window ±50 mV in 25 mV steps) at 125 °C, the hottest temperature of the range, and reads the current into three parts behind their own probes: the loop filter with preset low, a pump with UP and DN low and its own pump_ref, and the regulator's input (bias current from a 10 µA source, a 1 kΩ load on vreg). The deck must show an analysis at 125 °C, and its sweep must equal the pump sweep's voltages, or the bench stops. `Fit.hold_leak(v)` interpolates the sum at a control voltage, and the bench prints hold_drift_pct_ms, the worst over N of 100·g·|I_hold|/(C1 + C2) per millisecond at the band and control voltage held 2 µs after lock. The logic bench takes the same leakage at its lock voltage as PUMP_LEAK_A.
+
+The run `signoff sim signoff/pll.toml model --corner tt -j 2` (working tree of commit c4df18f, extracted ring, schematic elsewhere) gave at 125 °C:
+
+| vctrl | Filter | Pump | Regulator | Sum |
+|---|---|---|---|---|
+| 0.700 V | −0.0751 nA | +0.0101 nA | 0.0000 nA | −0.0650 nA |
+| 1.050 V | −0.1647 nA | +0.0094 nA | 0.0000 nA | −0.1553 nA |
+| 1.400 V | −0.3070 nA | +0.0088 nA | 0.0000 nA | −0.2982 nA |
+
+The filter's leakage sets the drift, and it pulls vctrl down, so the ring slows. The regulator's input is a gate, which the kit's models give no leakage. At the lock points the leakage was −0.1595, −0.1600 and −0.1541 nA at N = 24, 28 and 32 (1.0647, 1.0666 and 1.0458 V), which with C1 + C2 = 110.6 pF and gains of 2.371, 2.368 and 2.353 per volt gives 0.3419, 0.3426 and 0.3278 %/ms. hold_drift_pct_ms is 0.3426 %/ms at N = 28 against the row's 1 %/ms. The same figures came from the bench after the limit case got its own deck (below), and the pump bench's own hold section, a separate deck, read the same filter leakage at 1.05 V and 125 °C (−0.1647 nA, doc/notes/pump.md).
+
+At ff (`signoff sim signoff/pll.toml model --corner ff -j 2`, the same tree, vdd 1.89 V) the sum was +0.0127, −0.0474 and −1.3800 nA at 0.738, 1.113 and 1.462 V, the filter's share +0.0026, −0.0568 and −1.3890 nA. At the lock points it was −0.0481, −0.0424 and −0.0429 nA (N = 24, 28, 32), with C1 + C2 = 97.8 pF, so hold_drift_pct_ms was 0.0950 %/ms at N = 24. Note that the leakage doubles about every 50 mV near the window's top at ff: −0.12 nA at 1.338 V, −0.40 nA at 1.413 V (the window's top is 1.4175 V) and −1.38 nA at the sweep's end, 45 mV above it. At the window's top that is 4.1 mV/ms on C1 + C2, about 0.8 %/ms at a gain of 2 per volt. The row is judged at the lock points, which the band search keeps near mid-window. ss was not run.
+
 ### Ring decks without the rest of pll_top
 
 The ring decks first ran the whole of pll_top open loop, 888 transistors of which the detector, counter and multiplexer hold 693, at about 40 ms a time point under load (ring_mid 2984 points in 91 and 118 s). They now run the oscillator alone with the cells that load its clocks in pll_top (the multiplexer's two clk_vco flops held in reset, its inverter pair, the counter's two clock inverters and the clock pins' capacitance on ck), about 190 transistors. At tt the two decks gave the same frequencies to 0.02 % (band 5 at 0.97, 1.05 and 1.13 V: 421.30, 517.02 and 611.51 MHz against 421.30, 517.02 and 611.55 MHz with pll_top; bands 3 and 4 within 0.09 MHz), and every figure of the bench stayed (lock_us 8.563, bw_mhz 0.792 to 0.7979 against 0.7921 to 0.7983, pm_deg 62.94, spur_dbc −50.35, jitter_ps 9.786 against 9.798). ring_mid took 24 and 30 s of wall time against 91 and 118 s, and the whole bench 284 s of CPU against 507 s, both with other simulations sharing the machine (`signoff sim signoff/pll.toml model --corner tt`, commit e5626fd and its working tree, extracted ring, schematic elsewhere).
@@ -131,6 +151,54 @@ The noise runs now take the band and control voltage for 512 MHz from these curv
 ### Cost of the bench and the pump fault
 
 With the noise budget at three ratios the bench took 465, 445 and 559 s of CPU (ngspice and Icarus) at tt, ss and ff in the clean-clone `.ci/run` of commit ab0f9a3, against 192, 182 and 248 s at N = 32 alone (commit 0bd7081): the three kick runs take about 47 s each at tt, and the disturbed controller runs about 16 s each. In that sign-off the planted pump mirror fault (tests/faults/pump_up_mirror.patch) still ran this bench at every corner and was caught by the bandwidth row: bw_mhz 1.175, 1.173 and 1.166 at tt, 1.345, 1.143 and 0.901 at ss, and 1.028, 1.089 and 1.077 at ff (N = 24, 28, 32). That rerun cost another 21 CPU minutes, so the fault now aims at the pump bench's mismatch row (UP twice DN), whose bench takes under two minutes a corner.
+
+### Where the CPU goes
+
+The decks of the run `signoff sim signoff/pll.toml model --corner tt -j 2` (working tree of commit c4df18f, extracted ring, schematic elsewhere) were rerun one by one from its folder, two at a time, and the controller runs from their compiled images. CPU is user plus system time, with other simulations sharing the machine, which reads up to three times high.
+
+| Part | CPU at tt |
+|---|---|
+| noise: kicks at N = 24, 28, 32 | 61.7, 53.4, 57.8 s |
+| pump_near, the near and limit cases in one deck | 108.7 s |
+| Icarus controller runs at N = 24, 28, 32 | 15.9, 12.7, 13.9 s |
+| pump_locked | 33.5 s |
+| noise: reset at N = 24, 28, 32 | 12.3, 10.4, 10.0 s |
+| ring_mid, two decks | 9.5, 11.2 s |
+| ring_lock, two decks | 9.0, 5.7 s |
+| crystal threshold | 11.9 s |
+| noise: swing | 5.7 s |
+| pump_dc, ring_load, hold | 2.3, 1.9, 1.6 s |
+| the rest (amplifier, preset, regulator and the budget's .noise runs) | 6.8 s |
+
+The controller runs spend 0.5 s before the detune release (a rerun to 320 µs). The rest is the ring after it, up to the end 15 µs after lock, which the disturbed-edge figures need. pump_locked spends its time points at the clock edges (about 490 of its 3093 in each 5 ns after an edge), and a 0.25 or 0.5 ns largest step between them saved nothing (27 and 32 s against 24 s for the deck as it stands, scratch reruns).
+
+pump_near held the near case and the limit case in one transient. Their edges fall at different times, the truncation error (trtol 0.5) cuts the step at each, and the deck took 12485 time points. The limit case now runs in a deck of its own (pump_limit) for five reference periods, which gives the median of five cut pulses where the longer deck gave sixteen, and both decks run in the pump's worker one after the other. The loop and logic benches, which call the same fit, save the same.
+
+| Corner | Deck | Time points | CPU | Near delay | UP under the limit |
+|---|---|---|---|---|---|
+| tt | one deck (before) | 12485 | 116.3 s | 2.2539 ns | 2.9216 ns |
+| tt | pump_near + pump_limit | 6873 + 3884 | 22.9 + 15.1 s | 2.2534 ns | 2.9205 ns |
+| ff | one deck (before) | 13300 | 121.9 s | 1.6444 ns | 2.1890 ns |
+| ff | pump_near + pump_limit | 7306 + 4084 | 22.3 + 14.6 s | 1.6449 ns | 2.1905 ns |
+
+The tt rows are scratch reruns of the decks of the runs before and after; the tt limit deck of that rerun had four periods (2.9205 ns, and 2.9205 ns with five in the bench's own deck). The ff rows are the bench's own decks at ff, with the one-deck version built by the fit of commit c4df18f, rerun side by side. The cut pulses differ from cycle to cycle by up to 6 ps. The change was held to 5 ps on either figure, and both moved by under 2 ps, so the printed figures moved by at most one in the fourth digit (disturbed_pulse_ns at ff).
+
+| Figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| lock_us | 8.375 | 8.375 | 8.5 | 8.5 |
+| bw_mhz, N = 24 to 32 | 0.792 to 0.7979 | 0.792 to 0.7979 | 0.7117 to 0.7518 | 0.7117 to 0.7518 |
+| pm_deg | 62.94 to 62.95 | 62.94 to 62.95 | 58.05 to 58.53 | 58.05 to 58.53 |
+| spur_dbc | −53.1 to −50.35 | −53.1 to −50.35 | −53.04 to −49.66 | −53.04 to −49.66 |
+| hold_drift_pct_ms | 0.3426 | 0.3426 | 0.095 | 0.095 |
+| disturbed_pulse_ns | 0.8838 | 0.8838 | 0.8876 | 0.8875 |
+| disturbed_fmax_mhz | 542.4 | 542.4 | 540.3 | 540.3 |
+| jitter_ps, jitter_switch_ps | 9.842, 9.842 | 9.842, 9.842 | 7.06, 7.06 | 7.06, 7.06 |
+| fit and crystal decks (the bench's own count) | 209 s | 143 s | 249 s | 191 s |
+| bench in all, user + system | 472.6 s | 410.2 s | 574.5 s | 483.2 s |
+
+The runs are `signoff sim signoff/pll.toml model --corner C -j 2` (before: commit c4df18f; after: its working tree), with the ff run before from a copy of the configuration whose command runs the model script of commit c4df18f. Other simulations shared the machine in every run, so the totals read up to three times high and compare only roughly.
+
+The rest lies in benches/noise.py, which this change leaves as it is: the three kick runs (about 170 s at tt) and the reset-pulse runs at each N (about 33 s), which measure the same detector's on-time as pump_locked.
 
 ### Missing and extra reference edges
 

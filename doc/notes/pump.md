@@ -89,6 +89,26 @@ Mismatch of Icp·R was checked with the DC part of the bench alone (the window s
 
 The ring of the band plan has a gain of 2.0 to 3.1 per volt at its lock points (model bench, schematic), against the 1.2 to 1.8 that the 30 µA pump was sized for, and with 30 µA the model put the crossover at 1.10 to 1.50 MHz, over the 1.1 MHz row (doc/notes/model.md). The pump now steers two reference units and the reference divides VDD/2 over fourteen filter-resistor units, so Icp·R is vdd/14 (0.129 V at 1.8 V) and still a resistor ratio. The NMOS mirror keeps its 8 × 4 µm units and the dummy buffer's tail of six units is now three times Icp. The pump bench at tt (`signoff sim signoff/pll.toml pump --corner tt --samples 0`, commit 38ca511, schematic) gave icp_ua 18.65, mismatch_pct 1.56, icpr_v 0.1297 (+0.89 % against vdd/14), dummy_offset_mv 2.22 and spur_charge_fc −0.55; the detector's figures did not move. The table above is from the 30 µA pump. The pump reference's half-VDD divider moved from res_xhigh_po to res_high_po (about 10 µA), because the voltage terms of the res_xhigh_po model overflowed ("out of range for ^") in the operating-point search of the whole loop at ss (model bench, ss).
 
+## Hold leakage
+
+In HOLD the pump is idle and `preset` is low, so the filter keeps its charge against leakage alone. The bench places a loop filter with `preset` low and a regulator's input (a 10 uA bias source, 1 kOhm on vreg) on the swept window source, each behind its own probe, and takes the idle pump's share from the three held-pulse pumps, which sit at the same three window voltages with UP and DN low in the DC sweep. The sum at each voltage is read in the corner's own sweep and again in a sweep at 125 °C. C1 + C2 comes from the filter's admittance at 1 kHz at 125 °C. The hold section runs on the nominal circuit only, since a mismatch sample stops after the DC figures.
+
+| Figure | Definition |
+|---|---|
+| hold_leak_na | current into `vctrl` from the filter, the idle pump and the regulator's input, signed, the largest in size of the three window voltages, at the corner's temperature |
+| hold_leak_hot_na | the same at 125 °C |
+| hold_drift_mv_ms | hold_leak_hot_na over C1 + C2, in mV a millisecond |
+
+`signoff sim signoff/pll.toml pump --corner tt --out /work/runs/a/pump_tt` (working tree of commit c4df18f, schematic) gave:
+
+| Window | Filter at 27 °C | Pump at 27 °C | Filter at 125 °C | Pump at 125 °C |
+|---|---|---|---|---|
+| 0.75 V | +0.0003 nA | +0.0003 nA | −0.0868 nA | +0.0100 nA |
+| 1.05 V | −0.0017 nA | −0.0003 nA | −0.1647 nA | +0.0094 nA |
+| 1.35 V | −0.0039 nA | −0.0009 nA | −0.2640 nA | +0.0089 nA |
+
+The regulator's input read 0 at every point, because the kit's models give its gate no leakage. hold_leak_na was −0.0048 nA and hold_leak_hot_na −0.2551 nA, both at the window's top, and C1 + C2 was 110.6 pF, so hold_drift_mv_ms was 2.31 mV/ms. At mid-window and 125 °C the sum is −0.155 nA (1.40 mV/ms). The filter's leakage pulls `vctrl` down, so the ring slows in HOLD. No row judges these figures, and the model bench turns the same leakage into the ring's drift at the lock points (doc/notes/model.md). The run of the nominal circuit and its 8 mismatch samples took 191 s user and 9 s system CPU, with other simulations sharing the machine, which reads up to three times high. ss and ff were not run.
+
 ## Run time and step checks
 
 The bench runs one dc sweep and four transients, each on what its figures need. The runs below are on commit e5626fd plus working tree (schematic, kit cells from their layouts' capacitance).
