@@ -43,7 +43,7 @@ cpace_c pace_c 0 1p
 cpace_d pace_d 0 1p
 
 * keep only the vectors written out
-.save v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
+.save v(xo) v(clk_ref) v(boost) v(vdd)
 
 .option method=trap
 .control
@@ -72,6 +72,7 @@ if now lt 1m
 end
 let points = length(time)
 echo "transient: $&points time points, $&grown to the release, largest step $&tmax"
-wrdata xo_start.txt v(xo) v(xi) v(clk_ref) v(boost) v(vdd)
+rusage time traniter tranpoints
+wrdata xo_start.txt v(xo) v(clk_ref) v(boost) v(vdd)
 .endc
 .end

@@ -175,6 +175,35 @@ The count was studied in a scratch deck of the same netlist whose crystal starts
 
 Read in slices of 5 ns at ff (the same deck without the load), a slice between edges took 13 to 20 iterations and a slice holding an edge up to 520. The iterations follow the comparator, not the release counter's bridge (unchanged with the bridge's input tied off), the bias (unchanged with an ideal 10 uA) or the load, which holds three quarters of the cost of each iteration but does not change their number. The iteration limit (itl4 from 2 to 50, in the options and in the control block), abstol 1e-10 and the KLU solver left the count as it was. No step setting helps ff without costing tt more: trtol 1 saves 15 % of the count at ff and costs 3.7 times as much at tt. A whole run with growth and count at trtol 1 and the governor turned off while boost is high (its sines scaled by 1 - boost/vdd), tt and ff side by side, took from the start to the release 208124 points, 765066 iterations and 356 s at ff against 182572, 837229 and 366 s for the present deck, and 190865 points, 595414 iterations and 297 s at tt against 156781, 398576 and 203 s. It was stopped at the release, its split between growth and count was not read, and the deck is unchanged. The excess at ff comes from the comparator's switching at -40 C on fast devices, and no step setting tried here removes it without costing tt as much.
 
+#### Cost after the change to 1024 pulses
+
+The release now follows 1024 pulses, so the count lasts 64 us instead of 32 us. The runs below are `signoff sim signoff/pll.toml xo_start --corner C -j 1` on the working tree of commit c4df18f (schematic), two at a time on an 8-core machine whose load average stood at 4 to 6 from other simulations. CPU is the user and system time of the whole command under that load, which reads up to three times an idle machine's. The rows marked c4df18f are the deck of that commit. The present deck differs from it only in that it saves no v(xi) and prints ngspice's analysis time.
+
+| corner, deck | release_us | tau_us | swing_dip_us | clk_ref_period_max_ns | clk_ref_pulse_min_ns | time points (to release / total) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, commit c4df18f | 305.543 | 24.761 | 29.5 | 62.560 | 28.718 | 179145 / 295536 | 542 s |
+| tt, present | 305.543 | 24.761 | 29.5 | 62.560 | 28.718 | 179145 / 295536 | 557 s (analysis 551 s) |
+| ss, present | 341.566 | 27.259 | 31.5 | 62.551 | 27.760 | 199243 / 313172 | 559 s (analysis 555 s) |
+| ff, commit c4df18f | 328.435 | 26.396 | 25.5 | 62.551 | 28.351 | 218763 / 342727 | 977 s |
+| ff, present | 328.435 | 26.396 | 25.5 | 62.551 | 28.351 | 218763 / 342727 | 991 s (analysis 987 s) |
+
+The present deck writes the same data to the last digit at tt and ff, and leaving out v(xi) saves no measurable CPU. The plan's budget of 5 CPU minutes a corner is not met at any corner, and ff takes about three times it.
+
+The time points of the runs above, by phase:
+
+| phase | tt | ss | ff |
+|---|---|---|---|
+| supply ramp, 0 to 20 us, 1.8 ns | 11160 | 11160 | 11174 |
+| growth, 20 us to the first clk_ref edge | 123084 (to 241.5 us) | 143054 (to 277.5 us) | 135798 (to 264.4 us) |
+| count, 1024 pulses to the release | 44900 | 45027 | 71789 |
+| tail, 50 us after the release | 116391 | 113930 | 123965 |
+
+In the tail 60473 (tt), 56568 (ss) and 64233 (ff) steps are shorter than 0.5 ns, so the clk_ref edges hold half of its points and the governor's 0.8 ns the other half. The tail's judged extremes lie throughout it: the longest period came 31.3 us after the release at tt, 30.8 us at ff and 44.6 us at ss, and the shortest pulse is the first one after the release at tt and ss and 17.9 us after it at ff. The post script asks for a tail of 1.5 times the dip, 47.3 us at ss, so the 50 us tail cannot be cut by more than 5 %. A scratch run of the same netlist at ff with ngspice's `rusage` after each phase spent 23386 Newton iterations on the ramp, 1356245 on growth and count and 652548 on the tail.
+
+At ff each clk_ref edge costs about 500 iterations. Across an edge the step falls from 1.8 ns to 3.5 ps at once, a cut of 8 three times over, so the Newton iteration fails at 1.8 ns, 225 ps and 28 ps. ngspice raises any transient iteration limit below 100 to 100 in its NIiter, so every failure costs 100 iterations and itl4 has no effect: itl4 of 3, 10 and 100 gave the same run to the last point. In a scratch deck without the clk_ref load whose crystal starts at 0.2 mA (ikick), 64 edges over 4 to 6 us at ff took 32650 iterations on 2491 attempts. The same deck took 21964 and 24402 iterations with largest steps of 0.8 and 0.5 ns, and 26000 to 34000 with gmin 1e-10, vntol 1e-4, rshunt 1e12, chgtol 1e-12, abstol 1e-9, an ideal 250 kOhm resistor in place of the comparator's res_xhigh_po bias resistor, or 20 fF more on the latch nodes y and z (diagnostics only). At 27 C with the ff models it took 5456 iterations on 44 edges, so the failures belong to the comparator's switching at -40 C and no deck setting tried removes them. They make up most of ff's count and tail.
+
+Two solver settings were tried on the whole deck and left out. `.option bypass=1` with KLU took 731 s at ff against 977 s (under a lighter load at its start), but the release moved from 305.54 to 307.30 us at tt and from 328.44 to 327.00 us at ff (0.57 and 0.44 %), because a device whose terminal voltages move less than the tolerances keeps its old stamp, and during the growth the crystal's swing is below them. KLU alone moved the release at tt by 0.004 us and the clk_ref figures by 0.006 ns, put the dip one block earlier (28.5 us) and took the same CPU (534 s of analysis). At ff it took 913 s, and the operating point hit an out-of-range power in the body of the comparator's res_xhigh_po resistor, which ngspice reported as an error before its gmin stepping recovered, and signoff failed the run on that message.
+
 ### comparator
 
 Runs on commit 10883fc to 5ca5ab2 with the working tree. The comparator at its corners, whose rows judge the duty as well as the threshold:
