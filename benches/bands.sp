@@ -87,6 +87,9 @@ bhold_qb xdiv2.qb vdd i = 1u * (v(xdiv2.qb) - v(vdd)) * max(0, 1 - time / 1p)
 * --at every_job=1 runs every job at a temperature point or in a sample, for a full look there
 .param every_job = 0
 .csparam every_job_run = {every_job}
+* --at step_scale=0.5 halves every largest step, for a second look at the time grid
+.param step_scale = 1
+.csparam step_scale_run = {step_scale}
 
 .option method=trap
 .control
@@ -168,14 +171,32 @@ let duty_lo = 100
 let duty_hi = 0
 let div_ok = 1
 
-* frequency window: it opens 35 ns into each job, once the regulator has settled from the
-* stalled ring of the operating point (to 0.024 % at ss and 125 c), and holds whole periods over
-* at least 4 ns, an even number of them when more than one because the divider's load makes
-* alternate periods differ. a nominal band point holds at least four, so that the divider check
-* sees a whole cnt_clk period. no job runs past 200 ns
-let window_start = 35e-9
+* frequency window: it opens once the regulator has settled from the stalled ring of the
+* operating point, 35 ns into each job at ss (to 0.024 % at 125 c) and at any corner this deck
+* does not know, 25 ns at tt and 20 ns at ff, 5 ns later for a job above 42.5 c, where the
+* regulator settles more slowly. it holds whole periods over at least 4 ns, an even number of
+* them when more than one because the divider's load makes alternate periods differ. a nominal
+* band point holds at least four, so that the divider check sees a whole cnt_clk period. no job
+* runs past 200 ns
+let open_cool = 35e-9
+let open_hot = 35e-9
+if $at_tt = 0
+  let open_cool = 25e-9
+  let open_hot = 30e-9
+end
+if $at_ff = 0
+  let open_cool = 20e-9
+  let open_hot = 25e-9
+end
 let window_least = 4e-9
 let run_cap = 200e-9
+
+* largest step: 15 ps, or a 180th of the period of the next faster band at the same control
+* voltage where that is longer (a 120th in a sample or a temperature point), up to 60 ps. the
+* bands run from 7 down, so that period is known
+let steps_per_period = 180
+let step_least = 15e-12 * step_scale_run
+let step_most = 60e-12 * step_scale_run
 
 let job = 0
 while job < njobs
@@ -192,9 +213,11 @@ while job < njobs
     continue
   end
 
+  let job_temp = run_temp
   if job < 40
-    let code = floor(job / 5)
+    let code = 7 - floor(job / 5)
     let iv = job % 5
+    let point = code * 5 + iv
   else
     if job = 40
       * nearest mid-window frequency, as the search's last step picks
@@ -213,6 +236,7 @@ while job < njobs
       end
       option temp = $&other_temp
     end
+    let job_temp = other_temp
     let target_index = floor((job - 40) / 2)
     let code = chosen[target_index]
     let iv = 4 * ((job - 40) % 2)
@@ -246,6 +270,55 @@ while job < njobs
     let nmin = 4
   end
 
+  let window_start = open_cool
+  if job_temp > 42.5
+    let window_start = open_hot
+  end
+  * a sample's window ends and a temperature point's band middles feed only the overlap and the
+  * band choice, which 0.05 % on a frequency moves by under 0.05 points, so they open 5 ns sooner
+  if job < 40 and run_kind > 0
+    let window_start = window_start - 5e-9
+  end
+
+  * a drift job takes its bound from the same point at the run's temperature, where the corner's
+  * run has it, and from the band's middle otherwise. the other temperature moves a window end by
+  * under 1.8 times, and a window top is at most 2.5 times its middle
+  let fast_bound = 0
+  if job < 40 and code < 7
+    let fast_bound = freq[point + 5]
+  end
+  if job >= 40
+    let fast_bound = freq[code * 5 + 2] * (1 + 1.5 * iv / 4)
+    if run_kind = 0
+      let fast_bound = 2 * freq[code * 5 + iv]
+    end
+  end
+  * a sample and a temperature point judge no duty, and their band points hold four periods
+  * on a coarser step, so 120 steps a period are enough there
+  let job_steps = steps_per_period
+  if run_kind > 0
+    let job_steps = 120
+  end
+  let step = step_least
+  if fast_bound > 0
+    let step = 1e-6 / (fast_bound * job_steps) * step_scale_run
+    if step < step_least
+      let step = step_least
+    end
+    if step > step_most
+      let step = step_most
+    end
+  end
+  let step_ps = 1e12 * step
+  echo "band $&code at $&vc v: largest step $&step_ps ps"
+
+  * the level shifter's edges stay as short in every band, so a coarser step misplaces each
+  * crossing of clk_vco by up to about 10 ps (0.12 % of a single 7.7 ns period at ss and -40 c,
+  * 38 ps). a job on a step over 1.5 times the least holds at least four periods
+  if step > 1.5 * step_least and nmin < 4
+    let nmin = 4
+  end
+
   * the run halts at the window start, then where the edges still wanted should have passed,
   * counted on from the last rising edge with the last period, until they are there or the
   * cap is reached
@@ -256,7 +329,7 @@ while job < njobs
   let tgo = window_start
   delete all
   stop when v(time_now) > $&tgo
-  tran 15p $&run_cap
+  tran $&step $&run_cap
   while going > 0
     * rising edges of clk_vco, counted where both samples lie inside the window
     let npt = length(time)
@@ -399,7 +472,7 @@ while job < njobs
   end
   if f > 0
     if job < 40
-      let freq[job] = f
+      let freq[point] = f
       echo "band $&code at $&vc v: $&f mhz"
       if iv = 0 or iv = 2 or iv = 4
         echo "$&code,$&vc,$&f" >> bands.csv
@@ -438,7 +511,8 @@ if run_kind = 0
   alter vctrl dc = 0
   delete all
   let fast_stop = 6e-9 + 24 * fast_period
-  tran 10p $&fast_stop
+  let fast_step = 10e-12 * step_scale_run
+  tran $&fast_step $&fast_stop
   let ta = -1
   let tb = -1
   let tfall = -1

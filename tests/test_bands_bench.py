@@ -13,7 +13,7 @@ TARGETS = [384, 448, 512]
 
 # ideal stand-ins for the blocks and kit devices of the bands bench: the regulator passes vctrl,
 # band k runs at 200 MHz * 1.2^k * exp((1.5 + 0.1 k)/V * (vreg - 1.05 V)) * (1 - 0.001/C * (T - 27 C)),
-# and every job starts 5 % fast, settling with 5 ns. tap_b sits at a level that gives clk_vco a
+# and every job starts 5 % fast, settling with `settle`. tap_b sits at a level that gives clk_vco a
 # high time of `duty` of each period
 TWIN = """
 .param vdd=1.8 MC_MM_SWITCH={mismatch} tcyc={{2*3.14159265358979}} stall={stall}
@@ -54,7 +54,7 @@ rplate5_1 xstage5_b1 vss 1k
 rplate5_2 xstage5_b2 vss 1k
 bcode code vss v = (v(band0) > 0.9) + 2*(v(band1) > 0.9) + 4*(v(band2) > 0.9)
 bfreq freq vss v = 200*pow(1.2, v(code))*exp((1.5 + 0.1*v(code))*(v(vreg) - 1.05))*(1 - 0.001*(temper - 27))*((v(code) < {stall} - 0.5) + (v(code) > {stall} + 0.5))
-bphase phase vss v = 1e6*v(freq)*(time + 0.05*5n*(1 - exp(-time/5n)))
+bphase phase vss v = 1e6*v(freq)*(time + 0.05*{settle}*(1 - exp(-time/{settle})))
 btap_a tap_a vss v = 0.5*v(vreg)*(1 + sin(tcyc*v(phase)))
 btap_b tap_b vss v = 0.5*v(vreg)*(1 + {level})
 .ends
@@ -105,8 +105,9 @@ def trapezoid_duty(top):
     return 100 * high / steps
 
 
-def expected(duty):
-    f = [[freq(k, v) for v in VOLTS] for k in range(8)]
+def expected(duty, temp=27):
+    other = 125 if temp <= 42.5 else -40
+    f = [[freq(k, v, temp) for v in VOLTS] for k in range(8)]
     overlap = min(100 * (f[k][4] - f[k + 1][0]) / max(f[k][4] - f[k][0], f[k + 1][4] - f[k + 1][0])
                   for k in range(7))
     mids = [f[k][2] for k in range(8)]
@@ -114,7 +115,7 @@ def expected(duty):
     rooms = []
     for target in TARGETS:
         band = min(range(8), key=lambda k: abs(mids[k] - target))
-        low, high = freq(band, VOLTS[0], 125), freq(band, VOLTS[4], 125)
+        low, high = freq(band, VOLTS[0], other), freq(band, VOLTS[4], other)
         rooms.append(min(100 * (high / target - 1), 100 * (1 - low / target)))
     trapezoid = trapezoid_duty(VOLTS[4])
     return {
@@ -135,12 +136,13 @@ def expected(duty):
     }
 
 
-def run_twin(tmp_path, duty=40, mismatch=0, temp=27, stall=-9, divider=TOGGLE):
+def run_twin(tmp_path, duty=40, mismatch=0, temp=27, stall=-9, divider=TOGGLE, corner="tt", settle="3n"):
     level = math.sin(math.pi * (0.5 - duty / 100))
     lines = DECK.read_text().splitlines()
-    twin = TWIN.format(mismatch=mismatch, temp=temp, stall=stall, level=level, divider=divider)
+    twin = TWIN.format(mismatch=mismatch, temp=temp, stall=stall, level=level, divider=divider,
+                       settle=settle)
     deck = tmp_path / "bands_twin.sp"
-    deck.write_text("\n".join(["* run at tt, 1.8 V, 27 C", twin] + lines[1:]) + "\n")
+    deck.write_text("\n".join([f"* run at {corner}, 1.8 V, {temp} C", twin] + lines[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=900)
     figures = {}
@@ -161,6 +163,54 @@ def test_settled_figures(tmp_path):
             assert figures[name] == pytest.approx(value, abs=0.02), name
         else:
             assert figures[name] == pytest.approx(value, rel=3e-4), name
+
+
+def test_settled_figures_at_ss(tmp_path):
+    result, figures = run_twin(tmp_path, temp=125, corner="ss", settle="5n")
+    assert result.returncode == 0, result.stdout + result.stderr
+    want = expected(40, temp=125)
+    assert set(figures) == set(want)
+    for name in ("band_low_mhz", "band_high_mhz", "mid_fast_mhz", "mid_slow_mhz", "tune_min"):
+        assert figures[name] == pytest.approx(want[name], rel=3e-4), name
+    assert figures["drift_room_pct"] == pytest.approx(want["drift_room_pct"], abs=0.02)
+
+
+def test_window_opens_by_corner(tmp_path):
+    # a 5 ns settling is under 0.01 % at 35 ns, the opening at an unknown corner, and 0.01 to
+    # 0.06 % at 25 ns, the opening at tt
+    want = expected(40)["mid_fast_mhz"]
+    _, unknown = run_twin(tmp_path, corner="xx", settle="5n")
+    assert unknown["mid_fast_mhz"] == pytest.approx(want, rel=1e-4)
+    _, typical = run_twin(tmp_path, settle="5n")
+    assert 1e-4 < typical["mid_fast_mhz"] / want - 1 < 6e-4
+
+
+def test_largest_step_follows_the_next_band(tmp_path):
+    result, _ = run_twin(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    steps = [(int(band), float(volts), float(step)) for band, volts, step in
+             re.findall(r"^band (\d) at (\S+) v: largest step (\S+) ps$", result.stdout, re.MULTILINE)]
+    assert len(steps) > 40
+    points = steps[:40]
+    assert [band for band, _, _ in points] == [band for band in range(7, -1, -1) for _ in VOLTS]
+    for band, volts, step in points:
+        want = 15 if band == 7 else min(60, max(15, 1e6 / (180 * freq(band + 1, volts))))
+        assert step == pytest.approx(want, rel=1e-3), (band, volts)
+    for band, volts, step in steps[40:]:
+        bound = 2 * freq(band, volts)
+        assert step == pytest.approx(min(60, max(15, 1e6 / (180 * bound))), rel=1e-3), (band, volts)
+
+
+def test_sample_steps_and_overlap(tmp_path):
+    result, figures = run_twin(tmp_path, mismatch=1)
+    assert result.returncode == 0, result.stdout + result.stderr
+    steps = [(int(band), float(volts), float(step)) for band, volts, step in
+             re.findall(r"^band (\d) at (\S+) v: largest step (\S+) ps$", result.stdout, re.MULTILINE)]
+    assert len(steps) == 16
+    for band, volts, step in steps:
+        want = 15 if band == 7 else min(60, max(15, 1e6 / (120 * freq(band + 1, volts))))
+        assert step == pytest.approx(want, rel=1e-3), (band, volts)
+    assert figures["band_overlap_pct"] == pytest.approx(expected(40)["band_overlap_pct"], abs=0.02)
 
 
 def test_mismatch_sample_prints_overlap_only(tmp_path):

@@ -244,7 +244,7 @@ At ss and -40 °C bands 0, 1, 2 and 4 give under two periods in the run at the w
 
 ## Run time of the bands testbench
 
-Every transient of a job runs with a largest step of 15 ps, and the step stays at that size almost everywhere: a nominal run at tt accepts 159,938 time points, against 158,800 from the run lengths divided by 15 ps. The time points are proportional to the largest step, so the step check below compares whole runs. The runs are the deck that `signoff sim signoff/pll.toml bands --corner tt` writes, rerun with ngspice and the same start-up file, with `rusage all` added, extracted ring, on commit 10883fc with the testbench as committed (before) and as in the working tree with the run kinds above (after). Commit 5ca5ab2 differs from 10883fc in .ci/run only.
+Up to commit 1b0a687 every transient of a job ran with a largest step of 15 ps (the present rule is in Step and opening by corner), and the step stays at that size almost everywhere: a nominal run at tt accepts 159,938 time points, against 158,800 from the run lengths divided by 15 ps. The time points are proportional to the largest step, so the step check below compares whole runs. The runs are the deck that `signoff sim signoff/pll.toml bands --corner tt` writes, rerun with ngspice and the same start-up file, with `rusage all` added, extracted ring, on commit 10883fc with the testbench as committed (before) and as in the working tree with the run kinds above (after). Commit 5ca5ab2 differs from 10883fc in .ci/run only.
 
 | figure | 15 ps | 7.5 ps | 15 ps, 20 ps for bands 0 to 3, three times that at the window bottom |
 |---|---|---|---|
@@ -282,10 +282,10 @@ The trapezoid check first had a level shifter and divider of its own. They sat i
 
 ### Frequency window
 
-Each job starts from an operating point in which the kick holds the ring stalled, and the regulator then settles to the running ring's load. The testbench reads each frequency in a window that opens 35 ns into the job, after that settling:
+Each job starts from an operating point in which the kick holds the ring stalled, and the regulator then settles to the running ring's load. The testbench reads each frequency in a window that opens after that settling, 35 ns into the job at ss and sooner at tt and ff (Step and opening by corner):
 
-- The transient halts at 35 ns. The last period before the halt tells how far the run must go, and it halts again there, so a job runs only as long as its own periods need.
-- The window holds whole periods from the first rising edge of clk_vco after 35 ns, at least 4 ns of them, and an even number when there is more than one, because the divider's load makes alternate periods differ by up to 0.01 %.
+- The transient halts at the opening. The last period before the halt tells how far the run must go, and it halts again there, so a job runs only as long as its own periods need.
+- The window holds whole periods from the first rising edge of clk_vco after the opening, at least 4 ns of them, and an even number when there is more than one, because the divider's load makes alternate periods differ by up to 0.01 %.
 - A band point of a run at the corner's own temperature holds at least four periods, which gives the divider check a whole cnt_clk period. The duty is read in the last period of the window, as before.
 - No job runs past 200 ns. A window bottom with under two rising edges in its window by then is taken as two periods in 165 ns, more than it has.
 - Each measure starts a quarter period before the first edge that the window counts. A crossing that straddles a measure's td is misplaced by up to a time step, and a first version whose measures started at the window's opening read band 7 at mid-window at tt 0.06 % low from it.
@@ -437,6 +437,68 @@ The operating points took about 451,000 iterations of the run before and 15,900 
 
 Before is the clean-clone sign-off of commit 5f26b64, whose testbench and circuit are those of commit 9e190d5, and `signoff sim` of that testbench gave the same figures at ff. The frequencies moved by under 0.004 %, within the spread of a 4 ns window (Frequency window), and the figures built from them (overlap, step, gains, duty and drift room) by under 0.05 %. The step moves most figures further: at ff 15 ps reads band 7 at the window top 0.26 % low against 7.5 ps (0.15 % at tt), and the other frequencies by up to 0.08 %.
 
+### Step and opening by corner
+
+About 70 % of a run's time points were the 35 ns of settling in every job, and most of the rest were slow band points at 15 ps. The testbench now sizes both to what each figure needs. The circuit, the extraction and the rows are unchanged.
+
+| Setting | Corner run | Mismatch sample, temperature point |
+|---|---|---|
+| window opening at ss, or at a corner the title does not name | 35 ns | 30 ns for a sample's and a point's band points |
+| window opening at tt | 25 ns, 30 ns for a job above 42.5 °C | 5 ns sooner for band points |
+| window opening at ff | 20 ns, 25 ns for a job above 42.5 °C | 5 ns sooner for band points |
+| largest step | a 180th of the next faster band's period at the same control voltage, 15 to 60 ps | a 120th |
+| largest step of a drift job | from twice the same point at the run's temperature | from the band's middle, 2.5 times that at the window top |
+| least periods in the window | 4 on a step over 22.5 ps | 4 on a step over 22.5 ps |
+
+The openings follow the settling table above. At 25 ns the jobs at tt read up to 0.023 % off, and at 20 ns those at ff 0.020 %, against 0.015 % and 0.017 % at 35 ns. A sample's overlap and a point's band choice move by under 0.05 points when a frequency moves by 0.05 %, so their band points open 5 ns sooner. The bands run from 7 down, so the next faster band has always run before. The fast bands keep 15 ps. The level shifter's edges are as short in every band, so a coarse step misplaces each clk_vco crossing by a few picoseconds, and a job on a step over 1.5 times the least holds at least four periods. Each job prints its step, and `--at step_scale=0.5` halves every step (the trapezoid run's too) for a second look.
+
+Before is the testbench of commit 1b0a687 and after the working tree of that commit, both on the extracted ring. The tt and ss figures are from `signoff sim signoff/pll.toml bands --corner C -j 2 --out ...` (tt with `--samples 2`, ss with `--samples 0`). Before at ff is the deck that signoff wrote at ff with the testbench of commit 1b0a687 put in, rerun with ngspice and the same start-up file. The tolerance was 0.03 % on frequencies and their ratios, 0.002 per volt on the gains and 0.05 points on the percentages, and every judged figure stayed within it.
+
+| figure | tt, before / after | ss, before / after | ff, before / after |
+|---|---|---|---|
+| band_low_mhz | 92.5258 / 92.5154 | 65.5624 / 65.5539 | 151.306 / 151.285 |
+| band_high_mhz | 1044.86 / 1044.86 | 791.911 / 791.911 | 1376.86 / 1376.59 |
+| band_overlap_pct | 83.345 / 83.3716 | 82.3535 / 82.3539 | 84.0827 / 84.0845 |
+| mid_fast_mhz | 734.481 / 734.524 | 548.516 / 548.516 | 993.907 / 993.69 |
+| mid_slow_mhz | 252.988 / 252.975 | 184.712 / 184.696 | 374.528 / 374.53 |
+| mid_span | 2.90323 / 2.90355 | 2.96957 / 2.96983 | 2.65376 / 2.65316 |
+| mid_step_pct | 20.2523 / 20.2489 | 20.9392 / 20.9392 | 18.2141 / 18.1925 |
+| tune_min | 3.36489 / 3.36488 | 3.45114 / 3.45114 | 2.94368 / 2.94321 |
+| gain_mid_min_per_v | 1.60486 / 1.60588 | 1.76301 / 1.76301 | 1.38984 / 1.38931 |
+| gain_mid_max_per_v | 2.47562 / 2.47566 | 3.09519 / 3.09527 | 2.00672 / 2.00664 |
+| duty_min_pct | 48.6908 / 48.6909 | 49.3419 / 49.3365 | 49.2673 / 49.2675 |
+| duty_max_pct | 50.7501 / 50.77 | 50.9709 / 50.9709 | 51.4635 / 51.4717 |
+| div2_ok | 1 / 1 | 1 / 1 | 1 / 1 |
+| drift_room_pct | 52.0484 / 52.0316 | 46.9639 / 46.9639 | 39.1316 / 39.131 |
+
+| run | figure | before | after |
+|---|---|---|---|
+| tt, sample 1 | band_overlap_pct | 83.0378 | 83.0565 |
+| tt, sample 2 | band_overlap_pct | 83.5783 | 83.5812 |
+| tt, -40 °C | drift_room_pct | 45.1982 | 45.1729 |
+| tt, 125 °C | drift_room_pct | 40.593 | 40.6057 |
+| ss, -40 °C | drift_room_pct | 48.7844 | 48.7871 |
+| ff, 125 °C | drift_room_pct | 39.2913 | 39.2991 |
+
+Single band points moved by up to 0.055 % in frequency (band 1 at the window bottom in sample 2) and 0.12 points in duty (band 0 at the window bottom at ff, not an extreme). At half the step (`--corner tt --samples 0 --at step_scale=0.5`) the fast points move as they did between 15 and 7.5 ps before (band_high_mhz 1046.4, mid_fast_mhz 734.854), and the slow points by as little as then (band_low_mhz 92.5199, mid_slow_mhz 253.001, drift_room_pct 52.0268, 45.1738 and 40.6562 at 27, -40 and 125 °C), so the coarser slow steps add nothing that the fast points do not already carry.
+
+The planted fault band_capacitor_weight, applied to a copy of the tree and built with `make layout`, still fails band_mid_step with the new testbench (26.51 % at tt, `signoff sim signoff/pll.toml bands --corner tt --samples 0` from the copy).
+
+Time points and CPU of each run kind, from the decks that signoff wrote, rerun with ngspice, the same start-up file and `rusage all`. Before ran side by side with after of the first cut and after alone two at a time, at a load average of 3.6 to 4.9 and 3.0 to 3.9 on 8 cores, so the CPU times may read up to three times high and after reads slightly low against before. ngspice's own analysis time is within 0.5 s of the user time of each run.
+
+| run | time points, before / after | CPU (user and system), before / after |
+|---|---|---|
+| corner tt | 153,268 / 104,468 | 190.1 / 134.0 s |
+| corner ss | 165,516 / 124,789 | 203.6 / 156.9 s |
+| corner ff | 140,238 / 89,437 | 173.7 / 116.1 s |
+| mismatch sample 1 at tt | 47,195 / 24,157 | 54.1 / 34.5 s |
+| temperature point tt, -40 °C | 33,712 / 20,563 | 39.8 / 23.7 s |
+| temperature point tt, 125 °C | 40,630 / 29,887 | 48.1 / 33.9 s |
+| temperature point ss, -40 °C | 34,514 / 23,840 | 40.6 / 26.0 s |
+| temperature point ff, 125 °C | 33,617 / 20,685 | 42.9 / 22.3 s |
+
+Over the sign-off's runs of this testbench (three corners, eight samples at tt, the four temperature points and the planted fault at tt) that is 1362 s before and 923 s after, 7.3 CPU minutes or 32 % less, under 8 minutes. The whole `signoff sim` at tt with two samples took 377 s before and 240 s after (user and system, ring extraction included).
+
 ## Level shifter and divider
 
 The level shifter compares tap_a with tap_b instead of holding each tap against a trip point. Two PMOS comparators run from vdd, each with a low-Vt input pair (pfet_01v8_lvt 1/0.35 µm, chosen because the tap common mode falls to about 0.37 V at the bottom of the window) and an NMOS mirror load. One output is high when tap_a is above tap_b and the other has its inputs swapped. An edge of clk_vco therefore falls where a rising tap crosses a falling one, and the ring's own rise and fall times drop out. Both comparators lag in the same way on the same edge, so their inverted outputs are tied together by a cross-coupled inverter pair, which places each edge between a rising edge of one path and a falling edge of the other. A second stage and the output driver follow. A 20 µA branch (a pfet_01v8_lvt diode and a 60 kΩ poly resistor) biases the two 160 µA tails. No device of the level shifter is held at its trip point, so there is no static crowbar current.
@@ -457,6 +519,7 @@ Attempt 3 narrowed the spread but not the level, and at ss the switches were nea
 
 ## Design failures
 
+- The first step by band (a 180th of the next band's period, up to 60 ps) kept a single period in the window of a slow band point in a sample or a temperature point, and the coarse step misplaced its clk_vco crossings. Band 0 at mid-window at ss and -40 °C read 0.12 % low at 38 ps, and band 1 at the window bottom of a tt sample 0.10 % low at 48 ps (bands, extracted, working tree of commit 1b0a687). A job on a step over 22.5 ps now holds at least four periods, and the same points read 0.005 % and 0.038 % off.
 - The bands testbench averaged each period from the first edge after 6 ns, while the regulator was still settling from the stalled ring of the operating point (time constant 4.7 ns at ss and 125 °C), so the frequencies read high by the tail of that settling. Band 7 at mid-window at ss read 550.46 MHz, over the 550 MHz of band_mid_fast_margin, against 547.51 MHz from 30 ns on in the same deck, 0.54 % high (bands, ss, extracted, commit e5626fd with the working tree). The window now opens at 35 ns, where the slowest corner has settled to 0.024 %, and holds whole periods over at least 4 ns (Frequency window).
 - The kick left the outputs of stages 1 and 4 high in the operating point while the floating bottom plates of their open band switches sat at 0 V. Those plates started a whole swing low and recovered over microseconds, so band 7 read 0.17 % low at 30 ns and was still 0.1 % low after 1.5 µs (bands, tt and ss, extracted, single jobs up to 4 µs, commits a6261f3 to 1b22b71 with the working tree). With both corrected band 7 at mid-window at ss runs at 548.5 MHz, 1.5 MHz short of band_mid_fast_margin. Every plate is now held at its stage output in the operating point and let go at 1 ps.
 - A ring of plain low-Vt inverters (ring alone on an ideal supply, tt, schematic) had a gain of about 1.9 per volt between 1.05 and 1.35 V and about 2.6 per volt below, because the nfet_01v8_lvt at 0.15 µm sits near 0.55 V threshold. Series poly resistors in each stage brought the gain at mid-window down.
