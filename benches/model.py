@@ -1418,8 +1418,9 @@ def main():
             band, v_lock = lock_points[n]
             lock = (band, v_lock, result.ring_gain(band, v_lock))
             log(f"model: noise runs for N = {n}")
+            # the fit's locked case already measured the detector's reset pulse at this corner
             runs_n = noise.simulate(header, netlist, folder / "noise" / f"n{n}", vdd, n * F_REF, F_REF, lock=lock,
-                                    comparator=comparator)
+                                    comparator=comparator, on_time=result.pfd_reset_s)
             budget = noise_budget(noise, runs_n, header, netlist, folder, vdd, result, n, v_lock, band)
             jitter[n] = float(budget["jitter_ps"])
             swing = runs[n]["switch_pp_v"]

@@ -38,14 +38,17 @@ SCAN_WINDOW = 12e-9
 TUNE_LEVELS = [k / 24 for k in range(10, 19)]
 
 # kicks: a trapezoid of 15 ps at 200 uA is 3 fC, about 2 % of the charge a stage moves in a cycle
-KICKS = 40
-KICK_CYCLES = 6
+KICKS = 30
+KICK_CYCLES = 3
 KICK_AMPLITUDE = 200e-6
 KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_AMPLITUDE * (KICK_FLAT + KICK_EDGE)
 KICK_START = 50e-9
-KICK_SKIP = 3
+KICK_SKIP = 1
+# edge times must resolve a fraction of a picosecond; the step and tolerances were checked against finer
+# runs (doc/notes/noise.md)
+KICK_TOLERANCES = "reltol=3e-4 abstol=1e-13 vntol=1e-6"
 
 # the reset-pulse run steps by RESET_EDGE_STEP within RESET_EDGE_WINDOW of each clock edge and by at most
 # RESET_MAX_STEP between them (doc/notes/noise.md gives the step check)
@@ -276,11 +279,12 @@ set wr_vecnames
 wrdata kicks.txt v(xring.n4) v(xring.n5) v(tap_a) v(vreg) i(vmeter)"""
     deck = oscillator_deck(header, netlist, vdd, "noise budget: charge kicks into the ring",
                            [(0.0, band)], [(0.0, vctrl)], extra, analysis)
-    # edge times must resolve a fraction of a picosecond; reltol 1e-4 gives the same gamma as 1e-5 within
-    # 2 % at half the cpu (doc/notes/noise.md)
-    deck = deck.replace(".option method=trap", ".option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-6")
+    deck = deck.replace(".option method=trap", f".option method=trap {KICK_TOLERANCES}")
     ngspice(deck, folder, "kicks")
     data = wrdata(folder, "kicks")
+    missing = [name for name in ("xring.n4", "xring.n5", "tap_a", "vreg", "i(vmeter)") if name not in data]
+    if missing:
+        raise RuntimeError("kick run: " + ", ".join(missing) + " missing from kicks.txt")
     t = data["time"]
     settled = (t > FIT_START) & (t < kicks[0] - period)
     level = 0.5 * float(np.mean(data["vreg"][settled]))
@@ -480,8 +484,15 @@ wrdata reset.txt v(up) v(dn)
         except ValueError as error:
             raise RuntimeError(f"reset pulse: {name}: {error}") from None
         widths.append(float(np.mean(high)))
-    on_time = float(np.mean(widths))
-    if not 50e-12 < on_time < period / 4:
+    return checked_on_time(float(np.mean(widths)), f_ref)
+
+
+def checked_on_time(on_time, f_ref):
+    try:
+        on_time = float(on_time)
+    except (TypeError, ValueError):
+        raise RuntimeError(f"reset pulse: {on_time!r} is not a number") from None
+    if not 50e-12 < on_time < 0.25 / f_ref:
         raise RuntimeError(f"reset pulse: {on_time * 1e12:.0f} ps is no reset pulse")
     return on_time
 
@@ -724,13 +735,19 @@ meas ac b_high find yim at={FILTER_HIGH:g}
     return 0.5 * (up + down), r_ohm, low - c2, c2
 
 
-def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, lock=None, comparator=None):
+def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, lock=None, comparator=None,
+             on_time=None):
     """Every run of the budget at one corner, for a ring at target; the pump's current and the filter too
     when loop_values. lock is the (band, vctrl, gain per volt) of target when the caller has measured the
     ring already; otherwise the runs find it themselves. comparator is what comparator_jitter() returned
-    at this corner when the caller ran it already, since it does not depend on the ring."""
+    at this corner when the caller ran it already, since it does not depend on the ring. on_time is the
+    detector's reset pulse in lock when the caller measured it at this corner; otherwise reset_pulse()
+    runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if on_time is not None:
+        on_time = checked_on_time(on_time, f_ref)
+        log(f"pump on {on_time * 1e12:.1f} ps a reference period (from the caller's detector run)")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         if comparator is None:
             comparator_job = pool.submit(comparator_jitter, header, netlist, folder, vdd, f_ref)
@@ -741,7 +758,9 @@ def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, loc
             log(f"band {band}, {target * 1e-6:.0f} MHz at vctrl {vctrl:.4f} V, gain {gain:.3f} per volt"
                 " (from the caller's ring runs)")
         kick_job = pool.submit(kick_run, header, netlist, folder, vdd, band, vctrl, target)
-        reset_job = pool.submit(reset_pulse, header, netlist, folder, vdd, vctrl, f_ref)
+        reset_job = None
+        if on_time is None:
+            reset_job = pool.submit(reset_pulse, header, netlist, folder, vdd, vctrl, f_ref)
         pump_job = pool.submit(pump_noise, header, netlist, folder, vdd, vctrl)
         filter_job = pool.submit(filter_noise, header, netlist, folder, vdd, vctrl)
         loop_job = pool.submit(pump_and_filter, header, netlist, folder, vdd, vctrl) if loop_values else None
@@ -754,7 +773,8 @@ def simulate(header, netlist, folder, vdd, target, f_ref, loop_values=False, loc
         return {
             "target": target, "f_ref": f_ref, "band": band, "vctrl": vctrl, "gain": gain, "kick": kick,
             "white": white, "flicker": flicker, "regulator_v2": regulator_v2, "pole": pole,
-            "on_time": reset_job.result(), "pump_i2": pump_job.result(), "filter_v2": filter_job.result(),
+            "on_time": on_time if reset_job is None else reset_job.result(), "pump_i2": pump_job.result(),
+            "filter_v2": filter_job.result(),
             "comparator_sigma": comparator_sigma, "edge_sigma": edge_sigma, "crystal_swing_v": swing,
             "loop_values": loop_job.result() if loop_job is not None else None,
         }

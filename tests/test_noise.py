@@ -155,3 +155,110 @@ def test_reset_pulse_without_pulses_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "ngspice", fake)
     with pytest.raises(RuntimeError):
         noise.reset_pulse("h", "n", tmp_path, 1.8, 1.05, 16e6)
+
+
+def fake_runs(monkeypatch, calls):
+    kick = {"vreg": 1.2, "current": 5e-4}
+
+    def record(name, value):
+        def run(*args):
+            calls.append(name)
+            return value
+        return run
+
+    monkeypatch.setattr(noise, "kick_run", record("kicks", kick))
+    monkeypatch.setattr(noise, "reset_pulse", record("reset", 407e-12))
+    monkeypatch.setattr(noise, "pump_noise", record("pump", np.ones(3)))
+    monkeypatch.setattr(noise, "filter_noise", record("filter", np.ones(3)))
+    monkeypatch.setattr(noise, "ring_noise", record("stage", (np.ones(3), np.ones((3, 3)))))
+    monkeypatch.setattr(noise, "regulator_noise", record("regulator", (np.ones(3), 1.2e8)))
+
+
+def test_simulate_takes_the_callers_reset_pulse(tmp_path, monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, calls)
+    runs = noise.simulate("h", "n", tmp_path, 1.8, 512e6, 16e6, lock=(5, 1.05, 2.3), comparator=(5e-12, 6e-12, 0.85),
+                          on_time=417e-12)
+    assert runs["on_time"] == pytest.approx(417e-12)
+    assert "reset" not in calls and "kicks" in calls
+
+
+def test_simulate_runs_the_reset_pulse_without_one(tmp_path, monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, calls)
+    runs = noise.simulate("h", "n", tmp_path, 1.8, 512e6, 16e6, lock=(5, 1.05, 2.3), comparator=(5e-12, 6e-12, 0.85))
+    assert runs["on_time"] == pytest.approx(407e-12)
+    assert "reset" in calls
+
+
+@pytest.mark.parametrize("on_time", [float("nan"), "abc", 0.0, -417e-12, 20e-9, 417.0])
+def test_garbled_reset_pulse_from_the_caller_raises(tmp_path, monkeypatch, on_time):
+    calls = []
+    fake_runs(monkeypatch, calls)
+    with pytest.raises(RuntimeError):
+        noise.simulate("h", "n", tmp_path, 1.8, 512e6, 16e6, lock=(5, 1.05, 2.3), comparator=(5e-12, 6e-12, 0.85),
+                       on_time=on_time)
+    assert not calls
+
+
+def kick_waves(deck, path, period, amplitude, dc, current=0.47e-3, vreg=1.2, columns=None):
+    """Ring waves whose edges step at each kick by a known impulse sensitivity A cos(phase) + dc."""
+    ramp = [float(x) for x in deck.split("ikick 0 xring.n5 pwl(")[1].split(")")[0].split()]
+    times = np.array(ramp[0::2])
+    kicks = 0.5 * (times[2::4] + times[3::4])
+    stop = float(deck.split("\ntran ")[1].split()[1])
+    t = np.arange(0.0, stop, period / 100)
+    q_max = current * period / noise.STAGES
+    phase = 2 * np.pi * t / period
+    for kick in kicks:
+        at = np.mod(np.interp(kick, t, phase), 2 * np.pi)
+        shift = (amplitude * np.cos(at) + dc) / q_max * noise.KICK_CHARGE
+        phase = np.where(t > kick, phase + shift, phase)
+    wave = 0.5 * vreg * (1 + np.sin(phase))
+    table = {"v(xring.n4)": vreg - wave, "v(xring.n5)": wave, "v(tap_a)": wave, "v(vreg)": np.full(t.size, vreg),
+             "i(vmeter)": np.full(t.size, current)}
+    names = columns or list(table)
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row)
+                     for row in zip(t, *(table[name] for name in names)))
+    path.write_text("time " + " ".join(names) + "\n" + rows + "\n")
+    return kicks
+
+
+@pytest.mark.parametrize("amplitude, dc", [(0.9, 0.12), (0.9, -0.12), (0.45, 0.06)])
+def test_kick_run_reads_a_known_sensitivity(tmp_path, monkeypatch, amplitude, dc):
+    # the ring runs a little off its target, as in the bench, so that no kick falls on an edge
+    period = 1 / 513.3e6
+    decks, spacing = [], []
+
+    def fake(deck, folder, name):
+        decks.append(deck)
+        spacing.extend(np.diff(kick_waves(deck, Path(folder) / "kicks.txt", period, amplitude, dc)))
+        return ""
+
+    monkeypatch.setattr(noise, "ngspice", fake)
+    kick = noise.kick_run("h", "n", tmp_path, 1.8, 5, 1.05, 512e6)
+    assert kick["period"] == pytest.approx(period, rel=1e-4)
+    assert kick["gamma_rms"] == pytest.approx(np.sqrt(amplitude ** 2 / 2 + dc ** 2), rel=0.03)
+    assert kick["gamma_dc"] == pytest.approx(dc, abs=0.01)
+    assert np.array(spacing) == pytest.approx((noise.KICK_CYCLES + 1 / noise.KICKS) / 512e6, rel=1e-6)
+    assert f".option method=trap {noise.KICK_TOLERANCES}" in decks[0]
+
+
+def test_kick_run_without_its_waves_raises(tmp_path, monkeypatch):
+    def missing_tap(deck, folder, name):
+        kick_waves(deck, Path(folder) / "kicks.txt", 1 / 512e6, 0.9, 0.12,
+                   columns=["v(xring.n4)", "v(xring.n5)", "v(vreg)", "i(vmeter)"])
+        return ""
+
+    def cut(deck, folder, name):
+        path = Path(folder) / "kicks.txt"
+        kick_waves(deck, path, 1 / 512e6, 0.9, 0.12)
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:5000] + [lines[5000].rsplit(" ", 1)[0]] + lines[5001:]) + "\n")
+        return ""
+
+    for k, fake in enumerate((missing_tap, cut, lambda deck, folder, name: "")):
+        (tmp_path / str(k)).mkdir()
+        monkeypatch.setattr(noise, "ngspice", fake)
+        with pytest.raises(RuntimeError):
+            noise.kick_run("h", "n", tmp_path / str(k), 1.8, 5, 1.05, 512e6)

@@ -198,7 +198,20 @@ The tt rows are scratch reruns of the decks of the runs before and after; the tt
 
 The runs are `signoff sim signoff/pll.toml model --corner C -j 2` (before: commit c4df18f; after: its working tree), with the ff run before from a copy of the configuration whose command runs the model script of commit c4df18f. Other simulations shared the machine in every run, so the totals read up to three times high and compare only roughly.
 
-The rest lies in benches/noise.py, which this change leaves as it is: the three kick runs (about 170 s at tt) and the reset-pulse runs at each N (about 33 s), which measure the same detector's on-time as pump_locked.
+The rest lay in benches/noise.py: the three kick runs (about 170 s at tt) and the reset-pulse runs at each N (about 33 s), which measure the same detector's on-time as pump_locked.
+
+The bench now passes its fit's reset pulse (pump_locked, the mean of UP and DN at the three lock voltages) to the noise budget, which then runs no reset deck, and the kick run takes 30 kicks 3 + 1/30 cycles apart at reltol 3e-4 instead of 40 kicks 6 + 1/40 cycles apart at 1e-4 (doc/notes/noise.md gives the settings compared). Rerun alone at tt from the bench's folder, the kick deck took 17.7, 20.5 and 17.3 s at N = 24, 28 and 32 against 52.3 s (N = 24) and 51.8 s (N = 32) before, and a reset deck 9.1 s.
+
+| Figure | tt before | tt after | tt before, quiet | tt after, quiet | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|
+| jitter_ps | 9.842 | 9.834 | 9.842 | 9.834 | 15.45 | 15.47 | 7.06 | 7.056 |
+| jitter_switch_ps | 9.842 | 9.834 | 9.842 | 9.834 | 16.09 | 16.11 | 7.06 | 7.056 |
+| bench's ngspice count, in all | 390 s | 215 s | 300 s | 194 s | 319 s | 229 s | 383 s | 302 s |
+| of it, fit and crystal decks | 157 s | 119 s | 99 s | 103 s | 112 s | 122 s | 149 s | 187 s |
+| of it, the noise budget (the difference) | 233 s | 96 s | 201 s | 91 s | 207 s | 107 s | 234 s | 115 s |
+| bench in all, user + system | 432.8 s | 251.6 s | 328.1 s | 222.9 s | 351.1 s | 263.6 s | 416.7 s | 342.5 s |
+
+The runs are `signoff sim signoff/pll.toml model --corner C -j 2` on the working tree of commit 899f7ee (the shared tt runs) or c755a85 (the rest, a commit that changed only the crystal start-up bench), and the runs before use a copy of the configuration whose command runs the model and noise scripts of that commit. Every other figure (lock_us, bw_mhz, pm_deg, spur_dbc, hold_drift_pct_ms, disturbed_pulse_ns, disturbed_fmax_mhz) printed the same in both. Other simulations shared the machine (load about 4.5 on 8 cores) in every run but the two quiet ones, in which the bench ran alone (load about 2), so the fit's own decks took 99 to 187 s for the same work. The saving is best read from the noise budget's part: 110 s at tt on the quiet machine, and 137, 100 and 119 s at tt, ss and ff with the machine shared.
 
 ### Missing and extra reference edges
 

@@ -14,7 +14,7 @@ Every loop value that the caller passes is used as given. Run alone, the script 
 
 ## Impulse sensitivity of the ring
 
-One transient at the lock point (125 time steps a cycle, reltol 1e-4) injects 40 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 6 + 1/40 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first three edges after a kick are left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was checked at tt against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
+One transient at the lock point (125 time steps a cycle, reltol 3e-4) injects 30 charge kicks of 3.0 fC (200 uA for 15 ps) into the output of stage 5 (net n5). The kicks are 3 + 1/30 cycles apart, so they sweep the cycle's phase evenly. The rising edges of tap_a are fitted by least squares as t0 + n·T, plus a quadratic drift, plus one step at each kick. The first edge after a kick is left out while the disturbance settles. The drift term is needed because the regulator and the ring are still settling by a few tenths of a picosecond a period after 50 ns. Without it the steps took up the drift and the sensitivity read far off (see the failure notes). The run fails if the fit's residual exceeds a tenth of the steps' rms. The step was first checked at tt with 40 kicks 6 cycles apart, three edges left out and reltol 1e-5, against coarser and finer runs of the same deck (working tree of commit 10883fc, band 5 at 1.0451 V, the bench's header and cells, schematic apart from the extracted ring):
 
 | Steps a cycle | Time points | Gamma rms | Gamma dc | Fit residual |
 |---|---|---|---|---|
@@ -28,6 +28,43 @@ From 250 to 500 steps Gamma dc moved by 0.0001, and every coarser step moved it 
 
 The run now takes reltol 1e-4 (abstol 1e-13, vntol 1e-6) instead of 1e-5 (1e-14, 1e-7), because it runs once for each N. At tt in band 5 at 1.0458 V (kick run alone on the header and cells of a model bench run of commit ee9c07b's working tree, schematic, shared machine) 1e-4 gave Γ rms 0.6846 and Γ dc 0.1257 against 0.6859 and 0.1276 at 1e-5, in 47 s of CPU against 90 s. The count of kicks matters more: 24, 40 and 60 kicks (6 cycles apart) gave Γ rms 0.659, 0.686 and 0.699 and Γ dc 0.098, 0.128 and 0.144 at 1e-5, so 40 kicks read Γ rms about 2 % and Γ dc about 11 % under 60. The ring's share of the jitter goes as Γ, and it is 3.2 ps of 9.8 ps at tt, so the estimate reads low by roughly 0.1 ps on that account. Fewer cycles between kicks (5 instead of 6) also lowered Γ dc, to 0.112 with 40 kicks.
 
+The model bench runs the kick run once for each N at every corner, and it took about 170 s of the bench's CPU at tt. The run was cut to 30 kicks 3 + 1/30 cycles apart with one edge left out, at reltol 3e-4, which takes 41 % of the time points and a third of the CPU. The settings were compared on the kick decks of the model bench run `signoff sim signoff/pll.toml model --corner tt -j 2` (working tree of commit 899f7ee, extracted ring, schematic elsewhere, N = 32 in band 5 at 1.0458 V unless noted). Each row reran the kick, stage and regulator runs at the run's lock point with the run's loop values (from its log, to four digits, so the first row gives 9.791 ps against the bench's 9.792). The totals of every row but the first take the detector's reset pulse from the bench's fit (417 ps against the reset run's 407 ps). CPU is user plus system time of the kick deck with other simulations sharing the machine, which reads up to three times high.
+
+| Kicks, cycles apart, edges left out, reltol, steps a cycle | Time points | CPU | Γ rms | Γ dc | Fit residual | Ring | Total |
+|---|---|---|---|---|---|---|---|
+| 40, 6, 3, 1e-4, 125 (before) | 39066 | 51.8 s | 0.684 | 0.127 | 0.030 ps | 3.248 ps | 9.791 ps |
+| 40, 6, 3, 1e-4, 80 | 29681 | 39.4 s | 0.677 | 0.125 | 0.030 ps | 3.220 ps | 9.786 ps |
+| 40, 4, 2, 1e-4, 125 | 27486 | 33.5 s | 0.685 | 0.102 | 0.035 ps | 3.265 ps | 9.801 ps |
+| 40, 4, 2, 3e-4, 125 | 25545 | 28.6 s | 0.683 | 0.101 | 0.032 ps | 3.257 ps | 9.799 ps |
+| 40, 4, 2, 3e-4, 100 | 21030 | 24.5 s | 0.681 | 0.101 | 0.092 ps | 3.248 ps | 9.796 ps |
+| 40, 3, 1, 1e-4, 125 | 21689 | 26.2 s | 0.683 | 0.102 | 0.053 ps | 3.260 ps | 9.800 ps |
+| 40, 3, 1, 3e-4, 125 | 20178 | 25.2 s | 0.683 | 0.106 | 0.051 ps | 3.260 ps | 9.800 ps |
+| 40, 3, 1, 3e-4, 200 | 31184 | 33.1 s | 0.679 | 0.099 | 0.051 ps | 3.247 ps | 9.795 ps |
+| 30, 4, 2, 3e-4, 125 | 20268 | 25.4 s | 0.677 | 0.096 | 0.035 ps | 3.235 ps | 9.792 ps |
+| 30, 3, 1, 3e-4, 125 (the bench) | 16180 | 17.3 s | 0.672 | 0.093 | 0.069 ps | 3.217 ps | 9.785 ps |
+| 30, 3, 1, 3e-4, 200 | 25009 | 28.0 s | 0.671 | 0.092 | 0.055 ps | 3.214 ps | 9.784 ps |
+| N = 24 (band 3, 1.0647 V): 40, 6, 3, 1e-4, 125 (before) | 40245 | 52.3 s | 0.701 | 0.101 | 0.031 ps | 3.246 ps | 9.828 ps |
+| N = 24: 30, 3, 1, 3e-4, 125 (the bench) | 15657 | 17.7 s | 0.699 | 0.100 | 0.073 ps | 3.244 ps | 9.832 ps |
+| N = 28 (band 4, 1.0666 V): 30, 3, 1, 3e-4, 125 (the bench) | 15893 | 20.5 s | 0.713 | 0.096 | 0.073 ps | 3.257 ps | 9.832 ps |
+
+The ring's share moved by at most 1.4 % (N = 28, against 3.302 ps in the bench's run before) and every total by at most 0.1 %, and 200 steps a cycle moved the bench's setting by 0.1 % in the ring's share. Γ dc depends on the spacing and the count (0.093 to 0.127 over the rows) but changes the ring's share little, because the flicker term weights Γ by the flicker's own modulation over the cycle. 30 kicks read Γ rms 0.3 to 1.6 % under 40, so the ring's share reads low by up to about 0.05 ps on that account. The fit residual stays under 3 % of the steps' rms, against the run's limit of 10 %.
+
+The whole model bench before and after, with both changes (`signoff sim signoff/pll.toml model --corner C -j 2`, working tree of commit 899f7ee at tt and of commit c755a85 at ss and ff, which changed only the crystal start-up bench, the runs before with the model and noise scripts of that commit from a copy of the configuration; extracted ring, schematic elsewhere; jitter in ps rms, estimate):
+
+| Corner | N | Ring before, after | Total before, after | Γ rms before, after | Γ dc before, after |
+|---|---|---|---|---|---|
+| tt | 24 | 3.246, 3.245 | 9.829, 9.834 | 0.701, 0.699 | 0.101, 0.100 |
+| tt | 28 | 3.302, 3.256 | 9.842, 9.831 | 0.721, 0.713 | 0.103, 0.096 |
+| tt | 32 | 3.249, 3.217 | 9.792, 9.786 | 0.684, 0.672 | 0.126, 0.093 |
+| ss | 24 | 5.370, 5.410 | 15.450, 15.469 | 0.823, 0.820 | 0.126, 0.105 |
+| ss | 28 | 4.646, 4.562 | 13.996, 13.973 | 0.652, 0.635 | 0.140, 0.086 |
+| ss | 32 | 4.035, 3.890 | 12.212, 12.169 | 0.486, 0.462 | 0.151, 0.079 |
+| ff | 24 | 2.231, 2.240 | 6.821, 6.830 | 0.600, 0.603 | 0.084, 0.088 |
+| ff | 28 | 2.352, 2.323 | 7.060, 7.056 | 0.610, 0.602 | 0.093, 0.092 |
+| ff | 32 | 2.308, 2.376 | 7.007, 7.035 | 0.602, 0.620 | 0.093, 0.094 |
+
+jitter_ps moved from 9.842 to 9.834 at tt (the worst N from 28 to 24), from 15.45 to 15.47 at ss and from 7.06 to 7.056 at ff, and jitter_switch_ps from 9.842 to 9.834, 16.09 to 16.11 and 7.06 to 7.056, all within 0.2 %. The largest change of the ring's share is 3.6 % (ss, N = 32, where Γ dc halved), which moves that N's total by 0.35 %. No other figure of the bench reads the budget, and every other printed figure stayed the same to its last digit.
+
 The kicks are small enough to be linear. Halving them to 1.5 fC at tt (the kick run alone, on the tt run's header and netlist, schematic) moved Γ rms from 0.766 to 0.760 and Γ dc from 0.122 to 0.129.
 
 A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's charge is Γ(φ)/q_max. The phase φ of a kick is counted from the last rising crossing of n5 before it. Only the ratio Γ/q_max enters the phase noise. For the printed Γ, q_max is taken as the charge that one stage draws from vreg in a cycle (the ring's supply current over five times the frequency).
@@ -39,7 +76,7 @@ A step Δt becomes a phase shift of −2π·Δt/T, and that over the kick's char
 | Ring devices | the whole ring with stage 5's input (n4) and output (n5) and vreg held at 12 points of the cycle (from the kick run), band inputs as in the lock band, because the drawn ring is extracted flat with no stage subcircuit; short-circuit noise current at the output, 10 kHz to 512 MHz | white level at 512 MHz, flicker as the excess over the sweep's lowest level |
 | Regulator | regulator and bias, vctrl held, vreg loaded by a noiseless resistor with the ring's mean current and a capacitor with the charge that the ring moves a cycle | output noise voltage at vreg |
 | Pump | pump reference and charge pump, UP and DN both on, output held at the lock point | output noise current, on for the reset pulse of the detector in lock each reference period |
-| Detector reset pulse | detector driving the pump, both clocks in phase through kit buffers, three reference periods | mean width of UP and DN |
+| Detector reset pulse | run alone: detector driving the pump, both clocks in phase through kit buffers, three reference periods; in the model bench: its fit's pump_locked deck at the corner | mean width of UP and DN |
 | Filter resistor | loop filter, preset low, vctrl held by a noiseless 1 GOhm | open-circuit noise voltage at vctrl |
 | Reference | crystal, crystal amplifier (boost low) and comparator, 1.5 us from an arm current of 0.65 mA peak, for the slope of xo at the comparator's crossings; then the crystal amplifier with the crystal's shunt capacitance and the comparator at their operating point | edge jitter of clk_ref: noise at the comparator's first stage output (net y, 10 kHz to 10 GHz) over that stage's gain from xo at 16 MHz and the slope of xo. The comparator alone, with xo driven by an ideal source, is run the same way for its own figure. |
 
@@ -47,7 +84,9 @@ All `.noise` runs use the default sparse solver, since KLU breaks `.noise`.
 
 The reset-pulse run holds the step at 20 ps within 2.05 ns of every clock edge (from 50 ps before the source's edge), through the breakpoints of an unconnected PWL source, and lets the truncation error set it between the edges, up to 100 ps. At tt (same runs as above, vctrl 1.0451 V) the pump's on-time was 406.938 ps with 10 ps throughout (18794 time points, the earlier deck), 407.005 ps with 5 ps throughout (37544), 406.943 ps with the grid at 20 ps (4593) and 406.988 ps with the grid at 10 ps (7200).
 
-The runs go three at a time (WORKERS in benches/noise.py), each ngspice on one thread: the reference runs start first, since they need no lock point; after the lock point the kick run, the detector's reset pulse, the pump and the filter go side by side, and the ring stage and regulator runs follow the kick run, whose bias points they use. The model bench at tt with this order (`signoff sim signoff/pll.toml model --corner tt`, schematic, with the unit tests running beside it) printed jitter_ps = 9.622 against 9.6 from the serial order in the sign-off of commit f019be7, and its noise runs took 82 s of wall time against about 150 s there.
+The model bench passes the reset pulse of its own fit instead: the pump_locked deck, with three detectors on the clock buffers and each pump held at one N's lock voltage, gives the mean of UP and DN over the three. Both decks measure the on-time of the same detector and pump with the clocks in phase and the on-time limit on. In the model bench runs before and after the kick run was cut (Impulse sensitivity of the ring; before: the bench's own reset run) the fit read 417, 589 and 302 ps at tt, ss and ff against 407, 578 and 291 ps. The pump's share goes as the square root of the on-time, so it rose by about 1 % (2.903 to 2.930 ps at ss, N = 24), which moves the total by under 0.03 ps.
+
+The runs go three at a time (WORKERS in benches/noise.py), each ngspice on one thread: the reference runs start first, since they need no lock point; after the lock point the kick run, the detector's reset pulse (unless the caller passes one), the pump and the filter go side by side, and the ring stage and regulator runs follow the kick run, whose bias points they use. The model bench at tt with this order (`signoff sim signoff/pll.toml model --corner tt`, schematic, with the unit tests running beside it) printed jitter_ps = 9.622 against 9.6 from the serial order in the sign-off of commit f019be7, and its noise runs took 82 s of wall time against about 150 s there.
 
 ## Combination
 
@@ -87,7 +126,7 @@ The specification's limit is 20 ps rms. The block budgets add to 6.5 ps (regulat
 
 The ring's open-loop phase noise at 1 MHz is -106.7 dBc/Hz at tt, where the ring draws 0.54 mA from vreg. By the estimate the comparator meets its block budget of 5 ps edge jitter only at ff. The crossover with these values is above the specification's 1.1 MHz at every corner, because the ring's gain at its lock point (2.1 to 2.3 per volt) is about twice the 0.8 to 1.2 per volt that the loop was designed for. The model bench judges bandwidth and margin with its fitted loop, and it calls this budget with that loop, so its jitter figure can differ from the table.
 
-One corner takes 2.6 to 2.7 minutes of CPU for the whole budget with signoff's own set-up, measured with several other simulations sharing the machine, which reads up to three times high. The kick run takes about half of it.
+One corner took 2.6 to 2.7 minutes of CPU for the whole budget with signoff's own set-up and the kick run of that time (40 kicks 6 cycles apart), measured with several other simulations sharing the machine, which reads up to three times high. The kick run took about half of it.
 
 ## Every ratio and the switch to the ring
 
