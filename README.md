@@ -28,36 +28,41 @@ N = 2M, and ratio[3:0] carries M − 1. The controller pll_ctrl (rtl/) sequences
 
 ## Results
 
-Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 0bd7081 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
+Every figure below is from ngspice or from the SystemVerilog model, as marked. Extracted ring means the drawn ring (layout/ring.py) simulated from its layout's capacitance, with the other analog blocks on their schematics (estimated wire loads) and the kit cells from their own layouts' capacitance; every bench that contains the ring simulates it so. Schematic means a bench without the ring, and model means the SystemVerilog model with gains fitted at that corner on the same netlists. Every row comes from `.ci/run` on a clean clone of commit 22b8a69 (on eight cores, nothing else running); doc/datasheet.md gives every figure, and signoff/pending lists what is not built or not met. The ring alone is signed off by signoff/ring.toml: DRC and LVS clean, and band 7 at the window top with the level shifter as load at 1045, 790 and 1380 MHz at tt, ss and ff (at least 627 MHz) in the same run.
 
 | Row (bench) | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | Negative resistance, steady / boosted (xo_rn) | 332 / 869 Ω | 260 / 794 Ω | 417 / 829 Ω | ≥ 180 / 350 Ω | schematic |
 | Growth ratio with detuning (xo_rn) | 2.97 | 3.67 | 2.15 | ≥ 2, stretch | schematic |
-| Release from a 1 µs supply ramp (xo_start) | 273 µs | 309 µs | 296 µs | ≤ 1000 µs | schematic |
-| Slowest band at the window bottom (bands) | 93 MHz | 66 MHz | 151 MHz | ≤ 370 MHz | extracted ring |
+| Release after 1024 pulses from a 1 µs supply ramp (xo_start) | 306 µs | 342 µs | 328 µs | ≤ 1000 µs | schematic |
+| Slowest band at the window bottom (bands) | 92.5 MHz | 65.6 MHz | 151 MHz | ≤ 370 MHz | extracted ring |
 | Fastest band at the window top (bands) | 1045 MHz | 792 MHz | 1377 MHz | ≥ 530 MHz | extracted ring |
-| Band overlap (bands) | 83.4 % | 82.3 % | 84.1 % | ≥ 10 % | extracted ring |
-| Fastest band at mid-window (bands) | 734 MHz | 548.5 MHz | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) | extracted ring; unmet at ss against the plan's 550 MHz |
-| Ring gain at mid-window (bands) | 1.60 to 2.48 /V | 1.76 to 3.10 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan) | extracted ring, unmet |
-| Lock time from release, worst N (model) | 8.56 µs | 9.38 µs | 8.50 µs | ≤ 30 µs | model |
+| Band overlap (bands) | 83.4 % | 82.4 % | 84.1 % | ≥ 10 % | extracted ring |
+| Fastest band at mid-window (bands) | 735 MHz | 548.5 MHz | 994 MHz | ≥ 465 MHz; ≥ 550 MHz at ss (plan) | extracted ring; unmet at ss against the plan's 550 MHz |
+| Ring gain at mid-window (bands) | 1.61 to 2.48 /V | 1.76 to 3.10 /V | 1.39 to 2.01 /V | 0.8 to 1.2 /V (plan) | extracted ring, unmet |
+| Lock time from release, worst N (model) | 8.38 µs | 9.38 µs | 8.50 µs | ≤ 30 µs | model |
 | Bandwidth, N = 24 to 32 (model) | 0.79 to 0.80 MHz | 0.60 to 0.91 MHz | 0.71 to 0.75 MHz | 0.5 to 1.1 MHz | model |
-| Phase margin (model) | 62.9° | 65.0° | 58.0° | ≥ 55° | model |
-| Jitter, 10 kHz to 8 MHz (model, noise budget) | 9.8 ps | 12.2 ps | 7.0 ps | ≤ 20 ps | model, estimate |
-| Reference spur (model) | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc, stretch | model |
-| Start phase error (loop) | 8.25 ns | 8.12 ns | 7.89 ns | ≥ 1 ns | settling run (behavioural ring) |
-| Phase error, last 16 cycles (loop) | 59 ps settling, 54 ps ten cycles | 65 ps settling, 42 ps ten cycles | 45 ps settling, 47 ps ten cycles | ≤ 250 ps | settling run behavioural ring; ten cycles extracted ring |
-| Shortest fabric pulse with the switch (loop) | 0.951 ns | 0.944 ns | 0.950 ns | ≥ 0.80 ns | extracted ring |
-| Ring frequency step at the switch (loop) | 0.011 % | 0.015 % | 0.009 % | ≤ 0.12 % (plan) | extracted ring |
-| Power in lock at 512 MHz (loop) | 3.77 mW | 3.12 mW | 4.53 mW | ≤ 35 mW at tt | extracted ring |
+| Phase margin, worst N (model) | 62.9° | 65.0° | 58.1° | ≥ 55° | model |
+| Jitter, 10 kHz to 8 MHz, worst N (model, noise budget) | 9.83 ps | 15.5 ps | 7.06 ps | ≤ 20 ps | model, estimate |
+| Jitter with the crystal's swing when the fabric switches (model) | 9.83 ps | 16.1 ps | 7.06 ps | ≤ 20 ps | model, estimate |
+| Reference spur, worst N (model) | −50.4 dBc | −53.2 dBc | −49.7 dBc | ≤ −35 dBc, stretch | model |
+| Fabric pulse with a missing and an extra reference edge (model) | 0.884 ns | 0.895 ns | 0.888 ns | ≥ 0.80 ns | model |
+| Ring drift in HOLD at 125 °C, worst N (model) | 0.343 %/ms | 0.343 %/ms | 0.095 %/ms | ≤ 1 %/ms | model, fitted leakage |
+| Start phase error (loop) | 8.25 ns | 8.15 ns | 7.88 ns | ≥ 1 ns | settling run (behavioural ring) |
+| Phase error, last 16 cycles (loop) | 60 ps settling, 55 ps ten cycles | 65 ps settling, 43 ps ten cycles | 44 ps settling, 59 ps ten cycles | ≤ 250 ps | settling run behavioural ring; ten cycles extracted ring |
+| Shortest fabric pulse with the switch (loop) | 0.952 ns | 0.943 ns | 0.950 ns | ≥ 0.80 ns | extracted ring |
+| Ring frequency step at the switch (loop) | 0.018 % | 0.015 % | 0.008 % | ≤ 0.12 % (plan) | extracted ring |
+| Power in lock at 512 MHz (loop) | 3.77 mW | | | ≤ 35 mW at tt | extracted ring |
+| Power parked after cal_fail / with the crystal stopped (loop) | 0.94 / 0.91 mW | 0.70 / 0.67 mW | 1.21 / 1.19 mW | ≤ 1 mW (project) | extracted ring; unmet at ff |
 | Model against the settling run (loop) | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % | model and settling run |
-| Logic bench failures, loss-of-reference periods (logic) | 0, 3.33 | | | 0, ≤ 4 | model |
+| Fabric escape from a stopped ring (mux) | 280 ns | 280 ns | 280 ns | ≤ 312.5 ns | schematic |
+| Logic bench failures, loss-of-reference periods (logic) | 0, 2.23 | | | 0, ≤ 4 | model fitted at tt |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
-| Controller setup / hold slack, routing violations (flow) | 0.080 / 0.087 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout |
+| Controller setup / hold slack, routing violations (flow) | 0.255 / 0.099 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout |
 
 The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps, and again on commit 296ddd8 on an otherwise idle machine, where the two whole runs took 43.7 and 54.1 CPU minutes and the whole ff deck 47.7. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
 
-Sign-off time. `.ci/run` on a clean clone of commit 0bd7081 with an empty HOME and nothing else running took 29.4 minutes of wall time (1765 s) and 166 CPU minutes on eight cores: the spec check 1364 s, the three planted faults 266 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (63 of 65 spec items, the two misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.6, 13.2 and 16.2 CPU minutes at tt, ss and ff (ten cycles and settling run together). A two-core run of this commit has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores.
+Sign-off time. `.ci/run` on a clean clone of commit 22b8a69 with an empty HOME and nothing else running took 26.8 minutes of wall time (1605 s) and 156 CPU minutes on eight cores: the spec check 1307 s, the three planted faults 143 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (67 of 71 spec items, the four misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.3, 12.8 and 17.0 CPU minutes at tt, ss and ff (ten cycles and settling run together). A two-core run of this commit has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores.
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 

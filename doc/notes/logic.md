@@ -199,7 +199,7 @@ The control change in CLOSE and PLL is the charge of the DN pulses that the PFD 
 | 3 to 7 | 4 to 8 | lock in band 0 at 0.822 to 1.055 V |
 | 8 to 15 | 9 to 16 | lock in bands 1 to 5 at 1.019 to 1.068 V |
 
-Every accepted ratio ends in lock or `cal_fail`, so no write leaves the controller stuck. Band 0 reaches down to about 93 MHz at the window bottom, but the out-of-reach rule judges the band at mid-window (252.8 MHz), so M = 3 (96 MHz) ends in `cal_fail`. At M = 16 the band overrides 0 and 1 end in `cal_fail` after two CLOSE timeouts and bands 2 to 7 lock (1.398 to 0.921 V). At M = 12 every band locks (1.325 to 0.834 V). In long_loss the scaled leakage took the control to 0.257 V and stopped the ring 17.1 µs after it was applied. The logic bench runs at tt only, as its rows hold it. The plant has not been fitted at ss or ff, where the band table and the out-of-reach ratios differ.
+Every accepted ratio ends in lock or `cal_fail`, so no write leaves the controller stuck. Band 0 reaches down to about 93 MHz at the window bottom, but the out-of-reach rule judges the band at mid-window (252.8 MHz), so M = 3 (96 MHz) ends in `cal_fail`. At M = 16 the band overrides 0 and 1 end in `cal_fail` after two CLOSE timeouts and bands 2 to 7 lock (1.398 to 0.921 V). At M = 12 every band locks (1.325 to 0.834 V). In long_loss the scaled leakage took the control to 0.257 V and stopped the ring 17.1 µs after it was applied. The logic bench runs at tt only, as its rows hold it. The plant has not been fitted at ss or ff, where the band table and the out-of-reach ratios differ. The locked rows logic_bench and loss_of_reference still carry the reason that the bench runs on the model's design values, which signoff prints as a note; it was written before the plant was fitted and is not true of this bench. The clean-clone sign-off of commit 22b8a69 gave the same logic figures (failures 0, lor_periods 2.232) with the crystal restarting at 28.0 mV.
 
 The bench's CPU at tt was 460 s (`/usr/bin/time` of the run above, with four other simulations on the machine), of which the 26 `vvp` cases took 183 s run one at a time and the plant's fit the rest. The restart from 10 mV made the lost cases wait about 140 µs for the crystal to grow through the 70 mV threshold (lost_hold 45 s, lost_pll 24 s, write_hold 20 s of `vvp` CPU). With the restart at 80 % of the threshold (28 mV, same plant) the 26 cases took 128 s in all, run one at a time, and gave the same failures and figures to the printed digit except lost_close's droop (−20.702 against −20.696 mV) and lost_bypass's lor_periods (1.982 against 1.981). The planted monitor fault still fails lost_pll and lost_close there (`ref_lost after 4 samples, expected 3`, patched copy of rtl/).
 
