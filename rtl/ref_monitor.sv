@@ -26,7 +26,6 @@ module ref_monitor #(
     logic [3:0]            divide;
     logic                  tick;
     logic [MISS_WIDTH-1:0] misses;
-    logic                  ping_meta;
 
     // the sequencer clears lost without cnt_clk, since the ring may have stopped in a long hold
     assign reset_n = rst_n && !clear;
@@ -87,14 +86,6 @@ module ref_monitor #(
     end
 
     // echo of the sequencer's ping, which tells it whether the ring runs
-    always_ff @(posedge cnt_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            ping_meta <= 1'b0;
-            ring_pong <= 1'b0;
-        end else begin
-            ping_meta <= ring_ping;
-            ring_pong <= ping_meta;
-        end
-    end
+    sync_bit echo_s (.clk(cnt_clk), .rst_n(rst_n), .d(ring_ping), .q(ring_pong));
 
 endmodule

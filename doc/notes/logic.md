@@ -232,15 +232,15 @@ The SDC picks the cnt_clk period from the corner being timed. The flow's own ses
 
 The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio` and the counter's clear) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
 
-`signoff sim signoff/pll.toml flow` on commit 8072fe7 (routed layout):
+`signoff sim signoff/pll.toml flow` on the working tree of commit 0d0e756 with the monitor's echo on `sync_bit` (routed layout):
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.255 ns | 0.443 ns |
-| fast | 0.728 ns | 0.099 ns |
-| typical (not judged) | 1.677 ns | 0.212 ns |
+| slow | 0.189 ns | 0.308 ns |
+| fast | 0.737 ns | 0.093 ns |
+| typical (not judged) | 1.580 ns | 0.165 ns |
 
-Routing ended with no DRC error, no antenna net and no slew or capacitance violation. The synthesised cells take 11,519 µm² (1,048 instances) and the placed design 13,590 µm² with the flow's buffers and fill, in a core of 28,087 µm². The typical session estimates 1.51 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
+Routing ended with no DRC error, no antenna net and no slew or capacitance violation. The synthesised cells take 11,338 µm² (1,011 instances) and the placed design 13,352 µm² with the flow's buffers and fill, in a core of 27,858 µm². The typical session estimates 1.26 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
 
 Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the routed GDS, and a simulation of the routed netlist (the logic and reset benches simulate the RTL).
 
