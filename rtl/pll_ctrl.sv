@@ -6,7 +6,7 @@ module pll_ctrl #(
     parameter int SEARCH_COUNT_CYCLES = 8,
     parameter int LOCK_COUNT          = 32,
     parameter int CLOSE_TIMEOUT       = 256,
-    parameter int LOR_SAMPLES         = 2,
+    parameter int FIRST_LIMIT         = 20,
     parameter int DETUNE_TIMEOUT      = 8192,
     parameter int RELOCK_MISSES       = 8,
     parameter int RELEASE_SCALE       = 1,
@@ -66,6 +66,9 @@ module pll_ctrl #(
     logic       preset_on;
     logic [3:0] spacing;
     logic       monitor_clear;
+    logic       monitor_restart;
+    logic       ring_wake;
+    logic       ramp;
     logic       ring_ping;
     logic       ring_pong;
 
@@ -148,6 +151,9 @@ module pll_ctrl #(
         .ring_ping    (ring_ping),
         .spacing      (spacing),
         .monitor_clear(monitor_clear),
+        .monitor_restart(monitor_restart),
+        .ring_wake    (ring_wake),
+        .ramp         (ramp),
         .arm          (arm),
         .window       (window),
         .count_run    (count_run),
@@ -172,12 +178,14 @@ module pll_ctrl #(
 
     // fb_clk is not used, because the counter holds it while the control is preset
     ref_monitor #(
-        .LOR_SAMPLES(LOR_SAMPLES)
+        .FIRST_LIMIT(FIRST_LIMIT)
     ) monitor (
         .cnt_clk  (cnt_clk),
         .rst_n    (rst_n),
         .clear    (monitor_clear),
+        .restart  (monitor_restart),
         .arm      (arm),
+        .ramp     (ramp),
         .spacing  (spacing),
         .ref_phase(ref_phase),
         .ring_ping(ring_ping),
@@ -186,12 +194,13 @@ module pll_ctrl #(
     );
 
     // a lost reference stops the pump at once, since the sequencer's clock is gone too; the preset
-    // divider serves nothing then, and the ring only while the fabric runs from it
+    // divider serves nothing then, and the ring only while the fabric runs from it, or while HOLD's
+    // last cycles wake it so that the monitor can start again
     assign ref_lost = lost;
     assign pump_en  = pump_on && !lost;
     assign locked   = locked_on && !lost;
     assign preset   = preset_on && !lost;
-    assign reg_en   = reg_on && !(lost && !sel_pll);
+    assign reg_en   = reg_on && !(lost && !sel_pll && !ring_wake);
     assign state    = lost ? HOLD : sequence_state;
 
 endmodule

@@ -28,6 +28,9 @@ module pll_sequencer #(
     output logic       ring_ping,
     output logic [3:0] spacing,
     output logic       monitor_clear,
+    output logic       monitor_restart,
+    output logic       ring_wake,
+    output logic       ramp,
     output logic       arm,
     output logic       window,
     output logic       count_run,
@@ -54,22 +57,19 @@ module pll_sequencer #(
         BYPASS    = 3'd7
     } state_t;
 
-    // each band trial: settle after the band change, count, let the counter's synchroniser drain;
-    // outside the search the same window keeps counting the ring for the monitor's spacing
+    // each band trial: settle after the band change, count, let the counter's synchroniser drain
     localparam int SETTLE_CYCLES = 2;
     localparam int FLUSH_CYCLES  = 2;
     localparam int TRIAL_CYCLES  = SETTLE_CYCLES + SEARCH_COUNT_CYCLES + FLUSH_CYCLES;
 
     localparam int TIMER_WIDTH = $clog2(RELEASE_CYCLES + REGULATOR_CYCLES + TRIAL_CYCLES + CLOSE_TIMEOUT
                                         + HOLD_CYCLES + ESCAPE_CYCLES + BYPASS_CYCLES + 1);
-    localparam int WATCH_WIDTH = $clog2(TRIAL_CYCLES + 1);
     localparam int LOCK_WIDTH  = $clog2(LOCK_COUNT + 1);
     localparam int MISS_WIDTH  = $clog2(RELOCK_MISSES + 1);
 
     state_t                  current;
     state_t                  next;
     logic [TIMER_WIDTH-1:0]  timer;
-    logic [WATCH_WIDTH-1:0]  watch;
     logic [LOCK_WIDTH-1:0]   lock_run;
     logic [MISS_WIDTH-1:0]   miss_run;
     logic [1:0]              trial;
@@ -108,16 +108,28 @@ module pll_sequencer #(
     logic                    close_expired;
     logic                    give_up;
     logic                    relock_now;
-    logic                    watching;
-    logic                    watch_end;
-    logic [5:0]              units;
     logic                    ring_alive;
     logic                    escape_next;
     logic                    fail_next;
     logic [2:0]              band_next;
 
     // synchronisers
-    sync_bit lost_s (.clk(clk_ref), .rst_n(rst_n), .d(lost), .q(lost_sync));
+    // lost sets its synchroniser at once and leaves it on two reference edges: with the reference
+    // stopped, a plain synchroniser would keep its low value until the reference is back, and HOLD
+    // could then end on the stale low of a monitor that flagged again while the reference was away
+    logic lost_meta;
+
+    // (the monitor holds lost low while rst_n is low, so the pair clears on the reference's edges)
+    always_ff @(posedge clk_ref or posedge lost) begin
+        if (lost) begin
+            lost_meta <= 1'b1;
+            lost_sync <= 1'b1;
+        end else begin
+            lost_meta <= 1'b0;
+            lost_sync <= lost_meta;
+        end
+    end
+
     sync_bit toggle_s (.clk(clk_ref), .rst_n(rst_n), .d(ratio_toggle), .q(toggle_sync));
     sync_bit hold_s (.clk(clk_ref), .rst_n(rst_n), .d(hold_bypass), .q(hold_sync));
     sync_bit override_s (.clk(clk_ref), .rst_n(rst_n), .d(override_en), .q(override_sync));
@@ -160,13 +172,6 @@ module pll_sequencer #(
         give_up       = ((close_expired && !lock_now) || (search_done && out_of_reach)) && !restart && !lost_sync;
         relock_now    = current == PLL && !near && miss_run == MISS_WIDTH'(RELOCK_MISSES - 1);
         fail_next     = (cal_fail && !ratio_written) || (give_up && retry);
-    end
-
-    // the ring's own count outside the search, each TRIAL_CYCLES long, for the monitor's spacing
-    always_comb begin
-        watching  = current == CLOSE || current == PLL;
-        watch_end = watching && watch == WATCH_WIDTH'(TRIAL_CYCLES - 1);
-        units     = 6'((10'(count) + 10'd8) >> 4);
     end
 
     // next state
@@ -229,7 +234,6 @@ module pll_sequencer #(
         if (!rst_n) begin
             current     <= DETUNE;
             timer       <= '0;
-            watch       <= '0;
             lock_run    <= '0;
             miss_run    <= '0;
             trial       <= '0;
@@ -253,12 +257,6 @@ module pll_sequencer #(
                 timer <= '0;
             end else if (timer != '1) begin
                 timer <= timer + 1'b1;
-            end
-
-            if (next != current || watch_end) begin
-                watch <= '0;
-            end else if (watching) begin
-                watch <= watch + 1'b1;
             end
 
             if (ratio_written) begin
@@ -319,17 +317,15 @@ module pll_sequencer #(
         end
     end
 
-    // monitor spacing, in units of two cnt_clk cycles: from the band at mid-window while the control
-    // is preset, from the ring's own count while the loop moves it
+    // the monitor's tick, spacing + 1 cycles of cnt_clk: about an eighth of a reference period with
+    // the band at mid-window at tt, from the fitted bands (252.8 to 724.0 MHz of clk_vco: 5.0 to 8.8
+    // ticks a period at tt, 7.3 to 13.0 at ff); the monitor measures the period in its own ticks once
+    // it has seen two edges
     function automatic logic [3:0] band_spacing(input logic [2:0] b);
         case (b)
-            3'd0, 3'd1: return 4'd4;
-            3'd2:       return 4'd5;
-            3'd3:       return 4'd6;
-            3'd4:       return 4'd7;
-            3'd5:       return 4'd8;
-            3'd6:       return 4'd10;
-            default:    return 4'd12;
+            3'd0, 3'd1:                   return 4'd0;
+            3'd2, 3'd3, 3'd4, 3'd5, 3'd6: return 4'd1;
+            default:                      return 4'd2;
         endcase
     endfunction
 
@@ -353,14 +349,11 @@ module pll_sequencer #(
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             spacing <= band_spacing(3'd4);
-        end else if (watch_end && next == current) begin
-            spacing <= units == 6'd0 ? 4'd0 : units > 6'd16 ? 4'd15 : 4'(units - 6'd1);
-        end else if (next == REGULATOR || next == SEARCH || next == BYPASS) begin
-            spacing <= band_spacing(band_next);
-        end else if (next == CLOSE && current != CLOSE) begin
+        end else begin
             spacing <= band_spacing(band_next);
         end
     end
+
 
     // is the ring running: a ping into the cnt_clk domain that its echo answers
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -387,8 +380,11 @@ module pll_sequencer #(
             pump_en       <= 1'b0;
             sel_pll       <= 1'b0;
             locked        <= 1'b0;
-            arm           <= 1'b0;
-            monitor_clear <= 1'b0;
+            arm             <= 1'b0;
+            monitor_clear   <= 1'b0;
+            monitor_restart <= 1'b0;
+            ring_wake       <= 1'b0;
+            ramp            <= 1'b0;
             window        <= 1'b0;
             count_run     <= 1'b0;
         end else begin
@@ -397,10 +393,24 @@ module pll_sequencer #(
             preset  <= (next == REGULATOR || next == SEARCH || next == BYPASS) && !fail_next;
             pump_en <= next == CLOSE || next == PLL;
             locked  <= next == PLL;
-            arm     <= next != DETUNE && !fail_next;
+            arm     <= next != DETUNE;
 
-            // HOLD's last cycles clear the monitor, whose lost then reaches lost_sync before the exit
-            monitor_clear <= current == HOLD && next == HOLD && timer >= TIMER_WIDTH'(HOLD_CYCLES - 5);
+            // HOLD's last cycles wake a ring parked on the flag, then ask the monitor to start again,
+            // which it does on its own clock; lost then reaches lost_sync low before the exit. The
+            // request is a pulse every other cycle while lost_sync stands, so that a flag raised again
+            // by a reference that stops in these cycles gets a request of its own once it is back. A
+            // ring that is not running there (the control leaked to a rail: at once with the fabric
+            // on it, from the cycle before the exit for a ring that was woken) gets the monitor
+            // cleared without cnt_clk, as does a ring parked by cal_fail.
+            ring_wake       <= current == HOLD && next == HOLD && timer >= TIMER_WIDTH'(HOLD_CYCLES - 8);
+            monitor_restart <= current == HOLD && next == HOLD && timer >= TIMER_WIDTH'(HOLD_CYCLES - 5) && lost_sync
+                               && !monitor_restart;
+            monitor_clear   <= (current == HOLD && next == HOLD && timer >= TIMER_WIDTH'(HOLD_CYCLES - 5) && !ring_alive
+                                && (sel_pll || timer >= TIMER_WIDTH'(HOLD_CYCLES - 2)))
+                               || fail_next;
+
+            // the ring starts from rest under the preset in REGULATOR and in a BYPASS that wakes it
+            ramp <= current == REGULATOR || (current == BYPASS && waking);
 
             // the multiplexer stays where it is while the reference is missing
             if (next == PLL) begin
@@ -414,10 +424,6 @@ module pll_sequencer #(
                 count_run <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                 window    <= timer >= TIMER_WIDTH'(SETTLE_CYCLES - 1)
                              && timer < TIMER_WIDTH'(SETTLE_CYCLES + SEARCH_COUNT_CYCLES - 1);
-            end else if (watching && next == current && !watch_end) begin
-                count_run <= watch >= WATCH_WIDTH'(SETTLE_CYCLES - 1);
-                window    <= watch >= WATCH_WIDTH'(SETTLE_CYCLES - 1)
-                             && watch < WATCH_WIDTH'(SETTLE_CYCLES + SEARCH_COUNT_CYCLES - 1);
             end else begin
                 count_run <= 1'b0;
                 window    <= 1'b0;

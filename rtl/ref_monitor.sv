@@ -1,12 +1,18 @@
 `timescale 1ns/1ps
 
 module ref_monitor #(
-    parameter int LOR_SAMPLES = 2
+    // unchanged ticks that flag a lost reference before the monitor has measured a reference period,
+    // which happens only when the ring starts after a power-up reset: over 1.5 reference periods of
+    // the fastest band at mid-window at ff (13 ticks a period), since a reset with the filter charged
+    // starts the ring at full speed; a ring starting from rest is then slow to flag (doc/notes/logic.md)
+    parameter int FIRST_LIMIT = 20
 ) (
     input  logic       cnt_clk,
     input  logic       rst_n,
     input  logic       clear,
+    input  logic       restart,
     input  logic       arm,
+    input  logic       ramp,
     input  logic [3:0] spacing,
     input  logic [3:0] ref_phase,
     input  logic       ring_ping,
@@ -14,73 +20,155 @@ module ref_monitor #(
     output logic       lost
 );
 
-    localparam int MISS_WIDTH = $clog2(LOR_SAMPLES + 1);
+    logic       reset_n;
+    logic       arm_meta;
+    logic       armed;
+    logic       ramp_meta;
+    logic       ramp_sync;
+    logic [3:0] phase_meta;
+    logic [3:0] phase_sync;
+    logic [3:0] previous;
+    logic [1:0] priming;
+    logic       primed;
+    logic       seen;
+    logic       measured;
+    logic [3:0] divide;
+    logic       tick;
+    logic [4:0] since;
+    logic [4:0] period;
+    logic [4:0] limit;
+    logic [6:0] stretched;
+    logic       restart_meta;
+    logic       restart_sync;
+    logic       restart_seen;
+    logic       fresh;
 
-    logic                  reset_n;
-    logic                  arm_meta;
-    logic                  armed;
-    logic [3:0]            phase_meta;
-    logic [3:0]            phase_sync;
-    logic [3:0]            previous;
-    logic                  half;
-    logic [3:0]            divide;
-    logic                  tick;
-    logic [MISS_WIDTH-1:0] misses;
-
-    // the sequencer clears lost without cnt_clk, since the ring may have stopped in a long hold
+    // clear resets the monitor without cnt_clk while the ring is parked or stopped, and keeps the
+    // period it measured, so that only a power-up starts from FIRST_LIMIT; a ring that restarts from a
+    // lower control then reads slower, which delays the flag and never raises it early. With the ring
+    // running the sequencer asks for a restart instead, which the monitor takes once on each rise of
+    // the request on its own clock, so that a reference that stops while the request stands is still
+    // flagged.
     assign reset_n = rst_n && !clear;
+
+    always_ff @(posedge cnt_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            restart_meta <= 1'b0;
+            restart_sync <= 1'b0;
+            restart_seen <= 1'b0;
+        end else begin
+            restart_meta <= restart;
+            restart_sync <= restart_meta;
+            restart_seen <= restart_sync;
+        end
+    end
+
+    assign fresh = restart_sync && !restart_seen;
 
     // ref_phase is a Gray count of clk_ref edges, so a synchronised sample is always a valid count.
     // Four bits make a sample look unchanged only if 16 edges passed between two samples.
-    always_ff @(posedge cnt_clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge cnt_clk or negedge rst_n) begin
+        if (!rst_n) begin
             arm_meta   <= 1'b0;
             armed      <= 1'b0;
+            ramp_meta  <= 1'b0;
+            ramp_sync  <= 1'b0;
             phase_meta <= '0;
             phase_sync <= '0;
         end else begin
             arm_meta   <= arm;
             armed      <= arm_meta;
+            ramp_meta  <= ramp;
+            ramp_sync  <= ramp_meta;
             phase_meta <= ref_phase;
             phase_sync <= phase_meta;
         end
     end
 
-    // one sample every 2 (spacing + 1) cycles of cnt_clk, about a reference period: the sequencer
-    // sets spacing from its own counts of the ring, so it never follows the ratio
+    // a tick every spacing + 1 cycles of cnt_clk, about an eighth of a reference period at the band's
+    // mid-window speed; the sequencer sets spacing from the band alone, never from the ratio
     always_ff @(posedge cnt_clk or negedge reset_n) begin
         if (!reset_n) begin
-            half   <= 1'b0;
             divide <= '0;
             tick   <= 1'b0;
         end else begin
-            half <= !half;
-            tick <= half && divide == 4'd0;
-            if (half) begin
-                divide <= divide == 4'd0 ? spacing : divide - 4'd1;
-            end
+            tick   <= divide == 4'd0;
+            divide <= divide == 4'd0 ? spacing : divide - 4'd1;
         end
     end
 
-    // two samples without a change set lost, which only the sequencer's clear ends
+    // the limit in unchanged ticks: twice the last reference period that the monitor measured in its
+    // own ticks, plus one for the synchroniser's jitter, or three times while the ring starts from rest
+    // under the preset and speeds up by up to twice a period. So the flag follows the ring's speed and
+    // not the band table's. Until it has measured a period, FIRST_LIMIT.
+    assign stretched = ramp_sync ? {period, 1'b0} + {2'b00, period} + 7'd1 : {1'b0, period, 1'b0} + 7'd1;
+
+    always_ff @(posedge cnt_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            limit <= 5'(FIRST_LIMIT);
+        end else if (!measured) begin
+            limit <= 5'(FIRST_LIMIT);
+        end else begin
+            limit <= stretched > 7'd31 ? 5'd31 : stretched[4:0];
+        end
+    end
+
+    // the measured period, kept through a clear and a restart
+    always_ff @(posedge cnt_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measured <= 1'b0;
+            period   <= '0;
+        end else if (tick && !armed) begin
+            measured <= 1'b0;
+        end else if (tick && primed && seen && !fresh && phase_sync != previous) begin
+            measured <= 1'b1;
+            period   <= since == 5'd31 ? 5'd31 : since + 5'd1;
+        end
+    end
+
+    // a ring that was stopped holds a stale count in the synchroniser for its first two cycles, so
+    // after a reset, a clear, a restart or disarming the monitor waits three cycles, then its first
+    // tick only takes the count: no stale or reset value is judged. A change starts the count of
+    // unchanged ticks again, and the second change after priming measures a period.
+    always_ff @(posedge cnt_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            priming <= '0;
+        end else if (fresh || (tick && !armed)) begin
+            priming <= '0;
+        end else if (priming != 2'd3) begin
+            priming <= priming + 2'd1;
+        end
+    end
+
     always_ff @(posedge cnt_clk or negedge reset_n) begin
         if (!reset_n) begin
             previous <= '0;
-            misses   <= '0;
+            primed   <= 1'b0;
+            seen     <= 1'b0;
+            since    <= '0;
             lost     <= 1'b0;
+        end else if (fresh) begin
+            primed <= 1'b0;
+            seen   <= 1'b0;
+            since  <= '0;
+            lost   <= 1'b0;
         end else if (tick) begin
             previous <= phase_sync;
             if (!armed) begin
-                misses <= '0;
+                primed <= 1'b0;
+                seen   <= 1'b0;
+                since  <= '0;
                 lost   <= 1'b0;
-            end else if (phase_sync == previous) begin
-                if (misses == MISS_WIDTH'(LOR_SAMPLES - 1)) begin
-                    lost <= 1'b1;
-                end else begin
-                    misses <= misses + 1'b1;
-                end
+            end else if (!primed) begin
+                primed <= priming == 2'd3;
+                seen   <= 1'b0;
+                since  <= '0;
+            end else if (phase_sync != previous) begin
+                seen  <= 1'b1;
+                since <= '0;
             end else begin
-                misses <= '0;
+                if (since != 5'd31) since <= since + 5'd1;
+                if (since + 6'd1 >= 6'(limit)) lost <= 1'b1;
             end
         end
     end

@@ -144,19 +144,32 @@ def test_combine_picks_worst_in_either_order(order):
     run = bench_module()
     first = case_result(2, 2.1, -38.0, 0.98)
     second = case_result(1, 3.4, 12.0, 1.30)
-    pairs = [("first", first), ("second", second)]
+    third = case_result(4, None, 0.0, 1.10)
+    pairs = [("lost_pll", first), ("lost_hold", second), ("every_ratio", third)]
     if order:
         pairs.reverse()
     total = run.combine(dict(pairs))
-    assert total == {"failures": 3, "lor_periods": 3.4, "droop_mv": -38.0, "fabric_min_pulse_ns": 0.98}
+    assert total == {"failures": 7, "lost_failures": 3, "lor_periods": 3.4, "droop_mv": -38.0,
+                     "fabric_min_pulse_ns": 0.98}
 
 
 def test_combine_rejects_missing_measurement():
     run = bench_module()
     with pytest.raises(run.BenchError):
-        run.combine({"start": case_result(0, None, 0.0, 1.0)})
+        run.combine({"lost_pll": case_result(0, None, 0.0, 1.0)})
+    with pytest.raises(run.BenchError):
+        run.combine({"start": case_result(0, 2.0, 0.0, 1.0)})
     with pytest.raises(run.BenchError):
         run.combine({})
+
+
+def test_sweep_cases_match_the_testbench():
+    run = bench_module()
+    text = (ROOT / "benches" / "logic" / "tb_logic.sv").read_text()
+    assert f"parameter int SWEEP_LAST = {run.SWEEP_LAST};" in text
+    for name in run.LOGIC_CASES:
+        assert f'case_name == "{name}"' in text, name
+    assert set(run.LOST_CASES) <= set(run.LOGIC_CASES)
 
 
 def test_plant_module_known_answer(tmp_path):

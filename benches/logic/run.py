@@ -11,19 +11,30 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
+# the loss-of-reference cases: each stops the crystal 20 ns after each of the first reference edges
+# of its state (tb_logic's SWEEP_LAST), then once more with the held-control checks; REGULATOR is
+# entered only from power-up, so its early stops are cases of their own. The longest first.
+SWEEP_LAST = 3
+LOST_CASES = ["lost_hold", "lost_pll", "lost_close", "lost_bypass", "lost_search", "lost_regulator"] + [
+    f"lost_regulator_{k}" for k in range(SWEEP_LAST + 1)]
+
 # the longest first, so that the pool ends together
 LOGIC_CASES = [
-    "every_ratio", "override_m12", "override_m16", "long_loss", "unreachable",
-    "start_m16", "ratio_m12", "ratio_m14",
+    "every_ratio", "lost_hold", "override_m12", "override_m16", "lost_pll", "long_loss", "lost_close",
+    "lost_bypass", "unreachable", "start_m16", "ratio_m12", "ratio_m14",
     "write_release", "write_regulator", "write_search", "write_close", "write_pll", "write_hold",
     "override", "hold_bypass", "relock", "missing_from_reset", "lost_detune", "lost_release",
-    "lost_regulator", "lost_search", "lost_close", "lost_pll", "lost_bypass", "lost_hold",
-]
+    "lost_search", "lost_regulator",
+] + [f"lost_regulator_{k}" for k in range(SWEEP_LAST + 1)]
+
+# the rows of the logic bench that hold at tt only (the search, the ratios, the registers) need every
+# case; at ss and ff the loss-of-reference rows need the lost cases alone
+FULL_CORNERS = ("tt",)
 
 # the plant is fitted at the top ratio's lock point
 FIT_RATIO = 32
 F_REF = 16e6
-XO_START_SHARE = 0.8
+XO_START_SHARE = 0.98
 
 CASE_SECONDS = 900
 COMPILE_SECONDS = 120
@@ -73,14 +84,19 @@ def parse_case(name, text):
 
 
 def combine(results):
-    """Sum of failures, worst loss-of-reference delay, worst held-control droop, shortest fabric pulse."""
+    """Sum of failures, over every case and over the lost cases, worst loss-of-reference delay, worst
+    held-control droop, shortest fabric pulse."""
     if not results:
         raise BenchError("no case ran")
     lor = [r["lor_periods"] for r in results.values() if "lor_periods" in r]
     if not lor:
         raise BenchError("no case measured the loss of reference")
+    lost = [name for name in LOST_CASES if name in results]
+    if not lost:
+        raise BenchError("no lost case ran")
     return {
         "failures": int(sum(r["failures"] for r in results.values())),
+        "lost_failures": int(sum(results[name]["failures"] for name in lost)),
         "lor_periods": max(lor),
         "droop_mv": max((r["droop_mv"] for r in results.values()), key=abs),
         "fabric_min_pulse_ns": min(r["fabric_min_pulse_ns"] for r in results.values()),
@@ -148,8 +164,9 @@ def fitted_plant(work):
     values = fit.parameters(v_lock)
     values["PUMP_LEAK_A"] = fit.hold_leak(v_lock)
 
-    # the crystal restarts with its swing at 80 % of the comparator's threshold rather than from its
-    # thermal 1 uV, so every restart still grows through the threshold and a lost case stays short
+    # the crystal restarts with its swing at 98 % of the comparator's threshold rather than from its
+    # thermal 1 uV, so every restart still grows through the threshold, in about a microsecond, and a
+    # lost case, which restarts it once a stop, stays short
     values["XO_START_V"] = XO_START_SHARE * values["COMP_THRESHOLD_V"] / 2
     print("plant: band " + ", ".join(f"{b} {f * 1e-6:.1f}" for b, f in enumerate(fit.f_mid_hz))
           + f" MHz at mid-window; Icp {values['ICP_A'] * 1e6:.2f} uA, hold leakage {values['PUMP_LEAK_A'] * 1e9:.4f} nA"
@@ -179,8 +196,9 @@ def logic_bench(work, jobs):
     def one(name):
         return name, parse_case(name, run_image(image, work, [f"+case={name}"]))
 
+    cases = LOGIC_CASES if setting("CORNER") in FULL_CORNERS else LOST_CASES
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, LOGIC_CASES))
+        results = dict(pool.map(one, cases))
 
     for name, result in results.items():
         state = "passed" if result["failures"] == 0 else f"{int(result['failures'])} failed checks"

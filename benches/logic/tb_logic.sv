@@ -2,8 +2,9 @@
 
 module tb_logic;
 
-    parameter int LOR_SAMPLES   = 2;
     parameter int RELOCK_MISSES = 8;
+    // the monitor's limit in unchanged ticks before it has measured a reference period
+    parameter int FIRST_LIMIT   = 20;
 
     // step of the ring's phase integral; against 100 ps, 1 ns gives the same checks and moves lor_periods
     // by under 0.002 periods at a third of the run time
@@ -11,6 +12,10 @@ module tb_logic;
     // the long hold's leakage, as a multiple of the fitted one: about a second to a rail becomes
     // tens of microseconds, and what is judged is the recovery once the ring has stopped
     parameter real LONG_LEAK_SCALE = 3.0e4;
+    // the loss-of-reference sweep stops the crystal 20 ns after each of the first SWEEP_LAST + 1
+    // reference edges of a state (the edge that entered it first), which spans more than one of the
+    // monitor's sample spacings and every phase of it
+    parameter int SWEEP_LAST = 3;
 
     localparam real TREF       = 62.5;
     localparam real REG_PERIOD = 243.9;
@@ -109,27 +114,88 @@ module tb_logic;
         if (!ok) fail(message);
     endtask
 
-    // reference edges, release pulses, and the monitor's samples that can see the last edge
-    // (from the third cnt_clk edge after it, past the monitor's synchroniser)
+    // reference edges and release pulses
     real last_ref = -1.0e9;
     int  ref_pulses = 0;
-    int  cnt_edges = 0;
-    int  samples = 0;
     int  release_pulses = -1;
 
     always @(posedge clk_ref) begin
         last_ref = $realtime;
-        cnt_edges = 0;
-        samples = 0;
         if (por_n === 1'b1 && boost === 1'b1) ref_pulses++;
     end
 
+    // the monitor's rule, read at its ticks: once it has seen two changes of the synchronised edge
+    // count after priming, lost comes on the unchanged tick that makes twice the measured period plus
+    // one (three times while the ring starts from rest), at most 31; before, on the FIRST_LIMIT-th.
+    // A restart or a clear primes it again and keeps the measured period; a reset or disarming drops it.
+    int         tick_unchanged = 0;
+    bit         tick_seen = 1'b0;
+    bit         tick_measured = 1'b0;
+    int         tick_period = 0;
+    int         tick_limit = FIRST_LIMIT;
+    int         tick_limit_next = FIRST_LIMIT;
+    logic [3:0] tick_previous = '0;
+
+    function automatic int limit_rule();
+        int limit;
+        if (!tick_measured) return FIRST_LIMIT;
+        limit = (dut.monitor.ramp_sync === 1'b1 ? 3 : 2) * tick_period + 1;
+        return limit > 31 ? 31 : limit;
+    endfunction
+
     always @(posedge cnt_clk) begin
-        cnt_edges++;
-        if (cnt_edges >= 3 && dut.monitor.tick === 1'b1) samples++;
+        // the monitor registers its limit, so the one in force at this edge comes from the state
+        // before the previous edge
+        tick_limit = tick_limit_next;
+        tick_limit_next = limit_rule();
+        if (dut.monitor.rst_n !== 1'b1) begin
+            tick_seen = 1'b0;
+            tick_measured = 1'b0;
+            tick_unchanged = 0;
+        end else if (dut.monitor.reset_n !== 1'b1) begin
+            tick_seen = 1'b0;
+            tick_unchanged = 0;
+        end else if (dut.monitor.fresh === 1'b1) begin
+            tick_seen = 1'b0;
+            tick_unchanged = 0;
+        end else if (dut.monitor.tick === 1'b1) begin
+            if (dut.monitor.armed !== 1'b1) begin
+                tick_seen = 1'b0;
+                tick_measured = 1'b0;
+                tick_unchanged = 0;
+            end else if (dut.monitor.primed !== 1'b1) begin
+                tick_seen = 1'b0;
+                tick_unchanged = 0;
+            end else if (dut.monitor.phase_sync !== tick_previous) begin
+                if (tick_seen) begin
+                    tick_measured = 1'b1;
+                    tick_period = tick_unchanged + 1 > 31 ? 31 : tick_unchanged + 1;
+                end
+                tick_seen = 1'b1;
+                tick_unchanged = 0;
+            end else begin
+                if (tick_unchanged < 31) tick_unchanged++;
+            end
+            tick_previous = dut.monitor.phase_sync;
+        end
     end
 
+    function automatic int expected_ticks();
+        return tick_limit;
+    endfunction
+
     always @(negedge boost) if (por_n === 1'b1 && xo_fail !== 1'b1) release_pulses = ref_pulses;
+
+    // reference edges since the state (or the sequencer's own state, which HOLD enters only once the
+    // reference is back) last changed; the edge that changes it counts as 0
+    int state_edges = 0;
+    int sequence_edges = 0;
+    always @(posedge clk_ref) begin
+        state_edges++;
+        sequence_edges++;
+    end
+    always @(state) state_edges = 0;
+    always @(dut.sequence_state) sequence_edges = 0;
 
     // state log
     logic [2:0] history[$];
@@ -367,7 +433,7 @@ module tb_logic;
     task automatic expect_ref_lost(input bit fabric_was_ring);
         real start = $realtime;
         real periods, v_edge, v_flag, v_held, droop;
-        int seen;
+        int seen, expected;
         v_edge = vctrl;
         while (ref_lost !== 1'b1 && $realtime - start < 40.0 * TREF) #0.1;
         if (ref_lost !== 1'b1) begin
@@ -375,10 +441,10 @@ module tb_logic;
             return;
         end
         periods = ($realtime - (last_ref + TREF)) / TREF;
-        seen = samples;
+        seen = tick_unchanged;
+        expected = expected_ticks();
         if (periods > lor_worst) lor_worst = periods;
-        check(samples == LOR_SAMPLES + 1,
-              $sformatf("ref_lost after %0d samples, expected %0d", samples, LOR_SAMPLES + 1));
+        check(seen == expected, $sformatf("ref_lost after %0d unchanged ticks, expected %0d", seen, expected));
         #0.1;
         check(pump_en === 1'b0 && locked === 1'b0 && state == HOLD, "pump, lock or state not cleared by ref_lost");
         if (fabric_was_ring) check(reg_en === 1'b1, "ring parked while the fabric runs from it");
@@ -393,7 +459,7 @@ module tb_logic;
         check((v_held - v_flag) < 0.001 && (v_flag - v_held) < 0.001, "control not held after ref_lost");
         check(sel_pll === fabric_was_ring, "multiplexer moved while the reference was missing");
         check(pump_en === 1'b0 && ref_lost === 1'b1, "ref_lost or pump changed while the reference was missing");
-        $display("%s: ref_lost after %0.2f periods, %0d samples, control %0.2f mV 0.3 us after the flag and %0.2f mV 2 us later",
+        $display("%s: ref_lost after %0.2f periods, %0d unchanged ticks, control %0.2f mV 0.3 us after the flag and %0.2f mV 2 us later",
                  case_name, periods, seen, 1000.0 * (v_flag - v_edge), droop);
     endtask
 
@@ -706,9 +772,69 @@ module tb_logic;
         expect_lock(16, 300.0);
     endtask
 
+
+    // loss-of-reference sweep
+
+    task automatic stop_after(input int k);
+        wait (state_edges >= k);
+        #(last_ref + 20.0 - $realtime);
+        crystal_on = 1'b0;
+    endtask
+
+    // the flag after a stop of the sweep: the same delay figure as expect_ref_lost, without the
+    // held-control run
+    task automatic sweep_flag(input string where, input bit fabric_was_ring);
+        real start = $realtime;
+        real periods;
+        while (ref_lost !== 1'b1 && $realtime - start < 40.0 * TREF) #0.1;
+        if (ref_lost !== 1'b1) begin
+            fail($sformatf("%s: ref_lost not set", where));
+            return;
+        end
+        periods = ($realtime - (last_ref + TREF)) / TREF;
+        if (periods > lor_worst) lor_worst = periods;
+        check(tick_unchanged == expected_ticks(),
+              $sformatf("%s: ref_lost after %0d unchanged ticks, expected %0d", where, tick_unchanged, expected_ticks()));
+        #0.1;
+        check(pump_en === 1'b0 && locked === 1'b0 && state == HOLD, $sformatf("%s: pump, lock or state not cleared by ref_lost", where));
+        check(sel_pll === fabric_was_ring, $sformatf("%s: multiplexer moved while the reference was missing", where));
+        $display("%s: %s: ref_lost after %0.2f periods", case_name, where, periods);
+    endtask
+
+    // the crystal back at once; HOLD counts it and ends
+    task automatic sweep_return(input string where);
+        bit reached;
+        #(2.0 * TREF);
+        crystal_on = 1'b1;
+        wait_state(BYPASS, 200.0, reached);
+        check(ref_lost === 1'b0, $sformatf("%s: ref_lost still set when HOLD ends", where));
+    endtask
+
+    // one stop k edges into state s, entered afresh, then the way back through HOLD
+    task automatic sweep_point(input logic [2:0] s, input int k);
+        bit reached;
+        string where = $sformatf("%s + %0d", state_name(s), k);
+        wait_state(s, 300.0, reached);
+        if (!reached) return;
+        stop_after(k);
+        if (state != s) fail($sformatf("%s: left %s before the crystal stopped", where, state_name(s)));
+        sweep_flag(where, s == PLL);
+        sweep_return(where);
+    endtask
+
+    // REGULATOR is entered once from power-up, so each of its stops is a case of its own
+    task automatic case_lost_regulator_at(input int k);
+        bit reached;
+        power_up(0);
+        sweep_point(REGULATOR, k);
+        wait_state(SEARCH, 10.0, reached);
+        #(16.0 * TREF);
+    endtask
+
     task automatic case_lost_in(input logic [2:0] s);
         bit reached;
         power_up(0);
+        if (s != REGULATOR) for (int k = 0; k <= SWEEP_LAST; k++) sweep_point(s, k);
         if (s == PLL) begin
             expect_lock(16, 300.0);
             wait_us(2.0);
@@ -724,7 +850,19 @@ module tb_logic;
 
     task automatic case_lost_bypass();
         bit reached;
+        string where;
         power_up(0);
+        for (int k = 0; k <= SWEEP_LAST; k++) begin
+            where = $sformatf("BYPASS + %0d", k);
+            wait_state(SEARCH, 300.0, reached);
+            write_register(3'd0, 8'd15);
+            wait_state(BYPASS, 2.0, reached);
+            if (!reached) break;
+            stop_after(k);
+            if (state != BYPASS) fail($sformatf("%s: left BYPASS before the crystal stopped", where));
+            sweep_flag(where, 1'b0);
+            sweep_return(where);
+        end
         expect_lock(16, 300.0);
         wait_us(2.0);
         write_register(3'd0, 8'd13);
@@ -735,9 +873,48 @@ module tb_logic;
         restore_and_relock(14);
     endtask
 
+    // HOLD is entered afresh by a loss in lock each time; the crystal comes back, and stops again
+    // k edges into the sequencer's HOLD, over its first cycles and over its last ones, where the
+    // monitor is cleared
+    task automatic hold_point(input int k);
+        bit reached;
+        real start, periods;
+        string where = $sformatf("HOLD + %0d", k);
+        expect_lock(16, 300.0);
+        #(4.0 * TREF);
+        remove_crystal();
+        sweep_flag({where, ", first loss"}, 1'b1);
+        #(2.0 * TREF);
+        crystal_on = 1'b1;
+        start = $realtime;
+        while (dut.sequence_state != HOLD && $realtime - start < 60000.0) #5;
+        if (dut.sequence_state != HOLD) begin
+            fail($sformatf("%s: no HOLD after the crystal came back", where));
+            return;
+        end
+        wait (sequence_edges >= k);
+        #(last_ref + 20.0 - $realtime);
+        if (dut.sequence_state != HOLD) fail($sformatf("%s: left HOLD before the crystal stopped", where));
+        crystal_on = 1'b0;
+        start = $realtime;
+        while (ref_lost !== 1'b1 && $realtime - start < 40.0 * TREF) #0.1;
+        if (ref_lost !== 1'b1) begin
+            fail($sformatf("%s: ref_lost not set", where));
+        end else begin
+            periods = ($realtime - (last_ref + TREF)) / TREF;
+            if (periods > lor_worst) lor_worst = periods;
+            $display("%s: %s: ref_lost %0.2f periods after the first missing edge", case_name, where, periods);
+        end
+        #(8.0 * TREF);
+        check(ref_lost === 1'b1 && sel_pll === 1'b1 && state == HOLD, $sformatf("%s: HOLD not kept when the crystal stopped again", where));
+        sweep_return(where);
+    endtask
+
     task automatic case_lost_hold();
         bit reached;
         power_up(0);
+        for (int k = 0; k <= SWEEP_LAST; k++) hold_point(k);
+        for (int k = 10; k <= 15; k++) hold_point(k);
         expect_lock(16, 300.0);
         wait_us(2.0);
         remove_crystal();
@@ -835,6 +1012,10 @@ module tb_logic;
         else if (case_name == "lost_detune") case_lost_detune();
         else if (case_name == "lost_release") case_lost_release();
         else if (case_name == "lost_regulator") case_lost_in(REGULATOR);
+        else if (case_name == "lost_regulator_0") case_lost_regulator_at(0);
+        else if (case_name == "lost_regulator_1") case_lost_regulator_at(1);
+        else if (case_name == "lost_regulator_2") case_lost_regulator_at(2);
+        else if (case_name == "lost_regulator_3") case_lost_regulator_at(3);
         else if (case_name == "lost_search") case_lost_in(SEARCH);
         else if (case_name == "lost_close") case_lost_in(CLOSE);
         else if (case_name == "lost_pll") case_lost_in(PLL);
