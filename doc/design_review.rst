@@ -349,7 +349,14 @@ it.
        (tests/rtl/tb_ref_monitor.sv). The planted monitor fault
        (tests/faults/lor_sample_count.patch) still fails the bench. The
        datasheet's register table gives the accepted range. The plant is
-       not fitted at ff.
+       not fitted at ff. The present monitor times itself by the ring's
+       measured period; its sweep of stops is in doc/notes/logic.md.
+   * - M2a
+     - Swept stops: ref_lost 5.2 periods late in REGULATOR, a false flag
+       after HOLD, none in HOLD's last cycles.
+     - misses loss_of_reference
+     - Measured-period limit, priming, restart on cnt_clk.
+     - ``logic`` bench sweep; REGULATOR's first stops pending.
    * - M3
      - The logic bench's plant is typed in and stale (Icp 30.1 uA against
        the pump's 18.5 uA, a band table from before extraction, no

@@ -56,7 +56,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Power parked after cal_fail / with the crystal stopped (loop) | 0.94 / 0.91 mW | 0.70 / 0.67 mW | 1.21 / 1.19 mW | ≤ 1 mW (project) | extracted ring; unmet at ff |
 | Model against the settling run (loop) | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % | model and settling run |
 | Fabric escape from a stopped ring (mux) | 280 ns | 280 ns | 280 ns | ≤ 312.5 ns | schematic |
-| Logic bench failures, loss-of-reference periods (logic) | 0, 2.23 | | | 0, ≤ 4 | model fitted at tt |
+| Logic bench failures (tt), loss-of-reference periods with the ring running, REGULATOR to HOLD, worst stop | 0, 5.80 | 6.81 | 3.60 | 0, ≤ 4 | model fitted at each corner; missed at tt and ss only for a crystal that stops in REGULATOR's first periods, before the ring has run a measured period (signoff/pending); every other stop within 2.91 |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup / hold slack, routing violations (flow) | 0.189 / 0.093 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, flow run of the working tree of commit 0d0e756 |
 

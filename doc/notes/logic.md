@@ -41,7 +41,7 @@ Before release only the release counter runs. The sequencer, the band counter an
 | SEARCH_COUNT_CYCLES | 8 | reference cycles of one band count |
 | LOCK_COUNT | 32 | consecutive `near` samples for lock |
 | CLOSE_TIMEOUT | 256 | reference cycles in CLOSE without lock |
-| LOR_SAMPLES | 2 | unchanged monitor samples that set `ref_lost` |
+| FIRST_LIMIT | 20 | unchanged monitor ticks that set `ref_lost` before the monitor has measured a reference period |
 | DETUNE_TIMEOUT | 8192 | `reg_clk` cycles of boost before `xo_fail` (2.05 ms at a 4 MHz register clock) |
 | RELOCK_MISSES | 8 | consecutive missing `near` samples in PLL that restart the search |
 | RELEASE_SCALE | 1 | divides the release counts 128, 256, 512 and 1024 (simulation builds only) |
@@ -92,17 +92,19 @@ In PLL, eight consecutive missing `near` samples clear `locked` and go through B
 
 ## Loss of reference
 
-The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and samples it once every 2(S + 1) cycles of `cnt_clk`, where S is the 4-bit `spacing` from the sequencer, so that a sample comes about once a reference period. Two samples in a row without a change set `lost`, which appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. The monitor is armed in every state after DETUNE except parked BYPASS.
+The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and looks at it on a tick every S + 1 cycles of `cnt_clk`, where S is the 4-bit `spacing` from the sequencer's band table (S = 0 for bands 0 and 1, 1 for bands 2 to 6, 2 for band 7). That gives 5.0 to 8.8 ticks a reference period with the fitted bands at mid-window at tt and 7.3 to 13.0 at ff; the table follows the band, never the ratio. A change of the count between two ticks starts the count of unchanged ticks again. Once the monitor has seen two changes, the ticks between them are its measured period P, in its own ticks, so the limit follows the ring's speed and not the table. `lost` rises on the unchanged tick that makes 2P + 1 (3P + 1 while the ring ramps under the preset, in REGULATOR and in a BYPASS that wakes the ring, where it speeds up by up to twice a period), at most 31, or FIRST_LIMIT (20) before any period is measured. `lost` appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. A ring slowed after the loss (the PFD holds DN on in CLOSE, the ring drops by up to 1.8 times with a band change at CLOSE's entry) stretches the measured limit in time, which is why the factor outside the ramp is 2.
 
-The spacing follows the ring, never the ratio. While the control is preset (REGULATOR, SEARCH, BYPASS) and on entry to CLOSE it comes from a table of the band in use, which runs at its mid-window frequency there (S = 4, 4, 5, 6, 7, 8, 10 and 12 for bands 0 to 7). In CLOSE and PLL the band counter keeps counting the ring over 8 of every 12 reference cycles, and S becomes the count over 16, rounded, less one, so that the spacing tracks the loop as it moves the control. A ring at any speed therefore sees a reference edge between two samples while the reference runs, and the first search trial of a low ratio no longer trips the monitor.
+After a reset, a clear, a restart or disarming, the monitor waits three cycles, since a ring that was stopped holds a stale count in its synchroniser, and its next tick only takes the count: the reset value 0 of the previous count is never judged, so a count of 0 at the end of HOLD's clear does not look unchanged. The Gray count is four bits wide, so a tick sees no change only if 16 edges passed between two ticks, which no ring in the window allows.
 
-The monitor does not sample on `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
+HOLD's last cycles end the flag. From 8 cycles before the end a ring parked by the flag (the fabric on the crystal) is woken; from 5 before, the sequencer asks the monitor to restart with a pulse every other cycle while `lost_sync` stands. The monitor takes each rising request once on its own clock and keeps its measured period, so a reference that stops while the request stands is flagged again, and the request then repeats when the reference is back. A ring that does not run there (the control leaked to a rail: at once with the fabric on it, from the cycle before the end for a woken ring) gets the monitor cleared without `cnt_clk` instead, as does a ring parked by `cal_fail`; the clear keeps the period too. `lost` sets its synchroniser in the sequencer at once and leaves it on two reference edges, so HOLD cannot end on the stale low of a synchroniser whose clock stopped. Only a power-up reset leaves the monitor without a period.
 
-After the last reference edge, `lost` rises on the third sample that can see that edge. Samples come later as the ring runs slower than its target, and in CLOSE and PLL the ring also slows while the PFD holds DN on after the missing edge. In the logic bench `lost` rose 2.1 periods after the first missing edge in PLL and 2.9 periods in REGULATOR, where the ring runs at 0.69 of its target at M = 16. The Gray count is four bits wide, so a sample looks unchanged only if 16 edges passed between two samples, which a spacing of at most 13 reference periods (S = 15 with the slowest ring) never allows.
+The monitor does not look at `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
+
+Before the monitor has measured a period, the ring gives it no time base. FIRST_LIMIT is set so that a ring starting at full speed (a reset with the filter still charged, as the loop bench's build starts) does not flag a running reference: 20 ticks are 1.5 periods of band 1 at mid-window at ff, the fastest in ticks. A ring starting from rest after power-up runs at a tenth to a half of its speed in REGULATOR's first two periods, so a crystal that stops on REGULATOR's first edges is flagged late: 5.80 periods at tt and 6.81 at ss for a stop on its first edge (signoff/pending).
 
 In RELEASE the ring is off, so no monitor sample is taken. There the register block sends a toggle to the sequencer and waits for its echo. REF_WATCH `reg_clk` cycles without an echo set `xo_fail`. The same flag is set in DETUNE by the detune timeout. `xo_fail` is kept until `por_n`, and a crystal that starts late still releases and runs the sequence.
 
-When the reference returns, the sequencer sees the synchronised `ref_lost` within two edges and enters HOLD. HOLD counts 16 reference cycles on the crystal's own edges and needs nothing from the ring. In its last four cycles it clears the monitor asynchronously (`monitor_clear`), which works with `cnt_clk` stopped, and `ref_lost` falls before HOLD goes through BYPASS, with the crystal running, to a new search.
+When the reference returns, the sequencer already holds `lost_sync` high and enters HOLD. HOLD counts 16 reference cycles on the crystal's own edges and needs nothing from the ring but the restart above; `ref_lost` falls before HOLD goes through BYPASS, with the crystal running, to a new search.
 
 A long loss lets the held control leak to a rail, where the ring may stop. The sequencer sends a toggle into the `cnt_clk` domain and waits for its echo, and eight reference cycles without an echo mark the ring as stopped. If the fabric is still on the ring when HOLD ends, HOLD drops `gate` and `sel_pll` for ESCAPE_CYCLES (2). The low gate clears the multiplexer's PLL-side flip-flops, which a stopped `clk_vco` can no longer clock, so the fabric returns to the crystal (`mux_escape` in the mux bench). BYPASS then waits REGULATOR_CYCLES for the preset to bring the control back before the search.
 
@@ -168,30 +170,31 @@ The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_lo
 | relock | seven missing `near` samples keep lock, eight go through BYPASS to a new search and relock |
 | missing_from_reset | no crystal: `xo_fail` at about 2 ms, `boost` dropped, gate low, status shows it |
 | lost_detune, lost_release | crystal removed in DETUNE and RELEASE: `xo_fail`, then in RELEASE a restored crystal locks |
-| lost_regulator, lost_search, lost_close, lost_pll, lost_bypass, lost_hold | crystal removed in that state: `ref_lost` on the third monitor sample, pump off, lock low, control held (under 1 mV from 0.3 to 2.3 µs after the flag), multiplexer not moved, then the crystal restored and a relock through HOLD and BYPASS |
+| lost_search, lost_close, lost_pll, lost_bypass | the crystal stopped 20 ns after each of the state's first four reference edges (the edge that entered it first; BYPASS entered by a ratio write in SEARCH), each time flagged, checked and restored through HOLD to the next entry; then once more 8 cycles in (PLL: 2 µs in lock, BYPASS: after a write in lock) with `ref_lost` on the monitor's rule, pump off, lock low, control held (under 1 mV from 0.3 to 2.3 µs after the flag), multiplexer not moved, and a relock |
+| lost_regulator_0 to lost_regulator_3, lost_regulator | the same in REGULATOR, one case a stop, since it is entered only from power-up |
+| lost_hold | ten times: a loss in lock, the crystal back, and stopped again on HOLD's edge 0 to 3 and 10 to 15 after it returned (the monitor's restart lies in the last five); `ref_lost` high within 4 periods, HOLD kept, back through BYPASS and a relock; then the crystal back for four cycles of HOLD and stopped again with the held-control checks |
 
-The bench prints `failures` (the sum over the cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over the cases that set `ref_lost`), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure.
+Every flag is also checked against the monitor's rule, read at its ticks from its synchronised count (`ref_lost after N unchanged ticks, expected M`). The bench runs every case at tt and the lost cases alone at ss and ff, where only the loss-of-reference rows hold. It prints `failures` (the sum over the cases), `lost_failures` (over the lost cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over every stop), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure.
 
-The figures below come from `signoff sim signoff/pll.toml logic --corner tt -j 1` on commit 946f6a3 (model fitted at tt from the schematic blocks and the extracted ring, crystal restarting from 10 mV). The fit gave bands 0 to 7 at 252.8, 282.7, 320.6, 370.7, 430.5, 517.0, 614.3 and 724.0 MHz at mid-window, Icp 18.65 µA, a hold leakage of −0.154 nA at 125 °C and 1.046 V, a preset time constant of 129.4 ns and a comparator threshold of 70.0 mV.
+The loss-of-reference figures below come from `vvp` runs of the lost cases of the working tree of commit 84935f4, compiled with the plants that `signoff sim signoff/pll.toml logic --corner C` fitted at tt, ss and ff on commit 8a933c3 (schematic blocks, extracted ring; the analog blocks are the same), with the crystal's restart raised to 98 % of the fitted threshold as `benches/logic/run.py` now sets it. Each stop's delay is from the first missing reference edge to `ref_lost`, in reference periods, the worst over the stops of the state (`+k`: the crystal stopped 20 ns after the state's k-th edge, the entering edge being 0). The fits gave bands 0 to 7 at 252.8 to 724.0 MHz at mid-window at tt, 373.6 to 967.5 MHz at ff, and band 7 at 545 MHz at ss. Every lost case, and long_loss, unreachable and write_hold, gave no failed check at any of the three corners; the other cases at tt on this monitor are those of the sign-off.
 
-| Figure | Value |
-|---|---|
-| failures | 0 |
-| lor_periods | 2.232 |
-| droop_mv | −20.7 |
-| fabric_min_pulse_ns | 0.972 |
+| Stop | tt | ss | ff |
+|---|---|---|---|
+| REGULATOR + 0 | 5.80 | 6.81 | 3.60 |
+| REGULATOR + 1 | 4.80 | 5.81 | 2.60 |
+| REGULATOR + 2 | 3.80 | 4.81 | 1.95 |
+| REGULATOR + 3 | 3.28 | 4.22 | 1.51 |
+| REGULATOR + 8 | 2.03 | 2.37 | 2.46 |
+| SEARCH + 0 to 3, + 8 | 2.48 | 2.29 | 2.12 |
+| CLOSE + 0 to 3, + 8 | 1.78 | 2.91 | 1.84 |
+| PLL + 0 to 3, 2 µs in | 1.33 | 1.77 | 1.39 |
+| BYPASS + 0 to 3, after a write in lock | 1.52 | 1.44 | 1.41 |
+| HOLD + 0 to 3, + 10 to 15, and the second loss | 1.59 | 1.78 | 1.56 |
+| lor_periods | 5.80 | 6.81 | 3.60 |
 
-| Case | ref_lost after the first missing edge | Control change to 2 µs after the flag |
-|---|---|---|
-| lost_regulator | 2.10 periods | +8.7 mV (preset on) |
-| lost_search | 1.58 periods | 0.0 mV (preset on) |
-| lost_close | 2.23 periods | −20.7 mV |
-| lost_pll | 1.78 periods | −1.0 mV |
-| lost_bypass | 1.98 periods | +3.1 mV (preset on) |
-| lost_hold, second loss | 1.78 periods | −1.0 mV |
-| write_hold, long_loss | 1.78 periods | −1.0 mV |
+REGULATOR's first stops miss the 4 periods at tt and ss: the crystal stops before the ring runs (it starts about 0.5 periods into REGULATOR at ff and 0.9 at ss) or while it starts from rest, so the monitor has no measured period and waits FIRST_LIMIT ticks of a slow ring. Every other stop of every state is flagged within 2.91 periods.
 
-The control change in CLOSE and PLL is the charge of the DN pulses that the PFD leaves on between the first missing edge and the flag. After the flag the control stays within 1 mV, which every lost case checks.
+The control changes between the last reference edge and 2 µs after the flag by up to −15.8 mV at tt (lost_close, the DN pulse the PFD leaves on until the flag) and by under 1 mV in PLL and HOLD; after the flag it stays within 1 mV, which every lost case checks.
 
 | Ratio register | M | Outcome at tt on the fitted plant |
 |---|---|---|
@@ -199,9 +202,9 @@ The control change in CLOSE and PLL is the charge of the DN pulses that the PFD 
 | 3 to 7 | 4 to 8 | lock in band 0 at 0.822 to 1.055 V |
 | 8 to 15 | 9 to 16 | lock in bands 1 to 5 at 1.019 to 1.068 V |
 
-Every accepted ratio ends in lock or `cal_fail`, so no write leaves the controller stuck. Band 0 reaches down to about 93 MHz at the window bottom, but the out-of-reach rule judges the band at mid-window (252.8 MHz), so M = 3 (96 MHz) ends in `cal_fail`. At M = 16 the band overrides 0 and 1 end in `cal_fail` after two CLOSE timeouts and bands 2 to 7 lock (1.398 to 0.921 V). At M = 12 every band locks (1.325 to 0.834 V). In long_loss the scaled leakage took the control to 0.257 V and stopped the ring 17.1 µs after it was applied. The logic bench runs at tt only, as its rows hold it. The plant has not been fitted at ss or ff, where the band table and the out-of-reach ratios differ. The locked rows logic_bench and loss_of_reference still carry the reason that the bench runs on the model's design values, which signoff prints as a note; it was written before the plant was fitted and is not true of this bench. The clean-clone sign-off of commit 22b8a69 gave the same logic figures (failures 0, lor_periods 2.232) with the crystal restarting at 28.0 mV.
+Every accepted ratio ends in lock or `cal_fail`, so no write leaves the controller stuck. Band 0 reaches down to about 93 MHz at the window bottom, but the out-of-reach rule judges the band at mid-window (252.8 MHz), so M = 3 (96 MHz) ends in `cal_fail`. At M = 16 the band overrides 0 and 1 end in `cal_fail` after two CLOSE timeouts and bands 2 to 7 lock (1.398 to 0.921 V). At M = 12 every band locks (1.325 to 0.834 V). In long_loss the scaled leakage took the control to 0.257 V and stopped the ring 17.1 µs after it was applied. The ratio and override outcomes above are from the sign-off of commit 22b8a69, on the monitor before this one. The locked row logic_bench holds at tt only and still carries the reason that the bench runs on the model's design values, which signoff prints as a note and which is not true of this bench; loss_of_reference holds at every corner.
 
-The bench's CPU at tt was 460 s (`/usr/bin/time` of the run above, with four other simulations on the machine), of which the 26 `vvp` cases took 183 s run one at a time and the plant's fit the rest. The restart from 10 mV made the lost cases wait about 140 µs for the crystal to grow through the 70 mV threshold (lost_hold 45 s, lost_pll 24 s, write_hold 20 s of `vvp` CPU). With the restart at 80 % of the threshold (28 mV, same plant) the 26 cases took 128 s in all, run one at a time, and gave the same failures and figures to the printed digit except lost_close's droop (−20.702 against −20.696 mV) and lost_bypass's lor_periods (1.982 against 1.981). The planted monitor fault still fails lost_pll and lost_close there (`ref_lost after 4 samples, expected 3`, patched copy of rtl/).
+The bench's CPU at tt was 460 s (`/usr/bin/time` of the run above, with four other simulations on the machine), of which the 26 `vvp` cases took 183 s run one at a time and the plant's fit the rest. The restart from 10 mV made the lost cases wait about 140 µs for the crystal to grow through the 70 mV threshold (lost_hold 45 s, lost_pll 24 s, write_hold 20 s of `vvp` CPU). With the restart at 80 % of the threshold (28 mV, same plant) the 26 cases took 128 s in all, run one at a time. The sweep restarts the crystal once a stop, so the restart is now at 98 %, which grows through the threshold in about 1 µs: the ten lost cases of the present bench took 102, 110 and 98 s of `vvp` CPU at tt, ss and ff, eight runs at a time on the eight cores (lost_hold alone 52, 59 and 47 s).
 
 The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_reset.sv` on `pll_ctrl` alone. It checks every output bit for x or z every 3.7 ns with `por_n` low and the clocks stopped, with the clocks running in reset, for 60 µs of free-running clocks after reset, with the clocks stopped, and again through a second reset. It also checks the reset values. It printed `unknown_outputs = 0` and `reset_value_errors = 0` (`signoff sim` of the reset bench).
 
@@ -210,13 +213,13 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 | Testbench | Cases |
 |---|---|
 | tb_pll_ctrl | reset values, register read-back, ratio output unchanged before SEARCH, detune timeout with no crystal, status and band reads, a late crystal released on pulse 128 |
-| tb_ref_monitor | no loss while disarmed, samples 62.5 ns apart at spacings 7 and 5, `lost` within 3 periods of the last edge, held while the reference is missing and after it returns, cleared by `clear` with `cnt_clk` stopped, no false loss with samples 0.6 and 1.5 reference periods apart, the ring echo answering only while `cnt_clk` runs |
+| tb_ref_monitor | no loss while disarmed; FIRST_LIMIT (20) ticks with no period measured; at 8, 16 and 4 ticks a period the measured period and limits 17, 31 and 9, no false loss, and the flag's delay; limit 25 with the ramp; a ring slowing to two thirds after the loss; held while the reference is missing and after it returns; cleared by `clear` with `cnt_clk` stopped, keeping the period; a restart request that stands while the reference stops still flags; no false loss after a restart that ends with the count at 0; the ring echo answering only while `cnt_clk` runs |
 | tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, exact counts over windows of 1 to 600 edges across every carry between the three-bit groups, saturation at 511, clear with the clock stopped |
 | tb_ctrl_pll | the edge table of the wrapper above |
 | tb_xo_release | release on exactly pulse 128, 256, 512 and 1024, none after, restart after a reset mid-count |
 | tb_lock_detect, tb_fabric_switch, tb_pll_ctrl_loop | the older modules |
 
-The planted fault `tests/faults/lor_sample_count.patch` makes the monitor take one unchanged sample more. In the sign-off of commit f019be7 the fault check reported the logic bench failing on the patched copy; a single `vvp` run of lost_pll on a patched copy printed `ref_lost after 4 samples, expected 3`. An earlier run of the whole bench on a patched copy, with an older model, gave `failures = 8` and `lor_periods = 4.357`.
+The planted fault `tests/faults/lor_sample_count.patch` makes the monitor wait one measured period more (3P + 1 outside the ramp). The bench's rule check is what catches it, in every lost case whose flag follows a measured period; the sign-off's fault check runs it on a patched copy.
 
 ## Physical flow
 
@@ -267,6 +270,7 @@ Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the r
 | logic bench, long_loss | `gate` low for 3 reference periods instead of 2 | HOLD's exit waited ESCAPE_CYCLES past its own end, one cycle more than the escape needs, since `gate` already falls inside HOLD | the exit waits ESCAPE_CYCLES − 1 more cycles, and the bench requires 1.9 to 2.1 periods |
 | logic bench, long_loss with the model | the model's ring toggled once a poll for ever after it restarted | a ring that starts at full speed within one poll runs ahead of its edge target | the model starts the edge target afresh from the present phase |
 | flow, after the monitor's spacing | setup slack −0.109 ns at the slow corner into the band counter | the counter's `full` flag was decoded from the upper groups in the same cycle as the step | `full` is registered, since the upper groups reach 7 at least seven steps before the low group |
+| logic bench, stops swept over each state's first edges at tt, ss and ff (monitor of commit 8a933c3) | `ref_lost` up to 5.20 periods after the first missing edge at tt and 5.65 at ss in REGULATOR, 4.40 at ss in CLOSE; at ff a flag on a running reference after HOLD; no flag at all for a stop in HOLD's last four cycles | samples once a period on a spacing from the band table, slower than the ring's real speed early in REGULATOR, at ss, and in CLOSE with DN held on; the first sample after HOLD's clear compared the count with its reset value 0; a reference that stopped while the asynchronous clear stood held the monitor in reset | eighth-period ticks, the limit from the ring's own measured period, priming after every reset or restart, a restart taken on the monitor's own clock and repeated while the flag stands, `lost` setting its synchroniser at once; three attempts in the commit of this change: a first limit of 8 quarter-period ticks (4.99 at ss, a flag too early at tt), first limits of 7 and 10 eighth-period ticks (within 3.91 everywhere, but a ring at full speed from REGULATOR flagged a running reference), and FIRST_LIMIT 20 (REGULATOR's first stops 5.80 at tt and 6.81 at ss, in signoff/pending) |
 | logic bench, lost cases on the fitted plant | each restart took about 140 µs of plant time and the bench 183 s of `vvp` CPU | the crystal restarted from 10 mV and grew with the fitted 72.9 µs constant to the 70 mV threshold | the restart starts at 80 % of the fitted threshold |
 
 ## Run time of the logic bench
