@@ -101,15 +101,16 @@ module ref_monitor #(
     // own ticks, plus one for the synchroniser's jitter, or three times while the ring starts from rest
     // under the preset and speeds up by up to twice a period. So the flag follows the ring's speed and
     // not the band table's. Until it has measured a period, FIRST_LIMIT.
-    assign stretched = ramp_sync ? {period, 1'b0} + {2'b00, period} + 7'd1 : {1'b0, period, 1'b0} + 7'd1;
+    // limit holds the rule less one, so that the flag compares two registers with no adder in the way
+    assign stretched = ramp_sync ? {period, 1'b0} + {2'b00, period} : {1'b0, period, 1'b0};
 
     always_ff @(posedge cnt_clk or negedge rst_n) begin
         if (!rst_n) begin
-            limit <= 5'(FIRST_LIMIT);
+            limit <= 5'(FIRST_LIMIT - 1);
         end else if (!measured) begin
-            limit <= 5'(FIRST_LIMIT);
+            limit <= 5'(FIRST_LIMIT - 1);
         end else begin
-            limit <= stretched > 7'd31 ? 5'd31 : stretched[4:0];
+            limit <= stretched > 7'd30 ? 5'd30 : stretched[4:0];
         end
     end
 
@@ -168,7 +169,7 @@ module ref_monitor #(
                 since <= '0;
             end else begin
                 if (since != 5'd31) since <= since + 5'd1;
-                if (since + 6'd1 >= 6'(limit)) lost <= 1'b1;
+                if (since >= limit) lost <= 1'b1;
             end
         end
     end

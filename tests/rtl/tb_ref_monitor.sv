@@ -2,7 +2,8 @@
 
 // known answers for the loss-of-reference monitor: with spacing 1 a tick comes every 2 cycles of
 // cnt_clk, so a ring at 16 cycles a reference period gives 8 ticks a period, a measured period of 8
-// and a limit of 2 * 8 + 1 = 17 unchanged ticks (3 * 8 + 1 = 25 while ramp is high)
+// and a limit of 2 * 8 + 1 = 17 unchanged ticks (3 * 8 + 1 = 25 while ramp is high); the monitor's
+// limit register holds the limit less one
 module tb_ref_monitor;
 
     localparam real TREF = 62.5;
@@ -102,7 +103,7 @@ module tb_ref_monitor;
         #3000;
         require(lost === 1'b0, "lost with the reference running");
         require(dut.period == 5'd8, $sformatf("measured period %0d ticks, expected 8", dut.period));
-        require(dut.limit == 5'd17, $sformatf("limit %0d ticks, expected 17", dut.limit));
+        require(dut.limit == 5'd16, $sformatf("limit %0d ticks, expected 17", dut.limit + 1));
 
         // 17 unchanged ticks after the tick that saw the last edge: 2.125 periods of ticks, from the
         // last edge's tick 3 to 6 cycles of synchroniser and tick after it
@@ -118,7 +119,7 @@ module tb_ref_monitor;
         ring_running = 1'b0;
         #100 clear = 1'b1;
         #1 require(lost === 1'b0, "clear did not end lost with cnt_clk stopped");
-        require(dut.measured === 1'b1 && dut.limit == 5'd17, "clear dropped the measured period");
+        require(dut.measured === 1'b1 && dut.limit == 5'd16, "clear dropped the measured period");
         #40 clear = 1'b0;
         ring_running = 1'b1;
 
@@ -128,7 +129,7 @@ module tb_ref_monitor;
         #1000 cnt_half = CNT_16 / 1.5;
         #1000 cnt_half = CNT_16 / 2.0;
         #5000 require(lost === 1'b0, "false loss at 16 ticks a period");
-        require(dut.limit == 5'd31, $sformatf("limit %0d ticks at 16 a period, expected 31", dut.limit));
+        require(dut.limit == 5'd30, $sformatf("limit %0d ticks at 16 a period, expected 31", dut.limit + 1));
         stop_and_time("16 ticks a period", 0.90, 1.10, periods);
         ref_running = 1'b1;
         restart_monitor();
@@ -137,7 +138,7 @@ module tb_ref_monitor;
         // ring at 4 ticks a period: limit 2 * 4 + 1 = 9
         cnt_half = CNT_16 * 2.0;
         #5000 require(lost === 1'b0, "false loss at 4 ticks a period");
-        require(dut.limit == 5'd9, $sformatf("limit %0d ticks at 4 a period, expected 9", dut.limit));
+        require(dut.limit == 5'd8, $sformatf("limit %0d ticks at 4 a period, expected 9", dut.limit + 1));
         stop_and_time("4 ticks a period", 1.25, 1.80, periods);
         ref_running = 1'b1;
         restart_monitor();
@@ -146,7 +147,7 @@ module tb_ref_monitor;
 
         // while the ring starts from rest: three periods, 25 ticks
         ramp = 1'b1;
-        #1000 require(dut.limit == 5'd25, $sformatf("limit %0d ticks with ramp, expected 25", dut.limit));
+        #1000 require(dut.limit == 5'd24, $sformatf("limit %0d ticks with ramp, expected 25", dut.limit + 1));
         stop_and_time("ramp, 8 ticks a period", 2.15, 2.50, periods);
         ramp = 1'b0;
         ref_running = 1'b1;
