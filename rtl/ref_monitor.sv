@@ -36,6 +36,7 @@ module ref_monitor #(
     logic       tick;
     logic [4:0] since;
     logic [4:0] period;
+    logic       period_ramp;
     logic [4:0] limit;
     logic [6:0] stretched;
     logic       restart_meta;
@@ -97,33 +98,23 @@ module ref_monitor #(
         end
     end
 
-    // the limit in unchanged ticks: twice the last reference period that the monitor measured in its
+    // the limit in unchanged ticks: twice the reference period that the monitor last measured in its
     // own ticks, plus one for the synchroniser's jitter, or three times while the ring starts from rest
-    // under the preset and speeds up by up to twice a period. So the flag follows the ring's speed and
-    // not the band table's. Until it has measured a period, FIRST_LIMIT.
-    // limit holds the rule less one, so that the flag compares two registers with no adder in the way
-    assign stretched = ramp_sync ? {period, 1'b0} + {2'b00, period} : {1'b0, period, 1'b0};
+    // under the preset and speeds up by up to twice a period (ramp as it stood on the measuring tick),
+    // at most 31. So the flag follows the ring's speed and not the band table's. Until it has measured
+    // a period, FIRST_LIMIT. limit holds the limit less one, set a cycle after the measuring tick from
+    // the registered period; the count of unchanged ticks cannot reach it before that, since every
+    // limit is at least 3. since counts the unchanged ticks after a change, so the flag compares two
+    // registers for equality.
+    assign stretched = period_ramp ? {period, 1'b0} + {2'b00, period} : {1'b0, period, 1'b0};
 
     always_ff @(posedge cnt_clk or negedge rst_n) begin
         if (!rst_n) begin
-            limit <= 5'(FIRST_LIMIT - 1);
+            limit <= '0;
         end else if (!measured) begin
             limit <= 5'(FIRST_LIMIT - 1);
         end else begin
             limit <= stretched > 7'd30 ? 5'd30 : stretched[4:0];
-        end
-    end
-
-    // the measured period, kept through a clear and a restart
-    always_ff @(posedge cnt_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            measured <= 1'b0;
-            period   <= '0;
-        end else if (tick && !armed) begin
-            measured <= 1'b0;
-        end else if (tick && primed && seen && !fresh && phase_sync != previous) begin
-            measured <= 1'b1;
-            period   <= since == 5'd31 ? 5'd31 : since + 5'd1;
         end
     end
 
@@ -138,6 +129,21 @@ module ref_monitor #(
             priming <= '0;
         end else if (priming != 2'd3) begin
             priming <= priming + 2'd1;
+        end
+    end
+
+    // the measured period, kept through a clear and a restart
+    always_ff @(posedge cnt_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measured    <= 1'b0;
+            period      <= '0;
+            period_ramp <= 1'b0;
+        end else if (tick && !armed) begin
+            measured <= 1'b0;
+        end else if (tick && primed && seen && !fresh && phase_sync != previous) begin
+            measured    <= 1'b1;
+            period      <= since == 5'd31 ? 5'd31 : since + 5'd1;
+            period_ramp <= ramp_sync;
         end
     end
 
@@ -169,7 +175,7 @@ module ref_monitor #(
                 since <= '0;
             end else begin
                 if (since != 5'd31) since <= since + 5'd1;
-                if (since >= limit) lost <= 1'b1;
+                if (since == limit) lost <= 1'b1;
             end
         end
     end

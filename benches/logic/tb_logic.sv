@@ -124,52 +124,36 @@ module tb_logic;
         if (por_n === 1'b1 && boost === 1'b1) ref_pulses++;
     end
 
-    // the monitor's rule, read at its ticks: once it has seen two changes of the synchronised edge
-    // count after priming, lost comes on the unchanged tick that makes twice the measured period plus
-    // one (three times while the ring starts from rest), at most 31; before, on the FIRST_LIMIT-th.
-    // A restart or a clear primes it again and keeps the measured period; a reset or disarming drops it.
+    // the monitor's rule, read at its ticks: on the second change of the synchronised edge count after
+    // priming it measures the period P in ticks and sets its limit to twice P plus one (three times
+    // while the ring ramps under the preset), at most 31; lost comes on that unchanged tick after a
+    // change; before any period is measured the limit is FIRST_LIMIT. A restart or a clear primes it
+    // again and keeps the limit; a reset or disarming drops it.
     int         tick_unchanged = 0;
     bit         tick_seen = 1'b0;
-    bit         tick_measured = 1'b0;
-    int         tick_period = 0;
     int         tick_limit = FIRST_LIMIT;
-    int         tick_limit_next = FIRST_LIMIT;
     logic [3:0] tick_previous = '0;
 
-    function automatic int limit_rule();
-        int limit;
-        if (!tick_measured) return FIRST_LIMIT;
-        limit = (dut.monitor.ramp_sync === 1'b1 ? 3 : 2) * tick_period + 1;
-        return limit > 31 ? 31 : limit;
-    endfunction
-
     always @(posedge cnt_clk) begin
-        // the monitor registers its limit, so the one in force at this edge comes from the state
-        // before the previous edge
-        tick_limit = tick_limit_next;
-        tick_limit_next = limit_rule();
         if (dut.monitor.rst_n !== 1'b1) begin
             tick_seen = 1'b0;
-            tick_measured = 1'b0;
+            tick_limit = FIRST_LIMIT;
             tick_unchanged = 0;
-        end else if (dut.monitor.reset_n !== 1'b1) begin
-            tick_seen = 1'b0;
-            tick_unchanged = 0;
-        end else if (dut.monitor.fresh === 1'b1) begin
+        end else if (dut.monitor.reset_n !== 1'b1 || dut.monitor.fresh === 1'b1) begin
             tick_seen = 1'b0;
             tick_unchanged = 0;
         end else if (dut.monitor.tick === 1'b1) begin
             if (dut.monitor.armed !== 1'b1) begin
                 tick_seen = 1'b0;
-                tick_measured = 1'b0;
+                tick_limit = FIRST_LIMIT;
                 tick_unchanged = 0;
             end else if (dut.monitor.primed !== 1'b1) begin
                 tick_seen = 1'b0;
                 tick_unchanged = 0;
             end else if (dut.monitor.phase_sync !== tick_previous) begin
                 if (tick_seen) begin
-                    tick_measured = 1'b1;
-                    tick_period = tick_unchanged + 1 > 31 ? 31 : tick_unchanged + 1;
+                    tick_limit = (dut.monitor.ramp_sync === 1'b1 ? 3 : 2) * (tick_unchanged + 1 > 31 ? 31 : tick_unchanged + 1) + 1;
+                    if (tick_limit > 31) tick_limit = 31;
                 end
                 tick_seen = 1'b1;
                 tick_unchanged = 0;

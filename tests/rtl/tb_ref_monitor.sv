@@ -3,7 +3,7 @@
 // known answers for the loss-of-reference monitor: with spacing 1 a tick comes every 2 cycles of
 // cnt_clk, so a ring at 16 cycles a reference period gives 8 ticks a period, a measured period of 8
 // and a limit of 2 * 8 + 1 = 17 unchanged ticks (3 * 8 + 1 = 25 while ramp is high); the monitor's
-// limit register holds the limit less one
+// limit register holds the limit less one, and since the unchanged ticks after a change
 module tb_ref_monitor;
 
     localparam real TREF = 62.5;

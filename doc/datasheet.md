@@ -174,25 +174,25 @@ doc/plots/lock_tt.png shows the whole transistor run at tt at the sign-off step 
 
 ### Controller (routed, stock OpenROAD flow)
 
-flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree of commit 0d0e756, which the next commit holds): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
+flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree of the commit that follows c0d719c, which the next commit holds): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
 
 | Figure | Slow (ss, 100 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.189 ns | 0.737 ns | ≥ 0 |
-| Worst hold slack | 0.308 ns | 0.093 ns | ≥ 0 |
+| Worst setup slack | 0.133 ns | 0.682 ns | ≥ 0 |
+| Worst hold slack | 0.359 ns | 0.100 ns | ≥ 0 |
 | Routing DRC errors, antenna nets, slew and capacitance violations | 0 | 0 | 0 |
 
 | Figure | Value |
 |---|---|
-| Cell area | 11,338 µm² synthesised (1,011 instances), 13,352 µm² placed with the flow's buffers |
-| Core area | 27,858 µm² |
-| Power in lock at 512 MHz, typical Liberty | 1.26 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
+| Cell area | 12,027 µm² synthesised (1,059 instances), 14,370 µm² placed with the flow's buffers |
+| Core area | 29,638 µm² |
+| Power in lock at 512 MHz, typical Liberty | 2.36 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
 
-doc/plots/controller_layout.png shows the routed controller, 170.4 × 170.4 µm (scripts/plot_controller.py on the routed GDS of the flow run above). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+doc/plots/controller_layout.png shows the routed controller of an earlier netlist (commit 8a933c3), 170.4 × 170.4 µm (scripts/plot_controller.py on that flow's routed GDS); it has not been redrawn for the present monitor. The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
 
 ## Power
 
-The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 1.26 mW at typical. The split by analog block has not been simulated in lock.
+The supply power in lock at 512 MHz, with the fabric root's 0.5 pF, is in the loop table above (3.77 mW at tt, ten-cycle run, extracted ring). It is measured over the analog IP with the controller co-simulated as logic, so it leaves out the controller, whose routed netlist the flow estimates at 2.36 mW at typical. The split by analog block has not been simulated in lock.
 
 Parked, the regulator, ring, dividers, preset and pump switches are off and the band and ratio keep their codes. The loop bench's parked decks (transistors, extracted ring, other blocks schematic, the clean-clone sign-off of commit 22b8a69, the same to the printed digit as the runs in doc/notes/loop.md) give the supply power of the analog IP:
 

@@ -235,15 +235,15 @@ The SDC picks the cnt_clk period from the corner being timed. The flow's own ses
 
 The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio` and the counter's clear) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
 
-`signoff sim signoff/pll.toml flow` on the working tree of commit 0d0e756 with the monitor's echo on `sync_bit` (routed layout):
+`signoff sim signoff/pll.toml flow` on the working tree of the commit that follows c0d719c, with the monitor timed by its own measured period (routed layout):
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.189 ns | 0.308 ns |
-| fast | 0.737 ns | 0.093 ns |
+| slow | 0.133 ns | 0.359 ns |
+| fast | 0.682 ns | 0.100 ns |
 | typical (not judged) | 1.580 ns | 0.165 ns |
 
-Routing ended with no DRC error, no antenna net and no slew or capacitance violation. The synthesised cells take 11,338 µm² (1,011 instances) and the placed design 13,352 µm² with the flow's buffers and fill, in a core of 27,858 µm². The typical session estimates 1.26 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
+Routing ended with no DRC error, no antenna net and no slew or capacitance violation. The synthesised cells take 12,027 µm² (1,059 instances) and the placed design 14,370 µm² with the flow's buffers and fill, in a core of 29,638 µm². The typical session estimates 2.36 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
 
 Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the routed GDS, and a simulation of the routed netlist (the logic and reset benches simulate the RTL).
 
@@ -271,6 +271,7 @@ Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the r
 | logic bench, long_loss with the model | the model's ring toggled once a poll for ever after it restarted | a ring that starts at full speed within one poll runs ahead of its edge target | the model starts the edge target afresh from the present phase |
 | flow, after the monitor's spacing | setup slack −0.109 ns at the slow corner into the band counter | the counter's `full` flag was decoded from the upper groups in the same cycle as the step | `full` is registered, since the upper groups reach 7 at least seven steps before the low group |
 | logic bench, stops swept over each state's first edges at tt, ss and ff (monitor of commit 8a933c3) | `ref_lost` up to 5.20 periods after the first missing edge at tt and 5.65 at ss in REGULATOR, 4.40 at ss in CLOSE; at ff a flag on a running reference after HOLD; no flag at all for a stop in HOLD's last four cycles | samples once a period on a spacing from the band table, slower than the ring's real speed early in REGULATOR, at ss, and in CLOSE with DN held on; the first sample after HOLD's clear compared the count with its reset value 0; a reference that stopped while the asynchronous clear stood held the monitor in reset | eighth-period ticks, the limit from the ring's own measured period, priming after every reset or restart, a restart taken on the monitor's own clock and repeated while the flag stands, `lost` setting its synchroniser at once; three attempts in the commit of this change: a first limit of 8 quarter-period ticks (4.99 at ss, a flag too early at tt), first limits of 7 and 10 eighth-period ticks (within 3.91 everywhere, but a ring at full speed from REGULATOR flagged a running reference), and FIRST_LIMIT 20 (REGULATOR's first stops 5.80 at tt and 6.81 at ss, in signoff/pending) |
+| flow, the measured-period monitor | setup slack −0.840 ns at the slow corner into `lost`, then −0.325 ns into the limit | `since + 1` compared with the limit through a set-type flop and two majority gates; then the limit computed as 3 × (since + 1) on the measuring tick | the limit register holds the limit less one, computed a cycle after the measuring tick from the registered period (the count cannot reach a limit of at least 3 before), and `lost` compares two registers for equality; 0.133 ns |
 | logic bench, lost cases on the fitted plant | each restart took about 140 µs of plant time and the bench 183 s of `vvp` CPU | the crystal restarted from 10 mV and grew with the fitted 72.9 µs constant to the 70 mV threshold | the restart starts at 80 % of the fitted threshold |
 
 ## Run time of the logic bench
