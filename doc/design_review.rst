@@ -355,8 +355,9 @@ it.
      - Swept stops: ref_lost 5.2 periods late in REGULATOR, a false flag
        after HOLD, none in HOLD's last cycles.
      - misses loss_of_reference
-     - Measured-period limit, priming, restart on cnt_clk.
-     - ``logic`` bench sweep; REGULATOR's first stops pending.
+     - Measured-period limit, priming, restart on cnt_clk, preset from
+       RELEASE, first limit per band.
+     - ``logic`` bench sweep, 3.01 periods at ss.
    * - M3
      - The logic bench's plant is typed in and stale (Icp 30.1 uA against
        the pump's 18.5 uA, a band table from before extraction, no

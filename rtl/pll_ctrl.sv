@@ -6,7 +6,6 @@ module pll_ctrl #(
     parameter int SEARCH_COUNT_CYCLES = 8,
     parameter int LOCK_COUNT          = 32,
     parameter int CLOSE_TIMEOUT       = 256,
-    parameter int FIRST_LIMIT         = 20,
     parameter int DETUNE_TIMEOUT      = 8192,
     parameter int RELOCK_MISSES       = 8,
     parameter int RELEASE_SCALE       = 1,
@@ -37,7 +36,8 @@ module pll_ctrl #(
     output logic [2:0] state
 );
 
-    localparam logic [2:0] HOLD = 3'd6;
+    localparam logic [2:0] RELEASE = 3'd1;
+    localparam logic [2:0] HOLD    = 3'd6;
 
     logic       boost_count;
     logic [1:0] release_sel;
@@ -65,6 +65,7 @@ module pll_ctrl #(
     logic       reg_on;
     logic       preset_on;
     logic [3:0] spacing;
+    logic [4:0] first_limit;
     logic       monitor_clear;
     logic       monitor_restart;
     logic       ring_wake;
@@ -150,6 +151,7 @@ module pll_ctrl #(
         .ref_phase    (ref_phase),
         .ring_ping    (ring_ping),
         .spacing      (spacing),
+        .first_limit  (first_limit),
         .monitor_clear(monitor_clear),
         .monitor_restart(monitor_restart),
         .ring_wake    (ring_wake),
@@ -177,9 +179,7 @@ module pll_ctrl #(
     );
 
     // fb_clk is not used, because the counter holds it while the control is preset
-    ref_monitor #(
-        .FIRST_LIMIT(FIRST_LIMIT)
-    ) monitor (
+    ref_monitor monitor (
         .cnt_clk  (cnt_clk),
         .rst_n    (rst_n),
         .clear    (monitor_clear),
@@ -187,6 +187,7 @@ module pll_ctrl #(
         .arm      (arm),
         .ramp     (ramp),
         .spacing  (spacing),
+        .first_limit(first_limit),
         .ref_phase(ref_phase),
         .ring_ping(ring_ping),
         .ring_pong(ring_pong),
@@ -195,11 +196,12 @@ module pll_ctrl #(
 
     // a lost reference stops the pump at once, since the sequencer's clock is gone too; the preset
     // divider serves nothing then, and the ring only while the fabric runs from it, or while HOLD's
-    // last cycles wake it so that the monitor can start again
+    // last cycles wake it so that the monitor can start again. A crystal that stops in RELEASE, where
+    // the ring is off and the monitor has no clock, leaves the preset divider on until xo_fail
     assign ref_lost = lost;
     assign pump_en  = pump_on && !lost;
     assign locked   = locked_on && !lost;
-    assign preset   = preset_on && !lost;
+    assign preset   = preset_on && !lost && !(xo_fail && sequence_state == RELEASE);
     assign reg_en   = reg_on && !(lost && !sel_pll && !ring_wake);
     assign state    = lost ? HOLD : sequence_state;
 

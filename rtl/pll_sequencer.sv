@@ -27,6 +27,7 @@ module pll_sequencer #(
     output logic [3:0] ref_phase,
     output logic       ring_ping,
     output logic [3:0] spacing,
+    output logic [4:0] first_limit,
     output logic       monitor_clear,
     output logic       monitor_restart,
     output logic       ring_wake,
@@ -317,15 +318,30 @@ module pll_sequencer #(
         end
     end
 
-    // the monitor's tick, spacing + 1 cycles of cnt_clk: about an eighth of a reference period with
-    // the band at mid-window at tt, from the fitted bands (252.8 to 724.0 MHz of clk_vco: 5.0 to 8.8
-    // ticks a period at tt, 7.3 to 13.0 at ff); the monitor measures the period in its own ticks once
-    // it has seen two edges
+    // the monitor's tick, spacing + 1 cycles of cnt_clk (half of clk_vco): from the fitted bands at
+    // mid-window, 6.7 to 11.6 ticks a reference period at tt, 5.2 to 8.8 at ss and 9.5 to 16.5 at ff
     function automatic logic [3:0] band_spacing(input logic [2:0] b);
         case (b)
-            3'd0, 3'd1:                   return 4'd0;
-            3'd2, 3'd3, 3'd4, 3'd5, 3'd6: return 4'd1;
-            default:                      return 4'd2;
+            3'd0, 3'd1, 3'd2, 3'd3: return 4'd0;
+            3'd4, 3'd5, 3'd6:       return 4'd1;
+            default:                return 4'd2;
+        endcase
+    endfunction
+
+    // unchanged ticks that flag a lost reference before the monitor has measured a period, which
+    // happens only in REGULATOR after a power-up: 1.6 reference periods of the band at mid-window at
+    // ff, so that a running reference is never flagged, and 2.8 to 3.3 periods at ss. The ticks a
+    // period differ by up to 3.2 times between bands and corners, more than one limit can span
+    function automatic logic [4:0] band_first_limit(input logic [2:0] b);
+        case (b)
+            3'd0:    return 5'd19;
+            3'd1:    return 5'd21;
+            3'd2:    return 5'd24;
+            3'd3:    return 5'd27;
+            3'd4:    return 5'd16;
+            3'd5:    return 5'd18;
+            3'd6:    return 5'd21;
+            default: return 5'd17;
         endcase
     endfunction
 
@@ -348,9 +364,11 @@ module pll_sequencer #(
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            spacing <= band_spacing(3'd4);
+            spacing     <= band_spacing(3'd4);
+            first_limit <= band_first_limit(3'd4);
         end else begin
-            spacing <= band_spacing(band_next);
+            spacing     <= band_spacing(band_next);
+            first_limit <= band_first_limit(band_next);
         end
     end
 
@@ -390,7 +408,11 @@ module pll_sequencer #(
         end else begin
             reg_en  <= next != DETUNE && next != RELEASE && !fail_next;
             gate    <= next != DETUNE && next != RELEASE && !escape_next;
-            preset  <= (next == REGULATOR || next == SEARCH || next == BYPASS) && !fail_next;
+            // the preset starts in RELEASE, with the regulator still off, so that the control stands
+            // at the window's middle when the regulator starts: the ring then starts at its band's
+            // preset speed, neither from rest nor at full speed from a filter left charged, which is
+            // the monitor's only time base before it has measured a reference period
+            preset  <= (next == RELEASE || next == REGULATOR || next == SEARCH || next == BYPASS) && !fail_next;
             pump_en <= next == CLOSE || next == PLL;
             locked  <= next == PLL;
             arm     <= next != DETUNE;
@@ -409,7 +431,8 @@ module pll_sequencer #(
                                 && (sel_pll || timer >= TIMER_WIDTH'(HOLD_CYCLES - 2)))
                                || fail_next;
 
-            // the ring starts from rest under the preset in REGULATOR and in a BYPASS that wakes it
+            // the ring starts from rest with the regulator in REGULATOR, and in a BYPASS that wakes it,
+            // where the preset also brings back a control that leaked while it was parked
             ramp <= current == REGULATOR || (current == BYPASS && waking);
 
             // the multiplexer stays where it is while the reference is missing

@@ -1,12 +1,6 @@
 `timescale 1ns/1ps
 
-module ref_monitor #(
-    // unchanged ticks that flag a lost reference before the monitor has measured a reference period,
-    // which happens only when the ring starts after a power-up reset: over 1.5 reference periods of
-    // the fastest band at mid-window at ff (13 ticks a period), since a reset with the filter charged
-    // starts the ring at full speed; a ring starting from rest is then slow to flag (doc/notes/logic.md)
-    parameter int FIRST_LIMIT = 20
-) (
+module ref_monitor (
     input  logic       cnt_clk,
     input  logic       rst_n,
     input  logic       clear,
@@ -14,6 +8,7 @@ module ref_monitor #(
     input  logic       arm,
     input  logic       ramp,
     input  logic [3:0] spacing,
+    input  logic [4:0] first_limit,
     input  logic [3:0] ref_phase,
     input  logic       ring_ping,
     output logic       ring_pong,
@@ -45,7 +40,7 @@ module ref_monitor #(
     logic       fresh;
 
     // clear resets the monitor without cnt_clk while the ring is parked or stopped, and keeps the
-    // period it measured, so that only a power-up starts from FIRST_LIMIT; a ring that restarts from a
+    // period it measured, so that only a power-up starts from first_limit; a ring that restarts from a
     // lower control then reads slower, which delays the flag and never raises it early. With the ring
     // running the sequencer asks for a restart instead, which the monitor takes once on each rise of
     // the request on its own clock, so that a reference that stops while the request stands is still
@@ -86,8 +81,8 @@ module ref_monitor #(
         end
     end
 
-    // a tick every spacing + 1 cycles of cnt_clk, about an eighth of a reference period at the band's
-    // mid-window speed; the sequencer sets spacing from the band alone, never from the ratio
+    // a tick every spacing + 1 cycles of cnt_clk, 6.7 to 11.6 ticks a reference period at the band's
+    // mid-window speed at tt; the sequencer sets spacing from the band alone, never from the ratio
     always_ff @(posedge cnt_clk or negedge reset_n) begin
         if (!reset_n) begin
             divide <= '0;
@@ -100,19 +95,20 @@ module ref_monitor #(
 
     // the limit in unchanged ticks: twice the reference period that the monitor last measured in its
     // own ticks, plus one for the synchroniser's jitter, or three times while the ring starts from rest
-    // under the preset and speeds up by up to twice a period (ramp as it stood on the measuring tick),
+    // and may speed up by up to twice a period (ramp as it stood on the measuring tick),
     // at most 31. So the flag follows the ring's speed and not the band table's. Until it has measured
-    // a period, FIRST_LIMIT. limit holds the limit less one, set a cycle after the measuring tick from
-    // the registered period; the count of unchanged ticks cannot reach it before that, since every
-    // limit is at least 3. since counts the unchanged ticks after a change, so the flag compares two
-    // registers for equality.
+    // a period, first_limit from the band table, which relies on the preset having brought the
+    // control to the window's middle before the regulator starts. limit holds the limit less one,
+    // set a cycle after the measuring tick from the registered period; the count of unchanged ticks
+    // cannot reach it before that, since every limit is at least 3. since counts the unchanged ticks
+    // after a change, so the flag compares two registers for equality.
     assign stretched = period_ramp ? {period, 1'b0} + {2'b00, period} : {1'b0, period, 1'b0};
 
     always_ff @(posedge cnt_clk or negedge rst_n) begin
         if (!rst_n) begin
             limit <= '0;
         end else if (!measured) begin
-            limit <= 5'(FIRST_LIMIT - 1);
+            limit <= first_limit - 5'd1;
         end else begin
             limit <= stretched > 7'd30 ? 5'd30 : stretched[4:0];
         end

@@ -33,7 +33,8 @@ CORNERS = {
                          "about": "fast transistors, resistors and capacitors high"},
 }
 
-# shortest bench of each block, the quickest first; loop_filter is held only by the loop run
+# shortest bench of each block, the quickest first; loop_filter is held only by the loop run; the
+# logic bench runs its loss-of-reference cases on a plant that it fits at the crossing
 BENCHES = {
     "xo_rn": ["xo_core", "bias"],
     "regulator": ["regulator"],
@@ -42,6 +43,7 @@ BENCHES = {
     "mux": ["bypass_mux", "out_buffer"],
     "comparator": ["xo_comparator"],
     "bands": ["ring", "level_shifter", "div2"],
+    "logic": ["pll_ctrl"],
 }
 
 

@@ -13,10 +13,12 @@ HERE = Path(__file__).resolve().parent
 
 # the loss-of-reference cases: each stops the crystal 20 ns after each of the first reference edges
 # of its state (tb_logic's SWEEP_LAST), then once more with the held-control checks; REGULATOR is
-# entered only from power-up, so its early stops are cases of their own. The longest first.
+# entered only from power-up, so its early stops are cases of their own, and again with the band
+# override on the band that gives the monitor the most ticks a period. The longest first.
 SWEEP_LAST = 3
-LOST_CASES = ["lost_hold", "lost_pll", "lost_close", "lost_bypass", "lost_search", "lost_regulator"] + [
-    f"lost_regulator_{k}" for k in range(SWEEP_LAST + 1)]
+REGULATOR_STOPS = [f"lost_regulator_{k}" for k in range(SWEEP_LAST + 1)] + [
+    f"lost_override_{k}" for k in range(1, SWEEP_LAST + 1)]
+LOST_CASES = ["lost_hold", "lost_pll", "lost_close", "lost_bypass", "lost_search", "lost_regulator"] + REGULATOR_STOPS
 
 # the longest first, so that the pool ends together
 LOGIC_CASES = [
@@ -25,7 +27,7 @@ LOGIC_CASES = [
     "write_release", "write_regulator", "write_search", "write_close", "write_pll", "write_hold",
     "override", "hold_bypass", "relock", "missing_from_reset", "lost_detune", "lost_release",
     "lost_search", "lost_regulator",
-] + [f"lost_regulator_{k}" for k in range(SWEEP_LAST + 1)]
+] + REGULATOR_STOPS
 
 # the rows of the logic bench that hold at tt only (the search, the ratios, the registers) need every
 # case; at ss and ff the loss-of-reference rows need the lost cases alone

@@ -3,8 +3,6 @@
 module tb_logic;
 
     parameter int RELOCK_MISSES = 8;
-    // the monitor's limit in unchanged ticks before it has measured a reference period
-    parameter int FIRST_LIMIT   = 20;
 
     // step of the ring's phase integral; against 100 ps, 1 ns gives the same checks and moves lor_periods
     // by under 0.002 periods at a third of the run time
@@ -126,18 +124,19 @@ module tb_logic;
 
     // the monitor's rule, read at its ticks: on the second change of the synchronised edge count after
     // priming it measures the period P in ticks and sets its limit to twice P plus one (three times
-    // while the ring ramps under the preset), at most 31; lost comes on that unchanged tick after a
-    // change; before any period is measured the limit is FIRST_LIMIT. A restart or a clear primes it
-    // again and keeps the limit; a reset or disarming drops it.
+    // while the ring starts from rest), at most 31; lost comes on that unchanged tick after a change;
+    // before any period is measured the limit is the sequencer's first_limit for the band. A restart
+    // or a clear primes it again and keeps the limit; a reset or disarming drops it.
     int         tick_unchanged = 0;
     bit         tick_seen = 1'b0;
-    int         tick_limit = FIRST_LIMIT;
+    bit         tick_measured = 1'b0;
+    int         tick_limit = 0;
     logic [3:0] tick_previous = '0;
 
     always @(posedge cnt_clk) begin
         if (dut.monitor.rst_n !== 1'b1) begin
             tick_seen = 1'b0;
-            tick_limit = FIRST_LIMIT;
+            tick_measured = 1'b0;
             tick_unchanged = 0;
         end else if (dut.monitor.reset_n !== 1'b1 || dut.monitor.fresh === 1'b1) begin
             tick_seen = 1'b0;
@@ -145,7 +144,7 @@ module tb_logic;
         end else if (dut.monitor.tick === 1'b1) begin
             if (dut.monitor.armed !== 1'b1) begin
                 tick_seen = 1'b0;
-                tick_limit = FIRST_LIMIT;
+                tick_measured = 1'b0;
                 tick_unchanged = 0;
             end else if (dut.monitor.primed !== 1'b1) begin
                 tick_seen = 1'b0;
@@ -154,6 +153,7 @@ module tb_logic;
                 if (tick_seen) begin
                     tick_limit = (dut.monitor.ramp_sync === 1'b1 ? 3 : 2) * (tick_unchanged + 1 > 31 ? 31 : tick_unchanged + 1) + 1;
                     if (tick_limit > 31) tick_limit = 31;
+                    tick_measured = 1'b1;
                 end
                 tick_seen = 1'b1;
                 tick_unchanged = 0;
@@ -165,7 +165,7 @@ module tb_logic;
     end
 
     function automatic int expected_ticks();
-        return tick_limit;
+        return tick_measured ? tick_limit : int'(dut.first_limit);
     endfunction
 
     always @(negedge boost) if (por_n === 1'b1 && xo_fail !== 1'b1) release_pulses = ref_pulses;
@@ -240,8 +240,11 @@ module tb_logic;
             #5;
             if (por_n === 1'b1) begin
                 if (boost === 1'b1 && state != DETUNE) fail("boost outside DETUNE");
-                if ((state == DETUNE || state == RELEASE) && (gate || reg_en || preset || pump_en || sel_pll)) begin
-                    fail("gate, regulator, preset, pump or multiplexer active before REGULATOR");
+                if ((state == DETUNE || state == RELEASE) && (gate || reg_en || pump_en || sel_pll)) begin
+                    fail("gate, regulator, pump or multiplexer active before REGULATOR");
+                end
+                if (preset && (state == DETUNE || (state == RELEASE && xo_fail === 1'b1))) begin
+                    fail("preset in DETUNE, or in RELEASE after xo_fail");
                 end
                 if (preset && pump_en) fail("preset and pump together");
                 if (pump_en && state != CLOSE && state != PLL) fail("pump outside CLOSE and PLL");
@@ -751,7 +754,7 @@ module tb_logic;
         while (xo_fail !== 1'b1 && $realtime - start < 40.0 * 1000.0) #10;
         check(xo_fail === 1'b1, "no xo_fail with the crystal removed in RELEASE");
         $display("%s: xo_fail %0.2f us after the crystal stopped", case_name, ($realtime - start) / 1000.0);
-        check(!pump_en && !gate && !reg_en && state == RELEASE, "outputs wrong with the crystal removed in RELEASE");
+        check(!pump_en && !gate && !reg_en && !preset && state == RELEASE, "outputs wrong with the crystal removed in RELEASE");
         crystal_on = 1'b1;
         expect_lock(16, 300.0);
     endtask
@@ -812,6 +815,19 @@ module tb_logic;
         power_up(0);
         sweep_point(REGULATOR, k);
         wait_state(SEARCH, 10.0, reached);
+        #(16.0 * TREF);
+    endtask
+
+    // the same with the band override on band 3, the fastest band in the monitor's ticks at every
+    // corner, written in DETUNE, so that the ring runs in it from REGULATOR's edge 1 on (stops 1 to 3)
+    task automatic case_lost_override_at(input int k);
+        bit reached;
+        power_up(0);
+        write_register(3'd3, 8'd3);
+        write_register(3'd2, 8'h02);
+        sweep_point(REGULATOR, k);
+        wait_state(CLOSE, 10.0, reached);
+        check(band == 3'd3, $sformatf("band %0d in CLOSE with override 3", band));
         #(16.0 * TREF);
     endtask
 
@@ -1000,6 +1016,9 @@ module tb_logic;
         else if (case_name == "lost_regulator_1") case_lost_regulator_at(1);
         else if (case_name == "lost_regulator_2") case_lost_regulator_at(2);
         else if (case_name == "lost_regulator_3") case_lost_regulator_at(3);
+        else if (case_name == "lost_override_1") case_lost_override_at(1);
+        else if (case_name == "lost_override_2") case_lost_override_at(2);
+        else if (case_name == "lost_override_3") case_lost_override_at(3);
         else if (case_name == "lost_search") case_lost_in(SEARCH);
         else if (case_name == "lost_close") case_lost_in(CLOSE);
         else if (case_name == "lost_pll") case_lost_in(PLL);

@@ -45,12 +45,13 @@ module tb_ctrl_pll;
 
     int errors = 0;
     int edge_count = 0;
-    int reg_en_edge = -1, preset_fall = -1, pump_edge = -1, lock_edge = -1, sel_edge = -1, release_edge = -1;
+    int reg_en_edge = -1, preset_rise = -1, preset_fall = -1, pump_edge = -1, lock_edge = -1, sel_edge = -1, release_edge = -1;
 
     always @(posedge clk_ref) if (por_n === 1'b1) edge_count++;
 
     always @(negedge boost) if (por_n === 1'b1) release_edge = edge_count;
     always @(posedge reg_en) reg_en_edge = edge_count;
+    always @(posedge preset) if (por_n === 1'b1) preset_rise = edge_count;
     always @(negedge preset) if (por_n === 1'b1) preset_fall = edge_count;
     always @(posedge pump_en) pump_edge = edge_count;
     always @(posedge locked) lock_edge = edge_count;
@@ -87,10 +88,11 @@ module tb_ctrl_pll;
         wait (sel_pll === 1'b1);
         repeat (20) @(posedge clk_ref);
 
-        $display("release %0d, reg_en %0d, preset off %0d, pump %0d, locked %0d, sel_pll %0d",
-                 release_edge, reg_en_edge, preset_fall, pump_edge, lock_edge, sel_edge);
+        $display("release %0d, preset on %0d, reg_en %0d, preset off %0d, pump %0d, locked %0d, sel_pll %0d",
+                 release_edge, preset_rise, reg_en_edge, preset_fall, pump_edge, lock_edge, sel_edge);
         // two edges of reset synchroniser, one of DETUNE, then RELEASE
         require(release_edge == 1, "release not on the first pulse");
+        require(preset_rise == release_edge + 3, "preset not on from RELEASE");
         require(reg_en_edge == release_edge + 3 + RELEASE_CYCLES, "regulator not on after RELEASE");
         require(preset_fall == pump_edge, "preset off and pump on not on the same edge");
         require(pump_edge - reg_en_edge == REGULATOR_CYCLES + 1, "preset not held for REGULATOR and the skipped SEARCH");

@@ -20,6 +20,7 @@ module tb_ref_monitor;
     logic       ref_running = 1'b1;
     logic       ring_ping = 1'b0;
     logic [3:0] spacing = 4'd1;
+    logic [4:0] first_limit = 5'd20;
     logic [3:0] edges = '0;
     logic [3:0] ref_phase = '0;
     logic       ring_pong;
@@ -34,6 +35,7 @@ module tb_ref_monitor;
         .arm      (arm),
         .ramp     (ramp),
         .spacing  (spacing),
+        .first_limit(first_limit),
         .ref_phase(ref_phase),
         .ring_ping(ring_ping),
         .ring_pong(ring_pong),
@@ -91,7 +93,7 @@ module tb_ref_monitor;
         #2000;
         require(lost === 1'b0, "lost while disarmed");
 
-        // armed with the reference stopped: nothing measured, so FIRST_LIMIT (20) unchanged ticks
+        // armed with the reference stopped: nothing measured, so first_limit (20) unchanged ticks
         // after the priming tick; at 8 ticks a period no false loss while the first period is measured
         arm = 1'b1;
         wait (lost === 1'b1 || $realtime > 4000.0);

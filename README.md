@@ -56,9 +56,9 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Power parked after cal_fail / with the crystal stopped (loop) | 0.94 / 0.91 mW | 0.70 / 0.67 mW | 1.21 / 1.19 mW | ≤ 1 mW (project) | extracted ring; unmet at ff |
 | Model against the settling run (loop) | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % | model and settling run |
 | Fabric escape from a stopped ring (mux) | 280 ns | 280 ns | 280 ns | ≤ 312.5 ns | schematic |
-| Logic bench failures (tt), loss-of-reference periods with the ring running, REGULATOR to HOLD, worst stop | 0, 5.80 | 6.81 | 3.60 | 0, ≤ 4 | model fitted at each corner; missed at tt and ss only for a crystal that stops in REGULATOR's first periods, before the ring has run a measured period (signoff/pending); every other stop within 2.91 |
+| Logic bench failures (tt), loss-of-reference periods with the ring running, REGULATOR to HOLD, worst stop | 0, 2.57 | 3.01 | 2.48 | 0, ≤ 4 | model fitted at each corner, every stop of the sweep (doc/notes/logic.md) |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
-| Controller setup / hold slack, routing violations (flow) | 0.133 / 0.100 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, flow run of the working tree that the commit after c0d719c holds |
+| Controller setup / hold slack, routing violations (flow) | 0.103 / 0.086 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, flow run of the working tree that the commit after 43b07fc holds |
 
 The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps, and again on commit 296ddd8 on an otherwise idle machine, where the two whole runs took 43.7 and 54.1 CPU minutes and the whole ff deck 47.7. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
 

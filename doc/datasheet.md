@@ -54,12 +54,12 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 | State | Fabric | What happens |
 |---|---|---|
 | DETUNE | held low | boost raises the crystal amplifier's bias and loads until the release count, or a 2 ms timeout on reg_clk sets xo_fail |
-| RELEASE | held low | 16 reference cycles for the crystal to settle |
-| REGULATOR | crystal | gate opens on the crystal, regulator on, control preset to 7/12 of VDD |
+| RELEASE | held low | 16 reference cycles for the crystal to settle; control preset to 7/12 of VDD with the regulator off, until xo_fail |
+| REGULATOR | crystal | gate opens on the crystal, regulator on, control still preset, so the ring starts at its band's mid-window speed |
 | SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
 | CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
 | PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |
-| HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped. ref_lost comes within 2.91 reference periods of the first missing edge for every stop of the crystal with the ring running, REGULATOR to HOLD, at tt, ss and ff, except a stop in REGULATOR's first periods, before the ring has measured a reference period: up to 5.80 periods at tt, 6.81 at ss and 3.60 at ff (logic bench cases on plants fitted at each corner, model, doc/notes/logic.md) |
+| HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped. ref_lost comes within 2.57 reference periods of the first missing edge at tt, 3.01 at ss and 2.48 at ff for every stop of the crystal with the ring running, REGULATOR to HOLD (logic bench cases on plants fitted at each corner, model, doc/notes/logic.md) |
 | BYPASS | crystal | control preset, then a new search after 4 cycles (16 after a wake); with cal_fail the regulator, ring, dividers and pump are off until a ratio write |
 
 ## Blocks
@@ -174,21 +174,21 @@ doc/plots/lock_tt.png shows the whole transistor run at tt at the sign-off step 
 
 ### Controller (routed, stock OpenROAD flow)
 
-flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree of the commit that follows c0d719c, which the next commit holds): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
+flow bench (`flow/run.py`, `signoff sim signoff/pll.toml flow` on the working tree that started the preset in RELEASE and took the monitor's first limit from the band table, which the commit after 43b07fc holds): pll_ctrl through the kit's stock OpenROAD flow on sky130hd, then timed one Liberty corner at a time on the routed parasitics with a 5 % derate. cnt_clk is timed at 3.2 ns on the slow cells and 1.75 ns on the fast ones, half the ring's frequency with band 7 at mid-window at ss and ff plus 14 %. clk_ref runs at 62.5 ns and reg_clk at 250 ns. doc/notes/logic.md gives the constraints.
 
 | Figure | Slow (ss, 100 °C, 1.60 V) | Fast (ff, −40 °C, 1.95 V) | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.133 ns | 0.682 ns | ≥ 0 |
-| Worst hold slack | 0.359 ns | 0.100 ns | ≥ 0 |
+| Worst setup slack | 0.103 ns | 0.676 ns | ≥ 0 |
+| Worst hold slack | 0.304 ns | 0.086 ns | ≥ 0 |
 | Routing DRC errors, antenna nets, slew and capacitance violations | 0 | 0 | 0 |
 
 | Figure | Value |
 |---|---|
-| Cell area | 12,027 µm² synthesised (1,059 instances), 14,370 µm² placed with the flow's buffers |
-| Core area | 29,638 µm² |
-| Power in lock at 512 MHz, typical Liberty | 2.36 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
+| Cell area | 12,511 µm² synthesised (1,091 instances), 14,793 µm² placed with the flow's buffers |
+| Core area | 30,669 µm² |
+| Power in lock at 512 MHz, typical Liberty | 2.20 mW (OpenSTA estimate with the flow's default activity, not a transistor run) |
 
-doc/plots/controller_layout.png shows the routed controller of an earlier netlist (commit 8a933c3), 170.4 × 170.4 µm (scripts/plot_controller.py on that flow's routed GDS); it has not been redrawn for the present monitor. The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
+doc/plots/controller_layout.png shows this routed controller, 178.8 × 178.8 µm (scripts/plot_controller.py on that flow run's routed GDS). The flow's `make lvs` fails as installed and is not run. The routed GDS has had no KLayout DRC run, and the routed netlist is not simulated; the logic benches simulate the RTL.
 
 ## Power
 

@@ -129,3 +129,8 @@ None of these has been mended.
 - bands at ss_cold, div2_ok 0: ten slow points (22 to 232 MHz) printed "divider gave under one period", and no point printed a wrong ratio. Each point runs 26 ns (bands 4 to 7) or 44 ns (bands 0 to 3), three times that at the window bottom, and at these frequencies not one whole cnt_clk period fits between div2's first edge and the last clk_vco edge. The counter bench at the same corner ran div2 at 1046.9 MHz with no error. The miss comes from the bench, and run lengths set from each point's first period are the likely fix.
 - bands at all four corners, gain_mid_max_per_v 3.70, 2.27, 2.87 and 2.19 per volt against 1.2: this is the ring's known excess gain, also unmet at tt, ss and ff (doc/notes/ring.md). The loop is derived from the measured gain.
 - bands rows held at tt or ss only: mid_step_pct is 38.6 % at ss_cold, between bands 6 and 7 (373.9 and 518.3 MHz at mid-window), and 22.9 % at ff_passives_high, between bands 4 and 5. mid_span is 2.11 at ff_hot_low and 2.46 at ss_passives_low. mid_fast_mhz at ss_cold is 518.3 MHz against the 550 MHz of the ss extraction-margin row, whose margin is for an extraction that these runs already include, and the locked band_mid_fast row (465 MHz) is met. No change is proposed for these, because the band plan is set at tt and band_drift is met at every crossing.
+
+## Logic bench at ss_cold, 26 December 2026
+
+scripts/crossings.py now lists the logic bench (controller `pll_ctrl`), which fits its plant at the corner and runs the loss-of-reference cases. At ss_cold, run alone on the working tree that started the preset in RELEASE, it gave no figures: the plant fit stopped at the preset deck ("the run ends before the wave has settled"). In that deck's 1.6 µs the R-C1 node went from the window's bottom (0.7125 V) to 0.882 V in 0.4 µs and then crept to 0.949 V, and from the top (1.2825 V) to 1.012 V, against about 0.998 V at the window's middle, where the fit asks for 2 % of the step within half the run. So no lost case ran at this corner. The preset's transmission gates, whose overdrive at mid-supply is smallest at 1.71 V and -40 °C, are the likely cause and were not examined (signoff/pending, crossing_logic_cold).
+

@@ -41,7 +41,6 @@ Before release only the release counter runs. The sequencer, the band counter an
 | SEARCH_COUNT_CYCLES | 8 | reference cycles of one band count |
 | LOCK_COUNT | 32 | consecutive `near` samples for lock |
 | CLOSE_TIMEOUT | 256 | reference cycles in CLOSE without lock |
-| FIRST_LIMIT | 20 | unchanged monitor ticks that set `ref_lost` before the monitor has measured a reference period |
 | DETUNE_TIMEOUT | 8192 | `reg_clk` cycles of boost before `xo_fail` (2.05 ms at a 4 MHz register clock) |
 | RELOCK_MISSES | 8 | consecutive missing `near` samples in PLL that restart the search |
 | RELEASE_SCALE | 1 | divides the release counts 128, 256, 512 and 1024 (simulation builds only) |
@@ -58,7 +57,7 @@ The state changes on the rising edge of `clk_ref`. The outputs are registered fr
 | Code | State | boost | gate, reg_en | preset | pump_en | sel_pll | Leaves when |
 |---|---|---|---|---|---|---|---|
 | 0 | DETUNE | 1 | 0 | 0 | 0 | 0 | release count reached (RELEASE), or the detune timeout sets `xo_fail` and drops `boost` |
-| 1 | RELEASE | 0 | 0 | 0 | 0 | 0 | RELEASE_CYCLES later (REGULATOR) |
+| 1 | RELEASE | 0 | 0 | 1 | 0 | 0 | RELEASE_CYCLES later (REGULATOR) |
 | 2 | REGULATOR | 0 | 1 | 1 | 0 | 0 | REGULATOR_CYCLES later (SEARCH) |
 | 3 | SEARCH | 0 | 1 | 1 | 0 | 0 | four trials (CLOSE), one cycle with the band override (CLOSE) |
 | 4 | CLOSE | 0 | 1 | 0 | 1 | 0 | LOCK_COUNT consecutive `near` (PLL), CLOSE_TIMEOUT (SEARCH once, then BYPASS with `cal_fail`) |
@@ -68,9 +67,9 @@ The state changes on the rising edge of `clk_ref`. The outputs are registered fr
 
 Any state after DETUNE goes to HOLD when the synchronised `ref_lost` is seen. A ratio write in SEARCH, CLOSE, PLL or BYPASS goes to BYPASS and so restarts the search with the fabric on the crystal. A ratio write in an earlier state, or in HOLD, is picked up on the next entry to SEARCH, which HOLD reaches through BYPASS. `sel_pll` is 1 in PLL unless hold-in-bypass is set. It keeps its value in HOLD, so the multiplexer is never switched to a stopped crystal, and falls in BYPASS, which is entered only with the reference running.
 
-`cal_fail` parks the analog blocks. In BYPASS with `cal_fail` set, `reg_en` and `preset` are low, so the regulator, the ring, both dividers and the preset divider stop, the pump is off and the monitor is disarmed. The fabric runs on the crystal with the gate open. A ratio write clears `cal_fail` and wakes the blocks, and BYPASS then waits REGULATOR_CYCLES (16) for the regulator and the preset before the search. After `xo_fail` the controller stays in DETUNE or RELEASE (or in parked BYPASS, where the reference watchdog found the crystal gone), so the regulator, ring, pump and preset are already off. The crystal amplifier has no enable and keeps running in every state.
+`cal_fail` parks the analog blocks. In BYPASS with `cal_fail` set, `reg_en` and `preset` are low, so the regulator, the ring, both dividers and the preset divider stop, the pump is off and the monitor is disarmed. The fabric runs on the crystal with the gate open. A ratio write clears `cal_fail` and wakes the blocks, and BYPASS then waits REGULATOR_CYCLES (16) for the regulator and the preset before the search. After `xo_fail` the controller stays in DETUNE or RELEASE (or in parked BYPASS, where the reference watchdog found the crystal gone), so the regulator, ring and pump are already off, and `xo_fail` drops the preset that RELEASE turns on. The crystal amplifier has no enable and keeps running in every state.
 
-At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release.
+At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release. The preset is on from RELEASE, so the control stands at the window's middle when the regulator starts, whatever charge the filter kept through a reset; the ring then starts at its band's mid-window speed, which the loss-of-reference monitor relies on before it has measured a reference period.
 
 ## Band search
 
@@ -92,7 +91,7 @@ In PLL, eight consecutive missing `near` samples clear `locked` and go through B
 
 ## Loss of reference
 
-The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and looks at it on a tick every S + 1 cycles of `cnt_clk`, where S is the 4-bit `spacing` from the sequencer's band table (S = 0 for bands 0 and 1, 1 for bands 2 to 6, 2 for band 7). That gives 5.0 to 8.8 ticks a reference period with the fitted bands at mid-window at tt and 7.3 to 13.0 at ff; the table follows the band, never the ratio. A change of the count between two ticks starts the count of unchanged ticks again. Once the monitor has seen two changes, the ticks between them are its measured period P, in its own ticks, so the limit follows the ring's speed and not the table. `lost` rises on the unchanged tick that makes 2P + 1 (3P + 1 while the ring ramps under the preset, in REGULATOR and in a BYPASS that wakes the ring, where it speeds up by up to twice a period), at most 31, or FIRST_LIMIT (20) before any period is measured. `lost` appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. A ring slowed after the loss (the PFD holds DN on in CLOSE, the ring drops by up to 1.8 times with a band change at CLOSE's entry) stretches the measured limit in time, which is why the factor outside the ramp is 2.
+The sequencer counts reference edges in a 4-bit Gray code (`ref_phase`). The monitor synchronises that count into the `cnt_clk` domain and looks at it on a tick every S + 1 cycles of `cnt_clk`, where S is the 4-bit `spacing` from the sequencer's band table (S = 0 for bands 0 to 3, 1 for bands 4 to 6, 2 for band 7). `cnt_clk` is half of `clk_vco`, so with the fitted bands at mid-window that gives 6.7 to 11.6 ticks a reference period at tt, 5.2 to 8.8 at ss and 9.5 to 16.5 at ff; the table follows the band, never the ratio. A change of the count between two ticks starts the count of unchanged ticks again. Once the monitor has seen two changes, the ticks between them are its measured period P, in its own ticks, so the limit follows the ring's speed and not the table. `lost` rises on the unchanged tick that makes 2P + 1 (3P + 1 while the ring starts from rest, in REGULATOR and in a BYPASS that wakes the ring, where it may speed up by up to twice a period), at most 31, or the band's first limit before any period is measured. `lost` appears as `ref_lost`, clears `pump_en` and `locked` at once and shows HOLD on `state`. A ring slowed after the loss (the PFD holds DN on in CLOSE, the ring drops by up to 1.8 times with a band change at CLOSE's entry) stretches the measured limit in time, which is why the factor outside the ramp is 2.
 
 After a reset, a clear, a restart or disarming, the monitor waits three cycles, since a ring that was stopped holds a stale count in its synchroniser, and its next tick only takes the count: the reset value 0 of the previous count is never judged, so a count of 0 at the end of HOLD's clear does not look unchanged. The Gray count is four bits wide, so a tick sees no change only if 16 edges passed between two ticks, which no ring in the window allows.
 
@@ -100,7 +99,7 @@ HOLD's last cycles end the flag. From 8 cycles before the end a ring parked by t
 
 The monitor does not look at `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
 
-Before the monitor has measured a period, the ring gives it no time base. FIRST_LIMIT is set so that a ring starting at full speed (a reset with the filter still charged, as the loop bench's build starts) does not flag a running reference: 20 ticks are 1.5 periods of band 1 at mid-window at ff, the fastest in ticks. A ring starting from rest after power-up runs at a tenth to a half of its speed in REGULATOR's first two periods, so a crystal that stops on REGULATOR's first edges is flagged late: 5.80 periods at tt and 6.81 at ss for a stop on its first edge (signoff/pending).
+Before the monitor has measured a period, which happens only in REGULATOR after a power-up reset, its time base is the ring at its band's preset speed, since the preset from RELEASE has brought the control to the window's middle before the regulator starts. The limit is then the band's first limit from the sequencer's table (`first_limit`): 1.6 reference periods of the band at mid-window at ff (16 to 27 ticks), so that no running reference is flagged, which is 2.8 to 3.3 periods at ss. One limit for every band cannot do both, because the ticks a period differ by up to 3.2 times between the fastest band at ff (band 3) and the slowest at ss (band 4). Bands 2 and 3 tick on every cycle of `cnt_clk`, since a spacing of 1 gives band 2 only 3.7 ticks a period at ss.
 
 In RELEASE the ring is off, so no monitor sample is taken. There the register block sends a toggle to the sequencer and waits for its echo. REF_WATCH `reg_clk` cycles without an echo set `xo_fail`. The same flag is set in DETUNE by the detune timeout. `xo_fail` is kept until `por_n`, and a crystal that starts late still releases and runs the sequence.
 
@@ -131,11 +130,12 @@ The loop run starts with the crystal at full swing and calibrates its own contro
 |---|---|
 | 1 | `boost` falls |
 | 2, 3 | reset synchroniser, then one edge of DETUNE |
-| 4 + RELEASE_CYCLES (5) | `gate`, `reg_en` and `preset` rise, band from the pins |
+| 4 | `preset` rises (RELEASE) |
+| 4 + RELEASE_CYCLES (5) | `gate` and `reg_en` rise, band from the pins |
 | 5 + RELEASE_CYCLES + REGULATOR_CYCLES (14) | `preset` falls and `pump_en` rises |
 | 14 + 32 (46) | `locked` and `sel_pll` rise, with `near` high at every sample since edge 14 |
 
-The table is the result of `tests/rtl/tb_ctrl_pll.sv`. A scratch deck with the tt models, the kit's standard-cell netlist, `ctrl_pll` built as above with band pins 6, `por_n` released at 305 ns, `near` high from 1010 ns and 16, 16 and 256 MHz sines through kit buffers on `clk_ref`, `fb_clk` and `cnt_clk` was run once with `ngspice -b` at 1.8 V. It gave `boost` falling at 312 ns, `reg_en` at 562 ns, `pump_en` with `preset` falling at 1125 ns, `locked` and `sel_pll` at 3125 ns, band 110 at the outputs and `ref_lost` low throughout, which are edges 1, 5, 14 and 46 of the table. The run took 63 s of CPU on a shared machine.
+The table is the result of `tests/rtl/tb_ctrl_pll.sv`. A scratch deck, with the controller of a commit before the preset started in RELEASE, the tt models, the kit's standard-cell netlist, `ctrl_pll` built as above with band pins 6, `por_n` released at 305 ns, `near` high from 1010 ns and 16, 16 and 256 MHz sines through kit buffers on `clk_ref`, `fb_clk` and `cnt_clk` was run once with `ngspice -b` at 1.8 V. It gave `boost` falling at 312 ns, `reg_en` at 562 ns, `pump_en` with `preset` falling at 1125 ns, `locked` and `sel_pll` at 3125 ns, band 110 at the outputs and `ref_lost` low throughout, which are edges 1, 5, 14 and 46 of the table. The run took 63 s of CPU on a shared machine.
 
 ## Older modules
 
@@ -147,7 +147,7 @@ The table is the result of `tests/rtl/tb_ctrl_pll.sv`. A scratch deck with the t
 
 The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_logic.sv`, which closes the loops of `pll_ctrl` around the plant model `model/pll_model.sv` in Icarus. The plant is fitted in the bench's own run at its corner, from the same transistor decks as the model bench's fit at N = 32 (the ring's bands, the pump and filter, the regulator's load, the preset, the crystal and comparator), and carries the hold leakage of the filter, the idle pump and the regulator's input at 125 °C at the lock voltage. No plant value is typed in. The register clock runs at 4.1 MHz. The crystal starts with its swing at 80 % of the fitted comparator threshold rather than from its thermal 1 µV, so every restart after a removed crystal still grows through the threshold while the case stays short, and start-up times from this bench say nothing about the crystal. One case is one `vvp` run. Every case carries the same assertions, sampled every 5 ns and on every edge:
 
-- the state steps only along the table above, `boost` only in DETUNE, and nothing but `boost` before REGULATOR
+- the state steps only along the table above, `boost` only in DETUNE, and nothing but `boost` before REGULATOR except the preset in RELEASE, which `xo_fail` drops
 - `preset` and `pump_en` are never high together, `pump_en` only in CLOSE and PLL, `locked` only in PLL, `sel_pll` only in PLL and HOLD, and `ref_lost` only with the pump off, lock low and HOLD shown
 - the fabric clock is low while the gate is low, `sel_pll` rises only with lock and falls only within a reference period of a `clk_ref` edge
 - no fabric pulse is shorter than 0.8 ns or 0.8 of the ring's half period, and in steady bypass none shorter than 0.4 of a reference period
@@ -169,30 +169,30 @@ The logic bench (`python3 benches/logic/run.py logic`) runs `benches/logic/tb_lo
 | hold_bypass | locked with the fabric on the crystal, switched to the ring when the bit is cleared |
 | relock | seven missing `near` samples keep lock, eight go through BYPASS to a new search and relock |
 | missing_from_reset | no crystal: `xo_fail` at about 2 ms, `boost` dropped, gate low, status shows it |
-| lost_detune, lost_release | crystal removed in DETUNE and RELEASE: `xo_fail`, then in RELEASE a restored crystal locks |
+| lost_detune, lost_release | crystal removed in DETUNE and RELEASE: `xo_fail`, the preset off in RELEASE once `xo_fail` is set, then in RELEASE a restored crystal locks |
 | lost_search, lost_close, lost_pll, lost_bypass | the crystal stopped 20 ns after each of the state's first four reference edges (the edge that entered it first; BYPASS entered by a ratio write in SEARCH), each time flagged, checked and restored through HOLD to the next entry; then once more 8 cycles in (PLL: 2 µs in lock, BYPASS: after a write in lock) with `ref_lost` on the monitor's rule, pump off, lock low, control held (under 1 mV from 0.3 to 2.3 µs after the flag), multiplexer not moved, and a relock |
 | lost_regulator_0 to lost_regulator_3, lost_regulator | the same in REGULATOR, one case a stop, since it is entered only from power-up |
+| lost_override_1 to lost_override_3 | REGULATOR's stops 1 to 3 with the band override on band 3 (written in DETUNE), the band with the most ticks a period, so that the monitor runs on its first limit at the most ticks a period; band 3 in CLOSE after the return |
 | lost_hold | ten times: a loss in lock, the crystal back, and stopped again on HOLD's edge 0 to 3 and 10 to 15 after it returned (the monitor's restart lies in the last five); `ref_lost` high within 4 periods, HOLD kept, back through BYPASS and a relock; then the crystal back for four cycles of HOLD and stopped again with the held-control checks |
 
 Every flag is also checked against the monitor's rule, read at its ticks from its synchronised count (`ref_lost after N unchanged ticks, expected M`). The bench runs every case at tt and the lost cases alone at ss and ff, where only the loss-of-reference rows hold. It prints `failures` (the sum over the cases), `lost_failures` (over the lost cases), `lor_periods` (the longest time from the first missing reference edge to `ref_lost`, in reference periods, over every stop), `droop_mv` (the largest control change from the last reference edge to 2 µs after the flag) and `fabric_min_pulse_ns`. It exits non-zero on a compile error, a crash, a case that does not finish, a time-out or a missing figure.
 
-The loss-of-reference figures below come from `vvp` runs of the lost cases of the working tree of commit 84935f4, compiled with the plants that `signoff sim signoff/pll.toml logic --corner C` fitted at tt, ss and ff on commit 8a933c3 (schematic blocks, extracted ring; the analog blocks are the same), with the crystal's restart raised to 98 % of the fitted threshold as `benches/logic/run.py` now sets it. Each stop's delay is from the first missing reference edge to `ref_lost`, in reference periods, the worst over the stops of the state (`+k`: the crystal stopped 20 ns after the state's k-th edge, the entering edge being 0). The fits gave bands 0 to 7 at 252.8 to 724.0 MHz at mid-window at tt, 373.6 to 967.5 MHz at ff, and band 7 at 545 MHz at ss. Every lost case, and long_loss, unreachable and write_hold, gave no failed check at any of the three corners; the other cases at tt on this monitor are those of the sign-off.
+The loss-of-reference figures below come from `vvp` runs of the lost cases on the images that `signoff sim signoff/pll.toml logic --corner C` compiled and fitted at tt, ss and ff on the working tree of the change that started the preset in RELEASE and took the first limit from the band table (schematic blocks, extracted ring, model), one run a case, which printed the same `lor_periods` as the bench (2.568, 3.013 and 2.485). Each stop's delay is from the first missing reference edge to `ref_lost`, in reference periods, the worst over the stops of the state (`+k`: the crystal stopped 20 ns after the state's k-th edge, the entering edge being 0). The fits gave bands 0 to 7 at 252.8 to 724.0 MHz at mid-window at tt, 184.8 to 544.7 MHz at ss and 373.6 to 967.5 MHz at ff. No lost case failed a check at any of the three corners.
 
 | Stop | tt | ss | ff |
 |---|---|---|---|
-| REGULATOR + 0 | 5.80 | 6.81 | 3.60 |
-| REGULATOR + 1 | 4.80 | 5.81 | 2.60 |
-| REGULATOR + 2 | 3.80 | 4.81 | 1.95 |
-| REGULATOR + 3 | 3.28 | 4.22 | 1.51 |
-| REGULATOR + 8 | 2.03 | 2.37 | 2.46 |
-| SEARCH + 0 to 3, + 8 | 2.48 | 2.29 | 2.12 |
-| CLOSE + 0 to 3, + 8 | 1.78 | 2.91 | 1.84 |
-| PLL + 0 to 3, 2 µs in | 1.33 | 1.77 | 1.39 |
-| BYPASS + 0 to 3, after a write in lock | 1.52 | 1.44 | 1.41 |
-| HOLD + 0 to 3, + 10 to 15, and the second loss | 1.59 | 1.78 | 1.56 |
-| lor_periods | 5.80 | 6.81 | 3.60 |
-
-REGULATOR's first stops miss the 4 periods at tt and ss: the crystal stops before the ring runs (it starts about 0.5 periods into REGULATOR at ff and 0.9 at ss) or while it starts from rest, so the monitor has no measured period and waits FIRST_LIMIT ticks of a slow ring. Every other stop of every state is flagged within 2.91 periods.
+| REGULATOR + 0 | 1.92 | 2.71 | 1.12 |
+| REGULATOR + 1 | 1.66 | 2.29 | 0.86 |
+| REGULATOR + 2 | 2.00 | 3.01 | 2.08 |
+| REGULATOR + 3 | 2.48 | 2.40 | 2.46 |
+| REGULATOR + 8 | 1.99 | 2.34 | 2.48 |
+| REGULATOR + 1 to 3, band override 3 | 1.90 | 2.50 | 1.04 |
+| SEARCH + 0 to 3, + 8 | 2.57 | 3.00 | 2.46 |
+| CLOSE + 0 to 3, + 8 | 1.79 | 2.87 | 1.48 |
+| PLL + 0 to 3, 2 µs in | 1.40 | 1.77 | 1.14 |
+| BYPASS + 0 to 3, after a write in lock | 1.49 | 1.84 | 1.15 |
+| HOLD + 0 to 3, + 10 to 15, and the second loss | 1.59 | 1.78 | 1.38 |
+| lor_periods | 2.57 | 3.01 | 2.48 |
 
 The control changes between the last reference edge and 2 µs after the flag by up to −15.8 mV at tt (lost_close, the DN pulse the PFD leaves on until the flag) and by under 1 mV in PLL and HOLD; after the flag it stays within 1 mV, which every lost case checks.
 
@@ -213,7 +213,7 @@ The reset bench (`python3 benches/logic/run.py reset`) runs `benches/logic/tb_re
 | Testbench | Cases |
 |---|---|
 | tb_pll_ctrl | reset values, register read-back, ratio output unchanged before SEARCH, detune timeout with no crystal, status and band reads, a late crystal released on pulse 128 |
-| tb_ref_monitor | no loss while disarmed; FIRST_LIMIT (20) ticks with no period measured; at 8, 16 and 4 ticks a period the measured period and limits 17, 31 and 9, no false loss, and the flag's delay; limit 25 with the ramp; a ring slowing to two thirds after the loss; held while the reference is missing and after it returns; cleared by `clear` with `cnt_clk` stopped, keeping the period; a restart request that stands while the reference stops still flags; no false loss after a restart that ends with the count at 0; the ring echo answering only while `cnt_clk` runs |
+| tb_ref_monitor | no loss while disarmed; a first limit of 20 ticks with no period measured; at 8, 16 and 4 ticks a period the measured period and limits 17, 31 and 9, no false loss, and the flag's delay; limit 25 with the ramp; a ring slowing to two thirds after the loss; held while the reference is missing and after it returns; cleared by `clear` with `cnt_clk` stopped, keeping the period; a restart request that stands while the reference stops still flags; no false loss after a restart that ends with the count at 0; the ring echo answering only while `cnt_clk` runs |
 | tb_band_counter | 128 and 64 counts over 500 and 250 ns at 256 MHz, exact counts over windows of 1 to 600 edges across every carry between the three-bit groups, saturation at 511, clear with the clock stopped |
 | tb_ctrl_pll | the edge table of the wrapper above |
 | tb_xo_release | release on exactly pulse 128, 256, 512 and 1024, none after, restart after a reset mid-count |
@@ -235,15 +235,15 @@ The SDC picks the cnt_clk period from the corner being timed. The flow's own ses
 
 The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio` and the counter's clear) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
 
-`signoff sim signoff/pll.toml flow` on the working tree of the commit that follows c0d719c, with the monitor timed by its own measured period (routed layout):
+`signoff sim signoff/pll.toml flow` on the working tree of the change that started the preset in RELEASE and took the monitor's first limit from the band table (routed layout):
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.133 ns | 0.359 ns |
-| fast | 0.682 ns | 0.100 ns |
-| typical (not judged) | 1.580 ns | 0.165 ns |
+| slow | 0.103 ns | 0.304 ns |
+| fast | 0.676 ns | 0.086 ns |
+| typical (not judged) | 1.581 ns | 0.159 ns |
 
-Routing ended with no DRC error, no antenna net and no slew or capacitance violation. The synthesised cells take 12,027 µm² (1,059 instances) and the placed design 14,370 µm² with the flow's buffers and fill, in a core of 29,638 µm². The typical session estimates 2.36 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
+Routing ended with no DRC error, no antenna net and no slew, capacitance or fanout violation. The synthesised cells take 12,511 µm² (1,091 instances) and the placed design 14,793 µm² with the flow's buffers and fill, in a core of 30,669 µm². The typical session estimates 2.20 mW with cnt_clk at 256 MHz, the ring in lock at 512 MHz, and the flow's default switching activity. That is an estimate from Liberty, not a transistor run. An earlier flow of the controller before the monitor's spacing and the parking (working tree of commit 9e190d5) gave 0.080 and 0.679 ns of setup slack, 0.256 and 0.087 ns of hold slack and 11,462 µm² of cells, and took 4.5 CPU minutes.
 
 Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the routed GDS, and a simulation of the routed netlist (the logic and reset benches simulate the RTL).
 
@@ -270,7 +270,8 @@ Not run: the flow's `make lvs`, which fails as installed, a KLayout DRC of the r
 | logic bench, long_loss | `gate` low for 3 reference periods instead of 2 | HOLD's exit waited ESCAPE_CYCLES past its own end, one cycle more than the escape needs, since `gate` already falls inside HOLD | the exit waits ESCAPE_CYCLES − 1 more cycles, and the bench requires 1.9 to 2.1 periods |
 | logic bench, long_loss with the model | the model's ring toggled once a poll for ever after it restarted | a ring that starts at full speed within one poll runs ahead of its edge target | the model starts the edge target afresh from the present phase |
 | flow, after the monitor's spacing | setup slack −0.109 ns at the slow corner into the band counter | the counter's `full` flag was decoded from the upper groups in the same cycle as the step | `full` is registered, since the upper groups reach 7 at least seven steps before the low group |
-| logic bench, stops swept over each state's first edges at tt, ss and ff (monitor of commit 8a933c3) | `ref_lost` up to 5.20 periods after the first missing edge at tt and 5.65 at ss in REGULATOR, 4.40 at ss in CLOSE; at ff a flag on a running reference after HOLD; no flag at all for a stop in HOLD's last four cycles | samples once a period on a spacing from the band table, slower than the ring's real speed early in REGULATOR, at ss, and in CLOSE with DN held on; the first sample after HOLD's clear compared the count with its reset value 0; a reference that stopped while the asynchronous clear stood held the monitor in reset | eighth-period ticks, the limit from the ring's own measured period, priming after every reset or restart, a restart taken on the monitor's own clock and repeated while the flag stands, `lost` setting its synchroniser at once; three attempts in the commit of this change: a first limit of 8 quarter-period ticks (4.99 at ss, a flag too early at tt), first limits of 7 and 10 eighth-period ticks (within 3.91 everywhere, but a ring at full speed from REGULATOR flagged a running reference), and FIRST_LIMIT 20 (REGULATOR's first stops 5.80 at tt and 6.81 at ss, in signoff/pending) |
+| logic bench, stops swept over each state's first edges at tt, ss and ff (monitor of commit 8a933c3) | `ref_lost` up to 5.20 periods after the first missing edge at tt and 5.65 at ss in REGULATOR, 4.40 at ss in CLOSE; at ff a flag on a running reference after HOLD; no flag at all for a stop in HOLD's last four cycles | samples once a period on a spacing from the band table, slower than the ring's real speed early in REGULATOR, at ss, and in CLOSE with DN held on; the first sample after HOLD's clear compared the count with its reset value 0; a reference that stopped while the asynchronous clear stood held the monitor in reset | eighth-period ticks, the limit from the ring's own measured period, priming after every reset or restart, a restart taken on the monitor's own clock and repeated while the flag stands, `lost` setting its synchroniser at once; three attempts in the commit of this change: a first limit of 8 quarter-period ticks (4.99 at ss, a flag too early at tt), first limits of 7 and 10 eighth-period ticks (within 3.91 everywhere, but a ring at full speed from REGULATOR flagged a running reference), and a first limit of 20 (REGULATOR's first stops 5.80 at tt and 6.81 at ss, mended in the row below) |
+| logic bench sweep, REGULATOR's first stops (monitor of commit 43b07fc) | `ref_lost` 5.80 periods after the first missing edge at tt and 6.81 at ss for a stop on REGULATOR's entering edge | the preset started with the regulator, so the ring started from rest and ran at a tenth to a half of its speed for REGULATOR's first two periods (the preset's 130 to 150 ns time constant), while one first limit of 20 ticks had to cover a ring at full speed from a filter left charged | the preset from RELEASE, so the ring starts at its band's mid-window speed; a first limit for each band, 1.6 periods at ff, since one limit of 20 ticks flagged a running reference with the override on band 3 at ff (1.34 periods after its last edge, the new case lost_override_1); bands 2 and 3 at a spacing of 0; worst stop 3.01 at ss |
 | flow, the measured-period monitor | setup slack −0.840 ns at the slow corner into `lost`, then −0.325 ns into the limit | `since + 1` compared with the limit through a set-type flop and two majority gates; then the limit computed as 3 × (since + 1) on the measuring tick | the limit register holds the limit less one, computed a cycle after the measuring tick from the registered period (the count cannot reach a limit of at least 3 before), and `lost` compares two registers for equality; 0.133 ns |
 | logic bench, lost cases on the fitted plant | each restart took about 140 µs of plant time and the bench 183 s of `vvp` CPU | the crystal restarted from 10 mV and grew with the fitted 72.9 µs constant to the 70 mV threshold | the restart starts at 80 % of the fitted threshold |
 
