@@ -54,13 +54,13 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 | State | Fabric | What happens |
 |---|---|---|
 | DETUNE | held low | boost raises the crystal amplifier's bias and loads until the release count, or a 2 ms timeout on reg_clk sets xo_fail |
-| RELEASE | held low | 16 reference cycles for the crystal to settle; control preset to 7/12 of VDD with the regulator off, until xo_fail |
+| RELEASE | held low | 16 reference cycles for the crystal to settle; control preset to 7/12 of VDD with the regulator off, until xo_fail; a stopped crystal sets xo_fail after 64 reg_clk cycles (16 µs at 4 MHz) |
 | REGULATOR | crystal | gate opens on the crystal, regulator on, control still preset, so the ring starts at its band's mid-window speed |
 | SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
 | CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
 | PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |
 | HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped. ref_lost comes within 2.57 reference periods of the first missing edge at tt, 3.01 at ss and 2.48 at ff for every stop of the crystal with the ring running, REGULATOR to HOLD (logic bench cases on plants fitted at each corner, model, doc/notes/logic.md) |
-| BYPASS | crystal | control preset, then a new search after 4 cycles (16 after a wake); with cal_fail the regulator, ring, dividers and pump are off until a ratio write |
+| BYPASS | crystal | control preset, then a new search after 4 cycles (16 after a wake); with cal_fail the regulator, ring, dividers and pump are off until a ratio write, and a stopped crystal sets xo_fail after 64 reg_clk cycles (16 µs at 4 MHz) |
 
 ## Blocks
 
@@ -163,7 +163,7 @@ The loop bench (benches/loop.py) runs at N = 32 with pll_ctrl co-simulated throu
 | Longest fabric period after the switch (ten cycles) | 1.96 ns | 1.96 ns | 1.98 ns | ≤ 4 ns (plan) |
 | Ring frequency step at the switch (ten cycles) | 0.018 % | 0.015 % | 0.008 % | ≤ 0.12 % (plan) |
 | Supply power in lock at 512 MHz (ten cycles) | 3.77 mW | 3.12 mW | 4.53 mW | ≤ 35 mW at tt |
-| pump_en to locked (settling run) | 1.75 µs | 1.81 µs | 1.69 µs | |
+| pump_en to locked (settling run; loop build with LOCK_COUNT 16; the shipped count of 32 takes at least 2.0 µs) | 1.75 µs | 1.81 µs | 1.69 µs | |
 | Band, control voltage and ring gain at 512 MHz (calibration) | 5, 1.045 V, 2.38 /V | 7, 0.961 V, 1.94 /V | 3, 1.085 V, 2.06 /V | |
 | Model against the settling run, share of the step | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % |
 | ngspice CPU of both runs, sign-off on eight cores | 17.9 min | 17.0 min | 19.9 min | |
