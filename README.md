@@ -56,7 +56,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 | Power parked after cal_fail / with the crystal stopped (loop) | 0.94 / 0.91 mW | 0.70 / 0.67 mW | 1.21 / 1.19 mW | ≤ 1 mW (project) | extracted ring; unmet at ff |
 | Model against the settling run (loop) | 1.2 % | 1.8 % | 1.0 % | ≤ 20 % | model and settling run |
 | Fabric escape from a stopped ring (mux) | 280 ns | 280 ns | 280 ns | ≤ 312.5 ns | schematic |
-| Logic bench failures (tt), loss-of-reference periods with the ring running, REGULATOR to HOLD, worst stop | 0, 2.57 | 3.01 | 2.48 | 0, ≤ 4 | model fitted at each corner, every stop of the sweep (doc/notes/logic.md) |
+| Logic bench failures (tt), loss-of-reference periods with the ring running, REGULATOR to HOLD, worst stop | 0, 2.57 | 3.01 | 2.48 | 0, ≤ 4 | model fitted at each corner, every stop of the sweep (doc/notes/logic.md); clean-clone sign-offs of commits 9074f26 and 1f98935 |
 | Unknown outputs after reset (reset) | 0 | | | 0 | logic |
 | Controller setup / hold slack, routing violations (flow) | 0.103 / 0.086 ns, 0 (worst of the slow and fast Liberty) | | | ≥ 0 / 0 ns, 0 | routed layout, flow run of the working tree that the commit after 43b07fc holds |
 

@@ -59,7 +59,7 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 | SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
 | CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
 | PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |
-| HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped. ref_lost comes within 2.57 reference periods of the first missing edge at tt, 3.01 at ss and 2.48 at ff for every stop of the crystal with the ring running, REGULATOR to HOLD (logic bench cases on plants fitted at each corner, model, doc/notes/logic.md) |
+| HOLD | unchanged | loss of reference: pump off, control held; 16 reference cycles after the crystal returns, to BYPASS, with two cycles of gate low first if the ring has stopped. ref_lost comes within 2.57 reference periods of the first missing edge at tt, 3.01 at ss and 2.48 at ff for every stop of the crystal with the ring running, REGULATOR to HOLD (logic bench cases on plants fitted at each corner, model, clean-clone sign-offs of commits 9074f26 and 1f98935, doc/notes/logic.md) |
 | BYPASS | crystal | control preset, then a new search after 4 cycles (16 after a wake); with cal_fail the regulator, ring, dividers and pump are off until a ratio write, and a stopped crystal sets xo_fail after 64 reg_clk cycles (16 µs at 4 MHz) |
 
 ## Blocks

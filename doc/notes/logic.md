@@ -233,7 +233,7 @@ The planted fault `tests/faults/lor_sample_count.patch` makes the monitor wait o
 
 The SDC picks the cnt_clk period from the corner being timed. The flow's own session, which holds both corners, gets the slow period, so the fast corner's cnt_clk paths are judged only by the second timing. Every clock has 0.1 ns of uncertainty. The register bus has input and output delays of 30 % of reg_clk, and `near` and the analog controls 20 % of clk_ref.
 
-The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio` and the counter's clear) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
+The crossings are declared as the synchronisers make them. Paths from reg_clk to clk_ref and cnt_clk, from clk_ref to reg_clk, and from cnt_clk to clk_ref and reg_clk are false paths, since each ends in a `sync_bit` or is a count read after it has settled. Paths from clk_ref to cnt_clk (the Gray reference count, `arm`, `window`, `ratio`, the counter's clear and the monitor's `spacing` and `first_limit`) are held to one cnt_clk period with `set_max_delay -ignore_clock_latency`, so that the Gray bits reach the monitor within one sample of each other.
 
 `signoff sim signoff/pll.toml flow` on the working tree of the change that started the preset in RELEASE and took the monitor's first limit from the band table (routed layout):
 
