@@ -358,6 +358,13 @@ it.
      - Measured-period limit, priming, restart on cnt_clk, preset from
        RELEASE, first limit per band.
      - ``logic`` bench sweep, 3.01 periods at ss.
+   * - M2b
+     - At ss, -40 C, 1.71 V the preset leaves the control below the
+       window's middle, so stops in REGULATOR's first edges are flagged
+       after more than 4 periods.
+     - misses a crossing
+     - Not mended.
+     - Listed as crossing_logic_cold.
    * - M3
      - The logic bench's plant is typed in and stale (Icp 30.1 uA against
        the pump's 18.5 uA, a band table from before extraction, no

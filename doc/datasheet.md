@@ -55,7 +55,7 @@ doc/notes/logic.md gives the states, their timing and the band search in full.
 |---|---|---|
 | DETUNE | held low | boost raises the crystal amplifier's bias and loads until the release count, or a 2 ms timeout on reg_clk sets xo_fail |
 | RELEASE | held low | 16 reference cycles for the crystal to settle; control preset to 7/12 of VDD with the regulator off, until xo_fail; a stopped crystal sets xo_fail after 64 reg_clk cycles (16 µs at 4 MHz) |
-| REGULATOR | crystal | gate opens on the crystal, regulator on, control still preset, so the ring starts at its band's mid-window speed |
+| REGULATOR | crystal | gate opens on the crystal, regulator on, control still preset, so at tt, ss and ff the ring starts at its band's mid-window speed (at ss, -40 °C, 1.71 V below it: crossing_logic_cold in signoff/pending) |
 | SEARCH | crystal | binary search over the eight bands, 8 reference cycles a trial, then the nearer of the last two |
 | CLOSE | crystal | pump on; lock after 32 consecutive cycles with the detector's pulse under the near delay; a second search after 256 cycles, then cal_fail |
 | PLL | PLL | sel_pll; 8 missing near cycles restart the search through bypass |

@@ -69,7 +69,7 @@ Any state after DETUNE goes to HOLD when the synchronised `ref_lost` is seen. A 
 
 `cal_fail` parks the analog blocks. In BYPASS with `cal_fail` set, `reg_en` and `preset` are low, so the regulator, the ring, both dividers and the preset divider stop, the pump is off and the monitor is disarmed. The fabric runs on the crystal with the gate open. A ratio write clears `cal_fail` and wakes the blocks, and BYPASS then waits REGULATOR_CYCLES (16) for the regulator and the preset before the search. After `xo_fail` the controller stays in DETUNE or RELEASE (or in parked BYPASS, where the reference watchdog found the crystal gone), so the regulator, ring and pump are already off, and `xo_fail` drops the preset that RELEASE turns on. The crystal amplifier has no enable and keeps running in every state.
 
-At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release. The preset is on from RELEASE, so the control stands at the window's middle when the regulator starts, whatever charge the filter kept through a reset; the ring then starts at its band's mid-window speed, which the loss-of-reference monitor relies on before it has measured a reference period.
+At the default parameters the sequence from release to lock takes 16 cycles of RELEASE, 16 of REGULATOR, 48 of SEARCH (36 when the fastest band is still too slow after three trials) and at least 32 of CLOSE. The gate opens on the crystal on entry to REGULATOR, 16 reference cycles after release. The preset is on from RELEASE, so at tt, ss and ff the control stands at the window's middle when the regulator starts, whatever charge the filter kept through a reset (at ss, -40 °C, 1.71 V it stays below the middle, listed as crossing_logic_cold in signoff/pending); the ring then starts at its band's mid-window speed, which the loss-of-reference monitor relies on before it has measured a reference period.
 
 ## Band search
 
@@ -99,7 +99,7 @@ HOLD's last cycles end the flag. From 8 cycles before the end a ring parked by t
 
 The monitor does not look at `fb_clk`, because the counter holds `fb_clk` while `preset` is high (REGULATOR, SEARCH and BYPASS), so a monitor on `fb_clk` stays blind there. The divided `cnt_clk` runs at the same rate in lock and keeps running while the counter is loaded.
 
-Before the monitor has measured a period, which happens only in REGULATOR after a power-up reset, its time base is the ring at its band's preset speed, since the preset from RELEASE has brought the control to the window's middle before the regulator starts. The limit is then the band's first limit from the sequencer's table (`first_limit`): 1.6 reference periods of the band at mid-window at ff (16 to 27 ticks), so that no running reference is flagged, which is 2.8 to 3.3 periods at ss. One limit for every band cannot do both, because the ticks a period differ by up to 3.2 times between the fastest band at ff (band 3) and the slowest at ss (band 4). Bands 2 and 3 tick on every cycle of `cnt_clk`, since a spacing of 1 gives band 2 only 3.7 ticks a period at ss.
+Before the monitor has measured a period, which happens only in REGULATOR after a power-up reset, its time base is the ring at its band's preset speed, since at tt, ss and ff the preset from RELEASE has brought the control to the window's middle before the regulator starts; at ss, -40 °C, 1.71 V it has not, and a crystal that stops in REGULATOR's first edges is flagged after more than 4 periods there (crossing_logic_cold in signoff/pending). The limit is then the band's first limit from the sequencer's table (`first_limit`): 1.6 reference periods of the band at mid-window at ff (16 to 27 ticks), so that no running reference is flagged, which is 2.8 to 3.3 periods at ss. One limit for every band cannot do both, because the ticks a period differ by up to 3.2 times between the fastest band at ff (band 3) and the slowest at ss (band 4). Bands 2 and 3 tick on every cycle of `cnt_clk`, since a spacing of 1 gives band 2 only 3.7 ticks a period at ss.
 
 In RELEASE the ring is off, so no monitor sample is taken. There the register block sends a toggle to the sequencer and waits for its echo. REF_WATCH `reg_clk` cycles without an echo set `xo_fail`. The same flag is set in DETUNE by the detune timeout. `xo_fail` is kept until `por_n`, and a crystal that starts late still releases and runs the sequence.
 
