@@ -62,7 +62,7 @@ Every figure below is from ngspice or from the SystemVerilog model, as marked. E
 
 The loop bench fits the model at its corner, calibrates the ring open loop in its own deck and runs the specification's two-run form at every corner: a settling run with the ring and dividers behavioural, fitted at that corner, with the crystal, detector, pump, filter and co-simulated pll_ctrl on transistors, and ten reference cycles with every block on transistors, started in lock. The transient's largest step is 1/45.2096 of the ring's period at 512 MHz (43.2 ps, trtol 50), so that neither the ring's period nor the reference's is close to a whole or half number of steps, which locked the ring's phase to the time grid at 1/30. At that step the whole transistor run took 34.4 and 32.9 CPU minutes at tt and ss in the sign-off of commit 55ea3bb, over the 30 minutes that admit it to the sign-off, and locked to 5.5 and 31.7 ps over the last 16 cycles (ff two-run form, 45.3 and 47.1 ps). `make loop-steps` runs the whole tt deck at this step and at 68.2096 steps a ring period and requires the two lock figures to agree within 20 ps: on commit 01da33a they read 5.5 and 15.4 ps, and again on commit 296ddd8 on an otherwise idle machine, where the two whole runs took 43.7 and 54.1 CPU minutes and the whole ff deck 47.7. doc/notes/loop.md gives these runs, the whole ff deck and the design failures of the time step.
 
-Sign-off time. `.ci/run` on a clean clone of commit 22b8a69 with an empty HOME and nothing else running took 26.8 minutes of wall time (1605 s) and 156 CPU minutes on eight cores: the spec check 1307 s, the three planted faults 143 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (67 of 71 spec items, the four misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.3, 12.8 and 17.0 CPU minutes at tt, ss and ff (ten cycles and settling run together). A second clean clone, of commit 2f38bc1 (documents changed only), gave every figure to the last digit but took 32.9 minutes (1975 s) and 185 CPU minutes, with the same decks slower (the ten-cycle run at ff 18.5 against 14.7 CPU minutes), so the machine's own speed moved the sum by a fifth between the two runs. A two-core run of these commits has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores. The clean clone of commit 9074f26, with nothing else running, took 71 minutes (4262 s) and 405 CPU minutes, over the 185-minute budget: the spec check 3433 s, the faults 469 s, and the loop's runs 34.7, 32.5 and 45.0 CPU minutes at tt, ss and ff. Most of the rise is the machine's. The crystal start-up deck at tt, whose 295,536 time points have not changed since commit c755a85, took 551 s of analysis under a load of 4 to 6 when it was timed (doc/notes/xo.md) and 870 s alone on the idle machine after this sign-off, and 1146 s inside the clean-clone sign-off of commit 43b07fc. At that speed the sum does not fit a two-core machine's 120 minutes. The clean clone of commit c420b23 (documents changed only), with nothing else running, took 34.1 minutes (2048 s) and 188 CPU minutes: signoff/pll.toml 185.0 CPU minutes (1872 s, the spec check 1673 s, the faults 198 s), still over the budget by a little (signoff/pending, signoff_cpu); no two-core run of it was made.
+Sign-off time. `.ci/run` on a clean clone of commit 22b8a69 with an empty HOME and nothing else running took 26.8 minutes of wall time (1605 s) and 156 CPU minutes on eight cores: the spec check 1307 s, the three planted faults 143 s, signoff/ring.toml 8 s. It exited 0 with SIGNOFF OPEN for signoff/pll.toml (67 of 71 spec items, the four misses in signoff/pending) and SIGNOFF PASS for signoff/ring.toml. The loop's transistor runs took 13.3, 12.8 and 17.0 CPU minutes at tt, ss and ff (ten cycles and settling run together). A second clean clone, of commit 2f38bc1 (documents changed only), gave every figure to the last digit but took 32.9 minutes (1975 s) and 185 CPU minutes, with the same decks slower (the ten-cycle run at ff 18.5 against 14.7 CPU minutes), so the machine's own speed moved the sum by a fifth between the two runs. A two-core run of these commits has not been made; commit da20586, with 149 CPU minutes, took 76.5 minutes pinned to two cores. The clean clone of commit 9074f26, with nothing else running, took 71 minutes (4262 s) and 405 CPU minutes, over the 185-minute budget: the spec check 3433 s, the faults 469 s, and the loop's runs 34.7, 32.5 and 45.0 CPU minutes at tt, ss and ff. Most of the rise is the machine's. The crystal start-up deck at tt, whose 295,536 time points have not changed since commit c755a85, took 551 s of analysis under a load of 4 to 6 when it was timed (doc/notes/xo.md) and 870 s alone on the idle machine after this sign-off, and 1146 s inside the clean-clone sign-off of commit 43b07fc. At that speed the sum does not fit a two-core machine's 120 minutes. The clean clone of commit c420b23 (documents changed only), with nothing else running, took 34.1 minutes (2048 s) and 188 CPU minutes: signoff/pll.toml 185.0 CPU minutes (1872 s, the spec check 1673 s, the faults 198 s), over the budget by a little. The next clean clone, of commit d9cf01a (documents changed only), took 30.3 minutes (1815 s) and 167 CPU minutes, signoff/pll.toml 164.5 (the spec check 1428 s, the faults 235 s), with every spec figure as before: the machine's speed alone moves the sum across the budget (signoff/pending, signoff_cpu). No two-core run of either was made.
 
 doc/plots/lock_tt.png shows the lock transient at tt, doc/plots/bands_tt.png the tuning curves, doc/plots/phase_noise_tt.png the estimated phase noise by source at tt, and doc/plots/ring_layout.png and doc/plots/controller_layout.png the drawn ring and the routed controller.
 
